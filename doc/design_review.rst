@@ -86,3 +86,77 @@ Second review
      - high
      - The pfdcp bench, with its mismatch samples, runs at 0.3, 0.6 and 0.9 V and prints the worst spur and the signed phase error of largest magnitude.
      - pfdcp bench rows spur, phase_error and phase_error_mismatch. The phase error rows are still missed at the window ends.
+
+Review of the first closed loop
+-------------------------------
+
+The first transistor loop was reviewed after it locked at three corners, by reading the netlists, benches and pending list and by rerunning single decks with elements removed one at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At slow, -40 C, band 15, 0.3 V and tail code 31 the gm margin is 0.83 and a kick decays in 2.6 ns. The tank loses 2.90 mS (coil 1.84), an effective Q of 6.4, and the Colpitts ceiling is only 1.22 times that loss.
+     - high
+     - Non-coil loss at most 0.5 mS, about 3.8 mA per core at the start-up code with gm under 0.8 of its optimum, coil kept at 1.5 nH.
+     - startup bench row ``startup`` at band 15 at -40 and 105 C of every corner, with ``conductance_ratio`` and the loss by element printed beside it, and the start-up transient at slow and -40 C.
+   * - A fixed code drifts 1.47 to 1.62 % over -40 to 105 C and 1.14 to 1.26 V, so a band searched cold and run hot leaves the window.
+     - high
+     - Supply-independent varactor bias with a temperature slope, a tail reference flat over temperature, amplitude calibration before the search, D at most 0.4 %.
+     - vco bench row ``tuning_headroom`` at every corner.
+   * - The replica amplifier carries the idle imbalance, and its 15 to 36 mV offset on 0.2 pF of switch-side capacitance sets -36 to +76 ps of static phase error.
+     - high
+     - The amplifier servoes the source current and carries no static current, reset overlap about 150 ps, switch-side nodes at most 0.1 pF.
+     - pfdcp bench row ``phase_error`` at 0.3, 0.6 and 0.9 V at every corner, and the planted replica fault.
+   * - The mismatch statistic was taken over the worst of three control voltages, which mixes two groups of samples.
+     - high
+     - Each control voltage is a run of its own and is judged on its own.
+     - pfdcp bench row ``phase_error_mismatch`` at 0.3, 0.6 and 0.9 V, 20 samples each.
+   * - A change from /1 to /4 sums both paths while the enables ramp, and leaves a 15 ps runt (0.175 of the half period). Reset swaps paths asynchronously.
+     - high
+     - A CML clock gate on each path with its enable retimed on its own clock, a parked pair that holds the output low, a break-before-make sequence clocked by /4, and reset through the same sequence.
+     - outclk bench row ``mode_switch`` through every change and reset, select bits skewed by 50 ps, request at three phases.
+   * - A whole signoff run needs 270 to 330 CPU minutes, over CI's 120 minutes on a 2-core machine, and the whole-deck loop run timed out on a slower machine.
+     - high
+     - Whole deck at tt alone, cut to about 0.4 us, the two-run replacement at slow and fast, mismatch samples that measure only their row, 180 CPU minutes in all.
+     - loop bench figure ``cpu_s``, and the CPU and wall times that ``.ci/run`` prints in a run held to two cores.
+   * - The pfdcp bench used typical-corner varactor capacitance, the loop bench went on after its preset tries, the vco bench counted bands that ring down, the runner's abort check had no test, and the divider's upper toggle frequency at slow was not bracketed.
+     - medium
+     - Measure at the corner, stop when the tries are spent, count a band only while its swing holds, test the runner on failing decks, sweep the divider's sensitivity at slow.
+     - vco and pfdcp rows at every corner, ``tests/test_spicerun.py`` and ``tests/test_loop_bench.py``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At the slow corner the reference lands on codes 0 to 3, where a unit steps 0.85 %, and R >= 0.85 + 1.04 + 2M + 2D + 0.6 = 3.9 % exceeds the 3.0 % budget.
+     - high
+     - The varactor bias's temperature slope is required, vhold follows the residual drift so D counts once, D at most 0.4 %, R at least 3.2 % at slow.
+     - vco bench row ``tuning_headroom`` at every corner.
+   * - With a tail flat over temperature, gm moves 25 to 35 % between the temperature ends, and cores sized cold read 1.4 to 1.6 hot.
+     - high
+     - The cores are sized at slow and 105 C.
+     - startup bench row ``startup`` at both temperature ends.
+   * - A tail calibrated cold at the fast corner loses 25 to 35 % of gm when heated, and the swing falls below target.
+     - high
+     - pll_amp_cal raises the tail by one code whenever amp_ok falls in lock, never lowering it there, and the code calibrated at one end must give the divider 1.5 times its least swing at the other.
+     - startup bench row ``swing_hold`` and the logic bench case where amp_ok falls in lock.
+   * - When the reference stops, clk_logic stops, and lock stays asserted while vctrl drains.
+     - high
+     - A watchdog clocked by fb_half clears lock and sets lol after 16 fb_half cycles without a toggle of clk_logic.
+     - logic bench case with the reference stopped after lock.
+   * - From /4 to /1 the park is released at a phase of the /1 clock set by two divider delays and a flop, and cuts the first pulse under 0.75 for 3/8 of phases.
+     - high
+     - The parked pair engages with the outgoing path's retimed disable and releases with the incoming path's retimed enable, each in that path's low phase.
+     - outclk bench row ``mode_switch`` at every corner.
