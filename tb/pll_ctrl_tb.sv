@@ -1,0 +1,568 @@
+`timescale 1ns / 1fs
+
+module pll_ctrl_tb;
+  import pll_ctrl_pkg::*;
+
+  localparam real TYPICAL = 1.0;
+  localparam real SLOW = 0.9535;
+  localparam real FAST = 1.0541;
+  localparam int  AMP_CODE = 13;
+  localparam int  CYCLE_LIMIT = 1500;
+
+  // /2, /4, /1, /4, /2, /1, /4: every change between the three modes
+  localparam logic [13:0] MODES = {2'd1, 2'd2, 2'd0, 2'd2, 2'd1, 2'd0, 2'd2};
+
+  logic       ref_clk = 1'b0;
+  logic       rst_n;
+  logic       host_clk = 1'b0;
+  logic       reg_req = 1'b0;
+  logic [3:0] reg_addr = '0;
+  logic [7:0] reg_data = '0;
+  real        ref_mhz = 200.0;
+  bit         ref_running = 0;
+
+  wire        reg_ack;
+  wire [14:0] band;
+  wire [4:0]  tail;
+  wire        hold;
+  wire        cp_en;
+  wire [1:0]  div_sel;
+  wire        div_req;
+  wire [1:0]  swing_sel;
+  wire        lock;
+  wire        lol;
+  wire        cal_fail;
+  wire        fb_half;
+  wire        clk_logic;
+  wire        amp_ok;
+
+  pll_ctrl dut (
+    .clk_logic(clk_logic),
+    .fb_half  (fb_half),
+    .rst_n    (rst_n),
+    .amp_ok   (amp_ok),
+    .reg_req  (reg_req),
+    .reg_addr (reg_addr),
+    .reg_data (reg_data),
+    .reg_ack  (reg_ack),
+    .band     (band),
+    .tail     (tail),
+    .hold     (hold),
+    .cp_en    (cp_en),
+    .div_sel  (div_sel),
+    .div_req  (div_req),
+    .swing_sel(swing_sel),
+    .lock     (lock),
+    .lol      (lol),
+    .cal_fail (cal_fail)
+  );
+
+  pll_analog_model model (
+    .ref_clk  (ref_clk),
+    .rst_n    (rst_n),
+    .band     (band),
+    .tail     (tail),
+    .hold     (hold),
+    .cp_en    (cp_en),
+    .div_sel  (div_sel),
+    .div_req  (div_req),
+    .fb_half  (fb_half),
+    .clk_logic(clk_logic),
+    .amp_ok   (amp_ok)
+  );
+
+  // clocks
+  always begin
+    if (ref_running) begin
+      ref_clk = 1'b1;
+      #(500.0 / ref_mhz);
+      ref_clk = 1'b0;
+      #(500.0 / ref_mhz);
+    end else begin
+      wait (ref_running);
+    end
+  end
+
+  always #13.7 host_clk = ~host_clk;
+
+  // results
+  string case_name = "";
+  int    case_count = 0;
+  int    case_failures = 0;
+  int    failures = 0;
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      failures++;
+      case_failures++;
+      $display("logic: check %s fail %s", case_name, message);
+    end
+  endtask
+
+  task automatic figure(input string name, input int value);
+    $display("logic: figure %s = %0d", name, value);
+  endtask
+
+  // monitors
+  int  stage_cycles [4];
+  int  monitor_errors = 0;
+  int  lock_falls = 0;
+  real select_changed_ns = 0.0;
+
+  always @(posedge clk_logic) begin
+    if (dut.logic_rst_n === 1'b1) begin
+      if (dut.recal === 1'b1) foreach (stage_cycles[index]) stage_cycles[index] = 0;
+      else stage_cycles[dut.seq_state]++;
+      if ($isunknown({reg_ack, band, tail, hold, cp_en, div_sel, div_req, swing_sel, lock, lol, cal_fail})) begin
+        monitor_errors++;
+        $display("logic: check %s fail an output is unknown at %0t", case_name, $realtime);
+      end
+      if (!model.band_valid) begin
+        monitor_errors++;
+        $display("logic: check %s fail band %b is not a thermometer code", case_name, band);
+      end
+    end
+  end
+
+  always @(div_sel) select_changed_ns = $realtime;
+
+  always @(div_req) begin
+    if (dut.logic_rst_n === 1'b1
+        && $realtime - select_changed_ns < DIV_REQ_WAIT_CYCLES * 1000.0 / ref_mhz * 2.0 - 0.5) begin
+      monitor_errors++;
+      $display("logic: check %s fail div_req toggled %.2f ns after div_sel changed", case_name,
+               $realtime - select_changed_ns);
+    end
+  end
+
+  always @(negedge lock) if (rst_n === 1'b1) lock_falls++;
+
+  logic [39:0] unknown = '0;
+
+  task automatic sample_unknowns();
+    logic [39:0] outputs;
+    outputs = {reg_ack, band, tail, hold, cp_en, div_sel, div_req, swing_sel, lock, lol, cal_fail, 8'd0};
+    foreach (outputs[index]) if ($isunknown(outputs[index])) unknown[index] = 1'b1;
+  endtask
+
+  function automatic int code_of(input logic [14:0] units);
+    return model.band_code(units);
+  endfunction
+
+  function automatic real target_ghz();
+    return 32.0 * ref_mhz / 1000.0;
+  endfunction
+
+  // the search ends on a band that counted W, and the next slower band failed
+  function automatic bit band_allowed(input int code, input int window);
+    bit fast_enough;
+    bit next_too_slow;
+    fast_enough = code == 0 || model.band_ghz(code) > target_ghz() * (1.0 - 1.0 / window);
+    next_too_slow = code == BAND_UNITS || model.band_ghz(code + 1) < target_ghz() * (1.0 + 1.0 / window);
+    return fast_enough && next_too_slow;
+  endfunction
+
+  // stimulus
+  task automatic begin_case(input string name);
+    case_name = name;
+    case_failures = 0;
+    monitor_errors = 0;
+    lock_falls = 0;
+    foreach (stage_cycles[index]) stage_cycles[index] = 0;
+  endtask
+
+  task automatic end_case();
+    check(monitor_errors == 0, $sformatf("%0d monitor errors", monitor_errors));
+    case_count++;
+    $display("logic: case %s %s", case_name, case_failures == 0 ? "pass" : "fail");
+  endtask
+
+  task automatic power_on(input real mhz, input real scale, input int amp_code);
+    rst_n = 1'b0;
+    reg_req = 1'b0;
+    ref_running = 1;
+    ref_mhz = mhz;
+    model.corner_scale = scale;
+    model.drift_ghz = 0.0;
+    model.amp_code = amp_code;
+    #(20000.0 / mhz);
+    foreach (stage_cycles[index]) stage_cycles[index] = 0;
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+  endtask
+
+  task automatic write(input logic [3:0] address, input logic [7:0] data);
+    int waited;
+    @(posedge host_clk);
+    reg_addr = address;
+    reg_data = data;
+    reg_req = 1'b1;
+    waited = 0;
+    while (reg_ack !== 1'b1 && waited < 100) begin
+      @(posedge host_clk);
+      waited++;
+    end
+    check(reg_ack === 1'b1, $sformatf("no reg_ack for address %0d", address));
+    @(posedge host_clk);
+    reg_req = 1'b0;
+    waited = 0;
+    while (reg_ack !== 1'b0 && waited < 100) begin
+      @(posedge host_clk);
+      waited++;
+    end
+    check(reg_ack === 1'b0, $sformatf("reg_ack held for address %0d", address));
+  endtask
+
+  task automatic wait_cycles(input int cycles);
+    repeat (cycles) @(posedge clk_logic);
+  endtask
+
+  task automatic wait_pump(output int cycles);
+    cycles = 0;
+    while (cp_en !== 1'b1 && cycles < 2 * CYCLE_LIMIT) begin
+      @(posedge clk_logic);
+      cycles++;
+    end
+    check(cp_en === 1'b1, "the pump was never enabled");
+    check(hold === 1'b0, "hold is still asserted with the pump enabled");
+  endtask
+
+  task automatic wait_lock(output int cycles);
+    cycles = 0;
+    while (lock !== 1'b1 && cycles < CYCLE_LIMIT) begin
+      @(posedge clk_logic);
+      cycles++;
+    end
+  endtask
+
+  // full start-up to lock with the expected band, tail and stage lengths
+  task automatic acquire(input int window, input int margin, output int lock_cycles);
+    int pump_cycles;
+    int code;
+    int search;
+    wait_pump(pump_cycles);
+    code = code_of(band);
+    search = SEARCH_STEPS * (SEARCH_SETTLE_CYCLES + window) + (code == 0 ? SEARCH_SETTLE_CYCLES + window : 0);
+    check(stage_cycles[SEQ_WAIT] == START_WAIT_CYCLES,
+          $sformatf("start-up wait took %0d cycles", stage_cycles[SEQ_WAIT]));
+    check(stage_cycles[SEQ_AMP] == AMP_STEPS * AMP_SETTLE_CYCLES,
+          $sformatf("amplitude calibration took %0d cycles", stage_cycles[SEQ_AMP]));
+    check(stage_cycles[SEQ_SEARCH] == search,
+          $sformatf("band search took %0d cycles, not %0d", stage_cycles[SEQ_SEARCH], search));
+    check(band_allowed(code, window), $sformatf("search ended on code %0d", code));
+    check(int'(tail) == AMP_CODE + margin, $sformatf("tail code %0d, not %0d", tail, AMP_CODE + margin));
+    check(cal_fail === 1'b0, "cal_fail set");
+    wait_lock(lock_cycles);
+    check(lock === 1'b1, $sformatf("no lock within %0d cycles at code %0d", CYCLE_LIMIT, code));
+    check(lol === 1'b0, "lol set during acquisition");
+    check(!model.railed, "vctrl railed");
+  endtask
+
+  task automatic start_locked(input string name);
+    int lock_cycles;
+    begin_case(name);
+    power_on(200.0, TYPICAL, AMP_CODE);
+    acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
+  endtask
+
+  task automatic run_locked(input string name, input real mhz, input real scale, input int expected_code);
+    int lock_cycles;
+    begin_case(name);
+    power_on(mhz, scale, AMP_CODE);
+    acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
+    if (expected_code >= 0) check(code_of(band) == expected_code, $sformatf("code %0d", code_of(band)));
+    end_case();
+  endtask
+
+  task automatic run_out_of_range(input string name, input real mhz, input int expected_code);
+    int cycles;
+    begin_case(name);
+    power_on(mhz, TYPICAL, AMP_CODE);
+    wait_pump(cycles);
+    check(code_of(band) == expected_code, $sformatf("code %0d", code_of(band)));
+    check(cal_fail === 1'b1, "cal_fail not set");
+    wait_cycles(400);
+    check(lock === 1'b0, "lock set out of range");
+    end_case();
+  endtask
+
+  initial begin
+    int cycles;
+    int lock_cycles;
+    int tail_before;
+    int toggles;
+    int fb_cycles;
+    int code;
+    real drift;
+
+    // every flop starts unknown: reset first with the reference stopped, then with it running
+    begin_case("reset_release");
+    #5.0;
+    rst_n = 1'b0;
+    #10.0;
+    sample_unknowns();
+    ref_running = 1;
+    #100.0;
+    sample_unknowns();
+    check(hold === 1'b1 && cp_en === 1'b0 && lock === 1'b0 && lol === 1'b0 && cal_fail === 1'b0,
+          "flags not at reset values");
+    check(int'(tail) == TAIL_FULL_CODE && code_of(band) == BAND_MID_CODE, "codes not at reset values");
+    check(div_sel === 2'd0 && div_req === 1'b0 && swing_sel === 2'd0 && reg_ack === 1'b0,
+          "register outputs not at reset values");
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    repeat (4) @(posedge clk_logic);
+    sample_unknowns();
+    repeat (100) @(posedge clk_logic);
+    sample_unknowns();
+    check(unknown == '0, $sformatf("output bits %b unknown after reset", unknown));
+    figure("reset_unknowns", $countones(unknown));
+    end_case();
+
+    // normal start-up at 200 MHz, stage lengths recorded
+    begin_case("window_96");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    toggles = model.div_req_toggles;
+    wait_cycles(4);
+    check(hold === 1'b1 && cp_en === 1'b0, "filter not held after reset");
+    check(int'(tail) == TAIL_FULL_CODE, $sformatf("tail %0d after reset", tail));
+    check(code_of(band) == BAND_MID_CODE, $sformatf("band %0d after reset", code_of(band)));
+    wait_cycles(START_WAIT_CYCLES + 8);
+    check(model.div_req_toggles == toggles + 1, $sformatf("div_req toggled %0d times after the start-up wait",
+                                                            model.div_req_toggles - toggles));
+    acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
+    check(lock_cycles >= LOCK_WINDOWS * LOCK_WINDOW_CYCLES, $sformatf("lock %0d cycles after pump enable", lock_cycles));
+    figure("startup_cycles", stage_cycles[SEQ_WAIT]);
+    figure("amp_cal_cycles", stage_cycles[SEQ_AMP]);
+    figure("search_cycles", stage_cycles[SEQ_SEARCH]);
+    figure("acquire_cycles", lock_cycles);
+    figure("lock_cycles", stage_cycles[SEQ_WAIT] + stage_cycles[SEQ_AMP] + stage_cycles[SEQ_SEARCH] + lock_cycles);
+    end_case();
+
+    run_locked("ref_195mhz", 195.0, TYPICAL, -1);
+    run_locked("ref_195mhz_slow", 195.0, SLOW, -1);
+    run_locked("ref_200mhz_fast", 200.0, FAST, -1);
+    // the target exactly on band 7 at the hold voltage
+    model.corner_scale = TYPICAL;
+    model.drift_ghz = 0.0;
+    run_locked("band_boundary", model.band_ghz(7) * 1000.0 / 32.0, TYPICAL, -1);
+
+    // the slowest corner's 200 MHz lands on code 0, which is counted again
+    begin_case("end_code_0");
+    power_on(200.0, SLOW, AMP_CODE);
+    model.corner_scale = SLOW * 0.999;
+    acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
+    check(code_of(band) == 0, $sformatf("code %0d", code_of(band)));
+    figure("search_cycles_recount", stage_cycles[SEQ_SEARCH]);
+    end_case();
+
+    // code 0 one percent short still passes its recount, the loop pulls it up
+    begin_case("end_code_0_short");
+    power_on(200.0, 6.4 * 0.990 / model.BAND0_GHZ, AMP_CODE);
+    acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
+    check(code_of(band) == 0, $sformatf("code %0d", code_of(band)));
+    end_case();
+
+    run_locked("end_code_15", 195.0, FAST, 15);
+
+    // slips while the loop acquires are not a loss of lock
+    begin_case("slips_before_lock");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    wait_pump(cycles);
+    model.slip(8, 0.05);
+    check(lock_falls == 0 && lock === 1'b0, "lock set during the slips");
+    wait_lock(lock_cycles);
+    check(lock === 1'b1, "no lock after the slips");
+    check(lol === 1'b0, "lol set by slips before the first lock");
+    end_case();
+
+    // calibration that can't succeed
+    begin_case("swing_unreachable");
+    power_on(200.0, TYPICAL, TAIL_FULL_CODE + 1);
+    wait_pump(cycles);
+    check(cal_fail === 1'b1, "cal_fail not set");
+    check(int'(tail) == TAIL_FULL_CODE, $sformatf("tail %0d", tail));
+    end_case();
+
+    run_out_of_range("range_above", 215.0, 0);
+    run_out_of_range("range_below", 180.0, BAND_UNITS);
+
+    // a loop railed 0.24 % low slips about once in 420 cycles
+    start_locked("frequency_error");
+    code = code_of(band);
+    drift = target_ghz() * (1.0 - 0.0024) - model.rail_ghz(code, 1);
+    model.drift_ghz = drift;
+    wait_cycles(2 * CYCLE_LIMIT);
+    check(model.railed, "the loop did not rail");
+    check(lock_falls > 0, "lock never fell");
+    check(lol === 1'b1, "lol not set");
+    end_case();
+
+    // eight reference cycles slipped, then the loop holds again
+    start_locked("slip_8_cycles");
+    model.slip(8, 0.02);
+    check(lock_falls > 0, "lock did not fall during the slip");
+    check(lol === 1'b1, "lol not set by the slip");
+    wait_lock(cycles);
+    check(lock === 1'b1, "lock did not return after the slip");
+    check(lol === 1'b1, "lol did not hold after relock");
+    end_case();
+
+    start_locked("lol_clear");
+    model.slip(4, 0.02);
+    wait_lock(cycles);
+    check(lol === 1'b1, "lol not set by the slip");
+    write(4'd0, 8'b0000_1000);
+    wait_cycles(4);
+    check(lol === 1'b0, "lol not cleared");
+    check(lock === 1'b1, "lock fell at lol_clear");
+    wait_cycles(300);
+    check(lol === 1'b0 && lock === 1'b1, "lol or lock moved after lol_clear");
+    end_case();
+
+    // clk_logic stops with the reference, so only the fb_half watchdog can see it
+    start_locked("reference_stopped");
+    @(posedge clk_logic);
+    ref_running = 0;
+    fb_cycles = 0;
+    while (lol !== 1'b1 && fb_cycles < 4 * WATCHDOG_CYCLES) begin
+      @(posedge fb_half);
+      #(0.01);
+      fb_cycles++;
+    end
+    check(lol === 1'b1 && lock === 1'b0, "the watchdog did not trip");
+    check(fb_cycles > WATCHDOG_CYCLES - 4 && fb_cycles <= WATCHDOG_CYCLES,
+          $sformatf("watchdog tripped %0d fb_half cycles after the last clk_logic edge", fb_cycles));
+    figure("watchdog_fb_cycles", fb_cycles);
+    #(200.0);
+    ref_running = 1;
+    wait_cycles(20);
+    check(lol === 1'b1, "lol not held after the reference returned");
+    wait_lock(cycles);
+    check(lock === 1'b1, "lock did not return with the reference");
+    end_case();
+
+    // a heated die loses swing in lock: one code up, never down
+    start_locked("swing_falls_in_lock");
+    tail_before = tail;
+    model.amp_code = tail_before + 1;
+    wait_cycles(100);
+    check(int'(tail) == tail_before + 1, $sformatf("tail %0d after amp_ok fell at %0d", tail, tail_before));
+    check(amp_ok === 1'b1, "amp_ok still low");
+    model.amp_code = AMP_CODE;
+    wait_cycles(200);
+    check(int'(tail) == tail_before + 1, $sformatf("tail moved to %0d", tail));
+    check(lock === 1'b1, "lock fell");
+    end_case();
+
+    start_locked("band_override");
+    write(4'd1, 8'h10 | 8'd3);
+    wait_cycles(3);
+    check(code_of(band) == 3, $sformatf("band %0d with override 3", code_of(band)));
+    write(4'd0, 8'b0000_0100);
+    wait_pump(cycles);
+    check(stage_cycles[SEQ_SEARCH] == 0, "the search ran under the band override");
+    check(code_of(band) == 3, $sformatf("band %0d after recal with override", code_of(band)));
+    check(cal_fail === 1'b0, "cal_fail set under the override");
+    write(4'd1, 8'd3);
+    wait_cycles(3);
+    check(code_of(band) == BAND_MID_CODE, $sformatf("band %0d after the override", code_of(band)));
+    end_case();
+
+    start_locked("tail_override");
+    tail_before = tail;
+    write(4'd2, 8'h20 | 8'd20);
+    wait_cycles(3);
+    check(int'(tail) == 20, $sformatf("tail %0d with override 20", tail));
+    write(4'd2, 8'd20);
+    wait_cycles(3);
+    check(int'(tail) == tail_before, $sformatf("tail %0d after the override", tail));
+    write(4'd2, 8'h20 | 8'd20);
+    write(4'd0, 8'b0000_0100);
+    wait_pump(cycles);
+    check(stage_cycles[SEQ_AMP] == 0, "the amplitude calibration ran under the tail override");
+    check(stage_cycles[SEQ_SEARCH] > 0, "the search did not run under the tail override");
+    check(int'(tail) == 20, $sformatf("tail %0d after recal with override", tail));
+    end_case();
+
+    // fields that no other case reaches, and an address outside the map
+    begin_case("register_map");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    wait_cycles(8);
+    write(4'd4, 8'd2);
+    wait_cycles(3);
+    check(swing_sel === 2'd2, $sformatf("swing_sel %0d after writing 2", swing_sel));
+    write(4'd9, 8'hff);
+    wait_cycles(3);
+    check(swing_sel === 2'd2 && div_sel === 2'd0 && dut.band_override === 1'b0 && dut.tail_override === 1'b0
+          && dut.window_long === 1'b0 && dut.tail_margin === 3'(TAIL_MARGIN_CODES),
+          "a write outside the map changed a register");
+    end_case();
+
+    begin_case("tail_margin_0");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    wait_cycles(8);
+    write(4'd3, 8'd0);
+    write(4'd0, 8'b0000_0100);
+    acquire(WINDOW_CYCLES, 0, lock_cycles);
+    end_case();
+
+    begin_case("window_128");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    wait_cycles(8);
+    write(4'd3, 8'd1 | (8'(TAIL_MARGIN_CODES) << 1));
+    write(4'd0, 8'b0000_0100);
+    acquire(WINDOW_CYCLES_LONG, TAIL_MARGIN_CODES, lock_cycles);
+    figure("search_cycles_long", stage_cycles[SEQ_SEARCH]);
+    end_case();
+
+    // reset in the middle of the search returns every output and register to its reset value
+    begin_case("reset_mid_search");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    wait_cycles(8);
+    write(4'd0, 8'd2);
+    cycles = 0;
+    while (dut.seq_state != SEQ_SEARCH && cycles < CYCLE_LIMIT) begin
+      @(posedge clk_logic);
+      cycles++;
+    end
+    wait_cycles(150);
+    rst_n = 1'b0;
+    #(25.0);
+    check(hold === 1'b1 && cp_en === 1'b0 && lock === 1'b0 && lol === 1'b0 && cal_fail === 1'b0,
+          "flags not at reset values");
+    check(int'(tail) == TAIL_FULL_CODE && code_of(band) == BAND_MID_CODE, "codes not at reset values");
+    check(div_sel === 2'd0 && model.post_select == 0, "divider select not back to /1");
+    foreach (stage_cycles[index]) stage_cycles[index] = 0;
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
+    end_case();
+
+    // every mode change, each with one div_req toggle after div_sel has settled
+    begin_case("divider_writes");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    wait_cycles(START_WAIT_CYCLES + 8);
+    for (int index = 6; index >= 0; index--) begin
+      logic [1:0] mode;
+      mode = MODES[2*index +: 2];
+      toggles = model.div_req_toggles;
+      write(4'd0, {6'd0, mode});
+      wait_cycles(8);
+      check(div_sel === mode, $sformatf("div_sel %0d after writing %0d", div_sel, mode));
+      check(model.div_req_toggles == toggles + 1,
+            $sformatf("%0d div_req toggles for one write", model.div_req_toggles - toggles));
+      check(model.post_select == mode, $sformatf("post-divider captured %0d, not %0d", model.post_select, mode));
+    end
+    toggles = model.div_req_toggles;
+    write(4'd0, 8'b0000_0110);
+    wait_cycles(START_WAIT_CYCLES + 8);
+    check(model.div_req_toggles == toggles + 2, "no div_req toggle after the start-up wait of a recal");
+    check(model.post_select == 2, "post-divider left /4 at recal");
+    end_case();
+
+    $display("logic: end cases=%0d failures=%0d", case_count, failures);
+    $finish(0);
+  end
+
+endmodule
