@@ -45,7 +45,7 @@ module pll_amp_cal
 
     unique case (state_q)
       AMP_IDLE: begin
-        // the start-up wait ran at full scale, so amp_ok low here means no code reaches the target
+        // amp_ok low after the full-scale wait means no code reaches the target
         if (start) begin
           state_d = AMP_STEP;
           best_d  = FULL;

@@ -184,7 +184,7 @@ module pll_ctrl
     .lol   (lol_q)
   );
 
-  // clk_logic stops with the reference, so the watchdog acts on the flags directly
+  // the watchdog acts on the flags directly because clk_logic stops with the reference
   assign lock = lock_q & ~lost;
   assign lol  = lol_q | lost;
 

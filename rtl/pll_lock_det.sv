@@ -42,7 +42,7 @@ module pll_lock_det
       held_d       = '0;
       lock_d       = 1'b0;
     end else if (slip) begin
-      // slips before the first lock are acquisition, so only an armed detector reports them
+      // slips before the first lock are acquisition and do not set lol
       difference_d = '0;
       held_d       = '0;
       lock_d       = 1'b0;

@@ -53,7 +53,7 @@ module pll_regs
     .q    (req_sync)
   );
 
-  // four-phase handshake: address and data are held by the host until it sees reg_ack
+  // four-phase handshake, address and data held by the host until reg_ack
   assign write = req_sync && !ack_q;
 
   always_comb begin

@@ -16,9 +16,9 @@ module pll_watchdog
     else        toggle_q <= ~toggle_q;
   end
 
-  // idle count in the fb_half domain. A toggle reaches the count three fb_half cycles late (two
-  // synchroniser flops and the edge register), so the count trips that much early to set lost exactly
-  // WATCHDOG_CYCLES fb_half cycles after the last clk_logic edge.
+  // idle count in the fb_half domain
+  // a toggle arrives three fb_half cycles late (two synchroniser flops and the edge register), and the
+  // limit is three short to set lost exactly WATCHDOG_CYCLES after the last clk_logic edge
   localparam logic [4:0] IDLE_LIMIT = 5'(WATCHDOG_CYCLES - 3);
 
   logic       toggle_sync;
@@ -35,8 +35,8 @@ module pll_watchdog
     .q    (toggle_sync)
   );
 
-  // lost stays set until clk_logic has run for WATCHDOG_RELEASE_CYCLES, so that the clk_logic domain
-  // sees it through its own synchroniser before it clears
+  // lost is held for WATCHDOG_RELEASE_CYCLES toggles after clk_logic restarts, to let the clk_logic
+  // domain see it through its own synchroniser
   always_comb begin
     toggled   = toggle_sync != seen_q;
     idle_d    = idle_q;

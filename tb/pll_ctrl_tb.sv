@@ -347,10 +347,9 @@ module pll_ctrl_tb;
     model.drift_ghz = 0.0;
     run_locked("band_boundary", model.band_ghz(7) * 1000.0 / 32.0, TYPICAL, -1);
 
-    // the slowest corner's 200 MHz lands on code 0, which is counted again
+    // at the slow corner 200 MHz lands on code 0, which is counted again
     begin_case("end_code_0");
     power_on(200.0, SLOW, AMP_CODE);
-    model.corner_scale = SLOW * 0.999;
     acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
     check(code_of(band) == 0, $sformatf("code %0d", code_of(band)));
     figure("search_cycles_recount", stage_cycles[SEQ_SEARCH]);
@@ -420,7 +419,7 @@ module pll_ctrl_tb;
     check(lol === 1'b0 && lock === 1'b1, "lol or lock moved after lol_clear");
     end_case();
 
-    // clk_logic stops with the reference, so only the fb_half watchdog can see it
+    // only the fb_half watchdog sees a stopped reference
     start_locked("reference_stopped");
     @(posedge clk_logic);
     ref_running = 0;

@@ -67,3 +67,13 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 **Pump enable dumped charge into vctrl.** cp_en pulled the pump's mirror gates off, and after enable the sink came back well before the 3.6 pF source gate did. The collapsed switch nodes then shared charge with vctrl on every pulse, and vctrl fell 95 mV in 40 ns. The enable now holds the detector in reset, so both pump currents keep flowing in the idle branch while the loop is open.
 
 **Preset phase error missed by 164 ps.** The reference's first edge was placed from a separate free run of the whole deck, but a reference toggling from time zero changed the time steps during the oscillator's start-up and moved its phase. The reference is held low until the preset edge, so the free run and the lock run are the same deck until then, and the first phase error is within 1 ps of the 50 ps aimed at.
+
+## Control logic
+
+Figures are from the logic bench, an Icarus run around the behavioural analog model.
+
+**Amplitude calibration never started.** The sequencer raised the calibration's start in the last cycle of the start-up wait, when the same wait state also held the calibration idle, and the idle reset won. Every case stopped at tail code 31 with the pump never enabled. The idle reset now applies only without a start.
+
+**Pump enabled one cycle before the last band code.** hold and cp_en were computed from the sequencer's next state, while the band output is registered once more after the search, so the loop started for one cycle on the last trial band. hold and cp_en now follow the present state.
+
+**Watchdog late by three cycles.** lol rose 19 fb_half cycles after the last clk_logic edge with the reference stopped, because the synchroniser and the edge register delay each toggle by three fb_half cycles. The idle limit is shortened by those three cycles, and lol now rises 16 cycles after the last edge.
