@@ -90,7 +90,7 @@ Writes use a four-phase handshake. The host sets reg_addr and reg_data, raises r
 
 | Address | Register | Bits | Field | Reset |
 |---|---|---|---|---|
-| 0 | control | 1:0 | div_sel (0 for /1, 1 for /2, 2 for /4; postdiv decodes 3 as /4) | 0 |
+| 0 | control | 1:0 | div_sel (0 for /1, 1 for /2, 2 for /4, and postdiv decodes 3 as /4) | 0 |
 | | | 2 | recal, restarts the sequence from the start-up wait (self-clearing) | 0 |
 | | | 3 | lol_clear (self-clearing) | 0 |
 | 1 | band | 3:0 | code | 8 |
@@ -145,7 +145,7 @@ The reset test is the first case of the same run. Every flop starts unknown, rst
 | Case | Checks |
 |---|---|
 | reset_release | outputs at their reset values, none unknown |
-| window_96 | 200 MHz, typical; reset values, div_req after the wait, stage lengths, tail 15, lock |
+| window_96 | 200 MHz at the typical corner, with reset values, div_req after the wait, stage lengths, tail 15 and lock |
 | ref_195mhz, ref_195mhz_slow, ref_200mhz_fast | band, tail and lock at the reference and corner named |
 | band_boundary | target exactly on band 7 at vhold |
 | end_code_0 | slow corner at 200 MHz, code 0 counted again, no cal_fail |
@@ -190,4 +190,4 @@ The run takes about 3 s of CPU. The planted fault `signoff/faults/band_search_in
 
 ## Synthesis
 
-`verilator --lint-only -Wall` is clean on pll_ctrl. One waiver covers the two unused bits of reg_data. The logic has no delays and no initial blocks. `yosys` with read_slang, `synth -top pll_ctrl`, then dfflibmap and abc on sg13g2_stdcell_typ_1p20V_25C maps it to 792 cells, 183 of them flip-flops (sg13g2_dfrbpq_1), with 14,733 µm² of cell area. The OpenROAD flow is not run yet.
+`verilator --lint-only -Wall` is clean on pll_ctrl. One waiver covers the two unused bits of reg_data. The logic has no delays and no initial blocks. `yosys` with read_slang, `synth -top pll_ctrl`, then dfflibmap and abc on sg13g2_stdcell_typ_1p20V_25C maps it to 809 cells, 183 of them flip-flops (sg13g2_dfrbpq_1), with 14,842 µm² of cell area. The OpenROAD flow is not run yet.
