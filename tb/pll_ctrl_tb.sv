@@ -286,14 +286,26 @@ module pll_ctrl_tb;
     end_case();
   endtask
 
+  task automatic run_railed(input string name, input real error);
+    int code;
+    start_locked(name);
+    code = code_of(band);
+    model.drift_ghz = target_ghz() * (1.0 + error) - model.rail_ghz(code, error < 0.0);
+    wait_cycles(2 * CYCLE_LIMIT);
+    check(model.railed, "the loop did not rail");
+    check((model.frequency_ghz / target_ghz() - 1.0 - error) ** 2 < 1.0e-8,
+          $sformatf("railed %.4f %% off", 100.0 * (model.frequency_ghz / target_ghz() - 1.0)));
+    check(lock_falls > 0, "lock never fell");
+    check(lol === 1'b1, "lol not set");
+    end_case();
+  endtask
+
   initial begin
     int cycles;
     int lock_cycles;
     int tail_before;
     int toggles;
     int fb_cycles;
-    int code;
-    real drift;
 
     // every flop starts unknown: reset first with the reference stopped, then with it running
     begin_case("reset_release");
@@ -386,16 +398,9 @@ module pll_ctrl_tb;
     run_out_of_range("range_above", 215.0, 0);
     run_out_of_range("range_below", 180.0, BAND_UNITS);
 
-    // a loop railed 0.24 % low slips about once in 420 cycles
-    start_locked("frequency_error");
-    code = code_of(band);
-    drift = target_ghz() * (1.0 - 0.0024) - model.rail_ghz(code, 1);
-    model.drift_ghz = drift;
-    wait_cycles(2 * CYCLE_LIMIT);
-    check(model.railed, "the loop did not rail");
-    check(lock_falls > 0, "lock never fell");
-    check(lol === 1'b1, "lol not set");
-    end_case();
+    // a loop railed 0.24 % off slips about once in 420 cycles, on either side
+    run_railed("frequency_error_low", -0.0024);
+    run_railed("frequency_error_high", 0.0024);
 
     // eight reference cycles slipped, then the loop holds again
     start_locked("slip_8_cycles");

@@ -154,7 +154,7 @@ The reset test is the first case of the same run. Every flop starts unknown, rst
 | slips_before_lock | 8 reference cycles slipped before lock leave lol clear |
 | swing_unreachable | cal_fail, tail 31, pump still enabled |
 | range_above, range_below | 215 and 180 MHz, cal_fail from the end-code checks, no lock |
-| frequency_error | vctrl railed 0.24 % low: lock falls, lol sets |
+| frequency_error_low, frequency_error_high | vctrl railed 0.24 % low or high, lock falls and lol sets |
 | slip_8_cycles | lock falls and lol sets, lock returns, lol holds |
 | lol_clear | lol clears, lock stays |
 | reference_stopped | lol and not lock exactly 16 fb_half cycles after the last clk_logic edge, lock returns with the reference |
@@ -175,7 +175,7 @@ All figures are from one Icarus run of the logic bench around the behavioural an
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 25 |
+| cases | 26 |
 | reset_unknowns | 0 |
 | startup_cycles | 32 |
 | amp_cal_cycles | 60 |
@@ -186,7 +186,7 @@ All figures are from one Icarus run of the logic bench around the behavioural an
 | lock_cycles, start of the wait to lock | 636 |
 | watchdog_fb_cycles | 16 |
 
-The run takes about 3 s of CPU. The planted fault `signoff/faults/band_search_inverted.patch` inverts the search comparison and gives 74 failed checks in 25 cases.
+The run takes about 3 s of CPU. The planted fault `signoff/faults/band_search_inverted.patch` inverts the search comparison and gives 77 failed checks in 26 cases.
 
 ## Synthesis
 
