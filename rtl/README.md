@@ -140,7 +140,7 @@ The model has these parameters and run-time settings:
 
 In lock the model places fb_half edges on a fixed phase after clk_logic, and out of lock it runs at the frequency that vctrl gives. A railed vctrl leaves the frequency off target, so the count slips. The post-divider part captures div_sel on each div_req toggle and returns to /1 from reset.
 
-The reset test is the first case of the same run. Every flop starts unknown, rst_n is asserted with the reference stopped and again with it running, and the output bits are sampled in reset and after its release. reset_unknowns counts the bits that were ever x or z.
+The reset test is the first case of the same run. Every flop starts unknown. rst_n is asserted with the reference stopped, the reference is started during reset, and the output bits are sampled twice in reset and twice after its release. reset_unknowns counts the bits that were ever x or z.
 
 | Case | Checks |
 |---|---|
