@@ -90,6 +90,7 @@ module pll_ctrl_tb;
   int    case_count = 0;
   int    case_failures = 0;
   int    failures = 0;
+  int    monitor_errors = 0;
 
   task automatic check(input bit condition, input string message);
     if (!condition) begin
@@ -99,13 +100,18 @@ module pll_ctrl_tb;
     end
   endtask
 
+  // a monitor reports its first error in a case and counts the rest
+  task automatic monitor_error(input string message);
+    if (monitor_errors == 0) check(1'b0, message);
+    monitor_errors++;
+  endtask
+
   task automatic figure(input string name, input int value);
     $display("logic: figure %s = %0d", name, value);
   endtask
 
   // monitors
   int  stage_cycles [4];
-  int  monitor_errors = 0;
   int  lock_falls = 0;
   real select_changed_ns = 0.0;
 
@@ -114,12 +120,10 @@ module pll_ctrl_tb;
       if (dut.recal === 1'b1) foreach (stage_cycles[index]) stage_cycles[index] = 0;
       else stage_cycles[dut.seq_state]++;
       if ($isunknown({reg_ack, band, tail, hold, cp_en, div_sel, div_req, swing_sel, lock, lol, cal_fail})) begin
-        monitor_errors++;
-        $display("logic: check %s fail an output is unknown at %0t", case_name, $realtime);
+        monitor_error($sformatf("an output is unknown at %0t", $realtime));
       end
       if (!model.band_valid) begin
-        monitor_errors++;
-        $display("logic: check %s fail band %b is not a thermometer code", case_name, band);
+        monitor_error($sformatf("band %b is not a thermometer code", band));
       end
     end
   end
@@ -129,9 +133,7 @@ module pll_ctrl_tb;
   always @(div_req) begin
     if (dut.logic_rst_n === 1'b1
         && $realtime - select_changed_ns < DIV_REQ_WAIT_CYCLES * 1000.0 / ref_mhz * 2.0 - 0.5) begin
-      monitor_errors++;
-      $display("logic: check %s fail div_req toggled %.2f ns after div_sel changed", case_name,
-               $realtime - select_changed_ns);
+      monitor_error($sformatf("div_req toggled %.2f ns after div_sel changed", $realtime - select_changed_ns));
     end
   end
 
@@ -172,7 +174,6 @@ module pll_ctrl_tb;
   endtask
 
   task automatic end_case();
-    check(monitor_errors == 0, $sformatf("%0d monitor errors", monitor_errors));
     case_count++;
     $display("logic: case %s %s", case_name, case_failures == 0 ? "pass" : "fail");
   endtask
