@@ -1,0 +1,204 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model_bench
+import oscillator
+import startup_bench
+from model.loop import Loop
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def blocks(**changes):
+    values = dict(curves={}, profile=0, profile_swings=np.ones(5), shape_check_pct=0.0, pump_v=np.array([0.3, 0.9]), up_a=np.array([120e-6, 130e-6]),
+                  down_a=np.array([128e-6, 124e-6]), overlap_s=150e-12, detector_delay_s=100e-12,
+                  filter=(6.5e3, 51.5e-12, 2.06e-12, 8.7e3, 0.5e-12), band_step=0.0075)
+    values.update(changes)
+    return model_bench.Blocks(**values)
+
+
+# band search over codes
+
+@pytest.mark.parametrize("first", [0, 1, 7, 15, 16])
+def test_band_search_finds_the_first_code_that_holds(first):
+    asked = []
+
+    def predicate(code):
+        asked.append(code)
+        return code >= first
+
+    assert model_bench.band_search(predicate) == first
+    assert len(asked) <= 5
+
+
+# tuning curves
+
+def test_locking_segments_keep_only_the_part_inside_the_range():
+    voltages = [0.3, 0.5, 0.7, 0.9]
+    frequencies = [6.20e9, 6.30e9, 6.36e9, 6.44e9]
+    segments = model_bench.locking_segments(voltages, frequencies)
+    assert [round(gain / 1e6) for gain, _ in segments] == [500, 300, 400]
+    assert segments[0][1] == pytest.approx((0.38, 0.5))
+    assert segments[2][1] == pytest.approx((0.7, 0.8))
+
+
+def test_a_curve_outside_the_range_gives_no_segment():
+    assert model_bench.locking_segments([0.3, 0.9], [6.5e9, 6.6e9]) == []
+
+
+def test_a_falling_or_garbled_curve_fails():
+    with pytest.raises(ValueError, match="does not rise"):
+        model_bench.locking_segments([0.3, 0.9], [6.4e9, 6.3e9])
+    with pytest.raises(ValueError):
+        model_bench.locking_segments([0.9, 0.3], [6.3e9, 6.4e9])
+    with pytest.raises(ValueError):
+        model_bench.locking_segments([0.3, 0.9], [6.3e9, np.nan])
+
+
+def test_band_step_takes_the_largest_step_in_either_order():
+    def curve(mid):
+        return (np.array([0.3, 0.6, 0.9]), np.array([mid * 0.98, mid, mid * 1.02]))
+
+    small_first = {4: curve(6.40e9), 5: curve(6.35e9), 6: curve(6.28e9)}
+    large_first = {4: curve(6.40e9), 5: curve(6.33e9), 6: curve(6.28e9)}
+    assert model_bench.band_step(small_first) == pytest.approx(6.35 / 6.28 - 1)
+    assert model_bench.band_step(large_first) == pytest.approx(6.40 / 6.33 - 1)
+    with pytest.raises(ValueError):
+        model_bench.band_step({4: curve(6.3e9), 5: curve(6.4e9)})
+
+
+def test_profile_band_is_the_one_locking_nearest_mid_window():
+    ends = {3: (6.38e9, 6.61e9), 5: (6.30e9, 6.52e9), 6: (6.26e9, 6.48e9), 9: (6.14e9, 6.35e9)}
+    assert model_bench.profile_band(ends) == 5
+    with pytest.raises(ValueError):
+        model_bench.profile_band({9: (6.14e9, 6.35e9)})
+
+
+def test_borrowed_curve_keeps_its_own_ends_and_the_profile_shape():
+    profile_v = [0.3, 0.45, 0.6, 0.75, 0.9]
+    profile_hz = np.array([6.30, 6.36, 6.41, 6.45, 6.48]) * 1e9
+    curve = model_bench.borrowed_curve(6.10e9, 6.19e9, profile_v, profile_hz)
+    assert curve[0] == pytest.approx(6.10e9)
+    assert curve[-1] == pytest.approx(6.19e9)
+    np.testing.assert_allclose(np.diff(curve) / np.diff(profile_hz), 0.5)
+    with pytest.raises(ValueError):
+        model_bench.borrowed_curve(6.1e9, 6.2e9, profile_v, profile_hz[::-1])
+
+
+# pump
+
+def test_pump_values_take_the_forcing_source_sign():
+    v = np.array([0.3, 0.6, 0.9])
+    _, up, down = model_bench.pump_values(v, [125e-6, 124e-6, 123e-6], v, [-127e-6, -126e-6, -125e-6])
+    assert up[0] == pytest.approx(125e-6)
+    assert down[-1] == pytest.approx(125e-6)
+
+
+def test_swapped_pump_currents_fail():
+    v = np.array([0.3, 0.9])
+    with pytest.raises(ValueError, match="wrong way"):
+        model_bench.pump_values(v, [-125e-6, -125e-6], v, [125e-6, 125e-6])
+    with pytest.raises(ValueError):
+        model_bench.pump_values(v, [125e-6, 125e-6], v[::-1], [-125e-6, -125e-6])
+
+
+# detector
+
+def square(t, rise, width, high=1.2):
+    wave = np.zeros_like(t)
+    for start in rise:
+        wave = np.where((t >= start) & (t < start + width), high, wave)
+    return wave
+
+
+def test_detector_timing_reads_overlap_and_delay():
+    t = np.arange(0, 16e-9, 1e-12)
+    period = 1 / model_bench.SLOW_REFERENCE_HZ
+    edges = 0.5 * period + period * np.arange(3)
+    reference = square(t, edges, period / 2)
+    up_bar = 1.2 - square(t, edges + 90e-12, 150e-12)
+    down = square(t, edges + 110e-12, 170e-12)
+    overlap, delay = model_bench.detector_timing(t, reference, up_bar, down, 1.2)
+    assert overlap == pytest.approx(160e-12, abs=2e-12)
+    assert delay == pytest.approx(90e-12, abs=2e-12)
+
+
+def test_detector_timing_fails_on_an_inverted_up():
+    t = np.arange(0, 16e-9, 1e-12)
+    period = 1 / model_bench.SLOW_REFERENCE_HZ
+    edges = 0.5 * period + period * np.arange(3)
+    reference = square(t, edges, period / 2)
+    up = square(t, edges + 90e-12, 150e-12)
+    down = square(t, edges + 110e-12, 170e-12)
+    with pytest.raises(ValueError):
+        model_bench.detector_timing(t, reference, up, down, 1.2)
+
+
+# loop cases
+
+def test_loop_at_adds_the_varactor_and_the_detector_delay():
+    loop = model_bench.loop_at(blocks(), 450e6, 0.6, 200e6)
+    assert loop.c3 == pytest.approx(0.5e-12 + model_bench.VARACTOR_F[0.6])
+    assert loop.delay == pytest.approx(2.5e-9 + 100e-12)
+    assert loop.icp == pytest.approx(0.5 * (125e-6 + 126e-6))
+
+
+def test_loop_figures_pick_the_worst_in_either_order():
+    def loop(kvco, c2):
+        return Loop(icp=125e-6, kvco=kvco, n=32, f_ref=200e6, r1=6.5e3, c1=51.5e-12, c2=c2, r3=8.7e3, c3=0.8e-12)
+
+    # 1.9 MHz and 57 deg, 3.9 MHz and 57 deg, 2.6 MHz and 43 deg
+    cases = [(3, 0.3, loop(300e6, 2.06e-12)), (5, 0.6, loop(600e6, 2.06e-12)), (7, 0.9, loop(450e6, 8e-12))]
+    for order in (cases, cases[::-1]):
+        (low, low_band, _), (high, high_band, _), (margin, margin_band, _) = model_bench.loop_figures(order)
+        assert (low_band, high_band, margin_band) == (3, 5, 7)
+        assert low < high
+
+
+def test_nominal_loop_takes_the_band_nearest_mid_window():
+    voltages = np.array([0.3, 0.5, 0.7, 0.9])
+    curves = {4: (voltages, np.array([6.30, 6.35, 6.41, 6.47]) * 1e9),
+              5: (voltages, np.array([6.26, 6.31, 6.37, 6.43]) * 1e9)}
+    band, vtune, loop = model_bench.nominal_loop(blocks(curves=curves))
+    assert band == 4
+    assert vtune == pytest.approx(0.5 + 0.2 * 5 / 6)
+    assert loop.kvco == pytest.approx(300e6)
+    assert loop.f_ref == pytest.approx(200e6)
+
+
+def test_every_locking_stretch_is_judged_at_both_ends():
+    voltages = np.array([0.3, 0.6, 0.9])
+    curves = {2: (voltages, np.array([6.30, 6.38, 6.46]) * 1e9)}
+    cases = model_bench.loops_where_locked(blocks(curves=curves))
+    assert [(band, round(vtune, 4)) for band, vtune, _ in cases] == [(2, 0.3), (2, 0.6), (2, 0.6), (2, 0.675)]
+
+
+def test_no_locking_band_fails():
+    curves = {2: (np.array([0.3, 0.9]), np.array([6.5e9, 6.6e9]))}
+    with pytest.raises(ValueError):
+        model_bench.loops_where_locked(blocks(curves=curves))
+
+
+# amplitude
+
+def test_amplitude_error_against_a_known_swing():
+    core = {"gm": 0.03, "current": 2e-3, "gm_critical": 0.0299, "divider": 0.5}
+    predicted, _ = model_bench.amplitude_error(core, 1.0)
+    _, error = model_bench.amplitude_error(core, predicted * 1.25)
+    assert error == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        model_bench.amplitude_error(core, 0.0)
+
+
+def test_core_deck_prints_currents_and_writes_the_divider():
+    text = (ROOT / "spice" / "vco.spice").read_text()
+    sides, ports = startup_bench.cores(text)
+    before = startup_bench.BAND, startup_bench.VTUNE_V
+    deck = model_bench.core_deck(6, 0.5, 1.2, sides, ports)
+    assert (startup_bench.BAND, startup_bench.VTUNE_V) == before
+    assert "print idside0 idside1" in deck
+    assert "alter vtuneset dc=0.5" in deck
+    assert deck.count("wrdata startup_") == len(startup_bench.SCALES)
+    assert all(f"vband{bit} band{bit} 0 {1.2 if bit < 6 else 0}" in deck for bit in range(oscillator.BANDS - 1))
