@@ -42,9 +42,9 @@ START_PHASES = 8
 ACQUISITION_CYCLES = 3000
 HOLD_CYCLES = 200
 
-# Varactor capacitance on vtune in the 6.4 GHz band, read at the typical corner by a 10 mV, 200 MHz
-# sine on vtune of the running oscillator. It is added to C3, because a running oscillator in every
-# filter run would need 3 ps steps.
+# Varactor capacitance on vtune in the 6.4 GHz band, the typical-corner figures that the pfdcp bench
+# also uses, added to C3 at every corner. Reading it at the corner needs the running oscillator at
+# 3 ps steps, which the CPU budget of this bench does not allow.
 VARACTOR_F = {0.3: 412e-15, 0.6: 321e-15, 0.9: 250e-15}
 
 
@@ -541,7 +541,10 @@ def main():
     band, vtune, loop = nominal_loop(blocks)
     cases = loops_where_locked(blocks)
     (low, low_band, low_v), (high, high_band, high_v), (margin, margin_band, margin_v) = loop_figures(cases)
-    sequencing, acquisition = lock_time(blocks, loop, recount=min(blocks.curves) == 0)
+    # The recount of code 0 is always counted, because the reference and the die decide where the
+    # search ends, and the acquisition runs on the locking case of least bandwidth.
+    slowest = min(cases, key=lambda case: bandwidth_3db(case[2]))[2]
+    sequencing, acquisition = lock_time(blocks, slowest, recount=True)
 
     voltages, frequencies = blocks.curves[blocks.profile]
     point = int(np.argmin(np.abs(voltages - crossing_voltage(voltages, frequencies, NOMINAL_HZ))))
@@ -589,6 +592,7 @@ def main():
     spicerun.figure("core_gm_critical_ms", core["gm_critical"] * 1e3)
     spicerun.figure("core_divider", core["divider"])
     spicerun.figure("swing_model_v", amplitude)
+    spicerun.figure("swing_large_signal_v", 4 * core["current"] / core["gm_critical"] / (1 - core["divider"]))
     spicerun.figure("swing_simulated_v", blocks.profile_swings[point])
     spicerun.figure("amplitude_error_pct", amplitude_miss)
 

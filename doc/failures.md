@@ -67,3 +67,19 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 **Pump enable dumped charge into vctrl.** cp_en pulled the pump's mirror gates off, and after enable the sink came back well before the 3.6 pF source gate did. The collapsed switch nodes then shared charge with vctrl on every pulse, and vctrl fell 95 mV in 40 ns. The enable now holds the detector in reset, so both pump currents keep flowing in the idle branch while the loop is open.
 
 **Preset phase error missed by 164 ps.** The reference's first edge was placed from a separate free run of the whole deck, but a reference toggling from time zero changed the time steps during the oscillator's start-up and moved its phase. The reference is held low until the preset edge, so the free run and the lock run are the same deck until then, and the first phase error is within 1 ps of the 50 ps aimed at.
+
+## Model
+
+**Least bandwidth under 2 MHz.** The model bench reads a least closed-loop bandwidth of 1.67 MHz at the typical corner (band 11 at 0.9 V) and 1.24 MHz at the slow corner (band 8 at 0.9 V), against 2 MHz. The fast corner reads 2.18 MHz. The greatest bandwidth is 2.83, 2.86 and 3.19 MHz, so the spread is 1.7 at the typical corner and 2.3 at the slow corner. The oscillator gain runs from 256 to 431 MHz/V at the typical corner and from 200 to 459 MHz/V at the slow corner over the bands and control voltages that lock, against the frequency plan's ±12 %, and the gain at the top of the window in the slowest locking band sets the least bandwidth. Still open. The attempts so far:
+
+| Attempt | Least bandwidth | Why it fell short |
+|---|---|---|
+| Gain from four points a band (0.3, 0.5, 0.7, 0.9 V), typical corner | 1.70 MHz | the gain in 0.7 to 0.9 V of band 10 is 261 MHz/V; this grid also took 288 s of CPU, over the bench's 4 minutes |
+| Gain from the window ends of every band and the five-point shape of the 6.4 GHz band, typical and slow corners | 1.67 and 1.24 MHz | the same gain spread; the shape borrowed from the 6.4 GHz band predicts the slowest band's mid-window frequency within 0.7 % of its span |
+| Pump current scaled in the model alone (the netlists unchanged), at the gain extremes of each corner | 1.65 times: 2.74, 2.00 and 3.56 MHz at tt, slow and fast, greatest 5.35 MHz at fast | the slow corner needs at least 1.65 times and the fast corner at most 1.55 times, so no pump current or R1 meets both rows at every corner while the gain spreads over 200 to 459 MHz/V |
+
+**Amplitude prediction 28 to 31 % low.** The class-C expansion gives a differential tank amplitude of 0.40 V at the typical corner (band 5, 0.6 V, tail code 31) against 0.58 V from the oscillator transient, and 0.48 V against 0.66 V at the slow corner. The cores run at a gm over drain current of about 15 /V, in moderate inversion, where the square law behind eq. 3.2 to 3.7 with beta taken from gm^2 / (2 I0) understates the current's large-signal swing. The ratio gm0^2 / gmc^2 is about 1.5, at the edge of cut-off, where the amplitude depends most steeply on beta. Still open; this is a stretch row.
+
+**Detector reset overlap of 460 to 650 ps.** The detector run of the model bench reads a reset overlap of 461 ps at the typical corner and 654 ps at the slow corner, against about 150 ps in the plan, with a delay of 271 and 372 ps from the reference pin to the up switch. The model counts both in the phase margin (the delay) and in the acquisition (the overlap), and neither moves a row today.
+
+**Acquisition model too slow with a matrix exponential per interval.** The first acquisition run took 26 s of CPU for 600 reference cycles, because each uneven interval between detector events needed its own matrix exponential. The propagation is a Taylor series on powers of the state matrix stored for each pump current, which gives the same phase errors at 1.5 s for eight runs of 1500 cycles.
