@@ -202,3 +202,16 @@ def test_core_deck_prints_currents_and_writes_the_divider():
     assert "alter vtuneset dc=0.5" in deck
     assert deck.count("wrdata startup_") == len(startup_bench.SCALES)
     assert all(f"vband{bit} band{bit} 0 {1.2 if bit < 6 else 0}" in deck for bit in range(oscillator.BANDS - 1))
+
+
+# lock time
+
+def test_lock_time_adds_the_recounted_sequence_and_a_longer_acquisition_for_a_larger_step():
+    loop = Loop(icp=125e-6, kvco=450e6, n=32, f_ref=200e6, r1=6.5e3, c1=51.5e-12, c2=2.06e-12, r3=8.7e3,
+                c3=0.8e-12)
+    small_sequence, small = model_bench.lock_time(blocks(band_step=0.002), loop, recount=True)
+    large_sequence, large = model_bench.lock_time(blocks(band_step=0.012), loop, recount=True)
+    # 32 + 5 x 12 + 5 x (8 + 96) cycles at 97.5 MHz
+    assert small_sequence == pytest.approx(612 / 97.5e6)
+    assert large_sequence == small_sequence
+    assert 0.2e-6 < small < large < 3e-6

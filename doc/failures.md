@@ -78,7 +78,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 | Gain from the window ends of every band and the five-point shape of the 6.4 GHz band, typical and slow corners | 1.67 and 1.24 MHz | the same gain spread; the shape borrowed from the 6.4 GHz band predicts the slowest band's mid-window frequency within 0.7 % of its span |
 | Pump current scaled in the model alone (the netlists unchanged), at the gain extremes of each corner | 1.65 times: 2.74, 2.00 and 3.56 MHz at tt, slow and fast, greatest 5.35 MHz at fast | the slow corner needs at least 1.65 times and the fast corner at most 1.55 times, so no pump current or R1 meets both rows at every corner while the gain spreads over 200 to 459 MHz/V |
 
-**Amplitude prediction 28 to 31 % low.** The class-C expansion gives a differential tank amplitude of 0.40 V at the typical corner (band 5, 0.6 V, tail code 31) against 0.58 V from the oscillator transient, and 0.48 V against 0.66 V at the slow corner. The cores run at a gm over drain current of about 15 /V, in moderate inversion, where the square law behind eq. 3.2 to 3.7 with beta taken from gm^2 / (2 I0) understates the current's large-signal swing. The ratio gm0^2 / gmc^2 is about 1.5, at the edge of cut-off, where the amplitude depends most steeply on beta. Still open; this is a stretch row.
+**Amplitude prediction 28 to 31 % low.** The class-C expansion gives a differential tank amplitude of 0.40 V at the typical corner (band 5, 0.6 V, tail code 31) against 0.58 V from the oscillator transient, and 0.48 V against 0.66 V at the slow corner. The cores run at a gm over drain current of about 15 /V, in moderate inversion, where the square law behind eq. 3.2 to 3.7 with beta taken from gm^2 / (2 I0) understates the current's large-signal swing. The ratio gm0^2 / gmc^2 is about 1.5, at the edge of cut-off, where the amplitude depends most steeply on beta. The large-signal limit of the same expansion, Vm = 2 I0 / gmc, gives 0.60 and 0.69 V, within 5 % of the transients, so the cores' current behaves more like narrow pulses than the square law allows. The printed figure stays on the full expansion. Still open; this is a stretch row.
 
 **Detector reset overlap of 460 to 650 ps.** The detector run of the model bench reads a reset overlap of 461 ps at the typical corner and 654 ps at the slow corner, against about 150 ps in the plan, with a delay of 271 and 372 ps from the reference pin to the up switch. The model counts both in the phase margin (the delay) and in the acquisition (the overlap), and neither moves a row today.
 

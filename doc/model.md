@@ -1,0 +1,57 @@
+# Phase-domain model
+
+The loop model is a linear phase-domain description of the charge-pump loop (model/loop.py) whose parameters are measured on the transistor blocks at each corner by the model bench (scripts/model_bench.py). The bench then evaluates the closed-loop bandwidth and phase margin at every band and control voltage where the loop locks, the lock time from reset release, and the oscillator amplitude from the class-C current expansion. Every figure it prints comes from the model, with block parameters from schematic simulation in ngspice.
+
+## Loop
+
+The open-loop gain is Icp / 2π · F(s) · 2π Kvco / s / N · exp(−s Td). F(s) is the transimpedance of the third-order filter from the pump to vtune, with the varactor's capacitance on vtune added to C3. Td is half a reference period for the detector's sampling plus the measured delay from the reference pin to the up switch. Icp is the mean of the up and down currents at the control voltage. The closed-loop −3 dB bandwidth is found on |N G / (1 + G)| and the phase margin at the open-loop crossover.
+
+A band is counted when its range over the control window (0.3 to 0.9 V) holds some of 6.24 to 6.40 GHz. Its tuning curve is cut into stretches between simulated control voltages, and each stretch whose frequencies meet 6.24 to 6.40 GHz gives a loop with the stretch's slope as Kvco, judged at both ends of its locking part. The three loop figures are the least and greatest bandwidth and the least phase margin over all those loops.
+
+## Block measurements
+
+| Quantity | Run | Notes |
+|---|---|---|
+| Holding bands | oscillator transients (oscillator.run_points) at 0.3 and 0.9 V, binary search on the code | about eight runs |
+| Tuning curves | every holding band at 0.3 and 0.9 V, the band nearest 6.4 GHz at mid window also at 0.45, 0.6 and 0.75 V | other bands take that band's shape scaled to their own ends |
+| Shape check | the slowest holding band at 0.6 V | printed as profile_check_pct, the miss as a share of the band's span |
+| Up and down currents | bias and cp at DC, switches held up or down, vctrl forced from 0.3 to 0.9 V | a current of the wrong sign fails |
+| Reset overlap and delay | bias, pfd, cp and lpf with reference and feedback in phase at 195 MHz, 50 ps edges through rppd | last whole cycle |
+| Filter values | AC current into vctrl of lpf, 1 kHz to 1 GHz | R1, C1, C2, R3 and C3 fitted to the impedance and to vtune / vctrl, a fit worse than 5 % fails |
+| Core gm, current, critical gm and divider | the start-up bench's AC deck at the 6.4 GHz band and tail code 31 | amplitude only |
+
+Every tuning curve is measured at tail code 31, the start-up code, and the varactor's capacitance on vtune is the typical-corner value at every corner.
+
+## Lock time
+
+The lock time is the sequencing time of the control logic plus the acquisition time of the loop. The sequencing counts are read from the logic package rtl/pll_ctrl_pkg.sv and timed at the slowest logic clock, 97.5 MHz.
+
+| Step | Cycles |
+|---|---|
+| start-up wait | START_WAIT_CYCLES |
+| amplitude calibration | AMP_STEPS × AMP_SETTLE_CYCLES |
+| band search | SEARCH_STEPS × (SEARCH_SETTLE_CYCLES + WINDOW_CYCLES) |
+| recount of code 0 | SEARCH_SETTLE_CYCLES + WINDOW_CYCLES |
+
+The recount is always included, because whether the search ends at code 0 depends on the reference and the die. The acquisition is a time-domain run of the loop of least bandwidth at a 195 MHz reference, with a tri-state phase-frequency detector that slips cycles, the measured reset overlap and the measured up and down currents. The filter and the feedback phase are propagated exactly between detector events. The loop starts at the hold voltage with the oscillator fast by the worst search residual, the largest band step S plus the count resolution 1/W, and the acquisition ends at the reference edge after which the phase error stays within 50 ps for at least 200 cycles. The worst of eight starting phases is taken.
+
+## Amplitude
+
+The amplitude follows the class-C current expansion of a square-law core (Doctoral thesis on the analysis and design of CMOS LC and crystal oscillators for communication systems, section 3.1, eq. 3.2 to 3.7, and section 4.3). The bench takes beta as gm² / (2 I0) from the core's operating point, the critical gm from the start-up bench's bilinear fit, and the source over gate ratio k of the C1 C2 divider from the AC run with the cores' gm removed. The gate-source amplitude Vm solves I_wc = gmc Vm and I_avg = I0, and the differential tank amplitude is 2 Vm / (1 − k). It is compared with the swing of the oscillator transient at the same band and control voltage.
+
+## Results
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| bandwidth_min_mhz | at least 2 | 1.67 | 1.24 | 2.18 |
+| bandwidth_max_mhz | at most 5 | 2.83 | 2.86 | 3.19 |
+| phase_margin_deg | at least 50 | 55.8 | 55.1 | 54.9 |
+| lock_time_us | at most 10 | 7.76 | 8.33 | 7.20 |
+| amplitude_error_pct (stretch) | at most 15 | 30.7 | 27.8 | 32.5 |
+| Kvco over the locking cases (MHz/V) | | 257 to 431 | 200 to 459 | 308 to 455 |
+| Reset overlap (ps) | | 461 | 654 | 338 |
+| CPU time of the bench (s) | | 196 | 174 | 189 |
+
+All figures are model figures on schematic block parameters, from `signoff sim signoff/pll.toml model --corner C`. The jitter row is not printed yet.
+
+The least bandwidth is missed at the typical and slow corners, because the gain of the oscillator over the locking bands and the window spreads more than the frequency plan allows. A pump current that lifts the slow corner's least bandwidth to 2 MHz takes the fast corner's greatest above 5 MHz in the model, so the filter alone can't close the row.
