@@ -55,7 +55,8 @@ class _Plant:
         self.factorials = np.cumprod(np.concatenate(([1.0], np.arange(1.0, TAYLOR_TERMS))))
 
     def step(self, current, interval):
-        # a Taylor series on stored powers, exact to rounding for steps of at most a period
+        # A Taylor series on stored powers replaces a matrix exponential for every uneven interval.
+        # Intervals never exceed a quarter period, where 18 terms reach rounding.
         if current not in self.powers:
             matrix = self.base.copy()
             matrix[:, self.one] += current * self.drive
@@ -75,8 +76,8 @@ def acquire(params, frequency_error, start_phase=0.0, overlap=0.0, up_current=No
 
     The loop starts with its filter discharged (every voltage at its start value), the oscillator off
     by frequency_error (Hz, at the oscillator) and a feedback edge start_phase reference periods
-    after the first reference edge. The detector starts idle half a period before that edge. Both flip-flops reset overlap seconds after the later edge, and the
-    pump currents default to loop.icp.
+    after the first reference edge. The detector starts idle half a period before that edge. Both
+    flip-flops reset overlap seconds after the later edge, and the pump currents default to loop.icp.
     """
     loop = as_loop(params)
     for name, value in (("frequency_error", frequency_error), ("start_phase", start_phase),
@@ -99,7 +100,7 @@ def acquire(params, frequency_error, start_phase=0.0, overlap=0.0, up_current=No
     state[plant.one] = 1.0
     state[plant.theta] = -start_phase
 
-    # the detector wakes half a period ahead of the first reference edge, so a leading feedback edge counts
+    # the detector wakes half a period before the first reference edge, so a leading feedback edge counts
     up = down = False
     reset_at = None
     now = -0.5

@@ -12,9 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def blocks(**changes):
-    values = dict(curves={}, profile=0, profile_swings=np.ones(5), shape_check_pct=0.0, pump_v=np.array([0.3, 0.9]), up_a=np.array([120e-6, 130e-6]),
-                  down_a=np.array([128e-6, 124e-6]), overlap_s=150e-12, detector_delay_s=100e-12,
-                  filter=(6.5e3, 51.5e-12, 2.06e-12, 8.7e3, 0.5e-12), band_step=0.0075)
+    values = dict(curves={}, profile=0, profile_swings=np.ones(5), shape_check_pct=0.0,
+                  pump_v=np.array([0.3, 0.9]), up_a=np.array([120e-6, 130e-6]), down_a=np.array([128e-6, 124e-6]),
+                  overlap_s=150e-12, detector_delay_s=100e-12, filter=(6.5e3, 51.5e-12, 2.06e-12, 8.7e3, 0.5e-12),
+                  band_step=0.0075)
     values.update(changes)
     return model_bench.Blocks(**values)
 
