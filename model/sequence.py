@@ -8,19 +8,22 @@ NAMES = ("START_WAIT_CYCLES", "AMP_STEPS", "AMP_SETTLE_CYCLES", "TAIL_MARGIN_COD
          "DIV_REQ_WAIT_CYCLES", "WATCHDOG_CYCLES")
 
 LOCALPARAM = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;\s*(//.*)?$")
+DECLARED = re.compile(r"^\s*localparam\b[^=]*?(\w+)\s*=")
 
 
 def read_package(path, names=NAMES):
     """{name: value} of the localparam int lines of a SystemVerilog package.
 
-    Every name asked for must be given exactly once, and a localparam line of any other form fails.
+    Every name asked for must be given exactly once, on a line of the form 'localparam int NAME = VALUE;'.
+    Other parameters of the package are left alone.
     """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} does not exist")
     found = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if not re.match(r"^\s*localparam\b", line):
+        declared = DECLARED.match(line)
+        if not declared or declared.group(1) not in names:
             continue
         match = LOCALPARAM.match(line)
         if not match:

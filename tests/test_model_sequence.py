@@ -55,6 +55,13 @@ def test_a_garbled_line_fails(tmp_path, line):
         read_package(path)
 
 
+def test_other_parameters_of_the_package_are_left_alone(tmp_path):
+    path = tmp_path / "pkg.sv"
+    path.write_text(CASE.read_text().replace("endpackage", "  localparam logic [3:0] MID_CODE = 4'd8;\n"
+                                                          "  localparam int COUNT_BITS = $clog2(WINDOW_CYCLES_LONG + 1);\nendpackage"))
+    assert read_package(path)["WINDOW_CYCLES"] == 40
+
+
 def test_a_name_given_twice_fails(tmp_path):
     path = tmp_path / "pkg.sv"
     path.write_text(CASE.read_text().replace("endpackage", "  localparam int AMP_STEPS = 9;\nendpackage"))
