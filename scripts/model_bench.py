@@ -140,8 +140,9 @@ def tuning_curves(bands, known):
     """{band: (control voltages, frequencies)}, the profile band, its swings and the check of the
     borrowed shape (% of the band's span).
 
-    The window ends of every band and the inner points of one profile band are simulated. The
-    slowest band gets one more run at mid window, which checks the borrowed shape.
+    The window ends of every band and the inner points of one profile band are simulated. One more
+    run at mid window, on the slowest band or on the fastest when the slowest is the profile band,
+    checks the borrowed shape.
     """
     low_v, high_v = oscillator.WINDOW_V
     run_missing([(band, vtune) for band in bands for vtune in (low_v, high_v)], known, "ends")
@@ -596,7 +597,7 @@ def main():
     spicerun.figure("swing_simulated_v", blocks.profile_swings[point])
     spicerun.figure("amplitude_error_pct", amplitude_miss)
 
-    # jitter_ps joins here from the noise model's jitter_by_source(loop) on this nominal loop
+    # jitter_ps goes here, from noise_sources.jitter_by_source(loop) on the nominal loop
 
 
 if __name__ == "__main__":
