@@ -50,8 +50,8 @@ The amplitude follows the class-C current expansion of a square-law core (Doctor
 | amplitude_error_pct (stretch) | at most 15 | 30.7 | 27.8 | 32.5 |
 | Kvco over the locking cases (MHz/V) | | 257 to 431 | 200 to 459 | 308 to 455 |
 | Reset overlap (ps) | | 461 | 654 | 338 |
-| CPU time of the bench (s) | | 196 | 174 | 189 |
+| CPU time of the bench (s) | | 162 to 196 | 141 to 177 | 166 to 199 |
 
-All figures are model figures on schematic block parameters, from `signoff sim signoff/pll.toml model --corner C`. The jitter row is not printed yet.
+All figures are model figures on schematic block parameters, from `signoff sim signoff/pll.toml model --corner C`, and they were the same in every repeated run. The CPU time is the range over those runs on a shared machine. The jitter row is not printed yet.
 
 The least bandwidth is missed at the typical and slow corners, because the gain of the oscillator over the locking bands and the window spreads more than the frequency plan allows. A pump current that lifts the slow corner's least bandwidth to 2 MHz takes the fast corner's greatest above 5 MHz in the model, so the filter alone can't close the row.
