@@ -17,19 +17,23 @@ from model import noise  # noqa: E402
 from model.loop import Loop, as_loop  # noqa: E402
 
 CARRIER_HZ = 6.4e9
-BOLTZMANN = 1.380649e-23
 
 # injection and kick transient
+# 100 steps a cycle moved the gains by 1 to 8 % at twice the CPU time
 STEPS_PER_CYCLE = 50
-SETTLE_S = 2.0e-9
+SETTLE_S = 6.0e-9
 KICKS = 24
 KICK_SPACING_CYCLES = 6
 KICK_WIDTH_S = 8e-12
 KICK_CHARGE_C = 5e-15
-MASK_CYCLES = 3
-TREND_ORDER = 3
+MASK_CYCLES = 4
+
+# a lower order leaves the amplitude's slow settling in the fit, and a higher one absorbs the 100 MHz tone
+TREND_ORDER = 6
 
 # (name, node, carrier side, offset in Hz, amplitude in A); side 0 is a tone at the offset itself
+# The tones sit 100 to 300 MHz out so that a 25 ns record separates them. The phase they cause falls as
+# 1 / offset, so each gain is kept as gain times offset and carried to the band at that slope.
 TONES = [
     ("source_upper", "source", +1, 100e6, 5e-6),
     ("source_lower", "source", -1, 150e6, 5e-6),
@@ -372,6 +376,8 @@ OPEN_FARAD = 1e-18
 
 # each path in signal order, as (instance, cell, nodes); the last node's last rising edge anchors it
 REFERENCE_PATH = [("xpfd", "pfd", ["refa", "refc"])]
+UP_PATH = [("xpfd", "pfd", ["upn", "upq", "upi", "up"])]
+DOWN_PATH = [("xpfd", "pfd", ["dnn", "dnq", "dni", "dn"])]
 DIVIDER_PATH = [
     ("xdiv", "div2_cml", ["gn", "an", "bn", "cn", "clk_div2"]),
     ("xtspc", "div_tspc", ["qb1", "q1", "qb2", "q2", "qb3", "q3", "qb4", "fb4", "fbn", "fb"]),
@@ -570,7 +576,7 @@ def pump_deck(vdd, vctrl):
 
 
 def edge_noise(amplitude):
-    """Timing noise per edge of the reference buffer and of the feedback path, and the pump's on time."""
+    """Timing noise per edge of the reference buffer, detector and feedback path, and the pump's on time."""
     vdd = spicerun.corner()["vdd"]
     netlist = spicerun.environment_path("SIGNOFF_NETLIST").read_text()
     nets = block_nets(netlist)
@@ -581,9 +587,11 @@ def edge_noise(amplitude):
     t = table["time"]
     waves = {net: table[f"v({net})"] for net in nets}
 
+    # the detector's share is the leading edges of its two pulses, whose difference sets the pump charge
     paths = {"reference_buffer": path_crossings(t, waves, REFERENCE_PATH),
-             "dividers": path_crossings(t, waves, DIVIDER_PATH)}
-    crossings = paths["reference_buffer"] + paths["dividers"]
+             "dividers": path_crossings(t, waves, DIVIDER_PATH),
+             "detector": path_crossings(t, waves, UP_PATH) + path_crossings(t, waves, DOWN_PATH)}
+    crossings = [crossing for found in paths.values() for crossing in found]
     deck, count = switching_noise_deck(vdd, nets, crossings, t, waves)
     clear_noise(count)
     spicerun.run("switching", deck, title="noise at the switching points")
@@ -646,6 +654,7 @@ def budget(loop, setting=None):
         "r1": noise.shaped(noise.resistor_density(loop.r1, corner["temp"]), from_r1 * tune),
         "r3": noise.shaped(noise.resistor_density(loop.r3, corner["temp"]), from_r3 * tune),
         "dividers": noise.shaped(noise.edge_phase_density(sigma["dividers"], loop.f_ref, f), reference),
+        "detector": noise.shaped(noise.edge_phase_density(sigma["detector"], loop.f_ref, f), reference),
         "reference_buffer": noise.shaped(noise.edge_phase_density(sigma["reference_buffer"], loop.f_ref, f),
                                          reference),
     }
@@ -671,6 +680,7 @@ def budget(loop, setting=None):
         "reset_overlap_ps": on_time * 1e12,
         "reference_edge_fs": sigma["reference_buffer"] * 1e15,
         "divider_edge_fs": sigma["dividers"] * 1e15,
+        "detector_edge_fs": sigma["detector"] * 1e15,
         "kick_fit_residual_fs": oscillator_part["residual_s"] * 1e15,
         "by_net_fs": {net: value * 1e15 for net, value in by_net.items()},
         "free_running": free_running, "isf_free_running": isf_free,

@@ -67,3 +67,17 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 **Pump enable dumped charge into vctrl.** cp_en pulled the pump's mirror gates off, and after enable the sink came back well before the 3.6 pF source gate did. The collapsed switch nodes then shared charge with vctrl on every pulse, and vctrl fell 95 mV in 40 ns. The enable now holds the detector in reset, so both pump currents keep flowing in the idle branch while the loop is open.
 
 **Preset phase error missed by 164 ps.** The reference's first edge was placed from a separate free run of the whole deck, but a reference toggling from time zero changed the time steps during the oscillator's start-up and moved its phase. The reference is held low until the preset edge, so the free run and the lock run are the same deck until then, and the first phase error is within 1 ps of the 50 ps aimed at.
+
+## Noise
+
+**No noise analysis on the oscillator deck.** The oscillator's shared circuit carries a .save list for its transients, and with it ngspice ran no .noise at all ("no data saved for Noise analysis"). The noise deck drops the .save lines.
+
+**Tone gains differ above and below the carrier.** At the slow corner the source-node tone 100 MHz above the carrier gave 5.8e10 rad Hz/A and the one 150 MHz below gave 8.1e10, and the tank tones 2.0e11 and 3.8e11. At these offsets some amplitude modulation is left, and the varactor and device capacitances convert it to phase with opposite signs on the two sides. The two sides are combined as a power mean, which is within 3 % of what the kick sensitivity predicts (c1 / 4 pi) at the slow corner.
+
+**Low-order phase trend.** The amplitude still settles by about 1 % per ns after 2 ns and the carrier drifts with it. With a third-order trend and three cycles left out after each kick, the fit left 1.7 fs of residual timing at the slow corner and 10.7 fs at the fast corner, where the kick sensitivity's first harmonic moved from 5.8e10 to 9.2e10 rad Hz/A (as c1 / 4 pi) between third and sixth order. A sixth-order trend with four cycles left out leaves 0.65 fs at the slow corner. An eighth-order trend starts to absorb the 100 MHz tone (its gain rose by 35 %), so the order is kept at six.
+
+**Amplitude still settling at the typical corner.** After 2 ns the tank swing at the typical corner was still falling from 0.65 to 0.51 V, which it reaches at about 8 ns, and even the sixth-order trend left 4.1 fs of residual timing there. The tones and kicks now start after 6 ns.
+
+**Time step of the injection transient.** With the sixth-order trend, 100 steps a cycle moved the source-node tone gain by 1 % and the kick sensitivity's first harmonic by 8 % against 50 steps, for twice the CPU time. The transient stays at 50 steps a cycle to keep the noise runs within 4 CPU minutes at the slow corner.
+
+**Wide detector pulses set the pump's share.** The pump's noise flows only while its currents are switched to vctrl. With reference and feedback in phase, the edge deck reads up and down pulses of 542 and 651 ps at the slow corner, three times the reset overlap of about 200 ps that the architecture allows, so the pump is the largest source (0.28 ps at slow). The pump's white noise density is proportional to the pulse width and its flicker to the square of it, so the pump figure falls once the overlap is cut.
