@@ -1,6 +1,8 @@
 """Phase noise of the loop by source, shaped by the loop and integrated into rms jitter.
 
-Every spectral density is one-sided. Phase densities are in rad^2/Hz at the output carrier.
+Every spectral density is one-sided. Phase densities are in rad^2/Hz at the output carrier. Sections
+and equations are those of the Doctoral thesis on the analysis and design of CMOS LC and crystal
+oscillators for communication systems.
 """
 
 import numpy as np
@@ -26,10 +28,10 @@ def _density(values, f, name):
     return values
 
 
-# integration, thesis section 2.8
+# integration, section 2.8
 
 def rms_phase(density, f):
-    """Square root of the integrated phase density, eq. 2.74 (rad)."""
+    """Square root of the integrated phase density, as eq. 2.74 (rad)."""
     f = np.asarray(f, dtype=float)
     if f.ndim != 1 or f.size < 2 or np.any(np.diff(f) <= 0):
         raise ValueError("offsets must be increasing, at least two")
@@ -57,7 +59,7 @@ def combine(jitters):
     return float(np.sqrt(np.sum(values ** 2)))
 
 
-# oscillator, thesis sections 3.2 and 3.3
+# oscillator, sections 3.2 and 3.3
 
 def sideband_transimpedance(phase_amplitude, current, carrier_amplitude):
     """Sideband voltage per injected current (ohm), from the phase modulation the tone produces."""
