@@ -260,7 +260,7 @@ def device_noise_deck(netlist_text, vdd, points, tail_gate, tail_drain, band, vt
         raise ValueError(f"the core device is connected as {nodes}, not as a drain at vdd and a gate at tankp")
     lines = [f"vcored cored 0 {vdd}", "vcoreg coreg 0 0", *held_node("cores", "cores", 0.0),
              f"xcore cored coreg cores 0 {core}", "",
-             f"vtailg tailg 0 {tail_gate:.6f}", *held_node("tails", "tails", tail_drain)]
+             f"vtailg tailg 0 dc {tail_gate:.6f} ac 1", *held_node("tails", "tails", tail_drain)]
     for bit in range(5):
         _, tail = subckt_device(netlist_text, "vco", f"xt{bit}p")
         lines.append(f"xtail{bit} tails tailg 0 0 {tail}")
@@ -276,6 +276,10 @@ def device_noise_deck(netlist_text, vdd, points, tail_gate, tail_drain, band, vt
     codes = [f"alter vband{bit} dc={vdd if bit < band else 0}" for bit in range(oscillator.BANDS - 1)]
     codes += [f"alter vtail{bit} dc=0" for bit in range(5)]
     runs.append(("v(tankp,tankn)", "itank", codes + [f"alter vtuneset dc={vtune:.4f}"]))
+
+    # the tail's gain from its gate, and the gate line's own noise with the tail on
+    runs.append(("v(tails)", "vtailg", []))
+    runs.append(("v(xvco.g4)", "itank", [f"alter vtail{bit} dc={vdd}" for bit in range(5)]))
     return "\n".join(lines + noise_runs(runs)), len(runs)
 
 
@@ -325,7 +329,7 @@ def oscillator_noise(f, setting=None):
     clear_noise(count)
     spicerun.run("device_noise", deck, title="oscillator device noise")
     spectra = read_noise(count, "oscillator device noise")
-    core, tail, tank = spectra[:-2], spectra[-2], spectra[-1]
+    core, tail, tank, tail_gain, gate_line = spectra[:-4], spectra[-4], spectra[-3], spectra[-2], spectra[-1]
 
     carrier = fit.carrier_hz
     core_white = np.array([density_at(frequency, density, carrier) for frequency, density, _ in core])
@@ -344,6 +348,13 @@ def oscillator_noise(f, setting=None):
         "tank": noise.injection_psd(f, [gains["tank_upper"], gains["tank_lower"]], tank_white),
     }
 
+    # The reference mirror's noise reaches both tails alike. Its components beside the carrier cancel
+    # between the two sides, and its low-frequency part moves both at once, so the low tone's gain doubles.
+    transconductance = np.sqrt(density_at(tail_gain[0], tail_gain[2] / tail_gain[1], 1e6)
+                               / density_at(tail[0], tail[2] / tail[1], 1e6))
+    mirror = transconductance ** 2 * np.exp(np.interp(np.log(f), np.log(gate_line[0]), np.log(gate_line[2])))
+    by_part["mirror"] = noise.injection_psd(f, [], 0.0, mirror, 2 * gains["source_low"])
+
     # impulse sensitivity at the same phases as the device points
     phases = 2 * np.pi * np.arange(CYCLE_POINTS) / CYCLE_POINTS
     order = np.argsort(fit.kick_phases)
@@ -356,6 +367,7 @@ def oscillator_noise(f, setting=None):
                                   np.broadcast_to(tail_flicker, (CYCLE_POINTS, f.size))),
     }
     c0_half, c1 = noise.isf_harmonics(sensitivity, fit.kick_phases)
+    isf["mirror"] = (2 * c0_half) ** 2 * mirror / (2 * np.pi * f) ** 2
     return {
         "band": band, "vtune": vtune, "carrier_hz": carrier, "amplitude_v": fit.amplitude_v,
         "gains": gains, "tones": fit.tones, "isf_c0_half": c0_half, "isf_c1": c1,
@@ -661,9 +673,10 @@ def budget(loop, setting=None):
     jitters = {name: noise.rms_jitter(density, f, loop.n * loop.f_ref) for name, density in densities.items()}
 
     # cross-checks: the impulse sensitivity in place of the source node's tones, and the filter's own .noise
-    isf_free = oscillator_part["isf"]["core"] + oscillator_part["isf"]["tail"] + oscillator_part["by_part"]["tank"]
-    source_tones = oscillator_part["by_part"]["core"] + oscillator_part["by_part"]["tail"]
-    source_isf = oscillator_part["isf"]["core"] + oscillator_part["isf"]["tail"]
+    source_parts = ("core", "tail", "mirror")
+    source_tones = sum(oscillator_part["by_part"][part] for part in source_parts)
+    source_isf = sum(oscillator_part["isf"][part] for part in source_parts)
+    isf_free = source_isf + oscillator_part["by_part"]["tank"]
     at_1mhz = np.searchsorted(f, 1e6)
     filter_model = (noise.resistor_density(loop.r1, corner["temp"]) * np.abs(from_r1) ** 2
                     + noise.resistor_density(loop.r3, corner["temp"]) * np.abs(from_r3) ** 2)
@@ -675,6 +688,8 @@ def budget(loop, setting=None):
                                               loop.n * loop.f_ref) * 1e12,
         "isf_agreement_db": 10 * np.log10(source_isf[at_1mhz] / source_tones[at_1mhz]),
         "tone_isf_ratio": predicted / measured,
+        "low_tone_isf_ratio": (abs(oscillator_part["isf_c0_half"]) / (2 * np.pi)
+                               / oscillator_part["gains"]["source_low"]),
         "free_running_1mhz_dbc": float(noise.ssb_dbc(free_running[at_1mhz])),
         "filter_check_db": 10 * np.log10(tune_density[at_1mhz] / filter_model[at_1mhz]),
         "reset_overlap_ps": on_time * 1e12,
@@ -685,6 +700,9 @@ def budget(loop, setting=None):
         "by_net_fs": {net: value * 1e15 for net, value in by_net.items()},
         "free_running": free_running, "isf_free_running": isf_free,
     }
+    for part, density in oscillator_part["by_part"].items():
+        shaped_part = noise.shaped(density, noise.oscillator_transfer(loop, f))
+        details[f"oscillator_{part}_ps"] = noise.rms_jitter(shaped_part, f, loop.n * loop.f_ref) * 1e12
     total = noise.combine(jitters.values())
     return Budget(f, densities, jitters, total, oscillator_part, details)
 
