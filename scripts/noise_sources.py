@@ -1,5 +1,6 @@
 """Noise sources of the loop from ngspice, and their rms jitter at the output through the loop model."""
 
+import re
 import resource
 import sys
 from dataclasses import dataclass
@@ -41,6 +42,11 @@ TONES = [
     ("tank_upper", "tank", +1, 250e6, 2e-6),
     ("tank_lower", "tank", -1, 300e6, 2e-6),
 ]
+
+# the swing settles for several ns, and the frequency step between codes holds within 5 % after 4 ns
+PUSH_CODES = (31, 30)
+PUSH_STOP_S = 8e-9
+PUSH_WINDOW_S = 2e-9
 
 # operating points over one cycle for the core's noise
 CYCLE_POINTS = 12
@@ -235,6 +241,30 @@ def oscillator_deck(band, vtune, vdd, tail=31, steps=STEPS_PER_CYCLE):
     return "\n".join(lines), kicks + KICK_WIDTH_S / 2, stop
 
 
+def pushing(band, vtune, vdd):
+    """Settled frequency change (Hz) from tail code 30 to 31 at the 6.4 GHz setting."""
+    step = 1 / (CARRIER_HZ * STEPS_PER_CYCLE)
+    lines = list(oscillator.circuit(vdd))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"alter vband{bit} dc={vdd if bit < band else 0}" for bit in range(oscillator.BANDS - 1)]
+    lines.append(f"alter vtuneset dc={vtune:.4f}")
+    for index, tail in enumerate(PUSH_CODES):
+        lines += [f"alter vtail{bit} dc={vdd if tail >> bit & 1 else 0}" for bit in range(5)]
+        lines += [f"tran {step:.6e} {PUSH_STOP_S:.6e} 0 {step:.6e}", f"wrdata push_{index}.txt v(tankp) v(tankn)"]
+    lines.append(".endc")
+    where = spicerun.folder()
+    for index in range(len(PUSH_CODES)):
+        (where / f"push_{index}.txt").unlink(missing_ok=True)
+    spicerun.run("pushing", "\n".join(lines), title="oscillator pushing by one tail code")
+    found = []
+    for index in range(len(PUSH_CODES)):
+        table = spicerun.read_table(where / f"push_{index}.txt", ["v(tankp)", "v(tankn)"])
+        difference = table["v(tankp)"] - table["v(tankn)"]
+        found.append(oscillator.swing_and_frequency(table["time"], difference, PUSH_STOP_S - PUSH_WINDOW_S,
+                                                    PUSH_STOP_S)[1])
+    return abs(found[0] - found[1])
+
+
 def cycle_points(t, difference, values, edges, before, count=CYCLE_POINTS):
     """Each named waveform at count points spread over the last whole cycle before a time.
 
@@ -280,7 +310,9 @@ def device_noise_deck(netlist_text, vdd, points, tail_gate, tail_drain, band, vt
     # the tail's gain from its gate, and the gate line's own noise with the tail on
     runs.append(("v(tails)", "vtailg", []))
     runs.append(("v(xvco.g4)", "itank", [f"alter vtail{bit} dc={vdd}" for bit in range(5)]))
-    return "\n".join(lines + noise_runs(runs)), len(runs)
+    control = noise_runs(runs)
+    control[4:4] = ["op", "let unit = @n.xtail0.nsg13_lv_nmos[ids]", "echo tail_unit_current = $&unit"]
+    return "\n".join(lines + control), len(runs)
 
 
 def density_at(frequency, spectrum, at):
@@ -327,7 +359,12 @@ def oscillator_noise(f, setting=None):
     netlist = spicerun.environment_path("SIGNOFF_NETLIST").read_text()
     deck, count = device_noise_deck(netlist, vdd, points, tail_gate, tail_drain, band, vtune)
     clear_noise(count)
-    spicerun.run("device_noise", deck, title="oscillator device noise")
+    log = spicerun.run("device_noise", deck, title="oscillator device noise")
+    found = re.search(r"^tail_unit_current = (\S+)", log, re.M)
+    if not found:
+        raise spicerun.SimulationError("the device noise deck printed no tail unit current")
+    unit_current = float(found.group(1))
+    push = pushing(band, vtune, vdd) / unit_current
     spectra = read_noise(count, "oscillator device noise")
     core, tail, tank, tail_gain, gate_line = spectra[:-4], spectra[-4], spectra[-3], spectra[-2], spectra[-1]
 
@@ -348,12 +385,14 @@ def oscillator_noise(f, setting=None):
         "tank": noise.injection_psd(f, [gains["tank_upper"], gains["tank_lower"]], tank_white),
     }
 
-    # The reference mirror's noise reaches both tails alike. Its components beside the carrier cancel
-    # between the two sides, and its low-frequency part moves both at once, so the low tone's gain doubles.
+    # The reference mirror's noise reaches both tails alike, so its components beside the carrier cancel
+    # between the two sides. Its low-frequency part acts through the settled pushing of one tail code,
+    # because the 200 MHz tone and the kicks see only the first nanoseconds and gave 2 to 5 times more
+    # than the settled oscillator at the slow corner.
     transconductance = np.sqrt(density_at(tail_gain[0], tail_gain[2] / tail_gain[1], 1e6)
                                / density_at(tail[0], tail[2] / tail[1], 1e6))
     mirror = transconductance ** 2 * np.exp(np.interp(np.log(f), np.log(gate_line[0]), np.log(gate_line[2])))
-    by_part["mirror"] = noise.injection_psd(f, [], 0.0, mirror, 2 * gains["source_low"])
+    by_part["mirror"] = noise.injection_psd(f, [], 0.0, mirror, push)
 
     # impulse sensitivity at the same phases as the device points
     phases = 2 * np.pi * np.arange(CYCLE_POINTS) / CYCLE_POINTS
@@ -370,7 +409,7 @@ def oscillator_noise(f, setting=None):
     isf["mirror"] = (2 * c0_half) ** 2 * mirror / (2 * np.pi * f) ** 2
     return {
         "band": band, "vtune": vtune, "carrier_hz": carrier, "amplitude_v": fit.amplitude_v,
-        "gains": gains, "tones": fit.tones, "isf_c0_half": c0_half, "isf_c1": c1,
+        "gains": gains, "tones": fit.tones, "isf_c0_half": c0_half, "isf_c1": c1, "pushing": push,
         "sensitivity": sensitivity, "kick_phases": fit.kick_phases, "residual_s": fit.residual_s,
         "core_white": core_white, "tail_white": tail_white, "tank_white": tank_white,
         "by_part": by_part, "isf": isf,
@@ -690,6 +729,8 @@ def budget(loop, setting=None):
         "tone_isf_ratio": predicted / measured,
         "low_tone_isf_ratio": (abs(oscillator_part["isf_c0_half"]) / (2 * np.pi)
                                / oscillator_part["gains"]["source_low"]),
+        "pushing_mhz_per_ma": oscillator_part["pushing"] * 1e-9,
+        "low_tone_pushing_ratio": 2 * oscillator_part["gains"]["source_low"] / oscillator_part["pushing"],
         "free_running_1mhz_dbc": float(noise.ssb_dbc(free_running[at_1mhz])),
         "filter_check_db": 10 * np.log10(tune_density[at_1mhz] / filter_model[at_1mhz]),
         "reset_overlap_ps": on_time * 1e12,

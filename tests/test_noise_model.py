@@ -146,3 +146,12 @@ def test_isf_weights_noise_by_where_it_falls_in_the_cycle():
 def test_sideband_transimpedance_of_a_known_tone():
     # a phase modulation of 2 mrad on 0.6 V carries 0.6 mV sidebands, here from 1 uA
     assert noise.sideband_transimpedance(2e-3, 1e-6, 0.6) == pytest.approx(600.0)
+
+
+def test_a_common_source_on_both_cores_doubles_the_low_tone_gain():
+    # the same current at both source nodes moves the phase twice as far, four times the density
+    f = np.array([1e6, 1e7])
+    one_side = noise.injection_psd(f, [], 0.0, np.full(2, 1e-19), 3e10)
+    both_sides = noise.injection_psd(f, [], 0.0, np.full(2, 1e-19), 2 * 3e10)
+    np.testing.assert_allclose(one_side, (3e10 / f) ** 2 * 1e-19)
+    np.testing.assert_allclose(both_sides, 4 * one_side)
