@@ -81,3 +81,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 **Time step of the injection transient.** With the sixth-order trend, 100 steps a cycle moved the source-node tone gain by 1 % and the kick sensitivity's first harmonic by 8 % against 50 steps, for twice the CPU time. The transient stays at 50 steps a cycle to keep the noise runs within 4 CPU minutes at the slow corner.
 
 **Wide detector pulses set the pump's share.** The pump's noise flows only while its currents are switched to vctrl. With reference and feedback in phase, the edge deck reads up and down pulses of 542 and 651 ps at the slow corner, three times the reset overlap of about 200 ps that the architecture allows, so the pump is the largest source (0.28 ps at slow). The pump's white noise density is proportional to the pulse width and its flicker to the square of it, so the pump figure falls once the overlap is cut.
+
+**The tail's reference mirror dominates the oscillator.** The tail gate line (xrr and xcr in vco) filters the reference mirror's noise only above about 150 MHz, with the tail's own gate capacitance. At the slow corner the gate line carries 41 nV/rtHz at 1 MHz, mostly flicker, which the tail's 19 mS turns into 0.78 nA/rtHz on each source node, twenty times the tail's own channel noise. It reaches both cores alike, so it moves the phase only through the low-frequency sensitivity. Taken through the 200 MHz tone's gain, it gave 1.17 ps of the oscillator's 1.18 ps at the slow corner, 1.33 ps at the typical and 2.08 ps at the fast corner, which would miss the stretch row and leave little of the 1.5 ps. Still open in the oscillator; a gate-line filter corner well below 1 MHz would take most of it out.
+
+**Low-frequency sensitivity depends on how it is read.** The source node's low-frequency gain from the 200 MHz tone was 2.3 times (slow) to 17 times (fast) what the kicks' mean sensitivity (c0) predicts, while the two agree within 20 % beside the carrier. A settled run at tail codes 31 and 30 moves the slow-corner frequency by 1.0 MHz for one 80 uA unit on each side (12.8 MHz/mA), a quarter of what the tone predicts for both sides together and half of what the kicks predict. Both short readings miss the swing's slow settling, which pulls the frequency back. The mirror's share is therefore taken from the settled pushing, which holds for offsets below the settling's own bandwidth of a few tens of MHz.
+
