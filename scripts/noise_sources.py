@@ -387,8 +387,8 @@ def oscillator_noise(f, setting=None):
 
     # The reference mirror's noise reaches both tails alike, so its components beside the carrier cancel
     # between the two sides. Its low-frequency part acts through the settled pushing of one tail code,
-    # because the 200 MHz tone and the kicks see only the first nanoseconds and gave 2 to 5 times more
-    # than the settled oscillator at the slow corner.
+    # because the 200 MHz tone and the kicks see only the first nanoseconds of the swing's settling and
+    # gave 2.7 to 4.8 and 0.24 to 2 times the settled figure over the corners.
     transconductance = np.sqrt(density_at(tail_gain[0], tail_gain[2] / tail_gain[1], 1e6)
                                / density_at(tail[0], tail[2] / tail[1], 1e6))
     mirror = transconductance ** 2 * np.exp(np.interp(np.log(f), np.log(gate_line[0]), np.log(gate_line[2])))
