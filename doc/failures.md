@@ -72,7 +72,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **No noise analysis on the oscillator deck.** The oscillator's shared circuit carries a .save list for its transients, and with it ngspice ran no .noise at all ("no data saved for Noise analysis"). The noise deck drops the .save lines.
 
-**Tone gains differ above and below the carrier.** At the slow corner the source-node tone 100 MHz above the carrier gave 5.8e10 rad Hz/A and the one 150 MHz below gave 8.1e10, and the tank tones 2.0e11 and 3.8e11. At these offsets some amplitude modulation is left, and the varactor and device capacitances convert it to phase with opposite signs on the two sides. The two sides are combined as a power mean, which is within 3 % of what the kick sensitivity predicts (c1 / 4 pi) at the slow corner.
+**Tone gains differ above and below the carrier.** At the slow corner the source-node tone 100 MHz above the carrier gave 5.8e10 rad Hz/A and the one 150 MHz below gave 8.1e10, and the tank tones 2.0e11 and 3.8e11. At these offsets some amplitude modulation is left, and the varactor and device capacitances convert it to phase with opposite signs on the two sides. The two sides are combined as a power mean, which the kick sensitivity predicts (as c1 / 4 pi) to within 18 % at every corner (ratio 0.83 to 0.92).
 
 **Low-order phase trend.** The amplitude still settles by about 1 % per ns after 2 ns and the carrier drifts with it. With a third-order trend and three cycles left out after each kick, the fit left 1.7 fs of residual timing at the slow corner and 10.7 fs at the fast corner, where the kick sensitivity's first harmonic moved from 5.8e10 to 9.2e10 rad Hz/A (as c1 / 4 pi) between third and sixth order. A sixth-order trend with four cycles left out leaves 0.65 fs at the slow corner. An eighth-order trend starts to absorb the 100 MHz tone (its gain rose by 35 %), so the order is kept at six.
 
