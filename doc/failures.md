@@ -93,3 +93,22 @@ Figures are from the logic bench, an Icarus run around the behavioural analog mo
 **Detector reset overlap of 460 to 650 ps.** The detector run of the model bench reads a reset overlap of 461 ps at the typical corner and 654 ps at the slow corner, against about 150 ps in the plan, with a delay of 271 and 372 ps from the reference pin to the up switch. The model counts both in the phase margin (the delay) and in the acquisition (the overlap), and neither moves a row today.
 
 **Acquisition model too slow with a matrix exponential per interval.** The first acquisition run took 26 s of CPU for 600 reference cycles, because each uneven interval between detector events needed its own matrix exponential. The propagation is a Taylor series on powers of the state matrix stored for each pump current, which gives the same phase errors at 1.5 s for eight runs of 1500 cycles.
+
+## Noise
+
+**No noise analysis on the oscillator deck.** The oscillator's shared circuit carries a .save list for its transients, and with it ngspice ran no .noise at all ("no data saved for Noise analysis"). The noise deck drops the .save lines.
+
+**Tone gains differ above and below the carrier.** At the slow corner the source-node tone 100 MHz above the carrier gave 5.8e10 rad Hz/A and the one 150 MHz below gave 8.1e10, and the tank tones 2.0e11 and 3.8e11. At these offsets some amplitude modulation is left, and the varactor and device capacitances convert it to phase with opposite signs on the two sides. The two sides are combined as a power mean, which the kick sensitivity predicts (as c1 / 4 pi) to within 18 % at every corner (ratio 0.83 to 0.92).
+
+**Low-order phase trend.** The amplitude still settles by about 1 % per ns after 2 ns and the carrier drifts with it. With a third-order trend and three cycles left out after each kick, the fit left 1.7 fs of residual timing at the slow corner and 10.7 fs at the fast corner, where the kick sensitivity's first harmonic moved from 5.8e10 to 9.2e10 rad Hz/A (as c1 / 4 pi) between third and sixth order. A sixth-order trend with four cycles left out leaves 0.65 fs at the slow corner. An eighth-order trend starts to absorb the 100 MHz tone (its gain rose by 35 %), so the order is kept at six.
+
+**Amplitude still settling at the typical corner.** After 2 ns the tank swing at the typical corner was still falling from 0.65 to 0.51 V, which it reaches at about 8 ns, and even the sixth-order trend left 4.1 fs of residual timing there. The tones and kicks now start after 6 ns.
+
+**Time step of the injection transient.** With the sixth-order trend, 100 steps a cycle moved the source-node tone gain by 1 % and the kick sensitivity's first harmonic by 8 % against 50 steps, for twice the CPU time. The transient stays at 50 steps a cycle to keep the noise runs within 4 CPU minutes at the slow corner.
+
+**Wide detector pulses set the pump's share.** The pump's noise flows only while its currents are switched to vctrl. With reference and feedback in phase, the edge deck reads up and down pulses of 542 and 651 ps at the slow corner, three times the reset overlap of about 200 ps that the architecture allows, so the pump is the largest source (0.28 ps at slow). The pump's white noise density is proportional to the pulse width and its flicker to the square of it, so the pump figure falls once the overlap is cut.
+
+**The tail's reference mirror dominates the oscillator.** The tail gate line (xrr and xcr in vco) filters the reference mirror's noise only above about 150 MHz, with the tail's own gate capacitance. At the slow corner the gate line carries 41 nV/rtHz at 1 MHz, mostly flicker, which the tail's 19 mS turns into 0.78 nA/rtHz on each source node, twenty times the tail's own channel noise. It reaches both cores alike, so it moves the phase only through the low-frequency sensitivity. Taken through the 200 MHz tone's gain, it gave 1.17 ps of the oscillator's 1.18 ps at the slow corner, 1.33 ps at the typical and 2.08 ps at the fast corner, which would miss the stretch row and leave little of the 1.5 ps. Still open in the oscillator; a gate-line filter corner well below 1 MHz would take most of it out.
+
+**Low-frequency sensitivity depends on how it is read.** The source node's low-frequency gain from the 200 MHz tone was 2.3 times (slow) to 17 times (fast) what the kicks' mean sensitivity (c0) predicts, while the two agree within 20 % beside the carrier. A settled run at tail codes 31 and 30 moves the slow-corner frequency by 1.0 MHz for one 80 uA unit on each side (12.8 MHz/mA, 33.2 at typical and 30.8 at fast). The tone read for both sides together gives 4.8, 2.7 and 4.0 times that, and the kicks 2.0, 0.46 and 0.24 times. Both short readings see only the first nanoseconds of the swing's settling, which pulls the frequency back. The mirror's share is therefore taken from the settled pushing, which holds for offsets below the settling's own bandwidth of a few tens of MHz, and gives 0.24 ps at slow, 0.50 ps at typical and 0.52 ps at fast.
+
