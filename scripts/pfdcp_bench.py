@@ -1,6 +1,7 @@
-"""Static phase error and reference spur of the detector, pump and filter, with the oscillator's measured gain."""
+"""Static phase error and reference spur of the detector, pump and filter at one control voltage."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -14,25 +15,47 @@ import spicerun  # noqa: E402
 
 REFERENCE_HZ = 200e6
 EDGE_S = 50e-12
-CONTROL_V = (0.3, 0.6, 0.9)
 TARGET_HZ = 6.4e9
 GAIN_SPAN_V = 0.05
+PROBE_HZ = 800e6
+PROBE_V = 0.01
+PROBE_CYCLES = 2
 STEP_S = 10e-12
-OFFSETS_S = (-150e-12, -100e-12, -50e-12, 0.0, 50e-12, 100e-12, 150e-12)
-START_CYCLES = 2
-CHANGE_CYCLES = 1
-COUNTED_CYCLES = 1
-SETTLE_CYCLES = 6
+PUMP_A = 125e-6
+RANGE_S = 150e-12
+SEARCH_RUNS = 4
+TOLERANCE_S = 0.5e-12
+SETTLE_CYCLES = 8
+COUNTED_CYCLES = 2
 RIPPLE_CYCLES = 4
 FOURIER_POINTS = 2000
 
-# Effective capacitance that the varactor presents on vtune while the oscillator runs in the 6.4 GHz band,
-# measured at tt by a 10 mV, 200 MHz sine on vtune. A kit cap stands in for it because the running
-# oscillator needs 3 ps steps and would put each pump run far over the time budget.
-VARACTOR_F = {0.3: 412e-15, 0.6: 321e-15, 0.9: 250e-15}
-CMIM_F_PER_M2 = 1.5e-3
-
 PROBES = ["v(ref_in)", "v(fb)", "i(vpump)", "v(vtune)"]
+PROBE_VECTORS = ["v(vtune)", "i(vtuneset)", "v(replica)", "i(vreplica)"]
+
+
+# run settings
+
+def control_voltage(environment=None):
+    """The control voltage of this run, from $SIGNOFF_VCTRL, inside the oscillator's window."""
+    environment = os.environ if environment is None else environment
+    text = environment.get("SIGNOFF_VCTRL", "").strip()
+    if not text:
+        raise ValueError("$SIGNOFF_VCTRL is not set; the rows of this bench run one control voltage each")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"$SIGNOFF_VCTRL is not a voltage: {text!r}") from None
+    low, high = oscillator.WINDOW_V
+    if not (np.isfinite(value) and low <= value <= high):
+        raise ValueError(f"$SIGNOFF_VCTRL of {text} lies outside the control window {low} to {high} V")
+    return value
+
+
+def is_sample(environment=None):
+    """True in a mismatch sample, which signoff marks with a non-empty $SIGNOFF_SEED."""
+    environment = os.environ if environment is None else environment
+    return bool(environment.get("SIGNOFF_SEED", "").strip())
 
 
 # measurement
@@ -52,16 +75,19 @@ def _table(x, y, x_name, y_name):
 
 
 def zero_charge_offset(offsets, charges):
-    """Offset at which the net pump charge per cycle is zero, by linear interpolation in the table.
+    """(offset, inside) where the net pump charge per cycle is zero, by linear interpolation.
 
     Charge must rise with the offset (a later feedback edge means more up charge). When the table
-    crosses zero more than once, the crossing nearest zero offset is taken.
+    crosses zero more than once, the crossing nearest zero offset is taken. When it does not cross
+    at all, the end of the table toward the crossing is returned with inside False.
     """
     x, q = _table(offsets, charges, "offsets", "charges")
-    if np.all(q > 0) or np.all(q < 0):
-        raise ValueError(f"net charge does not change sign between {x[0]:.4g} and {x[-1]:.4g} s")
     if q[-1] - q[0] <= 0:
         raise ValueError("net charge falls as the feedback edge moves later, so up and down are swapped")
+    if np.all(q > 0):
+        return float(x[0]), False
+    if np.all(q < 0):
+        return float(x[-1]), False
     roots = []
     for index in range(x.size - 1):
         if q[index] == 0:
@@ -70,7 +96,25 @@ def zero_charge_offset(offsets, charges):
             roots.append(x[index] - q[index] * (x[index + 1] - x[index]) / (q[index + 1] - q[index]))
     if q[-1] == 0:
         roots.append(x[-1])
-    return float(min(roots, key=abs))
+    return float(min(roots, key=abs)), True
+
+
+def next_offset(offsets, charges, slope, limit):
+    """Next offset to run: the zero of the line through the last two rows, or of the first row with
+    the given slope, held within +-limit."""
+    if not (slope > 0 and limit > 0):
+        raise ValueError("slope and limit must be positive")
+    x = np.asarray(offsets, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if x.ndim != 1 or x.shape != q.shape or x.size == 0 or not np.all(np.isfinite(np.concatenate([x, q]))):
+        raise ValueError("offsets and charges must be equal non-empty tables of finite values")
+    if x.size >= 2 and x[-1] != x[-2]:
+        slope_used = (q[-1] - q[-2]) / (x[-1] - x[-2])
+        if not slope_used > 0:
+            raise ValueError("net charge falls as the feedback edge moves later, so up and down are swapped")
+    else:
+        slope_used = slope
+    return float(np.clip(x[-1] - q[-1] / slope_used, -limit, limit))
 
 
 def cycle_charges(t, current, starts, period):
@@ -81,11 +125,10 @@ def cycle_charges(t, current, starts, period):
                      for start in np.atleast_1d(np.asarray(starts, dtype=float))])
 
 
-def amplitude_at(t, v, frequency, start, cycles):
-    """Peak amplitude of the component at frequency over whole cycles from start.
+def phasor_at(t, v, frequency, start, cycles):
+    """Complex amplitude X of the component at frequency over whole cycles from start, v ~ Re(X exp(jwt)).
 
-    The component is fitted together with a straight line, so that a slow drift of the control
-    voltage does not leak into it.
+    The component is fitted together with a straight line, so that a slow drift does not leak into it.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -105,11 +148,28 @@ def amplitude_at(t, v, frequency, start, cycles):
         raise ValueError(f"only {inside} samples in {cycles} cycles")
 
     points = int(cycles) * FOURIER_POINTS
-    elapsed = np.arange(points) / points * cycles
-    grid = start + elapsed / frequency
-    basis = np.column_stack([np.ones(points), elapsed, np.cos(2 * np.pi * elapsed), np.sin(2 * np.pi * elapsed)])
+    grid = start + np.arange(points) / points * cycles / frequency
+    angle = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.ones(points), (grid - start) * frequency, np.cos(angle), np.sin(angle)])
     fit = np.linalg.lstsq(basis, np.interp(grid, t, v), rcond=None)[0]
-    return float(np.hypot(fit[2], fit[3]))
+    return complex(fit[2], -fit[3])
+
+
+def amplitude_at(t, v, frequency, start, cycles):
+    """Peak amplitude of the component at frequency over whole cycles from start."""
+    return abs(phasor_at(t, v, frequency, start, cycles))
+
+
+def capacitance(voltage, current, frequency):
+    """Capacitance from the phasors of the voltage across it and the current into it."""
+    if not (frequency > 0 and np.isfinite(frequency)):
+        raise ValueError(f"frequency must be positive, not {frequency}")
+    if not (np.isfinite(voltage) and np.isfinite(current)) or abs(voltage) == 0:
+        raise ValueError("voltage and current phasors must be finite, with a voltage that is not zero")
+    value = (current / voltage).imag / (2 * np.pi * frequency)
+    if not value > 0:
+        raise ValueError(f"current does not lead the voltage ({value:.3g} F), so this is no capacitance")
+    return float(value)
 
 
 def spur_dbc(kvco, ripple_v, reference_hz):
@@ -120,30 +180,7 @@ def spur_dbc(kvco, ripple_v, reference_hz):
     return 20 * math.log10(kvco * ripple_v / (2 * reference_hz))
 
 
-def _checked(values):
-    values = dict(values)
-    if not values:
-        raise ValueError("no values to pick from")
-    if not all(np.isfinite(float(value)) for value in values.values()):
-        raise ValueError("a value is not finite")
-    return values
-
-
-def largest_magnitude(values):
-    """(key, value) of the value of largest magnitude, sign kept."""
-    values = _checked(values)
-    key = max(values, key=lambda name: abs(values[name]))
-    return key, float(values[key])
-
-
-def highest(values):
-    """(key, value) of the highest value."""
-    values = _checked(values)
-    key = max(values, key=lambda name: values[name])
-    return key, float(values[key])
-
-
-# decks
+# pump decks
 
 def clock_edges(offsets, period):
     """Rising mid-crossing times of reference and feedback, one feedback offset for each cycle."""
@@ -160,16 +197,17 @@ def feedback_source(edges, period, vdd):
     return f"vfb fb_source 0 pwl({' '.join(points)})"
 
 
-def varactor_line(vctrl):
-    side = math.sqrt(VARACTOR_F[vctrl] / CMIM_F_PER_M2)
+def varactor_line(capacitance_f, density_f_per_m2):
+    side = math.sqrt(capacitance_f / density_f_per_m2)
     return f"xcvar vtune 0 cap_cmim w={side * 1e6:.2f}u l={side * 1e6:.2f}u"
 
 
-def deck(vctrl, offsets, vdd, name):
+def deck(vctrl, offsets, vdd, name, varactor=None):
+    """Pump deck text and its reference edges. varactor is (capacitance, cap_cmim density) or None."""
     period = 1 / REFERENCE_HZ
     reference, feedback = clock_edges(offsets, period)
     stop = reference[-1] + 0.6 * period
-    nodes = ["pump", "vctrl", "xlpf.nzero", "vtune", "xcp.vrep"]
+    nodes = ["pump", "vctrl", "xlpf.nzero", "vtune"]
     lines = [
         f"vsupply vdd 0 {vdd}",
         "",
@@ -196,9 +234,13 @@ def deck(vctrl, offsets, vdd, name):
         "vpump pump vctrl 0",
         "xlpf vctrl vtune 0 lpf",
         "",
-        "* div_tspc input and varactor stand-ins",
+        "* div_tspc input",
         "xcbuf ref_buf 0 cap_cmim w=2.6u l=2.6u",
-        varactor_line(vctrl),
+    ]
+    if varactor is not None:
+        lines += ["", "* varactor stand-in, sized from its capacitance measured at this corner",
+                  varactor_line(*varactor)]
+    lines += [
         "",
         ".ic " + " ".join(f"v({node})={vctrl}" for node in nodes),
         f".save {' '.join(PROBES)}",
@@ -213,9 +255,9 @@ def deck(vctrl, offsets, vdd, name):
     return "\n".join(lines), reference
 
 
-def run_pump(vctrl, offsets, vdd, name):
+def run_pump(vctrl, offsets, vdd, name, varactor=None):
     """Reference edges and the table read back from one pump run."""
-    text, reference = deck(vctrl, offsets, vdd, name)
+    text, reference = deck(vctrl, offsets, vdd, name, varactor)
     where = spicerun.folder()
     (where / f"{name}.txt").unlink(missing_ok=True)
     spicerun.run(name, text, title=f"detector and pump {name}")
@@ -232,75 +274,139 @@ def pin_offsets(table, vdd, reference):
     return measure.phase_errors(at_reference, at_feedback)
 
 
-def charge_table(vctrl, vdd):
-    """(offsets at the pins, net charge per cycle), one row for each entry of OFFSETS_S."""
+def steady_charge(vctrl, offset, vdd, name):
+    """(offset at the pins, net charge per cycle) once the pump has settled at a steady offset."""
     period = 1 / REFERENCE_HZ
-    schedule = [0.0] * START_CYCLES
-    for offset in OFFSETS_S:
-        schedule += [offset] * (CHANGE_CYCLES + COUNTED_CYCLES)
-    reference, table = run_pump(vctrl, schedule, vdd, f"table_{vctrl:.1f}")
-    measured = pin_offsets(table, vdd, reference)
-    starts = reference - period / 2
-    charges = cycle_charges(table["time"], table["i(vpump)"], starts, period)
-
-    offsets, totals = [], []
-    for index in range(len(OFFSETS_S)):
-        counted = START_CYCLES + index * (CHANGE_CYCLES + COUNTED_CYCLES) + CHANGE_CYCLES
-        cycles = slice(counted, counted + COUNTED_CYCLES)
-        offsets.append(float(np.mean(measured[cycles])))
-        totals.append(float(np.mean(charges[cycles])))
-    return offsets, totals
+    reference, table = run_pump(vctrl, [offset] * (SETTLE_CYCLES + COUNTED_CYCLES), vdd, name)
+    counted = slice(SETTLE_CYCLES, None)
+    measured = pin_offsets(table, vdd, reference)[counted]
+    charges = cycle_charges(table["time"], table["i(vpump)"], reference[counted] - period / 2, period)
+    return float(np.mean(measured)), float(np.mean(charges))
 
 
-def ripple(vctrl, offset, vdd):
-    """(offset at the pins, net charge per cycle, ripple amplitude on vtune) with a steady offset."""
+def ripple(vctrl, offset, vdd, varactor):
+    """Ripple amplitude on vtune at the reference frequency, with a steady offset."""
     period = 1 / REFERENCE_HZ
-    schedule = [offset] * (START_CYCLES + SETTLE_CYCLES + RIPPLE_CYCLES)
-    reference, table = run_pump(vctrl, schedule, vdd, f"ripple_{vctrl:.1f}")
-    measured = pin_offsets(table, vdd, reference)
-    counted = slice(START_CYCLES + SETTLE_CYCLES, None)
-    starts = reference[counted] - period / 2
-    charges = cycle_charges(table["time"], table["i(vpump)"], starts, period)
-    amplitude = amplitude_at(table["time"], table["v(vtune)"], REFERENCE_HZ, starts[0], RIPPLE_CYCLES)
-    return float(np.mean(measured[counted])), float(np.mean(charges)), amplitude
+    reference, table = run_pump(vctrl, [offset] * (SETTLE_CYCLES + RIPPLE_CYCLES), vdd, "ripple", varactor)
+    start = reference[SETTLE_CYCLES] - period / 2
+    return amplitude_at(table["time"], table["v(vtune)"], REFERENCE_HZ, start, RIPPLE_CYCLES)
 
 
-def oscillator_gain():
-    """(band, Hz/V) of the band that holds 6.4 GHz, from two points around its lock voltage."""
-    band, vtune = oscillator.setting_for(TARGET_HZ)
+def phase_error(vctrl, vdd):
+    """Zero-charge offset in s, by secant steps over steady runs within +-RANGE_S.
+
+    The replica node and the servo take several cycles to settle after each change of offset, so
+    every row is a run of its own. An offset beyond the range is given as the range's end, with a
+    note on stderr.
+    """
+    offsets, charges = [], []
+    offset = 0.0
+    for attempt in range(SEARCH_RUNS):
+        measured, charge = steady_charge(vctrl, offset, vdd, f"steady_{attempt}")
+        offsets.append(measured)
+        charges.append(charge)
+        if abs(offset) == RANGE_S and len(offsets) >= 2 and not zero_charge_offset(offsets, charges)[1]:
+            print(f"pfdcp: net charge keeps its sign out to {offset * 1e12:+.0f} ps at {vctrl} V, "
+                  "so the phase error is given as that end of the range", file=sys.stderr)
+            return offset
+        following = next_offset(offsets, charges, PUMP_A, RANGE_S)
+        if abs(following - measured) < TOLERANCE_S:
+            return following
+        offset = following
+    error, inside = zero_charge_offset(offsets, charges)
+    if not inside:
+        raise spicerun.SimulationError(f"no zero of the net charge found in {SEARCH_RUNS} runs at {vctrl} V")
+    return error
+
+
+# oscillator at the corner
+
+def cap_area(line):
+    """Area in m2 of a cap_cmim instance line with w= and l= in microns."""
+    sizes = {}
+    for word in line.split():
+        key, _, value = word.partition("=")
+        if key in ("w", "l") and value.endswith("u"):
+            sizes[key] = float(value[:-1]) * 1e-6
+    if len(sizes) != 2:
+        raise ValueError(f"no w and l in microns on {line!r}")
+    return sizes["w"] * sizes["l"]
+
+
+def probe_deck(band, vctrl, vdd):
+    """(deck, area of the copied cap): the oscillator at one band and control voltage, with a small sine
+    on vtune and on a copy of the cap that circuit() hangs on vtune."""
+    sine = f"sin({vctrl:.4f} {PROBE_V} {PROBE_HZ:.6e})"
+    lines = oscillator.circuit(vdd)
+    tune = [index for index, line in enumerate(lines) if line.startswith("vtuneset ")]
+    caps = [line for line in lines if line.startswith("xctune ")]
+    if len(tune) != 1 or len(caps) != 1:
+        raise spicerun.SimulationError("oscillator.circuit() no longer has one vtuneset source and one xctune cap")
+    lines[tune[0]] = f"vtuneset tune_source 0 {sine}"
+    lines = [line for line in lines if not line.startswith(".save")]
+    lines += ["", "* copy of the vtune cap, so that its share can be taken off",
+              f"vreplica replica 0 {sine}", " ".join(["xcreplica", "replica", *caps[0].split()[2:]])]
+
+    step = 1 / (oscillator.NOMINAL_HZ * oscillator.STEPS_PER_CYCLE)
+    stop = oscillator.SETTLE_S + PROBE_CYCLES / PROBE_HZ
+    lines += [f".save {' '.join(PROBE_VECTORS)}", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames"]
+    lines += [f"alter vband{bit} dc={vdd if bit < band else 0}" for bit in range(oscillator.BANDS - 1)]
+    lines += [f"alter vtail{bit} dc={vdd}" for bit in range(5)]
+    lines += [f"tran {step:.6e} {stop:.6e} 0 {step:.6e}", f"wrdata probe.txt {' '.join(PROBE_VECTORS)}", ".endc"]
+    return "\n".join(lines), cap_area(caps[0])
+
+
+def varactor_capacitance(band, vctrl, vdd):
+    """(varactor capacitance on vtune, cap_cmim density) with the oscillator running, at this corner."""
+    text, area = probe_deck(band, vctrl, vdd)
+    where = spicerun.folder()
+    (where / "probe.txt").unlink(missing_ok=True)
+    spicerun.run("probe", text, title="varactor capacitance on vtune")
+    table = spicerun.read_table(where / "probe.txt", PROBE_VECTORS)
+    start = table["time"][-1] - PROBE_CYCLES / PROBE_HZ
+
+    def phasor(name):
+        return phasor_at(table["time"], table[name], PROBE_HZ, start, PROBE_CYCLES)
+
+    # ngspice gives a source's current as flowing into its positive node from the circuit
+    total = capacitance(phasor("v(vtune)"), -phasor("i(vtuneset)"), PROBE_HZ)
+    own = capacitance(phasor("v(replica)"), -phasor("i(vreplica)"), PROBE_HZ)
+    if not total > own:
+        raise spicerun.SimulationError(f"vtune shows {total * 1e15:.1f} fF, no more than its own cap")
+    return total - own, own / area
+
+
+def oscillator_at(vctrl):
+    """(band, Hz/V, varactor capacitance, cap_cmim density) in the band that holds 6.4 GHz, at vctrl."""
+    vdd = spicerun.corner()["vdd"]
+    band, _ = oscillator.band_search(TARGET_HZ,
+                                     lambda code: oscillator.frequency(code, oscillator.MID_V, tag=f"search_{code}"))
     low, high = oscillator.WINDOW_V
-    centre = float(np.clip(vtune, low + GAIN_SPAN_V, high - GAIN_SPAN_V))
+    centre = float(np.clip(vctrl, low + GAIN_SPAN_V, high - GAIN_SPAN_V))
     points = [(band, centre - GAIN_SPAN_V), (band, centre + GAIN_SPAN_V)]
     (below, _), (above, _) = oscillator.run_points(points, tag="gain")
-    return band, (above - below) / (2 * GAIN_SPAN_V)
+    kvco = (above - below) / (2 * GAIN_SPAN_V)
+    if not kvco > 0:
+        raise spicerun.SimulationError(f"oscillator gain of {kvco / 1e6:.1f} MHz/V in band {band} is not positive")
+    return (band, kvco, *varactor_capacitance(band, vctrl, vdd))
 
 
 def main():
     vdd = spicerun.corner()["vdd"]
-    band, kvco = oscillator_gain()
-    if not kvco > 0:
-        raise spicerun.SimulationError(f"oscillator gain of {kvco / 1e6:.1f} MHz/V in band {band} is not positive")
+    vctrl = control_voltage()
+    error = phase_error(vctrl, vdd)
+    spicerun.figure("phase_error_ps", error * 1e12)
+    if is_sample():
+        return
 
-    errors, spurs = {}, {}
-    for vctrl in CONTROL_V:
-        offsets, charges = charge_table(vctrl, vdd)
-        first = zero_charge_offset(offsets, charges)
-
-        # The ripple run also gives the charge at the first estimate, which refines it by one more
-        # interpolation. The ripple itself is read at the first estimate.
-        offset, charge, amplitude = ripple(vctrl, first, vdd)
-        errors[vctrl] = zero_charge_offset(offsets + [offset], charges + [charge])
-        spurs[vctrl] = spur_dbc(kvco, amplitude, REFERENCE_HZ)
-
-    _, worst_error = largest_magnitude(errors)
-    _, worst_spur = highest(spurs)
-    spicerun.figure("phase_error_ps", worst_error * 1e12)
-    spicerun.figure("spur_dbc", worst_spur)
-    for vctrl in CONTROL_V:
-        label = f"{vctrl:.1f}".replace(".", "v")
-        spicerun.figure(f"phase_error_{label}_ps", errors[vctrl] * 1e12)
-        spicerun.figure(f"spur_{label}_dbc", spurs[vctrl])
+    # the varactor sits behind R3 and shapes only the ripple, so only the spur run carries it
+    band, kvco, varactor_f, density = oscillator_at(vctrl)
+    ripple_v = ripple(vctrl, error, vdd, (varactor_f, density))
+    spicerun.figure("spur_dbc", spur_dbc(kvco, ripple_v, REFERENCE_HZ))
+    spicerun.figure("ripple_uv", ripple_v * 1e6)
     spicerun.figure("kvco_mhz_per_v", kvco / 1e6)
+    spicerun.figure("varactor_ff", varactor_f * 1e15)
     spicerun.figure("band_code", band)
 
 

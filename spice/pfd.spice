@@ -24,8 +24,8 @@ xmu2 upre rst vss vss sg13_lv_nmos w=1u l=0.13u $ reset wins against the prechar
 xmu3 upn upre vdd vdd sg13_lv_pmos w=1u l=0.13u $ restores upn high on reset
 xmu4 upn refc ustk vss sg13_lv_nmos w=1u l=0.13u $ stacked evaluate
 xmu5 ustk upre vss vss sg13_lv_nmos w=1u l=0.13u $ stacked evaluate
-xmu6n upq upn vss vss sg13_lv_nmos w=0.5u l=0.13u $ light internal inverter
-xmu6p upq upn vdd vdd sg13_lv_pmos w=1u l=0.13u $ light internal inverter
+xmu6n upq upn vss vss sg13_lv_nmos w=1u l=0.13u $ fast fall of upq ends the reset overlap
+xmu6p upq upn vdd vdd sg13_lv_pmos w=2u l=0.13u $ balanced inverter
 
 * down flop
 xmd1 dnpre fbc vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ same as the up flop
@@ -33,26 +33,22 @@ xmd2 dnpre rst vss vss sg13_lv_nmos w=1u l=0.13u $ same as the up flop
 xmd3 dnn dnpre vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as the up flop
 xmd4 dnn fbc dstk vss sg13_lv_nmos w=1u l=0.13u $ same as the up flop
 xmd5 dstk dnpre vss vss sg13_lv_nmos w=1u l=0.13u $ same as the up flop
-xmd6n dnq dnn vss vss sg13_lv_nmos w=0.5u l=0.13u $ same as the up flop
-xmd6p dnq dnn vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as the up flop
+xmd6n dnq dnn vss vss sg13_lv_nmos w=1u l=0.13u $ same as the up flop
+xmd6p dnq dnn vdd vdd sg13_lv_pmos w=2u l=0.13u $ same as the up flop
 
-* reset gate and delay
-xmr1n rsta upq rstn vss sg13_lv_nmos w=1u l=0.13u $ nand, series pair
-xmr2n rstn dnq vss vss sg13_lv_nmos w=1u l=0.13u $ nand, series pair
+* reset gate
+xmr1n rsta upq rstn vss sg13_lv_nmos w=2u l=0.13u $ nand, wide series pair for a short reset overlap
+xmr2n rstn dnq vss vss sg13_lv_nmos w=2u l=0.13u $ nand, wide series pair for a short reset overlap
 xmr1p rsta upq rpull vdd sg13_lv_pmos w=1u l=0.13u $ nand pull-up
 xmr2p rsta dnq rpull vdd sg13_lv_pmos w=1u l=0.13u $ nand pull-up
 xmr6p rpull enb vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the pull-up, so the reset delay barely moves
 xmr6n rsta enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds both flops in reset while the pump is off
+xmr5n rst rsta vss vss sg13_lv_nmos w=1u l=0.13u $ one inverter of delay, for about 130 ps of overlap at tt
+xmr5p rst rsta vdd vdd sg13_lv_pmos w=2u l=0.13u $ sharp edge into both flops
 
 * pump enable
 xmen enb cp_en vss vss sg13_lv_nmos w=0.5u l=0.13u $ static control
 xmep enb cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u $ static control
-xmr3n rstb rsta vss vss sg13_lv_nmos w=0.3u l=0.3u $ long channel for delay
-xmr3p rstb rsta vdd vdd sg13_lv_pmos w=0.6u l=0.3u $ long channel for delay
-xmr4n rstc rstb vss vss sg13_lv_nmos w=0.3u l=0.3u $ long channel for delay
-xmr4p rstc rstb vdd vdd sg13_lv_pmos w=0.6u l=0.3u $ long channel for delay
-xmr5n rst rstc vss vss sg13_lv_nmos w=1u l=0.13u $ sharp edge into both flops
-xmr5p rst rstc vdd vdd sg13_lv_pmos w=2u l=0.13u $ sharp edge into both flops
 
 * up outputs
 xmo1n upi upq vss vss sg13_lv_nmos w=1u l=0.13u $ pre-driver

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from scripts.pfdcp_bench import (amplitude_at, cycle_charges, highest, largest_magnitude, spur_dbc,
-                                 zero_charge_offset)
+from scripts.pfdcp_bench import (amplitude_at, cap_area, capacitance, control_voltage, cycle_charges, is_sample,
+                                 next_offset, phasor_at, spur_dbc, zero_charge_offset)
 
 PERIOD = 5e-9
 PUMP_A = 125e-6
@@ -19,21 +19,21 @@ def pump_table(zero, offsets=(-100e-12, -50e-12, 0.0, 50e-12, 100e-12)):
 @pytest.mark.parametrize("zero", [-34e-12, 27.5e-12, 78e-12])
 def test_zero_charge_offset_of_a_linear_pump(zero):
     offsets, charges = pump_table(zero)
-    assert zero_charge_offset(offsets, charges) == pytest.approx(zero, abs=1e-15)
+    assert zero_charge_offset(offsets, charges) == (pytest.approx(zero, abs=1e-15), True)
 
 
 def test_zero_charge_offset_interpolates_between_rows():
     # 2 fC short at 0 ps and 4 fC over at 30 ps put the crossing at 10 ps
-    assert zero_charge_offset([0.0, 30e-12], [-2e-15, 4e-15]) == pytest.approx(10e-12)
+    assert zero_charge_offset([0.0, 30e-12], [-2e-15, 4e-15])[0] == pytest.approx(10e-12)
 
 
 def test_zero_charge_offset_does_not_depend_on_row_order():
     offsets, charges = pump_table(-7e-12)
-    assert zero_charge_offset(offsets[::-1], charges[::-1]) == pytest.approx(-7e-12)
+    assert zero_charge_offset(offsets[::-1], charges[::-1])[0] == pytest.approx(-7e-12)
 
 
 def test_zero_charge_offset_on_a_row():
-    assert zero_charge_offset([-50e-12, 0.0, 50e-12], [-5e-15, 0.0, 5e-15]) == 0.0
+    assert zero_charge_offset([-50e-12, 0.0, 50e-12], [-5e-15, 0.0, 5e-15]) == (0.0, True)
 
 
 def test_zero_charge_offset_refuses_swapped_up_and_down():
@@ -42,9 +42,26 @@ def test_zero_charge_offset_refuses_swapped_up_and_down():
         zero_charge_offset(offsets, [-charge for charge in charges])
 
 
+def test_zero_charge_offset_nearest_zero_of_two_crossings():
+    assert zero_charge_offset([-100e-12, -60e-12, 0.0, 40e-12], [-1e-15, 1e-15, -1e-15, 1e-15])[0] == \
+        pytest.approx(20e-12)
+
+
+@pytest.mark.parametrize("zero, end", [(-180e-12, -100e-12), (230e-12, 100e-12)])
+def test_zero_charge_offset_beyond_the_table_gives_the_nearer_end(zero, end):
+    offsets, charges = pump_table(zero)
+    assert zero_charge_offset(offsets, charges) == (end, False)
+    assert zero_charge_offset(offsets[::-1], charges[::-1]) == (end, False)
+
+
+def test_zero_charge_offset_beyond_the_table_refuses_swapped_up_and_down():
+    offsets, charges = pump_table(-180e-12)
+    with pytest.raises(ValueError):
+        zero_charge_offset(offsets, [-charge for charge in charges])
+
+
 @pytest.mark.parametrize("offsets, charges", [
-    ([-50e-12, 0.0, 50e-12], [1e-15, 2e-15, 3e-15]),
-    ([-50e-12, 0.0, 50e-12], [-3e-15, -2e-15, -1e-15]),
+    ([-50e-12, 0.0, 50e-12], [2e-15, 2e-15, 2e-15]),
     ([0.0], [0.0]),
     ([], []),
     ([-50e-12, 0.0], [-1e-15, 1e-15, 2e-15]),
@@ -61,6 +78,37 @@ def test_zero_charge_offset_refuses_bad_tables(offsets, charges):
 def test_zero_charge_offset_refuses_text():
     with pytest.raises(ValueError):
         zero_charge_offset(["a", "b"], [-1e-15, 1e-15])
+
+
+# secant steps
+
+def test_next_offset_from_one_row_uses_the_given_slope():
+    # 2.5 fC over at 0 ps with 125 uA of pump current puts the zero at -20 ps
+    assert next_offset([0.0], [2.5e-15], PUMP_A, 150e-12) == pytest.approx(-20e-12)
+
+
+def test_next_offset_from_two_rows_uses_their_own_slope():
+    # twice the nominal slope halves the step
+    assert next_offset([0.0, -20e-12], [2.5e-15, -2.5e-15], PUMP_A, 150e-12) == pytest.approx(-10e-12)
+    assert next_offset([-20e-12, 0.0], [-2.5e-15, 2.5e-15], PUMP_A, 150e-12) == pytest.approx(-10e-12)
+
+
+@pytest.mark.parametrize("charge, end", [(40e-15, -150e-12), (-40e-15, 150e-12)])
+def test_next_offset_stays_inside_the_range(charge, end):
+    assert next_offset([0.0], [charge], PUMP_A, 150e-12) == end
+
+
+@pytest.mark.parametrize("offsets, charges, slope, limit", [
+    ([0.0, -20e-12], [-2.5e-15, 2.5e-15], PUMP_A, 150e-12),
+    ([], [], PUMP_A, 150e-12),
+    ([0.0], [np.nan], PUMP_A, 150e-12),
+    ([0.0, 1e-12], [1e-15], PUMP_A, 150e-12),
+    ([0.0], [1e-15], -PUMP_A, 150e-12),
+    ([0.0], [1e-15], PUMP_A, 0.0),
+])
+def test_next_offset_refuses_swapped_or_garbled_rows(offsets, charges, slope, limit):
+    with pytest.raises(ValueError):
+        next_offset(offsets, charges, slope, limit)
 
 
 # charge per cycle
@@ -177,22 +225,69 @@ def test_spur_refuses_bad_inputs(kvco, ripple_v, reference_hz):
         spur_dbc(kvco, ripple_v, reference_hz)
 
 
-# worst picks
+# capacitance from phasors
 
-def test_largest_magnitude_keeps_the_sign_in_either_order():
-    assert largest_magnitude({0.3: -34e-12, 0.9: 27.5e-12}) == (0.3, -34e-12)
-    assert largest_magnitude({0.3: 27.5e-12, 0.9: -34e-12}) == (0.9, -34e-12)
-    assert largest_magnitude({0.3: -7e-12, 0.6: 40e-12}) == (0.6, 40e-12)
-    assert largest_magnitude({0.3: 40e-12, 0.6: -7e-12}) == (0.3, 40e-12)
-
-
-def test_highest_spur_in_either_order():
-    assert highest({0.3: -60.0, 0.9: -45.0}) == (0.9, -45.0)
-    assert highest({0.3: -45.0, 0.9: -60.0}) == (0.3, -45.0)
+def capacitor_record(capacitance_f, frequency=800e6, cycles=3, points=4001, drift=0.0):
+    t = 2e-9 + np.linspace(0, cycles / frequency, points)
+    angle = 2 * np.pi * frequency * t + 0.7
+    v = 0.6 + drift * t + 0.01 * np.sin(angle)
+    return t, v, capacitance_f * 0.01 * 2 * np.pi * frequency * np.cos(angle)
 
 
-@pytest.mark.parametrize("pick", [largest_magnitude, highest])
-@pytest.mark.parametrize("values", [{}, {0.3: np.nan, 0.6: -50.0}, {0.3: "x"}])
-def test_picks_refuse_missing_or_garbled_values(pick, values):
+def test_phasor_of_a_cosine_and_a_sine():
+    t = np.linspace(0, 10e-9, 5001)
+    assert phasor_at(t, 2 * np.cos(2 * np.pi * 200e6 * t), 200e6, 0.0, 2) == pytest.approx(2.0, abs=1e-6)
+    assert phasor_at(t, 2 * np.sin(2 * np.pi * 200e6 * t), 200e6, 0.0, 2) == pytest.approx(-2j, abs=1e-6)
+
+
+@pytest.mark.parametrize("capacitance_f", [250e-15, 412e-15])
+def test_capacitance_of_a_known_capacitor(capacitance_f):
+    t, v, i = capacitor_record(capacitance_f, drift=2e-3 / 4e-9)
+    voltage = phasor_at(t, v, 800e6, t[0], 3)
+    current = phasor_at(t, i, 800e6, t[0], 3)
+    assert capacitance(voltage, current, 800e6) == pytest.approx(capacitance_f, rel=1e-3)
+
+
+def test_capacitance_refuses_a_current_of_the_wrong_sign():
+    t, v, i = capacitor_record(300e-15)
     with pytest.raises(ValueError):
-        pick(values)
+        capacitance(phasor_at(t, v, 800e6, t[0], 3), phasor_at(t, -i, 800e6, t[0], 3), 800e6)
+
+
+@pytest.mark.parametrize("voltage, current, frequency", [
+    (0j, 1e-6j, 800e6), (1e-2, complex(np.nan, 0), 800e6), (1e-2, 1e-6j, 0.0), (1e-2, 1e-6j, -800e6),
+])
+def test_capacitance_refuses_bad_inputs(voltage, current, frequency):
+    with pytest.raises(ValueError):
+        capacitance(voltage, current, frequency)
+
+
+def test_cap_area_of_an_instance_line():
+    assert cap_area("xctune vtune 0 cap_cmim w=20u l=30u") == pytest.approx(600e-12)
+
+
+@pytest.mark.parametrize("line", ["xctune vtune 0 cap_cmim w=20u", "xctune vtune 0 cap_cmim w=20 l=20u", ""])
+def test_cap_area_refuses_a_line_without_sizes(line):
+    with pytest.raises(ValueError):
+        cap_area(line)
+
+
+# run settings
+
+@pytest.mark.parametrize("text, value", [("0.3", 0.3), ("0.6", 0.6), (" 0.9\n", 0.9)])
+def test_control_voltage_from_the_environment(text, value):
+    assert control_voltage({"SIGNOFF_VCTRL": text}) == value
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_VCTRL": ""}, {"SIGNOFF_VCTRL": "0.3,0.6"},
+                                         {"SIGNOFF_VCTRL": "mid"}, {"SIGNOFF_VCTRL": "nan"},
+                                         {"SIGNOFF_VCTRL": "1.2"}, {"SIGNOFF_VCTRL": "0.1"}])
+def test_control_voltage_refuses_a_missing_or_garbled_value(environment):
+    with pytest.raises(ValueError):
+        control_voltage(environment)
+
+
+def test_a_sample_is_marked_by_its_seed():
+    assert is_sample({"SIGNOFF_SEED": "7"})
+    assert not is_sample({"SIGNOFF_SEED": ""})
+    assert not is_sample({})

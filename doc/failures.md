@@ -24,7 +24,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Both PMOS switches off at the crossing.** The up/upb crossing sat at mid-rail, psrc jumped and a 330 uA spike reached vctrl. The up drivers fall fast and rise slowly, and the dn drivers rise fast and fall slowly, so one switch of each pair is always on.
 
-**Static phase error at the window ends.** The pfdcp bench reads a zero-charge offset of -35.3 ps at 0.3 V at the typical corner, +67.6 ps at 0.9 V at the slow corner and -35.9 ps at 0.3 V at the fast corner, over the 25 ps limit. The replica amplifier's offset (18 to 43 mV), the unmatched capacitance on the switch-side nodes and 0.22 V of source headroom at 1.14 V cause it. Still open.
+**Static phase error at the window ends.** The pfdcp bench read a zero-charge offset of -35.3 ps at 0.3 V at the typical corner, +67.6 ps at 0.9 V at the slow corner and -35.9 ps at 0.3 V at the fast corner, over the 25 ps limit. The replica amplifier drove vrep as a unity-gain buffer, so it carried the idle up/down imbalance of 2 to 3 uA and sat 15 to 36 mV off vctrl. Each pulse then shared that offset with about 0.2 pF on the switch-side nodes, and a reset overlap of 340 to 660 ps turned the DC mismatch into more charge. The amplifier now servoes the source gate so that vrep sits at vctrl with no current of its own, and the source device is 100u at l = 0.5u, which leaves 84 fF on psrc and 93 fF on nsink at the typical corner (96 fF at most at the other corners). Two long-channel inverters left the reset path, for an overlap of 131 ps at the typical corner and 180 ps at the slow corner.
+
+**Table rows read before the replica node settled.** The first charge table of the servo pump stepped the offset every second cycle. vrep and the servo take about 40 ns to settle after a change, so the rows carried the previous row's state and the bench read +7.0 ps at 0.3 V at the typical corner, where a run held at that offset still gave +3.05 fC a cycle (about 24 ps). Every row is now a run of its own at a steady offset, 8 cycles to settle and 2 counted, and secant steps find the zero (-8.9 ps at the same point).
 
 **Pump charge arrives after the pulse.** Each cycle the pump sinks about 5 fC around the pulse and returns it over about 2 ns, which leaves a sawtooth of 37 to 72 uV on vtune. The spur still reads -81 to -83 dBc, so it is not fixed.
 
