@@ -203,7 +203,11 @@ def varactor_line(capacitance_f, density_f_per_m2):
 
 
 def deck(vctrl, offsets, vdd, name, varactor=None):
-    """Pump deck text and its reference edges. varactor is (capacitance, cap_cmim density) or None."""
+    """Pump deck text and its reference edges. varactor is (capacitance, cap_cmim density) or None.
+
+    cp_en stays low through the operating point, because a detector flop left set there would park
+    the replica node at a rail and the servo would take microseconds to recover.
+    """
     period = 1 / REFERENCE_HZ
     reference, feedback = clock_edges(offsets, period)
     stop = reference[-1] + 0.6 * period
@@ -226,8 +230,8 @@ def deck(vctrl, offsets, vdd, name, varactor=None):
         feedback_source(feedback, period, vdd),
         "xrfb fb_source fb 0 rppd w=2u l=0.8u b=0",
         "",
-        "* detector, pump and filter",
-        f"vcpen cp_en 0 {vdd}",
+        "* detector, pump and filter, with the pump enabled half a cycle before the first reference edge",
+        f"vcpen cp_en 0 pwl(0 0 {period / 2:.6e} 0 {period / 2 + EDGE_S:.6e} {vdd})",
         "vhold hold 0 0",
         "xpfd ref_in fb cp_en up upb dn dnb ref_buf vdd 0 pfd",
         "xcp up upb dn dnb hold pump vhold ib_cp vdd 0 cp",

@@ -3,6 +3,8 @@ import math
 import numpy as np
 import pytest
 
+import scripts.pfdcp_bench as bench
+
 from scripts.pfdcp_bench import (amplitude_at, cap_area, capacitance, control_voltage, cycle_charges, is_sample,
                                  next_offset, phasor_at, spur_dbc, zero_charge_offset)
 
@@ -109,6 +111,40 @@ def test_next_offset_stays_inside_the_range(charge, end):
 def test_next_offset_refuses_swapped_or_garbled_rows(offsets, charges, slope, limit):
     with pytest.raises(ValueError):
         next_offset(offsets, charges, slope, limit)
+
+
+# search over steady runs
+
+def fake_pump(monkeypatch, zero, gain=1.5):
+    """A pump whose steady charge is gain times the nominal slope from its zero; returns the offsets run."""
+    runs = []
+
+    def steady_charge(vctrl, offset, vdd, name):
+        runs.append(offset)
+        return offset, gain * PUMP_A * (offset - zero)
+
+    monkeypatch.setattr(bench, "steady_charge", steady_charge)
+    return runs
+
+
+@pytest.mark.parametrize("zero", [-8.9e-12, 7.3e-12, 0.0])
+def test_phase_error_finds_the_zero_of_a_linear_pump(monkeypatch, zero):
+    runs = fake_pump(monkeypatch, zero)
+    assert bench.phase_error(0.6, 1.2) == pytest.approx(zero, abs=0.01e-12)
+    assert len(runs) <= bench.SEARCH_RUNS
+
+
+@pytest.mark.parametrize("zero, end", [(-400e-12, -150e-12), (320e-12, 150e-12)])
+def test_phase_error_beyond_the_range_gives_its_end_with_a_note(monkeypatch, capsys, zero, end):
+    fake_pump(monkeypatch, zero)
+    assert bench.phase_error(0.3, 1.2) == end
+    assert "end of the range" in capsys.readouterr().err
+
+
+def test_phase_error_refuses_a_swapped_pump(monkeypatch):
+    fake_pump(monkeypatch, 20e-12, gain=-1.0)
+    with pytest.raises(ValueError):
+        bench.phase_error(0.9, 1.2)
 
 
 # charge per cycle

@@ -28,7 +28,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Table rows read before the replica node settled.** The first charge table of the servo pump stepped the offset every second cycle. vrep and the servo take about 40 ns to settle after a change, so the rows carried the previous row's state and the bench read +7.0 ps at 0.3 V at the typical corner, where a run held at that offset still gave +3.05 fC a cycle (about 24 ps). Every row is now a run of its own at a steady offset, 8 cycles to settle and 2 counted, and secant steps find the zero (-8.9 ps at the same point).
 
-**Pump charge arrives after the pulse.** Each cycle the pump sinks about 5 fC around the pulse and returns it over about 2 ns, which leaves a sawtooth of 37 to 72 uV on vtune. The spur still reads -81 to -83 dBc, so it is not fixed.
+**Pump charge arrives after the pulse.** With the buffered replica node, each cycle the pump sank about 5 fC around the pulse and returned it over about 2 ns, which left a sawtooth of 37 to 72 uV on vtune (spur -81 to -83 dBc). With the servo and the run held at its zero-charge offset, the ripple is 0.9 to 21 uV and the spur -95 to -123 dBc over the three corners and control voltages. It grows toward 0.9 V, where the charge still moves within the cycle, and is not fixed further.
 
 ## Dividers and output
 
