@@ -26,10 +26,10 @@ vfb fbs 0 pulse(0 {vsup} {1n+offset} 50p 50p 2.45n 5n)
 xrs1 refs ref_in 0 rppd w=4u l=3u b=0
 xrs2 fbs fb 0 rppd w=4u l=3u b=0
 
-* detector, pump and filter
+* detector, pump and filter, with the pump enabled after the operating point
 xp ref_in fb cp_en up upb dn dnb ref_buf vdd 0 pfd
 xcl ref_buf 0 cap_cmim w=2.6u l=2.6u
-ven cp_en 0 {vsup}
+ven cp_en 0 pwl(0 0 0.5n 0 0.55n {vsup})
 vho hold 0 0
 xc up upb dn dnb hold vcp vhold ib_cp vdd 0 cp
 vm vcp vctrl 0

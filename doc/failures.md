@@ -28,6 +28,15 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Table rows read before the replica node settled.** The first charge table of the servo pump stepped the offset every second cycle. vrep and the servo take about 40 ns to settle after a change, so the rows carried the previous row's state and the bench read +7.0 ps at 0.3 V at the typical corner, where a run held at that offset still gave +3.05 fC a cycle (about 24 ps). Every row is now a run of its own at a steady offset, 8 cycles to settle and 2 counted, and secant steps find the zero (-8.9 ps at the same point).
 
+**Operating point with a detector flop set.** One mismatch sample at 0.3 V found an operating point with dn high, which put the sink on vctrl and left the source alone on vrep. The servo turned the source off, vrep sat at 1.12 V, the first cycle sank 200 fC and the bench read +150 ps. The pfdcp decks now hold cp_en low through the operating point and enable the pump half a cycle before the first reference edge, as the control logic does after the band search.
+
+**Static phase error over mismatch samples at 0.3 and 0.9 V (still missed).** The phase_error_mismatch row is judged on the mean and three sigma of 20 fixed-seed samples at the typical corner, at each control voltage on its own. Attempts so far:
+
+1. Buffered replica node, 340 to 660 ps of reset overlap, the worst of the three control voltages in each sample: mean -9.2 ps, three sigma -136 to +117 ps. The buffer carried the idle imbalance, and the worst of three mixed two groups of samples.
+2. Servoed source, 131 ps of overlap, under 0.1 pF on each switch-side node, one control voltage a run: three sigma -25.11 to +9.25 ps at 0.3 V (mean -7.9 ps, sigma 5.7 ps), -11.35 to +13.06 ps at 0.6 V and -29.29 to +14.63 ps at 0.9 V (mean -7.3 ps, sigma 7.3 ps, one sample at -28.3 ps). Both ends of the window miss because the mean sits 7 to 8 ps below zero. At 0.3 V only the servo's PMOS pair works and it has a systematic offset of about 3 mV, and vrep rises between pulses, so in a run at the typical corner vrep sat 7 mV above vctrl when the pulse began. That voltage on about 0.18 pF of switch-side capacitance is about 1.3 fC a cycle, or 7 to 10 ps.
+
+The next step is more gain at the servo's output (cascoded output mirrors), which removes its systematic offset, and a replica node that stays flat between pulses.
+
 **Pump charge arrives after the pulse.** With the buffered replica node, each cycle the pump sank about 5 fC around the pulse and returned it over about 2 ns, which left a sawtooth of 37 to 72 uV on vtune (spur -81 to -83 dBc). With the servo and the run held at its zero-charge offset, the ripple is 0.9 to 21 uV and the spur -95 to -123 dBc over the three corners and control voltages. It grows toward 0.9 V, where the charge still moves within the cycle, and is not fixed further.
 
 ## Dividers and output
