@@ -24,7 +24,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Both PMOS switches off at the crossing.** The up/upb crossing sat at mid-rail, psrc jumped and a 330 uA spike reached vctrl. The up drivers fall fast and rise slowly, and the dn drivers rise fast and fall slowly, so one switch of each pair is always on.
 
-**Static phase error at the window ends.** The pfdcp bench read a zero-charge offset of -35.3 ps at 0.3 V at the typical corner, +67.6 ps at 0.9 V at the slow corner and -35.9 ps at 0.3 V at the fast corner, over the 25 ps limit. The replica amplifier drove vrep as a unity-gain buffer, so it carried the idle up/down imbalance of 2 to 3 uA and sat 15 to 36 mV off vctrl. Each pulse then shared that offset with about 0.2 pF on the switch-side nodes, and a reset overlap of 340 to 660 ps turned the DC mismatch into more charge. The amplifier now servoes the source gate so that vrep sits at vctrl with no current of its own, and the source device is 100u at l = 0.5u, which leaves 84 fF on psrc and 93 fF on nsink at the typical corner (96 fF at most at the other corners). Two long-channel inverters left the reset path, for an overlap of 131 ps at the typical corner and 180 ps at the slow corner.
+**Static phase error at the window ends.** The pfdcp bench read a zero-charge offset of -35.3 ps at 0.3 V at the typical corner, +67.6 ps at 0.9 V at the slow corner and -35.9 ps at 0.3 V at the fast corner, over the 25 ps limit. The replica amplifier drove vrep as a unity-gain buffer, so it carried the idle up/down imbalance of 2 to 3 uA and sat 15 to 36 mV off vctrl. Each pulse then shared that offset with about 0.2 pF on the switch-side nodes, and a reset overlap of 340 to 660 ps turned the DC mismatch into more charge. The amplifier now servoes the source gate so that vrep sits at vctrl with no current of its own, and the source device is 100u at l = 0.5u. An AC run of the devices on each node, at its idle bias, gives 84 to 92 fF on psrc over the window at every corner and 79 to 99 fF on nsink at the typical corner. nsink reaches 111 fF at the slow corner at 0.3 V, where its junctions sit at the least reverse bias, so it is still 11 % over the 0.1 pF of the plan there (a narrower sink cascode is the next step). Two long-channel inverters left the reset path, for an overlap of 131 ps at the typical corner and 180 ps at the slow corner.
 
 **Table rows read before the replica node settled.** The first charge table of the servo pump stepped the offset every second cycle. vrep and the servo take about 40 ns to settle after a change, so the rows carried the previous row's state and the bench read +7.0 ps at 0.3 V at the typical corner, where a run held at that offset still gave +3.05 fC a cycle (about 24 ps). Every row is now a run of its own at a steady offset, 8 cycles to settle and 2 counted, and secant steps find the zero (-8.9 ps at the same point).
 
@@ -36,6 +36,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 2. Servoed source, 131 ps of overlap, under 0.1 pF on each switch-side node, one control voltage a run: three sigma -25.11 to +9.25 ps at 0.3 V (mean -7.9 ps, sigma 5.7 ps), -11.35 to +13.06 ps at 0.6 V and -29.29 to +14.63 ps at 0.9 V (mean -7.3 ps, sigma 7.3 ps, one sample at -28.3 ps). Both ends of the window miss because the mean sits 7 to 8 ps below zero. At 0.3 V only the servo's PMOS pair works and it has a systematic offset of about 3 mV, and vrep rises between pulses, so in a run at the typical corner vrep sat 7 mV above vctrl when the pulse began. That voltage on about 0.18 pF of switch-side capacitance is about 1.3 fC a cycle, or 7 to 10 ps.
 
 The next step is more gain at the servo's output (cascoded output mirrors), which removes its systematic offset, and a replica node that stays flat between pulses.
+
+**Lone pulses upset the replica node (open).** vrep has no low impedance of its own, so during a lone up or down pulse the idle side pulls it toward a rail, and the servo then moves the source gate. In a run at the typical corner and 0.6 V, four cycles with the feedback 1 ns late delivered 78 to 92 fC each instead of 125 fC, and after the return to zero offset the pump still gave 8 to 11 fC a cycle, falling under 0.1 fC within about 10 cycles (50 ns) with a tail of -0.2 fC. The static rows are not affected, but the pump gain during acquisition is lower than the model assumes until this is fixed.
 
 **Pump charge arrives after the pulse.** With the buffered replica node, each cycle the pump sank about 5 fC around the pulse and returned it over about 2 ns, which left a sawtooth of 37 to 72 uV on vtune (spur -81 to -83 dBc). With the servo and the run held at its zero-charge offset, the ripple is 0.9 to 21 uV and the spur -95 to -123 dBc over the three corners and control voltages. It grows toward 0.9 V, where the charge still moves within the cycle, and is not fixed further.
 
