@@ -757,50 +757,8 @@ def jitter_by_source(loop):
     return found.total, dict(found.jitters)
 
 
-def present_loop(kvco):
-    """The loop with the model's present filter at a measured oscillator gain."""
-    from model.design import arguments, given_filter
-
-    options = arguments(["--kvco", f"{kvco}", "--r1", "6.5e3", "--c1", "51.5e-12"])
-    values = given_filter(options)
-    return Loop(icp=options.icp, kvco=kvco, n=options.n, f_ref=options.f_ref, **values._asdict())
-
-
-def measured_gain(band, vtune, step=0.05):
-    """Oscillator gain (Hz/V) across vtune +- step at one band."""
-    low, high = oscillator.run_points([(band, vtune - step), (band, vtune + step)], tag="gain")
-    return (high[0] - low[0]) / (2 * step)
-
-
 def save(found, path):
     arrays = {f"density_{name}": density for name, density in found.densities.items()}
     np.savez(path, offsets=found.offsets, free_running=found.details["free_running"],
              isf_free_running=found.details["isf_free_running"],
              **{f"part_{name}": density for name, density in found.oscillator["by_part"].items()}, **arrays)
-
-
-def main():
-    corner = spicerun.corner()
-    band, vtune = oscillator.setting_for(CARRIER_HZ)
-    kvco = measured_gain(band, vtune)
-    if kvco <= 0:
-        raise spicerun.SimulationError(f"the oscillator gain at band {band} is {kvco / 1e6:.1f} MHz/V")
-    loop = present_loop(kvco)
-    found = budget(loop, (band, vtune))
-    save(found, spicerun.folder() / "noise_budget.npz")
-
-    print(f"# {corner['corner']}: estimate from simulated sensitivities and device noise, schematic and model")
-    spicerun.figure("kvco_mhz_per_v", kvco / 1e6)
-    spicerun.figure("jitter_ps", found.total * 1e12)
-    for name, value in found.jitters.items():
-        spicerun.figure(f"{name}_ps", value * 1e12)
-    for name, value in found.details.items():
-        if np.isscalar(value):
-            spicerun.figure(name, value)
-    for net, value in found.details["by_net_fs"].items():
-        print(f"# {net}: {value:.1f} fs per edge")
-    spicerun.figure("cpu_s", cpu_seconds(), digits=4)
-
-
-if __name__ == "__main__":
-    spicerun.bench_main(main, "noise")

@@ -1,6 +1,6 @@
-"""Makes doc/plots/phase_noise_slow.png, the output phase noise by source, from the noise bench's run folder.
+"""Makes doc/plots/phase_noise_slow.png, the output phase noise by source, from the model bench's run folder at the slow corner.
 
-    python3 scripts/plot_noise.py build/signoff/pll.sim.noise/spec/noise/slow/noise_budget.npz doc/plots/phase_noise_slow.png
+    python3 scripts/plot_noise.py build/signoff/pll.sim.model/spec/model/slow/noise_budget.npz doc/plots/phase_noise_slow.png
 """
 
 import argparse

@@ -4,6 +4,7 @@ import pytest
 import noise_sources
 import spicerun
 from model import noise
+from model.loop import Loop
 
 CARRIER = 6.4e9
 PERIOD = 1 / CARRIER
@@ -201,15 +202,7 @@ def test_pulse_widths_of_a_known_train():
 
 # loop
 
-def test_present_loop_has_the_model_filter():
-    loop = noise_sources.present_loop(370e6)
-    assert loop.r1 == 6.5e3 and loop.c1 == 51.5e-12
-    assert loop.c2 == pytest.approx(51.5e-12 / 25)
-    assert loop.n == 32 and loop.f_ref == 200e6 and loop.icp == 125e-6
-    assert 1 / (2 * np.pi * loop.r3 * loop.c3) == pytest.approx(12 * 1.9e6)
-
-
 def test_the_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(spicerun.SimulationError):
-        noise_sources.jitter_by_source(noise_sources.present_loop(370e6))
+        noise_sources.jitter_by_source(Loop(icp=125e-6, kvco=370e6, n=32, f_ref=200e6, r1=6.5e3, c1=51.5e-12))
