@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import noise_sources  # noqa: E402
 import oscillator  # noqa: E402
+import pfdcp_bench  # noqa: E402
 import spicerun  # noqa: E402
 import startup_bench  # noqa: E402
 from model.amplitude import tank_amplitude  # noqa: E402
@@ -45,10 +46,7 @@ START_PHASES = 8
 ACQUISITION_CYCLES = 3000
 HOLD_CYCLES = 200
 
-# Varactor capacitance on vtune in the 6.4 GHz band, the typical-corner figures that the pfdcp bench
-# also uses, added to C3 at every corner. Reading it at the corner needs the running oscillator at
-# 3 ps steps, which the CPU budget of this bench does not allow.
-VARACTOR_F = {0.3: 412e-15, 0.6: 321e-15, 0.9: 250e-15}
+VARACTOR_POINTS_V = (0.3, 0.6, 0.9)
 
 
 @dataclass(frozen=True)
@@ -66,6 +64,8 @@ class Blocks:
     detector_delay_s: float
     filter: tuple
     band_step: float
+    varactor_v: tuple
+    varactor_f: tuple
 
 
 # oscillator
@@ -454,9 +454,13 @@ def amplitude_error(core, swing):
 
 # model
 
-def varactor(vtune):
-    voltages = sorted(VARACTOR_F)
-    return float(np.interp(vtune, voltages, [VARACTOR_F[v] for v in voltages]))
+def varactor_table(band, vdd):
+    """Varactor capacitance on vtune with the oscillator running in one band, at VARACTOR_POINTS_V."""
+    return tuple(pfdcp_bench.varactor_capacitance(band, vtune, vdd)[0] for vtune in VARACTOR_POINTS_V)
+
+
+def varactor(blocks, vtune):
+    return float(np.interp(vtune, blocks.varactor_v, blocks.varactor_f))
 
 
 def pump_at(blocks, vtune):
@@ -470,7 +474,7 @@ def loop_at(blocks, kvco, vtune, f_ref):
     up, down = pump_at(blocks, vtune)
     r1, c1, c2, r3, c3 = blocks.filter
     return Loop(icp=0.5 * (up + down), kvco=kvco, n=DIVIDE, f_ref=f_ref, r1=r1, c1=c1, c2=c2, r3=r3,
-                c3=c3 + varactor(vtune), delay=0.5 / f_ref + blocks.detector_delay_s)
+                c3=c3 + varactor(blocks, vtune), delay=0.5 / f_ref + blocks.detector_delay_s)
 
 
 def nominal_loop(blocks):
@@ -537,7 +541,8 @@ def measure_blocks():
     overlap, delay = detector(vdd)
     return Blocks(curves=curves, profile=profile, profile_swings=swings, shape_check_pct=check, pump_v=pump_v,
                   up_a=up_a, down_a=down_a, overlap_s=overlap, detector_delay_s=delay,
-                  filter=tuple(filter_values()), band_step=band_step(curves))
+                  filter=tuple(filter_values()), band_step=band_step(curves), varactor_v=VARACTOR_POINTS_V,
+                  varactor_f=varactor_table(profile, vdd))
 
 
 def main():

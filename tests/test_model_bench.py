@@ -15,7 +15,7 @@ def blocks(**changes):
     values = dict(curves={}, profile=0, profile_swings=np.ones(5), shape_check_pct=0.0,
                   pump_v=np.array([0.3, 0.9]), up_a=np.array([120e-6, 130e-6]), down_a=np.array([128e-6, 124e-6]),
                   overlap_s=150e-12, detector_delay_s=100e-12, filter=(6.5e3, 51.5e-12, 2.06e-12, 8.7e3, 0.5e-12),
-                  band_step=0.0075)
+                  band_step=0.0075, varactor_v=(0.3, 0.6, 0.9), varactor_f=(400e-15, 300e-15, 250e-15))
     values.update(changes)
     return model_bench.Blocks(**values)
 
@@ -141,7 +141,9 @@ def test_detector_timing_fails_on_an_inverted_up():
 
 def test_loop_at_adds_the_varactor_and_the_detector_delay():
     loop = model_bench.loop_at(blocks(), 450e6, 0.6, 200e6)
-    assert loop.c3 == pytest.approx(0.5e-12 + model_bench.VARACTOR_F[0.6])
+    assert loop.c3 == pytest.approx(0.5e-12 + 300e-15)
+    between = model_bench.loop_at(blocks(), 450e6, 0.75, 200e6)
+    assert between.c3 == pytest.approx(0.5e-12 + 275e-15)
     assert loop.delay == pytest.approx(2.5e-9 + 100e-12)
     assert loop.icp == pytest.approx(0.5 * (125e-6 + 126e-6))
 
