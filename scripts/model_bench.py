@@ -30,7 +30,10 @@ LOCK_LOW_HZ = 6.24e9
 LOCK_HIGH_HZ = 6.40e9
 NOMINAL_HZ = 6.4e9
 PROFILE_POINTS_V = (0.45, 0.6, 0.75)
-PUMP_SWEEP_V = (0.3, 0.9, 0.05)
+PUMP_POINTS_V = (0.3, 0.45, 0.6, 0.75, 0.9)
+PUMP_PROBES = ["v(upb)", "v(dn)", "i(vpump)"]
+PUMP_SETTLE_CYCLES = 3
+PUMP_COUNTED_CYCLES = 2
 EDGE_S = 50e-12
 DETECTOR_STEP_S = 5e-12
 DETECTOR_CYCLES = 3
@@ -47,6 +50,11 @@ ACQUISITION_CYCLES = 3000
 HOLD_CYCLES = 200
 
 VARACTOR_POINTS_V = (0.3, 0.6, 0.9)
+
+# The pump is read from detector pulses rather than from switches held on, because a switch held
+# on leaves the replica node with only the other current and the servo drives the source to its
+# limit. Lone pulses of 300 ps still move the servo a little from cycle to cycle.
+PUMP_OFFSET_S = 300e-12
 
 
 @dataclass(frozen=True)
@@ -223,54 +231,95 @@ def bias_lines():
     ]
 
 
-def pump_deck(vdd):
-    start, stop, step = PUMP_SWEEP_V
-    lines = bias_lines() + [
-        "",
-        "* pump with its switches held, vctrl forced",
-        "vup up 0 0",
-        "vupb upb 0 {vdd}",
-        "vdn dn 0 0",
-        "vdnb dnb 0 {vdd}",
-        "vhold hold 0 0",
-        "xcp up upb dn dnb hold vctrl vhold ib_cp vdd 0 cp",
-        "vforce vctrl 0 0.6",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
+def pump_deck(vctrl, vdd, name):
+    """(deck, counted cycle starts while leading, the same while lagging) for the pfdcp bench's detector
+    and pump deck with vctrl held by a source."""
+    per_side = PUMP_SETTLE_CYCLES + PUMP_COUNTED_CYCLES
+    offsets = [PUMP_OFFSET_S] * per_side + [-PUMP_OFFSET_S] * per_side
+    text, reference = pfdcp_bench.deck(vctrl, offsets, vdd, name)
+    save = f".save {' '.join(pfdcp_bench.PROBES)}"
+    write = f"wrdata {name}.txt {' '.join(pfdcp_bench.PROBES)}"
+    for line in (save, write):
+        if text.count(line) != 1:
+            raise ValueError(f"the pfdcp deck no longer holds {line!r} once")
+    text = text.replace(save, "\n".join(["* control voltage held", f"vforce vctrl 0 {vctrl}",
+                                         f".save {' '.join(PUMP_PROBES)}"]))
+    text = text.replace(write, f"wrdata {name}.txt {' '.join(PUMP_PROBES)}")
 
-    # up: source to vctrl and sink to the replica, down: the other way round
-    for name, up in (("up", True), ("down", False)):
-        lines += [f"alter vup dc={vdd if up else 0}", f"alter vupb dc={0 if up else vdd}",
-                  f"alter vdn dc={0 if up else vdd}", f"alter vdnb dc={vdd if up else 0}",
-                  f"dc vforce {start} {stop + step / 2:.4f} {step}",
-                  f"wrdata pump_{name}.txt i(vforce)"]
-    lines.append(".endc")
-    return "\n".join(lines)
+    period = 1 / pfdcp_bench.REFERENCE_HZ
+    leading = reference[PUMP_SETTLE_CYCLES:per_side] - period / 2
+    lagging = reference[per_side + PUMP_SETTLE_CYCLES:] - period / 2
+    return text, leading, lagging
+
+
+def pump_cycles(t, up_bar, down, current, starts, vdd):
+    """(mean up width, mean down width, mean charge into vctrl) over whole reference cycles from starts.
+
+    Each counted cycle must hold exactly one up and one down pulse at the pump's inputs.
+    """
+    period = 1 / pfdcp_bench.REFERENCE_HZ
+    up_starts, up_widths = pulse_widths(t, up_bar, vdd / 2, rising_first=False)
+    down_starts, down_widths = pulse_widths(t, down, vdd / 2, rising_first=True)
+    up_starts, down_starts = up_starts[:up_widths.size], down_starts[:down_widths.size]
+    ups, downs = [], []
+    for start in starts:
+        up = up_widths[(up_starts >= start) & (up_starts < start + period)]
+        dn = down_widths[(down_starts >= start) & (down_starts < start + period)]
+        if up.size != 1 or dn.size != 1:
+            raise ValueError(f"the cycle from {start:.4g} s holds {up.size} up and {dn.size} down pulses, not one each")
+        ups.append(up[0])
+        downs.append(dn[0])
+    charge = pfdcp_bench.cycle_charges(t, current, starts, period)
+    return float(np.mean(ups)), float(np.mean(downs)), float(np.mean(charge))
+
+
+def pump_solution(leading, lagging):
+    """Up and down currents that give the charge of both runs over their measured pulse widths.
+
+    leading and lagging are pump_cycles results. The acquisition model drives each current over its
+    own pulse, reset overlap included, so the pair is solved from both charges at once rather than
+    each charge being divided by its excess width.
+    """
+    (lead_up, lead_down, lead_charge), (lag_up, lag_down, lag_charge) = leading, lagging
+    if not (lead_up - lead_down > 0.5 * PUMP_OFFSET_S and lag_down - lag_up > 0.5 * PUMP_OFFSET_S):
+        raise ValueError("the up pulse is not the wider one while leading and the down pulse while lagging, "
+                         "so up and down are swapped")
+    widths = np.array([[lead_up, -lead_down], [lag_up, -lag_down]])
+    up_a, down_a = np.linalg.solve(widths, [lead_charge, lag_charge])
+    if not (up_a > 0 and down_a > 0):
+        raise ValueError(f"pump currents of {up_a * 1e6:.1f} and {down_a * 1e6:.1f} uA flow the wrong way, "
+                         "so the pump's up and down are swapped or off")
+    return float(up_a), float(down_a)
 
 
 def pump_currents(vdd):
     """Control voltages and the up and down currents (A), each positive for a working pump."""
     where = spicerun.folder()
-    for name in ("up", "down"):
-        (where / f"pump_{name}.txt").unlink(missing_ok=True)
-    spicerun.run("pump", pump_deck(vdd), title="pump held up and down")
-    up = spicerun.read_table(where / "pump_up.txt", ["i(vforce)"])
-    down = spicerun.read_table(where / "pump_down.txt", ["i(vforce)"])
-    return pump_values(up["time"], up["i(vforce)"], down["time"], down["i(vforce)"])
+    up_a, down_a = [], []
+    for index, vctrl in enumerate(PUMP_POINTS_V):
+        name = f"pump_{index}"
+        (where / f"{name}.txt").unlink(missing_ok=True)
+        text, lead_starts, lag_starts = pump_deck(vctrl, vdd, name)
+        spicerun.run(name, text, title=f"pump leading and lagging at {vctrl} V")
+        table = spicerun.read_table(where / f"{name}.txt", PUMP_PROBES)
+        signals = (table["time"], table["v(upb)"], table["v(dn)"], table["i(vpump)"])
+        up, down = pump_solution(pump_cycles(*signals, lead_starts, vdd), pump_cycles(*signals, lag_starts, vdd))
+        up_a.append(up)
+        down_a.append(down)
+    return pump_values(PUMP_POINTS_V, up_a, down_a)
 
 
-def pump_values(up_v, up_branch, down_v, down_branch):
-    """The forcing source's branch current is positive when the pump sources into vctrl."""
-    if not np.array_equal(up_v, down_v):
-        raise ValueError("the up and down sweeps do not share their control voltages")
-    up_a = np.asarray(up_branch, dtype=float)
-    down_a = -np.asarray(down_branch, dtype=float)
+def pump_values(voltages, up_a, down_a):
+    voltages = np.asarray(voltages, dtype=float)
+    up_a = np.asarray(up_a, dtype=float)
+    down_a = np.asarray(down_a, dtype=float)
+    if voltages.ndim != 1 or voltages.size < 2 or up_a.shape != voltages.shape or down_a.shape != voltages.shape:
+        raise ValueError("the pump table needs equal up and down currents at two or more control voltages")
+    if not np.all(np.isfinite(np.concatenate([voltages, up_a, down_a]))) or np.any(np.diff(voltages) <= 0):
+        raise ValueError("the pump table needs rising control voltages and finite currents")
     if np.any(up_a <= 0) or np.any(down_a <= 0):
-        raise ValueError("a held pump current flows the wrong way, so up and down are swapped or off")
-    return np.asarray(up_v, dtype=float), up_a, down_a
+        raise ValueError("a pump current is not positive, so up and down are swapped or off")
+    return voltages, up_a, down_a
 
 
 # detector

@@ -5,6 +5,8 @@ import pytest
 
 import model_bench
 import oscillator
+import pfdcp_bench
+import spicerun
 import startup_bench
 from model.loop import Loop
 
@@ -90,19 +92,98 @@ def test_borrowed_curve_keeps_its_own_ends_and_the_profile_shape():
 
 # pump
 
-def test_pump_values_take_the_forcing_source_sign():
-    v = np.array([0.3, 0.6, 0.9])
-    _, up, down = model_bench.pump_values(v, [125e-6, 124e-6, 123e-6], v, [-127e-6, -126e-6, -125e-6])
+def pump_record(up_a, down_a, offset, overlap=150e-12, delay=100e-12, cycles=4, swap=False):
+    """upb, dn and the pump current of a detector run with feedback later than the reference by offset."""
+    period = 1 / pfdcp_bench.REFERENCE_HZ
+    t = np.arange(0, (cycles + 1) * period, 1e-12)
+    reference = period * (1 + np.arange(cycles))
+    up_start = reference + delay + max(-offset, 0)
+    down_start = reference + delay + max(offset, 0)
+    reset = np.maximum(up_start, down_start) + overlap
+    up = square_between(t, up_start, reset)
+    down = square_between(t, down_start, reset)
+    if swap:
+        up, down = down, up
+    current = up_a * up / 1.2 - down_a * down / 1.2
+    return t, 1.2 - up, down, current, reference - period / 2
+
+
+def square_between(t, starts, stops, high=1.2):
+    wave = np.zeros_like(t)
+    for start, stop in zip(starts, stops):
+        wave = np.where((t >= start) & (t < stop), high, wave)
+    return wave
+
+
+def pump_sides(up_a, down_a, **changes):
+    sides = []
+    for offset in (300e-12, -300e-12):
+        t, up_bar, down, current, starts = pump_record(up_a, down_a, offset, **changes)
+        sides.append(model_bench.pump_cycles(t, up_bar, down, current, starts, 1.2))
+    return sides
+
+
+@pytest.mark.parametrize("up_a, down_a", [(110e-6, 140e-6), (140e-6, 110e-6)])
+def test_pump_solution_gives_both_currents_through_the_overlap(up_a, down_a):
+    leading, lagging = pump_sides(up_a, down_a)
+    assert leading[0] - leading[1] == pytest.approx(300e-12, abs=2e-12)
+    assert leading[2] == pytest.approx(up_a * 450e-12 - down_a * 150e-12, rel=0.01)
+    up, down = model_bench.pump_solution(leading, lagging)
+    assert up == pytest.approx(up_a, rel=0.01)
+    assert down == pytest.approx(down_a, rel=0.01)
+
+
+def test_swapped_pump_pulses_or_currents_fail():
+    with pytest.raises(ValueError, match="swapped"):
+        model_bench.pump_solution(*pump_sides(125e-6, 125e-6, swap=True))
+    leading, lagging = pump_sides(125e-6, 125e-6)
+    with pytest.raises(ValueError, match="swapped"):
+        model_bench.pump_solution(lagging, leading)
+    negative = [(up, down, -charge) for up, down, charge in (leading, lagging)]
+    with pytest.raises(ValueError, match="wrong way"):
+        model_bench.pump_solution(*negative)
+
+
+def test_a_missing_pump_pulse_fails():
+    t, up_bar, down, current, starts = pump_record(125e-6, 125e-6, 300e-12)
+    period = 1 / pfdcp_bench.REFERENCE_HZ
+    up_bar = np.where((t > starts[1]) & (t < starts[1] + period), 1.2, up_bar)
+    with pytest.raises(ValueError, match="not one each"):
+        model_bench.pump_cycles(t, up_bar, down, current, starts, 1.2)
+
+
+def test_a_pump_table_without_its_current_fails(tmp_path):
+    path = tmp_path / "pump_0.txt"
+    path.write_text("time v(upb) v(dn)\n0 1.2 0\n1e-12 1.2 0\n")
+    with pytest.raises(spicerun.SimulationError, match="lacks"):
+        spicerun.read_table(path, model_bench.PUMP_PROBES)
+    path.write_text("time v(upb) v(dn) i(vpump)\n0 1.2 0 0\n1e-12 1.2 nan-ish 0\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.read_table(path, model_bench.PUMP_PROBES)
+
+
+def test_pump_values_check_the_table():
+    v, up, down = model_bench.pump_values([0.3, 0.6, 0.9], [125e-6, 124e-6, 123e-6], [127e-6, 126e-6, 125e-6])
     assert up[0] == pytest.approx(125e-6)
     assert down[-1] == pytest.approx(125e-6)
-
-
-def test_swapped_pump_currents_fail():
-    v = np.array([0.3, 0.9])
-    with pytest.raises(ValueError, match="wrong way"):
-        model_bench.pump_values(v, [-125e-6, -125e-6], v, [125e-6, 125e-6])
+    with pytest.raises(ValueError, match="swapped"):
+        model_bench.pump_values([0.3, 0.9], [-125e-6, -125e-6], [125e-6, 125e-6])
     with pytest.raises(ValueError):
-        model_bench.pump_values(v, [125e-6, 125e-6], v[::-1], [-125e-6, -125e-6])
+        model_bench.pump_values([0.9, 0.3], [125e-6, 125e-6], [125e-6, 125e-6])
+    with pytest.raises(ValueError):
+        model_bench.pump_values([0.3, 0.9], [125e-6], [125e-6, 125e-6])
+    with pytest.raises(ValueError):
+        model_bench.pump_values([0.3, 0.9], [125e-6, np.nan], [125e-6, 125e-6])
+
+
+def test_pump_deck_holds_vctrl_and_counts_cycles_on_each_side():
+    text, leading, lagging = model_bench.pump_deck(0.45, 1.2, "pump_1")
+    period = 1 / pfdcp_bench.REFERENCE_HZ
+    assert "vforce vctrl 0 0.45" in text
+    assert "wrdata pump_1.txt v(upb) v(dn) i(vpump)" in text
+    assert "xcp up upb dn dnb hold pump vhold ib_cp vdd 0 cp" in text
+    assert len(leading) == len(lagging) == model_bench.PUMP_COUNTED_CYCLES
+    assert lagging[0] - leading[-1] == pytest.approx((model_bench.PUMP_SETTLE_CYCLES + 1) * period)
 
 
 # detector
