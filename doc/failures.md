@@ -103,7 +103,17 @@ Figures are from the logic bench, an Icarus run around the behavioural analog mo
 
 **Amplitude prediction 28 to 31 % low.** The class-C expansion gives a differential tank amplitude of 0.40 V at the typical corner (band 5, 0.6 V, tail code 31) against 0.58 V from the oscillator transient, and 0.48 V against 0.66 V at the slow corner. The cores run at a gm over drain current of about 15 /V, in moderate inversion, where the square law behind eq. 3.2 to 3.7 with beta taken from gm^2 / (2 I0) understates the current's large-signal swing. The ratio gm0^2 / gmc^2 is about 1.5, at the edge of cut-off, where the amplitude depends most steeply on beta. The large-signal limit of the same expansion, Vm = 2 I0 / gmc, gives 0.60 and 0.69 V, within 5 % of the transients, so the cores' current behaves more like narrow pulses than the square law allows. The printed figure stays on the full expansion. Still open; this is a stretch row.
 
-**Detector reset overlap of 460 to 650 ps.** The detector run of the model bench reads a reset overlap of 461 ps at the typical corner and 654 ps at the slow corner, against about 150 ps in the plan, with a delay of 271 and 372 ps from the reference pin to the up switch. The model counts both in the phase margin (the delay) and in the acquisition (the overlap), and neither moves a row today.
+**Detector reset overlap of 150 to 280 ps.** The detector run of the model bench, with reference and feedback in phase at 195 MHz, reads a reset overlap of 204 ps at the typical corner, 284 ps at the slow corner and 151 ps at the fast corner, with a delay of 238, 326 and 175 ps from the reference pin to the up switch. The first detector read 461 and 654 ps. The model counts the delay in the phase margin and the overlap in the acquisition.
+
+**Pump held on misread the servoed pump.** The model bench held the pump's switches up or down in a DC sweep of vctrl. With the servoed pump the replica node then got only one current and the servo drove the source to its limit, so the sweep read 1.3 to 1.45 mA up and 107 uA down at the slow corner and the acquisition never settled. The bench now runs the detector and pump deck of the pfdcp bench with vctrl held by a source at 0.3, 0.45, 0.6, 0.75 and 0.9 V, the feedback 300 ps late for five cycles and then 300 ps early for five, and counts the last two of each. The up and down currents are solved together from the charge per cycle and the widths of up and dn at the pump's inputs, so that the model's pulses with their reset overlap give the same charge.
+
+| Corner | Up current | Down current | Least bandwidth | Lock time |
+|---|---|---|---|---|
+| tt | 80 to 117 uA | 71 to 98 uA | 1.27 MHz | 8.00 us |
+| slow | 64 to 93 uA | 63 to 77 uA | 0.94 MHz | 10.09 us |
+| fast | 99 to 141 uA | 92 to 125 uA | 1.65 MHz | 7.57 us |
+
+The charge per cycle still grows by up to 10 % from one lone pulse to the next, because the idle side pulls vrep off vctrl and the servo follows. The lower pump gain takes the least bandwidth further from 2 MHz (it read 1.67 and 1.24 MHz with the held pump at tt and slow) and the lock time at the slow corner to 10.09 us against 10 us. Both stay open until the pump delivers its 125 uA on lone pulses.
 
 **Acquisition model too slow with a matrix exponential per interval.** The first acquisition run took 26 s of CPU for 600 reference cycles, because each uneven interval between detector events needed its own matrix exponential. The propagation is a Taylor series on powers of the state matrix stored for each pump current, which gives the same phase errors at 1.5 s for eight runs of 1500 cycles.
 
