@@ -1,4 +1,4 @@
-"""Closed loop of the transistor blocks, from preset codes and a phase error."""
+"""Closed loop of the transistor blocks, and the loop with fitted oscillator and dividers against the model."""
 
 import os
 import resource
@@ -6,23 +6,25 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
 import oscillator  # noqa: E402
 import spicerun  # noqa: E402
+from model.loop import Loop, step_response  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 REFERENCE_HZ = 200e6
 DIVIDE = 32
 STEPS_PER_CYCLE = 50
 TAIL_CODE = 31
 PHASE_ERROR_S = 50e-12
-FREE_S = 30e-9
+FREE_S = 16e-9
 ENABLE_DELAY_S = 1e-9
-LOCK_S = 0.8e-6
+LOCK_S = 0.34e-6
 NEVER_S = 1.0
 REFERENCE_RAMP_S = 50e-12
 JUDGED_CYCLES = 20
@@ -31,9 +33,37 @@ FREQUENCY_LIMIT = 200e-6
 PRESET_TRIES = 3
 PRESET_TOLERANCE = 1e-3
 LOOP_FILTER_NODES = ["xpll.xlpf.nzero"]
+WHOLE_DECK_CORNERS = ("tt",)
+CHECKED_CYCLES = 10
+
+# fitting
+FIT_OFFSETS_V = (-0.08, -0.03, 0.03, 0.08)
+DIVIDER_RUN_S = 14e-9
+DIVIDER_SETTLE_S = 2e-9
+FILTER_FREQUENCIES_HZ = np.logspace(4, 9, 41)
+# about 0.3 pF, the varactor's load on vtune that the filter was sized with
+VARACTOR_LOAD = "xcvar vtune 0 cap_cmim w=14.1u l=14.1u"
+VTUNE_WIRE = "cwvt vtune 0 5f"
+
+# fitted loop run
+FITTED_START_S = 10e-9
+FITTED_MAX_STEP_S = 20e-12
+SETTLE_S = 0.45e-6
+STEP_S = 250e-12
+RESPONSE_S = 0.6e-6
+MODEL_PADE_ORDER = 2
 
 PROBES = ["v(ref_in)", "v(xpll.fb)", "v(xpll.tankp)", "v(xpll.tankn)", "v(xpll.vctrl)", "v(xpll.vtune)",
-          "i(vsupply)"]
+          "v(xpll.xlpf.nzero)", "i(vsupply)"]
+FITTED_PROBES = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(vtune)"]
+DIVIDER_NODES = ["clk_div2", "xtspc.q1", "xtspc.q2", "xtspc.q3", "fb"]
+DIVIDER_PROBES = ["v(tankp)", "v(tankn)", *[f"v({node})" for node in DIVIDER_NODES]]
+
+
+def stdcells():
+    if not os.environ.get("PDK_ROOT"):
+        raise spicerun.SimulationError("$PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
 def code_lines(band):
@@ -53,7 +83,7 @@ def deck(band, vtune, reference_delay, stop, enable):
     tails = " ".join(f"tail{bit}" for bit in range(5))
     lines = [
         f'.include "{ROOT / "spice" / "pll_analog.spice"}"',
-        f'.include "{STDCELLS}"',
+        f'.include "{stdcells()}"',
         "vsupply vdd 0 {vdd}",
         "",
         "* reference through its source impedance",
@@ -82,6 +112,7 @@ def deck(band, vtune, reference_delay, stop, enable):
         "",
         preset_lines(vtune),
         f".save {' '.join(PROBES)}",
+        ".options klu",
         f".tran {step:.6e} {stop:.6e} 0 {step:.6e}",
         ".control",
         "set num_threads=1",
@@ -101,13 +132,6 @@ def preset_lines(vtune):
     return f".ic {charged}\n.ic {oscillator.KICK.format(prefix='xpll.')}"
 
 
-def gain(band, vtune, span=0.05):
-    """Oscillator gain in Hz/V at a band and control voltage, from two short oscillator runs."""
-    low = oscillator.frequency(band, vtune - span, tail=TAIL_CODE, tag="gain_low")
-    high = oscillator.frequency(band, vtune + span, tail=TAIL_CODE, tag="gain_high")
-    return (high - low) / (2 * span)
-
-
 def run(name, band, vtune, reference_delay, stop, enable):
     spicerun.run(name, deck(band, vtune, reference_delay, stop, enable), title=f"loop {name}")
     return spicerun.read_table(spicerun.folder() / "loop.txt", PROBES)
@@ -117,78 +141,554 @@ def feedback_edges(table, vdd):
     return measure.crossings(table["time"], table["v(xpll.fb)"], vdd / 2, +1)
 
 
+def tank(table):
+    return table["v(xpll.tankp)"] - table["v(xpll.tankn)"]
+
+
 def free_run(band, vtune, vdd):
-    """Pump off and no reference yet: the feedback's period and edges with the preset control voltage."""
+    """Pump off and no reference yet: the last feedback edge and the feedback period at the preset voltage."""
     table = run("free", band, vtune, NEVER_S, FREE_S, NEVER_S)
     edges = feedback_edges(table, vdd)
     settled = edges[edges > FREE_S / 2]
-    if len(settled) < 3:
-        raise spicerun.SimulationError("the feedback divider gave fewer than 3 edges with the pump off")
-    period = float(np.mean(np.diff(settled)))
-    return settled, period
+    if settled.size == 0:
+        raise spicerun.SimulationError("the feedback divider gave no edge after the oscillator settled")
+    frequency = measure.mean_frequency(table["time"], tank(table), 0.0, FREE_S / 2, FREE_S)
+    return settled[-1], DIVIDE / frequency
+
+
+def preset(vtune, kvco, target, run_free):
+    """Control voltage whose free run lies within PRESET_TOLERANCE of the target, its last edge and period.
+
+    run_free(vtune) gives (last feedback edge, feedback period). The lock run must start from a free run
+    that was actually simulated, so spent tries stop the bench instead of moving vtune once more.
+    """
+    for _ in range(PRESET_TRIES):
+        last, period = run_free(vtune)
+        error = DIVIDE / period / target - 1
+        if abs(error) < PRESET_TOLERANCE:
+            return vtune, last, period, error
+        vtune -= error * target / kvco
+    raise spicerun.SimulationError(f"the free run is still {error * 1e6:.0f} ppm off after {PRESET_TRIES} "
+                                   f"preset tries")
+
+
+def reference_timing(last, period):
+    """Pump enable and the reference's delay, so that its first edge leads the next feedback edge."""
+    enable = last + ENABLE_DELAY_S
+    first_reference = last + period - PHASE_ERROR_S
+    return enable, first_reference - REFERENCE_RAMP_S / 2
 
 
 def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    """CPU time of this bench and of the simulators it has run."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+# oscillator and divider fit
+
+def fit_oscillator(band, vtune):
+    """Quadratic f(v) about vtune from a few oscillator runs in the lock band: (f0, k1, k2, swing)."""
+    low, high = oscillator.WINDOW_V
+    voltages = np.clip(vtune + np.array(FIT_OFFSETS_V), low, high)
+    results = oscillator.run_points([(band, float(v)) for v in voltages], tail=TAIL_CODE, tag="fit")
+    frequencies = np.array([result[0] for result in results])
+    swing = float(np.mean([result[1] for result in results]))
+    k2, k1, f0 = np.polyfit(voltages - vtune, frequencies, 2)
+    return float(f0), float(k1), float(k2), swing
+
+
+def bias_lines(used):
+    """The bias block, with diode stand-ins on the outputs that have no consumer in the deck."""
+    lines = ["xbias ib_vco ib_div ib_post ib_out ib_peak ib_cp vhold vdd 0 bias"]
+    for index, output in enumerate(["ib_vco", "ib_div", "ib_post", "ib_out", "ib_peak", "ib_cp"]):
+        if output not in used:
+            lines.append(f"xmload{index} {output} {output} 0 0 sg13_lv_nmos w=4u l=1u")
+    return lines
+
+
+def divider_deck(frequency, swing, vdd):
+    step = 1 / (frequency * STEPS_PER_CYCLE)
+    amplitude = swing / 2
+    common = 0.75 * vdd
+    lines = [
+        f'.include "{stdcells()}"',
+        "vsupply vdd 0 {vdd}",
+        *bias_lines({"ib_div"}),
+        "",
+        "* tank drive at the lock frequency and swing",
+        f"vsp sp 0 sin({common:.4f} {amplitude:.4f} {frequency:.6e} 0 0 0)",
+        f"vsn sn 0 sin({common:.4f} {amplitude:.4f} {frequency:.6e} 0 0 180)",
+        "xrsp sp tankp 0 rppd w=4u l=0.5u b=0",
+        "xrsn sn tankn 0 rppd w=4u l=0.5u b=0",
+        "cwtp tankp 0 8f",
+        "cwtn tankn 0 8f",
+        "",
+        "xdiv tankp tankn clk_div2 ib_div vdd 0 div2_cml",
+        "xtspc clk_div2 ref_buf fb fb_half clk_logic vdd 0 div_tspc",
+        "",
+        "* detector held in reset as the load on fb",
+        "vref ref_in 0 0",
+        "vcpen cp_en 0 0",
+        "xpfd ref_in fb cp_en up upb dn dnb ref_buf vdd 0 pfd",
+        "cwfb fb 0 10f",
+        "xlhalf fb_half_load fb_half vdd 0 sg13g2_inv_1",
+        "xllogic clk_logic_load clk_logic vdd 0 sg13g2_inv_1",
+        "",
+        # a noiseless simulator never leaves the latch's balanced state, so start off it
+        ".ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.3}",
+        f".save {' '.join(DIVIDER_PROBES)}",
+        f".tran {step:.6e} {DIVIDER_RUN_S:.6e} 0 {step:.6e}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata divider.txt {' '.join(DIVIDER_PROBES)}",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def stage_delay(clock_edges, output_edges):
+    """Mean time from each output edge back to the latest clock edge before it."""
+    clock = np.asarray(clock_edges, dtype=float)
+    output = np.asarray(output_edges, dtype=float)
+    output = output[output > clock[0]] if clock.size else output
+    if clock.size == 0 or output.size == 0:
+        raise ValueError("a divider stage gave no edge to measure")
+    latest = clock[np.searchsorted(clock, output, side="right") - 1]
+    return float(np.mean(output - latest))
+
+
+def divider_delay(frequency, swing, vdd):
+    """Delay from the tank's rising zero crossing to the fb edge it makes, from a short transistor run.
+
+    Stages are chained so that a delay longer than one tank period is still counted whole.
+    """
+    spicerun.run("divider", divider_deck(frequency, swing, vdd), title="divider delay")
+    table = spicerun.read_table(spicerun.folder() / "divider.txt", DIVIDER_PROBES)
+    time = table["time"]
+    late = time >= DIVIDER_SETTLE_S
+    edges = [measure.crossings(time[late], (table["v(tankp)"] - table["v(tankn)"])[late], 0.0, +1)]
+    edges += [measure.crossings(time[late], table[f"v({node})"][late], vdd / 2, +1) for node in DIVIDER_NODES]
+    return sum(stage_delay(clock, output) for clock, output in zip(edges, edges[1:]))
+
+
+# pump current and filter
+
+def pump_deck(vtune, vdd):
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        *bias_lines({"ib_cp"}),
+        "vhold hold 0 0",
+        "vup up 0 {vdd}",
+        "vupb upb 0 0",
+        "vdn dn 0 0",
+        "vdnb dnb 0 {vdd}",
+        f"vprobe vctrl 0 {vtune:.4f}",
+        "xcp up upb dn dnb hold vctrl vhold ib_cp vdd 0 cp",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let source = i(vprobe)",
+        'echo "source = $&source" > pump.txt',
+        "alter vup dc=0",
+        f"alter vupb dc={vdd}",
+        f"alter vdn dc={vdd}",
+        "alter vdnb dc=0",
+        "op",
+        "let sink = i(vprobe)",
+        'echo "sink = $&sink" >> pump.txt',
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def read_printed(path, names):
+    """{name: value} from ngspice 'print' lines of the form 'name = value'."""
+    path = Path(path)
+    if not path.is_file():
+        raise spicerun.SimulationError(f"{path} was not written")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in names:
+            try:
+                found[words[0].strip()] = float(words[1])
+            except ValueError:
+                raise spicerun.SimulationError(f"{path}: {line.strip()} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spicerun.SimulationError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def pump_current(vtune, vdd):
+    """Mean of the source and sink currents into vctrl at the lock voltage (A)."""
+    (spicerun.folder() / "pump.txt").unlink(missing_ok=True)
+    spicerun.run("pump", pump_deck(vtune, vdd), title="pump current")
+    values = read_printed(spicerun.folder() / "pump.txt", ["source", "sink"])
+    # the probe's branch current is positive when the pump pushes current into vctrl
+    source, sink = values["source"], -values["sink"]
+    if source <= 0 or sink <= 0:
+        raise spicerun.SimulationError(f"pump source {source:.3e} A and sink {sink:.3e} A must both be positive")
+    return 0.5 * (source + sink)
+
+
+def filter_deck(vtune):
+    start, stop = FILTER_FREQUENCIES_HZ[0], FILTER_FREQUENCIES_HZ[-1]
+    points = (FILTER_FREQUENCIES_HZ.size - 1) // 5
+    return "\n".join([
+        f"vdrive vctrl 0 dc {vtune:.4f} ac 1",
+        "xlpf vctrl vtune 0 lpf",
+        VARACTOR_LOAD,
+        VTUNE_WIRE,
+        f".ac dec {points} {start:.3e} {stop:.3e}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "let admittance_re = -real(i(vdrive))",
+        "let admittance_im = -imag(i(vdrive))",
+        "let transfer_re = real(v(vtune))",
+        "let transfer_im = imag(v(vtune))",
+        "wrdata filter.txt admittance_re admittance_im transfer_re transfer_im",
+        ".endc",
+    ])
+
+
+def filter_response(values, frequency):
+    """Admittance at vctrl and the transfer to vtune of the filter R1 C1 C2 R3 C3."""
+    r1, c1, c2, r3, c3 = values
+    s = 2j * np.pi * np.asarray(frequency)
+    branch3 = 1 / (r3 + 1 / (s * c3))
+    admittance = 1 / (r1 + 1 / (s * c1)) + s * c2 + branch3
+    transfer = 1 / (1 + s * r3 * c3)
+    return admittance, transfer
+
+
+def fit_filter(frequency, admittance, transfer, guess=(6.5e3, 50e-12, 2e-12, 8.7e3, 0.8e-12)):
+    """R1, C1, C2, R3 and C3 that best match the simulated admittance and transfer."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.size < 5 or admittance.shape != frequency.shape or transfer.shape != frequency.shape:
+        raise ValueError("the filter fit needs matching admittance and transfer at five frequencies or more")
+    if not (np.all(np.isfinite(admittance)) and np.all(np.isfinite(transfer))):
+        raise ValueError("the filter response holds values that are not finite")
+
+    def residual(logs):
+        model_admittance, model_transfer = filter_response(np.exp(logs), frequency)
+        relative = np.concatenate([(model_admittance - admittance) / np.abs(admittance),
+                                   (model_transfer - transfer) / np.maximum(np.abs(transfer), 1e-3)])
+        return np.concatenate([relative.real, relative.imag])
+
+    fit = least_squares(residual, np.log(guess), x_scale=1.0, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    worst = float(np.max(np.abs(residual(fit.x))))
+    if not fit.success or worst > 0.05:
+        raise ValueError(f"the filter fit misses the simulated response by {worst:.1%}")
+    return tuple(float(value) for value in np.exp(fit.x))
+
+
+def filter_values(vtune):
+    spicerun.run("filter", filter_deck(vtune), title="loop filter")
+    names = ["admittance_re", "admittance_im", "transfer_re", "transfer_im"]
+    table = spicerun.read_table(spicerun.folder() / "filter.txt", names)
+    admittance = table["admittance_re"] + 1j * table["admittance_im"]
+    transfer = table["transfer_re"] + 1j * table["transfer_im"]
+    return fit_filter(table["time"], admittance, transfer)
+
+
+# loop with fitted oscillator and dividers
+
+def reference_edges(first, step_index, count):
+    """Rising reference edges from first, one period apart, advanced by STEP_S from step_index on."""
+    edges = first + np.arange(count) / REFERENCE_HZ
+    edges[step_index:] -= STEP_S
+    return edges
+
+
+def reference_pwl(edges, vdd_text="{vdd}"):
+    half = 0.5 / REFERENCE_HZ
+    ramp = REFERENCE_RAMP_S / 2
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - ramp:.6e} 0", f"{edge + ramp:.6e} {vdd_text}",
+                   f"{edge + half - ramp:.6e} {vdd_text}", f"{edge + half + ramp:.6e} 0"]
+    lines = ["vref ref_source 0 pwl("]
+    for index in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[index:index + 8]))
+    lines.append("+ )")
+    return lines
+
+
+def fitted_deck(fit, delay, vtune, edges, enable, stop):
+    f0, k1, k2 = fit
+    lines = [
+        f'.include "{ROOT / "bench" / "fitted_oscillator.spice"}"',
+        f'.include "{ROOT / "bench" / "fitted_dividers.spice"}"',
+        f'.include "{stdcells()}"',
+        "vsupply vdd 0 {vdd}",
+        "",
+        "* reference through its source impedance",
+        *reference_pwl(edges),
+        "xrref ref_source ref_in 0 rppd w=2u l=0.8u b=0",
+        "",
+        "* control lines",
+        "vhold hold 0 0",
+        f"vcpen cp_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})",
+        "",
+        "* bias, detector, pump and filter on transistors",
+        *bias_lines({"ib_cp"}),
+        "xpfd ref_in fb cp_en up upb dn dnb ref_buf vdd 0 pfd",
+        "xcp up upb dn dnb hold vctrl vhold ib_cp vdd 0 cp",
+        "xlpf vctrl vtune 0 lpf",
+        "xlref ref_buf_load ref_buf vdd 0 sg13g2_inv_1",
+        "cwfb fb 0 10f",
+        VTUNE_WIRE,
+        "",
+        "* oscillator and dividers fitted at this corner",
+        VARACTOR_LOAD,
+        f"xosc vtune phase 0 fitted_oscillator f0={f0:.9e} v0={vtune:.6f} k1={k1:.6e} k2={k2:.6e}",
+        f"xdivider phase fb_source vdd 0 fitted_dividers f0={f0:.9e} n={DIVIDE} delay={delay:.6e}",
+        "xrfb fb_source fb 0 rppd w=2u l=0.8u b=0",
+        "",
+        f".ic v(vctrl)={vtune:.4f} v(vtune)={vtune:.4f} v(xlpf.nzero)={vtune:.4f} v(phase)=0",
+        f".save {' '.join(FITTED_PROBES)}",
+        ".options klu",
+        f".tran 1e-12 {stop:.6e} 0 {FITTED_MAX_STEP_S:.3e}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata fitted.txt {' '.join(FITTED_PROBES)}",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def strictly_increasing(table):
+    """The table without samples whose printed time does not advance.
+
+    At the reference's breakpoints ngspice takes steps below the 1e-14 s that wrdata prints at 1 us.
+    """
+    time = table["time"]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    keep &= time >= np.maximum.accumulate(time)
+    return {name: values[keep] for name, values in table.items()}
+
+
+def fitted_timing(f0, delay):
+    """Pump enable and the first reference edge, which leads a stand-in feedback edge by PHASE_ERROR_S."""
+    fb_period = DIVIDE / f0
+    index = int(np.ceil((FITTED_START_S - delay) / fb_period))
+    last = delay + index * fb_period
+    return last + ENABLE_DELAY_S, last + fb_period - PHASE_ERROR_S
+
+
+def fitted_run(fit, delay, vtune, vdd):
+    """The settling run with a phase step at its end: the table, the reference edges and the step time."""
+    f0 = fit[0]
+    enable, first = fitted_timing(f0, delay)
+    step_index = int(np.ceil((SETTLE_S - first) * REFERENCE_HZ))
+    stop = first + step_index / REFERENCE_HZ + RESPONSE_S
+    edges = reference_edges(first, step_index, int(np.ceil((stop - first) * REFERENCE_HZ)) + 1)
+    spicerun.run("fitted", fitted_deck(fit, delay, vtune, edges, enable, stop), title="loop fitted")
+    table = strictly_increasing(spicerun.read_table(spicerun.folder() / "fitted.txt", FITTED_PROBES))
+    return table, edges[step_index]
+
+
+def lock_figures(time, reference, feedback, frequency_hz, start, stop):
+    """(locked, mean phase error, worst phase error, frequency error) over the reference edges in [start, stop]."""
+    judged = reference[(reference >= start) & (reference <= stop)]
+    if len(judged) < JUDGED_CYCLES - 1:
+        raise spicerun.SimulationError(f"only {len(judged)} reference edges in the judged window")
+    reference_hz = (len(judged) - 1) / (judged[-1] - judged[0])
+    frequency_error = frequency_hz(judged[0], judged[-1]) / (DIVIDE * reference_hz) - 1
+    try:
+        errors = measure.phase_errors(judged, feedback[feedback < judged[-1] + 0.5 / REFERENCE_HZ])
+    except ValueError as error:
+        # a slipping loop leaves edges that can't be paired, which is a result here, not a failure
+        print(f"feedback edges do not pair with the reference: {error}", file=sys.stderr)
+        return False, np.nan, np.nan, frequency_error
+    worst = errors[np.argmax(np.abs(errors))]
+    locked = measure.locked(errors, frequency_error, PHASE_LIMIT_S, FREQUENCY_LIMIT)
+    return locked, float(np.mean(errors)), float(worst), frequency_error
+
+
+def step_error(reference, feedback, step_time, loop):
+    """Largest difference between the simulated and the model's response to the phase step, as a share of it.
+
+    The feedback's advance after the step is taken against its mean phase error over the cycles before it.
+    """
+    before = reference[(reference < step_time - 0.5 / REFERENCE_HZ)][-JUDGED_CYCLES:]
+    after = reference[reference >= step_time - 1e-12]
+    settled = float(np.mean(measure.phase_errors(before, feedback[feedback < before[-1] + 0.5 / REFERENCE_HZ])))
+    window = feedback[(feedback > after[0] - 0.5 / REFERENCE_HZ) & (feedback < after[-1] + 0.5 / REFERENCE_HZ)]
+    errors = measure.phase_errors(after, window)
+    advance = 1 - (errors - settled) / STEP_S
+    times = after + errors - step_time
+    modelled = step_response(loop, times, step=1.0, pade_order=MODEL_PADE_ORDER) / loop.n
+    return float(np.max(np.abs(advance - modelled))), advance, modelled
+
+
+# whole deck at the typical corner
+
+def whole_deck_lock(band, vtune, kvco, vdd, target):
+    vtune, last, period, error = preset(vtune, kvco, target, lambda v: free_run(band, v, vdd))
+    spicerun.figure("preset_vtune_v", vtune)
+    spicerun.figure("preset_error_ppm", error * 1e6)
+
+    # both runs are the same deck until the reference starts, so the free run's last feedback edge
+    # also happens in the lock run
+    enable, delay = reference_timing(last, period)
+    table = run("lock", band, vtune, delay, LOCK_S, enable)
+
+    time = table["time"]
+    reference = measure.crossings(time, table["v(ref_in)"], vdd / 2, +1)
+    feedback = feedback_edges(table, vdd)
+    window_start = LOCK_S - JUDGED_CYCLES / REFERENCE_HZ
+    locked, mean_error, worst, frequency_error = lock_figures(
+        time, reference, feedback, lambda start, stop: measure.mean_frequency(time, tank(table), 0.0, start, stop),
+        window_start, LOCK_S)
+    spicerun.figure("frequency_error_ppm", frequency_error * 1e6)
+    spicerun.figure("vctrl_final_v", float(np.mean(table["v(xpll.vctrl)"][time >= window_start])))
+    spicerun.figure("power_mw", measure.average_power(time, table["i(vsupply)"], vdd, window_start, LOCK_S) * 1e3)
+    if np.isfinite(mean_error):
+        spicerun.figure("phase_error_final_ps", mean_error * 1e12)
+        spicerun.figure("phase_error_worst_ps", worst * 1e12)
+    spicerun.figure("locked_deck", int(locked))
+    return locked
+
+
+# ten transistor cycles at the other corners
+
+def filter_charge(table, index, values):
+    r1, c1, c2, r3, c3 = values
+    return (c1 * table["v(xpll.xlpf.nzero)"][index] + c2 * table["v(xpll.vctrl)"][index]
+            + c3 * table["v(xpll.vtune)"][index])
+
+
+def cycle_counts(tank_edges, feedback):
+    """Oscillator cycles between consecutive feedback edges."""
+    tank_edges = np.asarray(tank_edges)
+    return np.diff(np.searchsorted(tank_edges, np.asarray(feedback)))
+
+
+def correction_sign_right(mean_error, net_charge, kvco):
+    """True when the charge moves the frequency against the phase error (positive error: feedback late)."""
+    if not (np.isfinite(mean_error) and np.isfinite(net_charge) and np.isfinite(kvco)):
+        raise ValueError("phase error, charge and gain must be finite")
+    if mean_error == 0 or net_charge == 0 or kvco == 0:
+        return False
+    return bool(np.sign(net_charge * kvco) == np.sign(mean_error))
+
+
+def transistor_cycles(band, vtune, kvco, vdd, target, values):
+    vtune, last, period, error = preset(vtune, kvco, target, lambda v: free_run(band, v, vdd))
+    spicerun.figure("cycles_preset_vtune_v", vtune)
+    spicerun.figure("cycles_preset_error_ppm", error * 1e6)
+    enable, delay = reference_timing(last, period)
+    first = delay + REFERENCE_RAMP_S / 2
+    stop = first + (CHECKED_CYCLES + 0.5) / REFERENCE_HZ
+    table = run("cycles", band, vtune, delay, stop, enable)
+
+    time = table["time"]
+    reference = measure.crossings(time, table["v(ref_in)"], vdd / 2, +1)
+    feedback = feedback_edges(table, vdd)
+    reference = reference[reference >= first - 1e-12][:CHECKED_CYCLES]
+    if reference.size < CHECKED_CYCLES:
+        raise spicerun.SimulationError(f"only {reference.size} reference edges in the checked cycles")
+    window = feedback[(feedback > reference[0] - 0.5 / REFERENCE_HZ) & (feedback < reference[-1] + 0.5 / REFERENCE_HZ)]
+    counts = cycle_counts(measure.crossings(time, tank(table), 0.0, +1), window)
+    try:
+        errors = measure.phase_errors(reference, window)
+        paired = True
+    except ValueError as problem:
+        print(f"feedback edges do not pair with the reference: {problem}", file=sys.stderr)
+        errors, paired = np.array([np.nan]), False
+
+    # charge over whole cycles, between quiet points just before the first and last reference edges
+    start = np.searchsorted(time, reference[0] - 0.25 / REFERENCE_HZ)
+    end = np.searchsorted(time, reference[-1] - 0.25 / REFERENCE_HZ)
+    net_charge = filter_charge(table, end, values) - filter_charge(table, start, values)
+    right_count = bool(counts.size == CHECKED_CYCLES - 1 and np.all(counts == DIVIDE) and window.size == reference.size)
+    right_sign = paired and correction_sign_right(float(np.mean(errors)), net_charge, kvco)
+
+    spicerun.figure("cycles_count_min", int(counts.min()) if counts.size else 0)
+    spicerun.figure("cycles_count_max", int(counts.max()) if counts.size else 0)
+    if paired:
+        spicerun.figure("cycles_phase_error_ps", float(np.mean(errors)) * 1e12)
+    spicerun.figure("cycles_net_charge_fc", net_charge * 1e15)
+    locked = right_count and paired and right_sign
+    spicerun.figure("locked_cycles", int(locked))
+    return locked
 
 
 def main():
     corner = spicerun.corner()
     vdd = corner["vdd"]
     target = DIVIDE * REFERENCE_HZ
+    cpu_start = cpu_seconds()
 
     band, vtune = oscillator.setting_for(target)
     spicerun.figure("band_code", band)
-    kvco = gain(band, vtune)
-    spicerun.figure("kvco_mhz_per_v", kvco / 1e6)
+    f0, k1, k2, swing = fit_oscillator(band, vtune)
+    spicerun.figure("fitted_f0_ghz", f0 / 1e9, digits=8)
+    spicerun.figure("kvco_mhz_per_v", k1 / 1e6)
+    delay = divider_delay(f0, swing, vdd)
+    spicerun.figure("divider_delay_ps", delay * 1e12)
+    icp = pump_current(vtune, vdd)
+    spicerun.figure("icp_ua", icp * 1e6)
+    values = filter_values(vtune)
+    for name, value, scale in zip(["r1_kohm", "c1_pf", "c2_pf", "r3_kohm", "c3_pf"], values,
+                                  [1e-3, 1e12, 1e12, 1e-3, 1e12]):
+        spicerun.figure(f"filter_{name}", value * scale)
 
-    for _ in range(PRESET_TRIES):
-        edges, period = free_run(band, vtune, vdd)
-        error = DIVIDE / period / target - 1
-        if abs(error) < PRESET_TOLERANCE:
-            break
-        vtune -= error * target / kvco
-    spicerun.figure("preset_vtune_v", vtune)
-    spicerun.figure("preset_error_ppm", error * 1e6)
-
-    # Both runs are the same deck until the reference starts, so the free run's last feedback edge
-    # also happens in the lock run. The detector leaves reset just after it, and the first reference
-    # edge leads the next feedback edge by the phase error.
-    last = edges[-1]
-    enable = last + ENABLE_DELAY_S
-    first_reference = last + period - PHASE_ERROR_S
-    delay = first_reference - REFERENCE_RAMP_S / 2
-
-    before = cpu_seconds()
-    table = run("lock", band, vtune, delay, LOCK_S, enable)
-    spicerun.figure("cpu_s", cpu_seconds() - before)
-
+    # settling run with the fitted oscillator and dividers, then a phase step
+    table, step_time = fitted_run((f0, k1, k2), delay, vtune, vdd)
     time = table["time"]
     reference = measure.crossings(time, table["v(ref_in)"], vdd / 2, +1)
-    feedback = feedback_edges(table, vdd)
-    window_start = LOCK_S - JUDGED_CYCLES / REFERENCE_HZ
-    judged = reference[reference >= window_start]
-    if len(judged) < JUDGED_CYCLES - 1:
-        raise spicerun.SimulationError(f"only {len(judged)} reference edges in the judged window")
-    tank = table["v(xpll.tankp)"] - table["v(xpll.tankn)"]
-    oscillator_hz = measure.mean_frequency(time, tank, 0.0, judged[0], judged[-1])
-    reference_hz = (len(judged) - 1) / (judged[-1] - judged[0])
-    frequency_error = oscillator_hz / (DIVIDE * reference_hz) - 1
-    spicerun.figure("frequency_error_ppm", frequency_error * 1e6)
-    spicerun.figure("vctrl_final_v", float(np.mean(table["v(xpll.vctrl)"][time >= window_start])))
-    spicerun.figure("power_mw", measure.average_power(time, table["i(vsupply)"], vdd, window_start, LOCK_S) * 1e3)
+    feedback = measure.crossings(time, table["v(fb)"], vdd / 2, +1)
+    window_start = step_time - (JUDGED_CYCLES + 0.5) / REFERENCE_HZ
 
-    # a slipping loop leaves edges that can't be paired, which is a result here, not a failure
-    try:
-        errors = measure.phase_errors(judged, feedback)
-    except ValueError as error:
-        print(f"feedback edges do not pair with the reference: {error}", file=sys.stderr)
-        spicerun.figure("locked", 0)
-        return
-    worst = errors[np.argmax(np.abs(errors))]
-    spicerun.figure("phase_error_final_ps", float(np.mean(errors)) * 1e12)
-    spicerun.figure("phase_error_worst_ps", float(worst) * 1e12)
-    spicerun.figure("locked", int(measure.locked(errors, frequency_error, PHASE_LIMIT_S, FREQUENCY_LIMIT)))
+    def fitted_frequency(start, stop):
+        inside = (feedback >= start - 0.5 / REFERENCE_HZ) & (feedback <= stop + 0.5 / REFERENCE_HZ)
+        edges = feedback[inside]
+        return DIVIDE * (edges.size - 1) / (edges[-1] - edges[0])
+
+    settled_vtune = float(np.mean(table["v(vtune)"][(time >= window_start) & (time < step_time)]))
+    settled, mean_error, worst, frequency_error = lock_figures(
+        time, reference, feedback, fitted_frequency, window_start, step_time - 0.5 / REFERENCE_HZ)
+    spicerun.figure("settling_vtune_v", settled_vtune)
+    spicerun.figure("settling_frequency_error_ppm", frequency_error * 1e6)
+    if np.isfinite(mean_error):
+        spicerun.figure("settling_phase_error_ps", mean_error * 1e12)
+        spicerun.figure("settling_phase_error_worst_ps", worst * 1e12)
+    spicerun.figure("locked_settling", int(settled))
+
+    kvco = k1 + 2 * k2 * (settled_vtune - vtune)
+    r1, c1, c2, r3, c3 = values
+    loop = Loop(icp=icp, kvco=kvco, n=DIVIDE, f_ref=REFERENCE_HZ, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3)
+    error, _, _ = step_error(reference, feedback, step_time, loop)
+    spicerun.figure("model_error_pct", error * 100)
+    cpu_fitted = cpu_seconds() - cpu_start
+    spicerun.figure("cpu_fitted_s", cpu_fitted)
+
+    if corner["corner"] in WHOLE_DECK_CORNERS:
+        locked = whole_deck_lock(band, vtune, k1, vdd, target)
+    else:
+        cycles = transistor_cycles(band, settled_vtune, kvco, vdd, target, values)
+        locked = settled and cycles
+    spicerun.figure("cpu_deck_s", cpu_seconds() - cpu_start - cpu_fitted)
+    spicerun.figure("locked", int(locked))
+    spicerun.figure("cpu_s", cpu_seconds() - cpu_start)
 
 
 if __name__ == "__main__":

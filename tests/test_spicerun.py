@@ -1,9 +1,10 @@
+import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from scripts.spicerun import SimulationError, bench_main, figure, read_table
+from scripts.spicerun import SimulationError, bench_main, figure, read_table, run
 
 CASE = Path(__file__).parent / "cases" / "wrdata_rc.txt"
 
@@ -110,3 +111,99 @@ def test_bench_main_exits_non_zero_on_a_failed_simulation(capsys):
 
 def test_bench_main_returns_quietly_when_the_bench_runs():
     bench_main(lambda: None, "vco")
+
+
+# run
+
+ABORTING_DECK = """
+v1 a 0 pulse(0 1 1n 1f 1f 1n 2n)
+r1 a b 1
+c1 b 0 1p
+.options trtol=1e-9 reltol=1e-12 abstol=1e-20 chgtol=1e-30
+.tran 1n 4n 0 1n
+.control
+run
+.endc
+"""
+
+QUITTING_DECK = """
+r1 a 0 1k
+v1 a 0 1
+.control
+op
+quit 3
+.endc
+"""
+
+CLEAN_DECK = """
+r1 a 0 1k
+v1 a 0 1
+.control
+op
+print i(v1)
+.endc
+"""
+
+
+@pytest.fixture
+def signoff_folder(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def fake_ngspice(folder, monkeypatch, output, code):
+    tools = folder / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{output}\nEND\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def test_a_clean_deck_returns_its_log(signoff_folder):
+    output = run("clean", CLEAN_DECK)
+    assert "i(v1) = -1" in output
+
+
+def test_an_aborting_deck_raises_on_its_abort_line(signoff_folder):
+    with pytest.raises(SimulationError, match="(?i)timestep too small|aborted"):
+        run("abort", ABORTING_DECK)
+
+
+def test_a_deck_that_exits_non_zero_raises(signoff_folder):
+    with pytest.raises(SimulationError, match="exit code 3"):
+        run("quit", QUITTING_DECK)
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 3.6e-31: cause unrecorded.",
+    "run simulation(s) aborted",
+    "Error: unknown subckt: xdiv tankp tankn clk_div2 ib_div vdd 0 div2_cml",
+    "Fatal error: out of memory",
+    "Unable to open input file missing.sp",
+    "alterparm: no such command available in ngspice",
+    "Error: undefined parameter vsup",
+    "Too few parameters for subcircuit type \"pfd\" (instance: xxpfd)",
+    "Could not find a valid modelname",
+])
+def test_every_fatal_line_raises_even_with_exit_code_0(signoff_folder, monkeypatch, line):
+    fake_ngspice(signoff_folder, monkeypatch, f"Circuit: * deck\n{line}\nngspice-45 done", 0)
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        run("fake", CLEAN_DECK)
+
+
+def test_a_measured_error_figure_is_not_fatal(signoff_folder, monkeypatch):
+    fake_ngspice(signoff_folder, monkeypatch, "error = 1.5e-03\nngspice-45 done", 0)
+    assert "error = 1.5e-03" in run("fake", CLEAN_DECK)
+
+
+def test_run_needs_the_header(signoff_folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(signoff_folder / "absent.spice"))
+    with pytest.raises(SimulationError, match="does not exist"):
+        run("clean", CLEAN_DECK)

@@ -1,0 +1,257 @@
+import numpy as np
+import pytest
+
+from model.loop import Loop, step_response
+from scripts import loop_bench
+
+SimulationError = loop_bench.spicerun.SimulationError
+TARGET = 6.4e9
+KVCO = 350e6
+PERIOD = 1 / loop_bench.REFERENCE_HZ
+
+
+# preset tries
+
+class FreeRuns:
+    """A free run whose frequency error falls by a fixed share each try, recording the voltages run."""
+
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.voltages = []
+
+    def __call__(self, vtune):
+        self.voltages.append(vtune)
+        error = self.errors[len(self.voltages) - 1]
+        return 1e-6 + len(self.voltages), loop_bench.DIVIDE / (TARGET * (1 + error))
+
+
+def test_preset_returns_the_voltage_that_was_simulated():
+    runs = FreeRuns([5e-3, 4e-4])
+    vtune, last, period, error = loop_bench.preset(0.6, KVCO, TARGET, runs)
+    assert runs.voltages[-1] == vtune
+    assert len(runs.voltages) == 2
+    assert last == pytest.approx(1e-6 + 2)
+    assert error == pytest.approx(4e-4)
+
+
+def test_preset_moves_vtune_against_the_frequency_error():
+    runs = FreeRuns([5e-3, 0.0])
+    loop_bench.preset(0.6, KVCO, TARGET, runs)
+    assert runs.voltages[1] == pytest.approx(0.6 - 5e-3 * TARGET / KVCO)
+
+    runs = FreeRuns([-5e-3, 0.0])
+    loop_bench.preset(0.6, -KVCO, TARGET, runs)
+    assert runs.voltages[1] == pytest.approx(0.6 - 5e-3 * TARGET / KVCO)
+
+
+def test_spent_preset_tries_stop_the_bench():
+    runs = FreeRuns([5e-3] * 10)
+    with pytest.raises(SimulationError, match="preset tries"):
+        loop_bench.preset(0.6, KVCO, TARGET, runs)
+    assert len(runs.voltages) == loop_bench.PRESET_TRIES
+
+
+def test_reference_leads_the_next_feedback_edge_by_the_phase_error():
+    enable, delay = loop_bench.reference_timing(30e-9, 5e-9)
+    assert enable == pytest.approx(31e-9)
+    first = delay + loop_bench.REFERENCE_RAMP_S / 2
+    assert 35e-9 - first == pytest.approx(loop_bench.PHASE_ERROR_S)
+
+
+# divider delay
+
+def test_stage_delay_finds_the_latest_clock_edge():
+    clock = np.arange(40) * 156e-12
+    output = clock[3::2] + 40e-12
+    assert loop_bench.stage_delay(clock, output) == pytest.approx(40e-12)
+    output = clock[4::2] + 110e-12
+    assert loop_bench.stage_delay(clock, output) == pytest.approx(110e-12)
+
+
+def test_stage_delay_ignores_output_edges_before_the_first_clock():
+    clock = 1e-9 + np.arange(10) * 300e-12
+    output = np.concatenate(([0.5e-9], clock[1::2] + 90e-12))
+    assert loop_bench.stage_delay(clock, output) == pytest.approx(90e-12)
+
+
+@pytest.mark.parametrize("clock, output", [([], [1e-9]), ([1e-9], []), ([2e-9], [1e-9])])
+def test_stage_delay_without_edges_raises(clock, output):
+    with pytest.raises(ValueError):
+        loop_bench.stage_delay(clock, output)
+
+
+# fitted loop timing
+
+def test_fitted_reference_leads_a_stand_in_feedback_edge():
+    f0, delay = 6.4e9, 0.6e-9
+    enable, first = loop_bench.fitted_timing(f0, delay)
+    fb_period = loop_bench.DIVIDE / f0
+    cycles = (first + loop_bench.PHASE_ERROR_S - delay) / fb_period
+    assert cycles == pytest.approx(round(cycles), abs=1e-9)
+    assert first > enable > loop_bench.FITTED_START_S
+
+
+def test_reference_step_advances_the_later_edges():
+    edges = loop_bench.reference_edges(10e-9, 3, 6)
+    assert np.diff(edges)[:2] == pytest.approx([PERIOD, PERIOD])
+    assert edges[3] - edges[2] == pytest.approx(PERIOD - loop_bench.STEP_S)
+    assert edges[5] - edges[3] == pytest.approx(2 * PERIOD)
+
+
+def test_reference_pwl_holds_every_edge():
+    lines = loop_bench.reference_pwl(loop_bench.reference_edges(10e-9, 1, 3), vdd_text="1.2")
+    points = " ".join(line.lstrip("+ ") for line in lines[1:-1]).split()
+    times = np.array([float(word) for word in points[0::2]])
+    assert times.size == 1 + 4 * 3
+    assert np.all(np.diff(times) > 0)
+    levels = [float(word) for word in points[1::2]]
+    assert levels[:5] == [0.0, 0.0, 1.2, 1.2, 0.0]
+
+
+def test_strictly_increasing_drops_repeated_times():
+    table = {"time": np.array([0.0, 1.0, 1.0, 2.0, 1.5, 3.0]), "v(fb)": np.arange(6.0)}
+    kept = loop_bench.strictly_increasing(table)
+    np.testing.assert_array_equal(kept["time"], [0.0, 1.0, 2.0, 3.0])
+    np.testing.assert_array_equal(kept["v(fb)"], [0.0, 1.0, 3.0, 5.0])
+
+
+# filter fit
+
+VALUES = (7.25e3, 56.8e-12, 2.29e-12, 9.68e3, 0.89e-12)
+
+
+def test_filter_fit_recovers_known_values():
+    frequency = loop_bench.FILTER_FREQUENCIES_HZ
+    admittance, transfer = loop_bench.filter_response(VALUES, frequency)
+    fitted = loop_bench.fit_filter(frequency, admittance, transfer)
+    np.testing.assert_allclose(fitted, VALUES, rtol=1e-3)
+
+
+def test_filter_fit_tells_r1_from_r3():
+    swapped = (9.68e3, 56.8e-12, 2.29e-12, 4.0e3, 0.89e-12)
+    frequency = loop_bench.FILTER_FREQUENCIES_HZ
+    fitted = loop_bench.fit_filter(frequency, *loop_bench.filter_response(swapped, frequency))
+    np.testing.assert_allclose(fitted, swapped, rtol=1e-3)
+
+
+def test_filter_fit_refuses_a_garbled_response():
+    frequency = loop_bench.FILTER_FREQUENCIES_HZ
+    admittance, transfer = loop_bench.filter_response(VALUES, frequency)
+    admittance[7] = np.nan
+    with pytest.raises(ValueError):
+        loop_bench.fit_filter(frequency, admittance, transfer)
+    with pytest.raises(ValueError):
+        loop_bench.fit_filter(frequency[:-1], admittance, transfer)
+
+
+def test_filter_fit_refuses_a_response_that_no_filter_gives():
+    frequency = loop_bench.FILTER_FREQUENCIES_HZ
+    admittance, transfer = loop_bench.filter_response(VALUES, frequency)
+    with pytest.raises(ValueError, match="misses"):
+        loop_bench.fit_filter(frequency, admittance, -transfer)
+
+
+# pump printout
+
+def test_printed_values_are_read(tmp_path):
+    path = tmp_path / "pump.txt"
+    path.write_text("source = 0.000108329\nsink = -0.000107937\n")
+    assert loop_bench.read_printed(path, ["source", "sink"]) == {"source": 0.000108329, "sink": -0.000107937}
+
+
+@pytest.mark.parametrize("text", ["source = 1e-4\n", "source = 1e-4\nsink = lots\n"])
+def test_a_missing_or_garbled_printout_raises(tmp_path, text):
+    path = tmp_path / "pump.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        loop_bench.read_printed(path, ["source", "sink"])
+
+
+def test_an_unwritten_printout_raises(tmp_path):
+    with pytest.raises(SimulationError):
+        loop_bench.read_printed(tmp_path / "pump.txt", ["source"])
+
+
+# step response against the model
+
+LOOP = Loop(icp=108e-6, kvco=373e6, n=32, f_ref=200e6, r1=7.25e3, c1=56.8e-12, c2=2.29e-12, r3=9.68e3,
+            c3=0.89e-12)
+
+
+def step_edges(advance_of, settled_error=-5e-12, cycles=160, step_index=40):
+    """Reference and feedback edges whose feedback advance after the step follows advance_of(time)."""
+    reference = 20e-9 + np.arange(cycles) * PERIOD
+    reference[step_index:] -= loop_bench.STEP_S
+    step_time = reference[step_index]
+    errors = np.full(cycles, settled_error)
+    after = np.arange(cycles) >= step_index
+    # the feedback edge sits at the reference edge plus its error, so solve for it a few times
+    times = reference[after] + loop_bench.STEP_S
+    for _ in range(5):
+        advance = advance_of(times - step_time)
+        errors[after] = settled_error + (1 - advance) * loop_bench.STEP_S
+        times = reference[after] + errors[after]
+    return reference, reference + errors, step_time
+
+
+def model_advance(times):
+    return step_response(LOOP, times, step=1.0, pade_order=loop_bench.MODEL_PADE_ORDER) / LOOP.n
+
+
+def test_a_response_that_follows_the_model_agrees():
+    reference, feedback, step_time = step_edges(model_advance)
+    error, advance, modelled = loop_bench.step_error(reference, feedback, step_time, LOOP)
+    assert error < 1e-6
+    assert advance[0] == pytest.approx(0, abs=0.01)
+    assert np.max(advance) > 1
+
+
+def test_a_response_twice_as_slow_misses():
+    reference, feedback, step_time = step_edges(lambda times: model_advance(times / 2))
+    error, _, _ = loop_bench.step_error(reference, feedback, step_time, LOOP)
+    assert 0.2 < error < 1
+
+
+def test_a_response_of_the_wrong_sign_misses():
+    reference, feedback, step_time = step_edges(lambda times: -model_advance(times))
+    error, _, _ = loop_bench.step_error(reference, feedback, step_time, LOOP)
+    assert error > 1.5
+
+
+def test_a_missing_feedback_edge_after_the_step_raises():
+    reference, feedback, step_time = step_edges(model_advance)
+    with pytest.raises(ValueError):
+        loop_bench.step_error(reference, np.delete(feedback, 60), step_time, LOOP)
+
+
+# ten transistor cycles
+
+def test_cycle_counts_between_feedback_edges():
+    tank = np.arange(400) * 156.25e-12 + 10e-12
+    feedback = tank[[8, 40, 72, 104]] + 50e-12
+    np.testing.assert_array_equal(loop_bench.cycle_counts(tank, feedback), [32, 32, 32])
+    np.testing.assert_array_equal(loop_bench.cycle_counts(np.delete(tank, 50), feedback), [32, 31, 32])
+
+
+@pytest.mark.parametrize("error, charge, kvco, right", [
+    (30e-12, 5e-15, 350e6, True),
+    (30e-12, -5e-15, 350e6, False),
+    (-30e-12, -5e-15, 350e6, True),
+    (-30e-12, 5e-15, 350e6, False),
+    (30e-12, -5e-15, -350e6, True),
+    (30e-12, 0.0, 350e6, False),
+])
+def test_correction_sign(error, charge, kvco, right):
+    assert loop_bench.correction_sign_right(error, charge, kvco) is right
+
+
+def test_correction_sign_refuses_a_missing_figure():
+    with pytest.raises(ValueError):
+        loop_bench.correction_sign_right(np.nan, 5e-15, 350e6)
+
+
+def test_filter_charge_counts_every_capacitor():
+    table = {"v(xpll.xlpf.nzero)": np.array([0.6, 0.61]), "v(xpll.vctrl)": np.array([0.6, 0.62]),
+             "v(xpll.vtune)": np.array([0.6, 0.63])}
+    charge = loop_bench.filter_charge(table, 1, VALUES) - loop_bench.filter_charge(table, 0, VALUES)
+    assert charge == pytest.approx(56.8e-12 * 0.01 + 2.29e-12 * 0.02 + 0.89e-12 * 0.03)

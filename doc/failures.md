@@ -67,3 +67,13 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 **Pump enable dumped charge into vctrl.** cp_en pulled the pump's mirror gates off, and after enable the sink came back well before the 3.6 pF source gate did. The collapsed switch nodes then shared charge with vctrl on every pulse, and vctrl fell 95 mV in 40 ns. The enable now holds the detector in reset, so both pump currents keep flowing in the idle branch while the loop is open.
 
 **Preset phase error missed by 164 ps.** The reference's first edge was placed from a separate free run of the whole deck, but a reference toggling from time zero changed the time steps during the oscillator's start-up and moved its phase. The reference is held low until the preset edge, so the free run and the lock run are the same deck until then, and the first phase error is within 1 ps of the 50 ps aimed at.
+
+**Whole-deck lock run over the CPU budget.** The 0.8 us lock run took 2425 to 2914 s of CPU at the three corners on one machine, and on another the typical run had not finished after 81 minutes, so the bench timed out and its rows went unmeasured. The whole deck now runs at the typical corner alone, with KLU and 0.34 us of lock run, which still leaves the phase error settled well before the last 20 reference cycles. At the slow and fast corners the lock row comes from a settling run with the fitted oscillator and dividers and from ten transistor reference cycles started in lock.
+
+**Spent preset tries went unnoticed.** After its third free run missed the tolerance, the bench moved vtune once more and started the lock run from a phase that no free run had shown. The bench now stops with an error when its tries are spent.
+
+**Fitted feedback half a period off.** The fitted oscillator's phase node has only a capacitor and a 1e15 ohm leak to ground, so the operating point set it from a femtoamp of deviation current, and the first feedback edge came 2.4 ns early instead of 50 ps late. The node is held at zero by an .ic, and the first phase error is now within 2 ps of the 50 ps aimed at.
+
+**Repeated time stamps in the fitted run.** ngspice takes steps under 1e-14 s at the reference's breakpoints, which wrdata prints as equal times at 1 us, and the edge search refused the table. The bench drops samples whose printed time does not advance.
+
+**Whole deck slower than the oscillator bench.** At the same band and vtune the whole deck runs about 0.45 % below the oscillator bench, mostly from the 8 fF tank wires in pll_analog that the oscillator bench does not carry. The fitted oscillator follows its bench as the specification asks, so the ten transistor cycles need a second free run to bring the preset within 1000 ppm.
