@@ -493,7 +493,7 @@ def fitted_timing(f0, delay):
 
 
 def fitted_run(fit, delay, vtune, vdd):
-    """The settling run with a phase step at its end: the table, the reference edges and the step time."""
+    """The settling run with a phase step at its end: the table and the time of the step."""
     f0 = fit[0]
     enable, first = fitted_timing(f0, delay)
     step_index = int(np.ceil((SETTLE_S - first) * REFERENCE_HZ))
@@ -504,7 +504,7 @@ def fitted_run(fit, delay, vtune, vdd):
     return table, edges[step_index]
 
 
-def lock_figures(time, reference, feedback, frequency_hz, start, stop):
+def lock_figures(reference, feedback, frequency_hz, start, stop):
     """(locked, mean phase error, worst phase error, frequency error) over the reference edges in [start, stop]."""
     judged = reference[(reference >= start) & (reference <= stop)]
     if len(judged) < JUDGED_CYCLES - 1:
@@ -555,7 +555,7 @@ def whole_deck_lock(band, vtune, kvco, vdd, target):
     feedback = feedback_edges(table, vdd)
     window_start = LOCK_S - JUDGED_CYCLES / REFERENCE_HZ
     locked, mean_error, worst, frequency_error = lock_figures(
-        time, reference, feedback, lambda start, stop: measure.mean_frequency(time, tank(table), 0.0, start, stop),
+        reference, feedback, lambda start, stop: measure.mean_frequency(time, tank(table), 0.0, start, stop),
         window_start, LOCK_S)
     spicerun.figure("frequency_error_ppm", frequency_error * 1e6)
     spicerun.figure("vctrl_final_v", float(np.mean(table["v(xpll.vctrl)"][time >= window_start])))
@@ -665,7 +665,7 @@ def main():
 
     settled_vtune = float(np.mean(table["v(vtune)"][(time >= window_start) & (time < step_time)]))
     settled, mean_error, worst, frequency_error = lock_figures(
-        time, reference, feedback, fitted_frequency, window_start, step_time - 0.5 / REFERENCE_HZ)
+        reference, feedback, fitted_frequency, window_start, step_time - 0.5 / REFERENCE_HZ)
     spicerun.figure("settling_vtune_v", settled_vtune)
     spicerun.figure("settling_frequency_error_ppm", frequency_error * 1e6)
     if np.isfinite(mean_error):

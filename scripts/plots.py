@@ -71,6 +71,7 @@ def plot_lock(source, target, vdd):
     bottom.plot(time * 1e9, vctrl)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
     save(figure, target, source)
 
 

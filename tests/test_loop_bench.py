@@ -255,3 +255,89 @@ def test_filter_charge_counts_every_capacitor():
              "v(xpll.vtune)": np.array([0.6, 0.63])}
     charge = loop_bench.filter_charge(table, 1, VALUES) - loop_bench.filter_charge(table, 0, VALUES)
     assert charge == pytest.approx(56.8e-12 * 0.01 + 2.29e-12 * 0.02 + 0.89e-12 * 0.03)
+
+
+# lock judgement
+
+def lock_edges(errors, cycles=24):
+    reference = 100e-9 + np.arange(cycles) * PERIOD
+    return reference, reference + np.asarray(errors)
+
+
+def exact_frequency(start, stop):
+    return loop_bench.DIVIDE * loop_bench.REFERENCE_HZ
+
+
+def test_small_phase_errors_are_locked():
+    reference, feedback = lock_edges(np.linspace(-20e-12, 30e-12, 24))
+    locked, mean, worst, frequency_error = loop_bench.lock_figures(
+        reference, feedback, exact_frequency, reference[2], reference[-1])
+    assert locked
+    assert worst == pytest.approx(30e-12)
+    assert frequency_error == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors", [np.linspace(-60e-12, 10e-12, 24), np.linspace(10e-12, -60e-12, 24)])
+def test_a_phase_error_past_the_limit_is_not_locked(errors):
+    reference, feedback = lock_edges(errors)
+    locked, _, worst, _ = loop_bench.lock_figures(reference, feedback, exact_frequency, reference[0],
+                                                  reference[-1])
+    assert not locked
+    assert worst == pytest.approx(-60e-12)
+
+
+def test_a_frequency_error_past_the_limit_is_not_locked():
+    reference, feedback = lock_edges(np.zeros(24))
+    locked, _, _, frequency_error = loop_bench.lock_figures(
+        reference, feedback, lambda start, stop: exact_frequency(start, stop) * (1 + 3e-4),
+        reference[2], reference[-1])
+    assert not locked
+    assert frequency_error == pytest.approx(3e-4)
+
+
+def test_a_missing_feedback_edge_is_not_locked():
+    reference, feedback = lock_edges(np.zeros(24))
+    locked, mean, _, _ = loop_bench.lock_figures(reference, np.delete(feedback, 10), exact_frequency,
+                                                 reference[2], reference[-1])
+    assert not locked
+    assert np.isnan(mean)
+
+
+def test_too_few_judged_edges_raise():
+    reference, feedback = lock_edges(np.zeros(24))
+    with pytest.raises(SimulationError):
+        loop_bench.lock_figures(reference, feedback, exact_frequency, reference[10], reference[-1])
+
+
+# fitting runs
+
+def test_oscillator_fit_recovers_a_quadratic(monkeypatch):
+    def run_points(points, tail, tag):
+        assert tail == loop_bench.TAIL_CODE
+        return [(6.4e9 + 370e6 * (v - 0.65) - 5e8 * (v - 0.65) ** 2, 0.7) for _, v in points]
+
+    monkeypatch.setattr(loop_bench.oscillator, "run_points", run_points)
+    f0, k1, k2, swing = loop_bench.fit_oscillator(4, 0.65)
+    assert f0 == pytest.approx(6.4e9)
+    assert k1 == pytest.approx(370e6)
+    assert k2 == pytest.approx(-5e8)
+    assert swing == pytest.approx(0.7)
+
+
+def pump_run(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(loop_bench.spicerun, "folder", lambda: tmp_path)
+
+    def run(name, body, title=None):
+        (tmp_path / "pump.txt").write_text(text)
+
+    monkeypatch.setattr(loop_bench.spicerun, "run", run)
+    return loop_bench.pump_current(0.6, 1.2)
+
+
+def test_pump_current_is_the_mean_of_source_and_sink(tmp_path, monkeypatch):
+    assert pump_run(tmp_path, monkeypatch, "source = 1.2e-4\nsink = -1.0e-4\n") == pytest.approx(1.1e-4)
+
+
+def test_pump_current_of_the_wrong_sign_raises(tmp_path, monkeypatch):
+    with pytest.raises(SimulationError):
+        pump_run(tmp_path, monkeypatch, "source = -1.2e-4\nsink = 1.0e-4\n")

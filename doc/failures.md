@@ -68,7 +68,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Preset phase error missed by 164 ps.** The reference's first edge was placed from a separate free run of the whole deck, but a reference toggling from time zero changed the time steps during the oscillator's start-up and moved its phase. The reference is held low until the preset edge, so the free run and the lock run are the same deck until then, and the first phase error is within 1 ps of the 50 ps aimed at.
 
-**Whole-deck lock run over the CPU budget.** The 0.8 us lock run took 2425 to 2914 s of CPU at the three corners on one machine, and on another the typical run had not finished after 81 minutes, so the bench timed out and its rows went unmeasured. The whole deck now runs at the typical corner alone, with KLU and 0.34 us of lock run, which still leaves the phase error settled well before the last 20 reference cycles. At the slow and fast corners the lock row comes from a settling run with the fitted oscillator and dividers and from ten transistor reference cycles started in lock.
+**Whole-deck lock run over the CPU budget.** The 0.8 us lock run took 2425 to 2914 s of CPU at the three corners on one machine, and on another the typical run had not finished after 81 minutes, so the bench timed out and its rows went unmeasured. The whole deck now runs at the typical corner alone, with KLU and 0.34 us of lock run, and takes 1437 s of CPU with its two free runs. The phase error is within 4 ps of its final value when the last 20 reference cycles start. At the slow and fast corners the lock row comes from a settling run with the fitted oscillator and dividers and from ten transistor reference cycles started in lock.
 
 **Spent preset tries went unnoticed.** After its third free run missed the tolerance, the bench moved vtune once more and started the lock run from a phase that no free run had shown. The bench now stops with an error when its tries are spent.
 
