@@ -81,6 +81,16 @@ The next step is more gain at the servo's output (cascoded output mirrors), whic
 
 **Preset phase error missed by 164 ps.** The reference's first edge was placed from a separate free run of the whole deck, but a reference toggling from time zero changed the time steps during the oscillator's start-up and moved its phase. The reference is held low until the preset edge, so the free run and the lock run are the same deck until then, and the first phase error is within 1 ps of the 50 ps aimed at.
 
+**Whole-deck lock run over the CPU budget.** The 0.8 us lock run took 2425 to 2914 s of CPU at the three corners on one machine, and on another the typical run had not finished after 81 minutes, so the bench timed out and its rows went unmeasured. The whole deck now runs at the typical corner alone, with KLU and 0.34 us of lock run, and takes 1437 s of CPU with its two free runs. The phase error is within 4 ps of its final value when the last 20 reference cycles start. At the slow and fast corners the lock row comes from a settling run with the fitted oscillator and dividers and from ten transistor reference cycles started in lock.
+
+**Spent preset tries went unnoticed.** After its third free run missed the tolerance, the bench moved vtune once more and started the lock run from a phase that no free run had shown. The bench now stops with an error when its tries are spent.
+
+**Fitted feedback half a period off.** The fitted oscillator's phase node has only a capacitor and a 1e15 ohm leak to ground, so the operating point set it from a femtoamp of deviation current, and the first feedback edge came 2.4 ns early instead of 50 ps late. The node is held at zero by an .ic, and the first phase error is now within 2 ps of the 50 ps aimed at.
+
+**Repeated time stamps in the fitted run.** ngspice takes steps under 1e-14 s at the reference's breakpoints, which wrdata prints as equal times at 1 us, and the edge search refused the table. The bench drops samples whose printed time does not advance.
+
+**Whole deck slower than the oscillator bench.** At the same band and vtune the whole deck runs about 0.45 % below the oscillator bench, mostly from the 8 fF tank wires in pll_analog that the oscillator bench does not carry. The fitted oscillator follows its bench as the specification asks, so the ten transistor cycles need a second free run to bring the preset within 1000 ppm.
+
 ## Control logic
 
 Figures are from the logic bench, an Icarus run around the behavioural analog model.
@@ -134,4 +144,3 @@ The charge per cycle still grows by up to 10 % from one lone pulse to the next, 
 **The tail's reference mirror dominates the oscillator.** The tail gate line (xrr and xcr in vco) filters the reference mirror's noise only above about 150 MHz, with the tail's own gate capacitance. At the slow corner the gate line carries 41 nV/rtHz at 1 MHz, mostly flicker, which the tail's 19 mS turns into 0.78 nA/rtHz on each source node, twenty times the tail's own channel noise. It reaches both cores alike, so it moves the phase only through the low-frequency sensitivity. Taken through the 200 MHz tone's gain, it gave 1.17 ps of the oscillator's 1.18 ps at the slow corner, 1.33 ps at the typical and 2.08 ps at the fast corner, which would miss the stretch row and leave little of the 1.5 ps. Still open in the oscillator; a gate-line filter corner well below 1 MHz would take most of it out.
 
 **Low-frequency sensitivity depends on how it is read.** The source node's low-frequency gain from the 200 MHz tone was 2.3 times (slow) to 17 times (fast) what the kicks' mean sensitivity (c0) predicts, while the two agree within 20 % beside the carrier. A settled run at tail codes 31 and 30 moves the slow-corner frequency by 1.0 MHz for one 80 uA unit on each side (12.8 MHz/mA, 33.2 at typical and 30.8 at fast). The tone read for both sides together gives 4.8, 2.7 and 4.0 times that, and the kicks 2.0, 0.46 and 0.24 times. Both short readings see only the first nanoseconds of the swing's settling, which pulls the frequency back. The mirror's share is therefore taken from the settled pushing, which holds for offsets below the settling's own bandwidth of a few tens of MHz, and gives 0.24 ps at slow, 0.50 ps at typical and 0.52 ps at fast.
-
