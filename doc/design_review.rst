@@ -17,11 +17,11 @@ First review
    * - Icp 200 uA, C1 25 pF, C2 = C1/15 and a third pole at 5 fc give 47.6 deg of phase margin and 6.1 MHz of closed-loop bandwidth once the third pole and the half-period sampling delay are counted.
      - high
      - Crossover 1.9 MHz, Icp 125 uA, C1 about 53 pF, C2 about C1/25, third pole at 12 fc or more.
-     - ``tests/test_loop_model.py`` (a loop with a known closed form, and the delay's phase). The model bench's bandwidth and phase margin rows at every corner are pending.
+     - ``tests/test_loop_model.py`` (a loop with a known closed form, and the delay's phase), and the model bench's rows bandwidth_min, bandwidth_max and phase_margin at every corner.
    * - A binary band search brackets the target, so the kept band can sit S + eps below it, and at the slow corner with a 200 MHz reference vctrl rails at 0.9 V.
      - high
      - A count of W or more keeps the trial bit, vhold sits above mid window, and the fine range is budgeted as R >= S + eps + 2M (3.0 % at the slow corner). Code 0 is counted when the search ends there.
-     - vco bench figure ``fine_range_pct`` at every corner. Logic bench cases at band boundaries, end codes, 195 and 200 MHz are pending with the logic.
+     - vco bench figure ``fine_range_pct`` at every corner, and the logic bench cases at band boundaries, end codes, 195 and 200 MHz.
    * - A typical span of 5.95 to 6.70 GHz misses band_high by 62 MHz at the slow corner and band_low by 72 MHz at the fast corner when the tank moves 10 %.
      - high
      - The typical span is 5.85 to 6.80 GHz, with 0.5 % for the bank's wiring.
@@ -32,8 +32,8 @@ First review
      - vco bench figure ``kvco_mhz_per_v``. The bandwidth rows and the crossings run are pending.
    * - 2 us of the whole transistor loop at 50 points a cycle is estimated at 17 to 107 minutes, over a bench's time-out.
      - high
-     - The run starts in lock conditions with a 50 ps phase error. At 3.0 to 3.6 s of CPU for each ns, it lasts 0.8 us (41 to 49 minutes a corner on the whole deck), the bench time-out is 90 minutes, and the phase error has settled by 400 ns at tt.
-     - loop bench figure ``cpu_s`` (2425 s for 0.8 us at tt), and the wall time printed by ``.ci/run``.
+     - The run starts in lock conditions with a 50 ps phase error. The whole deck runs at tt alone for 0.34 us, and slow and fast use a settling run with fitted oscillator and dividers and ten transistor reference cycles started in lock.
+     - loop bench figure ``cpu_s``, and the wall and CPU times printed by ``.ci/run``.
    * - A two-bit select crossing domains passes through a third mode in 8 to 32 % of changes and leaves 78 ps pulses.
      - high
      - Bundled data. The register block sets div_sel, waits two cycles and toggles div_req, and postdiv captures div_sel only on its own synchronised copy of div_req.
@@ -41,19 +41,19 @@ First review
    * - A loop railed 0.24 % off frequency reads 32 or 33 in every 32-cycle window and shows lock.
      - high
      - Lock is judged from a running difference between fb_half edges and logic cycles.
-     - A logic bench case with a 0.24 % frequency error is pending with the logic.
+     - The logic bench case with a 0.24 % frequency error.
    * - C1 ten times too large raises the phase margin, and a bank switch on the wrong code line moves no end band, so two planted faults would not fail.
      - medium
      - The filter fault is planted on C2, and the bank fault lives in the bank's own analog configuration, where it fails lvs.
-     - The planted faults are pending with the model bench and the drawn bank.
+     - The [[fault]] entry ``signoff/faults/filter_c2.patch`` on the model bench's phase_margin row. The bank fault is pending with the drawn bank.
    * - The jitter budget leaves out R3, which adds 0.2 to 0.35 ps.
      - medium
      - R3 has a 0.3 ps line, and the total is 0.8 ps.
-     - The model's jitter table by source is pending.
+     - The model bench's jitter figures by source at the slow corner (``jitter_r3_ps`` among them).
    * - A 192-cycle search window makes the lock time 11.7 us.
      - medium
      - The window register offers 96 and 128 only, and lock time is stated at 96.
-     - The lock_time row and a logic bench case at each window setting are pending.
+     - The model bench's lock_time row and the logic bench cases window_96 and window_128.
 
 Second review
 -------------
@@ -73,19 +73,19 @@ Second review
    * - Reset returns div_sel to /1 but not div_req, so postdiv can keep /4 while the register reads /1, and at power-up its captured mode is arbitrary.
      - high
      - postdiv's captured select resets to /1 from rst_n. The register block must also toggle div_req once after every start-up wait.
-     - postdiv reset to /1 in its netlist. The register block's toggle is pending with the logic.
+     - postdiv reset to /1 in its netlist, and the logic bench case divider_writes.
    * - At the slow corner the search counts code 0 at vhold, about 1.5 % below the top of its range, so a good part reads 95 and sets cal_fail.
      - medium
      - At code 0, cal_fail is set only when the count is short by more than the band's upward fine range can correct, as at code 15.
-     - Pending with the logic (a logic bench case at the slow corner's code 0).
+     - Logic bench cases that end the search at code 0.
    * - A running lock difference has no restart, so after a slip of four counts lock never returns, while a per-window restart misses a loop 1 % off.
      - medium
      - The difference is zeroed when the pump is enabled, at lol_clear and each time it reaches +-2, and reaching +-2 clears lock and restarts the four-window count.
-     - Pending with the logic (a logic bench case with a slip and relock).
+     - The logic bench case with a slip of eight reference cycles and relock.
    * - The pfdcp bench names no control voltage, so a run at 0.6 V passes while vctrl near 0.9 V at 1.14 V supply gives about 30 ps.
      - high
-     - The pfdcp bench, with its mismatch samples, runs at 0.3, 0.6 and 0.9 V and prints the worst spur and the signed phase error of largest magnitude.
-     - pfdcp bench rows spur, phase_error and phase_error_mismatch. The phase error rows are still missed at the window ends.
+     - The pfdcp bench, with its mismatch samples, runs once for each control voltage of 0.3, 0.6 and 0.9 V, which signoff gives it, and each is judged on its own.
+     - pfdcp bench rows spur, phase_error and phase_error_mismatch at each control voltage. phase_error is met, and phase_error_mismatch is still missed at 0.3 and 0.9 V.
 
 Review of the first closed loop
 -------------------------------
@@ -103,11 +103,11 @@ The first transistor loop was reviewed after it locked at three corners, by read
    * - At slow, -40 C, band 15, 0.3 V and tail code 31 the gm margin is 0.83 and a kick decays in 2.6 ns. The tank loses 2.90 mS (coil 1.84), an effective Q of 6.4, and the Colpitts ceiling is only 1.22 times that loss.
      - high
      - Non-coil loss at most 0.5 mS, about 3.8 mA per core at the start-up code with gm under 0.8 of its optimum, coil kept at 1.5 nH.
-     - startup bench row ``startup`` at band 15 at -40 and 105 C of every corner, with ``conductance_ratio`` and the loss by element printed beside it, and the start-up transient at slow and -40 C.
+     - startup bench row ``startup`` at band 15 at -40 and 105 C of every corner. Still missed, and the conductance ratio, the loss by element and the start-up transient at slow and -40 C are not yet printed by this bench (listed in ``signoff/pending``).
    * - A fixed code drifts 1.47 to 1.62 % over -40 to 105 C and 1.14 to 1.26 V, so a band searched cold and run hot leaves the window.
      - high
      - Supply-independent varactor bias with a temperature slope, a tail reference flat over temperature, amplitude calibration before the search, D at most 0.4 %.
-     - vco bench row ``tuning_headroom`` at every corner.
+     - vco bench row ``tuning_headroom`` at every corner, not yet printed (listed in ``signoff/pending``).
    * - The replica amplifier carries the idle imbalance, and its 15 to 36 mV offset on 0.2 pF of switch-side capacitance sets -36 to +76 ps of static phase error.
      - high
      - The amplifier servoes the source current and carries no static current, reset overlap about 150 ps, switch-side nodes at most 0.1 pF.
@@ -119,7 +119,7 @@ The first transistor loop was reviewed after it locked at three corners, by read
    * - A change from /1 to /4 sums both paths while the enables ramp, and leaves a 15 ps runt (0.175 of the half period). Reset swaps paths asynchronously.
      - high
      - A CML clock gate on each path with its enable retimed on its own clock, a parked pair that holds the output low, a break-before-make sequence clocked by /4, and reset through the same sequence.
-     - outclk bench row ``mode_switch`` through every change and reset, select bits skewed by 50 ps, request at three phases.
+     - outclk bench row ``mode_switch`` through every change and reset, select bits skewed by 50 ps, request at three phases. Still missed with the first post-divider.
    * - A whole signoff run needs 270 to 330 CPU minutes, over CI's 120 minutes on a 2-core machine, and the whole-deck loop run timed out on a slower machine.
      - high
      - Whole deck at tt alone, cut to about 0.4 us, the two-run replacement at slow and fast, mismatch samples that measure only their row, 180 CPU minutes in all.
@@ -127,7 +127,7 @@ The first transistor loop was reviewed after it locked at three corners, by read
    * - The pfdcp bench used typical-corner varactor capacitance, the loop bench went on after its preset tries, the vco bench counted bands that ring down, the runner's abort check had no test, and the divider's upper toggle frequency at slow was not bracketed.
      - medium
      - Measure at the corner, stop when the tries are spent, count a band only while its swing holds, test the runner on failing decks, sweep the divider's sensitivity at slow.
-     - vco and pfdcp rows at every corner, ``tests/test_spicerun.py`` and ``tests/test_loop_bench.py``.
+     - pfdcp rows at every corner with the varactor measured at the corner, ``tests/test_spicerun.py`` and ``tests/test_loop_bench.py``. The vco bench's swing check and the divider sweep are not yet in this bench (listed in ``signoff/pending``).
 
 Review of the revised plan
 --------------------------
@@ -143,7 +143,7 @@ Review of the revised plan
    * - At the slow corner the reference lands on codes 0 to 3, where a unit steps 0.85 %, and R >= 0.85 + 1.04 + 2M + 2D + 0.6 = 3.9 % exceeds the 3.0 % budget.
      - high
      - The varactor bias's temperature slope is required, vhold follows the residual drift so D counts once, D at most 0.4 %, R at least 3.2 % at slow.
-     - vco bench row ``tuning_headroom`` at every corner.
+     - vco bench row ``tuning_headroom`` at every corner, not yet printed (listed in ``signoff/pending``).
    * - With a tail flat over temperature, gm moves 25 to 35 % between the temperature ends, and cores sized cold read 1.4 to 1.6 hot.
      - high
      - The cores are sized at slow and 105 C.
@@ -151,7 +151,7 @@ Review of the revised plan
    * - A tail calibrated cold at the fast corner loses 25 to 35 % of gm when heated, and the swing falls below target.
      - high
      - pll_amp_cal raises the tail by one code whenever amp_ok falls in lock, never lowering it there, and the code calibrated at one end must give the divider 1.5 times its least swing at the other.
-     - startup bench row ``swing_hold`` and the logic bench case where amp_ok falls in lock.
+     - startup bench row ``swing_hold``, not yet printed (listed in ``signoff/pending``), and the logic bench case where amp_ok falls in lock.
    * - When the reference stops, clk_logic stops, and lock stays asserted while vctrl drains.
      - high
      - A watchdog clocked by fb_half clears lock and sets lol after 16 fb_half cycles without a toggle of clk_logic.

@@ -57,6 +57,8 @@ The next step is more gain at the servo's output (cascoded output mirrors), whic
 
 **The /4 output decays at the fast corner.** After a change to /4 the low level falls from -223 mV to about -50 mV and the high level to +123 mV within about 10 ns. The cause is not found; the second stage's latches at -40 C are the first suspect.
 
+**Retimed post-divider tried for the mode switch (not adopted yet).** A post-divider with its own switch on each path, each retimed by a CML master-slave flop on that path's clock, a parked pair whose series stack conducts only while every path is off, a blanked /4-clocked sequence and a reset through the same sequence read 0.785 at tt on the outclk bench (worst change /2 to /1) and 0.578 at slow, where the /1 slave's low level of 0.6 V leaves the /1 switch conducting while parked. On a scratch deck (a 6.4 GHz sine of 0.35 V through rppd) four versions gave: PMOS-sourced slaves driving the switches, 0.67 to 0.80 at tt; resistor-loaded slaves, 0.83 at tt, 0.60 at slow and 0.90 at fast; the /1 switch driven through high-trip inverters, 0.80 to 0.93 at slow but 0.09 to 0.56 at tt, where the /1 master resolved half a tank period late; and a second tank-clocked flop ahead of the /1 retiming, 0.42 to 0.47 at tt. It also puts about 4 um more gate on each tank side and took 500 to 600 s of CPU a corner on the bench, and it was not run at the fast corner, so the first post-divider stays in the netlist. The /1 retiming must leave its slave within 60 ps of the tank's falling edge at every corner. Still open.
+
 ## Oscillator
 
 **Colpitts did not start with small C1 and C2.** With about 0.2 pF of C1 and C2 in series the divider's negative conductance is capped near w Cs / 2 once gm approaches w (C1 + C2). C1 is about 0.68 pF and C2 about 0.76 pF, and the cores were narrowed from 640u to 360u to take their gate-drain overlap off the tank.
@@ -72,6 +74,14 @@ The next step is more gain at the servo's output (cascoded output mirrors), whic
 **Core current follows temperature.** ib_vco from the beta multiplier rises with temperature, so the cores run 1.97 mA each at -40 C and 3.51 mA at 105 C at the fast corner, 7 mA in all against a budget of 4 mA, and cold is the worst start-up case. Still open.
 
 **Gain hump over the window.** The segment bias can't go above vdd, so the top of the window sees only the tail of the vdd segment's C-V curve, and the gain departs from its mean by 24 to 32 % against the 12 % of the frequency plan. Still open.
+
+**Reworked cores tried for start-up (not adopted yet).** Three versions of the cores were run on the startup and vco benches at every corner and both temperature ends, with the honest band check (a band counts only while its swing holds) in the vco bench. Each kept the first-cut bank and coil.
+
+1. Cores 400u at l = 0.25u, tail units of 125 uA at l = 0.5u (about 3.9 mA a core at code 31), C2/C1 near 1.8, the tank common mode at 0.8 vdd for tail headroom and the varactor at l = 0.13u: gm margin 1.63 at slow, core and varactor loss down to 0.44 and 0.23 mS, but a fine range of 1.5 % at slow.
+2. The same with 520u cores and a smaller C1: 1.70 at slow, but band 15 fell to 5.59 GHz because the gate-drain overlap sits on the tank, and the top band would miss band_high at slow.
+3. Version 1 with the varactor 1.38 times wider: 1.49 and 1.50 at slow, 1.71 at tt, 1.92 to 1.97 at fast, every band holding its swing, band_high 6.473 GHz at slow. The gain fell to about 237 to 267 MHz/V and the fine range to 1.8 to 1.95 %, so tuning_headroom read -0.76 to -1.64 % and the loop filter had to be resized (R1 10 kohm, C1 33.5 pF). At slow and -40 C div2_cml did not divide at any swing up to 0.85 V.
+
+The coil alone takes 1.88 mS at band 15, so the rest of the tank must lose under about 0.3 mS with cores near 60 mS each for a margin of 2 at this coil. With the honest band check, the first-cut oscillator in this netlist holds its swing only in bands 0 to 3 at tt, so its band rows are read from decaying swings. Version 3 is not adopted because its model bench and its slow and fast loop runs have not been repeated on the resized filter. Still open.
 
 ## Closed loop
 

@@ -15,12 +15,12 @@ A band is counted when its range over the control window (0.3 to 0.9 V) holds so
 | Holding bands | oscillator transients (oscillator.run_points) at 0.3 and 0.9 V, binary search on the code | about eight runs |
 | Tuning curves | every holding band at 0.3 and 0.9 V, the band nearest 6.4 GHz at mid window also at 0.45, 0.6 and 0.75 V | other bands take that band's shape scaled to their own ends |
 | Shape check | the slowest holding band at 0.6 V | printed as profile_check_pct, the miss as a share of the band's span |
-| Up and down currents | bias and cp at DC, switches held up or down, vctrl forced from 0.3 to 0.9 V | a current of the wrong sign fails |
+| Up and down currents | the pfdcp bench's detector and pump deck with vctrl held at 0.3, 0.45, 0.6, 0.75 and 0.9 V, the feedback 300 ps late for five cycles and then 300 ps early for five | both currents solved from the charge per cycle and the widths of up and dn; swapped pulses or a current of the wrong sign fail |
 | Reset overlap and delay | bias, pfd, cp and lpf with reference and feedback in phase at 195 MHz, 50 ps edges through rppd | last whole cycle |
 | Filter values | AC current into vctrl of lpf, 1 kHz to 1 GHz | R1, C1, C2, R3 and C3 fitted to the impedance and to vtune / vctrl, a fit worse than 5 % fails |
 | Core gm, current, critical gm and divider | the start-up bench's AC deck at the 6.4 GHz band and tail code 31 | amplitude only |
 
-Every tuning curve is measured at tail code 31, the start-up code, and the varactor's capacitance on vtune is the typical-corner value at every corner.
+Every tuning curve is measured at tail code 31, the start-up code. The varactor's capacitance on vtune is measured at the corner with the oscillator running, by a small 800 MHz sine on vtune at 0.3, 0.6 and 0.9 V, and is added to C3. At the slow corner the bench also runs the noise estimate of `scripts/noise_sources.py` and prints jitter_ps with its share by source.
 
 ## Lock time
 
@@ -41,17 +41,4 @@ The amplitude follows the class-C current expansion of a square-law core (Doctor
 
 ## Results
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| bandwidth_min_mhz | at least 2 | 1.67 | 1.24 | 2.18 |
-| bandwidth_max_mhz | at most 5 | 2.83 | 2.86 | 3.19 |
-| phase_margin_deg | at least 50 | 55.8 | 55.1 | 54.9 |
-| lock_time_us | at most 10 | 7.76 | 8.33 | 7.20 |
-| amplitude_error_pct (stretch) | at most 15 | 30.7 | 27.8 | 32.5 |
-| Kvco over the locking cases (MHz/V) | | 257 to 431 | 200 to 459 | 308 to 455 |
-| Reset overlap (ps) | | 461 | 654 | 338 |
-| CPU time of the bench (s) | | 162 to 196 | 141 to 177 | 166 to 199 |
-
-All figures are model figures on schematic block parameters, from `signoff sim signoff/pll.toml model --corner C`, and they were the same in every repeated run. The CPU time is the range over those runs on a shared machine. The jitter row is not printed yet.
-
-The least bandwidth is missed at the typical and slow corners, because the gain of the oscillator over the locking bands and the window spreads more than the frequency plan allows. A pump current that lifts the slow corner's least bandwidth to 2 MHz takes the fast corner's greatest above 5 MHz in the model, so the filter alone can't close the row.
+The model bench's figures at each corner are given in the datasheet's results table, with the run that made them.
