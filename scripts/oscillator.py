@@ -21,11 +21,15 @@ MIN_SWING_V = 0.05
 GAIN_GUESS = 350e6
 SECANT_TOLERANCE = 2e-4
 SECANT_STEPS = 6
+TAIL_CODES = 32
+MARGIN_CODE = 2
+AMPLITUDE_SETTLE_S = 6e-9
+AMPLITUDE_READ_S = 0.5e-9
 
-# the tank common mode is the gate bias, 0.75 vdd, made inside vco
-KICK = "v({prefix}tankp)={{0.75*vdd+0.03}} v({prefix}tankn)={{0.75*vdd-0.03}}"
+# the tank common mode is the gate bias, 0.8 vdd, made inside vco
+KICK = "v({prefix}tankp)={{0.8*vdd+0.03}} v({prefix}tankn)={{0.8*vdd-0.03}}"
 
-PROBES = ["v(tankp)", "v(tankn)"]
+PROBES = ["v(tankp)", "v(tankn)", "v(amp_ok)", "v(vhold)"]
 
 
 def code_sources(band, tail, vdd):
@@ -71,20 +75,24 @@ def circuit(vdd):
     ]
 
 
-def deck(points, tail, vdd, temp):
+def deck(points, tail, vdd, temp, stop=SETTLE_S + MEASURE_S, kick_v=None):
     """One deck that runs every point in turn, writing osc_N.txt for the Nth.
 
-    A point is (band, vtune) or (band, vtune, temp, supply), where None keeps the corner's value.
+    A point is (band, vtune), (band, vtune, temp, supply) or (band, vtune, temp, supply, tail), where None
+    keeps the corner's or the deck's value.
     """
     step = 1 / (NOMINAL_HZ * STEPS_PER_CYCLE)
-    stop = SETTLE_S + MEASURE_S
     lines = circuit(vdd)
+    if kick_v is not None:
+        lines = [line for line in lines if not line.startswith(".ic")]
+        lines.append(f".ic v(tankp)={{0.8*vdd+{kick_v}}} v(tankn)={{0.8*vdd-{kick_v}}}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     condition = (temp, vdd)
     for index, point in enumerate(points):
         band, vtune, *rest = point
-        point_temp, supply = (rest + [None, None])[:2]
+        point_temp, supply, point_tail = (list(rest) + [None, None, None])[:3]
         wanted = (temp if point_temp is None else point_temp, vdd if supply is None else supply)
+        code = tail if point_tail is None else point_tail
 
         # supply and temperature changes must follow reset, which would undo them
         if wanted != condition:
@@ -92,7 +100,7 @@ def deck(points, tail, vdd, temp):
             condition = wanted
         level = wanted[1]
         lines += [f"alter vband{bit} dc={level if bit < band else 0}" for bit in range(BANDS - 1)]
-        lines += [f"alter vtail{bit} dc={level if tail >> bit & 1 else 0}" for bit in range(5)]
+        lines += [f"alter vtail{bit} dc={level if code >> bit & 1 else 0}" for bit in range(5)]
         lines += [f"alter vtuneset dc={vtune:.4f}",
                   f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
                   f"wrdata osc_{index}.txt {' '.join(PROBES)}"]
@@ -111,8 +119,8 @@ def swing_and_frequency(t, difference, start, stop):
     return swing, measure.mean_frequency(t, difference, 0.0, start, stop)
 
 
-def run_points(points, tail=31, tag="osc"):
-    """[(frequency in Hz, differential swing in V)] for each point, from one ngspice run."""
+def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=None):
+    """The probe table of each point, from one ngspice run."""
     corner = spicerun.corner()
     points = list(points)
     if not points:
@@ -120,10 +128,15 @@ def run_points(points, tail=31, tag="osc"):
     where = spicerun.folder()
     for index in range(len(points)):
         (where / f"osc_{index}.txt").unlink(missing_ok=True)
-    spicerun.run(tag, deck(points, tail, corner["vdd"], corner["temp"]), title=f"oscillator {tag}")
+    spicerun.run(tag, deck(points, tail, corner["vdd"], corner["temp"], stop, kick_v), title=f"oscillator {tag}")
+    return [spicerun.read_table(where / f"osc_{index}.txt", PROBES) for index in range(len(points))]
+
+
+def run_points(points, tail=31, tag="osc", kick_v=None):
+    """[(frequency in Hz, differential swing in V)] for each point, from one ngspice run."""
+    points = list(points)
     results = []
-    for index, point in enumerate(points):
-        table = spicerun.read_table(where / f"osc_{index}.txt", PROBES)
+    for point, table in zip(points, run_tables(points, tail, tag, kick_v=kick_v)):
         stop = table["time"][-1]
         try:
             results.append(swing_and_frequency(table["time"], table["v(tankp)"] - table["v(tankn)"],
@@ -131,6 +144,57 @@ def run_points(points, tail=31, tag="osc"):
         except ValueError as error:
             raise spicerun.SimulationError(f"{tag}, point {point}: {error}") from None
     return results
+
+
+def settled_high(t, level, threshold, read_s):
+    """Whether a logic level stays above threshold over the last read_s of a run."""
+    t = np.asarray(t, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if t.size < 2 or level.shape != t.shape or not np.all(np.isfinite(level)):
+        raise ValueError("a logic trace needs two or more finite samples")
+    inside = t >= t[-1] - read_s
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples in the last {read_s} s")
+    return bool(np.min(level[inside]) > threshold)
+
+
+def least_code(is_high, codes=TAIL_CODES):
+    """Least code for which is_high(code) holds, by a binary search, or None when no code does.
+
+    is_high must be monotonic: once high, every larger code is high too.
+    """
+    low, high = 0, codes - 1
+    tried = {}
+    while low < high:
+        middle = (low + high) // 2
+        tried[middle] = is_high(middle)
+        if tried[middle]:
+            high = middle
+        else:
+            low = middle + 1
+    if low not in tried:
+        tried[low] = is_high(low)
+    return low if tried[low] else None
+
+
+def calibrated_tail(band, vtune, temp=None, supply=None, tag="amplitude"):
+    """Tail code that the amplitude calibration picks at the corner: the least code with amp_ok high, plus the margin.
+
+    Each trial starts from the usual small kick and reads amp_ok from the real peak detector after
+    AMPLITUDE_SETTLE_S. A larger kick leaves a large current in the coil after the operating point, and the
+    detector then holds a false peak for several ns.
+    """
+    corner = spicerun.corner()
+    level = 0.5 * (corner["vdd"] if supply is None else supply)
+
+    def is_high(code):
+        table = run_tables([(band, vtune, temp, supply, code)], tag=f"{tag}_{code}", stop=AMPLITUDE_SETTLE_S)[0]
+        return settled_high(table["time"], table["v(amp_ok)"], level, AMPLITUDE_READ_S)
+
+    code = least_code(is_high)
+    if code is None:
+        raise ValueError(f"no tail code raises amp_ok in band {band} at {vtune} V")
+    return min(code + MARGIN_CODE, TAIL_CODES - 1)
 
 
 def frequency(band, vtune, tail=31, tag="osc"):

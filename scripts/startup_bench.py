@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import measure  # noqa: E402
 import oscillator  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -23,6 +24,40 @@ CORE_MODEL = "sg13_lv_nmos"
 # psp instance inside the kit's device subcircuit
 KIT_DEVICE = "nsg13_lv_nmos"
 TANK_PORTS = ("tankp", "tankn")
+
+# series resistor inside the kit's cap_cmim, used as an ammeter on the varactor's dc blocks
+CMIM_SERIES = "r1"
+CMIM_INNER = "1"
+
+# top-level instances on the tank, grouped for the loss table
+LOSS_GROUPS = {
+    "coil": ("xcoil",),
+    "cores": ("xvco",),
+    "bank": ("xbank",),
+    "dividers": ("xdiv2", "xpost"),
+    "peakdet": ("xpeak",),
+}
+LOSS_NAMES = ("coil", "cores", "varactor", "bank", "dividers", "peakdet")
+REPORT_HZ = 6.4e9
+
+# start-up transient, run at the slow corner and -40 C only
+TRANSIENT_CORNER = ("slow", -40.0)
+TRANSIENT_S = 12e-9
+TRANSIENT_KICK_V = 0.003
+SWING_TIMES_S = (2e-9, 5e-9, 8e-9)
+SWING_WINDOW_S = 0.5e-9
+
+# swing hold and divider sensitivity
+TEMP_ENDS = (-40.0, 105.0)
+CALIBRATION_BAND = 8
+HOLD_SETTLE_S = 6e-9
+SWEEP_CORNER = "slow"
+DIVIDER_HZ = (5.8e9, 6.8e9, 7.5e9)
+DIVIDER_SWINGS_V = tuple(round(0.03 * 1.25 ** step, 4) for step in range(16))
+DIVIDER_SETTLE_S = 1e-9
+DIVIDER_MEASURE_S = 1e-9
+DIVIDER_TOLERANCE = 0.04
+DIVIDER_FULL_SWING = 0.6
 
 
 def subcircuit(text, name):
@@ -78,6 +113,25 @@ def cores(text):
     if len(found[TANK_PORTS[0]][2]) != len(found[TANK_PORTS[1]][2]):
         raise ValueError("the two cores have different device counts")
     return found, ports
+
+
+def varactor_blocks(text):
+    """[(cap instance, tank port, port is its plus pin)] for each dc block between a tank port and a varactor gate."""
+    _, instances = subcircuit(text, "vco")
+    gates = {words[2] for words in instances
+             if words[0].startswith("x") and len(words) >= 6 and "rfmode=1" in words[6:]}
+    blocks = []
+    for words in instances:
+        if len(words) < 4 or words[3] != "cap_cmim":
+            continue
+        plus, minus = words[1:3]
+        if plus in TANK_PORTS and minus in gates:
+            blocks.append((words[0], plus, True))
+        elif minus in TANK_PORTS and plus in gates:
+            blocks.append((words[0], minus, False))
+    if not blocks or {port for _, port, _ in blocks} != set(TANK_PORTS):
+        raise ValueError("vco has no varactor dc blocks on both tank ports")
+    return blocks
 
 
 def admittance(current, voltage):
@@ -203,6 +257,111 @@ def startup_figures(frequency, sweeps, gm):
     }
 
 
+def loss_table(frequency, groups, total, at_hz):
+    """{name: conductance (S)} of each loss group at at_hz, checked against the whole tank's loss.
+
+    The cores' group holds the whole vco instance, so the varactor is taken out of it here.
+    """
+    frequency = checked_sweep(frequency, total, *groups.values())
+    missing = [name for name in (*LOSS_GROUPS, "varactor") if name not in groups]
+    if missing:
+        raise ValueError(f"loss table lacks {', '.join(missing)}")
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise ValueError(f"{at_hz / 1e9:.3f} GHz is outside the sweep")
+    table = {name: float(np.interp(at_hz, frequency, values)) for name, values in groups.items()}
+    table["cores"] -= table["varactor"]
+    whole = float(np.interp(at_hz, frequency, total))
+    if abs(sum(table.values()) - whole) > 0.02 * abs(whole):
+        raise ValueError(f"the loss groups add to {sum(table.values()) * 1e3:.3f} mS, "
+                         f"not the tank's {whole * 1e3:.3f} mS")
+    return {name: table[name] for name in LOSS_NAMES}
+
+
+def swing_at(t, difference, time, window):
+    """Differential peak swing over the window that ends at time."""
+    t = np.asarray(t, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if t.shape != difference.shape or t.size < 2 or not np.all(np.isfinite(difference)):
+        raise ValueError("a swing needs matching, finite time and voltage arrays")
+    if not t[0] <= time - window or time > t[-1]:
+        raise ValueError(f"{time} s is outside the run")
+    inside = (t >= time - window) & (t <= time)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples in the window before {time} s")
+    return 0.5 * float(np.ptp(difference[inside]))
+
+
+def divides(t, output, input_hz, vdd):
+    """Whether a divider output runs at half the input frequency with a near rail-to-rail swing."""
+    stop = float(t[-1])
+    start = stop - DIVIDER_MEASURE_S
+    inside = np.asarray(t) >= start
+    if np.ptp(np.asarray(output)[inside]) < DIVIDER_FULL_SWING * vdd:
+        return False
+    try:
+        found = measure.mean_frequency(t, output, 0.5 * vdd, start, stop)
+    except ValueError:
+        return False
+    return bool(abs(found / (0.5 * input_hz) - 1) < DIVIDER_TOLERANCE)
+
+
+def divider_deck(vdd, swing, frequency):
+    step = 1 / (frequency * oscillator.STEPS_PER_CYCLE)
+    stop = DIVIDER_SETTLE_S + DIVIDER_MEASURE_S
+    amplitude = 0.5 * swing
+    return "\n".join([
+        "vsupply vdd 0 {vdd}",
+        "xbias ib_vco ib_div ib_post ib_out ib_peak ib_cp vhold vdd 0 bias",
+        *[f"xm{name} {name} {name} 0 0 sg13_lv_nmos w=4u l=1u" for name in ("ib_vco", "ib_post", "ib_out", "ib_peak", "ib_cp")],
+        "",
+        "* tank stand-in through a few hundred ohm of rppd a side, divider loaded by div_tspc",
+        f"vinp sourcep 0 dc {{0.8*vdd}} sin({{0.8*vdd}} {amplitude:.5f} {frequency:.6e} 0 0 0)",
+        f"vinn sourcen 0 dc {{0.8*vdd}} sin({{0.8*vdd}} {amplitude:.5f} {frequency:.6e} 0 0 180)",
+        "xrinp sourcep tankp 0 rppd w=2u l=1u b=0",
+        "xrinn sourcen tankn 0 rppd w=2u l=1u b=0",
+        "xdiv2 tankp tankn clk_div2 ib_div vdd 0 div2_cml",
+        "xdivt clk_div2 0 fb fb_half clk_logic vdd 0 div_tspc",
+        ".save v(clk_div2) v(tankp) v(tankn)",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+        "wrdata divider.txt v(clk_div2) v(tankp) v(tankn)",
+        ".endc",
+    ])
+
+
+def divider_least_swing(vdd, frequency):
+    """Least differential peak swing (V) on the div2_cml inputs at which it divides, by a binary search.
+
+    None when it does not divide at the largest swing of the sweep.
+    """
+    where = spicerun.folder()
+    at_inputs = {}
+
+    def divides_at(index):
+        (where / "divider.txt").unlink(missing_ok=True)
+        name = f"divider_{frequency / 1e9:.1f}".replace(".", "g")
+        spicerun.run(name, divider_deck(vdd, DIVIDER_SWINGS_V[index], frequency), title="div2_cml sensitivity")
+        table = spicerun.read_table(where / "divider.txt", ["v(clk_div2)", "v(tankp)", "v(tankn)"])
+        t = table["time"]
+        at_inputs[index] = swing_at(t, table["v(tankp)"] - table["v(tankn)"], t[-1], DIVIDER_MEASURE_S)
+        return divides(t, table["v(clk_div2)"], frequency, vdd)
+
+    index = oscillator.least_code(divides_at, len(DIVIDER_SWINGS_V))
+    return None if index is None else at_inputs[index]
+
+
+def hold_ratio(swing, divider_least):
+    if not (np.isfinite(swing) and np.isfinite(divider_least)) or swing < 0 or divider_least <= 0:
+        raise ValueError(f"swing {swing!r} and divider least swing {divider_least!r} must be positive numbers")
+    return swing / divider_least
+
+
+def other_end(temp):
+    if temp not in TEMP_ENDS:
+        raise ValueError(f"{temp} C is not a temperature end {TEMP_ENDS}")
+    return TEMP_ENDS[1 - TEMP_ENDS.index(temp)]
+
+
 def printed_values(log, names):
     """Values that an ngspice print left in the log as name = value."""
     values = {}
@@ -217,12 +376,60 @@ def printed_values(log, names):
     return values
 
 
-def deck(core_sides, ports, vdd):
+def with_ammeters(lines):
+    """The circuit with a zero-volt source between each tank net and each loss group's instance."""
+    instances = {name for names in LOSS_GROUPS.values() for name in names}
+    found = set()
+    result = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] in instances:
+            if words[1:3] != list(TANK_PORTS):
+                raise ValueError(f"{words[0]} does not start with the tank ports")
+            name = words[0]
+            result += [f"vm{name}p tankp {name}_p 0", f"vm{name}n tankn {name}_n 0",
+                       " ".join([name, f"{name}_p", f"{name}_n", *words[3:]])]
+            found.add(name)
+        else:
+            result.append(line)
+    if found != instances:
+        raise ValueError(f"the circuit lacks {', '.join(sorted(instances - found))}")
+    return result
+
+
+def loss_lines(blocks):
+    """Control lines that write loss.txt, the conductance of each group over the last AC sweep."""
+    lines = ["let vd = v(tankp) - v(tankn)", "let den = mag(vd) * mag(vd)"]
+
+    def power(node, current):
+        return f"(real(v({node})) * real({current}) + imag(v({node})) * imag({current}))"
+
+    names = []
+    for group, instances in LOSS_GROUPS.items():
+        terms = [power(port, f"i(vm{name}{port[-1]})") for name in instances for port in TANK_PORTS]
+        lines.append(f"let g_{group} = ({' + '.join(terms)}) / den")
+        names.append(f"g_{group}")
+    terms = []
+    for index, (cap, port, plus) in enumerate(blocks):
+        inner = f"v(xvco.{cap}.{CMIM_INNER})"
+        outer = f"v(xvco_{port[-1]})"
+        lines.append(f"let rblock{index} = @r.xvco.{cap}.{CMIM_SERIES}[resistance]")
+        flow = f"({outer} - {inner})" if plus else f"({inner} - {outer})"
+        lines.append(f"let iblock{index} = {flow} / rblock{index}")
+        terms.append(power(port, f"iblock{index}"))
+    lines.append(f"let g_varactor = ({' + '.join(terms)}) / den")
+    names.append("g_varactor")
+    lines.append(f"wrdata loss.txt {' '.join(names)}")
+    return lines
+
+
+def deck(core_sides, ports, vdd, blocks):
     base = oscillator.circuit(vdd)
     reset_codes = set(oscillator.code_sources(0, 0, vdd))
 
     # the transient kick and probe list would only disturb the operating point
     lines = [line for line in base if line not in reset_codes and not line.startswith((".ic", ".save"))]
+    lines = with_ammeters(lines)
     lines += oscillator.code_sources(BAND, TAIL_CODE, vdd)
 
     instance = next(line.split() for line in base if line.startswith("xvco "))
@@ -264,6 +471,7 @@ def deck(core_sides, ports, vdd):
                   f"let vre = real({difference})",
                   f"let vim = imag({difference})",
                   f"wrdata startup_{run}.txt vre vim"]
+    lines += loss_lines(blocks)
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -271,12 +479,14 @@ def deck(core_sides, ports, vdd):
 def main():
     corner = spicerun.corner()
     netlist = spicerun.environment_path("SIGNOFF_NETLIST")
-    core_sides, ports = cores(netlist.read_text(errors="replace"))
+    text = netlist.read_text(errors="replace")
+    core_sides, ports = cores(text)
+    blocks = varactor_blocks(text)
     where = spicerun.folder()
-    for run in range(len(SCALES)):
-        (where / f"startup_{run}.txt").unlink(missing_ok=True)
+    for name in [f"startup_{run}.txt" for run in range(len(SCALES))] + ["loss.txt"]:
+        (where / name).unlink(missing_ok=True)
 
-    log = spicerun.run("startup", deck(core_sides, ports, corner["vdd"]), title="oscillator start-up")
+    log = spicerun.run("startup", deck(core_sides, ports, corner["vdd"], blocks), title="oscillator start-up")
     gm = printed_values(log, ["gmside0", "gmside1"])
     sweeps = {}
     frequency = None
@@ -288,6 +498,12 @@ def main():
         sweeps[scale] = admittance(DRIVE_A, table["vre"] + 1j * table["vim"])
 
     figures = startup_figures(frequency, sweeps, 0.5 * (gm["gmside0"] + gm["gmside1"]))
+    names = [f"g_{name}" for name in (*LOSS_GROUPS, "varactor")]
+    table = spicerun.read_table(where / "loss.txt", names)
+    if not np.array_equal(frequency, table["time"]):
+        raise spicerun.SimulationError("the loss sweep does not share the start-up sweep's frequencies")
+    groups = {name[2:]: table[name] for name in names}
+    passive = sweeps[0.0].real
     spicerun.figure("band", BAND)
     spicerun.figure("vtune_v", VTUNE_V)
     spicerun.figure("tail_code", TAIL_CODE)
@@ -296,7 +512,54 @@ def main():
     spicerun.figure("gm_critical_ms", figures["gm_critical"] * 1e3)
     spicerun.figure("tank_loss_ms", figures["tank_loss"] * 1e3)
     spicerun.figure("core_conductance_ms", figures["core_conductance"] * 1e3)
+    spicerun.figure("conductance_ratio", -figures["core_conductance"] / figures["tank_loss"])
+    for suffix, at_hz in (("", figures["resonance"]), ("_6g4", REPORT_HZ)):
+        for name, value in loss_table(frequency, groups, passive, at_hz).items():
+            spicerun.figure(f"loss_{name}{suffix}_ms", value * 1e3)
     spicerun.figure("gm_margin", figures["gm_margin"])
+
+    if (corner["corner"], corner["temp"]) == TRANSIENT_CORNER:
+        transient()
+
+    # divider sensitivity, swept over frequency at the slow corner
+    frequencies = DIVIDER_HZ if corner["corner"] == SWEEP_CORNER else ()
+    for frequency in frequencies:
+        least = divider_least_swing(corner["vdd"], frequency)
+        if least is None:
+            print(f"div2_cml does not divide {frequency / 1e9:.2f} GHz at any swing of the sweep", file=sys.stderr)
+        else:
+            spicerun.figure(f"div2_least_swing_{frequency / 1e9:.1f}".replace(".", "g") + "_v", least)
+    divider_least = divider_least_swing(corner["vdd"], figures["resonance"])
+    if divider_least is None:
+        # no swing is enough, so the ratio is zero and the row fails while the start-up figures stand
+        print(f"div2_cml does not divide band {BAND} at any swing of the sweep", file=sys.stderr)
+        spicerun.figure("hold_ratio", 0)
+        return
+    spicerun.figure("div2_least_swing_v", divider_least)
+
+    # tail calibrated at the other temperature end, swing in band 15 here
+    code = oscillator.calibrated_tail(CALIBRATION_BAND, oscillator.MID_V, temp=other_end(corner["temp"]))
+    table = oscillator.run_tables([(BAND, VTUNE_V, None, None, code)], tag="hold", stop=HOLD_SETTLE_S)[0]
+    difference = table["v(tankp)"] - table["v(tankn)"]
+    swing = swing_at(table["time"], difference, table["time"][-1], SWING_WINDOW_S)
+    spicerun.figure("calibrated_tail_code", code)
+    spicerun.figure("hold_swing_v", swing)
+    spicerun.figure("hold_ratio", hold_ratio(swing, divider_least))
+
+
+def transient():
+    """Swing growing from a small kick at the start-up codes.
+
+    The kick is a tenth of the usual one, because the coil carries the kick's dc current out of the operating
+    point and the usual kick already rings the tank near its final swing.
+    """
+    table = oscillator.run_tables([(BAND, VTUNE_V, None, None, TAIL_CODE)], tag="transient", stop=TRANSIENT_S,
+                                  kick_v=TRANSIENT_KICK_V)[0]
+    difference = table["v(tankp)"] - table["v(tankn)"]
+    for time in SWING_TIMES_S:
+        name = f"swing_{time * 1e9:g}ns_v"
+        spicerun.figure(name, swing_at(table["time"], difference, time, SWING_WINDOW_S))
+    spicerun.figure("swing_final_v", swing_at(table["time"], difference, table["time"][-1], SWING_WINDOW_S))
 
 
 if __name__ == "__main__":

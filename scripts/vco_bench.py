@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import measure  # noqa: E402
 import oscillator  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -15,6 +16,40 @@ GAIN_POINTS_V = (0.45, 0.75)
 TARGET_HZ = 6.4e9
 DRIFT_TEMPS = (-40, 105)
 DRIFT_SUPPLIES = (1.14, 1.26)
+
+# a band counts while its swing grows or holds after the kick
+HOLD_SHARE = 0.97
+
+# band search and lock, as the control logic runs them
+REFERENCES_HZ = (195e6, 200e6)
+FEEDBACK_DIVIDE = 32
+WINDOW_COUNT = 96
+SEARCH_SHIFT = 0.003
+
+
+def holds(t, difference):
+    """(swing, whether it holds): the last measure window's swing against the one before it."""
+    stop = t[-1]
+    late = 0.5 * float(np.ptp(difference[t >= stop - oscillator.MEASURE_S / 2]))
+    early_window = (t >= stop - oscillator.MEASURE_S) & (t < stop - oscillator.MEASURE_S / 2)
+    if np.count_nonzero(early_window) < 2:
+        raise ValueError("the run is too short to compare two windows")
+    early = 0.5 * float(np.ptp(difference[early_window]))
+    return late, late >= oscillator.MIN_SWING_V and late >= HOLD_SHARE * early
+
+
+def run_held(points, tag):
+    """[(frequency or None, swing)] for each point, None where the swing rings down."""
+    results = []
+    for table in oscillator.run_tables(points, tag=tag):
+        t = table["time"]
+        difference = table["v(tankp)"] - table["v(tankn)"]
+        swing, held = holds(t, difference)
+        frequency = None
+        if held:
+            frequency = measure.mean_frequency(t, difference, 0.0, t[-1] - oscillator.MEASURE_S, t[-1])
+        results.append((frequency, swing, float(np.mean(table["v(vhold)"]))))
+    return results
 
 
 def checked_table(table, voltages=WINDOW_POINTS_V):
@@ -29,33 +64,47 @@ def checked_table(table, voltages=WINDOW_POINTS_V):
     return values
 
 
-def coverage(table):
-    """band_low, band_high (Hz), least overlap and least fine range (both %) from the band table."""
-    values = checked_table(table)
+def coverage(table, missing=()):
+    """band_low, band_high (Hz), least overlap and least fine range (both %) from the band table.
+
+    A missing band covers nothing, so the overlap on either side of it is -100 % and the ends come from the
+    bands that hold.
+    """
+    missing = set(missing)
+    if missing >= set(range(oscillator.BANDS)):
+        raise ValueError("no band holds its swing")
+    full = {band: (table.get(band, {}) if band not in missing else {v: 1.0 for v in WINDOW_POINTS_V})
+            for band in range(oscillator.BANDS)}
+    values = checked_table(full)
+    held = np.array([band not in missing for band in range(oscillator.BANDS)])
     low_end = values.min(axis=1)
     high_end = values.max(axis=1)
     middle = values[:, WINDOW_POINTS_V.index(oscillator.MID_V)]
 
     # code 0 is the fastest band, so every step must lower the mid-window frequency
     step = middle[:-1] - middle[1:]
-    if np.any(step <= 0):
-        band = int(np.flatnonzero(step <= 0)[0])
+    both = held[:-1] & held[1:]
+    if np.any(step[both] <= 0):
+        band = int(np.flatnonzero(both & (step <= 0))[0])
         raise ValueError(f"band {band + 1} is not slower than band {band} at mid window")
-    overlap = (high_end[1:] - low_end[:-1]) / step
-    fine = (high_end - low_end) / middle
+    overlap = np.full(step.shape, -1.0)
+    overlap[both] = (high_end[1:][both] - low_end[:-1][both]) / step[both]
+    fine = (high_end[held] - low_end[held]) / middle[held]
     return {
-        "band_low": float(low_end.min()),
-        "band_high": float(high_end.max()),
+        "band_low": float(low_end[held].min()),
+        "band_high": float(high_end[held].max()),
         "overlap_pct": float(overlap.min() * 100),
         "fine_range_pct": float(fine.min() * 100),
     }
 
 
-def band_holding(table, target_hz):
+def band_holding(table, target_hz, missing=()):
     """The band whose window holds the target, the one with its mid frequency nearest when several do."""
-    values = checked_table(table)
+    values = checked_table({band: (table.get(band, {}) if band not in missing else {v: 1.0 for v in WINDOW_POINTS_V})
+                            for band in range(oscillator.BANDS)})
     middle = values[:, WINDOW_POINTS_V.index(oscillator.MID_V)]
-    holding = [band for band in range(oscillator.BANDS) if values[band].min() <= target_hz <= values[band].max()]
+    holding = [band for band in range(oscillator.BANDS)
+               if band not in missing and values[band].min() <= target_hz <= values[band].max()]
     if not holding:
         raise ValueError(f"no band holds {target_hz / 1e9:.3f} GHz")
     return min(holding, key=lambda band: abs(middle[band] - target_hz))
@@ -85,6 +134,38 @@ def drift(frequencies, reference_hz):
     return float(np.ptp(frequencies) / reference_hz * 100)
 
 
+def search_candidates(hold_frequencies, target_hz, count=WINDOW_COUNT):
+    """Bands that the band search can end on, from every band's frequency at the hold voltage.
+
+    A count of W or more keeps a trial bit. A band at or above the target always counts W, and one down to
+    1/W below it may, so the search ends between the slowest band of the first kind and that of the second.
+    When no band reaches, the search ends on code 0.
+    """
+    values = np.array([hold_frequencies[band] for band in range(oscillator.BANDS)], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) >= 0):
+        raise ValueError("hold frequencies must fall as the code rises")
+
+    def slowest(limit):
+        reaching = np.flatnonzero(values >= limit)
+        return int(reaching[-1]) if reaching.size else 0
+
+    return list(range(slowest(target_hz), slowest(target_hz * (1 - 1 / count)) + 1))
+
+
+def headroom(window_ends, target_hz, shift=SEARCH_SHIFT):
+    """Least margin (% of the carrier) between the frequencies lock needs and a band's window ends.
+
+    window_ends is the band's (low end, high end) in Hz where it runs. The loop needs the target moved by
+    the search-to-lock shift either way.
+    """
+    low, high = (float(value) for value in window_ends)
+    if not (np.isfinite(low) and np.isfinite(high)) or high <= low or not target_hz > 0:
+        raise ValueError("headroom needs a window whose high end is above its low end")
+    below = (target_hz * (1 - shift) - low) / target_hz
+    above = (high - target_hz * (1 + shift)) / target_hz
+    return float(min(below, above) * 100)
+
+
 def write_tuning(table, path):
     """The band table as CSV (band, then one column a control voltage, in GHz) for the tuning-curve plot."""
     values = checked_table(table)
@@ -93,34 +174,86 @@ def write_tuning(table, path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def scaled_table(table, ratios):
+    """The corner's band table moved by the fixed-code drift {vtune: ratio} measured at another end."""
+    voltages = sorted(ratios)
+    return {band: {v: frequency * float(np.interp(v, voltages, [ratios[point] for point in voltages]))
+                   for v, frequency in curve.items()} for band, curve in table.items()}
+
+
+def end_headroom(tables, vhold, targets):
+    """Least headroom (%) over every band searched at one end and run at another, and every target."""
+    margins = []
+    for search_at in tables:
+        hold = {band: float(np.interp(vhold[search_at], WINDOW_POINTS_V,
+                                      [tables[search_at][band][v] for v in WINDOW_POINTS_V]))
+                for band in range(oscillator.BANDS)}
+        for target in targets:
+            for chosen in search_candidates(hold, target):
+                for run_at in tables:
+                    if run_at != search_at:
+                        curve = tables[run_at][chosen]
+                        ends = (curve[oscillator.WINDOW_V[0]], curve[oscillator.WINDOW_V[1]])
+                        margins.append(headroom(ends, target))
+    if not margins:
+        raise ValueError("headroom needs two or more ends")
+    return min(margins)
+
+
 def main():
     points = [(band, v) for v in WINDOW_POINTS_V for band in range(oscillator.BANDS)]
-    results = oscillator.run_points(points, tag="window")
+    results = run_held(points, tag="window")
     table = {}
-    for (band, v), (frequency, _) in zip(points, results):
-        table.setdefault(band, {})[v] = frequency
-    figures = coverage(table)
-    write_tuning(table, spicerun.folder() / "tuning.csv")
-
-    band = band_holding(table, TARGET_HZ)
-    gain_runs = oscillator.run_points([(band, v) for v in GAIN_POINTS_V], tag="gain")
-    profile = {v: table[band][v] for v in WINDOW_POINTS_V}
-    profile.update({v: frequency for v, (frequency, _) in zip(GAIN_POINTS_V, gain_runs)})
-    kvco, spread = gain_profile(list(profile), list(profile.values()))
-
-    conditions = [(band, oscillator.MID_V, temp, supply) for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES]
-    drift_runs = oscillator.run_points(conditions, tag="drift")
-    drift_pct = drift([frequency for frequency, _ in drift_runs], table[band][oscillator.MID_V])
-
+    missing = set()
+    for (band, v), (frequency, _, _) in zip(points, results):
+        if frequency is None:
+            missing.add(band)
+        else:
+            table.setdefault(band, {})[v] = frequency
+    figures = coverage(table, missing)
     spicerun.figure("band_low_ghz", figures["band_low"] / 1e9)
     spicerun.figure("band_high_ghz", figures["band_high"] / 1e9)
     spicerun.figure("overlap_pct", figures["overlap_pct"])
+    spicerun.figure("bands_missing", len(missing))
+    spicerun.figure("fine_range_pct", figures["fine_range_pct"])
+    spicerun.figure("swing_min_v", min(swing for _, swing, _ in results))
+    if missing:
+        raise ValueError(f"bands {sorted(missing)} ring down, so gain and headroom are not measured")
+    write_tuning(table, spicerun.folder() / "tuning.csv")
+
+    # gain of the band that holds 6.4 GHz
+    band = band_holding(table, TARGET_HZ)
+    gain_runs = run_held([(band, v) for v in GAIN_POINTS_V], tag="gain")
+    if any(frequency is None for frequency, _, _ in gain_runs):
+        raise ValueError(f"band {band} rings down inside the window")
+    profile = {v: table[band][v] for v in WINDOW_POINTS_V}
+    profile.update({v: frequency for v, (frequency, _, _) in zip(GAIN_POINTS_V, gain_runs)})
+    kvco, spread = gain_profile(list(profile), list(profile.values()))
+    spicerun.figure("band_for_6g4", band)
     spicerun.figure("kvco_mhz_per_v", kvco / 1e6)
     spicerun.figure("kvco_spread_pct", spread)
-    spicerun.figure("fine_range_pct", figures["fine_range_pct"])
-    spicerun.figure("band_for_6g4", band)
-    spicerun.figure("swing_min_v", min(swing for _, swing in results + gain_runs))
-    spicerun.figure("drift_pct", drift_pct)
+
+    # fixed-code drift over the temperature and supply ends
+    conditions = [(temp, supply) for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES]
+    drift_points = [(band, v, *condition) for condition in conditions for v in WINDOW_POINTS_V]
+    drift_runs = run_held(drift_points, tag="drift")
+    ratios = {}
+    vhold = {}
+    for (_, v, *condition), (frequency, _, level) in zip(drift_points, drift_runs):
+        if frequency is None:
+            raise ValueError(f"band {band} rings down at {tuple(condition)} and {v} V")
+        ratios.setdefault(tuple(condition), {})[v] = frequency / table[band][v]
+        vhold[tuple(condition)] = level
+    at_mid = [ratio[oscillator.MID_V] * table[band][oscillator.MID_V] for ratio in ratios.values()]
+    spicerun.figure("drift_pct", drift(at_mid, table[band][oscillator.MID_V]))
+    for condition in conditions:
+        name = f"vhold_{condition[0]:g}c_{condition[1]:g}v".replace("-", "m").replace(".", "p")
+        spicerun.figure(name, vhold[condition])
+
+    # band searched at one end and run at another
+    targets = [FEEDBACK_DIVIDE * reference for reference in REFERENCES_HZ]
+    tables = {condition: scaled_table(table, ratio) for condition, ratio in ratios.items()}
+    spicerun.figure("headroom_pct", end_headroom(tables, vhold, targets))
 
 
 if __name__ == "__main__":

@@ -12,8 +12,8 @@ xmdn vdd tankn pk vss sg13_lv_nmos w=2u l=0.13u $ under 5 fF on the tank
 xcpk pk vss cap_cmim w=12u l=12u $ holds the peak between the two half cycles
 
 * swing target
-xrt1 vdd tap vss rppd w=1u l=4.85u b=0 $ trip near 0.25 V peak per side, the least that div2_cml can use at the slowest band
-xrt2 tap vss vss rppd w=1u l=45.15u b=0 $ 0.9 vdd, because the detector node follows only about 60 % of the swing
+xrt1 vdd tap vss rppd w=1u l=2.35u b=0 $ trip near 0.25 V peak per side, the least that div2_cml can use at the slowest band
+xrt2 tap vss vss rppd w=1u l=47.65u b=0 $ 0.95 vdd, 0.15 vdd over the tank common mode, because the detector node follows only about 60 % of the swing
 xmdr vdd tap rep vss sg13_lv_nmos w=2u l=0.13u $ replica of one detector device
 xcrep rep vss cap_cmim w=12u l=12u $ matches the detector node
 

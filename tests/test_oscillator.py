@@ -205,3 +205,122 @@ def test_tuning_table_is_written_in_ghz(tmp_path):
     assert len(rows) == oscillator.BANDS + 1
     assert rows[1].split(",")[2] == "6.800000"
     assert float(rows[16].split(",")[2]) == pytest.approx(6.05)
+
+
+# honest bands
+
+def test_a_steady_tank_holds_and_a_ringing_one_does_not():
+    t, v = tank(cycles=int(oscillator.MEASURE_S * F0) + 4)
+    swing, held = vco_bench.holds(t, v)
+    assert held and swing == pytest.approx(0.4, rel=1e-2)
+    decay = np.exp(-(t - t[0]) / 2.6e-9)
+    swing, held = vco_bench.holds(t, v * decay)
+    assert not held
+
+
+def test_coverage_reports_a_missing_band_as_a_gap():
+    table = band_table()
+    figures = vco_bench.coverage(table, missing={7})
+    assert figures["overlap_pct"] == pytest.approx(-100)
+    assert figures["band_low"] == pytest.approx(vco_bench.coverage(table)["band_low"])
+    figures = vco_bench.coverage(table, missing={15})
+    assert figures["band_low"] == pytest.approx(table[14][0.3])
+
+
+def test_a_missing_band_is_never_the_lock_band():
+    table = band_table()
+    band = vco_bench.band_holding(table, 6.4e9)
+    assert vco_bench.band_holding(table, 6.4e9, missing={band}) != band
+
+
+# amplitude calibration
+
+def test_settled_high_reads_the_last_window():
+    t = np.linspace(0, 5e-9, 501)
+    rising = np.where(t > 3e-9, 1.2, 0.0)
+    assert oscillator.settled_high(t, rising, 0.6, 1e-9)
+    assert not oscillator.settled_high(t, 1.2 - rising, 0.6, 1e-9)
+    glitch = rising.copy()
+    glitch[-20] = 0.0
+    assert not oscillator.settled_high(t, glitch, 0.6, 1e-9)
+    with pytest.raises(ValueError):
+        oscillator.settled_high(t, rising[:-1], 0.6, 1e-9)
+
+
+@pytest.mark.parametrize("threshold", [0, 1, 13, 30, 31])
+def test_least_code_finds_the_threshold_in_five_tries(threshold):
+    tried = []
+
+    def is_high(code):
+        tried.append(code)
+        return code >= threshold
+
+    assert oscillator.least_code(is_high) == threshold
+    assert len(tried) <= 6
+    assert len(set(tried)) == len(tried)
+
+
+def test_least_code_reports_no_code():
+    assert oscillator.least_code(lambda code: False) is None
+
+
+# band search and headroom
+
+def hold_frequencies(step=0.0073, top=6.8e9, bands=range(oscillator.BANDS)):
+    return {band: top * (1 - step * band) for band in bands}
+
+
+def test_search_ends_between_the_sure_and_the_possible_band():
+    hold = hold_frequencies()
+    target = 6.4e9
+    sure = max(band for band, value in hold.items() if value >= target)
+    maybe = max(band for band, value in hold.items() if value >= target * (1 - 1 / 96))
+    assert maybe > sure
+    assert vco_bench.search_candidates(hold, target) == list(range(sure, maybe + 1))
+
+
+def test_search_needs_falling_bands():
+    hold = hold_frequencies()
+    hold[3], hold[4] = hold[4], hold[3]
+    with pytest.raises(ValueError):
+        vco_bench.search_candidates(hold, 6.7e9)
+
+
+def test_search_stops_at_code_0_when_no_band_reaches():
+    assert vco_bench.search_candidates(hold_frequencies(), 7.0e9) == [0]
+
+
+def test_headroom_takes_the_nearer_end():
+    assert vco_bench.headroom((6.30e9, 6.50e9), 6.4e9, shift=0.003) == pytest.approx((0.1 / 6.4 - 0.003) * 100)
+    assert vco_bench.headroom((6.38e9, 6.60e9), 6.4e9, shift=0.003) == pytest.approx((0.02 / 6.4 - 0.003) * 100)
+    assert vco_bench.headroom((6.20e9, 6.41e9), 6.4e9, shift=0.003) == pytest.approx((0.01 / 6.4 - 0.003) * 100)
+
+
+def test_headroom_is_negative_outside_the_window():
+    assert vco_bench.headroom((6.45e9, 6.6e9), 6.4e9) < 0
+    with pytest.raises(ValueError):
+        vco_bench.headroom((6.5e9, 6.3e9), 6.4e9)
+
+
+def test_a_scaled_table_follows_the_drift_at_each_voltage():
+    table = band_table()
+    moved = vco_bench.scaled_table(table, {0.3: 1.01, 0.9: 0.99})
+    assert moved[4][0.3] == pytest.approx(table[4][0.3] * 1.01)
+    assert moved[4][0.6] == pytest.approx(table[4][0.6])
+    assert moved[4][0.9] == pytest.approx(table[4][0.9] * 0.99)
+
+
+@pytest.mark.parametrize("hot_shift", [-0.012, 0.012])
+def test_end_headroom_takes_the_worst_direction(hot_shift):
+    table = band_table(step=0.0073, gain=0.032)
+    tables = {"cold": table, "hot": vco_bench.scaled_table(table, {0.3: 1 + hot_shift, 0.9: 1 + hot_shift})}
+    vhold = {"cold": 0.62, "hot": 0.62, "copy": 0.62}
+    both = vco_bench.end_headroom(tables, vhold, [6.4e9])
+    alone = vco_bench.end_headroom({"cold": table, "copy": table}, vhold, [6.4e9])
+    assert both < alone - 0.5
+    assert both == pytest.approx(vco_bench.end_headroom({"hot": tables["hot"], "cold": table}, vhold, [6.4e9]))
+
+
+def test_end_headroom_needs_two_ends():
+    with pytest.raises(ValueError):
+        vco_bench.end_headroom({"cold": band_table()}, {"cold": 0.62}, [6.4e9])

@@ -161,7 +161,11 @@ xm9 vdd tankp s9 vss sg13_lv_nmos w=1u l=0.13u
 xm1 vdd tankp sp vss sg13_lv_nmos w=360u
 + l=0.13u ng=36 $ core
 xm2 vdd tankn sn vss sg13_lv_nmos w=360u l=0.13u ng=36
-xvp0 vtune tankp vtune vss sg13_lv_nmos w=60u l=0.18u ng=30 rfmode=1
+xccp0 tankp vgp0 cap_cmim w=20u l=20u
+xccn0 vgn0 tankn cap_cmim w=20u l=20u
+xc1p tankp sp cap_cmim w=9u l=9u
+xvp0 vtune vgp0 vtune vss sg13_lv_nmos w=60u l=0.18u ng=30 rfmode=1
+xvn0 vtune vgn0 vtune vss sg13_lv_nmos w=60u l=0.18u ng=30 rfmode=1
 xt0p sp g0 vss vss sg13_lv_nmos w=8u l=0.5u
 .ends vco
 """
@@ -183,14 +187,139 @@ def test_a_missing_core_fails():
         startup_bench.cores(NETLIST.replace("xm2 vdd tankn", "xm2 vdd other"))
 
 
+def startup_deck():
+    netlist = NETLIST.replace("ib_vco", "tail0 tail1 tail2 tail3 tail4 ib_vco")
+    found, ports = startup_bench.cores(netlist)
+    return startup_bench.deck(found, ports, 1.2, startup_bench.varactor_blocks(netlist))
+
+
 def test_the_deck_sets_the_reset_codes():
-    found, ports = startup_bench.cores(NETLIST.replace("ib_vco", "tail0 tail1 tail2 tail3 tail4 ib_vco"))
-    text = startup_bench.deck(found, ports, 1.2)
+    text = startup_deck()
     assert "vband14 band14 0 1.2" in text
     assert "vtail4 tail4 0 1.2" in text
     assert f"alter vtuneset dc={startup_bench.VTUNE_V}" in text
     assert "gtrim0 xvco.sp vdd trim0 0 0" in text
     assert ".ic" not in text
+
+
+def test_every_loss_group_gets_an_ammeter():
+    text = startup_deck()
+    assert "vmxcoilp tankp xcoil_p 0" in text
+    assert "xvco xvco_p xvco_n ctap vtune" in text
+    assert "wrdata loss.txt g_coil g_cores g_bank g_dividers g_peakdet g_varactor" in text
+
+
+def test_a_missing_loss_group_fails():
+    with pytest.raises(ValueError, match="xpeak"):
+        startup_bench.with_ammeters(["xcoil tankp tankn ctap 0 coil", "xvco tankp tankn ctap vco",
+                                     "xbank tankp tankn vco_bank", "xdiv2 tankp tankn a div2_cml",
+                                     "xpost tankp tankn b postdiv"])
+
+
+# varactor dc blocks
+
+def test_varactor_blocks_are_found_in_either_orientation():
+    assert startup_bench.varactor_blocks(NETLIST) == [("xccp0", "tankp", True), ("xccn0", "tankn", False)]
+
+
+def test_a_vco_without_varactor_blocks_fails():
+    with pytest.raises(ValueError, match="dc blocks"):
+        startup_bench.varactor_blocks(NETLIST.replace("vgn0 tankn", "vgn0 other"))
+
+
+# loss table
+
+def loss_groups(frequency, scale=1.0):
+    slope = frequency / 6.4e9
+    return {"coil": 1.8e-3 * scale / slope, "cores": 0.6e-3 * slope, "bank": 0.1e-3 * slope,
+            "dividers": 0.03e-3 * slope, "peakdet": 1e-6 * slope, "varactor": 0.2e-3 * slope}
+
+
+def test_loss_table_takes_the_varactor_out_of_the_cores():
+    frequency = np.linspace(5e9, 7e9, 201)
+    groups = loss_groups(frequency)
+    total = sum(groups.values()) - groups["varactor"]
+    table = startup_bench.loss_table(frequency, groups, total, 6.4e9)
+    assert list(table) == list(startup_bench.LOSS_NAMES)
+    assert table["coil"] == pytest.approx(1.8e-3)
+    assert table["cores"] == pytest.approx(0.4e-3)
+    assert table["varactor"] == pytest.approx(0.2e-3)
+    assert startup_bench.loss_table(frequency, groups, total, 5.6e9)["coil"] == pytest.approx(1.8e-3 * 6.4 / 5.6)
+
+
+def test_loss_groups_that_miss_the_total_fail():
+    frequency = np.linspace(5e9, 7e9, 201)
+    groups = loss_groups(frequency)
+    total = 2 * (sum(groups.values()) - groups["varactor"])
+    with pytest.raises(ValueError, match="add to"):
+        startup_bench.loss_table(frequency, groups, total, 6.4e9)
+
+
+def test_a_missing_loss_group_or_frequency_fails():
+    frequency = np.linspace(5e9, 7e9, 201)
+    groups = loss_groups(frequency)
+    total = sum(groups.values()) - groups["varactor"]
+    with pytest.raises(ValueError, match="outside"):
+        startup_bench.loss_table(frequency, groups, total, 8e9)
+    del groups["bank"]
+    with pytest.raises(ValueError, match="bank"):
+        startup_bench.loss_table(frequency, groups, total, 6.4e9)
+
+
+# swing, divider and hold ratio
+
+def test_swing_at_reads_a_growing_tank():
+    t = np.linspace(0, 10e-9, 50001)
+    envelope = 0.02 * np.exp(t / 2e-9)
+    difference = envelope * np.sin(2 * np.pi * 6e9 * t)
+    assert startup_bench.swing_at(t, difference, 4e-9, 0.5e-9) == pytest.approx(0.02 * np.exp(2), rel=0.06)
+    assert startup_bench.swing_at(t, difference, 8e-9, 0.5e-9) == pytest.approx(0.02 * np.exp(4), rel=0.06)
+    with pytest.raises(ValueError):
+        startup_bench.swing_at(t, difference, 12e-9, 0.5e-9)
+
+
+def divider_output(input_hz, ratio, vdd=1.2, swing=1.0):
+    t = np.linspace(0, 3e-9, 6001)
+    return t, vdd / 2 + swing * vdd / 2 * np.sign(np.sin(2 * np.pi * input_hz * ratio * t + 0.1))
+
+
+@pytest.mark.parametrize("ratio, swing, expected", [(0.5, 1.0, True), (1.0, 1.0, False), (0.25, 1.0, False),
+                                                    (0.5, 0.3, False)])
+def test_a_divider_must_run_at_half_the_input(ratio, swing, expected):
+    t, output = divider_output(7e9, ratio, swing=swing)
+    assert startup_bench.divides(t, output, 7e9, 1.2) is expected
+
+
+def test_a_flat_divider_output_does_not_divide():
+    t = np.linspace(0, 3e-9, 601)
+    assert startup_bench.divides(t, np.full(t.shape, 1.2), 7e9, 1.2) is False
+
+
+def test_the_divider_deck_drives_half_the_swing_a_side_in_antiphase():
+    text = startup_bench.divider_deck(1.2, 0.3, 7.5e9)
+    assert "sin({0.8*vdd} 0.15000 7.500000e+09 0 0 0)" in text
+    assert "sin({0.8*vdd} 0.15000 7.500000e+09 0 0 180)" in text
+    assert "xdivt clk_div2" in text
+
+
+def test_divider_swings_rise():
+    assert np.all(np.diff(startup_bench.DIVIDER_SWINGS_V) > 0)
+
+
+def test_hold_ratio_is_swing_over_the_divider_need():
+    assert startup_bench.hold_ratio(0.6, 0.2) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        startup_bench.hold_ratio(0.6, 0.0)
+
+
+@pytest.mark.parametrize("temp, other", [(-40.0, 105.0), (105.0, -40.0)])
+def test_the_other_end_swaps_the_temperatures(temp, other):
+    assert startup_bench.other_end(temp) == other
+
+
+def test_a_temperature_between_the_ends_fails():
+    with pytest.raises(ValueError):
+        startup_bench.other_end(27.0)
 
 
 def test_printed_values_are_read_from_the_log():

@@ -54,7 +54,17 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Long off-bias resistors.** 190 um of rppd added about 9 fF to each switch node and cut the band step. They are 100 um (52 kohm).
 
-**No start-up margin at the reset codes.** The startup bench reads a gm margin of 0.83 to 1.05 at band 15, 0.3 V and tail code 31 over every corner and both temperature ends, against the 2 of the specification. One Colpitts core can give at most w C1 C2 / (2 (C1 + C2)) of negative conductance, about 3.4 mS across the tank with these C1 and C2, while the tank loses about 3.0 mS (1.7 mS in the coil, 0.4 mS in the varactor at 0.3 V, the rest in the cores' own gmb and gds and the bank). A margin of 2 needs about 65 mS of gm per core at the typical corner, twice the present 31 mS, which stays below the gm at which the negative conductance falls off again. Still open; it needs more core current at the start-up code and a tail DAC to match.
+**No start-up margin at the reset codes.** The first cut read a gm margin of 0.83 to 1.05 at band 15, 0.3 V and tail code 31. Its tank lost 2.90 mS differential at slow and -40 C (coil 1.84, cores 0.45, varactor 0.45, bank 0.12, divider inputs 0.03), and one Colpitts core can give at most w C1 C2 / (2 (C1 + C2)), about 1.2 times that. The op point showed why the cores cost so much: at slow and 105 C the source node sees gmb of 4.2 mS, a core gds of 3.0 mS at l = 0.13u and a tail gds of 2.7 mS, because the tail sat at 0.34 V. Still open at 1.49 to 1.88 (slow to typical) and 2.11 to 2.17 at fast, against 2. Attempts, each run on the startup bench at slow, -40 and 105 C:
+
+1. Cores 400u at l = 0.25u, tail units of 125 uA at l = 0.5u, C2/C1 near 1.8, the tank common mode at 0.8 vdd for tail headroom and the varactor at l = 0.13u: 1.63 at both ends, band 15 at 5.80 GHz. Core and varactor loss fell to 0.44 and 0.23 mS, but the fine range fell to 1.5 % at slow.
+2. Cores 520u with C1 smaller to keep its total: 1.70, but band 15 fell to 5.59 GHz, because the gate-drain overlap (0.37 fF/um) sits straight on the tank, and the top band would then miss band_high at slow. Not kept.
+3. The varactor widened 1.38 times at l = 0.13u to win back the fine range: 1.49 at both ends at slow. This is the present design. The coil alone takes 1.88 mS at band 15, so the rest of the tank must lose under about 0.3 mS, with cores that need near 60 mS each, for a margin of 2 at this coil.
+
+**Coil current after a large kick.** The oscillator runs start from an initial condition on the tank ends, and the operating point then carries the kick's voltage across the coil as a dc current (about 11 mA for the usual 30 mV a side). A 0.1 V kick rang the tank to 1.8 V peaks, and the peak detector held a false amp_ok for several ns, so the amplitude search ended at code 0. The amplitude runs use the usual kick and settle 6 ns, and the start-up transient uses a tenth of it.
+
+**div2_cml does not divide at slow and -40 C.** With the input at 0.25 V a side, the CML latches toggle but the CML-to-CMOS chain loses the swing: an reaches 0.43 to 0.75 V, bn 0.34 to 0.70 V and cn only 0.70 to 1.17 V, so clk_div2 stays low. The self-biased inverters sit near threshold at the trip point (Vtn + |Vtp| is close to 1.14 V cold), where their gm is small. A wider third stage (4u NMOS) and stages three times wider did not help, and the wider one broke the operating point. The startup bench prints hold_ratio = 0 there. Still open.
+
+**Swing hold at slow.** At slow and 105 C the amplitude search at -40 C ends at a code whose band 15 swing at 105 C is below what div2_cml needs (0.43 V at its inputs at 5.7 GHz). Still open with the divider entry above.
 
 **Core current follows temperature.** ib_vco from the beta multiplier rises with temperature, so the cores run 1.97 mA each at -40 C and 3.51 mA at 105 C at the fast corner, 7 mA in all against a budget of 4 mA, and cold is the worst start-up case. Still open.
 
