@@ -1,10 +1,10 @@
 .subckt vco tankp tankn ctap vtune tail0 tail1 tail2 tail3 tail4 ib_vco vdd vss
 
 * colpitts cores
-xm1 vdd tankp sp vss sg13_lv_nmos w=400u l=0.25u ng=40 $ 44 mS at slow 105 C, l=0.25u halves gds against l=0.13u, wider adds overlap on the tank
+xm1 vdd tankp sp vss sg13_lv_nmos w=400u l=0.25u ng=40 $ 44 mS at slow 105 C, l=0.25u for less gds, wider puts more overlap on the tank
 xc1p tankp sp cap_cmim w=9u l=9u $ c1 about 0.6 pF with cgs, most of it is the core's own
 xc2p sp vss cap_cmim w=21u l=21u $ c2 about 1.1 pF with the tail drains, c2/c1 near 1.8 keeps the source loss off the tank
-xm2 vdd tankn sn vss sg13_lv_nmos w=400u l=0.25u ng=40 $ 44 mS at slow 105 C, l=0.25u halves gds against l=0.13u, wider adds overlap on the tank
+xm2 vdd tankn sn vss sg13_lv_nmos w=400u l=0.25u ng=40 $ 44 mS at slow 105 C, l=0.25u for less gds, wider puts more overlap on the tank
 xc1n tankn sn cap_cmim w=9u l=9u $ c1 about 0.6 pF with cgs, most of it is the core's own
 xc2n sn vss cap_cmim w=21u l=21u $ c2 about 1.1 pF with the tail drains, c2/c1 near 1.8 keeps the source loss off the tank
 
@@ -15,7 +15,7 @@ xcb1 ctap vss cap_cmim w=30u l=30u $ keeps the common mode quiet at 2f0
 xcb2 ctap vss cap_cmim w=30u l=30u $ keeps the common mode quiet at 2f0
 
 * tail reference
-xmr0 ib_vco ib_vco vss vss sg13_lv_nmos w=16u l=0.5u ng=2 $ 100 uA reference, 1.25 times smaller than a dac unit
+xmr0 ib_vco ib_vco vss vss sg13_lv_nmos w=16u l=0.5u ng=2 $ 100 uA reference, a dac unit is 1.25 times its width
 xrr ib_vco nbias vss rppd w=1u l=4u b=0 $ with xcr filters the gate line
 xcr nbias vss cap_cmim w=10u l=10u $ with xrr filters the gate line
 
@@ -79,24 +79,24 @@ xrl15 lad1 vss vss rppd w=1u l=20u b=0 $ 16 equal steps of vdd
 * varactor segment at vdd
 xccp0 tankp vgp0 cap_cmim w=20u l=20u $ dc block, four or more times the segment
 xrvp0 vdd vgp0 vss rppd w=0.5u l=60u b=0 $ 31 kohm keeps the tank loss small
-xvp0 vtune vgp0 vtune vss sg13_lv_nmos w=84u l=0.13u ng=14 rfmode=1 $ fourteen 6u units, l=0.13u halves the channel loss of l=0.18u at equal capacitance
+xvp0 vtune vgp0 vtune vss sg13_lv_nmos w=84u l=0.13u ng=14 rfmode=1 $ fourteen 6u units, l=0.13u about halves the channel loss of l=0.18u at equal capacitance
 xccn0 tankn vgn0 cap_cmim w=20u l=20u $ dc block, four or more times the segment
 xrvn0 vdd vgn0 vss rppd w=0.5u l=60u b=0 $ 31 kohm keeps the tank loss small
-xvn0 vtune vgn0 vtune vss sg13_lv_nmos w=84u l=0.13u ng=14 rfmode=1 $ fourteen 6u units, l=0.13u halves the channel loss of l=0.18u at equal capacitance
+xvn0 vtune vgn0 vtune vss sg13_lv_nmos w=84u l=0.13u ng=14 rfmode=1 $ fourteen 6u units, l=0.13u about halves the channel loss of l=0.18u at equal capacitance
 
 * varactor segment at 12/16 vdd
 xccp1 tankp vgp1 cap_cmim w=20u l=20u $ dc block, four or more times the segment
 xrvp1 lad12 vgp1 vss rppd w=0.5u l=60u b=0 $ 31 kohm keeps the tank loss small
-xvp1 vtune vgp1 vtune vss sg13_lv_nmos w=18u l=0.13u ng=3 rfmode=1 $ three 6u units, l=0.13u halves the channel loss of l=0.18u at equal capacitance
+xvp1 vtune vgp1 vtune vss sg13_lv_nmos w=18u l=0.13u ng=3 rfmode=1 $ three 6u units, l=0.13u about halves the channel loss of l=0.18u at equal capacitance
 xccn1 tankn vgn1 cap_cmim w=20u l=20u $ dc block, four or more times the segment
 xrvn1 lad12 vgn1 vss rppd w=0.5u l=60u b=0 $ 31 kohm keeps the tank loss small
-xvn1 vtune vgn1 vtune vss sg13_lv_nmos w=18u l=0.13u ng=3 rfmode=1 $ three 6u units, l=0.13u halves the channel loss of l=0.18u at equal capacitance
+xvn1 vtune vgn1 vtune vss sg13_lv_nmos w=18u l=0.13u ng=3 rfmode=1 $ three 6u units, l=0.13u about halves the channel loss of l=0.18u at equal capacitance
 
 * varactor segment at 11/16 vdd
 xccp2 tankp vgp2 cap_cmim w=20u l=20u $ dc block, four or more times the segment
 xrvp2 lad11 vgp2 vss rppd w=0.5u l=60u b=0 $ 31 kohm keeps the tank loss small
-xvp2 vtune vgp2 vtune vss sg13_lv_nmos w=24u l=0.13u ng=4 rfmode=1 $ four 6u units, l=0.13u halves the channel loss of l=0.18u at equal capacitance
+xvp2 vtune vgp2 vtune vss sg13_lv_nmos w=24u l=0.13u ng=4 rfmode=1 $ four 6u units, l=0.13u about halves the channel loss of l=0.18u at equal capacitance
 xccn2 tankn vgn2 cap_cmim w=20u l=20u $ dc block, four or more times the segment
 xrvn2 lad11 vgn2 vss rppd w=0.5u l=60u b=0 $ 31 kohm keeps the tank loss small
-xvn2 vtune vgn2 vtune vss sg13_lv_nmos w=24u l=0.13u ng=4 rfmode=1 $ four 6u units, l=0.13u halves the channel loss of l=0.18u at equal capacitance
+xvn2 vtune vgn2 vtune vss sg13_lv_nmos w=24u l=0.13u ng=4 rfmode=1 $ four 6u units, l=0.13u about halves the channel loss of l=0.18u at equal capacitance
 .ends vco

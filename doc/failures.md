@@ -54,7 +54,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Long off-bias resistors.** 190 um of rppd added about 9 fF to each switch node and cut the band step. They are 100 um (52 kohm).
 
-**No start-up margin at the reset codes.** The first cut read a gm margin of 0.83 to 1.05 at band 15, 0.3 V and tail code 31. Its tank lost 2.90 mS differential at slow and -40 C (coil 1.84, cores 0.45, varactor 0.45, bank 0.12, divider inputs 0.03), and one Colpitts core can give at most w C1 C2 / (2 (C1 + C2)), about 1.2 times that. The op point showed why the cores cost so much: at slow and 105 C the source node sees gmb of 4.2 mS, a core gds of 3.0 mS at l = 0.13u and a tail gds of 2.7 mS, because the tail sat at 0.34 V. Still open at 1.49 to 1.88 (slow to typical) and 2.11 to 2.17 at fast, against 2. Attempts, each run on the startup bench at slow, -40 and 105 C:
+**No start-up margin at the reset codes.** The first cut read a gm margin of 0.83 to 1.05 at band 15, 0.3 V and tail code 31. Its tank lost 2.90 mS differential at slow and -40 C (coil 1.84, cores 0.45, varactor 0.45, bank 0.12, divider inputs 0.03), and one Colpitts core can give at most w C1 C2 / (2 (C1 + C2)), about 1.2 times that. The op point showed why the cores cost so much: at slow and 105 C the source node sees gmb of 4.2 mS, a core gds of 3.0 mS at l = 0.13u and a tail gds of 2.7 mS, because the tail sat at 0.34 V. Still open at 1.49 to 1.50 at slow, 1.71 to 1.72 at tt and 1.92 to 1.97 at fast, against 2. Attempts, each run on the startup bench at slow, -40 and 105 C:
 
 1. Cores 400u at l = 0.25u, tail units of 125 uA at l = 0.5u, C2/C1 near 1.8, the tank common mode at 0.8 vdd for tail headroom and the varactor at l = 0.13u: 1.63 at both ends, band 15 at 5.80 GHz. Core and varactor loss fell to 0.44 and 0.23 mS, but the fine range fell to 1.5 % at slow.
 2. Cores 520u with C1 smaller to keep its total: 1.70, but band 15 fell to 5.59 GHz, because the gate-drain overlap (0.37 fF/um) sits straight on the tank, and the top band would then miss band_high at slow. Not kept.
@@ -64,7 +64,14 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **div2_cml does not divide at slow and -40 C.** With the input at 0.25 V a side, the CML latches toggle but the CML-to-CMOS chain loses the swing: an reaches 0.43 to 0.75 V, bn 0.34 to 0.70 V and cn only 0.70 to 1.17 V, so clk_div2 stays low. The self-biased inverters sit near threshold at the trip point (Vtn + |Vtp| is close to 1.14 V cold), where their gm is small. A wider third stage (4u NMOS) and stages three times wider did not help, and the wider one broke the operating point. The startup bench prints hold_ratio = 0 there. Still open.
 
-**Swing hold at slow.** At slow and 105 C the amplitude search at -40 C ends at a code whose band 15 swing at 105 C is below what div2_cml needs (0.43 V at its inputs at 5.7 GHz). Still open with the divider entry above.
+**Swing hold at fast and -40 C.** The amplitude search at 105 C ends at tail code 14, which gives band 15 only 0.33 V of swing at -40 C against the 0.35 V that div2_cml needs there, a hold_ratio of 0.95. The tail reference rises with temperature, so a code found hot gives less current cold. The margin code of 2 is not enough for this, and a flat tail reference or a larger margin code would be the fix. Still open.
+
+**Tuning headroom.** The vco bench reads headroom_pct of -1.16 % at tt, -0.76 % at slow and -1.64 % at fast, against at least 0.3 %. The fixed-code drift over -40 to 105 C and 1.14 to 1.26 V is 0.30 % at tt, 0.09 % at slow and 0.82 % at fast, so the miss comes mostly from the fine range (1.89, 1.78 and 1.95 %, where the plan needs about 3.2 % at slow). At tail code 31 the tank swings 0.76 to 1.4 V differential, and a swing that large averages the varactor's C-V curve flat. Attempts, on the vco bench:
+
+1. The varactor at l = 0.13u and the first-cut width (to lower its loss for start-up): fine range 1.50 % and 184 MHz/V at slow, against 2.95 % before.
+2. The varactor widened 1.38 times at l = 0.13u: 1.78 % and 237 MHz/V at slow, 1.89 % and 258 MHz/V at tt. More width lowers the start-up margin and the top band, which is 6.473 GHz at slow against the 6.45 GHz of band_high.
+
+The supply-independent segment bias, the flat tail reference and a vhold that follows the drift have not been tried. Still open.
 
 **Core current follows temperature.** ib_vco from the beta multiplier rises with temperature, so the cores run 1.97 mA each at -40 C and 3.51 mA at 105 C at the fast corner, 7 mA in all against a budget of 4 mA, and cold is the worst start-up case. Still open.
 
