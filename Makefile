@@ -11,7 +11,7 @@ loop: setup
 	mkdir -p build
 	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
 	kvco=$$(sed -n 's/.*kvco_mhz_per_v=\([0-9.]*\).*/\1/p' build/loop_tt.txt); \
-	test -n "$$kvco" && $(PYTHON) -m model.design --kvco $${kvco}e6 --r1 6.5e3 --c1 51.5e-12
+	test -n "$$kvco" && $(PYTHON) -m model.design --kvco $${kvco}e6 --r1 10e3 --c1 33.5e-12
 
 unit:
 	$(PYTHON) -m pytest -q

@@ -387,13 +387,13 @@ def filter_values():
 
 # oscillator core for the amplitude
 
-def core_deck(band, vtune, vdd, sides, ports):
+def core_deck(band, vtune, vdd, sides, ports, blocks):
     """The start-up bench's AC deck at this band and control voltage, also printing each core's current
     and writing the source over gate voltage of the C1 C2 divider."""
     saved = startup_bench.BAND, startup_bench.VTUNE_V
     startup_bench.BAND, startup_bench.VTUNE_V = band, vtune
     try:
-        text = startup_bench.deck(sides, ports, vdd)
+        text = startup_bench.deck(sides, ports, vdd, blocks)
     finally:
         startup_bench.BAND, startup_bench.VTUNE_V = saved
 
@@ -420,11 +420,13 @@ def core_deck(band, vtune, vdd, sides, ports):
 def core_parameters(band, vtune, vdd):
     """Small-signal gm, drain current and critical gm of one core, and the divider, at the tail code 31."""
     netlist = spicerun.environment_path("SIGNOFF_NETLIST")
-    sides, ports = startup_bench.cores(netlist.read_text(errors="replace"))
+    text = netlist.read_text(errors="replace")
+    sides, ports = startup_bench.cores(text)
     where = spicerun.folder()
     for run in range(len(startup_bench.SCALES)):
         (where / f"startup_{run}.txt").unlink(missing_ok=True)
-    log = spicerun.run("core", core_deck(band, vtune, vdd, sides, ports), title="oscillator core")
+    deck = core_deck(band, vtune, vdd, sides, ports, startup_bench.varactor_blocks(text))
+    log = spicerun.run("core", deck, title="oscillator core")
     printed = startup_bench.printed_values(log, ["gmside0", "gmside1", "idside0", "idside1"])
     sweeps = {}
     for run, scale in enumerate(startup_bench.SCALES):

@@ -1,11 +1,11 @@
 .subckt lpf vctrl vtune vss
 
 * values to retune from the measured oscillator gain
-.param r1_len=50u c1_side=58.6u c2_side=37.1u r3_len=33.5u c3_side=18.3u
+.param r1_len=77u c1_side=47.2u c2_side=29.9u r3_len=33.5u c3_side=18.3u
 
 * zero resistor and main capacitor
-xr1 vctrl nzero vss rppd w=2u l={r1_len} b=0 $ 6.5 kohm, tracks the pump's own rppd
-xc1a nzero vss cap_cmim w={c1_side} l={c1_side} $ one of ten equal squares, 51.5 pF in all
+xr1 vctrl nzero vss rppd w=2u l={r1_len} b=0 $ 10 kohm for about 265 MHz/V, tracks the pump's own rppd
+xc1a nzero vss cap_cmim w={c1_side} l={c1_side} $ one of ten equal squares, 33.5 pF in all
 xc1b nzero vss cap_cmim w={c1_side} l={c1_side} $ one tenth of c1
 xc1c nzero vss cap_cmim w={c1_side} l={c1_side} $ one tenth of c1
 xc1d nzero vss cap_cmim w={c1_side} l={c1_side} $ one tenth of c1

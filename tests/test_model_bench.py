@@ -199,7 +199,7 @@ def test_core_deck_prints_currents_and_writes_the_divider():
     text = (ROOT / "spice" / "vco.spice").read_text()
     sides, ports = startup_bench.cores(text)
     before = startup_bench.BAND, startup_bench.VTUNE_V
-    deck = model_bench.core_deck(6, 0.5, 1.2, sides, ports)
+    deck = model_bench.core_deck(6, 0.5, 1.2, sides, ports, startup_bench.varactor_blocks(text))
     assert (startup_bench.BAND, startup_bench.VTUNE_V) == before
     assert "print idside0 idside1" in deck
     assert "alter vtuneset dc=0.5" in deck
