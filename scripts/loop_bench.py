@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 import oscillator  # noqa: E402
 import spicerun  # noqa: E402
 from model.loop import Loop, step_response  # noqa: E402
@@ -20,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 200e6
 DIVIDE = 32
 STEPS_PER_CYCLE = 50
-TAIL_CODE = 31
+PUMP_SPAN_V = 0.05
 PHASE_ERROR_S = 50e-12
 FREE_S = 16e-9
 ENABLE_DELAY_S = 1e-9
@@ -66,16 +67,16 @@ def stdcells():
     return Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
-def code_lines(band):
+def code_lines(band, tail):
     lines = []
     for bit in range(15):
         lines.append(f"vband{bit} band{bit} 0 {{{'vdd' if bit < band else 0}}}")
     for bit in range(5):
-        lines.append(f"vtail{bit} tail{bit} 0 {{{'vdd' if TAIL_CODE >> bit & 1 else 0}}}")
+        lines.append(f"vtail{bit} tail{bit} 0 {{{'vdd' if tail >> bit & 1 else 0}}}")
     return lines
 
 
-def deck(band, vtune, reference_delay, stop, enable):
+def deck(band, tail, vtune, reference_delay, stop, enable):
     """The whole transistor deck: pll_analog with its reference, codes, control lines and output loads."""
     period = 1 / REFERENCE_HZ
     step = 1 / (DIVIDE * REFERENCE_HZ * STEPS_PER_CYCLE)
@@ -92,7 +93,7 @@ def deck(band, vtune, reference_delay, stop, enable):
         "xrref ref_source ref_in 0 rppd w=2u l=0.8u b=0",
         "",
         "* codes and control lines from the logic",
-        *code_lines(band),
+        *code_lines(band, tail),
         "vhold hold 0 0",
         f"vcpen cp_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})",
         "vsel0 div_sel0 0 0",
@@ -132,8 +133,8 @@ def preset_lines(vtune):
     return f".ic {charged}\n.ic {oscillator.KICK.format(prefix='xpll.')}"
 
 
-def run(name, band, vtune, reference_delay, stop, enable):
-    spicerun.run(name, deck(band, vtune, reference_delay, stop, enable), title=f"loop {name}")
+def run(name, band, tail, vtune, reference_delay, stop, enable):
+    spicerun.run(name, deck(band, tail, vtune, reference_delay, stop, enable), title=f"loop {name}")
     return spicerun.read_table(spicerun.folder() / "loop.txt", PROBES)
 
 
@@ -145,9 +146,9 @@ def tank(table):
     return table["v(xpll.tankp)"] - table["v(xpll.tankn)"]
 
 
-def free_run(band, vtune, vdd):
+def free_run(band, tail, vtune, vdd):
     """Pump off and no reference yet: the last feedback edge and the feedback period at the preset voltage."""
-    table = run("free", band, vtune, NEVER_S, FREE_S, NEVER_S)
+    table = run("free", band, tail, vtune, NEVER_S, FREE_S, NEVER_S)
     edges = feedback_edges(table, vdd)
     settled = edges[edges > FREE_S / 2]
     if settled.size == 0:
@@ -190,11 +191,11 @@ def cpu_seconds():
 
 # oscillator and divider fit
 
-def fit_oscillator(band, vtune):
+def fit_oscillator(band, tail, vtune):
     """Quadratic f(v) about vtune from a few oscillator runs in the lock band: (f0, k1, k2, swing)."""
     low, high = oscillator.WINDOW_V
     voltages = np.clip(vtune + np.array(FIT_OFFSETS_V), low, high)
-    results = oscillator.run_points([(band, float(v)) for v in voltages], tail=TAIL_CODE, tag="fit")
+    results = oscillator.run_points([(band, float(v)) for v in voltages], tail=tail, tag="fit")
     frequencies = np.array([result[0] for result in results])
     swing = float(np.mean([result[1] for result in results]))
     k2, k1, f0 = np.polyfit(voltages - vtune, frequencies, 2)
@@ -280,63 +281,15 @@ def divider_delay(frequency, swing, vdd):
 
 # pump current and filter
 
-def pump_deck(vtune, vdd):
-    lines = [
-        "vsupply vdd 0 {vdd}",
-        *bias_lines({"ib_cp"}),
-        "vhold hold 0 0",
-        "vup up 0 {vdd}",
-        "vupb upb 0 0",
-        "vdn dn 0 0",
-        "vdnb dnb 0 {vdd}",
-        f"vprobe vctrl 0 {vtune:.4f}",
-        "xcp up upb dn dnb hold vctrl vhold ib_cp vdd 0 cp",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let source = i(vprobe)",
-        'echo "source = $&source" > pump.txt',
-        "alter vup dc=0",
-        f"alter vupb dc={vdd}",
-        f"alter vdn dc={vdd}",
-        "alter vdnb dc=0",
-        "op",
-        "let sink = i(vprobe)",
-        'echo "sink = $&sink" >> pump.txt',
-        ".endc",
-    ]
-    return "\n".join(lines)
-
-
-def read_printed(path, names):
-    """{name: value} from ngspice 'print' lines of the form 'name = value'."""
-    path = Path(path)
-    if not path.is_file():
-        raise spicerun.SimulationError(f"{path} was not written")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split("=")
-        if len(words) == 2 and words[0].strip() in names:
-            try:
-                found[words[0].strip()] = float(words[1])
-            except ValueError:
-                raise spicerun.SimulationError(f"{path}: {line.strip()} is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise spicerun.SimulationError(f"{path} lacks {', '.join(missing)}")
-    return found
-
-
 def pump_current(vtune, vdd):
-    """Mean of the source and sink currents into vctrl at the lock voltage (A)."""
-    (spicerun.folder() / "pump.txt").unlink(missing_ok=True)
-    spicerun.run("pump", pump_deck(vtune, vdd), title="pump current")
-    values = read_printed(spicerun.folder() / "pump.txt", ["source", "sink"])
-    # the probe's branch current is positive when the pump pushes current into vctrl
-    source, sink = values["source"], -values["sink"]
-    if source <= 0 or sink <= 0:
-        raise spicerun.SimulationError(f"pump source {source:.3e} A and sink {sink:.3e} A must both be positive")
-    return 0.5 * (source + sink)
+    """Mean of the up and down currents at the lock voltage (A), read from leading and lagging detector pulses.
+
+    The servoed pump answers an operating point with its switches held by far more than it delivers on
+    a pulse, so the reading of the model bench is used.
+    """
+    points = (vtune - PUMP_SPAN_V, vtune + PUMP_SPAN_V)
+    voltages, up_a, down_a = model_bench.pump_currents(vdd, points)
+    return float(0.5 * (np.interp(vtune, voltages, up_a) + np.interp(vtune, voltages, down_a)))
 
 
 def filter_deck(vtune):
@@ -540,15 +493,15 @@ def step_error(reference, feedback, step_time, loop):
 
 # whole deck at the typical corner
 
-def whole_deck_lock(band, vtune, kvco, vdd, target):
-    vtune, last, period, error = preset(vtune, kvco, target, lambda v: free_run(band, v, vdd))
+def whole_deck_lock(band, tail, vtune, kvco, vdd, target):
+    vtune, last, period, error = preset(vtune, kvco, target, lambda v: free_run(band, tail, v, vdd))
     spicerun.figure("preset_vtune_v", vtune)
     spicerun.figure("preset_error_ppm", error * 1e6)
 
     # both runs are the same deck until the reference starts, so the free run's last feedback edge
     # also happens in the lock run
     enable, delay = reference_timing(last, period)
-    table = run("lock", band, vtune, delay, LOCK_S, enable)
+    table = run("lock", band, tail, vtune, delay, LOCK_S, enable)
 
     time = table["time"]
     reference = measure.crossings(time, table["v(ref_in)"], vdd / 2, +1)
@@ -590,14 +543,14 @@ def correction_sign_right(mean_error, net_charge, kvco):
     return bool(np.sign(net_charge * kvco) == np.sign(mean_error))
 
 
-def transistor_cycles(band, vtune, kvco, vdd, target, values):
-    vtune, last, period, error = preset(vtune, kvco, target, lambda v: free_run(band, v, vdd))
+def transistor_cycles(band, tail, vtune, kvco, vdd, target, values):
+    vtune, last, period, error = preset(vtune, kvco, target, lambda v: free_run(band, tail, v, vdd))
     spicerun.figure("cycles_preset_vtune_v", vtune)
     spicerun.figure("cycles_preset_error_ppm", error * 1e6)
     enable, delay = reference_timing(last, period)
     first = delay + REFERENCE_RAMP_S / 2
     stop = first + (CHECKED_CYCLES + 0.5) / REFERENCE_HZ
-    table = run("cycles", band, vtune, delay, stop, enable)
+    table = run("cycles", band, tail, vtune, delay, stop, enable)
 
     time = table["time"]
     reference = measure.crossings(time, table["v(ref_in)"], vdd / 2, +1)
@@ -639,7 +592,10 @@ def main():
 
     band, vtune = oscillator.setting_for(target)
     spicerun.figure("band_code", band)
-    f0, k1, k2, swing = fit_oscillator(band, vtune)
+    # power is judged at the tail code that the amplitude calibration picks for this tank
+    tail = oscillator.calibrated_tail(band, vtune)
+    spicerun.figure("tail_code", tail)
+    f0, k1, k2, swing = fit_oscillator(band, tail, vtune)
     spicerun.figure("fitted_f0_ghz", f0 / 1e9, digits=8)
     spicerun.figure("kvco_mhz_per_v", k1 / 1e6)
     delay = divider_delay(f0, swing, vdd)
@@ -682,9 +638,9 @@ def main():
     spicerun.figure("cpu_fitted_s", cpu_fitted)
 
     if corner["corner"] in WHOLE_DECK_CORNERS:
-        locked = whole_deck_lock(band, vtune, k1, vdd, target)
+        locked = whole_deck_lock(band, tail, vtune, k1, vdd, target)
     else:
-        cycles = transistor_cycles(band, settled_vtune, kvco, vdd, target, values)
+        cycles = transistor_cycles(band, tail, settled_vtune, kvco, vdd, target, values)
         locked = settled and cycles
     spicerun.figure("cpu_deck_s", cpu_seconds() - cpu_start - cpu_fitted)
     spicerun.figure("locked", int(locked))

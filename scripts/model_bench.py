@@ -292,11 +292,11 @@ def pump_solution(leading, lagging):
     return float(up_a), float(down_a)
 
 
-def pump_currents(vdd):
+def pump_currents(vdd, points=PUMP_POINTS_V):
     """Control voltages and the up and down currents (A), each positive for a working pump."""
     where = spicerun.folder()
     up_a, down_a = [], []
-    for index, vctrl in enumerate(PUMP_POINTS_V):
+    for index, vctrl in enumerate(points):
         name = f"pump_{index}"
         (where / f"{name}.txt").unlink(missing_ok=True)
         text, lead_starts, lag_starts = pump_deck(vctrl, vdd, name)
@@ -306,7 +306,7 @@ def pump_currents(vdd):
         up, down = pump_solution(pump_cycles(*signals, lead_starts, vdd), pump_cycles(*signals, lag_starts, vdd))
         up_a.append(up)
         down_a.append(down)
-    return pump_values(PUMP_POINTS_V, up_a, down_a)
+    return pump_values(points, up_a, down_a)
 
 
 def pump_values(voltages, up_a, down_a):

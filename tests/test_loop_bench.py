@@ -151,27 +151,6 @@ def test_filter_fit_refuses_a_response_that_no_filter_gives():
         loop_bench.fit_filter(frequency, admittance, -transfer)
 
 
-# pump printout
-
-def test_printed_values_are_read(tmp_path):
-    path = tmp_path / "pump.txt"
-    path.write_text("source = 0.000108329\nsink = -0.000107937\n")
-    assert loop_bench.read_printed(path, ["source", "sink"]) == {"source": 0.000108329, "sink": -0.000107937}
-
-
-@pytest.mark.parametrize("text", ["source = 1e-4\n", "source = 1e-4\nsink = lots\n"])
-def test_a_missing_or_garbled_printout_raises(tmp_path, text):
-    path = tmp_path / "pump.txt"
-    path.write_text(text)
-    with pytest.raises(SimulationError):
-        loop_bench.read_printed(path, ["source", "sink"])
-
-
-def test_an_unwritten_printout_raises(tmp_path):
-    with pytest.raises(SimulationError):
-        loop_bench.read_printed(tmp_path / "pump.txt", ["source"])
-
-
 # step response against the model
 
 LOOP = Loop(icp=108e-6, kvco=373e6, n=32, f_ref=200e6, r1=7.25e3, c1=56.8e-12, c2=2.29e-12, r3=9.68e3,
@@ -313,31 +292,42 @@ def test_too_few_judged_edges_raise():
 
 def test_oscillator_fit_recovers_a_quadratic(monkeypatch):
     def run_points(points, tail, tag):
-        assert tail == loop_bench.TAIL_CODE
+        assert tail == 17
         return [(6.4e9 + 370e6 * (v - 0.65) - 5e8 * (v - 0.65) ** 2, 0.7) for _, v in points]
 
     monkeypatch.setattr(loop_bench.oscillator, "run_points", run_points)
-    f0, k1, k2, swing = loop_bench.fit_oscillator(4, 0.65)
+    f0, k1, k2, swing = loop_bench.fit_oscillator(4, 17, 0.65)
     assert f0 == pytest.approx(6.4e9)
     assert k1 == pytest.approx(370e6)
     assert k2 == pytest.approx(-5e8)
     assert swing == pytest.approx(0.7)
 
 
-def pump_run(tmp_path, monkeypatch, text):
-    monkeypatch.setattr(loop_bench.spicerun, "folder", lambda: tmp_path)
+def pump_run(monkeypatch, up, down):
+    asked = {}
 
-    def run(name, body, title=None):
-        (tmp_path / "pump.txt").write_text(text)
+    def pump_currents(vdd, points):
+        asked["points"] = points
+        return loop_bench.model_bench.pump_values(points, up, down)
 
-    monkeypatch.setattr(loop_bench.spicerun, "run", run)
-    return loop_bench.pump_current(0.6, 1.2)
+    monkeypatch.setattr(loop_bench.model_bench, "pump_currents", pump_currents)
+    current = loop_bench.pump_current(0.6, 1.2)
+    assert asked["points"] == pytest.approx((0.55, 0.65))
+    return current
 
 
-def test_pump_current_is_the_mean_of_source_and_sink(tmp_path, monkeypatch):
-    assert pump_run(tmp_path, monkeypatch, "source = 1.2e-4\nsink = -1.0e-4\n") == pytest.approx(1.1e-4)
+def test_pump_current_is_the_mean_of_up_and_down_at_the_lock_voltage(monkeypatch):
+    # up 100 and 140 uA, down 80 and 120 uA at 0.55 and 0.65 V: 120 and 100 uA at 0.6 V, mean 110
+    assert pump_run(monkeypatch, (100e-6, 140e-6), (80e-6, 120e-6)) == pytest.approx(110e-6)
 
 
-def test_pump_current_of_the_wrong_sign_raises(tmp_path, monkeypatch):
-    with pytest.raises(SimulationError):
-        pump_run(tmp_path, monkeypatch, "source = -1.2e-4\nsink = 1.0e-4\n")
+def test_pump_current_of_the_wrong_sign_raises(monkeypatch):
+    with pytest.raises(ValueError):
+        pump_run(monkeypatch, (-100e-6, -140e-6), (80e-6, 120e-6))
+
+
+def test_a_garbled_pump_reading_raises(monkeypatch):
+    with pytest.raises(ValueError):
+        pump_run(monkeypatch, (100e-6, float("nan")), (80e-6, 120e-6))
+
+
