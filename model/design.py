@@ -24,14 +24,17 @@ def arguments(argv):
     parser.add_argument("--c3-ratio", type=float, default=4.0, help="C2 over C3")
     parser.add_argument("--r1", type=float, help="evaluate this R1 (ohm) instead of sizing, with --c1")
     parser.add_argument("--c1", type=float, help="evaluate this C1 (F) instead of sizing, with --r1")
+    parser.add_argument("--c2", type=float, help="C2 (F) with --r1 and --c1, else C1 over the C2 ratio")
+    parser.add_argument("--r3", type=float, help="R3 (ohm) with --r1, --c1 and --c3, else from the pole ratio")
+    parser.add_argument("--c3", type=float, help="C3 (F) with --r1, --c1 and --r3, else C2 over the C3 ratio")
     return parser.parse_args(argv)
 
 
 def given_filter(options):
-    # C2, R3 and C3 follow the same ratios as in sizing
-    c2 = options.c1 / options.c2_ratio
-    c3 = c2 / options.c3_ratio
-    r3 = 1 / (2 * np.pi * options.pole3_ratio * options.fc * c3)
+    # values not given follow the same ratios as in sizing
+    c2 = options.c2 if options.c2 is not None else options.c1 / options.c2_ratio
+    c3 = options.c3 if options.c3 is not None else c2 / options.c3_ratio
+    r3 = options.r3 if options.r3 is not None else 1 / (2 * np.pi * options.pole3_ratio * options.fc * c3)
     return Filter(r1=options.r1, c1=options.c1, c2=c2, r3=r3, c3=c3)
 
 
@@ -39,6 +42,10 @@ def main(argv=None):
     options = arguments(argv)
     if (options.r1 is None) != (options.c1 is None):
         raise SystemExit("--r1 and --c1 must be given together")
+    if options.r1 is None and any(value is not None for value in (options.c2, options.r3, options.c3)):
+        raise SystemExit("--c2, --r3 and --c3 need --r1 and --c1")
+    if (options.r3 is None) != (options.c3 is None):
+        raise SystemExit("--r3 and --c3 must be given together")
     if options.r1 is None:
         values = size_filter(options.kvco, options.icp, options.n, options.f_ref, options.fc,
                              options.zero_ratio, options.c2_ratio, options.pole3_ratio, options.c3_ratio)

@@ -325,7 +325,7 @@ def filter_response(values, frequency):
     return admittance, transfer
 
 
-def fit_filter(frequency, admittance, transfer, guess=(6.5e3, 50e-12, 2e-12, 8.7e3, 0.8e-12)):
+def fit_filter(frequency, admittance, transfer, guess=(16e3, 33.5e-12, 0.84e-12, 5e3, 0.8e-12)):
     """R1, C1, C2, R3 and C3 that best match the simulated admittance and transfer."""
     frequency = np.asarray(frequency, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
@@ -590,11 +590,12 @@ def main():
     target = DIVIDE * REFERENCE_HZ
     cpu_start = cpu_seconds()
 
-    band, vtune = oscillator.setting_for(target)
-    spicerun.figure("band_code", band)
-    # power is judged at the tail code that the amplitude calibration picks for this tank
-    tail = oscillator.calibrated_tail(band, vtune)
+    # the logic calibrates the tail at mid code before the band search, and power is judged at that code
+    tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V)
     spicerun.figure("tail_code", tail)
+    band, vtune = oscillator.setting_for(target, tail)
+    spicerun.figure("band_code", band)
+    spicerun.figure("lock_vtune_v", vtune)
     f0, k1, k2, swing = fit_oscillator(band, tail, vtune)
     spicerun.figure("fitted_f0_ghz", f0 / 1e9, digits=8)
     spicerun.figure("kvco_mhz_per_v", k1 / 1e6)

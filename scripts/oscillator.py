@@ -13,6 +13,8 @@ import spicerun  # noqa: E402
 BANDS = 16
 WINDOW_V = (0.3, 0.9)
 MID_V = 0.6
+# mid code, where the amplitude calibration runs before the band search
+CALIBRATION_BAND = 8
 NOMINAL_HZ = 6.4e9
 STEPS_PER_CYCLE = 50
 SETTLE_S = 1.4e-9
@@ -250,8 +252,8 @@ def secant(target_hz, frequency_at, start_v, start_hz):
                                    f"(last {f1 / 1e9:.4f} GHz at {v1:.3f} V)")
 
 
-def setting_for(target_hz):
-    """(band, vtune) that puts the oscillator at the target frequency."""
-    band, mid_hz = band_search(target_hz, lambda code: frequency(code, MID_V, tag=f"search_{code}"))
-    vtune = secant(target_hz, lambda v: frequency(band, v, tag="secant"), MID_V, mid_hz)
+def setting_for(target_hz, tail=31):
+    """(band, vtune) that puts the oscillator at the target frequency at this tail code."""
+    band, mid_hz = band_search(target_hz, lambda code: frequency(code, MID_V, tail, tag=f"search_{code}"))
+    vtune = secant(target_hz, lambda v: frequency(band, v, tail, tag="secant"), MID_V, mid_hz)
     return band, vtune

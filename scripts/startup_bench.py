@@ -49,7 +49,6 @@ SWING_WINDOW_S = 0.5e-9
 
 # swing hold and divider sensitivity
 TEMP_ENDS = (-40.0, 105.0)
-CALIBRATION_BAND = 8
 HOLD_SETTLE_S = 6e-9
 SWEEP_CORNER = "slow"
 DIVIDER_HZ = (5.8e9, 6.8e9, 7.5e9)
@@ -538,7 +537,7 @@ def main():
     spicerun.figure("div2_least_swing_v", divider_least)
 
     # tail calibrated at the other temperature end, swing in band 15 here
-    code = oscillator.calibrated_tail(CALIBRATION_BAND, oscillator.MID_V, temp=other_end(corner["temp"]))
+    code = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V, temp=other_end(corner["temp"]))
     table = oscillator.run_tables([(BAND, VTUNE_V, None, None, code)], tag="hold", stop=HOLD_SETTLE_S)[0]
     difference = table["v(tankp)"] - table["v(tankn)"]
     swing = swing_at(table["time"], difference, table["time"][-1], SWING_WINDOW_S)

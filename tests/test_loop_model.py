@@ -204,6 +204,22 @@ def test_design_entry_prints_every_case():
         assert f"| {case} |" in done.stdout
 
 
+def test_design_entry_takes_the_whole_filter():
+    done = subprocess.run([sys.executable, "-m", "model.design", "--kvco", "300e6", "--r1", "16e3", "--c1", "33.5e-12",
+                           "--c2", "0.84e-12", "--r3", "5e3", "--c3", "0.8e-12"], cwd=ROOT,
+                          capture_output=True, text=True, check=True)
+    assert "| R3 | 5.000 kohm |" in done.stdout
+    assert "| C2 | 0.8400 pF |" in done.stdout
+
+
+@pytest.mark.parametrize("extra", [["--r3", "5e3"], ["--c2", "1e-12"]])
+def test_design_entry_refuses_a_partial_filter(extra):
+    arguments = ["--r1", "16e3", "--c1", "33.5e-12"] if extra[0] == "--r3" else []
+    done = subprocess.run([sys.executable, "-m", "model.design", "--kvco", "300e6", *arguments, *extra], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+
+
 # bad parameters
 
 @pytest.mark.parametrize("c1", [-53e-12, 0.0, np.nan, np.inf, None, "53p"])
