@@ -32,7 +32,7 @@ JUDGED_CYCLES = 20
 PHASE_LIMIT_S = 50e-12
 FREQUENCY_LIMIT = 200e-6
 PRESET_TRIES = 3
-PRESET_TOLERANCE = 1e-3
+PRESET_TOLERANCE = 3e-4
 LOOP_FILTER_NODES = ["xpll.xlpf.nzero"]
 WHOLE_DECK_CORNERS = ("tt",)
 CHECKED_CYCLES = 10
@@ -163,12 +163,18 @@ def preset(vtune, kvco, target, run_free):
     run_free(vtune) gives (last feedback edge, feedback period). The lock run must start from a free run
     that was actually simulated, so spent tries stop the bench instead of moving vtune once more.
     """
+    gain, previous = kvco, None
     for _ in range(PRESET_TRIES):
         last, period = run_free(vtune)
         error = DIVIDE / period / target - 1
         if abs(error) < PRESET_TOLERANCE:
             return vtune, last, period, error
-        vtune -= error * target / kvco
+
+        # after the first try, the gain measured between the last two free runs
+        if previous is not None and vtune != previous[0] and error != previous[1]:
+            gain = (error - previous[1]) * target / (vtune - previous[0])
+        previous = (vtune, error)
+        vtune -= error * target / gain
     raise spicerun.SimulationError(f"the free run is still {error * 1e6:.0f} ppm off after {PRESET_TRIES} "
                                    f"preset tries")
 

@@ -26,12 +26,12 @@ class FreeRuns:
 
 
 def test_preset_returns_the_voltage_that_was_simulated():
-    runs = FreeRuns([5e-3, 4e-4])
+    runs = FreeRuns([5e-3, 2e-4])
     vtune, last, period, error = loop_bench.preset(0.6, KVCO, TARGET, runs)
     assert runs.voltages[-1] == vtune
     assert len(runs.voltages) == 2
     assert last == pytest.approx(1e-6 + 2)
-    assert error == pytest.approx(4e-4)
+    assert error == pytest.approx(2e-4)
 
 
 def test_preset_moves_vtune_against_the_frequency_error():
@@ -42,6 +42,22 @@ def test_preset_moves_vtune_against_the_frequency_error():
     runs = FreeRuns([-5e-3, 0.0])
     loop_bench.preset(0.6, -KVCO, TARGET, runs)
     assert runs.voltages[1] == pytest.approx(0.6 - 5e-3 * TARGET / KVCO)
+
+
+def test_preset_takes_the_gain_from_its_last_two_free_runs():
+    # the oscillator's gain is 60 % of the guess, so the second try misses and the third is exact
+    lock_v, gain = 0.7, 0.6 * KVCO
+    voltages = []
+
+    def run_free(vtune):
+        voltages.append(vtune)
+        error = (vtune - lock_v) * gain / TARGET
+        return 1.0, loop_bench.DIVIDE / (TARGET * (1 + error))
+
+    vtune, _, _, error = loop_bench.preset(0.6, KVCO, TARGET, run_free)
+    assert len(voltages) == 3
+    assert vtune == pytest.approx(lock_v, abs=1e-9)
+    assert error == pytest.approx(0, abs=1e-9)
 
 
 def test_spent_preset_tries_stop_the_bench():
