@@ -68,8 +68,8 @@ Second review
      - Covered by
    * - The band is searched once. A part calibrated at -40 C and warmed to 105 C drifts by about 1 %, more than the fine range keeps in reserve, and vctrl can leave the window.
      - high
-     - Still open. The vco bench measures the fixed-code drift (1.47 % at tt, 1.47 % at slow, 1.62 % at fast), which the 2.95 to 3.38 % fine range can't hold beside S + eps + 2M. The varactor and the frequency plan must be reworked.
-     - vco bench figure ``drift_pct`` at every corner; the budget is listed in ``signoff/pending``.
+     - The plan now budgets D at most 0.4 %, a varactor bias with a temperature slope, a tail reference flat over temperature and a vhold that follows the drift (see the review of the revised plan below). The reworked oscillator drifts 0.09 to 0.82 % (vco bench, schematic), and its fine range is too small for the budget, so the row is still missed.
+     - vco bench row ``tuning_headroom`` and figure ``drift_pct`` at every corner; both are listed in ``signoff/pending``.
    * - Reset returns div_sel to /1 but not div_req, so postdiv can keep /4 while the register reads /1, and at power-up its captured mode is arbitrary.
      - high
      - postdiv's captured select resets to /1 from rst_n. The register block must also toggle div_req once after every start-up wait.
@@ -103,11 +103,11 @@ The first transistor loop was reviewed after it locked at three corners, by read
    * - At slow, -40 C, band 15, 0.3 V and tail code 31 the gm margin is 0.83 and a kick decays in 2.6 ns. The tank loses 2.90 mS (coil 1.84), an effective Q of 6.4, and the Colpitts ceiling is only 1.22 times that loss.
      - high
      - Non-coil loss at most 0.5 mS, about 3.8 mA per core at the start-up code with gm under 0.8 of its optimum, coil kept at 1.5 nH.
-     - startup bench row ``startup`` at band 15 at -40 and 105 C of every corner. Still missed, and the conductance ratio, the loss by element and the start-up transient at slow and -40 C are not yet printed by this bench (listed in ``signoff/pending``).
+     - startup bench row ``startup`` at band 15 at -40 and 105 C of every corner, with the figures ``conductance_ratio``, the loss by element at band 15 and at 6.4 GHz (``loss_*_ms``) and the start-up transient at slow and -40 C (``swing_*_v``). The row is still missed and is listed in ``signoff/pending``.
    * - A fixed code drifts 1.47 to 1.62 % over -40 to 105 C and 1.14 to 1.26 V, so a band searched cold and run hot leaves the window.
      - high
      - Supply-independent varactor bias with a temperature slope, a tail reference flat over temperature, amplitude calibration before the search, D at most 0.4 %.
-     - vco bench row ``tuning_headroom`` at every corner, not yet printed (listed in ``signoff/pending``).
+     - vco bench row ``tuning_headroom`` at every corner, with the search rule's band chosen at one temperature and supply end and run at the other. Still missed and listed in ``signoff/pending``.
    * - The replica amplifier carries the idle imbalance, and its 15 to 36 mV offset on 0.2 pF of switch-side capacitance sets -36 to +76 ps of static phase error.
      - high
      - The amplifier servoes the source current and carries no static current, reset overlap about 150 ps, switch-side nodes at most 0.1 pF.
@@ -127,7 +127,7 @@ The first transistor loop was reviewed after it locked at three corners, by read
    * - The pfdcp bench used typical-corner varactor capacitance, the loop bench went on after its preset tries, the vco bench counted bands that ring down, the runner's abort check had no test, and the divider's upper toggle frequency at slow was not bracketed.
      - medium
      - Measure at the corner, stop when the tries are spent, count a band only while its swing holds, test the runner on failing decks, sweep the divider's sensitivity at slow.
-     - pfdcp rows at every corner with the varactor measured at the corner, ``tests/test_spicerun.py`` and ``tests/test_loop_bench.py``. The vco bench's swing check and the divider sweep are not yet in this bench (listed in ``signoff/pending``).
+     - pfdcp rows at every corner with the varactor measured at the corner, ``tests/test_spicerun.py`` and ``tests/test_loop_bench.py``. The vco bench counts a band only while its swing holds (``tests/test_oscillator.py``), and the startup bench sweeps div2_cml at the slow corner up to 7.5 GHz (figures ``div2_least_swing_*_v``).
 
 Review of the revised plan
 --------------------------
@@ -143,7 +143,7 @@ Review of the revised plan
    * - At the slow corner the reference lands on codes 0 to 3, where a unit steps 0.85 %, and R >= 0.85 + 1.04 + 2M + 2D + 0.6 = 3.9 % exceeds the 3.0 % budget.
      - high
      - The varactor bias's temperature slope is required, vhold follows the residual drift so D counts once, D at most 0.4 %, R at least 3.2 % at slow.
-     - vco bench row ``tuning_headroom`` at every corner, not yet printed (listed in ``signoff/pending``).
+     - vco bench row ``tuning_headroom`` at every corner. Still missed and listed in ``signoff/pending``.
    * - With a tail flat over temperature, gm moves 25 to 35 % between the temperature ends, and cores sized cold read 1.4 to 1.6 hot.
      - high
      - The cores are sized at slow and 105 C.
@@ -151,7 +151,7 @@ Review of the revised plan
    * - A tail calibrated cold at the fast corner loses 25 to 35 % of gm when heated, and the swing falls below target.
      - high
      - pll_amp_cal raises the tail by one code whenever amp_ok falls in lock, never lowering it there, and the code calibrated at one end must give the divider 1.5 times its least swing at the other.
-     - startup bench row ``swing_hold``, not yet printed (listed in ``signoff/pending``), and the logic bench case where amp_ok falls in lock.
+     - startup bench row ``swing_hold`` at both temperature ends of every corner, and the logic bench case where amp_ok falls in lock. The row is still missed at -40 C at the slow and fast corners and is listed in ``signoff/pending``.
    * - When the reference stops, clk_logic stops, and lock stays asserted while vctrl drains.
      - high
      - A watchdog clocked by fb_half clears lock and sets lol after 16 fb_half cycles without a toggle of clk_logic.

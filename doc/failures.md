@@ -6,6 +6,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Crossover below target at the first filter values.** R1 of 8 kohm with C1 of 53 pF gave a crossover of 1.655 MHz and a closed-loop bandwidth of 2.73 MHz in the model at 350 MHz/V, not 1.9 and 3.1 MHz. Icp R1 Kvco / N was about 17 % short. The filter is sized by `model.design` from the measured oscillator gain instead of the first hand values.
 
+**Phase margin under 50 degrees at the least gain.** With R1 at 10 kohm, C1 at 33.5 pF and C2 at C1/25, the model bench read a phase margin of 49.3 deg at the fast corner (band 4, 0.3 V) and least bandwidths of 1.30, 1.06 and 1.53 MHz at tt, slow and fast, in the signoff run of the reworked oscillator. The oscillator gain now spreads from 151 to 276 MHz/V over the locking bands and window, and at the least gain the crossover came within about twice the zero. R1 is 16 kohm, C2 is C1/40 and R3 is 5 kohm, so the crossover rises with R1 and the C2 pole stays clear of it at the greatest gain. The model bench then read a phase margin of 58.8, 58.9 and 59.2 deg and least bandwidths of 1.85, 1.50 and 2.14 MHz at tt, slow and fast (one run a corner with `signoff sim`), and bandwidth_min is still missed at tt and slow.
+
 **A large C3 costs phase margin.** C3 = C2/2 gave 57.9 deg against 59.8 deg for C2/4 in the model. C3 is C2/4, and the varactor's capacitance on vtune counts as part of it.
 
 ## Bias
@@ -117,6 +119,10 @@ The coil alone takes 1.88 mS at band 15, so the rest of the tank must lose under
 **Repeated time stamps in the fitted run.** ngspice takes steps under 1e-14 s at the reference's breakpoints, which wrdata prints as equal times at 1 us, and the edge search refused the table. The bench drops samples whose printed time does not advance.
 
 **Whole deck slower than the oscillator bench.** At the same band and vtune the whole deck runs about 0.45 % below the oscillator bench, mostly from the 8 fF tank wires in pll_analog that the oscillator bench does not carry. The fitted oscillator follows its bench as the specification asks, so the ten transistor cycles need a second free run to bring the preset within 1000 ppm.
+
+**Band searched at one tail code and run at another.** The loop bench searched the band and control voltage at tail code 31 and then ran the loop at the calibrated code (19 at tt), where the smaller swing moves the varactor's mean capacitance. The fitted oscillator sat 0.9 % below 6.4 GHz at the searched voltage, so the settling run did not settle in 0.45 us at any corner (locked_settling 0, 155 ps and 814 ppm at tt), and the whole-deck preset spent its tries moving vtune from 0.52 to 0.80 V and started the lock run 887 ppm off, which left lock_typical at 0 (205 ppm over the last 20 cycles) in that signoff run. The bench now calibrates the tail at mid code first, as the logic does, and searches the band at that code. The preset accepts a free run within 300 ppm, and after its first try it takes the gain from its last two free runs. At the slow corner the settling run then ended 6.2 ps and 0.5 ppm off, and the ten transistor cycles counted 32 every cycle with a correction of the right sign.
+
+**Transistor loop faster than the model.** After a 250 ps phase step the fitted loop with transistor detector, pump and filter at the slow corner overshot to 1.30 of the step at about 40 reference cycles, while the model at the pulsed pump reading of 83 uA reached 1.22 at about 80 cycles, so model_error_pct read 38.8 % against 20 %. The loop behaves as if the pump gave about 1.5 times the current of the pulsed reading, which comes from five leading and five lagging cycles of 300 ps and may not hold for the decaying same-sign pulses after a step. Still open; the same reading sets the model bench's bandwidth rows, so they may be pessimistic at the slow corner.
 
 ## Control logic
 
