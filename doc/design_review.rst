@@ -151,7 +151,7 @@ Review of the revised plan
    * - A tail calibrated cold at the fast corner loses 25 to 35 % of gm when heated, and the swing falls below target.
      - high
      - pll_amp_cal raises the tail by one code whenever amp_ok falls in lock, never lowering it there, and the code calibrated at one end must give the divider 1.5 times its least swing at the other.
-     - startup bench row ``swing_hold``, not yet printed (listed in ``signoff/pending``), and the logic bench case where amp_ok falls in lock.
+     - startup bench row ``swing_hold`` at both temperature ends of every corner, and the logic bench case where amp_ok falls in lock.
    * - When the reference stops, clk_logic stops, and lock stays asserted while vctrl drains.
      - high
      - A watchdog clocked by fb_half clears lock and sets lol after 16 fb_half cycles without a toggle of clk_logic.

@@ -430,7 +430,7 @@ REFERENCE_PATH = [("xpfd", "pfd", ["refa", "refc"])]
 UP_PATH = [("xpfd", "pfd", ["upn", "upq", "upi", "up"])]
 DOWN_PATH = [("xpfd", "pfd", ["dnn", "dnq", "dni", "dn"])]
 DIVIDER_PATH = [
-    ("xdiv", "div2_cml", ["gn", "an", "bn", "cn", "clk_div2"]),
+    ("xdiv", "div2_cml", ["gn", "bn", "cn", "clk_div2"]),
     ("xtspc", "div_tspc", ["qb1", "q1", "qb2", "q2", "qb3", "q3", "qb4", "fb4", "fbn", "fb"]),
     ("xpfdl", "pfd", ["fba", "fbc"]),
 ]

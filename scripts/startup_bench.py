@@ -56,7 +56,8 @@ DIVIDER_HZ = (5.8e9, 6.8e9, 7.5e9)
 DIVIDER_SWINGS_V = tuple(round(0.03 * 1.25 ** step, 4) for step in range(16))
 DIVIDER_SETTLE_S = 1e-9
 DIVIDER_MEASURE_S = 1e-9
-DIVIDER_TOLERANCE = 0.04
+# a divider running free near half the input reads within a few percent, so only a locked one passes
+DIVIDER_TOLERANCE = 0.01
 DIVIDER_FULL_SWING = 0.6
 
 

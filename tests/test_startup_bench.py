@@ -284,7 +284,8 @@ def divider_output(input_hz, ratio, vdd=1.2, swing=1.0):
 
 
 @pytest.mark.parametrize("ratio, swing, expected", [(0.5, 1.0, True), (1.0, 1.0, False), (0.25, 1.0, False),
-                                                    (0.5, 0.3, False)])
+                                                    (0.5, 0.3, False), (0.5 * 1.025, 1.0, False),
+                                                    (0.5 * 0.975, 1.0, False)])
 def test_a_divider_must_run_at_half_the_input(ratio, swing, expected):
     t, output = divider_output(7e9, ratio, swing=swing)
     assert startup_bench.divides(t, output, 7e9, 1.2) is expected

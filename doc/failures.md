@@ -77,9 +77,21 @@ The next step is more gain at the servo's output (cascoded output mirrors), whic
 
 **Coil current after a large kick.** The oscillator runs start from an initial condition on the tank ends, and the operating point then carries the kick's voltage across the coil as a dc current (about 11 mA for the usual 30 mV a side). A 0.1 V kick rang the tank to 1.8 V peaks, and the peak detector held a false amp_ok for several ns, so the amplitude search ended at code 0. The amplitude runs use the usual kick and settle 6 ns, and the start-up transient uses a tenth of it.
 
-**div2_cml does not divide at slow and -40 C.** With the input at 0.25 V a side, the CML latches toggle but the CML-to-CMOS chain loses the swing: an reaches 0.43 to 0.75 V, bn 0.34 to 0.70 V and cn only 0.70 to 1.17 V, so clk_div2 stays low. The self-biased inverters sit near threshold at the trip point (Vtn + |Vtp| is close to 1.14 V cold), where their gm is small. A wider third stage (4u NMOS) and stages three times wider did not help, and the wider one broke the operating point. The startup bench prints hold_ratio = 0 there. Still open.
+**div2_cml does not divide at slow and -40 C.** The first cut drove its clock devices straight from the tank with their sources on vss, so the tank common mode of 0.8 vdd set their bias. At slow and -40 C a 3.5 um clock device needs about 0.85 V of gate for 0.25 mA, so the pair steered little of the latch current, and at fast it sat far above threshold, so a small swing left the latches running free. The latch swing then fell to about 0.2 V, and the self-biased inverters of the CML-to-CMOS chain, near threshold at their trip point (Vtn + |Vtp| is close to 1.14 V cold), lost it: an reached 0.43 to 0.75 V, bn 0.34 to 0.70 V and cn only 0.70 to 1.17 V, so clk_div2 stayed low at any swing up to 0.85 V (startup bench, slow, -40 C, hold_ratio 0). A wider third stage, stages three times wider and an NMOS tail under a true clock pair, which was left 0.14 V at slow and -40 C, did not help.
 
-**Swing hold at fast and -40 C.** The amplitude search at 105 C ends at tail code 14, which gives band 15 only 0.33 V of swing at -40 C against the 0.35 V that div2_cml needs there, a hold_ratio of 0.95. The tail reference rises with temperature, so a code found hot gives less current cold. The margin code of 2 is not enough for this, and a flat tail reference or a larger margin code would be the fix. Still open.
+The clock devices are now ac coupled through 100 fF and biased from a replica diode at 0.2 mA each, which holds their overdrive small at every corner. The latch loads are 6.5 um of rppd for about 0.45 V of swing at tt. A pseudo-differential NMOS pair with a PMOS mirror load, ac coupled from the slave and biased from the same replica, gives one rail-to-rail edge ahead of two inverters. The pair has no tail, because a tail does not fit under it at slow and -40 C. Least dividing swing in band 15 (startup bench, schematic):
+
+| Corner | Band 15 | -40 C | 105 C |
+|---|---|---|---|
+| slow | 5.69 to 5.71 GHz | 0.114 V | 0.278 V |
+| tt | 5.81 to 5.83 GHz | 0.143 V | 0.223 V |
+| fast | 5.94 to 5.96 GHz | 0.178 V | 0.178 V |
+
+At slow the bench also sweeps frequency. At 6.8 GHz the divider needs 0.221 V at -40 C and 0.223 V at 105 C, and at 7.5 GHz 0.539 V and 0.346 V, so the goal of about 0.2 V up to 1.1 times the top band is still missed at slow above 6.8 GHz and at slow and 105 C in band 15. The divider's share of the tank loss rose from 0.026 to 0.039 mS at slow and -40 C, mostly from the 30 kohm bias resistors on the clock gates, and band 15 moved down 0.05 %. The divider deck's operating point at slow and -40 C failed with NaN in the bias block for several nearby sizes of the replica, the clock bias resistors and the latch loads, so a resize must be rerun there before it is kept.
+
+**Divider sensitivity read from a free-running divider (startup bench).** The bench counted the divider as dividing when clk_div2 ran within 4 % of half the input. Trial sizes of the replica-biased divider ran free close to half the band 15 frequency at fast, and that check passed them at 0.04 to 0.07 V, where they do not lock. The tolerance is 1 %, which a locked divider meets within 0.3 % over the 1 ns window.
+
+**Swing hold at the cold end.** The amplitude search at 105 C ends at tail code 14 at fast and 20 at slow, which gives band 15 only 0.33 V and 0.22 V of swing at -40 C. The tail reference rises with temperature, so a code found hot gives less current cold, and the margin code of 2 does not cover it. Against the first divider's 0.35 V this read a hold_ratio of 0.95 at fast. With the reworked divider the swing_hold row reads 1.98 and 2.63 at slow, 1.99 and 3.52 at tt and 1.86 and 4.89 at fast (-40 and 105 C, startup bench, schematic), so it is met. A flat tail reference or a larger margin code would still widen the cold margin.
 
 **Tuning headroom.** The vco bench reads headroom_pct of -1.16 % at tt, -0.76 % at slow and -1.64 % at fast, against at least 0.3 %. The fixed-code drift over -40 to 105 C and 1.14 to 1.26 V is 0.30 % at tt, 0.09 % at slow and 0.82 % at fast, so the miss comes mostly from the fine range (1.89, 1.78 and 1.95 %, where the plan needs about 3.2 % at slow). At tail code 31 the tank swings 0.76 to 1.4 V differential, and a swing that large averages the varactor's C-V curve flat. Attempts, on the vco bench:
 
