@@ -87,7 +87,7 @@ The clock devices are now ac coupled through 100 fF and biased from a replica di
 | tt | 5.81 to 5.83 GHz | 0.143 V | 0.223 V |
 | fast | 5.94 to 5.96 GHz | 0.178 V | 0.178 V |
 
-At slow the bench also sweeps frequency. At 6.8 GHz the divider needs 0.221 V at -40 C and 0.223 V at 105 C, and at 7.5 GHz 0.539 V and 0.346 V, so the goal of about 0.2 V up to 1.1 times the top band is still missed at slow above 6.8 GHz and at slow and 105 C in band 15. The divider's share of the tank loss rose from 0.026 to 0.039 mS at slow and -40 C, mostly from the 30 kohm bias resistors on the clock gates, and band 15 moved down 0.05 %. The divider deck's operating point at slow and -40 C failed with NaN in the bias block for several nearby sizes of the replica, the clock bias resistors and the latch loads, so a resize must be rerun there before it is kept.
+At slow the bench also sweeps frequency. At 6.8 GHz the divider needs 0.221 V at -40 C and 0.223 V at 105 C, and at 7.5 GHz 0.539 V and 0.346 V. The bench's divider deck, run by hand at 1.1 times each corner's top band (7.1, 7.2 and 7.3 GHz), gave 0.276 and 0.277 V at slow, 0.178 and 0.179 V at tt and 0.092 and 0.180 V at fast (-40 and 105 C). At 1.14 V it gave 0.143 and 0.278 V at tt and 0.178 and 0.222 V at fast in band 15. The goal of about 0.2 V is therefore still missed hot in band 15 (slow, and tt at 1.14 V) and at slow near the top band. A replica of 0.75 um, for 0.23 mA a clock device, gave 0.223 V at slow and 105 C and 0.143 V at tt and 105 C on the same deck, but 0.143 V at slow and -40 C, where the hold swing is only 0.22 V, so it is not kept. The divider's share of the tank loss rose from 0.026 to 0.039 mS at slow and -40 C, mostly from the 30 kohm bias resistors on the clock gates, and band 15 moved down 0.05 %. The vco bench at tt still reads band_low 5.812 GHz, band_high 6.532 GHz and band_overlap 215 %. The divider draws 1.92 mA at tt and 6.4 GHz (1.89 mA before) and 2.86 mA at fast, 105 C and 7 GHz, on the divider deck. The divider deck's operating point at slow and -40 C failed with NaN in the bias block for several nearby sizes of the replica, the clock bias resistors and the latch loads, so a resize must be rerun there before it is kept.
 
 **Divider sensitivity read from a free-running divider (startup bench).** The bench counted the divider as dividing when clk_div2 ran within 4 % of half the input. Trial sizes of the replica-biased divider ran free close to half the band 15 frequency at fast, and that check passed them at 0.04 to 0.07 V, where they do not lock. The tolerance is 1 %, which a locked divider meets within 0.3 % over the 1 ns window.
 
