@@ -24,7 +24,7 @@ The table gives every row of the specification that has a bench, at the typical 
 | startup, gm margin at -40 / 105 C | at least 2 | 0.89 / 1.01 | 0.83 / 0.96 | 0.97 / 1.05 | schematic, startup bench (missed) |
 | spur (dBc) | at most -42 | -81.3 | -82.6 | -83.0 | schematic, pfdcp bench |
 | phase_error (ps) | -25 to 25 | -35.3 | +67.6 | -35.9 | schematic, pfdcp bench (missed) |
-| mode_switch | at least 0.75 | 0.175 | 0.209 | 0.411 | schematic, outclk bench (missed) |
+| mode_switch | at least 0.75 | 0.889 | 0.745 | 0.910 | schematic, outclk bench (missed at slow) |
 | lock_typical, lock | locked | 1 | 1 | 1 | schematic, loop bench, whole transistor deck |
 | power (mW) | at most 36 | 16.2 | | | schematic, loop bench, /1 at 6.4 GHz |
 

@@ -53,11 +53,24 @@ The next step is more gain at the servo's output (cascoded output mirrors), whic
 
 **Outbuf tail in triode.** The low input common mode from postdiv left the tail near 0.14 V, at 3.8 mA instead of 5 mA. A self-cascode reference runs its unit device at about the tail's voltage, for 4.6 mA at the typical corner.
 
-**Mode-switch runts (postdiv).** The outclk bench reads a shortest pulse of 0.175 of the faster mode's half period at the typical corner (/1 to /4), 0.209 at the slow corner (reset from /4) and 0.411 at the fast corner (reset from /4), against 0.75. The short pulses are runts only 5 to 100 mV past zero. The output mux passes through a state with every branch off, where postp equals postn, and the select flops are clocked through a delayed inverter chain, so the moment of the swap moves against the divider outputs with corner. The asynchronous reset swaps branches at a random phase. Still open; each branch must be disabled and enabled on its own clock while that clock is low, with the output held at a defined level during the swap, and the reset must take the same path.
+**Mode-switch runts (postdiv).** The first post-divider read a shortest pulse of 0.175 of the faster mode's half period at the typical corner (/1 to /4), 0.209 at the slow corner and 0.411 at the fast corner (reset from /4), against 0.75. Its mux passed through a state with every branch off, its select flops switched at a phase that moved with corner, and reset swapped branches asynchronously. Each path now has its own switch, retimed by a CML master-slave flop on that path's clock, a parked pair whose series stack conducts only while every path is off, a blanked /4-clocked sequence, and a reset that takes the same sequence. This puts 11.5 um of gate width on each tank side against the first post-divider's 7.5 um.
 
-**The /4 output decays at the fast corner.** After a change to /4 the low level falls from -223 mV to about -50 mV and the high level to +123 mV within about 10 ns. The cause is not found; the second stage's latches at -40 C are the first suspect.
+| Corner | mode_switch | Worst change | CPU time |
+|---|---|---|---|
+| tt | 0.889 | /2 to /1 | 870 s |
+| slow | 0.745 | /2 to /1 | 936 s |
+| fast | 0.910 | /4 to /2 | 1090 s |
 
-**Retimed post-divider tried for the mode switch (not adopted yet).** A post-divider with its own switch on each path, each retimed by a CML master-slave flop on that path's clock, a parked pair whose series stack conducts only while every path is off, a blanked /4-clocked sequence and a reset through the same sequence read 0.785 at tt on the outclk bench (worst change /2 to /1) and 0.578 at slow, where the /1 slave's low level of 0.6 V leaves the /1 switch conducting while parked. On a scratch deck (a 6.4 GHz sine of 0.35 V through rppd) four versions gave: PMOS-sourced slaves driving the switches, 0.67 to 0.80 at tt; resistor-loaded slaves, 0.83 at tt, 0.60 at slow and 0.90 at fast; the /1 switch driven through high-trip inverters, 0.80 to 0.93 at slow but 0.09 to 0.56 at tt, where the /1 master resolved half a tank period late; and a second tank-clocked flop ahead of the /1 retiming, 0.42 to 0.47 at tt. It also puts about 4 um more gate on each tank side and took 500 to 600 s of CPU a corner on the bench, and it was not run at the fast corner, so the first post-divider stays in the netlist. The /1 retiming must leave its slave within 60 ps of the tank's falling edge at every corner. Still open.
+These are outclk bench figures on the schematic with the current oscillator. At tt and slow the changes into /1 are the weakest, and at the slow corner the first /1 high time after the park is released is 58 ps while the following low time is 86 to 88 ps. A scratch deck (postdiv and outbuf driven by a 6.4 GHz sine of 0.5 V on 0.95 V through rppd, schematic, slow corner) shows why. The /1 request r1 takes about 180 ps to rise through its four-high PMOS stack, the /1 master (2.4 kOhm loads, 1 um tank-clocked tails) flips only late in the open phase after it, and the resistor-loaded /1 slave then raises en1 passively over about 75 ps, so the /1 switch is still turning on when the tank rises. The slave's low level is 0.26 to 0.29 V there, well under the switch's threshold, because the oscillator's tank now sits at 0.95 V common mode with about 0.53 V per side. Halving the master's load resistors and doubling its tails (1 um more gate on each tank side) gave a first /1 high time of 64 ps after a release on the scratch deck, against 58 ps without it in a different change, which is not enough alone and was not run on the bench. The /1 slave must also rise faster (smaller devices on en1 and park1, or an active pull-up), and r1 needs a stronger decode, so that en1 is complete within 60 ps of the tank's falling edge at the slow corner. Still open at the slow corner.
+
+Earlier versions were run on a scratch deck with the previous oscillator (a 6.4 GHz sine of 0.35 V through rppd, schematic):
+
+1. Slave latches with a PMOS top source drove the switches directly. Their low level of 0.44 to 0.56 V left disabled switches and the park stack conducting, so the /1 output ran at a 46/54 duty cycle and the first pulse after a change was 0.67 to 0.80 at the typical corner.
+2. Resistor-loaded slaves, with /2 and /4 through CMOS drivers and the /1 slave driving its switch directly, gave 0.83 at tt, 0.60 at slow and 0.90 at fast. With that tank the /1 slave's low level was 0.6 V at the slow corner, so the /1 switch conducted while parked. This is the version in the netlist, and on the outclk bench with the previous oscillator it read 0.785 at tt and 0.578 at slow.
+3. Driving the /1 switch and park device through high-trip CMOS inverters from the /1 slave gave 0.80 to 0.93 at slow and 0.72 to 0.76 at fast, but 0.09 to 0.56 at tt. There the /1 master resolved at the end of its open phase, so the slave flipped half a tank period late, inside the high phase.
+4. A second tank-clocked flop ahead of the /1 retiming, with the inverters of attempt 3, still gave 0.42 to 0.47 at tt. The master, loaded by a 6 um slave input pair, was too slow at 6.4 GHz.
+
+**The /4 output decays at the fast corner.** After a change to /4 the low level fell from -223 mV to about -50 mV and the high level to +123 mV within about 10 ns. The scratch deck above shows a steady /4 swing of 0.36 V at the fast corner over 8 ns after each change, so the decay is not seen with the new output stage there.
 
 ## Oscillator
 
