@@ -61,7 +61,7 @@ The next step is more gain at the servo's output (cascoded output mirrors), whic
 | slow | 0.745 | /2 to /1 | 936 s |
 | fast | 0.910 | /4 to /2 | 1090 s |
 
-These are outclk bench figures on the schematic with the current oscillator. At tt and slow the changes into /1 are the weakest, and at the slow corner the first /1 high time after the park is released is 58 ps while the following low time is 86 to 88 ps. A scratch deck (postdiv and outbuf driven by a 6.4 GHz sine of 0.5 V on 0.95 V through rppd, schematic, slow corner) shows why. The /1 request r1 takes about 180 ps to rise through its four-high PMOS stack, the /1 master (2.4 kOhm loads, 1 um tank-clocked tails) flips only late in the open phase after it, and the resistor-loaded /1 slave then raises en1 passively over about 75 ps, so the /1 switch is still turning on when the tank rises. The slave's low level is 0.26 to 0.29 V there, well under the switch's threshold, because the oscillator's tank now sits at 0.95 V common mode with about 0.53 V per side. Halving the master's load resistors and doubling its tails (1 um more gate on each tank side) gave a first /1 high time of 64 ps after a release on the scratch deck, against 58 ps without it in a different change, which is not enough alone and was not run on the bench. The /1 slave must also rise faster (smaller devices on en1 and park1, or an active pull-up), and r1 needs a stronger decode, so that en1 is complete within 60 ps of the tank's falling edge at the slow corner. Still open at the slow corner.
+These are outclk bench figures on the schematic with the current oscillator. At tt and slow the changes into /1 are the weakest, and at the slow corner the first /1 high time after the park is released is 58 ps while the following low time is 86 to 88 ps. A scratch deck (postdiv and outbuf driven by a 6.4 GHz sine of 0.5 V on 0.95 V through rppd, schematic, slow corner) shows why. The /1 request r1 takes about 180 ps to rise through its four-high PMOS stack, the /1 master (9 um rppd loads, 1 um tank-clocked tails) flips only late in the open phase after it, and the resistor-loaded /1 slave then raises en1 passively over about 75 ps, so the /1 switch is still turning on when the tank rises. The slave's low level is 0.26 to 0.29 V there, well under the switch's threshold, because the oscillator's tank now sits at 0.95 V common mode with about 0.53 V per side. A faster /1 retiming was run once on the outclk bench at the slow corner (schematic, 1062 s of CPU). The master had half its load resistance and twice its tail width (1 um more gate on each tank side), the slave pairs were 3 um instead of 5 um and the r1 decode was 4 um wide. The changes into /1 rose to 0.795 to 0.822, but the change from /2 to /4 fell to 0.59 and, in two of three rounds, left the output at 1/3.53 of the oscillator. The cause of that failure is not found, so the change is not adopted and was not run at tt or fast. The /1 switch must be fully on within 60 ps of the tank's falling edge at the slow corner without disturbing the other paths' sequence. Still open at the slow corner.
 
 Earlier versions were run on a scratch deck with the previous oscillator (a 6.4 GHz sine of 0.35 V through rppd, schematic):
 
@@ -70,7 +70,7 @@ Earlier versions were run on a scratch deck with the previous oscillator (a 6.4 
 3. Driving the /1 switch and park device through high-trip CMOS inverters from the /1 slave gave 0.80 to 0.93 at slow and 0.72 to 0.76 at fast, but 0.09 to 0.56 at tt. There the /1 master resolved at the end of its open phase, so the slave flipped half a tank period late, inside the high phase.
 4. A second tank-clocked flop ahead of the /1 retiming, with the inverters of attempt 3, still gave 0.42 to 0.47 at tt. The master, loaded by a 6 um slave input pair, was too slow at 6.4 GHz.
 
-**The /4 output decays at the fast corner.** After a change to /4 the low level fell from -223 mV to about -50 mV and the high level to +123 mV within about 10 ns. The scratch deck above shows a steady /4 swing of 0.36 V at the fast corner over 8 ns after each change, so the decay is not seen with the new output stage there.
+**The /4 output decays at the fast corner.** After a change to /4 the low level fell from -223 mV to about -50 mV and the high level to +123 mV within about 10 ns. The outclk bench now reads a least /4 swing of 0.36 V at the fast corner (schematic), so the decay is not seen with the retimed post-divider.
 
 ## Oscillator
 
