@@ -26,10 +26,12 @@ xms4 vrep up psrc vdd sg13_lv_pmos w=20u l=0.13u ng=4 $ same as xms3
 * servo compensation
 * The servo holds vrep at vctrl by moving the source gate, so up equals down at the pump's own
 * operating point. Its output is a gate and carries no static current, and vrep needs the RC zero
-* because it is a current-source node with no low impedance of its own.
+* because it is a current-source node with no low impedance of its own. xcd holds vrep through a
+* lone up or down pulse, when only the idle side of the pump reaches it.
 xcc pgate vdd cap_cmim w=58u l=58u $ 5 pF, dominant pole of the servo
-xrz vrep nzero vss rppd w=1u l=38u b=0 $ 10 kohm, with xcz a zero at 2.7 MHz for phase margin
-xcz nzero vss cap_cmim w=63u l=63u $ 6 pF
+xcd vrep vss cap_cmim w=52u l=52u $ 4 pF, a 300 ps lone pulse moves vrep about 10 mV
+xrz vrep nzero vss rppd w=1u l=27u b=0 $ 7 kohm, with xcz a zero at 1.9 MHz
+xcz nzero vss cap_cmim w=90u l=90u $ 12 pF, three times xcd for phase margin
 
 * servo bias
 xmb1 pbias ib_cp vss vss sg13_lv_nmos w=8u l=2u ng=2 $ half unit, stays on when the pump is off
@@ -43,17 +45,23 @@ xma4 na na vdd vdd sg13_lv_pmos w=2u l=1u $ diode load
 xma5 nb nb vdd vdd sg13_lv_pmos w=2u l=1u $ diode load
 xma6 pgate na vdd vdd sg13_lv_pmos w=2u l=1u $ pushes pgate up when vrep is high
 xma7 nc nb vdd vdd sg13_lv_pmos w=2u l=1u $ copy of the vctrl side
-xma8 nc nc vss vss sg13_lv_nmos w=1u l=2u $ turns the copy round
-xma9 pgate nc vss vss sg13_lv_nmos w=1u l=2u $ pulls pgate down when vctrl is high
+xma8 ncs nc vss vss sg13_lv_nmos w=1u l=2u $ turns the copy round, gate from above its cascode
+xma8c nc vcas ncs vss sg13_lv_nmos w=1u l=0.5u $ cascode, sets the same drain voltage as xma9
+xma9 nds nc vss vss sg13_lv_nmos w=1u l=2u $ pulls pgate down when vctrl is high
+xma9c pgate vcas nds vss sg13_lv_nmos w=1u l=0.5u $ cascode, pgate sits 0.35 V above the diode
 
 * servo, pmos pair for the lower window
 xma10 ptail pbias vdd vdd sg13_lv_pmos w=2.4u l=1.5u $ 2 uA tail
 xma11 pa vrep ptail vdd sg13_lv_pmos w=8u l=1u $ input pair in weak inversion
 xma12 pb vctrl ptail vdd sg13_lv_pmos w=8u l=1u $ input pair in weak inversion
-xma13 pa pa vss vss sg13_lv_nmos w=1u l=2u $ diode load
-xma14 pb pb vss vss sg13_lv_nmos w=1u l=2u $ diode load
-xma15 pgate pa vss vss sg13_lv_nmos w=1u l=2u $ pulls pgate down when vrep is low
-xma16 pc pb vss vss sg13_lv_nmos w=1u l=2u $ copy of the vctrl side
+xma13 pas pa vss vss sg13_lv_nmos w=1u l=2u $ diode load, gate from above its cascode
+xma13c pa vcas pas vss sg13_lv_nmos w=1u l=0.5u $ cascode, same drain voltage as xma15
+xma14 pbs pb vss vss sg13_lv_nmos w=1u l=2u $ diode load, gate from above its cascode
+xma14c pb vcas pbs vss sg13_lv_nmos w=1u l=0.5u $ cascode, same drain voltage as xma16
+xma15 pds pa vss vss sg13_lv_nmos w=1u l=2u $ pulls pgate down when vrep is low
+xma15c pgate vcas pds vss sg13_lv_nmos w=1u l=0.5u $ cascode, pgate sits 0.35 V above the diode
+xma16 pcs pb vss vss sg13_lv_nmos w=1u l=2u $ copy of the vctrl side
+xma16c pc vcas pcs vss sg13_lv_nmos w=1u l=0.5u $ cascode, pc sits 0.4 V above the diode
 xma17 pc pc vdd vdd sg13_lv_pmos w=2u l=1u $ turns the copy round
 xma18 pgate pc vdd vdd sg13_lv_pmos w=2u l=1u $ pushes pgate up when vctrl is low
 

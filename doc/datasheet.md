@@ -4,7 +4,7 @@ The clock generator is an integer-N charge-pump PLL on IHP SG13G2 sg13_lv device
 
 ## Operation
 
-The reference enters the detector through its input buffer. A TSPC phase-frequency detector with a delay in its reset path drives a current-steering charge pump of 125 uA. Its amplifier compares the idle branch's replica node with vctrl and servoes the source gate, so the source equals the sink with the replica node at vctrl and the amplifier carries no static current. The pump current comes from a fraction of vdd across an rppd resistor, so Icp R1 follows the filter resistor's own corner. A third-order passive filter of rppd and cap_cmim turns the pump charge into vtune.
+The reference enters the detector through its input buffer. A TSPC phase-frequency detector with a delay in its reset path drives a current-steering charge pump of 125 uA. Its amplifier compares the idle branch's replica node with vctrl and servoes the source gate, so the source equals the sink with the replica node at vctrl and the amplifier carries no static current. A 4 pF capacitor holds the replica node through a lone up or down pulse, when only the idle side reaches it. The pump current comes from a fraction of vdd across an rppd resistor, so Icp R1 follows the filter resistor's own corner. A third-order passive filter of rppd and cap_cmim turns the pump charge into vtune.
 
 The oscillator is a differential Colpitts. Two gate-driven NMOS cores share one tank made of a 1.5 nH centre-tapped coil model with a Q of 11 at 6.4 GHz, a bank of 15 equal thermometer units (code 0 is the fastest band) and a three-segment MOS varactor whose segments are biased at staggered levels. A 5-bit tail DAC sets the core current, 4.1 mA at code 31. A CML divide-by-two and a TSPC divide-by-16 return the 200 MHz feedback clock, and a further divide-by-two gives fb_half for the band search. The reference divided by two is the logic clock.
 
