@@ -46,14 +46,14 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 | slow | 0.6 V | +6.57 ps | -6.93 to +24.80 ps | -98.2 dBc |
 | slow | 0.9 V | +4.64 ps | -8.20 to +23.85 ps | -98.1 dBc |
 | fast | 0.3 V | -1.55 ps | -12.88 to +13.02 ps | -108.7 dBc |
-| fast | 0.6 V | FAST06_PE | FAST06_MM | FAST06_SP |
+| fast | 0.6 V | -4.62 ps | -13.37 to +6.54 ps | -96.1 dBc |
 | fast | 0.9 V | -3.63 ps | -14.70 to +9.87 ps | -95.9 dBc |
 
 The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps above zero whatever holds vrep: with vrep held by an 800 um square capacitor in a trial deck the zero-charge offset at 0.6 V is the same +7.4 ps, so it comes from the switching of the detector and pump at that corner and not from the servo.
 
 **Lone pulses upset the replica node.** vrep has no low impedance of its own, so during a lone up or down pulse the idle side pulls it toward a rail, and the servo then moves the source gate. In the model bench's pump deck at the typical corner and 0.6 V (feedback 300 ps late for five cycles, then 300 ps early for five, schematic), vrep fell by 250 mV during each lone up pulse and sat 47 mV above vctrl when the next one began, because the servo averages vrep over the whole cycle. A 4 pF capacitor straight on vrep (xcd) limits the drift to about 20 mV over five lone pulses. The same deck then gives 117 and 126 uA up and 107 and 119 uA down at 0.3 and 0.9 V at the typical corner, and 101 to 109 uA up and 95 to 104 uA down at the slow corner. With vrep held by an 800 um square capacitor in a trial deck the slow corner reads 114 and 111 uA up and 106 and 109 uA down at 0.3 and 0.9 V, so this bench's reading at the slow corner cannot reach 125 uA by holding vrep alone. A larger hold capacitor needs a larger zero capacitor for phase margin, and 12 pF with the zero at the gate (attempt 4 above) came within about 5 % of that ceiling but cost the mismatch row at the slow corner. The next step is a small buffer that supplies the idle side's charge during a lone pulse, with the servo sensing a replica branch that never switches.
 
-**Pump charge arrives after the pulse.** With the buffered replica node, each cycle the pump sank about 5 fC around the pulse and returned it over about 2 ns, which left a sawtooth of 37 to 72 uV on vtune (spur -81 to -83 dBc). With the servo and the run held at its zero-charge offset, the ripple is 0.9 to 21 uV and the spur -95 to -123 dBc over the three corners and control voltages. With the hold capacitor on vrep it reads 8.3 to 32.3 uV and -95.9 to -108.7 dBc, still far inside the spur row. Its cause was not traced further. It grows toward 0.9 V, where the charge still moves within the cycle, and is not fixed further.
+**Pump charge arrives after the pulse.** With the buffered replica node, each cycle the pump sank about 5 fC around the pulse and returned it over about 2 ns, which left a sawtooth of 37 to 72 uV on vtune (spur -81 to -83 dBc). With the servo and the run held at its zero-charge offset, the ripple is 0.9 to 21 uV and the spur -95 to -123 dBc over the three corners and control voltages. With the hold capacitor on vrep it reads 8.3 to 32.3 uV and -95.9 to -108.7 dBc, still far inside the spur row. It grows toward 0.9 V, where the charge still moves within the cycle, and is not fixed further.
 
 ## Dividers and output
 
@@ -164,7 +164,9 @@ Figures are from the logic bench, an Icarus run around the behavioural analog mo
 | slow | 64 to 93 uA | 63 to 77 uA | 0.94 MHz | 10.09 us |
 | fast | 99 to 141 uA | 92 to 125 uA | 1.65 MHz | 7.57 us |
 
-The charge per cycle still grows by up to 10 % from one lone pulse to the next, because the idle side pulls vrep off vctrl and the servo follows. The lower pump gain takes the least bandwidth further from 2 MHz (it read 1.67 and 1.24 MHz with the held pump at tt and slow) and the lock time at the slow corner to 10.09 us against 10 us. Both stay open until the pump delivers its 125 uA on lone pulses.
+The charge per cycle grew by up to 10 % from one lone pulse to the next, because the idle side pulled vrep off vctrl and the servo followed. The lower pump gain took the least bandwidth further from 2 MHz (it read 1.67 and 1.24 MHz with the held pump at tt and slow) and the lock time at the slow corner to 10.09 us against 10 us.
+
+With the 4 pF hold capacitor on vrep (Charge pump and detector, lone pulses), the model bench at the slow corner reads 101 to 109 uA up and 95 to 104 uA down, a lock time of 8.07 us and a least bandwidth of 1.40 MHz (band 4 at 0.9 V, oscillator gain 151 to 267 MHz/V over the locking bands), for 540 s of CPU. The typical and fast corners were not rerun with this pump. The least bandwidth stays open for the oscillator gain's spread.
 
 **Acquisition model too slow with a matrix exponential per interval.** The first acquisition run took 26 s of CPU for 600 reference cycles, because each uneven interval between detector events needed its own matrix exponential. The propagation is a Taylor series on powers of the state matrix stored for each pump current, which gives the same phase errors at 1.5 s for eight runs of 1500 cycles.
 
