@@ -6,7 +6,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Crossover below target at the first filter values.** R1 of 8 kohm with C1 of 53 pF gave a crossover of 1.655 MHz and a closed-loop bandwidth of 2.73 MHz in the model at 350 MHz/V, not 1.9 and 3.1 MHz. Icp R1 Kvco / N was about 17 % short. The filter is sized by `model.design` from the measured oscillator gain instead of the first hand values.
 
-**Phase margin under 50 degrees at the least gain.** With R1 at 10 kohm, C1 at 33.5 pF and C2 at C1/25, the model bench read a phase margin of 49.3 deg at the fast corner (band 4, 0.3 V) and least bandwidths of 1.30, 1.06 and 1.53 MHz at tt, slow and fast, in the signoff run of the reworked oscillator. The oscillator gain now spreads from 151 to 276 MHz/V over the locking bands and window, and at the least gain the crossover came within about twice the zero. R1 is 16 kohm, C2 is C1/40 and R3 is 5 kohm, so the crossover rises with R1 and the C2 pole stays clear of it at the greatest gain. The model bench then read a phase margin of 58.8, 58.9 and 59.2 deg and least bandwidths of 1.85, 1.50 and 2.14 MHz at tt, slow and fast (one run a corner with `signoff sim`), and bandwidth_min is still missed at tt and slow.
+**Phase margin under 50 degrees at the least gain.** With R1 at 10 kohm, C1 at 33.5 pF and C2 at C1/25, the model bench read a phase margin of 49.3 deg at the fast corner (band 4, 0.3 V) and least bandwidths of 1.30, 1.06 and 1.53 MHz at tt, slow and fast, in the signoff run of the reworked oscillator. The oscillator gain now spreads from 151 to 276 MHz/V over the locking bands and window, and at the least gain the crossover came within about twice the zero. R1 is 16 kohm, C2 is C1/40 and R3 is 5 kohm, so the crossover rises with R1 and the C2 pole stays clear of it at the greatest gain. The model bench then read a phase margin of 58.8, 58.9 and 59.2 deg and least bandwidths of 1.85, 1.50 and 2.14 MHz at tt, slow and fast (one run a corner with `signoff sim`), still short of 2 MHz at tt and slow. With the cascoded servo, whose pulsed currents are 95 to 109 uA at slow instead of 63 to 93 uA, the signoff run of commit 8da1fb5 read least bandwidths of 2.53, 2.09 and 2.66 MHz, greatest bandwidths of 4.18, 3.74 and 4.40 MHz and phase margins of 55.6, 54.8 and 57.1 deg at tt, slow and fast, so bandwidth_min is met with 4.5 % to spare at slow.
 
 **A large C3 costs phase margin.** C3 = C2/2 gave 57.9 deg against 59.8 deg for C2/4 in the model. C3 is C2/4, and the varactor's capacitance on vtune counts as part of it.
 
@@ -85,6 +85,8 @@ Earlier versions were run on a scratch deck with the previous oscillator (a 6.4 
 2. Resistor-loaded slaves, with /2 and /4 through CMOS drivers and the /1 slave driving its switch directly, gave 0.83 at tt, 0.60 at slow and 0.90 at fast. With that tank the /1 slave's low level was 0.6 V at the slow corner, so the /1 switch conducted while parked. This is the version in the netlist, and on the outclk bench with the previous oscillator it read 0.785 at tt and 0.578 at slow.
 3. Driving the /1 switch and park device through high-trip CMOS inverters from the /1 slave gave 0.80 to 0.93 at slow and 0.72 to 0.76 at fast, but 0.09 to 0.56 at tt. There the /1 master resolved at the end of its open phase, so the slave flipped half a tank period late, inside the high phase.
 4. A second tank-clocked flop ahead of the /1 retiming, with the inverters of attempt 3, still gave 0.42 to 0.47 at tt. The master, loaded by a 6 um slave input pair, was too slow at 6.4 GHz.
+
+**Top band under band_high after the retimed post-divider.** The retimed post-divider puts 11.5 um of gate on each tank side against 7.5 um before, about 6 fF more, and in the signoff run of commit 8da1fb5 the top band at the slow corner read 6.444 GHz against the 6.45 GHz of band_high (6.473 GHz before the merge). The divide-by-two's new inputs moved the bands by only 0.05 %. The tank holds about 0.8 pF a side at the top band, so the fix is a coil about 1 % smaller (near 1.485 nH) or a post-divider input that costs no more gate than before. Neither has been run, so the row is listed in signoff/pending.
 
 **The /4 output decays at the fast corner.** After a change to /4 the low level fell from -223 mV to about -50 mV and the high level to +123 mV within about 10 ns. The outclk bench now reads a least /4 swing of 0.36 V at the fast corner (schematic), so the decay is not seen with the retimed post-divider.
 
@@ -175,7 +177,7 @@ Figures are from the logic bench, an Icarus run around the behavioural analog mo
 
 ## Model
 
-**Least bandwidth under 2 MHz.** The model bench reads a least closed-loop bandwidth of 1.67 MHz at the typical corner (band 11 at 0.9 V) and 1.24 MHz at the slow corner (band 8 at 0.9 V), against 2 MHz. The fast corner reads 2.18 MHz. The greatest bandwidth is 2.83, 2.86 and 3.19 MHz, so the spread is 1.7 at the typical corner and 2.3 at the slow corner. The oscillator gain runs from 256 to 431 MHz/V at the typical corner and from 200 to 459 MHz/V at the slow corner over the bands and control voltages that lock, against the frequency plan's ±12 %, and the gain at the top of the window in the slowest locking band sets the least bandwidth. Still open. The attempts so far:
+**Least bandwidth under 2 MHz.** The model bench reads a least closed-loop bandwidth of 1.67 MHz at the typical corner (band 11 at 0.9 V) and 1.24 MHz at the slow corner (band 8 at 0.9 V), against 2 MHz. The fast corner reads 2.18 MHz. The greatest bandwidth is 2.83, 2.86 and 3.19 MHz, so the spread is 1.7 at the typical corner and 2.3 at the slow corner. The oscillator gain runs from 256 to 431 MHz/V at the typical corner and from 200 to 459 MHz/V at the slow corner over the bands and control voltages that lock, against the frequency plan's ±12 %, and the gain at the top of the window in the slowest locking band sets the least bandwidth. The attempts before the fix given under Loop filter (R1 16 kohm with the cascoded servo):
 
 | Attempt | Least bandwidth | Why it fell short |
 |---|---|---|
