@@ -37,7 +37,7 @@ First review
    * - A two-bit select crossing domains passes through a third mode in 8 to 32 % of changes and leaves 78 ps pulses.
      - high
      - Bundled data. The register block sets div_sel, waits two cycles and toggles div_req, and postdiv captures div_sel only on its own synchronised copy of div_req.
-     - The outclk bench, with the select bits skewed by 50 ps and the request at three phases of the output clock. Its mode_switch row is met at tt and fast and still missed at the slow corner (see the failure notes, Dividers and output).
+     - The outclk bench, with the select bits skewed by 50 ps and the request at three phases of the output clock. Its mode_switch row is still missed by the post-divider's mux (see ``doc/failures.md``).
    * - A loop railed 0.24 % off frequency reads 32 or 33 in every 32-cycle window and shows lock.
      - high
      - Lock is judged from a running difference between fb_half edges and logic cycles.
@@ -119,7 +119,7 @@ The first transistor loop was reviewed after it locked at three corners, by read
    * - A change from /1 to /4 sums both paths while the enables ramp, and leaves a 15 ps runt (0.175 of the half period). Reset swaps paths asynchronously.
      - high
      - A CML clock gate on each path with its enable retimed on its own clock, a parked pair that holds the output low, a break-before-make sequence clocked by /4, and reset through the same sequence.
-     - outclk bench row ``mode_switch`` through every change and reset, select bits skewed by 50 ps, request at three phases. Met at tt and fast, missed at the slow corner, where the /1 retiming is slow.
+     - outclk bench row ``mode_switch`` through every change and reset, select bits skewed by 50 ps, request at three phases. Still missed with the first post-divider.
    * - A whole signoff run needs 270 to 330 CPU minutes, over CI's 120 minutes on a 2-core machine, and the whole-deck loop run timed out on a slower machine.
      - high
      - Whole deck at tt alone, cut to about 0.4 us, the two-run replacement at slow and fast, mismatch samples that measure only their row, 180 CPU minutes in all.

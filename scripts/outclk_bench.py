@@ -24,17 +24,15 @@ ROUNDS = 3
 EDGE_S = 50e-12
 SKEW_S = 50e-12
 RESET_RELEASE_S = 2e-9
-FIRST_CHANGE_S = 6.5e-9
+FIRST_CHANGE_S = 4e-9
 START_WINDOW_S = 1e-9
 
-# div_req follows div_sel by two divide-by-4 cycles here instead of the register block's 20 ns, so that
-# three rounds fit the bench's time. postdiv loads the select bits two synchroniser cycles after the
-# request at the earliest, so the select is always settled when it is taken and a longer wait only adds
-# steady cycles.
-WAIT_CYCLES = 2
-SETTLE_CYCLES = 6
+# div_req follows div_sel by 2.5 ns here instead of the register block's 20 ns, so that three rounds
+# fit the bench's eight minutes. postdiv loads the select bits only on its synchronised request, so the
+# longer wait adds nothing but steady cycles.
+WAIT_CYCLES = 4
+SETTLE_CYCLES = 5
 RESET_LOW_CYCLES = 2
-RESET_SETTLE_CYCLES = 8
 DIVIDE_TOLERANCE = 0.1
 
 PROBES = ["v(clk_out_p)", "v(clk_out_n)", "v(tankp)", "v(tankn)"]
@@ -143,8 +141,7 @@ def schedule(oscillator_hz):
             end = when + wait + settle
             events.append((f"{before}_to_{after}", round_index, before, after, when, when + wait + offset, end))
             when = end
-        # the release goes through the synchroniser and the blanking as well, so it settles two cycles later
-        end = when + wait + (RESET_LOW_CYCLES + RESET_SETTLE_CYCLES) * period
+        end = when + wait + RESET_LOW_CYCLES * period + settle
         events.append((RESET, round_index, 4, 1, when, when + wait + offset, end))
         when = end
     return events
@@ -256,11 +253,7 @@ def measure_run(table, events, oscillator_hz):
         steady.append((f"{name} in round {round_index}", after, end, following))
 
     for name, divide, start, stop in steady:
-        try:
-            found = divide_ratio(t, v, start, stop, oscillator_hz)
-        except ValueError as error:
-            errors.append(f"after {name}: {error}")
-            found = divide
+        found = divide_ratio(t, v, start, stop, oscillator_hz)
         if found != divide:
             errors.append(f"after {name} the output runs at /{found}, not /{divide}")
         swings.setdefault(divide, []).append(swing(t, v, start, stop))

@@ -8,7 +8,7 @@ The reference enters the detector through its input buffer. A TSPC phase-frequen
 
 The oscillator is a differential Colpitts. Two gate-driven NMOS cores (400 um at l = 0.25 um) share one tank made of a 1.5 nH centre-tapped coil model with a Q of 11 at 6.4 GHz, a bank of 15 equal thermometer units (code 0 is the fastest band) and a three-segment MOS varactor whose segments are biased at staggered levels. A 5-bit tail DAC of 125 uA units sets the core current, about 3.9 mA a core at code 31, and the amplitude calibration trims it to the least code that keeps amp_ok high plus a margin of two codes. A CML divide-by-two and a TSPC divide-by-16 return the 200 MHz feedback clock, and a further divide-by-two gives fb_half for the band search. The reference divided by two is the logic clock.
 
-The post-divider takes div_sel only on a toggle of div_req, after its own two-flop synchroniser clocked by the /4 output. Each change turns the old path off, holds the output low through a parked pair and then turns the new path on, each path switching on its own clock while that clock is low. A low rst_n returns it to /1 through the same sequence. The CML driver drives 150 fF per side.
+The post-divider takes div_sel only on a toggle of div_req, after its own two-flop synchroniser, and returns to /1 while rst_n is low. The CML driver drives 150 fF per side.
 
 Holding cp_en low holds both detector flops in reset, so both pump currents flow in the idle branch and the loop is open. The pump's currents never stop, which keeps its mirrors settled, and enabling the pump leaves vctrl undisturbed.
 

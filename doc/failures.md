@@ -69,7 +69,9 @@ The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps abo
 
 **Outbuf tail in triode.** The low input common mode from postdiv left the tail near 0.14 V, at 3.8 mA instead of 5 mA. A self-cascode reference runs its unit device at about the tail's voltage, for 4.6 mA at the typical corner.
 
-**Mode-switch runts (postdiv).** The first post-divider read a shortest pulse of 0.175 of the faster mode's half period at the typical corner (/1 to /4), 0.209 at the slow corner and 0.411 at the fast corner (reset from /4), against 0.75. Its mux passed through a state with every branch off, its select flops switched at a phase that moved with corner, and reset swapped branches asynchronously. Each path now has its own switch, retimed by a CML master-slave flop on that path's clock, a parked pair whose series stack conducts only while every path is off, a blanked /4-clocked sequence, and a reset that takes the same sequence. This puts 11.5 um of gate width on each tank side against the first post-divider's 7.5 um.
+**Mode-switch runts (postdiv).** The post-divider in the netlist reads a shortest pulse of 0.441 of the faster mode's half period at the typical corner, 0.362 at the slow corner and 0.449 at the fast corner on the outclk bench (schematic, signoff run of commit f5da687), against 0.75. Its mux passes through a state with every branch off, its select flops switch at a phase that moves with corner, and reset swaps branches asynchronously. Still open.
+
+**Retimed post-divider (not adopted).** Each path has its own switch, retimed by a CML master-slave flop on that path's clock, a parked pair whose series stack conducts only while every path is off, a blanked /4-clocked sequence, and a reset that takes the same sequence. It puts 11.5 um of gate width on each tank side against the present post-divider's 7.5 um. On the outclk bench with the reworked oscillator it read:
 
 | Corner | mode_switch | Worst change | CPU time |
 |---|---|---|---|
@@ -77,18 +79,18 @@ The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps abo
 | slow | 0.745 | /2 to /1 | 936 s |
 | fast | 0.910 | /4 to /2 | 1090 s |
 
-These are outclk bench figures on the schematic with the current oscillator. At tt and slow the changes into /1 are the weakest, and at the slow corner the first /1 high time after the park is released is 58 ps while the following low time is 86 to 88 ps. A scratch deck (postdiv and outbuf driven by a 6.4 GHz sine of 0.5 V on 0.95 V through rppd, schematic, slow corner) shows why. The /1 request r1 takes about 180 ps to rise through its four-high PMOS stack, the /1 master (9 um rppd loads, 1 um tank-clocked tails) flips only late in the open phase after it, and the resistor-loaded /1 slave then raises en1 passively over about 75 ps, so the /1 switch is still turning on when the tank rises. The slave's low level is 0.26 to 0.29 V there, well under the switch's threshold, because the oscillator's tank now sits at 0.95 V common mode with about 0.53 V per side. A faster /1 retiming was run once on the outclk bench at the slow corner (schematic, 1062 s of CPU). The master had half its load resistance and twice its tail width (1 um more gate on each tank side), the slave pairs were 3 um instead of 5 um and the r1 decode was 4 um wide. The changes into /1 rose to 0.795 to 0.822, but the change from /2 to /4 fell to 0.59 and, in two of three rounds, left the output at 1/3.53 of the oscillator. The cause of that failure is not found, so the change is not adopted and was not run at tt or fast. The /1 switch must be fully on within 60 ps of the tank's falling edge at the slow corner without disturbing the other paths' sequence. Still open at the slow corner.
+In the signoff run of commit 8da1fb5, with the new divide-by-two, the cascoded servo and the wider filter merged beside it, two faults showed that no single bench had run. The operating point of every oscillator deck at the slow corner, -40 C and 1.14 V failed (gmin and source stepping, then NaN in the bias), so the vco bench's drift run and the startup bench's slow cold run stopped. The same deck with the present post-divider converges. The extra 6 fF a side also lowered the top band at the slow corner from 6.473 to 6.444 GHz, under the 6.45 GHz of band_high. The retimed post-divider therefore stays out of the netlist. It needs an operating point that converges cold at 1.14 V and an input that costs no more gate than the present one (or a coil about 1 % smaller, near 1.485 nH).
+
+At tt and slow the changes into /1 are the weakest, and at the slow corner the first /1 high time after the park is released is 58 ps while the following low time is 86 to 88 ps. A scratch deck (postdiv and outbuf driven by a 6.4 GHz sine of 0.5 V on 0.95 V through rppd, schematic, slow corner) shows why. The /1 request r1 takes about 180 ps to rise through its four-high PMOS stack, the /1 master (9 um rppd loads, 1 um tank-clocked tails) flips only late in the open phase after it, and the resistor-loaded /1 slave then raises en1 passively over about 75 ps, so the /1 switch is still turning on when the tank rises. A faster /1 retiming was run once on the outclk bench at the slow corner (schematic, 1062 s of CPU). The master had half its load resistance and twice its tail width (1 um more gate on each tank side), the slave pairs were 3 um instead of 5 um and the r1 decode was 4 um wide. The changes into /1 rose to 0.795 to 0.822, but the change from /2 to /4 fell to 0.59 and, in two of three rounds, left the output at 1/3.53 of the oscillator. The cause of that failure is not found. The /1 switch must be fully on within 60 ps of the tank's falling edge at the slow corner without disturbing the other paths' sequence.
 
 Earlier versions were run on a scratch deck with the previous oscillator (a 6.4 GHz sine of 0.35 V through rppd, schematic):
 
 1. Slave latches with a PMOS top source drove the switches directly. Their low level of 0.44 to 0.56 V left disabled switches and the park stack conducting, so the /1 output ran at a 46/54 duty cycle and the first pulse after a change was 0.67 to 0.80 at the typical corner.
-2. Resistor-loaded slaves, with /2 and /4 through CMOS drivers and the /1 slave driving its switch directly, gave 0.83 at tt, 0.60 at slow and 0.90 at fast. With that tank the /1 slave's low level was 0.6 V at the slow corner, so the /1 switch conducted while parked. This is the version in the netlist, and on the outclk bench with the previous oscillator it read 0.785 at tt and 0.578 at slow.
+2. Resistor-loaded slaves, with /2 and /4 through CMOS drivers and the /1 slave driving its switch directly, gave 0.83 at tt, 0.60 at slow and 0.90 at fast. With that tank the /1 slave's low level was 0.6 V at the slow corner, so the /1 switch conducted while parked. On the outclk bench with the previous oscillator it read 0.785 at tt and 0.578 at slow.
 3. Driving the /1 switch and park device through high-trip CMOS inverters from the /1 slave gave 0.80 to 0.93 at slow and 0.72 to 0.76 at fast, but 0.09 to 0.56 at tt. There the /1 master resolved at the end of its open phase, so the slave flipped half a tank period late, inside the high phase.
 4. A second tank-clocked flop ahead of the /1 retiming, with the inverters of attempt 3, still gave 0.42 to 0.47 at tt. The master, loaded by a 6 um slave input pair, was too slow at 6.4 GHz.
 
-**Top band under band_high after the retimed post-divider.** The retimed post-divider puts 11.5 um of gate on each tank side against 7.5 um before, about 6 fF more, and in the signoff run of commit 8da1fb5 the top band at the slow corner read 6.444 GHz against the 6.45 GHz of band_high (6.473 GHz before the merge). The divide-by-two's new inputs moved the bands by only 0.05 %. The tank holds about 0.8 pF a side at the top band, so the fix is a coil about 1 % smaller (near 1.485 nH) or a post-divider input that costs no more gate than before. Neither has been run, so the row is listed in signoff/pending.
-
-**The /4 output decays at the fast corner.** After a change to /4 the low level fell from -223 mV to about -50 mV and the high level to +123 mV within about 10 ns. The outclk bench now reads a least /4 swing of 0.36 V at the fast corner (schematic), so the decay is not seen with the retimed post-divider.
+**The /4 output decays at the fast corner.** After a change to /4 the low level falls from -223 mV to about -50 mV and the high level to +123 mV within about 10 ns with the post-divider in the netlist. The cause is not found; the second stage's latches at -40 C are the first suspect. With the retimed post-divider the outclk bench read a least /4 swing of 0.36 V at the fast corner, so that design does not show it.
 
 ## Oscillator
 
