@@ -30,11 +30,72 @@ Holding cp_en low holds both detector flops in reset, so both pump currents flow
 | amp_ok | output | high when the tank swing is above the peak detector's target |
 | vdd, vss | supply | 1.2 V +-5 % |
 
-RESULTS_PLACEHOLDER
+## Performance
+
+Every figure below was printed by the benches in the signoff run of commit 9f43b45 (`signoff run signoff/pll.toml`, 2026-12-22). Schematic means ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. No block is drawn yet, so no figure comes from an extracted layout. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), each run at its own temperature unless a temperature is given.
+
+| Parameter | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| lowest band at 0.3 V (GHz) | 5.812 | 5.703 | 5.896 | at most 6.2 | schematic, vco bench |
+| highest band at 0.9 V (GHz) | 6.532 | 6.470 | 6.553 | at least 6.45 | schematic, vco bench |
+| least overlap of adjacent bands (% of a step) | 215 | 156 | 265 | at least 30 | schematic, vco bench |
+| least fine range of a band (%) | 1.90 | 1.79 | 1.96 | | schematic, vco bench |
+| oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 260 | 237 | 270 | | schematic, vco bench |
+| gain departure over the window (%) | 21.5 | 26.1 | 18.3 | | schematic, vco bench |
+| fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.30 | 0.10 | 0.81 | | schematic, vco bench |
+| tuning headroom (% of the carrier) | -0.69 | -0.82 | -1.63 | at least 0.3 | schematic, vco bench (missed) |
+| start-up gm margin at -40 / 105 C | 1.70 / 1.70 | 1.48 / 1.50 | 1.95 / 1.91 | at least 2 | schematic, startup bench (missed) |
+| swing hold at -40 / 105 C | 1.99 / 3.52 | 1.98 / 2.63 | 1.86 / 4.89 | at least 1.5 | schematic, startup bench |
+| least closed-loop bandwidth (MHz) | 2.52 | 2.18 | 2.65 | at least 2 | model |
+| greatest closed-loop bandwidth (MHz) | 4.14 | 3.70 | 4.40 | at most 5 | model |
+| least phase margin (deg) | 55.8 | 55.1 | 57.0 | at least 50 | model |
+| lock time from reset release (us) | 8.26 | 8.73 | 7.84 | at most 10 | model |
+| rms jitter, 10 kHz to 100 MHz (ps) | | 0.53 | | at most 1.5 (1.1 stretch) | model |
+| static phase error, worst of 0.3, 0.6 and 0.9 V (ps) | -1.29 | +6.35 | -5.06 | -25 to 25 | schematic, pfdcp bench |
+| reference spur, worst of 0.3, 0.6 and 0.9 V (dBc) | -89.0 | -89.8 | -88.1 | at most -42 | schematic, pfdcp bench |
+| up and down pump currents over the window (uA) | 117 to 130, 107 to 119 | 101 to 109, 95 to 104 | 140 to 158, 123 to 139 | | schematic, model bench |
+| detector reset overlap (ps) | 204 | 284 | 151 | | schematic, model bench |
+| shortest output pulse across mode changes (share of the half period) | 0.440 | 0.363 | 0.449 | at least 0.75 | schematic, outclk bench (missed) |
+| class-C amplitude against the transient (%) | 20.3 | 16.4 | 23.0 | at most 15 (stretch) | model against schematic |
+
+The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -13.1 to +17.7 ps at 0.3 V, -10.8 to +13.3 ps at 0.6 V and -12.6 to +14.2 ps at 0.9 V, against +-25 ps (schematic, pfdcp bench).
+
+The jitter at the slow corner comes from the oscillator (0.45 ps), the pump (0.21 ps), the detector (0.12 ps), the dividers (0.12 ps), R1 (0.10 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model, with the oscillator's sensitivity from an injection transient and the device noise from .noise). `plots/phase_noise_slow.png` gives the output phase noise by source.
+
+### Tank loss
+
+The startup bench drives the tank with a small AC current at the start-up bias and reads the real power that each group of elements draws through its own zero-volt probe, as a parallel conductance across the tank. The table gives the differential parallel loss at the slow corner and -40 C, at band 15 (5.69 GHz) and at 6.4 GHz, with 0.3 V on the varactor and tail code 31.
+
+| Element | Band 15 (mS) | 6.4 GHz (mS) |
+|---|---|---|
+| coil | 1.885 | 1.495 |
+| cores | 0.438 | 0.448 |
+| varactor | 0.346 | 0.424 |
+| bank | 0.116 | 0.146 |
+| divider inputs | 0.039 | 0.045 |
+| peak detector | 0.0003 | 0.0004 |
+| total | 2.824 | |
+
+The cores give a gm of 41.9 mS against a critical gm of 28.3 mS there, a margin of 1.48, and their negative conductance is 1.27 times the tank's loss. From a tenth of the usual kick the differential swing grows to 0.20 V at 2 ns and 0.43 V at 5 ns, and holds 0.43 V at 12 ns.
+
+### Divider sensitivity
+
+div2_cml must divide the tank swing that the tail code calibrated at the other temperature end leaves in band 15. The least swing is the differential peak at the divider's input (schematic, startup bench).
+
+| Corner and temperature | Least swing (V) | Tank swing at the other end's code (V) | Code |
+|---|---|---|---|
+| slow, -40 C | 0.114 | 0.225 | 20 |
+| slow, 105 C | 0.278 | 0.733 | 30 |
+| tt, -40 C | 0.143 | 0.283 | 17 |
+| tt, 105 C | 0.223 | 0.782 | 24 |
+| fast, -40 C | 0.178 | 0.331 | 14 |
+| fast, 105 C | 0.178 | 0.869 | 20 |
+
+At the slow corner the divider needs 0.114, 0.221 and 0.539 V at 5.8, 6.8 and 7.5 GHz at -40 C, and 0.278, 0.223 and 0.346 V at 105 C. 7.5 GHz is more than 1.1 times the highest band frequency of any corner (6.553 GHz at fast).
 
 ## Plots
 
-`plots/tuning_tt.png` shows the 16 bands over the control window at the typical corner, and `plots/lock_tt.png` the phase error and vctrl of the closed loop on transistors. Both are generated by `scripts/plots.py` from the files that the vco and loop benches leave in their run folders, as its usage lines give.
+`plots/tuning_tt.png` shows the 16 bands over the control window at the typical corner (schematic), `plots/lock_tt.png` the phase error and vctrl of the closed loop on transistors at the typical corner (schematic), and `plots/phase_noise_slow.png` the output phase noise by source at the slow corner (model). They are generated by `scripts/plots.py` and `scripts/plot_noise.py`, as their usage lines give, from the files that the vco, loop and model benches left in their run folders in the signoff run of commit 9f43b45.
 
 ## Control logic
 

@@ -69,7 +69,7 @@ The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps abo
 
 **Outbuf tail in triode.** The low input common mode from postdiv left the tail near 0.14 V, at 3.8 mA instead of 5 mA. A self-cascode reference runs its unit device at about the tail's voltage, for 4.6 mA at the typical corner.
 
-**Mode-switch runts (postdiv).** The post-divider in the netlist reads a shortest pulse of 0.441 of the faster mode's half period at the typical corner, 0.362 at the slow corner and 0.449 at the fast corner on the outclk bench (schematic, signoff run of commit f5da687), against 0.75. Its mux passes through a state with every branch off, its select flops switch at a phase that moves with corner, and reset swaps branches asynchronously. Still open.
+**Mode-switch runts (postdiv).** The post-divider in the netlist reads a shortest pulse of 0.440 of the faster mode's half period at the typical corner, 0.363 at the slow corner and 0.449 at the fast corner on the outclk bench (schematic, signoff run of commit 9f43b45), against 0.75. Its mux passes through a state with every branch off, its select flops switch at a phase that moves with corner, and reset swaps branches asynchronously. Still open.
 
 **Retimed post-divider (not adopted).** Each path has its own switch, retimed by a CML master-slave flop on that path's clock, a parked pair whose series stack conducts only while every path is off, a blanked /4-clocked sequence, and a reset that takes the same sequence. It puts 11.5 um of gate width on each tank side against the present post-divider's 7.5 um. On the outclk bench with the reworked oscillator it read:
 
@@ -165,7 +165,7 @@ The coil alone takes 1.88 mS at band 15, so the rest of the tank must lose under
 
 **Band searched at one tail code and run at another.** The loop bench searched the band and control voltage at tail code 31 and then ran the loop at the calibrated code (19 at tt), where the smaller swing moves the varactor's mean capacitance. The fitted oscillator sat 0.9 % below 6.4 GHz at the searched voltage, so the settling run did not settle in 0.45 us at any corner (locked_settling 0, 155 ps and 814 ppm at tt), and the whole-deck preset spent its tries moving vtune from 0.52 to 0.80 V and started the lock run 887 ppm off, which left lock_typical at 0 (205 ppm over the last 20 cycles) in that signoff run. The bench now calibrates the tail at mid code first, as the logic does, and searches the band at that code. The preset accepts a free run within 300 ppm, and after its first try it takes the gain from its last two free runs. At the slow corner the settling run then ended 6.2 ps and 0.5 ppm off, and the ten transistor cycles counted 32 every cycle with a correction of the right sign.
 
-**Transistor loop faster than the model.** After a 250 ps phase step the fitted loop with transistor detector, pump and filter at the slow corner overshot to 1.30 of the step at about 40 reference cycles, while the model at the pulsed pump reading of 83 uA reached 1.22 at about 80 cycles, so model_error_pct read 38.8 % against 20 %. The loop behaves as if the pump gave about 1.5 times the current of the pulsed reading, which comes from five leading and five lagging cycles of 300 ps and may not hold for the decaying same-sign pulses after a step. Still open; the same reading sets the model bench's bandwidth rows, so they may be pessimistic at the slow corner.
+**Transistor loop faster than the model.** After a 250 ps phase step the fitted loop with transistor detector, pump and filter at the slow corner overshot to 1.30 of the step at about 40 reference cycles, while the model at the pulsed pump reading of 83 uA reached 1.22 at about 80 cycles, so model_error_pct read 38.8 % against 20 %. The loop behaves as if the pump gave about 1.5 times the current of the pulsed reading, which comes from five leading and five lagging cycles of 300 ps and may not hold for the decaying same-sign pulses after a step. With the cascoded servo, whose pulsed currents are closer to the designed 125 uA, the signoff run of commit 9f43b45 read 31.2 % at tt, 25.8 % at slow and 36.0 % at fast. Still open; the same reading sets the model bench's bandwidth rows, so they may be pessimistic.
 
 ## Control logic
 
