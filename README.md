@@ -63,7 +63,7 @@ The tests: the unit tests, then `signoff run signoff/pll.toml` whole, then the o
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run once on commit 9f43b45, in a clean clone with an empty HOME and held to two cores (`taskset -c 0,1 bash .ci/run`): 571 unit tests passed and `signoff run` ended SIGNOFF OPEN, with every failing item on the pending list and all three planted faults caught. It printed a wall time of 6398 s and a CPU time of 12188 s user and 58 s system (204 CPU minutes), and its report gave the same figures as the six-core signoff run of the results above. That is within CI's 120 minutes on two cores, but over the 180 CPU minutes that the plan allows for a whole signoff run, so the vco, outclk and mismatch runs are to be cut. The commits after 9f43b45 change documents, plots and the wording of pending rows only, and CI was not run on them.
+CI was run once on commit 9f43b45, in a clean clone with an empty HOME and held to two cores (`taskset -c 0,1 bash .ci/run`): 571 unit tests passed and `signoff run` ended SIGNOFF OPEN, with every failing item on the pending list and all three planted faults caught. It printed a wall time of 6398 s and a CPU time of 12188 s user and 58 s system (204 CPU minutes), and its report gave the same figures as the six-core signoff run of the results above. That is within CI's 120 minutes on two cores, but over the 180 CPU minutes budgeted for a whole signoff run, so the vco, outclk and mismatch runs are to be cut. The commits after 9f43b45 change documents, plots and the wording of pending rows only, and CI was not run on them.
 
 ## Layout of the repository
 
