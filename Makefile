@@ -11,10 +11,10 @@ loop: setup
 	mkdir -p build
 	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
 	figure() { sed -n "s/.*$$1=\([0-9.]*\).*/\1/p" build/loop_tt.txt | tail -1; }; \
-	kvco=$$(figure kvco_mhz_per_v); r1=$$(figure filter_r1_kohm); c1=$$(figure filter_c1_pf); \
+	kvco=$$(figure kvco_mhz_per_v); icp=$$(figure icp_ua); r1=$$(figure filter_r1_kohm); c1=$$(figure filter_c1_pf); \
 	c2=$$(figure filter_c2_pf); r3=$$(figure filter_r3_kohm); c3=$$(figure filter_c3_pf); \
-	test -n "$$kvco" -a -n "$$r1" -a -n "$$c1" -a -n "$$c2" -a -n "$$r3" -a -n "$$c3" && \
-	$(PYTHON) -m model.design --kvco $${kvco}e6 --icp $$(figure icp_ua)e-6 --r1 $${r1}e3 --c1 $${c1}e-12 \
+	test -n "$$kvco" -a -n "$$icp" -a -n "$$r1" -a -n "$$c1" -a -n "$$c2" -a -n "$$r3" -a -n "$$c3" && \
+	$(PYTHON) -m model.design --kvco $${kvco}e6 --icp $${icp}e-6 --r1 $${r1}e3 --c1 $${c1}e-12 \
 		--c2 $${c2}e-12 --r3 $${r3}e3 --c3 $${c3}e-12
 
 unit:
