@@ -77,7 +77,7 @@ def circuit(vdd):
     ]
 
 
-def deck(points, tail, vdd, temp, stop=SETTLE_S + MEASURE_S, kick_v=None):
+def deck(points, tail, vdd, temp, stop=SETTLE_S + MEASURE_S, kick_v=None, klu=False):
     """One deck that runs every point in turn, writing osc_N.txt for the Nth.
 
     A point is (band, vtune), (band, vtune, temp, supply) or (band, vtune, temp, supply, tail), where None
@@ -88,6 +88,8 @@ def deck(points, tail, vdd, temp, stop=SETTLE_S + MEASURE_S, kick_v=None):
     if kick_v is not None:
         lines = [line for line in lines if not line.startswith(".ic")]
         lines.append(f".ic v(tankp)={{0.8*vdd+{kick_v}}} v(tankn)={{0.8*vdd-{kick_v}}}")
+    if klu:
+        lines.append(".options klu")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     condition = (temp, vdd)
     for index, point in enumerate(points):
@@ -121,7 +123,7 @@ def swing_and_frequency(t, difference, start, stop):
     return swing, measure.mean_frequency(t, difference, 0.0, start, stop)
 
 
-def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=None):
+def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=None, klu=False):
     """The probe table of each point, from one ngspice run."""
     corner = spicerun.corner()
     points = list(points)
@@ -130,7 +132,7 @@ def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=Non
     where = spicerun.folder()
     for index in range(len(points)):
         (where / f"osc_{index}.txt").unlink(missing_ok=True)
-    spicerun.run(tag, deck(points, tail, corner["vdd"], corner["temp"], stop, kick_v), title=f"oscillator {tag}")
+    spicerun.run(tag, deck(points, tail, corner["vdd"], corner["temp"], stop, kick_v, klu), title=f"oscillator {tag}")
     return [spicerun.read_table(where / f"osc_{index}.txt", PROBES) for index in range(len(points))]
 
 
@@ -179,7 +181,7 @@ def least_code(is_high, codes=TAIL_CODES):
     return low if tried[low] else None
 
 
-def calibrated_tail(band, vtune, temp=None, supply=None, tag="amplitude"):
+def calibrated_tail(band, vtune, temp=None, supply=None, tag="amplitude", klu=False):
     """Tail code that the amplitude calibration picks at the corner: the least code with amp_ok high, plus the margin.
 
     Each trial starts from the usual small kick and reads amp_ok from the real peak detector after
@@ -190,7 +192,8 @@ def calibrated_tail(band, vtune, temp=None, supply=None, tag="amplitude"):
     level = 0.5 * (corner["vdd"] if supply is None else supply)
 
     def is_high(code):
-        table = run_tables([(band, vtune, temp, supply, code)], tag=f"{tag}_{code}", stop=AMPLITUDE_SETTLE_S)[0]
+        table = run_tables([(band, vtune, temp, supply, code)], tag=f"{tag}_{code}", stop=AMPLITUDE_SETTLE_S,
+                           klu=klu)[0]
         return settled_high(table["time"], table["v(amp_ok)"], level, AMPLITUDE_READ_S)
 
     code = least_code(is_high)

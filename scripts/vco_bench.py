@@ -20,6 +20,10 @@ DRIFT_SUPPLIES = (1.14, 1.26)
 # a band counts while its swing grows or holds after the kick
 HOLD_SHARE = 0.97
 
+# The post-divider starts dividing near 2 ns and pulls the tank about 0.1 % lower, so every run measures
+# after it.
+STOP_S = 3.0e-9
+
 # band search and lock, as the control logic runs them
 REFERENCES_HZ = (195e6, 200e6)
 FEEDBACK_DIVIDE = 32
@@ -38,10 +42,10 @@ def holds(t, difference):
     return late, late >= oscillator.MIN_SWING_V and late >= HOLD_SHARE * early
 
 
-def run_held(points, tag):
-    """[(frequency or None, swing)] for each point, None where the swing rings down."""
+def run_held(points, tag, tail):
+    """[(frequency or None, swing, vhold)] for each point at one tail code, None where the swing rings down."""
     results = []
-    for table in oscillator.run_tables(points, tag=tag):
+    for table in oscillator.run_tables(points, tail, tag=tag, stop=STOP_S, klu=True):
         t = table["time"]
         difference = table["v(tankp)"] - table["v(tankn)"]
         swing, held = holds(t, difference)
@@ -201,8 +205,11 @@ def end_headroom(tables, vhold, targets):
 
 
 def main():
+    tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V, klu=True)
+    spicerun.figure("tail_code", tail)
+
     points = [(band, v) for v in WINDOW_POINTS_V for band in range(oscillator.BANDS)]
-    results = run_held(points, tag="window")
+    results = run_held(points, "window", tail)
     table = {}
     missing = set()
     for (band, v), (frequency, _, _) in zip(points, results):
@@ -223,7 +230,7 @@ def main():
 
     # gain of the band that holds 6.4 GHz
     band = band_holding(table, TARGET_HZ)
-    gain_runs = run_held([(band, v) for v in GAIN_POINTS_V], tag="gain")
+    gain_runs = run_held([(band, v) for v in GAIN_POINTS_V], "gain", tail)
     if any(frequency is None for frequency, _, _ in gain_runs):
         raise ValueError(f"band {band} rings down inside the window")
     profile = {v: table[band][v] for v in WINDOW_POINTS_V}
@@ -234,9 +241,11 @@ def main():
     spicerun.figure("kvco_spread_pct", spread)
 
     # fixed-code drift over the temperature and supply ends
+    # The code calibrated at the corner stands in for the one calibrated at each search end, because one
+    # calibration costs as much CPU as twelve band points and four would double the bench's time.
     conditions = [(temp, supply) for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES]
     drift_points = [(band, v, *condition) for condition in conditions for v in WINDOW_POINTS_V]
-    drift_runs = run_held(drift_points, tag="drift")
+    drift_runs = run_held(drift_points, "drift", tail)
     ratios = {}
     vhold = {}
     for (_, v, *condition), (frequency, _, level) in zip(drift_points, drift_runs):

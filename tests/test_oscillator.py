@@ -324,3 +324,17 @@ def test_end_headroom_takes_the_worst_direction(hot_shift):
 def test_end_headroom_needs_two_ends():
     with pytest.raises(ValueError):
         vco_bench.end_headroom({"cold": band_table()}, {"cold": 0.62}, [6.4e9])
+
+
+# decks
+
+def test_deck_sets_the_tail_code_and_solver():
+    text = oscillator.deck([(3, 0.45)], 20, 1.2, 27, klu=True)
+    assert text.index(".options klu") < text.index(".control")
+    tails = {line.split()[1]: line.split()[2] for line in text.splitlines() if line.startswith("alter vtail")}
+    assert tails == {"vtail0": "dc=0", "vtail1": "dc=0", "vtail2": "dc=1.2", "vtail3": "dc=0", "vtail4": "dc=1.2"}
+    assert "alter vtuneset dc=0.4500" in text
+
+
+def test_deck_leaves_klu_off_unless_asked():
+    assert ".options klu" not in oscillator.deck([(3, 0.45)], 20, 1.2, 27)
