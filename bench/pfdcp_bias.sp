@@ -41,7 +41,7 @@ meas tran icp find i(vs6) at=4u
 meas tran vhold_v find v(vhold) at=4u
 meas tran isup avg i(vdd) from=3.5u to=4u
 meas tran ivco_early find i(vs1) at=500n
-meas tran tsettle when v(nh)=0.6
+meas tran tsettle when v(nh)=0.5
 let ib_vco_ua = ivco*1e6
 let ib_div_ua = idiv*1e6
 let ib_post_ua = ipost*1e6
@@ -50,7 +50,7 @@ let ib_peak_ua = ipeak*1e6
 let ib_cp_ua = icp*1e6
 let idd_ua = -isup*1e6
 let start_ratio = ivco_early/ivco
-let hold_0v6_us = (tsettle-100n)*1e6
-print ib_vco_ua ib_div_ua ib_post_ua ib_out_ua ib_peak_ua ib_cp_ua idd_ua vhold_v start_ratio hold_0v6_us
+let hold_0v5_us = (tsettle-100n)*1e6
+print ib_vco_ua ib_div_ua ib_post_ua ib_out_ua ib_peak_ua ib_cp_ua idd_ua vhold_v start_ratio hold_0v5_us
 .endc
 .end
