@@ -241,8 +241,8 @@ def main():
     spicerun.figure("kvco_spread_pct", spread)
 
     # fixed-code drift over the temperature and supply ends
-    # The code calibrated at the corner stands in for the one calibrated at each search end, because one
-    # calibration costs as much CPU as twelve band points and four would double the bench's time.
+    # The code calibrated at the corner stands in for the one calibrated at each search end, because four
+    # more calibrations, with these runs repeated at each code, would add about half again to the CPU time.
     conditions = [(temp, supply) for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES]
     drift_points = [(band, v, *condition) for condition in conditions for v in WINDOW_POINTS_V]
     drift_runs = run_held(drift_points, "drift", tail)

@@ -338,3 +338,10 @@ def test_deck_sets_the_tail_code_and_solver():
 
 def test_deck_leaves_klu_off_unless_asked():
     assert ".options klu" not in oscillator.deck([(3, 0.45)], 20, 1.2, 27)
+
+
+def test_the_vco_runs_leave_room_to_settle_and_compare():
+    t, v = tank(cycles=int(vco_bench.STOP_S * F0))
+    assert vco_bench.STOP_S - oscillator.MEASURE_S >= 2.2e-9
+    swing, held = vco_bench.holds(t, v)
+    assert held and swing == pytest.approx(0.4, rel=1e-2)

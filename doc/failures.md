@@ -126,12 +126,27 @@ At slow the bench also sweeps frequency. At 6.8 GHz the divider needs 0.221 V at
 
 **Swing hold at the cold end.** The amplitude search at 105 C ends at tail code 14 at fast and 20 at slow, which gives band 15 only 0.33 V and 0.22 V of swing at -40 C. The tail reference rises with temperature, so a code found hot gives less current cold, and the margin code of 2 does not cover it. Against the first divider's 0.35 V this read a hold_ratio of 0.95 at fast. With the reworked divider the swing_hold row reads 1.98 and 2.63 at slow, 1.99 and 3.52 at tt and 1.86 and 4.89 at fast (-40 and 105 C, startup bench, schematic), so it is met. A flat tail reference or a larger margin code would still widen the cold margin.
 
-**Tuning headroom.** The vco bench reads headroom_pct of -1.16 % at tt, -0.76 % at slow and -1.64 % at fast, against at least 0.3 %. The fixed-code drift over -40 to 105 C and 1.14 to 1.26 V is 0.30 % at tt, 0.09 % at slow and 0.82 % at fast, so the miss comes mostly from the fine range (1.89, 1.78 and 1.95 %, where the plan needs about 3.2 % at slow). At tail code 31 the tank swings 0.76 to 1.4 V differential, and a swing that large averages the varactor's C-V curve flat. Attempts, on the vco bench:
+**Tuning headroom.** The row is still missed. The first attempts ran every band at tail code 31, where the tank swings 0.76 to 1.4 V differential and a swing that large averages the varactor's C-V curve flat. There the vco bench read headroom_pct of -0.69 % at tt, -0.82 % at slow and -1.63 % at fast (signoff run of commit 9f43b45), with a fine range of 1.79 to 1.96 % and a fixed-code drift of 0.10 to 0.81 %, against a fine range of about 3.2 % in the frequency plan. Attempts, on the vco bench (schematic):
 
 1. The varactor at l = 0.13u and the first-cut width (to lower its loss for start-up): fine range 1.50 % and 184 MHz/V at slow, against 2.95 % before.
 2. The varactor widened 1.38 times at l = 0.13u: 1.78 % and 237 MHz/V at slow, 1.89 % and 258 MHz/V at tt. More width lowers the start-up margin and the top band, which is 6.473 GHz at slow against the 6.45 GHz of band_high.
+3. The bench now runs what the product runs. It first calibrates the tail at band 8 and 0.6 V as the control logic does (the least code with amp_ok high, plus the margin code), and then runs the band table, the gain and the drift at that code, which is 20 at every corner. The code calibrated at the corner stands in for the code calibrated at each search end, because four more calibrations, with the drift rerun at each code, would add about half again to the bench's CPU time. With vhold still at 0.55 vdd it read:
 
-The supply-independent segment bias, the flat tail reference and a vhold that follows the drift have not been tried. Still open.
+   | Corner | Fine range | Gain, spread | Drift | headroom_pct |
+   |---|---|---|---|---|
+   | tt | 2.10 % | 330 MHz/V, 23.9 % | 0.29 % | -0.74 % |
+   | slow | 1.91 % | 304 MHz/V, 38.9 % | 0.36 % | -0.73 % |
+   | fast | 2.20 % | 325 MHz/V, 26.6 % | 0.14 % | -0.61 % |
+
+   The smaller swing widens the fine range by 0.13 to 0.25 % and cuts the drift at fast from 0.81 to 0.14 %, but the headroom hardly moves, because every miss is on the upper side. A band kept at a count up to 1/W short needs about 1.6 % of range above vhold, and vhold at 0.66 V sat about 60 % of the way up a band whose gain falls toward the top of the window. At tt the worst case was band 2 for 6.40 GHz, searched at 105 C and 1.26 V and run at -40 C and 1.14 V, with 2.68 % to spare below and -0.74 % above.
+
+   Replayed on those tables, a vhold in proportion to vdd gave at best -0.30 % at the worst corner (at 0.46 vdd, and at 0.47 vdd slow falls from +0.10 to -0.59 %), and a vhold that also falls 0.25 to 0.35 mV/K gave -0.14 to -0.03 %. vhold therefore now comes from its own 0.52 vdd tap of 7.5 kohm, from which a copy of the beta multiplier's core current sinks 6.4 to 16.5 uA, so it falls 0.29 to 0.33 mV/K with the tank's residual drift and sits at 0.49 to 0.60 V over the temperature and supply ends. The bias block draws about 50 uA more. The vref chain is unchanged, so the pump current is too. On the same bench (`signoff sim` of commit 9a4ee55, one corner a run) this reads headroom_pct of -0.03 % at tt, +0.10 % at slow and -0.14 % at fast, with the fine range, gain and drift within 0.01 % of the table above. The bench runs its oscillator decks with KLU, which moved the frequencies by at most 0.004 %, and took 477 to 592 s of CPU a corner. The worst cases are still on the upper side, at 6.40 GHz and 1.14 V: band 1 run at -40 C at tt, band 0 (the top band) run at -40 C at slow, and band 2 run at 105 C at fast.
+
+The supply-independent segment bias and the flat tail reference have not been tried, and the bench has not been run with a code calibrated at each search end. The fine range at the calibrated code, 1.9 to 2.2 %, is still well short of the 3.2 % that the plan budgets at slow. Still open.
+
+**Top band under band_high at the calibrated code.** At tail code 20, measured after the loads settle, the top of band 0 sits 0.4 to 0.6 % lower than at code 31, so the vco bench reads band_high of 6.443 GHz at slow against at least 6.45 GHz (6.495 GHz at tt and 6.513 GHz at fast, schematic). At code 31 it read 6.470 GHz at slow. Still open. A coil about 1 % smaller (near 1.485 nH) would lift every band by about 0.5 %.
+
+**vco bench measured before the tank settled.** The bench measured each band 1.4 to 2.2 ns after the kick, but the tank frequency falls about 0.1 % between 1.8 and 2.6 ns while the loads settle (bands 0 and 15 at codes 20 and 31, tt), and then moves by less than 0.03 % to 6 ns. The bench now measures 2.2 to 3.0 ns after the kick. The other benches that use the shared oscillator runs (model, pfdcp, loop fit, outclk and the noise setting) still measure at 1.4 to 2.2 ns.
 
 **Core current follows temperature.** ib_vco from the beta multiplier rises with temperature, so the cores run 1.97 mA each at -40 C and 3.51 mA at 105 C at the fast corner, 7 mA in all against a budget of 4 mA, and cold is the worst start-up case. Still open.
 
