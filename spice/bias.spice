@@ -21,13 +21,13 @@ xmo5 ib_peak pgate vdd vdd sg13_lv_pmos w=24u l=2u ng=4 $ two units, 20 uA
 
 * divider for vref
 xrd1 vdd ntap vss rppd w=1u l=70u b=0 $ 30 uA chain
-xrd2 ntap vref vss rppd w=1u l=45u b=0
+xrd2 ntap vref vss rppd w=1u l=45u b=0 $ kept apart from xrd1, so the end resistance and vref stay as they were
 xrd3 vref vss vss rppd w=1u l=38u b=0
 
 * hold level
 xrh1 vdd vhold vss rppd w=1u l=55u b=0 $ with xrh2 a 0.52 vdd tap of 7.5 kohm
 xrh2 vhold vss vss rppd w=1u l=60u b=0 $ with xrh1 a 0.52 vdd tap of 7.5 kohm
-xmh vhold ngate vss vss sg13_lv_nmos w=2u l=2u $ copy of xmn1, its rising current pulls vhold down about 0.3 mV/K with the tank
+xmh vhold ngate vss vss sg13_lv_nmos w=2u l=2u $ copy of xmn1, its current rises with temperature and pulls vhold down 0.3 mV/K to follow the tank
 
 * pump current from vref across rppd
 xmv1 vgate vgate vref vss sg13_lv_nmos w=1u l=2u $ one fifth of xmv2 so its source current barely loads vref
