@@ -102,7 +102,7 @@ The first transistor loop was reviewed after it locked at three corners, by read
      - Covered by
    * - At slow, -40 C, band 15, 0.3 V and tail code 31 the gm margin is 0.83 and a kick decays in 2.6 ns. The tank loses 2.90 mS (coil 1.84), an effective Q of 6.4, and the Colpitts ceiling is only 1.22 times that loss.
      - high
-     - Non-coil loss at most 0.5 mS, about 3.8 mA per core at the start-up code with gm under 0.8 of its optimum, coil kept at 1.5 nH.
+     - Non-coil loss at most 0.5 mS, about 3.8 mA per core at the start-up code with gm under 0.8 of its optimum, coil kept at 1.5 nH. The coil is now 1.48 nH, so that the top band clears band_high at the calibrated tail code.
      - startup bench row ``startup`` at band 15 at -40 and 105 C of every corner, with the figures ``conductance_ratio``, the loss by element at band 15 and at 6.4 GHz (``loss_*_ms``) and the start-up transient at slow and -40 C (``swing_*_v``). The row is still missed and is listed in ``signoff/pending``.
    * - A fixed code drifts 1.47 to 1.62 % over -40 to 105 C and 1.14 to 1.26 V, so a band searched cold and run hot leaves the window.
      - high

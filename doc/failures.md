@@ -144,7 +144,15 @@ At slow the bench also sweeps frequency. At 6.8 GHz the divider needs 0.221 V at
 
 The supply-independent segment bias and the flat tail reference have not been tried, and the bench has not been run with a code calibrated at each search end. The fine range at the calibrated code, 1.9 to 2.2 %, is still well short of the 3.2 % that the plan budgets at slow. Still open.
 
-**Top band under band_high at the calibrated code.** At tail code 20, measured after the loads settle, the top of band 0 sits 0.4 to 0.6 % lower than at code 31, so the vco bench reads band_high of 6.443 GHz at slow against at least 6.45 GHz (6.495 GHz at tt and 6.513 GHz at fast, schematic). At code 31 it read 6.470 GHz at slow. Still open. A coil about 1 % smaller (near 1.485 nH) would lift every band by about 0.5 %.
+**Top band under band_high at the calibrated code.** At tail code 20, measured after the loads settle, the top of band 0 sits 0.4 to 0.6 % lower than at code 31, so the vco bench read band_high of 6.443 GHz at slow against at least 6.45 GHz (6.495 GHz at tt and 6.513 GHz at fast, schematic). At code 31 it had read 6.470 GHz at slow. The coil is now 1.48 nH differential instead of 1.5 nH, at the same Q of 11, which lifts every band by about 0.67 %. The vco bench (schematic, `signoff sim` of the coil change, one corner a run) then reads:
+
+| Corner | band_low | band_high | band_overlap | headroom_pct | CPU |
+|---|---|---|---|---|---|
+| tt | 5.799 GHz | 6.536 GHz | 261 % | -0.09 % | 521 s |
+| slow | 5.696 GHz | 6.485 GHz | 201 % | -0.28 % | 486 s |
+| fast | 5.879 GHz | 6.555 GHz | 326 % | -0.06 % | 557 s |
+
+The band grid moves against the two targets, so the headroom changes with it (at slow from +0.10 to -0.28 %) while the fine range, gain and drift stay within 0.02 % of attempt 3. The startup bench at slow reads a gm margin of 1.484 at -40 C and 1.496 at 105 C, as before the change.
 
 **vco bench measured before the tank settled.** The bench measured each band 1.4 to 2.2 ns after the kick, but the tank frequency falls about 0.1 % between 1.8 and 2.6 ns while the loads settle (bands 0 and 15 at codes 20 and 31, tt), and then moves by less than 0.03 % to 6 ns. The bench now measures 2.2 to 3.0 ns after the kick. The other benches that use the shared oscillator runs (model, pfdcp, loop fit, outclk and the noise setting) still measure at 1.4 to 2.2 ns.
 
