@@ -56,7 +56,7 @@ MODEL_PADE_ORDER = 2
 
 PROBES = ["v(ref_in)", "v(xpll.fb)", "v(xpll.tankp)", "v(xpll.tankn)", "v(xpll.vctrl)", "v(xpll.vtune)",
           "v(xpll.xlpf.nzero)", "i(vsupply)"]
-FITTED_PROBES = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(vtune)"]
+FITTED_PROBES = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(vtune)", "v(xlpf.nzero)", "v(xcp.pgate)"]
 DIVIDER_NODES = ["clk_div2", "xtspc.q1", "xtspc.q2", "xtspc.q3", "fb"]
 DIVIDER_PROBES = ["v(tankp)", "v(tankn)", *[f"v({node})" for node in DIVIDER_NODES]]
 
@@ -481,6 +481,31 @@ def lock_figures(reference, feedback, frequency_hz, start, stop):
     return locked, float(np.mean(errors)), float(worst), frequency_error
 
 
+def step_pump_current(reference, feedback, time, charge, step_time):
+    """Pump current that the loop shows after the phase step (A): the slope of the filter's charge in each
+    reference cycle against that cycle's phase error.
+
+    Each cycle's charge is taken between quiet points a quarter period before consecutive reference edges.
+    """
+    after = reference[reference >= step_time - 1e-12]
+    window = feedback[(feedback > after[0] - 0.5 / REFERENCE_HZ) & (feedback < after[-1] + 0.5 / REFERENCE_HZ)]
+    errors = measure.phase_errors(after, window)
+    time = np.asarray(time, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    quiet = after - 0.25 / REFERENCE_HZ
+    if time.shape != charge.shape or quiet[0] < time[0] or quiet[-1] > time[-1]:
+        raise ValueError("the filter charge does not cover the cycles after the step")
+    if not np.all(np.isfinite(charge)):
+        raise ValueError("the filter charge holds values that are not finite")
+    if np.ptp(errors[:-1]) <= 0:
+        raise ValueError("the phase error does not change after the step")
+    per_cycle = np.diff(np.interp(quiet, time, charge))
+    slope, _ = np.polyfit(errors[:-1], per_cycle, 1)
+    if not slope > 0:
+        raise ValueError("the filter charge falls as the feedback edge moves later, so up and down are swapped")
+    return float(slope)
+
+
 def step_error(reference, feedback, step_time, loop):
     """Largest difference between the simulated and the model's response to the phase step, as a share of it.
 
@@ -528,10 +553,9 @@ def whole_deck_lock(band, tail, vtune, kvco, vdd, target):
 
 # ten transistor cycles at the other corners
 
-def filter_charge(table, index, values):
+def filter_charge(nzero, vctrl, vtune, values):
     r1, c1, c2, r3, c3 = values
-    return (c1 * table["v(xpll.xlpf.nzero)"][index] + c2 * table["v(xpll.vctrl)"][index]
-            + c3 * table["v(xpll.vtune)"][index])
+    return c1 * np.asarray(nzero) + c2 * np.asarray(vctrl) + c3 * np.asarray(vtune)
 
 
 def cycle_counts(tank_edges, feedback):
@@ -576,7 +600,8 @@ def transistor_cycles(band, tail, vtune, kvco, vdd, target, values):
     # charge over whole cycles, between quiet points just before the first and last reference edges
     start = np.searchsorted(time, reference[0] - 0.25 / REFERENCE_HZ)
     end = np.searchsorted(time, reference[-1] - 0.25 / REFERENCE_HZ)
-    net_charge = filter_charge(table, end, values) - filter_charge(table, start, values)
+    charge = filter_charge(table["v(xpll.xlpf.nzero)"], table["v(xpll.vctrl)"], table["v(xpll.vtune)"], values)
+    net_charge = charge[end] - charge[start]
     right_count = bool(counts.size == CHECKED_CYCLES - 1 and np.all(counts == DIVIDE) and window.size == reference.size)
     right_sign = paired and correction_sign_right(float(np.mean(errors)), net_charge, kvco)
 
@@ -609,6 +634,8 @@ def main():
     spicerun.figure("divider_delay_ps", delay * 1e12)
     icp = pump_current(vtune, vdd)
     spicerun.figure("icp_ua", icp * 1e6)
+    _, detector_delay = model_bench.detector(vdd)
+    spicerun.figure("detector_delay_ps", detector_delay * 1e12)
     values = filter_values(vtune)
     for name, value, scale in zip(["r1_kohm", "c1_pf", "c2_pf", "r3_kohm", "c3_pf"], values,
                                   [1e-3, 1e12, 1e12, 1e-3, 1e12]):
@@ -638,9 +665,15 @@ def main():
 
     kvco = k1 + 2 * k2 * (settled_vtune - vtune)
     r1, c1, c2, r3, c3 = values
-    loop = Loop(icp=icp, kvco=kvco, n=DIVIDE, f_ref=REFERENCE_HZ, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3)
+    loop = Loop(icp=icp, kvco=kvco, n=DIVIDE, f_ref=REFERENCE_HZ, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3,
+                delay=model_bench.loop_delay(REFERENCE_HZ, detector_delay))
     error, _, _ = step_error(reference, feedback, step_time, loop)
     spicerun.figure("model_error_pct", error * 100)
+
+    # the pump as the step drives it, beside its pulsed reading
+    charge = filter_charge(table["v(xlpf.nzero)"], table["v(vctrl)"], table["v(vtune)"], values)
+    spicerun.figure("icp_step_ua", step_pump_current(reference, feedback, time, charge, step_time) * 1e6)
+    spicerun.figure("pump_gate_swing_mv", np.ptp(table["v(xcp.pgate)"][time >= step_time]) * 1e3)
     cpu_fitted = cpu_seconds() - cpu_start
     spicerun.figure("cpu_fitted_s", cpu_fitted)
 

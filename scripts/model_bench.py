@@ -520,12 +520,21 @@ def pump_at(blocks, vtune):
     return float(up), float(down)
 
 
+def loop_delay(f_ref, detector_delay_s):
+    """Half a reference period of sampling plus the detector's own delay to the pump's switches (s)."""
+    if not (np.isfinite(f_ref) and f_ref > 0):
+        raise ValueError(f"reference frequency {f_ref!r} is not positive")
+    if not (np.isfinite(detector_delay_s) and 0 <= detector_delay_s < 0.5 / f_ref):
+        raise ValueError(f"detector delay {detector_delay_s!r} s is not within half a reference period")
+    return 0.5 / f_ref + detector_delay_s
+
+
 def loop_at(blocks, kvco, vtune, f_ref):
     """The loop at one gain, control voltage and reference, with the mean of the up and down currents."""
     up, down = pump_at(blocks, vtune)
     r1, c1, c2, r3, c3 = blocks.filter
     return Loop(icp=0.5 * (up + down), kvco=kvco, n=DIVIDE, f_ref=f_ref, r1=r1, c1=c1, c2=c2, r3=r3,
-                c3=c3 + varactor(blocks, vtune), delay=0.5 / f_ref + blocks.detector_delay_s)
+                c3=c3 + varactor(blocks, vtune), delay=loop_delay(f_ref, blocks.detector_delay_s))
 
 
 def nominal_loop(blocks):
@@ -579,7 +588,7 @@ def lock_time(blocks, loop, recount):
     """
     counts = read_package(PACKAGE)
     sequencing = sequence_time(counts, SLOW_REFERENCE_HZ / LOGIC_DIVIDE, recount)
-    slow = replace(loop, f_ref=SLOW_REFERENCE_HZ, delay=0.5 / SLOW_REFERENCE_HZ + blocks.detector_delay_s)
+    slow = replace(loop, f_ref=SLOW_REFERENCE_HZ, delay=loop_delay(SLOW_REFERENCE_HZ, blocks.detector_delay_s))
     residual = blocks.band_step + 1 / counts["WINDOW_CYCLES"]
     acquisition = acquisition_time(slow, residual * DIVIDE * SLOW_REFERENCE_HZ, blocks)
     return sequencing, acquisition

@@ -246,10 +246,62 @@ def test_correction_sign_refuses_a_missing_figure():
 
 
 def test_filter_charge_counts_every_capacitor():
-    table = {"v(xpll.xlpf.nzero)": np.array([0.6, 0.61]), "v(xpll.vctrl)": np.array([0.6, 0.62]),
-             "v(xpll.vtune)": np.array([0.6, 0.63])}
-    charge = loop_bench.filter_charge(table, 1, VALUES) - loop_bench.filter_charge(table, 0, VALUES)
-    assert charge == pytest.approx(56.8e-12 * 0.01 + 2.29e-12 * 0.02 + 0.89e-12 * 0.03)
+    charge = loop_bench.filter_charge([0.6, 0.61], [0.6, 0.62], [0.6, 0.63], VALUES)
+    assert charge[1] - charge[0] == pytest.approx(56.8e-12 * 0.01 + 2.29e-12 * 0.02 + 0.89e-12 * 0.03)
+
+
+# pump current after the step
+
+def step_charge(current, errors, cycles=60, step_index=10):
+    """Edges with the given phase errors after a step, and a filter charge that takes current times each
+    cycle's error just after its reference edge."""
+    reference = 20e-9 + np.arange(cycles) * PERIOD
+    reference[step_index:] -= loop_bench.STEP_S
+    error = np.zeros(cycles)
+    error[step_index:] = errors(np.arange(cycles - step_index))
+    time = np.linspace(0, reference[-1] + PERIOD, 20000)
+    charge = np.zeros_like(time)
+    for edge, value in zip(reference, error):
+        charge += current * value * (time > edge + 0.1 * PERIOD)
+    return reference, reference + error, time, charge, reference[step_index]
+
+
+def decaying(cycles):
+    return 250e-12 * np.exp(-cycles / 12.0) * np.cos(cycles / 9.0)
+
+
+def test_step_pump_current_recovers_a_known_current():
+    reference, feedback, time, charge, step_time = step_charge(125e-6, decaying)
+    assert loop_bench.step_pump_current(reference, feedback, time, charge, step_time) == pytest.approx(125e-6,
+                                                                                                       rel=1e-3)
+
+
+def test_step_pump_current_ignores_a_constant_leak():
+    reference, feedback, time, charge, step_time = step_charge(125e-6, decaying)
+    charge = charge + 1e-15 * (time - time[0]) / PERIOD
+    assert loop_bench.step_pump_current(reference, feedback, time, charge, step_time) == pytest.approx(125e-6,
+                                                                                                       rel=1e-3)
+
+
+def test_step_pump_current_of_the_wrong_sign_raises():
+    reference, feedback, time, charge, step_time = step_charge(-125e-6, decaying)
+    with pytest.raises(ValueError):
+        loop_bench.step_pump_current(reference, feedback, time, charge, step_time)
+
+
+def test_step_pump_current_needs_charge_over_the_response():
+    reference, feedback, time, charge, step_time = step_charge(125e-6, decaying)
+    late = time > 100e-9
+    with pytest.raises(ValueError):
+        loop_bench.step_pump_current(reference, feedback, time[late], charge[late], step_time)
+    with pytest.raises(ValueError):
+        loop_bench.step_pump_current(reference, feedback, time, charge[:-1], step_time)
+
+
+def test_step_pump_current_needs_a_changing_error():
+    reference, feedback, time, charge, step_time = step_charge(125e-6, lambda cycles: np.full(cycles.size, 50e-12))
+    with pytest.raises(ValueError):
+        loop_bench.step_pump_current(reference, feedback, time, charge, step_time)
 
 
 # lock judgement

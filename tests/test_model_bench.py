@@ -229,6 +229,17 @@ def test_loop_at_adds_the_varactor_and_the_detector_delay():
     assert loop.icp == pytest.approx(0.5 * (125e-6 + 126e-6))
 
 
+def test_loop_delay_adds_the_detector_to_half_a_period():
+    assert model_bench.loop_delay(200e6, 240e-12) == pytest.approx(2.74e-9)
+    assert model_bench.loop_delay(100e6, 0.0) == pytest.approx(5e-9)
+
+
+@pytest.mark.parametrize("f_ref, delay", [(200e6, -10e-12), (200e6, 3e-9), (0.0, 100e-12), (200e6, np.nan)])
+def test_loop_delay_refuses_a_delay_out_of_range(f_ref, delay):
+    with pytest.raises(ValueError):
+        model_bench.loop_delay(f_ref, delay)
+
+
 def test_loop_figures_pick_the_worst_in_either_order():
     def loop(kvco, c2):
         return Loop(icp=125e-6, kvco=kvco, n=32, f_ref=200e6, r1=6.5e3, c1=51.5e-12, c2=c2, r3=8.7e3, c3=0.8e-12)
