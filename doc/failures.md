@@ -165,7 +165,25 @@ The coil alone takes 1.88 mS at band 15, so the rest of the tank must lose under
 
 **Band searched at one tail code and run at another.** The loop bench searched the band and control voltage at tail code 31 and then ran the loop at the calibrated code (19 at tt), where the smaller swing moves the varactor's mean capacitance. The fitted oscillator sat 0.9 % below 6.4 GHz at the searched voltage, so the settling run did not settle in 0.45 us at any corner (locked_settling 0, 155 ps and 814 ppm at tt), and the whole-deck preset spent its tries moving vtune from 0.52 to 0.80 V and started the lock run 887 ppm off, which left lock_typical at 0 (205 ppm over the last 20 cycles) in that signoff run. The bench now calibrates the tail at mid code first, as the logic does, and searches the band at that code. The preset accepts a free run within 300 ppm, and after its first try it takes the gain from its last two free runs. At the slow corner the settling run then ended 6.2 ps and 0.5 ppm off, and the ten transistor cycles counted 32 every cycle with a correction of the right sign.
 
-**Transistor loop faster than the model.** After a 250 ps phase step the fitted loop with transistor detector, pump and filter at the slow corner overshot to 1.30 of the step at about 40 reference cycles, while the model at the pulsed pump reading of 83 uA reached 1.22 at about 80 cycles, so model_error_pct read 38.8 % against 20 %. The loop behaves as if the pump gave about 1.5 times the current of the pulsed reading, which comes from five leading and five lagging cycles of 300 ps and may not hold for the decaying same-sign pulses after a step. With the cascoded servo, whose pulsed currents are closer to the designed 125 uA, the signoff run of commit 9f43b45 read 31.2 % at tt, 25.8 % at slow and 36.0 % at fast. Still open; the same reading sets the model bench's bandwidth rows, so they may be pessimistic.
+**Transistor loop faster than the model.** After a 250 ps phase step the fitted loop with transistor detector, pump and filter overshoots to 1.41 of the step at the typical and slow corners and 1.31 at the fast corner, and at the first two it rings with a period of 40 to 57 reference cycles, while the model peaks at 1.16 to 1.19 and barely rings. The first reading, at the first servo's pulsed current of 83 uA, was 38.8 % at the slow corner, and with the cascoded servo the signoff run of commit 9f43b45 read 31.2 % at tt, 25.8 % at slow and 36.0 % at fast against 20 %.
+
+Every figure that the model takes agrees with the transistor run, so the model and the comparison are not the cause. In a rerun of that fitted run at the typical corner with the pump's output current and internal nodes saved (schematic), the filter's charge from its node voltages and the fitted values matches the integrated pump current within 0.1 fC over the whole response. The first three cycles after the step deliver 121 to 124 uA per unit of up-minus-down width at the pump's inputs, against the pulsed reading of 124 uA (99 to 105 uA against 106 uA at the slow corner). The model takes the fitted oscillator's own gain at the settled control voltage, the stand-in divider's ratio of 32 and the filter values fitted to the filter's AC response with its varactor load. Adding the detector's delay to the model moves the figure by 0.2 % or less.
+
+The cause is the pump's servo, which works at the loop's own frequencies. The pulsed reading holds vctrl with a source, but in the loop vctrl rises 76 mV in the 11 cycles after the step. The replica node, with its 4 pF and the 12 pF zero network, falls up to 56 mV behind it while it rises and stays up to 89 mV above it while it falls, and the servo moves the source gate over 37 mV to follow. The source current then departs from the sink current, and the difference reaches vctrl for the width of every up pulse, reset overlap included. Eleven cycles after the step the charge of that cycle matches an up current of 166 uA against a down current of 124 uA, and the charge per cycle stays near 30 fC while the phase error falls from 250 to 80 ps. The pump thus adds charge in step with the rate of change of vctrl, so the loop answers faster and loses damping. Trial runs of the same fitted deck (schematic, model with the detector's delay) show it. The as-drawn rows are the loop bench runs of commit d513d4c.
+
+| Pump in the fitted run | Corner | model_error_pct | Pump current after the step | Pulsed reading | Source gate swing |
+|---|---|---|---|---|---|
+| as drawn (xcc 5 pF) | tt | 31.1 % | 159 uA | 124 uA | 37 mV |
+| as drawn | slow | 25.6 % | 127 uA | 106 uA | 35 mV |
+| as drawn | fast | 36.0 % | 193 uA | 146 uA | 34 mV |
+| source gate held at its lock voltage by a source | tt | 10.4 % | 130 uA | 124 uA | 0 |
+| source gate held | slow | 8.9 % | 112 uA | 106 uA | 0 |
+| source gate held | fast | 11.3 % | 133 uA | 146 uA | 0 |
+| xcc raised to 50 pF | tt | 8.0 % | 116 uA | 124 uA | 8 mV |
+
+With the servo held or slowed, the model's step response fits best at 0.90 to 1.00 times the pulsed pump current (in steps of 0.05), so the pulsed reading is right for a pump whose current does not follow vctrl. The loop bench now also prints icp_step_ua, the slope of the filter's charge per reference cycle against that cycle's phase error over the response, beside icp_ua, and pump_gate_swing_mv, the source gate's swing after the step.
+
+Attempt 4, with the detector's delay counted in the model and no change to the blocks, reads 31.1 % at tt, 25.6 % at slow and 36.0 % at fast (loop bench runs of commit d513d4c, schematic). Still open in the pump. The servo needs a bandwidth well below the loop's own (its zero at 1.9 MHz now lies inside it), or a replica node that follows vctrl without moving the source current (the buffer proposed in the note on lone pulses under Charge pump and detector), and the pfdcp and model rows must then be run again. The model bench's bandwidth and phase margin use the same ideal pump, so until then they overstate the transistor loop's damping and understate its speed.
 
 ## Control logic
 
