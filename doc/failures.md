@@ -69,9 +69,9 @@ The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps abo
 
 **Outbuf tail in triode.** The low input common mode from postdiv left the tail near 0.14 V, at 3.8 mA instead of 5 mA. A self-cascode reference runs its unit device at about the tail's voltage, for 4.6 mA at the typical corner.
 
-**Mode-switch runts (postdiv).** The post-divider in the netlist reads a shortest pulse of 0.440 of the faster mode's half period at the typical corner, 0.363 at the slow corner and 0.449 at the fast corner on the outclk bench (schematic, signoff run of commit 9f43b45), against 0.75. Its mux passes through a state with every branch off, its select flops switch at a phase that moves with corner, and reset swaps branches asynchronously. Still open.
+**Mode-switch runts (postdiv).** The post-divider of commit 9f43b45 read a shortest pulse of 0.440 of the faster mode's half period at the typical corner, 0.363 at the slow corner and 0.449 at the fast corner on the outclk bench (schematic, signoff run of commit 9f43b45), against 0.75. Its mux passes through a state with every branch off, its select flops switch at a phase that moves with corner, and reset swaps branches asynchronously. Still open.
 
-**Retimed post-divider (not adopted).** Each path has its own switch, retimed by a CML master-slave flop on that path's clock, a parked pair whose series stack conducts only while every path is off, a blanked /4-clocked sequence, and a reset that takes the same sequence. It puts 11.5 um of gate width on each tank side against the present post-divider's 7.5 um. On the outclk bench with the reworked oscillator it read:
+**Retimed post-divider (not adopted).** Each path has its own switch, retimed by a CML master-slave flop on that path's clock, a parked pair whose series stack conducts only while every path is off, a blanked /4-clocked sequence, and a reset that takes the same sequence. It puts 11.5 um of gate width on each tank side against the present post-divider's 7.5 um. On the outclk bench with the reworked oscillator the first version read:
 
 | Corner | mode_switch | Worst change | CPU time |
 |---|---|---|---|
@@ -79,7 +79,28 @@ The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps abo
 | slow | 0.745 | /2 to /1 | 936 s |
 | fast | 0.910 | /4 to /2 | 1090 s |
 
-In the signoff run of commit 8da1fb5, with the new divide-by-two, the cascoded servo and the wider filter merged beside it, two faults showed that no single bench had run. The operating point of every oscillator deck at the slow corner, -40 C and 1.14 V failed (gmin and source stepping, then NaN in the bias), so the vco bench's drift run and the startup bench's slow cold run stopped. The same deck with the present post-divider converges. The extra 6 fF a side also lowered the top band at the slow corner from 6.473 to 6.444 GHz, under the 6.45 GHz of band_high. The retimed post-divider therefore stays out of the netlist. It needs an operating point that converges cold at 1.14 V and an input that costs no more gate than the present one (or a coil about 1 % smaller, near 1.485 nH).
+In the signoff run of commit 8da1fb5 the operating point of every oscillator deck at the slow corner, -40 C and 1.14 V failed (gmin and source stepping, then NaN in the bias), so the vco bench's drift run and the startup bench's slow cold run stopped. The extra 6 fF a side also lowered the top band at the slow corner from 6.473 to 6.444 GHz, under the 6.45 GHz of band_high, and the design was taken out of the netlist at commit 9f43b45. The attempts below were run on a branch with the 1.5 nH coil and are not in the netlist.
+
+**Cold operating point of the retimed post-divider.** The ten TSPC flops of the request synchroniser, the reset synchroniser and the select register leave their third-stage node connected only through off devices while the /4 clock is low, which it is at DC (ck about 0 V in every oscillator deck). At the slow corner and -40 C the leakage of those devices is far below gmin, so ten nodes, each feeding a static inverter, had no usable conductance and the Newton iteration diverged into the bias block. An op-only deck of the oscillator deck (slow, -40 C, 1.14 V, band 15, 0.3 V) failed in the same way within 2 s. With every logic device removed and the path switches tied it converged, with the select clock alone it converged, and with the two synchronisers added it failed again. The post-divider of commit 9f43b45 converges because its flops are static.
+
+Each TSPC flop now has a weak inverter (0.3/0.5 um) from its static output back to its third-stage node, so that node is held by a conducting device at any clock level. The op-only deck then converges at slow with -40 C and 1.14 V, -40 C and 1.26 V, and 105 C and 1.14 V, at tt with -40 C and 1.14 V and with 27 C and 1.2 V, and at fast with -40 C and 1.14 V. The vco bench at the slow corner ran its drift points at -40 and 105 C and at 1.14 and 1.26 V (schematic, commit 46b55d3, 716 s of CPU): drift_pct 0.098 and vhold 0.630 V at -40 C and 1.14 V. The startup bench at the slow corner ran both temperature ends (schematic, commit 46b55d3, 432 s of CPU): startup 1.478 at -40 C and 1.486 at 105 C, unchanged from the previous post-divider, and swing_hold 1.947.
+
+The keepers cost the slow corner its change from /2 to /1. On the outclk bench (schematic, commit 46b55d3):
+
+| Corner | mode_switch | Worst change | CPU time |
+|---|---|---|---|
+| tt | 0.899 | reset | 831 s |
+| slow | no value | /2 to /1 stays at /2 in every round | 840 s |
+| fast | 0.910 | /4 to /2 | 840 s |
+
+At the slow corner every other change completes, with 0.625 (/1 to /4), 0.664 (/2 to /4), 0.756 (/4 to /2), 0.765 (reset), 0.770 (/4 to /1) and 0.836 (/1 to /2), but after each change from /2 to /1 the output keeps running at /2. The same sequence without keepers completed every change at 0.745, and the keepers are the only difference, so one of the ten flops now misses its evaluation at the slow corner. Which flop is not found yet. The next step is a weaker keeper than 0.3/0.5 um, or static flops that take reset before the divider runs.
+
+Two other fixes were tried on a one-round outclk scratch deck at the slow corner (band 0 and 0.557 V, from the outclk bench's band search, schematic):
+
+1. Static transmission-gate flops, as in the previous post-divider, in place of the TSPC flops. The operating point converges at every condition above, but the slave of each flop holds whatever state the operating point gives it, and the /4 clock makes only one edge before the bench releases reset at 2 ns, so the select register came out of reset with both bits high (run with the buffered input below). An asynchronous clear of the first two reset flops from rst_n fixed the start only in part: the output still started at /2, and after the changes from /4 to /1, /4 to /2 and /2 to /1 it stayed at /4 (least ratio 0.539, /4 to /2). The cause is not found.
+2. The TSPC flops with the keepers read 0.935 (/1 to /2), 0.662 (/2 to /4), 0.776 (/4 to /1), 0.339 (/1 to /4), 0.806 (/4 to /2) and 0.770 (reset), and after the change from /2 to /1 the output stayed at /2. The band and control voltage of that deck came from a search with the buffered input below, so its oscillator ran at 6.377 GHz instead of 6.4 GHz.
+
+**Tank load of the retimed post-divider.** The /1 output pair (2.5 um), the /1 master's clock devices (1 um) and the /1 slave's clock devices (3 um) sit on the tank beside the divide-by-two's 5 um, for 11.5 um a side. A shared input for the /1 path was tried on the same scratch deck: one ac-coupled CMOS buffer on each tank side (40 fF, 20 kohm self-bias, a 1.5/0.75 um first inverter and a 6/1.5 um second inverter) driving the /1 output pair and the /1 retiming, for 7.25 um of gate a side. At the slow corner the first inverter, at a fan-out of about 3, swung only 0.39 to 0.78 V and the buffer outputs 0.75 to 1.13 V, so the /1 output swing was 0.096 V and the output never ran at /1. A buffer that reaches the rails at 6.4 GHz at the slow corner needs a fan-out of about 2 a stage, so three or four stages and about 75 ps of delay in the /1 path, which moves every change into or out of /1 against the divider's paths. That version kept 11.5 um a side, and band_high read 6.447 GHz at the slow corner against 6.45 GHz (vco bench, schematic, commit 46b55d3, 1.5 nH coil). The netlist keeps the post-divider of commit 9f43b45.
 
 At tt and slow the changes into /1 are the weakest, and at the slow corner the first /1 high time after the park is released is 58 ps while the following low time is 86 to 88 ps. A scratch deck (postdiv and outbuf driven by a 6.4 GHz sine of 0.5 V on 0.95 V through rppd, schematic, slow corner) shows why. The /1 request r1 takes about 180 ps to rise through its four-high PMOS stack, the /1 master (9 um rppd loads, 1 um tank-clocked tails) flips only late in the open phase after it, and the resistor-loaded /1 slave then raises en1 passively over about 75 ps, so the /1 switch is still turning on when the tank rises. A faster /1 retiming was run once on the outclk bench at the slow corner (schematic, 1062 s of CPU). The master had half its load resistance and twice its tail width (1 um more gate on each tank side), the slave pairs were 3 um instead of 5 um and the r1 decode was 4 um wide. The changes into /1 rose to 0.795 to 0.822, but the change from /2 to /4 fell to 0.59 and, in two of three rounds, left the output at 1/3.53 of the oscillator. The cause of that failure is not found. The /1 switch must be fully on within 60 ps of the tank's falling edge at the slow corner without disturbing the other paths' sequence.
 
