@@ -68,7 +68,7 @@ Second review
      - Covered by
    * - The band is searched once. A part calibrated at -40 C and warmed to 105 C drifts by about 1 %, more than the fine range keeps in reserve, and vctrl can leave the window.
      - high
-     - The plan now budgets D at most 0.4 %, a varactor bias with a temperature slope, a tail reference flat over temperature and a vhold that follows the drift (see the review of the revised plan below). The reworked oscillator drifts 0.09 to 0.82 % (vco bench, schematic), and its fine range is too small for the budget, so the row is still missed.
+     - The plan now budgets D at most 0.4 %, a varactor bias with a temperature slope, a tail reference flat over temperature and a vhold that follows the drift (see the review of the revised plan below). The vco bench now runs at the tail code that the amplitude calibration picks (20 at every corner), where the fixed code drifts 0.15 to 0.37 % and the fine range is 1.9 to 2.2 % (schematic, signoff sim of each corner with the 1.48 nH coil). vhold now falls 0.3 mV/K and sits at 0.49 to 0.60 V, at or below mid window rather than above it as the plan has it, because the gain falls toward the top of the window and the misses are all on the upper side. The fine range is still too small for the budget, so the row is still missed.
      - vco bench row ``tuning_headroom`` and figure ``drift_pct`` at every corner; both are listed in ``signoff/pending``.
    * - Reset returns div_sel to /1 but not div_req, so postdiv can keep /4 while the register reads /1, and at power-up its captured mode is arbitrary.
      - high
