@@ -27,10 +27,12 @@ xms4 vrep up psrc vdd sg13_lv_pmos w=20u l=0.13u ng=4 $ same as xms3
 * The servo holds vrep at vctrl by moving the source gate, so up equals down at the pump's own
 * operating point. Its output is a gate and carries no static current, and vrep needs the RC zero
 * because it is a current-source node with no low impedance of its own. xcd holds vrep through a
-* lone up or down pulse, when only the idle side of the pump reaches it.
-xcc pgate vdd cap_cmim w=58u l=58u $ 5 pF, dominant pole of the servo
+* lone up or down pulse, when only the idle side of the pump reaches it. The servo must stay slow
+* against the loop, because a source gate that follows vctrl through a phase step adds charge in
+* step with vctrl's slope and takes damping from the loop.
+xcc pgate vdd cap_cmim w=116u l=116u $ 20 pF, with the 1/16 mirrors keeps pgate still at loop frequencies
 xcd vrep vss cap_cmim w=52u l=52u $ 4 pF, a 300 ps lone pulse moves vrep about 10 mV
-xrz vrep nzero vss rppd w=1u l=27u b=0 $ 7 kohm, with xcz a zero at 1.9 MHz
+xrz vrep nzero vss rppd w=1u l=116u b=0 $ 30 kohm, with xcz a zero at 440 kHz under the servo's crossover
 xcz nzero vss cap_cmim w=90u l=90u $ 12 pF, three times xcd for phase margin
 
 * servo bias
@@ -41,10 +43,10 @@ xmb2 pbias pbias vdd vdd sg13_lv_pmos w=15u l=1.5u ng=3 $ half unit
 xma1 ntail ib_cp vss vss sg13_lv_nmos w=1.3u l=2u $ 2 uA tail
 xma2 na vrep ntail vss sg13_lv_nmos w=4u l=1u $ input pair in weak inversion
 xma3 nb vctrl ntail vss sg13_lv_nmos w=4u l=1u $ input pair in weak inversion
-xma4 na na vdd vdd sg13_lv_pmos w=2u l=1u $ diode load
-xma5 nb nb vdd vdd sg13_lv_pmos w=2u l=1u $ diode load
-xma6 pgate na vdd vdd sg13_lv_pmos w=2u l=1u $ pushes pgate up when vrep is high
-xma7 nc nb vdd vdd sg13_lv_pmos w=2u l=1u $ copy of the vctrl side
+xma4 na na vdd vdd sg13_lv_pmos w=32u l=1u ng=16 $ diode load, 16 units of xma6 for a 1/16 output
+xma5 nb nb vdd vdd sg13_lv_pmos w=32u l=1u ng=16 $ diode load, 16 units of xma7
+xma6 pgate na vdd vdd sg13_lv_pmos w=2u l=1u $ pushes pgate up when vrep is high, one unit
+xma7 nc nb vdd vdd sg13_lv_pmos w=2u l=1u $ copy of the vctrl side, one unit
 xma8 ncs nc vss vss sg13_lv_nmos w=1u l=2u $ turns the copy round, gate from above its cascode
 xma8c nc vcas ncs vss sg13_lv_nmos w=1u l=0.5u $ cascode, sets the same drain voltage as xma9
 xma9 nds nc vss vss sg13_lv_nmos w=1u l=2u $ pulls pgate down when vctrl is high
@@ -54,13 +56,13 @@ xma9c pgate vcas nds vss sg13_lv_nmos w=1u l=0.5u $ cascode, pgate sits 0.35 V a
 xma10 ptail pbias vdd vdd sg13_lv_pmos w=2.4u l=1.5u $ 2 uA tail
 xma11 pa vrep ptail vdd sg13_lv_pmos w=8u l=1u $ input pair in weak inversion
 xma12 pb vctrl ptail vdd sg13_lv_pmos w=8u l=1u $ input pair in weak inversion
-xma13 pas pa vss vss sg13_lv_nmos w=1u l=2u $ diode load, gate from above its cascode
-xma13c pa vcas pas vss sg13_lv_nmos w=1u l=0.5u $ cascode, same drain voltage as xma15
-xma14 pbs pb vss vss sg13_lv_nmos w=1u l=2u $ diode load, gate from above its cascode
-xma14c pb vcas pbs vss sg13_lv_nmos w=1u l=0.5u $ cascode, same drain voltage as xma16
-xma15 pds pa vss vss sg13_lv_nmos w=1u l=2u $ pulls pgate down when vrep is low
+xma13 pas pa vss vss sg13_lv_nmos w=16u l=2u ng=16 $ diode load, 16 units of xma15, gate from above its cascode
+xma13c pa vcas pas vss sg13_lv_nmos w=16u l=0.5u ng=16 $ cascode, same drain voltage as xma15
+xma14 pbs pb vss vss sg13_lv_nmos w=16u l=2u ng=16 $ diode load, 16 units of xma16, gate from above its cascode
+xma14c pb vcas pbs vss sg13_lv_nmos w=16u l=0.5u ng=16 $ cascode, same drain voltage as xma16
+xma15 pds pa vss vss sg13_lv_nmos w=1u l=2u $ pulls pgate down when vrep is low, one unit
 xma15c pgate vcas pds vss sg13_lv_nmos w=1u l=0.5u $ cascode, pgate sits 0.35 V above the diode
-xma16 pcs pb vss vss sg13_lv_nmos w=1u l=2u $ copy of the vctrl side
+xma16 pcs pb vss vss sg13_lv_nmos w=1u l=2u $ copy of the vctrl side, one unit
 xma16c pc vcas pcs vss sg13_lv_nmos w=1u l=0.5u $ cascode, pc sits 0.4 V above the diode
 xma17 pc pc vdd vdd sg13_lv_pmos w=2u l=1u $ turns the copy round
 xma18 pgate pc vdd vdd sg13_lv_pmos w=2u l=1u $ pushes pgate up when vctrl is low

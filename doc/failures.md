@@ -55,7 +55,7 @@ The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps abo
 
 **Lone pulses upset the replica node.** vrep has no low impedance of its own, so during a lone up or down pulse the idle side pulls it toward a rail, and the servo then moves the source gate. In the model bench's pump deck at the typical corner and 0.6 V (feedback 300 ps late for five cycles, then 300 ps early for five, schematic), vrep fell by 250 mV during each lone up pulse and sat 47 mV above vctrl when the next one began, because the servo averages vrep over the whole cycle. A 4 pF capacitor straight on vrep (xcd) limits the drift to about 20 mV over five lone pulses. The same deck then gives 117 and 126 uA up and 107 and 119 uA down at 0.3 and 0.9 V at the typical corner, and 101 to 109 uA up and 95 to 104 uA down at the slow corner. With vrep held by an 800 um square capacitor in a trial deck the slow corner reads 114 and 111 uA up and 106 and 109 uA down at 0.3 and 0.9 V, so this bench's reading at the slow corner cannot reach 125 uA by holding vrep alone. A larger hold capacitor needs a larger zero capacitor for phase margin, and 12 pF with the zero at the gate (attempt 4 above) came within about 5 % of that ceiling but cost the mismatch row at the slow corner. The next step is a small buffer that supplies the idle side's charge during a lone pulse, with the servo sensing a replica branch that never switches.
 
-**Pump charge arrives after the pulse.** With the buffered replica node, each cycle the pump sank about 5 fC around the pulse and returned it over about 2 ns, which left a sawtooth of 37 to 72 uV on vtune (spur -81 to -83 dBc). With the servo and the run held at its zero-charge offset, the ripple is 0.9 to 21 uV and the spur -95 to -123 dBc over the three corners and control voltages. With the hold capacitor on vrep it reads 8.3 to 32.3 uV and -95.9 to -108.7 dBc, still far inside the spur row. It grows toward 0.9 V, where the charge still moves within the cycle, and is not fixed further.
+**Pump charge arrives after the pulse.** With the buffered replica node, each cycle the pump sank about 5 fC around the pulse and returned it over about 2 ns, which left a sawtooth of 37 to 72 uV on vtune (spur -81 to -83 dBc). With the servo and the run held at its zero-charge offset, the ripple is 0.9 to 21 uV and the spur -95 to -123 dBc over the three corners and control voltages. With the hold capacitor on vrep it reads 8.3 to 32.3 uV and -95.9 to -108.7 dBc, still far inside the spur row. With the slower servo (attempt 5 in the note on the transistor loop under Closed loop) it reads 21 to 77 uV and -89.0 to -98.2 dBc at the typical corner. It grows toward 0.9 V, where the charge still moves within the cycle, and is not fixed further.
 
 ## Dividers and output
 
@@ -180,10 +180,25 @@ The cause is the pump's servo, which works at the loop's own frequencies. The pu
 | source gate held | slow | 8.9 % | 112 uA | 106 uA | 0 |
 | source gate held | fast | 11.3 % | 133 uA | 146 uA | 0 |
 | xcc raised to 50 pF | tt | 8.0 % | 116 uA | 124 uA | 8 mV |
+| 1/16 output mirrors, xcc 20 pF, xrz 30 kohm (attempt 5, loop bench) | slow | 10.9 % | 101 uA | 107 uA | 1.0 mV |
 
 With the servo held or slowed, the model's step response fits best at 0.90 to 1.00 times the pulsed pump current (in steps of 0.05), so the pulsed reading is right for a pump whose current does not follow vctrl. The loop bench now also prints icp_step_ua, the slope of the filter's charge per reference cycle against that cycle's phase error over the response, beside icp_ua, and pump_gate_swing_mv, the source gate's swing after the step.
 
 Attempt 4, with the detector's delay counted in the model and no change to the blocks, reads 31.1 % at tt, 25.6 % at slow and 36.0 % at fast (loop bench runs of commit d513d4c, schematic). Still open in the pump. The servo needs a bandwidth well below the loop's own (its zero at 1.9 MHz now lies inside it), or a replica node that follows vctrl without moving the source current (the buffer proposed in the note on lone pulses under Charge pump and detector), and the pfdcp and model rows must then be run again. The model bench's bandwidth and phase margin use the same ideal pump, so until then they overstate the transistor loop's damping and understate its speed.
+
+Attempt 5 slows the servo by a factor of about ten. Each diode load of the two input pairs is 16 units of its output device, so only 1/16 of the pair's signal current reaches pgate, xcc is 20 pF and xrz is 30 kohm, which puts the zero with xcz at 440 kHz. With both switches idle, vctrl held by a source and the servo broken at the source gate (AC run of the pump alone, typical corner, schematic), the servo now crosses over at 0.77, 0.80 and 0.40 MHz with 41, 45 and 64 deg of phase margin at 0.3, 0.6 and 0.9 V. As drawn before it crossed at 7.7, 8.1 and 5.3 MHz with 21, 22 and 38 deg. The crossover is below the loop's bandwidth of 2 to 4.4 MHz but not yet under the 200 kHz that would keep the servo out of the loop's response altogether. xcc takes 116 um square (13,500 um2) against 58 um square before, so it adds about 10,100 um2, where the 50 pF of the trial above would take 183 um square. The wider diodes and the longer xrz add under 300 um2. In the same deck's operating point vrep sits 1.4, 1.5 and 3.2 mV above vctrl at 0.3, 0.6 and 0.9 V, against 0.6, 0.7 and 1.3 mV before.
+
+The runs of attempt 5 (schematic) are listed below. The loop bench took 788 s of CPU at the slow corner and the pfdcp bench 1245 s at the typical corner.
+
+| Bench | Corner | Row | Figure |
+|---|---|---|---|
+| loop | slow | model_agreement | 10.9 % (icp_step_ua 101 against icp_ua 107, source gate swing 1.0 mV) |
+| loop | slow | lock | met, settled phase error 2.3 ps |
+| pfdcp | tt | phase_error | -0.30, -0.45 and -2.27 ps at 0.3, 0.6 and 0.9 V |
+| pfdcp | tt | phase_error_mismatch | -15.85 to +20.50 ps at 0.3 V (mean +2.3 ps, sigma 6.1 ps), -10.78 to +13.30 ps at 0.6 V, -13.16 to +12.94 ps at 0.9 V |
+| pfdcp | tt | spur | -98.2, -89.0 and -89.2 dBc (ripple 21, 53 and 77 uV) |
+
+The slower servo still settles within the pfdcp bench's 8 cycles. In the first steady run at 0.9 V the net charge per cycle falls from 417 to 289 aC over the ten cycles, by 4 to 5 aC a cycle at the two counted cycles, and its steps shrink by about 0.8 a cycle, so about 20 aC (0.15 ps) of drift is left. At the zero-charge offset the run holds -8 aC a cycle from the second cycle on. The ripple is two to three times that of attempt 3, still 47 dB inside the spur row. The loop bench at the typical and fast corners and the pfdcp bench at the slow and fast corners are not run with this pump, so the mismatch row's slow corner, which kept only about 1 ps of margin at 0.6 V, is still to be checked.
 
 ## Control logic
 
