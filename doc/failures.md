@@ -181,6 +181,7 @@ The cause is the pump's servo, which works at the loop's own frequencies. The pu
 | source gate held | fast | 11.3 % | 133 uA | 146 uA | 0 |
 | xcc raised to 50 pF | tt | 8.0 % | 116 uA | 124 uA | 8 mV |
 | 1/16 output mirrors, xcc 20 pF, xrz 30 kohm (attempt 5, loop bench) | slow | 10.9 % | 101 uA | 107 uA | 1.0 mV |
+| 1/16 output mirrors, xcc 20 pF, xrz 30 kohm (attempt 5, loop bench) | fast | 11.1 % | 122 uA | 146 uA | 2.5 mV |
 
 With the servo held or slowed, the model's step response fits best at 0.90 to 1.00 times the pulsed pump current (in steps of 0.05), so the pulsed reading is right for a pump whose current does not follow vctrl. The loop bench now also prints icp_step_ua, the slope of the filter's charge per reference cycle against that cycle's phase error over the response, beside icp_ua, and pump_gate_swing_mv, the source gate's swing after the step.
 
@@ -188,17 +189,19 @@ Attempt 4, with the detector's delay counted in the model and no change to the b
 
 Attempt 5 slows the servo by a factor of about ten. Each diode load of the two input pairs is 16 units of its output device, so only 1/16 of the pair's signal current reaches pgate, xcc is 20 pF and xrz is 30 kohm, which puts the zero with xcz at 440 kHz. With both switches idle, vctrl held by a source and the servo broken at the source gate (AC run of the pump alone, typical corner, schematic), the servo now crosses over at 0.77, 0.80 and 0.40 MHz with 41, 45 and 64 deg of phase margin at 0.3, 0.6 and 0.9 V. As drawn before it crossed at 7.7, 8.1 and 5.3 MHz with 21, 22 and 38 deg. The crossover is below the loop's bandwidth of 2 to 4.4 MHz but not yet under the 200 kHz that would keep the servo out of the loop's response altogether. xcc takes 116 um square (13,500 um2) against 58 um square before, so it adds about 10,100 um2, where the 50 pF of the trial above would take 183 um square. The wider diodes and the longer xrz add under 300 um2. In the same deck's operating point vrep sits 1.4, 1.5 and 3.2 mV above vctrl at 0.3, 0.6 and 0.9 V, against 0.6, 0.7 and 1.3 mV before.
 
-The runs of attempt 5 (schematic) are listed below. The loop bench took 788 s of CPU at the slow corner and the pfdcp bench 1245 s at the typical corner.
+The runs of attempt 5 (schematic) are listed below. The loop bench took 788 s of CPU at the slow corner and 806 s at the fast corner, and the pfdcp bench 1245 s at the typical corner.
 
 | Bench | Corner | Row | Figure |
 |---|---|---|---|
 | loop | slow | model_agreement | 10.9 % (icp_step_ua 101 against icp_ua 107, source gate swing 1.0 mV) |
 | loop | slow | lock | met, settled phase error 2.3 ps |
+| loop | fast | model_agreement | 11.1 % (icp_step_ua 122 against icp_ua 146, source gate swing 2.5 mV) |
+| loop | fast | lock | met, settled phase error -6.9 ps |
 | pfdcp | tt | phase_error | -0.30, -0.45 and -2.27 ps at 0.3, 0.6 and 0.9 V |
 | pfdcp | tt | phase_error_mismatch | -15.85 to +20.50 ps at 0.3 V (mean +2.3 ps, sigma 6.1 ps), -10.78 to +13.30 ps at 0.6 V, -13.16 to +12.94 ps at 0.9 V |
 | pfdcp | tt | spur | -98.2, -89.0 and -89.2 dBc (ripple 21, 53 and 77 uV) |
 
-The slower servo still settles within the pfdcp bench's 8 cycles. In the first steady run at 0.9 V the net charge per cycle falls from 417 to 289 aC over the ten cycles, by 4 to 5 aC a cycle at the two counted cycles, and its steps shrink by about 0.8 a cycle, so about 20 aC (0.15 ps) of drift is left. At the zero-charge offset the run holds -8 aC a cycle from the second cycle on. The ripple is two to three times that of attempt 3, still 47 dB inside the spur row. The loop bench at the typical and fast corners and the pfdcp bench at the slow and fast corners are not run with this pump, so the mismatch row's slow corner, which kept only about 1 ps of margin at 0.6 V, is still to be checked.
+The slower servo still settles within the pfdcp bench's 8 cycles. In the first steady run at 0.9 V the net charge per cycle falls from 417 to 289 aC over the ten cycles, by 4 to 5 aC a cycle at the two counted cycles, and its steps shrink by about 0.8 a cycle, so about 20 aC (0.15 ps) of drift is left. At the zero-charge offset the run holds -8 aC a cycle from the second cycle on. The ripple is two to three times that of attempt 3, still 47 dB inside the spur row. The loop bench at the typical corner and the pfdcp bench at the slow and fast corners are not run with this pump, so the mismatch row's slow corner, which kept only about 1 ps of margin at 0.6 V, is still to be checked.
 
 ## Control logic
 
