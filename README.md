@@ -18,34 +18,34 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run of commit 9f43b45 (`signoff run signoff/pll.toml`, 2026-12-22), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. Schematic means ngspice on the transistor netlists, and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The same commit passed CI as given below.
+Every figure comes from the signoff run that CI made on commit 28b7be7 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-22), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. Schematic means ngspice on the transistor netlists, and model means the phase-domain model fed with what the model bench measured on those netlists at the corner.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 6.2 | 5.812 | 5.703 | 5.896 | schematic, vco |
-| band_high (GHz) | at least 6.45 | 6.532 | 6.470 | 6.553 | schematic, vco |
-| band_overlap (%) | at least 30 | 215 | 156 | 265 | schematic, vco |
-| tuning_headroom (%) | at least 0.3 | -0.69 | -0.82 | -1.63 | schematic, vco (missed) |
-| startup, gm margin at -40 / 105 C | at least 2 | 1.70 / 1.70 | 1.48 / 1.50 | 1.95 / 1.91 | schematic, startup (missed) |
-| swing_hold at -40 / 105 C | at least 1.5 | 1.99 / 3.52 | 1.98 / 2.63 | 1.86 / 4.89 | schematic, startup |
-| bandwidth_min (MHz) | at least 2 | 2.52 | 2.18 | 2.65 | model |
-| bandwidth_max (MHz) | at most 5 | 4.14 | 3.70 | 4.40 | model |
-| phase_margin (deg) | at least 50 | 55.8 | 55.1 | 57.0 | model |
-| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.53 | | model |
-| lock_time (us) | at most 10 | 8.26 | 8.73 | 7.84 | model |
-| amplitude_model (%) | at most 15 (stretch) | 20.3 | 16.4 | 23.0 | model against schematic (missed) |
-| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.0 | -89.8 | -88.1 | schematic, pfdcp |
-| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -1.29 | +6.35 | -5.06 | schematic, pfdcp |
-| phase_error_mismatch, 3 sigma of 20 samples (ps) | -25 to 25 | -13.1 to +17.7 | | | schematic, pfdcp |
-| mode_switch | at least 0.75 | 0.440 | 0.363 | 0.449 | schematic, outclk (missed) |
+| band_low (GHz) | at most 6.2 | 5.799 | 5.696 | 5.879 | schematic, vco |
+| band_high (GHz) | at least 6.45 | 6.536 | 6.485 | 6.555 | schematic, vco |
+| band_overlap (%) | at least 30 | 261 | 201 | 326 | schematic, vco |
+| tuning_headroom (%) | at least 0.3 | -0.09 | -0.28 | -0.06 | schematic, vco at the calibrated tail code 20 (missed) |
+| startup, gm margin at -40 / 105 C | at least 2 | 1.71 / 1.70 | 1.48 / 1.50 | 1.96 / 1.91 | schematic, startup (missed) |
+| swing_hold at -40 / 105 C | at least 1.5 | 1.99 / 3.51 | 1.97 / 2.64 | 1.86 / 4.88 | schematic, startup |
+| bandwidth_min (MHz) | at least 2 | 2.50 | 2.06 | 2.58 | model |
+| bandwidth_max (MHz) | at most 5 | 4.19 | 3.76 | 4.35 | model |
+| phase_margin (deg) | at least 50 | 55.7 | 54.6 | 57.2 | model |
+| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.52 | | model |
+| lock_time (us) | at most 10 | 8.09 | 8.63 | 7.65 | model |
+| amplitude_model (%) | at most 15 (stretch) | 19.9 | 15.2 | 22.5 | model against schematic (missed) |
+| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.0 | -90.0 | -88.1 | schematic, pfdcp |
+| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.27 | +5.54 | -4.87 | schematic, pfdcp |
+| phase_error_mismatch, 3 sigma of 20 samples (ps) | -25 to 25 | -22.3 to +24.2 | | | schematic, pfdcp |
+| mode_switch | at least 0.75 | 0.438 | 0.368 | 0.451 | schematic, outclk (missed) |
 | lock_typical: whole transistor deck for 0.34 us at tt | locked | 1 | | | schematic, loop |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | schematic, loop |
-| model_agreement (%) | at most 20 | 31.2 | 25.8 | 36.0 | schematic against model, loop (missed) |
-| power (mW) | at most 36 (stretch 24) | 17.4 | | | schematic, loop, whole deck at tail code 20 |
+| model_agreement (%) | at most 20 | 11.8 | 12.7 | 12.6 | schematic against model, loop |
+| power (mW) | at most 36 (stretch 24) | 17.5 | | | schematic, loop, whole deck at tail code 20 |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 26, 0 | | | Icarus, logic |
 | flow_setup, flow_hold, flow_violations, logic_power | | | | | not built |
 
-The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 0, code 20), with the filter charged, the reference leading by 50 ps and a free run within 57 ppm. Over the last 20 reference cycles the phase error is 3.8 ps (worst 10.5 ps) and the frequency error 147 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The whole-deck runs (two free runs and the lock run) took 1476 s of CPU and the whole loop bench 1728 s, with other benches sharing the six cores of that run.
+The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 1, code 20), with the filter charged, the reference leading by 50 ps and a free run within 18 ppm. Over the last 20 reference cycles the phase error is 3.1 ps (worst 5.4 ps) and the frequency error 46 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The whole-deck runs (two free runs and the lock run) took 1515 s of CPU and the whole loop bench 1752 s, on the two cores of the CI run.
 
 Figures marked schematic come from ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. Figures marked model come from the phase-domain model in `model/`, fed with what the model bench measured on the netlists at that corner. Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 

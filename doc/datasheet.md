@@ -4,7 +4,7 @@ The clock generator is an integer-N charge-pump PLL on IHP SG13G2 sg13_lv device
 
 ## Operation
 
-The reference enters the detector through its input buffer. A TSPC phase-frequency detector with a delay in its reset path drives a current-steering charge pump of 125 uA. Its amplifier compares the idle branch's replica node with vctrl and servoes the source gate, so the source equals the sink with the replica node at vctrl and the amplifier carries no static current. A 4 pF capacitor holds the replica node through a lone up or down pulse, when only the idle side reaches it. The pump current comes from a fraction of vdd across an rppd resistor, so Icp R1 follows the filter resistor's own corner. A third-order passive filter of rppd and cap_cmim (R1 16 kohm, C1 33.5 pF, C2 0.84 pF, R3 5 kohm, C3 0.5 pF) turns the pump charge into vtune.
+The reference enters the detector through its input buffer. A TSPC phase-frequency detector with a delay in its reset path drives a current-steering charge pump of 125 uA. Its amplifier compares the idle branch's replica node with vctrl and servoes the source gate, so the source equals the sink with the replica node at vctrl and the amplifier carries no static current. A 4 pF capacitor holds the replica node through a lone up or down pulse, when only the idle side reaches it. The servo crosses over at 0.4 to 0.8 MHz, well below the loop's 2 to 4.4 MHz, so the source current does not follow vctrl while the loop settles (a trial ac run of the pump alone with the servo broken at the source gate, typical corner, schematic; it is not one of the benches). The pump current comes from a fraction of vdd across an rppd resistor, so Icp R1 follows the filter resistor's own corner. A third-order passive filter of rppd and cap_cmim (R1 16 kohm, C1 33.5 pF, C2 0.84 pF, R3 5 kohm, C3 0.5 pF) turns the pump charge into vtune.
 
 The oscillator is a differential Colpitts. Two gate-driven NMOS cores (400 um at l = 0.25 um) share one tank made of a 1.48 nH centre-tapped coil model with a Q of 11 at 6.4 GHz, a bank of 15 equal thermometer units (code 0 is the fastest band) and a three-segment MOS varactor whose segments are biased at staggered levels. A 5-bit tail DAC of 125 uA units sets the core current, about 3.9 mA a core at code 31, and the amplitude calibration trims it to the least code that keeps amp_ok high plus a margin of two codes. A CML divide-by-two and a TSPC divide-by-16 return the 200 MHz feedback clock, and a further divide-by-two gives fb_half for the band search. The reference divided by two is the logic clock.
 
@@ -32,49 +32,49 @@ Holding cp_en low holds both detector flops in reset, so both pump currents flow
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run of commit 9f43b45 (`signoff run signoff/pll.toml`, 2026-12-22). Schematic means ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. No block is drawn yet, so no figure comes from an extracted layout. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), each run at its own temperature unless a temperature is given.
+Every figure below was printed by the benches in the signoff run that CI made on commit 28b7be7 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-22). Schematic means ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. No block is drawn yet, so no figure comes from an extracted layout. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), each run at its own temperature unless a temperature is given.
 
 | Parameter | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| lowest band at 0.3 V (GHz) | 5.812 | 5.703 | 5.896 | at most 6.2 | schematic, vco bench |
-| highest band at 0.9 V (GHz) | 6.532 | 6.470 | 6.553 | at least 6.45 | schematic, vco bench |
-| least overlap of adjacent bands (% of a step) | 215 | 156 | 265 | at least 30 | schematic, vco bench |
-| least fine range of a band (%) | 1.90 | 1.79 | 1.96 | | schematic, vco bench |
-| oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 260 | 237 | 270 | | schematic, vco bench |
-| gain departure over the window (%) | 21.5 | 26.1 | 18.3 | | schematic, vco bench |
-| fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.30 | 0.10 | 0.81 | | schematic, vco bench |
-| tuning headroom (% of the carrier) | -0.69 | -0.82 | -1.63 | at least 0.3 | schematic, vco bench (missed) |
-| start-up gm margin at -40 / 105 C | 1.70 / 1.70 | 1.48 / 1.50 | 1.95 / 1.91 | at least 2 | schematic, startup bench (missed) |
-| swing hold at -40 / 105 C | 1.99 / 3.52 | 1.98 / 2.63 | 1.86 / 4.89 | at least 1.5 | schematic, startup bench |
-| least closed-loop bandwidth (MHz) | 2.52 | 2.18 | 2.65 | at least 2 | model |
-| greatest closed-loop bandwidth (MHz) | 4.14 | 3.70 | 4.40 | at most 5 | model |
-| least phase margin (deg) | 55.8 | 55.1 | 57.0 | at least 50 | model |
-| lock time from reset release (us) | 8.26 | 8.73 | 7.84 | at most 10 | model |
-| rms jitter, 10 kHz to 100 MHz (ps) | | 0.53 | | at most 1.5 (1.1 stretch) | model |
-| static phase error, worst of 0.3, 0.6 and 0.9 V (ps) | -1.29 | +6.35 | -5.06 | -25 to 25 | schematic, pfdcp bench |
-| reference spur, worst of 0.3, 0.6 and 0.9 V (dBc) | -89.0 | -89.8 | -88.1 | at most -42 | schematic, pfdcp bench |
-| up and down pump currents over the window (uA) | 117 to 130, 107 to 119 | 101 to 109, 95 to 104 | 140 to 158, 123 to 139 | | schematic, model bench |
+| lowest band at 0.3 V (GHz) | 5.799 | 5.696 | 5.879 | at most 6.2 | schematic, vco bench |
+| highest band at 0.9 V (GHz) | 6.536 | 6.485 | 6.555 | at least 6.45 | schematic, vco bench |
+| least overlap of adjacent bands (% of a step) | 261 | 201 | 326 | at least 30 | schematic, vco bench |
+| least fine range of a band (%) | 2.11 | 1.92 | 2.20 | | schematic, vco bench |
+| oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 325 | 308 | 313 | | schematic, vco bench |
+| gain departure over the window (%) | 24.7 | 39.1 | 27.2 | | schematic, vco bench |
+| fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.29 | 0.37 | 0.15 | | schematic, vco bench |
+| tuning headroom (% of the carrier) | -0.09 | -0.28 | -0.06 | at least 0.3 | schematic, vco bench (missed) |
+| start-up gm margin at -40 / 105 C | 1.71 / 1.70 | 1.48 / 1.50 | 1.96 / 1.91 | at least 2 | schematic, startup bench (missed) |
+| swing hold at -40 / 105 C | 1.99 / 3.51 | 1.97 / 2.64 | 1.86 / 4.88 | at least 1.5 | schematic, startup bench |
+| least closed-loop bandwidth (MHz) | 2.50 | 2.06 | 2.58 | at least 2 | model |
+| greatest closed-loop bandwidth (MHz) | 4.19 | 3.76 | 4.35 | at most 5 | model |
+| least phase margin (deg) | 55.7 | 54.6 | 57.2 | at least 50 | model |
+| lock time from reset release (us) | 8.09 | 8.63 | 7.65 | at most 10 | model |
+| rms jitter, 10 kHz to 100 MHz (ps) | | 0.52 | | at most 1.5 (1.1 stretch) | model |
+| static phase error, worst of 0.3, 0.6 and 0.9 V (ps) | -2.27 | +5.54 | -4.87 | -25 to 25 | schematic, pfdcp bench |
+| reference spur, worst of 0.3, 0.6 and 0.9 V (dBc) | -89.0 | -90.0 | -88.1 | at most -42 | schematic, pfdcp bench |
+| up and down pump currents over the window (uA) | 113 to 127, 116 to 124 | 100 to 109, 99 to 107 | 126 to 147, 136 to 146 | | schematic, model bench |
 | detector reset overlap (ps) | 204 | 284 | 151 | | schematic, model bench |
 | shortest output pulse across mode changes (share of the half period) | 0.440 | 0.363 | 0.449 | at least 0.75 | schematic, outclk bench (missed) |
-| class-C amplitude against the transient (%) | 20.3 | 16.4 | 23.0 | at most 15 (stretch) | model against schematic |
+| class-C amplitude against the transient (%) | 19.9 | 15.2 | 22.5 | at most 15 (stretch) | model against schematic |
 
-The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -13.1 to +17.7 ps at 0.3 V, -10.8 to +13.3 ps at 0.6 V and -12.6 to +14.2 ps at 0.9 V, against +-25 ps (schematic, pfdcp bench).
+The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -22.3 to +24.2 ps at 0.3 V, -15.4 to +15.4 ps at 0.6 V and -19.9 to +16.8 ps at 0.9 V, against +-25 ps (schematic, pfdcp bench). With the same pump and the earlier bias, before the hold tap was added, a single run of the bench read -15.9 to +20.5 ps at 0.3 V. The margin at 0.3 V is now under 1 ps.
 
-The jitter at the slow corner comes from the oscillator (0.45 ps), the pump (0.21 ps), the detector (0.12 ps), the dividers (0.12 ps), R1 (0.10 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model, with the oscillator's sensitivity from an injection transient and the device noise from .noise). `plots/phase_noise_slow.png` gives the output phase noise by source.
+The jitter at the slow corner comes from the oscillator (0.43 ps), the pump (0.21 ps), the detector (0.12 ps), the dividers (0.12 ps), R1 (0.10 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model, with the oscillator's sensitivity from an injection transient and the device noise from .noise). `plots/phase_noise_slow.png` gives the output phase noise by source.
 
 ### Tank loss
 
-The startup bench drives the tank with a small AC current at the start-up bias and reads the real power that each group of elements draws through its own zero-volt probe, as a parallel conductance across the tank. The table gives the differential parallel loss at the slow corner and -40 C, at band 15 (5.69 GHz) and at 6.4 GHz, with 0.3 V on the varactor and tail code 31.
+The startup bench drives the tank with a small AC current at the start-up bias and reads the real power that each group of elements draws through its own zero-volt probe, as a parallel conductance across the tank. The table gives the differential parallel loss at the slow corner and -40 C, at band 15 (5.73 GHz) and at 6.4 GHz, with 0.3 V on the varactor and tail code 31.
 
 | Element | Band 15 (mS) | 6.4 GHz (mS) |
 |---|---|---|
-| coil | 1.885 | 1.495 |
-| cores | 0.438 | 0.448 |
-| varactor | 0.346 | 0.424 |
-| bank | 0.116 | 0.146 |
+| coil | 1.887 | 1.515 |
+| cores | 0.439 | 0.448 |
+| varactor | 0.349 | 0.424 |
+| bank | 0.117 | 0.146 |
 | divider inputs | 0.039 | 0.045 |
 | peak detector | 0.0003 | 0.0004 |
-| total | 2.824 | |
+| total | 2.831 | |
 
 The cores give a gm of 41.9 mS against a critical gm of 28.3 mS there, a margin of 1.48, and their negative conductance is 1.27 times the tank's loss. From a tenth of the usual kick the differential swing grows to 0.20 V at 2 ns and 0.43 V at 5 ns, and holds 0.43 V at 12 ns.
 
@@ -91,11 +91,11 @@ div2_cml must divide the tank swing that the tail code calibrated at the other t
 | fast, -40 C | 0.178 | 0.331 | 14 |
 | fast, 105 C | 0.178 | 0.869 | 20 |
 
-At the slow corner the divider needs 0.114, 0.221 and 0.539 V at 5.8, 6.8 and 7.5 GHz at -40 C, and 0.278, 0.223 and 0.346 V at 105 C. 7.5 GHz is more than 1.1 times the highest band frequency of any corner (6.553 GHz at fast).
+At the slow corner the divider needs 0.114, 0.221 and 0.539 V at 5.8, 6.8 and 7.5 GHz at -40 C, and 0.278, 0.223 and 0.346 V at 105 C. 7.5 GHz is more than 1.1 times the highest band frequency of any corner (6.555 GHz at fast).
 
 ## Plots
 
-`plots/tuning_tt.png` shows the 16 bands over the control window at the typical corner (schematic), `plots/lock_tt.png` the phase error and vctrl of the closed loop on transistors at the typical corner (schematic), and `plots/phase_noise_slow.png` the output phase noise by source at the slow corner (model). They are generated by `scripts/plots.py` and `scripts/plot_noise.py`, as their usage lines give, from the files that the vco, loop and model benches left in their run folders in the signoff run of commit 9f43b45.
+`plots/tuning_tt.png` shows the 16 bands over the control window at the typical corner (schematic), `plots/lock_tt.png` the phase error and vctrl of the closed loop on transistors at the typical corner (schematic), and `plots/phase_noise_slow.png` the output phase noise by source at the slow corner (model). They are generated by `scripts/plots.py` and `scripts/plot_noise.py`, as their usage lines give, from the files that the vco, loop and model benches left in their run folders in the signoff run that CI made on commit 28b7be7.
 
 ## Control logic
 

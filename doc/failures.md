@@ -245,7 +245,7 @@ The runs of attempt 5 (schematic) are listed below. The loop bench took 788 s of
 | pfdcp | tt | phase_error_mismatch | -15.85 to +20.50 ps at 0.3 V (mean +2.3 ps, sigma 6.1 ps), -10.78 to +13.30 ps at 0.6 V, -13.16 to +12.94 ps at 0.9 V |
 | pfdcp | tt | spur | -98.2, -89.0 and -89.2 dBc (ripple 21, 53 and 77 uV) |
 
-The slower servo still settles within the pfdcp bench's 8 cycles. In the first steady run at 0.9 V the net charge per cycle falls from 417 to 289 aC over the ten cycles, by 4 to 5 aC a cycle at the two counted cycles, and its steps shrink by about 0.8 a cycle, so about 20 aC (0.15 ps) of drift is left. At the zero-charge offset the run holds -8 aC a cycle from the second cycle on. The ripple is two to three times that of attempt 3, still 47 dB inside the spur row. The loop bench at the typical corner and the pfdcp bench at the slow and fast corners are not run with this pump, so the mismatch row's slow corner, which kept only about 1 ps of margin at 0.6 V, is still to be checked.
+The slower servo still settles within the pfdcp bench's 8 cycles. In the first steady run at 0.9 V the net charge per cycle falls from 417 to 289 aC over the ten cycles, by 4 to 5 aC a cycle at the two counted cycles, and its steps shrink by about 0.8 a cycle, so about 20 aC (0.15 ps) of drift is left. At the zero-charge offset the run holds -8 aC a cycle from the second cycle on. The ripple is two to three times that of attempt 3, still 47 dB inside the spur row. With the 1.48 nH coil and the new hold level merged beside it, the signoff run that CI made on commit 28b7be7 (schematic) reads model_agreement of 11.8 % at tt, 12.7 % at slow and 12.6 % at fast, so the row is met. The same run reads phase_error of -2.27 to +5.54 ps over every corner and control voltage, and phase_error_mismatch at tt of -22.3 to +24.2 ps at 0.3 V, -15.4 to +15.4 ps at 0.6 V and -19.9 to +16.8 ps at 0.9 V, so the margin of the mismatch row at 0.3 V is now under 1 ps. The mismatch samples are drawn at tt only in a signoff run and were not run at the slow corner with this pump.
 
 ## Control logic
 
