@@ -63,7 +63,7 @@ The tests: the unit tests, then `signoff run signoff/pll.toml` whole, then the o
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run once on commit 9f43b45, in a clean clone with an empty HOME and held to two cores (`taskset -c 0,1 bash .ci/run`): 571 unit tests passed and `signoff run` ended SIGNOFF OPEN, with every failing item on the pending list and all three planted faults caught. It printed a wall time of 6398 s and a CPU time of 12188 s user and 58 s system (204 CPU minutes), and its report gave the same figures as the six-core signoff run of the results above. That is within CI's 120 minutes on two cores, but over the 180 CPU minutes budgeted for a whole signoff run, so the vco, outclk and mismatch runs are to be cut. The commits after 9f43b45 change documents, plots and the wording of pending rows only, and CI was not run on them.
+CI was run on commit 28b7be7 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`). The unit tests passed, every figure of the results above came from its signoff run, and all three planted faults were caught, but the run ended SIGNOFF FAIL for one item: the pending row of model_agreement, which that commit's slowed pump servo meets at every corner, was still listed, and signoff fails a pending row under which nothing fails. Commit 5d2d4a8 removes the row and changes documents and plots only. The two-core run printed a wall time of 5902 s and a CPU time of 11343 s user and 54 s system (190 CPU minutes). That is within CI's 120 minutes on two cores, but over the 180 CPU minutes budgeted for a whole signoff run, so the budget is not met yet. No single bench run took more than 1752 s of CPU (the loop bench at tt).
 
 ## Layout of the repository
 
