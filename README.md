@@ -63,7 +63,7 @@ The tests: the unit tests, then `signoff run signoff/pll.toml` whole, then the o
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run on commit 28b7be7 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`). The unit tests passed, every figure of the results above came from its signoff run, and all three planted faults were caught, but the run ended SIGNOFF FAIL for one item: the pending row of model_agreement, which that commit's slowed pump servo meets at every corner, was still listed, and signoff fails a pending row under which nothing fails. Commit 5d2d4a8 removes the row and changes documents and plots only. The two-core run printed a wall time of 5902 s and a CPU time of 11343 s user and 54 s system (190 CPU minutes). That is within CI's 120 minutes on two cores, but over the 180 CPU minutes budgeted for a whole signoff run, so the budget is not met yet. No single bench run took more than 1752 s of CPU (the loop bench at tt).
+CI was run on commit 28b7be7 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`). The unit tests passed, every figure of the results above came from its signoff run, and all three planted faults were caught, but the run ended SIGNOFF FAIL for one item: the pending row of model_agreement, which that commit's slowed pump servo meets at every corner, was still listed, and signoff fails a pending row under which nothing fails. Commit 5d2d4a8 removes the row and changes documents and plots only. `.ci/run` on that commit, in a clean clone with an empty HOME but on six cores rather than two (`taskset -c 2-7`), passed its unit tests and ended SIGNOFF OPEN with every failing item on the pending list and all three faults caught (wall 3183 s, CPU 11630 s user and 56 s system). The two-core run printed a wall time of 5902 s and a CPU time of 11343 s user and 54 s system (190 CPU minutes). That is within CI's 120 minutes on two cores, but over the 180 CPU minutes budgeted for a whole signoff run, so the budget is not met yet. No single bench run took more than 1752 s of CPU (the loop bench at tt).
 
 ## Layout of the repository
 
