@@ -32,7 +32,7 @@ First review
      - vco bench figure ``kvco_mhz_per_v``. The bandwidth rows and the crossings run are pending.
    * - 2 us of the whole transistor loop at 50 points a cycle is estimated at 17 to 107 minutes, over a bench's time-out.
      - high
-     - The run starts in lock conditions with a 50 ps phase error. The whole deck runs at tt alone for 0.34 us, and slow and fast use a settling run with fitted oscillator and dividers and ten transistor reference cycles started in lock.
+     - The run starts in lock conditions with a 50 ps phase error. The whole deck runs at tt alone for 0.24 us, and slow and fast use a settling run with fitted oscillator and dividers and ten transistor reference cycles started in lock.
      - loop bench figure ``cpu_s``, and the wall and CPU times printed by ``.ci/run``.
    * - A two-bit select crossing domains passes through a third mode in 8 to 32 % of changes and leaves 78 ps pulses.
      - high

@@ -297,11 +297,12 @@ def ripple(vctrl, offset, vdd, varactor):
 
 
 def phase_error(vctrl, vdd):
-    """Zero-charge offset in s, by secant steps over steady runs within +-RANGE_S.
+    """(zero-charge offset in s, whether the net charge crosses zero), by secant steps over steady runs
+    within +-RANGE_S.
 
     The replica node and the servo take several cycles to settle after each change of offset, so
     every row is a run of its own. An offset beyond the range is given as the range's end, with a
-    note on stderr.
+    note on stderr, and False.
     """
     offsets, charges = [], []
     offset = 0.0
@@ -312,15 +313,15 @@ def phase_error(vctrl, vdd):
         if abs(offset) == RANGE_S and len(offsets) >= 2 and not zero_charge_offset(offsets, charges)[1]:
             print(f"pfdcp: net charge keeps its sign out to {offset * 1e12:+.0f} ps at {vctrl} V, "
                   "so the phase error is given as that end of the range", file=sys.stderr)
-            return offset
+            return offset, False
         following = next_offset(offsets, charges, PUMP_A, RANGE_S)
         if abs(following - measured) < TOLERANCE_S:
-            return following
+            return following, True
         offset = following
     error, inside = zero_charge_offset(offsets, charges)
     if not inside:
         raise spicerun.SimulationError(f"no zero of the net charge found in {SEARCH_RUNS} runs at {vctrl} V")
-    return error
+    return error, True
 
 
 # oscillator at the corner
@@ -399,9 +400,14 @@ def oscillator_at(vctrl):
 def main():
     vdd = spicerun.corner()["vdd"]
     vctrl = control_voltage()
-    error = phase_error(vctrl, vdd)
+    error, balanced = phase_error(vctrl, vdd)
     spicerun.figure("phase_error_ps", error * 1e12)
     if is_sample():
+        return
+    if not balanced:
+        # With net charge every cycle the loop has no steady state here, so there is no reference spur to
+        # read; spur_dbc is left out and its row fails for want of a figure.
+        print(f"pfdcp: no steady lock at {vctrl} V, so the spur is not measured", file=sys.stderr)
         return
 
     # the varactor sits behind R3 and shapes only the ripple, so only the spur run carries it

@@ -130,14 +130,16 @@ def fake_pump(monkeypatch, zero, gain=1.5):
 @pytest.mark.parametrize("zero", [-8.9e-12, 7.3e-12, 0.0])
 def test_phase_error_finds_the_zero_of_a_linear_pump(monkeypatch, zero):
     runs = fake_pump(monkeypatch, zero)
-    assert bench.phase_error(0.6, 1.2) == pytest.approx(zero, abs=0.01e-12)
+    error, balanced = bench.phase_error(0.6, 1.2)
+    assert error == pytest.approx(zero, abs=0.01e-12)
+    assert balanced
     assert len(runs) <= bench.SEARCH_RUNS
 
 
 @pytest.mark.parametrize("zero, end", [(-400e-12, -150e-12), (320e-12, 150e-12)])
 def test_phase_error_beyond_the_range_gives_its_end_with_a_note(monkeypatch, capsys, zero, end):
     fake_pump(monkeypatch, zero)
-    assert bench.phase_error(0.3, 1.2) == end
+    assert bench.phase_error(0.3, 1.2) == (end, False)
     assert "end of the range" in capsys.readouterr().err
 
 
@@ -327,3 +329,29 @@ def test_a_sample_is_marked_by_its_seed():
     assert is_sample({"SIGNOFF_SEED": "7"})
     assert not is_sample({"SIGNOFF_SEED": ""})
     assert not is_sample({})
+
+
+# what a run prints
+
+def run_main(monkeypatch, capsys, zero):
+    fake_pump(monkeypatch, zero)
+    monkeypatch.setenv("SIGNOFF_VCTRL", "0.6")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(bench.spicerun, "corner", lambda: {"vdd": 1.2})
+    monkeypatch.setattr(bench, "oscillator_at", lambda vctrl: (2, 300e6, 0.3e-12, 2e-3))
+    monkeypatch.setattr(bench, "ripple", lambda vctrl, offset, vdd, varactor: 20e-6)
+    bench.main()
+    return capsys.readouterr()
+
+
+def test_a_balanced_pump_gives_phase_error_and_spur(monkeypatch, capsys):
+    printed = run_main(monkeypatch, capsys, 7.3e-12).out
+    assert "phase_error_ps = 7.3" in printed
+    assert f"spur_dbc = {spur_dbc(300e6, 20e-6, 200e6):.6g}" in printed
+
+
+def test_a_pump_with_no_zero_charge_gives_no_spur(monkeypatch, capsys):
+    printed = run_main(monkeypatch, capsys, -400e-12)
+    assert "phase_error_ps = -150" in printed.out
+    assert "spur_dbc" not in printed.out
+    assert "no steady lock" in printed.err

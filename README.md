@@ -38,14 +38,14 @@ Every figure comes from the signoff run that CI made on commit 28b7be7 (`signoff
 | phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.27 | +5.54 | -4.87 | schematic, pfdcp |
 | phase_error_mismatch, 3 sigma of 20 samples (ps) | -25 to 25 | -22.3 to +24.2 | | | schematic, pfdcp |
 | mode_switch | at least 0.75 | 0.438 | 0.368 | 0.451 | schematic, outclk (missed) |
-| lock_typical: whole transistor deck for 0.34 us at tt | locked | 1 | | | schematic, loop |
+| lock_typical: whole transistor deck at tt (0.34 us in that run, 0.24 us since) | locked | 1 | | | schematic, loop |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | schematic, loop |
 | model_agreement (%) | at most 20 | 11.8 | 12.7 | 12.6 | schematic against model, loop |
 | power (mW) | at most 36 (stretch 24) | 17.5 | | | schematic, loop, whole deck at tail code 20 |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 26, 0 | | | Icarus, logic |
 | flow_setup, flow_hold, flow_violations, logic_power | | | | | not built |
 
-The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 1, code 20), with the filter charged, the reference leading by 50 ps and a free run within 18 ppm. Over the last 20 reference cycles the phase error is 3.1 ps (worst 5.4 ps) and the frequency error 46 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The whole-deck runs (two free runs and the lock run) took 1515 s of CPU and the whole loop bench 1752 s, on the two cores of the CI run.
+The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 1, code 20), with the filter charged, the reference leading by 50 ps and a free run within 18 ppm. Over the last 20 reference cycles the phase error is 3.1 ps (worst 5.4 ps) and the frequency error 46 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The whole-deck runs (two free runs and the lock run) took 1515 s of CPU and the whole loop bench 1752 s, on the two cores of the CI run. The lock run has since been cut to 0.24 us, judged over the cycles from 140 to 240 ns: `signoff sim signoff/pll.toml loop --corner tt` on the work machine then read a phase error of 7.1 ps (worst 10.2 ps) and 47 ppm, locked, with 1009 s of CPU for the whole-deck runs and 1230 s for the bench.
 
 Figures marked schematic come from ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. Figures marked model come from the phase-domain model in `model/`, fed with what the model bench measured on the netlists at that corner. Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 

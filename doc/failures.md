@@ -197,7 +197,7 @@ The coil alone takes 1.88 mS at band 15, so the rest of the tank must lose under
 
 **Preset phase error missed by 164 ps.** The reference's first edge was placed from a separate free run of the whole deck, but a reference toggling from time zero changed the time steps during the oscillator's start-up and moved its phase. The reference is held low until the preset edge, so the free run and the lock run are the same deck until then, and the first phase error is within 1 ps of the 50 ps aimed at.
 
-**Whole-deck lock run over the CPU budget.** The 0.8 us lock run took 2425 to 2914 s of CPU at the three corners on one machine, and on another the typical run had not finished after 81 minutes, so the bench timed out and its rows went unmeasured. The whole deck now runs at the typical corner alone, with KLU and 0.34 us of lock run, and takes 1437 s of CPU with its two free runs. The phase error is within 4 ps of its final value when the last 20 reference cycles start. At the slow and fast corners the lock row comes from a settling run with the fitted oscillator and dividers and from ten transistor reference cycles started in lock.
+**Whole-deck lock run over the CPU budget.** The 0.8 us lock run took 2425 to 2914 s of CPU at the three corners on one machine, and on another the typical run had not finished after 81 minutes, so the bench timed out and its rows went unmeasured. The whole deck now runs at the typical corner alone, with KLU and 0.34 us of lock run, and takes 1437 s of CPU with its two free runs. The phase error is within 4 ps of its final value when the last 20 reference cycles start. In the CI run of commit 28b7be7 the phase error of that run was under 12 ps from 140 ns on, so the lock run was cut again to 0.24 us, which judges the cycles from 140 to 240 ns: `signoff sim` of the loop bench at tt then read 7.1 ps of phase error (worst 10.2 ps) and 47 ppm, against 50 ps and 200 ppm, and 1009 s of CPU for the whole-deck runs (1230 s for the bench). At the slow and fast corners the lock row comes from a settling run with the fitted oscillator and dividers and from ten transistor reference cycles started in lock.
 
 **Spent preset tries went unnoticed.** After its third free run missed the tolerance, the bench moved vtune once more and started the lock run from a phase that no free run had shown. The bench now stops with an error when its tries are spent.
 
@@ -247,7 +247,7 @@ The runs of attempt 5 (schematic) are listed below. The loop bench took 788 s of
 
 The slower servo still settles within the pfdcp bench's 8 cycles. In the first steady run at 0.9 V the net charge per cycle falls from 417 to 289 aC over the ten cycles, by 4 to 5 aC a cycle at the two counted cycles, and its steps shrink by about 0.8 a cycle, so about 20 aC (0.15 ps) of drift is left. At the zero-charge offset the run holds -8 aC a cycle from the second cycle on. The ripple is two to three times that of attempt 3, still 47 dB inside the spur row. With the 1.48 nH coil and the new hold level merged beside it, the signoff run that CI made on commit 28b7be7 (schematic) reads model_agreement of 11.8 % at tt, 12.7 % at slow and 12.6 % at fast, so the row is met. The same run reads phase_error of -2.27 to +5.54 ps over every corner and control voltage, and phase_error_mismatch at tt of -22.3 to +24.2 ps at 0.3 V, -15.4 to +15.4 ps at 0.6 V and -19.9 to +16.8 ps at 0.9 V, so the margin of the mismatch row at 0.3 V is now under 1 ps. The mismatch samples are drawn at tt only in a signoff run and were not run at the slow corner with this pump.
 
-**Whole signoff run over its CPU budget.** The CI run of commit 28b7be7, held to two cores, took 11343 s of user CPU (190 minutes) against the 180 minutes budgeted for a whole signoff run. The loop bench takes about 3100 s over its three corners, the pfdcp bench about 2600 s with its 60 mismatch samples at tt and the nine runs of its fault, the model bench about 2200 s with the three runs of its fault, the outclk bench about 1800 s and the vco bench about 1600 s (single-bench runs beside other work, schematic). The vco bench was cut from about 1240 to 500 to 590 s a corner by KLU and by running at the calibrated tail code. Still open.
+**Whole signoff run over its CPU budget.** The CI run of commit 28b7be7, held to two cores, took 11343 s of user CPU (190 minutes) against the 180 minutes budgeted for a whole signoff run. The loop bench takes about 3100 s over its three corners, the pfdcp bench about 2600 s with its 60 mismatch samples at tt and the nine runs of its fault, the model bench about 2200 s with the three runs of its fault, the outclk bench about 1800 s and the vco bench about 1600 s (single-bench runs beside other work, schematic). The vco bench was cut from about 1240 to 500 to 590 s a corner by KLU and by running at the calibrated tail code. Two more cuts followed: the whole-deck lock run at tt from 0.34 to 0.24 us (1752 to 1230 s of CPU for the loop bench at tt, `signoff sim` on the work machine), and the pfdcp bench no longer runs the oscillator and ripple runs of the spur where the pump finds no zero of its net charge inside +-150 ps, as in every run of the replica fault (about 66 s of the 85 s of such a run): without a steady state the loop has no reference spur to read, so spur_dbc is left out and the spur row fails for want of a figure.
 
 **Stale pending row failed the CI run.** The slowed servo met model_agreement at every corner in the CI run of commit 28b7be7, but its pending row was still listed, and signoff fails a pending row under which nothing fails, so that run ended SIGNOFF FAIL. The row was dropped in the next commit. A pending row is now dropped as soon as a bench run meets it at every corner, before the CI run.
 
