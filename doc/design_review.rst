@@ -123,7 +123,7 @@ The first transistor loop was reviewed after it locked at three corners, by read
    * - A whole signoff run needs 270 to 330 CPU minutes, over CI's 120 minutes on a 2-core machine, and the whole-deck loop run timed out on a slower machine.
      - high
      - Whole deck at tt alone, cut to about 0.4 us, the two-run replacement at slow and fast, mismatch samples that measure only their row, 180 CPU minutes in all.
-     - loop bench figure ``cpu_s``, and the CPU and wall times that ``.ci/run`` prints in a run held to two cores. The whole-deck runs at tt took 1515 s of CPU in the signoff run that CI made on commit 28b7be7, inside their 25 minutes, and that CI run, held to two cores, took 98 minutes of wall time and 190 CPU minutes, still over the 180 of the plan. The vco bench now takes about 500 to 590 s a corner instead of 1240 s. The loop, pfdcp (with its 60 mismatch samples and the nine runs of its fault), model (run again for its fault) and outclk benches are the next to cut.
+     - loop bench figure ``cpu_s``, and the CPU and wall times that ``.ci/run`` prints in a run held to two cores. The whole deck at tt runs for 0.24 us, and the pfdcp bench leaves out the spur runs where the pump finds no zero of its net charge, as in every run of its fault. The CI run of commit 54cffb8, held to two cores with no other work on the machine, took 104 minutes of wall time and 181 CPU minutes (10807 s user and 52 s system), still one minute over the 180 of the plan; the whole-deck runs at tt took 1230 s of CPU of the loop bench's 1461 s. The model bench (run again for its fault), the pfdcp mismatch samples and the outclk bench are the next to cut.
    * - The pfdcp bench used typical-corner varactor capacitance, the loop bench went on after its preset tries, the vco bench counted bands that ring down, the runner's abort check had no test, and the divider's upper toggle frequency at slow was not bracketed.
      - medium
      - Measure at the corner, stop when the tries are spent, count a band only while its swing holds, test the runner on failing decks, sweep the divider's sensitivity at slow.

@@ -18,7 +18,7 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 28b7be7 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-22), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. Schematic means ngspice on the transistor netlists, and model means the phase-domain model fed with what the model bench measured on those netlists at the corner.
+Every figure comes from the signoff run that CI made on commit 54cffb8 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-23), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. Schematic means ngspice on the transistor netlists, and model means the phase-domain model fed with what the model bench measured on those netlists at the corner.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -38,14 +38,14 @@ Every figure comes from the signoff run that CI made on commit 28b7be7 (`signoff
 | phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.27 | +5.54 | -4.87 | schematic, pfdcp |
 | phase_error_mismatch, 3 sigma of 20 samples (ps) | -25 to 25 | -22.3 to +24.2 | | | schematic, pfdcp |
 | mode_switch | at least 0.75 | 0.438 | 0.368 | 0.451 | schematic, outclk (missed) |
-| lock_typical: whole transistor deck at tt (0.34 us in that run, 0.24 us since) | locked | 1 | | | schematic, loop |
+| lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | schematic, loop |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | schematic, loop |
 | model_agreement (%) | at most 20 | 11.8 | 12.7 | 12.6 | schematic against model, loop |
 | power (mW) | at most 36 (stretch 24) | 17.5 | | | schematic, loop, whole deck at tail code 20 |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 26, 0 | | | Icarus, logic |
 | flow_setup, flow_hold, flow_violations, logic_power | | | | | not built |
 
-The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 1, code 20), with the filter charged, the reference leading by 50 ps and a free run within 18 ppm. Over the last 20 reference cycles the phase error is 3.1 ps (worst 5.4 ps) and the frequency error 46 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The whole-deck runs (two free runs and the lock run) took 1515 s of CPU and the whole loop bench 1752 s, on the two cores of the CI run. The lock run has since been cut to 0.24 us, judged over the cycles from 140 to 240 ns: `signoff sim signoff/pll.toml loop --corner tt` on the work machine then read a phase error of 7.1 ps (worst 10.2 ps) and 47 ppm, locked, with 1009 s of CPU for the whole-deck runs and 1230 s for the bench.
+The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 1, code 20), with the filter charged, the reference leading by 50 ps and a free run within 18 ppm. Over the last 20 reference cycles, from 140 to 240 ns, the phase error is 7.1 ps (worst 10.2 ps) and the frequency error 47 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The loop bench at tt took 1461 s of CPU in that run, 1230 s of it in the whole-deck runs; alone on the work machine (`signoff sim signoff/pll.toml loop --corner tt`) the same bench took 1230 s in all.
 
 Figures marked schematic come from ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. Figures marked model come from the phase-domain model in `model/`, fed with what the model bench measured on the netlists at that corner. Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 
@@ -63,7 +63,7 @@ The tests: the unit tests, then `signoff run signoff/pll.toml` whole, then the o
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run on commit 28b7be7 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`). The unit tests passed, every figure of the results above came from its signoff run, and all three planted faults were caught, but the run ended SIGNOFF FAIL for one item: the pending row of model_agreement, which that commit's slowed pump servo meets at every corner, was still listed, and signoff fails a pending row under which nothing fails. Commit 5d2d4a8 removes the row and changes documents and plots only. `.ci/run` on that commit, in a clean clone with an empty HOME but on six cores rather than two (`taskset -c 2-7`), passed its unit tests and ended SIGNOFF OPEN with every failing item on the pending list and all three faults caught (wall 3183 s, CPU 11630 s user and 56 s system). The two-core run printed a wall time of 5902 s and a CPU time of 11343 s user and 54 s system (190 CPU minutes). That is within CI's 120 minutes on two cores, but over the 180 CPU minutes budgeted for a whole signoff run, so the budget is not met yet. No single bench run took more than 1752 s of CPU (the loop bench at tt).
+CI was run on commit 54cffb8 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine: 587 unit tests passed, the signoff run ended SIGNOFF OPEN with every failing item on the pending list, and all three planted faults were caught. It printed a wall time of 6238 s and a CPU time of 10807 s user and 52 s system, 181 CPU minutes against the 180 budgeted for a whole signoff run, so the budget is still missed by about one minute. No single bench run took more than 1461 s of CPU (the loop bench at tt). An earlier run of the same commit beside other work on the machine took 6498 s of wall time and 11463 s of user CPU with the same figures, and the run of commit 28b7be7 took 5902 s and 11343 s. The CPU time of a bench grows when other runs share the machine: the loop bench at tt took 1230 s alone, 1461 s beside one other run and 1560 s beside more.
 
 ## Layout of the repository
 
