@@ -1,6 +1,10 @@
 PYTHON ?= python3
 CONFIG = signoff/pll.toml
 
+# numpy's BLAS would otherwise spin a thread on every core beside each bench's own
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
+
 .PHONY: setup loop unit signoff test
 
 setup:
@@ -18,7 +22,7 @@ loop: setup
 		--c2 $${c2}e-12 --r3 $${r3}e3 --c3 $${c3}e-12
 
 unit:
-	$(PYTHON) -m pytest -q
+	bash -c 'TIMEFORMAT="unit tests: wall %0R s, cpu %0U s user and %0S s system"; time $(PYTHON) -m pytest -q'
 
 signoff:
 	signoff run $(CONFIG)

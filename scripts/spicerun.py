@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,9 @@ import numpy as np
 FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                    r"unable to open input file|no such command|undefined parameter|"
                    r"too (few|many) parameters for subcircuit|could not find a valid modelname", re.I | re.M)
+
+
+CPU_FIGURE = "bench_cpu_s"
 
 
 class SimulationError(RuntimeError):
@@ -113,10 +117,24 @@ def figure(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def cpu_seconds():
+    """CPU time of this process and of every simulator that it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def bench_main(function, name):
-    """Run a bench's main function, turning a failed simulation or measurement into a non-zero exit."""
+    """Run a bench's main function, turning a failed simulation or measurement into a non-zero exit.
+
+    The bench's CPU time is printed last, whether or not it failed, for the CPU report.
+    """
     try:
         function()
     except (SimulationError, ValueError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"{CPU_FIGURE} = {cpu_seconds():.1f}", flush=True)
