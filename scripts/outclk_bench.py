@@ -230,7 +230,7 @@ def deck(band, vtune, vdd, oscillator_hz, events, table):
     })
     lines = edited(oscillator.circuit(vdd), changes)
     lines += ["", "* register block", *control_sources(events, vdd, 4 / oscillator_hz), ""]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
               f"wrdata {table} {' '.join(PROBES)}", ".endc"]
     return "\n".join(lines)
