@@ -1,5 +1,6 @@
 """Block measurements at the corner, then the phase-domain model: bandwidth, phase margin, lock time, amplitude."""
 
+import itertools
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -30,13 +31,16 @@ LOCK_LOW_HZ = 6.24e9
 LOCK_HIGH_HZ = 6.40e9
 NOMINAL_HZ = 6.4e9
 PROFILE_POINTS_V = (0.45, 0.6, 0.75)
+# the first band tried: the locking range lies in the fast half of the bank, and another start costs only runs
+START_BAND = 4
 PUMP_POINTS_V = (0.3, 0.45, 0.6, 0.75, 0.9)
 PUMP_PROBES = ["v(upb)", "v(dn)", "i(vpump)"]
 PUMP_SETTLE_CYCLES = 3
 PUMP_COUNTED_CYCLES = 2
 EDGE_S = 50e-12
 DETECTOR_STEP_S = 5e-12
-DETECTOR_CYCLES = 3
+# the second cycle already reads the overlap and the delay within 0.002 ps of the third
+DETECTOR_CYCLES = 2
 FILTER_SWEEP_HZ = (1e3, 1e9)
 FILTER_POINTS_PER_DECADE = 20
 FILTER_FIT_LIMIT = 0.05
@@ -78,36 +82,68 @@ class Blocks:
 
 # oscillator
 
-def band_search(predicate):
-    """Lowest code for which predicate(code) holds, where it holds for every higher code too."""
-    low, high = 0, oscillator.BANDS
-    while low < high:
-        middle = (low + high) // 2
-        if predicate(middle):
-            high = middle
+def band_walk(measure, start=START_BAND):
+    """(first, last) code whose range over the control window holds some of 6.24 to 6.40 GHz.
+
+    measure([(band, vtune)]) returns each point's frequency, and is called once a round with every
+    point that round needs. Frequency falls as the code rises and rises with vtune, so a band below
+    a holding one holds when its bottom lies at or below 6.40 GHz, and a band above when its top
+    reaches 6.24 GHz. A holding band is found by bisection from start, and the walk then steps out
+    on both sides at once, asking for the other end of each band found to hold in the next round.
+    Past the bisection, every point asked for is an end of a holding band or the one point that
+    shows the next band out does not hold.
+    """
+    low_v, high_v = oscillator.WINDOW_V
+    low, high = 0, oscillator.BANDS - 1
+    band = start
+    while True:
+        bottom, top = measure([(band, low_v), (band, high_v)])
+        if bottom > LOCK_HIGH_HZ:
+            low = band + 1
+        elif top < LOCK_LOW_HZ:
+            high = band - 1
         else:
-            low = middle + 1
-    return low
+            break
+        if low > high:
+            raise spicerun.SimulationError("no band holds any of 6.24 to 6.40 GHz over the control window")
+        band = (low + high) // 2
+
+    first = last = band
+    downward, upward = band > 0, band < oscillator.BANDS - 1
+    pending = []
+    while downward or upward or pending:
+        points = list(pending)
+        if downward:
+            points.append((first - 1, low_v))
+        if upward:
+            points.append((last + 1, high_v))
+        found = dict(zip(points, measure(points), strict=True))
+        pending = []
+        if downward:
+            downward = found[(first - 1, low_v)] <= LOCK_HIGH_HZ
+            if downward:
+                first -= 1
+                pending.append((first, high_v))
+                downward = first > 0
+        if upward:
+            upward = found[(last + 1, high_v)] >= LOCK_LOW_HZ
+            if upward:
+                last += 1
+                pending.append((last, low_v))
+                upward = last < oscillator.BANDS - 1
+    return first, last
 
 
 def holding_bands():
-    """Codes whose range over the control window holds some of 6.24 to 6.40 GHz, and the runs made.
-
-    Frequency falls as the code rises, so the holding codes run from the first whose bottom lies
-    at or below 6.40 GHz to the last whose top reaches 6.24 GHz.
-    """
-    low_v, high_v = oscillator.WINDOW_V
+    """Codes whose range over the control window holds some of 6.24 to 6.40 GHz, and the runs made."""
     known = {}
+    rounds = itertools.count(1)
 
-    def at(band, vtune):
-        if (band, vtune) not in known:
-            known[(band, vtune)] = oscillator.run_points([(band, vtune)], tag=f"find_{band}_{vtune:.1f}")[0]
-        return known[(band, vtune)][0]
+    def measure(points):
+        run_missing(points, known, f"find_{next(rounds)}")
+        return [known[point][0] for point in points]
 
-    first = band_search(lambda band: at(band, low_v) <= LOCK_HIGH_HZ)
-    last = band_search(lambda band: at(band, high_v) < LOCK_LOW_HZ) - 1
-    if first >= oscillator.BANDS or last < first:
-        raise spicerun.SimulationError("no band holds any of 6.24 to 6.40 GHz over the control window")
+    first, last = band_walk(measure)
     return list(range(first, last + 1)), known
 
 

@@ -187,10 +187,11 @@ def subckt_device(text, subckt, name):
     raise ValueError(f"{subckt} has no device {name}")
 
 
-def noise_runs(runs, frequencies=NOISE_FREQUENCIES):
-    """Control lines that run .noise once for each (output, input source, alter lines), writing noise_N.txt."""
+def noise_runs(runs, frequencies=NOISE_FREQUENCIES, first=0):
+    """Control lines that run .noise once for each (output, input source, alter lines), writing noise_N.txt
+    with N counted from first."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for index, (output, source, alters) in enumerate(runs):
+    for index, (output, source, alters) in enumerate(runs, start=first):
         lines += list(alters)
         lines += [f"noise {output} {source} {frequencies}", "setplot noise1",
                   f"wrdata noise_{index}.txt inoise_spectrum onoise_spectrum", "destroy all"]
@@ -278,12 +279,13 @@ def cycle_points(t, difference, values, edges, before, count=CYCLE_POINTS):
     return {name: np.interp(times, t, wave) for name, wave in values.items()}
 
 
-def device_noise_deck(netlist_text, vdd, points, tail_gate, tail_drain, band, vtune):
-    """One deck with the core device at each point of the cycle, the tail dac and the tank.
+def device_noise_decks(netlist_text, vdd, points, tail_gate, tail_drain, band, vtune):
+    """[(name, deck, runs)] for the core device at each point of the cycle and the tail dac, then the tank.
 
     The core and tail fixtures are copies of the oscillator's own devices, read from the netlist,
     with every terminal but the source held by a source. The tank is the whole oscillator with its
-    tail off, so that the tank's own losses alone remain.
+    tail off, so that the tank's own losses alone remain. The fixtures get a deck of their own,
+    because beside the oscillator every .noise run repeats the oscillator's operating point.
     """
     nodes, core = subckt_device(netlist_text, "vco", "xm1")
     if nodes[0] != "vdd" or nodes[1] != "tankp":
@@ -295,24 +297,24 @@ def device_noise_deck(netlist_text, vdd, points, tail_gate, tail_drain, band, vt
         _, tail = subckt_device(netlist_text, "vco", f"xt{bit}p")
         lines.append(f"xtail{bit} tails tailg 0 0 {tail}")
 
-    # a .save list would leave .noise with nothing to write
-    lines += ["", *[line for line in oscillator.circuit(vdd) if not line.startswith(".save")],
-              "itank tankn tankp dc 0 ac 1"]
-
+    # core over the cycle, tail, and the tail's gain from its gate
     runs = []
     for gate, source in zip(points["gate"], points["source"]):
         runs.append(("v(cores)", "icores", [f"alter vcoreg dc={gate:.6f}", f"alter vcores dc={source:.6f}"]))
     runs.append(("v(tails)", "itails", []))
-    codes = [f"alter vband{bit} dc={vdd if bit < band else 0}" for bit in range(oscillator.BANDS - 1)]
-    codes += [f"alter vtail{bit} dc=0" for bit in range(5)]
-    runs.append(("v(tankp,tankn)", "itank", codes + [f"alter vtuneset dc={vtune:.4f}"]))
-
-    # the tail's gain from its gate, and the gate line's own noise with the tail on
     runs.append(("v(tails)", "vtailg", []))
-    runs.append(("v(xvco.g4)", "itank", [f"alter vtail{bit} dc={vdd}" for bit in range(5)]))
     control = noise_runs(runs)
     control[4:4] = ["op", "let unit = @n.xtail0.nsg13_lv_nmos[ids]", "echo tail_unit_current = $&unit"]
-    return "\n".join(lines + control), len(runs)
+    fixtures = ("device_noise", "\n".join(lines + control), len(runs))
+
+    # the tank, and the gate line's own noise with the tail on; a .save list would leave .noise with nothing to write
+    lines = [*[line for line in oscillator.circuit(vdd) if not line.startswith(".save")], "itank tankn tankp dc 0 ac 1"]
+    codes = [f"alter vband{bit} dc={vdd if bit < band else 0}" for bit in range(oscillator.BANDS - 1)]
+    codes += [f"alter vtail{bit} dc=0" for bit in range(5)]
+    tank_runs = [("v(tankp,tankn)", "itank", codes + [f"alter vtuneset dc={vtune:.4f}"]),
+                 ("v(xvco.g4)", "itank", [f"alter vtail{bit} dc={vdd}" for bit in range(5)])]
+    tank = ("tank_noise", "\n".join(lines + noise_runs(tank_runs, first=len(runs))), len(tank_runs))
+    return [fixtures, tank]
 
 
 def density_at(frequency, spectrum, at):
@@ -357,16 +359,17 @@ def oscillator_noise(f, setting=None):
 
     # device noise at those points
     netlist = spicerun.environment_path("SIGNOFF_NETLIST").read_text()
-    deck, count = device_noise_deck(netlist, vdd, points, tail_gate, tail_drain, band, vtune)
+    decks = device_noise_decks(netlist, vdd, points, tail_gate, tail_drain, band, vtune)
+    count = sum(runs for _, _, runs in decks)
     clear_noise(count)
-    log = spicerun.run("device_noise", deck, title="oscillator device noise")
+    log = "\n".join(spicerun.run(name, deck, title="oscillator device noise") for name, deck, _ in decks)
     found = re.search(r"^tail_unit_current = (\S+)", log, re.M)
     if not found:
         raise spicerun.SimulationError("the device noise deck printed no tail unit current")
     unit_current = float(found.group(1))
     push = pushing(band, vtune, vdd) / unit_current
     spectra = read_noise(count, "oscillator device noise")
-    core, tail, tank, tail_gain, gate_line = spectra[:-4], spectra[-4], spectra[-3], spectra[-2], spectra[-1]
+    core, tail, tail_gain, tank, gate_line = spectra[:-4], spectra[-4], spectra[-3], spectra[-2], spectra[-1]
 
     carrier = fit.carrier_hz
     core_white = np.array([density_at(frequency, density, carrier) for frequency, density, _ in core])

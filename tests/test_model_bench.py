@@ -22,18 +22,68 @@ def blocks(**changes):
     return model_bench.Blocks(**values)
 
 
-# band search over codes
+# band walk over codes
 
-@pytest.mark.parametrize("first", [0, 1, 7, 15, 16])
-def test_band_search_finds_the_first_code_that_holds(first):
-    asked = []
+def bank(first, last, step=0.03):
+    """Frequency of (band, vtune) for a bank whose holding codes are first to last."""
+    def bottom(band):
+        return 6.40e9 * (1 - step / 2) * (1 - step) ** (band - first)
 
-    def predicate(code):
-        asked.append(code)
-        return code >= first
+    fine = 6.24e9 / bottom(last + 0.5) - 1
 
-    assert model_bench.band_search(predicate) == first
-    assert len(asked) <= 5
+    def frequency(band, vtune):
+        return bottom(band) * (1 + fine * (vtune - 0.3) / 0.6)
+    return frequency
+
+
+class Recorder:
+    def __init__(self, frequency):
+        self.frequency = frequency
+        self.rounds = []
+
+    def __call__(self, points):
+        self.rounds.append(list(points))
+        return [self.frequency(*point) for point in points]
+
+    def asked(self):
+        return [point for points in self.rounds for point in points]
+
+
+def holding(frequency, band):
+    return frequency(band, 0.3) <= model_bench.LOCK_HIGH_HZ and frequency(band, 0.9) >= model_bench.LOCK_LOW_HZ
+
+
+@pytest.mark.parametrize("first, last", [(1, 7), (0, 5), (2, 9), (0, 15), (12, 15), (4, 4)])
+def test_band_walk_finds_every_holding_band_and_asks_only_what_it_needs(first, last):
+    frequency = bank(first, last)
+    assert [band for band in range(16) if holding(frequency, band)] == list(range(first, last + 1))
+    record = Recorder(frequency)
+    assert model_bench.band_walk(record) == (first, last)
+    asked = record.asked()
+    assert len(set(asked)) == len(asked)
+    ends = {(band, vtune) for band in range(first, last + 1) for vtune in (0.3, 0.9)}
+    assert ends <= set(asked)
+    spare = set(asked) - ends
+    outside = {(first - 1, 0.3), (last + 1, 0.9)}
+    if first <= model_bench.START_BAND <= last:
+        assert spare <= outside
+    assert len(record.rounds) <= max(model_bench.START_BAND - first, last - model_bench.START_BAND) + 4
+
+
+@pytest.mark.parametrize("start", [0, 8, 15])
+def test_band_walk_from_a_band_that_does_not_hold(start):
+    record = Recorder(bank(2, 6))
+    assert model_bench.band_walk(record, start=start) == (2, 6)
+
+
+def test_band_walk_fails_when_no_band_holds():
+    with pytest.raises(spicerun.SimulationError, match="no band holds"):
+        model_bench.band_walk(Recorder(lambda band, vtune: 7e9 - band * 10e6 + vtune * 1e6))
+
+
+def test_band_walk_fails_on_a_short_answer():
+    with pytest.raises(ValueError):
+        model_bench.band_walk(lambda points: [6.3e9])
 
 
 # tuning curves

@@ -124,6 +124,39 @@ def test_nets_of_a_subcircuit():
     assert noise_sources.subckt_nets(NETLIST, "other") == (["a", "b"], ["a", "b"])
 
 
+OSCILLATOR = """* cells
+.subckt vco tankp tankn ctap vss
+xm1 vdd tankp sp vss sg13_lv_nmos w=360u l=0.13u ng=36
+""" + "".join(f"xt{bit}p sp g4 vss vss sg13_lv_nmos w={2 ** bit}u l=0.5u\n" for bit in range(5)) + """.ends vco
+"""
+
+
+def test_device_noise_keeps_the_fixtures_apart_from_the_oscillator():
+    points = {"gate": np.array([0.9, 1.0]), "source": np.array([0.3, 0.35])}
+    (fixture_name, fixtures, fixture_runs), (tank_name, tank, tank_runs) = noise_sources.device_noise_decks(
+        OSCILLATOR, 1.2, points, 0.55, 0.4, 3, 0.6)
+    assert fixture_name != tank_name
+    assert (fixture_runs, tank_runs) == (4, 2)
+    assert "xvco" not in fixtures and "xcore cored coreg cores 0 sg13_lv_nmos w=360u" in fixtures
+    assert "xtail4 tails tailg 0 0 sg13_lv_nmos w=16u l=0.5u" in fixtures
+    assert fixtures.index("echo tail_unit_current") < fixtures.index("noise v(cores) icores")
+    assert [f"noise_{index}.txt" in fixtures for index in range(6)] == [True] * 4 + [False] * 2
+    assert "xvco " in tank and "xcore" not in tank and ".save" not in tank
+    assert [f"noise_{index}.txt" in tank for index in range(6)] == [False] * 4 + [True] * 2
+    assert tank.index("noise v(tankp,tankn) itank") < tank.index("alter vtail0 dc=1.2") < tank.index(
+        "noise v(xvco.g4) itank")
+    assert "alter vband2 dc=1.2" in tank and "alter vband3 dc=0" in tank
+
+
+def test_device_noise_needs_the_core_and_tail_devices():
+    points = {"gate": np.array([0.9]), "source": np.array([0.3])}
+    with pytest.raises(ValueError):
+        noise_sources.device_noise_decks(OSCILLATOR.replace("xt4p", "xt9p"), 1.2, points, 0.55, 0.4, 3, 0.6)
+    with pytest.raises(ValueError, match="connected as"):
+        noise_sources.device_noise_decks(OSCILLATOR.replace("xm1 vdd tankp", "xm1 vdd tankn"), 1.2, points,
+                                         0.55, 0.4, 3, 0.6)
+
+
 # noise files
 
 def write_noise(folder, index, rows):
