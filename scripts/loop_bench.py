@@ -2,6 +2,7 @@
 
 import os
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,8 +24,9 @@ DIVIDE = 32
 STEPS_PER_CYCLE = 50
 PUMP_SPAN_V = 0.05
 PHASE_ERROR_S = 50e-12
-FREE_S = 16e-9
+FREE_S = 12e-9
 ENABLE_DELAY_S = 1e-9
+ENABLE_RAMP_S = 50e-12
 LOCK_S = 0.24e-6
 NEVER_S = 1.0
 REFERENCE_RAMP_S = 50e-12
@@ -51,7 +53,7 @@ FITTED_START_S = 10e-9
 FITTED_MAX_STEP_S = 20e-12
 SETTLE_S = 0.45e-6
 STEP_S = 250e-12
-RESPONSE_S = 0.6e-6
+RESPONSE_S = 0.25e-6
 MODEL_PADE_ORDER = 2
 
 PROBES = ["v(ref_in)", "v(xpll.fb)", "v(xpll.tankp)", "v(xpll.tankn)", "v(xpll.vctrl)", "v(xpll.vtune)",
@@ -76,26 +78,106 @@ def code_lines(band, tail):
     return lines
 
 
-def deck(band, tail, vtune, reference_delay, stop, enable):
-    """The whole transistor deck: pll_analog with its reference, codes, control lines and output loads."""
-    period = 1 / REFERENCE_HZ
+class Session:
+    """An ngspice process fed one command at a time, so that a transient can stop, be read and go on."""
+
+    READY = "@@ready"
+
+    def __init__(self, name, body, title=None):
+        header = spicerun.environment_path("SIGNOFF_HEADER")
+        netlist = spicerun.environment_path("SIGNOFF_NETLIST")
+        where = spicerun.folder()
+        self.deck = where / f"{name}.sp"
+        self.deck.write_text("\n".join([f"* {title or name}", f'.include "{header}"', f'.include "{netlist}"',
+                                        body.strip(), ".end", ""]))
+        self.log = open(where / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=where, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        try:
+            self.command("set noaskquit", "set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+        except spicerun.SimulationError:
+            self.close()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+    def command(self, *lines):
+        """Send lines and return what ngspice printed for them. A fatal line or a lost process raises."""
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in [*lines, f"echo {self.READY}"]))
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise self.stopped() from None
+        printed = []
+        for line in self.process.stdout:
+            if line.strip() == self.READY:
+                break
+            printed.append(line)
+        else:
+            self.log.write("".join(printed))
+            raise self.stopped()
+        text = "".join(printed)
+        self.log.write(text)
+        self.log.flush()
+        fatal = spicerun.FATAL.search(text)
+        if fatal:
+            raise spicerun.SimulationError(f"ngspice failed on {self.deck.name}: {fatal.group(0).strip()} "
+                                           f"(see {self.log.name})")
+        return text
+
+    def stopped(self):
+        return spicerun.SimulationError(f"ngspice has stopped on {self.deck.name} (see {self.log.name})")
+
+    def table(self, name, probes):
+        path = spicerun.folder() / name
+        path.unlink(missing_ok=True)
+        self.command(f"wrdata {name} {' '.join(probes)}")
+        return spicerun.read_table(path, probes)
+
+    def close(self):
+        if self.log.closed:
+            return
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, ValueError):
+                pass
+        try:
+            rest = self.process.communicate(timeout=60)[0]
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            rest = self.process.communicate()[0]
+        self.log.write(rest or "")
+        self.log.close()
+
+
+def deck(band, tail, vtune):
+    """The whole transistor deck: pll_analog with its reference, codes, control lines and output loads.
+
+    The reference and the pump enable stay low until the free run stops at FREE_S. Each has its first
+    breakpoint there, so that ngspice still lands on the edges that they are given at that point.
+    """
     step = 1 / (DIVIDE * REFERENCE_HZ * STEPS_PER_CYCLE)
     bands = " ".join(f"band{bit}" for bit in range(15))
     tails = " ".join(f"tail{bit}" for bit in range(5))
-    lines = [
+    return "\n".join([
         f'.include "{ROOT / "spice" / "pll_analog.spice"}"',
         f'.include "{stdcells()}"',
         "vsupply vdd 0 {vdd}",
         "",
         "* reference through its source impedance",
-        f"vref ref_source 0 pulse(0 {{vdd}} {reference_delay:.6e} {REFERENCE_RAMP_S:.3e} {REFERENCE_RAMP_S:.3e} "
-        f"{period / 2 - REFERENCE_RAMP_S:.6e} {period:.6e})",
+        f"vref ref_source 0 pulse({pulse_text(reference_pulse(0.0, FREE_S))})",
         "xrref ref_source ref_in 0 rppd w=2u l=0.8u b=0",
         "",
         "* codes and control lines from the logic",
         *code_lines(band, tail),
         "vhold hold 0 0",
-        f"vcpen cp_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})",
+        f"vcpen cp_en 0 pulse({pulse_text(enable_pulse(0.0, FREE_S))})",
         "vsel0 div_sel0 0 0",
         "vsel1 div_sel1 0 0",
         "vreq div_req 0 0",
@@ -114,16 +196,21 @@ def deck(band, tail, vtune, reference_delay, stop, enable):
         preset_lines(vtune),
         f".save {' '.join(PROBES)}",
         ".options klu",
-        f".tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata loop.txt {' '.join(PROBES)}",
-        ".endc",
-    ]
-    return "\n".join(lines)
+        f".tran {step:.6e} {LOCK_S:.6e} 0 {step:.6e}",
+    ])
+
+
+def reference_pulse(high, delay):
+    period = 1 / REFERENCE_HZ
+    return [0.0, high, delay, REFERENCE_RAMP_S, REFERENCE_RAMP_S, period / 2 - REFERENCE_RAMP_S, period]
+
+
+def enable_pulse(high, delay):
+    return [0.0, high, delay, ENABLE_RAMP_S, ENABLE_RAMP_S, NEVER_S, 2 * NEVER_S]
+
+
+def pulse_text(values):
+    return " ".join(f"{value:.9g}" for value in values)
 
 
 def preset_lines(vtune):
@@ -131,11 +218,6 @@ def preset_lines(vtune):
     nodes = ["xpll.vctrl", "xpll.vtune", *LOOP_FILTER_NODES]
     charged = " ".join(f"v({node})={vtune:.4f}" for node in nodes)
     return f".ic {charged}\n.ic {oscillator.KICK.format(prefix='xpll.')}"
-
-
-def run(name, band, tail, vtune, reference_delay, stop, enable):
-    spicerun.run(name, deck(band, tail, vtune, reference_delay, stop, enable), title=f"loop {name}")
-    return spicerun.read_table(spicerun.folder() / "loop.txt", PROBES)
 
 
 def feedback_edges(table, vdd):
@@ -146,29 +228,64 @@ def tank(table):
     return table["v(xpll.tankp)"] - table["v(xpll.tankn)"]
 
 
-def free_run(band, tail, vtune, vdd):
-    """Pump off and no reference yet: the last feedback edge and the feedback period at the preset voltage."""
-    table = run("free", band, tail, vtune, NEVER_S, FREE_S, NEVER_S)
-    edges = feedback_edges(table, vdd)
-    settled = edges[edges > FREE_S / 2]
-    if settled.size == 0:
-        raise spicerun.SimulationError("the feedback divider gave no edge after the oscillator settled")
-    frequency = measure.mean_frequency(table["time"], tank(table), 0.0, FREE_S / 2, FREE_S)
-    return settled[-1], DIVIDE / frequency
+class FreeRun(Session):
+    """The whole deck with the pump off and no reference, stopped at FREE_S: its last feedback edge and the
+    feedback period there. The accepted run goes on from that point into the lock or the cycles run."""
+
+    def __init__(self, name, band, tail, vtune, vdd):
+        super().__init__(name, deck(band, tail, vtune), title=f"loop {name}")
+        self.vdd = vdd
+        try:
+            self.command(f"stop when time ge {FREE_S:.6e}", "run")
+            table = self.table("free.txt", PROBES)
+            self.pause = float(table["time"][-1])
+            edges = feedback_edges(table, vdd)
+            settled = edges[edges > FREE_S / 2]
+            if settled.size == 0:
+                raise spicerun.SimulationError("the feedback divider gave no edge after the oscillator settled")
+            frequency = measure.mean_frequency(table["time"], tank(table), 0.0, FREE_S / 2, self.pause)
+            self.last, self.period = float(settled[-1]), DIVIDE / frequency
+        except (spicerun.SimulationError, ValueError):
+            self.close()
+            raise
+
+    def go_on(self, enable, reference_delay, stop):
+        """Pump enable and reference from the given times, and the run up to stop: the table from time 0."""
+        if not self.pause < enable < stop <= LOCK_S or not self.pause < reference_delay < stop:
+            raise ValueError("the enable and the reference must start between the pause and the stop")
+        stopping = [f"stop when time ge {stop:.6e}"] if stop < LOCK_S else []
+        self.command(
+            "delete all",
+            f"alter @vref[pulse] = [ {pulse_text(reference_pulse(self.vdd, reference_delay))} ]",
+            f"alter @vcpen[pulse] = [ {pulse_text(enable_pulse(self.vdd, enable))} ]",
+            *stopping,
+            "resume")
+        return self.table("loop.txt", PROBES)
+
+
+def started_in_lock(name, band, tail, vtune, kvco, vdd, target, prefix=""):
+    """The free run that the preset accepts, with its control voltage and frequency error printed."""
+    vtune, run, error = preset(vtune, kvco, target,
+                               lambda voltage, attempt: FreeRun(f"{name}_{attempt}", band, tail, voltage, vdd))
+    spicerun.figure(f"{prefix}preset_vtune_v", vtune)
+    spicerun.figure(f"{prefix}preset_error_ppm", error * 1e6)
+    return run
 
 
 def preset(vtune, kvco, target, run_free):
-    """Control voltage whose free run lies within PRESET_TOLERANCE of the target, its last edge and period.
+    """Control voltage whose free run lies within PRESET_TOLERANCE of the target, that free run and its error.
 
-    run_free(vtune) gives (last feedback edge, feedback period). The lock run must start from a free run
-    that was actually simulated, so spent tries stop the bench instead of moving vtune once more.
+    run_free(vtune, attempt) gives a stopped free run with its last feedback edge and feedback period. The
+    lock run goes on from a free run that was actually simulated, so spent tries stop the bench instead of
+    moving vtune once more. Rejected free runs are closed.
     """
     gain, previous = kvco, None
-    for _ in range(PRESET_TRIES):
-        last, period = run_free(vtune)
-        error = DIVIDE / period / target - 1
+    for attempt in range(1, PRESET_TRIES + 1):
+        run = run_free(vtune, attempt)
+        error = DIVIDE / run.period / target - 1
         if abs(error) < PRESET_TOLERANCE:
-            return vtune, last, period, error
+            return vtune, run, error
+        run.close()
 
         # after the first try, the gain measured between the last two free runs
         if previous is not None and vtune != previous[0] and error != previous[1]:
@@ -179,10 +296,17 @@ def preset(vtune, kvco, target, run_free):
                                    f"preset tries")
 
 
-def reference_timing(last, period):
-    """Pump enable and the reference's delay, so that its first edge leads the next feedback edge."""
-    enable = last + ENABLE_DELAY_S
-    first_reference = last + period - PHASE_ERROR_S
+def reference_timing(last, period, pause):
+    """Pump enable and the reference's delay for a free run stopped at pause.
+
+    The pump is enabled ENABLE_DELAY_S after the pause, and the first reference edge leads by PHASE_ERROR_S
+    the first feedback edge that is due ENABLE_DELAY_S or more after the enable.
+    """
+    if not (np.isfinite(last) and np.isfinite(period) and np.isfinite(pause)) or period <= 0 or last > pause:
+        raise ValueError("the free run needs a positive period and its last edge before it stopped")
+    enable = pause + ENABLE_DELAY_S
+    periods = np.ceil((enable + ENABLE_DELAY_S - last) / period)
+    first_reference = last + periods * period - PHASE_ERROR_S
     return enable, first_reference - REFERENCE_RAMP_S / 2
 
 
@@ -400,7 +524,7 @@ def fitted_deck(fit, delay, vtune, edges, enable, stop):
         "",
         "* control lines",
         "vhold hold 0 0",
-        f"vcpen cp_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})",
+        f"vcpen cp_en 0 pwl(0 0 {enable:.6e} 0 {enable + ENABLE_RAMP_S:.6e} {{vdd}})",
         "",
         "* bias, detector, pump and filter on transistors",
         *bias_lines({"ib_cp"}),
@@ -525,14 +649,9 @@ def step_error(reference, feedback, step_time, loop):
 # whole deck at the typical corner
 
 def whole_deck_lock(band, tail, vtune, kvco, vdd, target):
-    vtune, last, period, error = preset(vtune, kvco, target, lambda v: free_run(band, tail, v, vdd))
-    spicerun.figure("preset_vtune_v", vtune)
-    spicerun.figure("preset_error_ppm", error * 1e6)
-
-    # both runs are the same deck until the reference starts, so the free run's last feedback edge
-    # also happens in the lock run
-    enable, delay = reference_timing(last, period)
-    table = run("lock", band, tail, vtune, delay, LOCK_S, enable)
+    with started_in_lock("lock", band, tail, vtune, kvco, vdd, target) as run:
+        enable, delay = reference_timing(run.last, run.period, run.pause)
+        table = run.go_on(enable, delay, LOCK_S)
 
     time = table["time"]
     reference = measure.crossings(time, table["v(ref_in)"], vdd / 2, +1)
@@ -574,13 +693,11 @@ def correction_sign_right(mean_error, net_charge, kvco):
 
 
 def transistor_cycles(band, tail, vtune, kvco, vdd, target, values):
-    vtune, last, period, error = preset(vtune, kvco, target, lambda v: free_run(band, tail, v, vdd))
-    spicerun.figure("cycles_preset_vtune_v", vtune)
-    spicerun.figure("cycles_preset_error_ppm", error * 1e6)
-    enable, delay = reference_timing(last, period)
-    first = delay + REFERENCE_RAMP_S / 2
-    stop = first + (CHECKED_CYCLES + 0.5) / REFERENCE_HZ
-    table = run("cycles", band, tail, vtune, delay, stop, enable)
+    with started_in_lock("cycles", band, tail, vtune, kvco, vdd, target, prefix="cycles_") as run:
+        enable, delay = reference_timing(run.last, run.period, run.pause)
+        first = delay + REFERENCE_RAMP_S / 2
+        stop = first + (CHECKED_CYCLES + 0.5) / REFERENCE_HZ
+        table = run.go_on(enable, delay, stop)
 
     time = table["time"]
     reference = measure.crossings(time, table["v(ref_in)"], vdd / 2, +1)

@@ -3,6 +3,7 @@ import pytest
 
 from model.loop import Loop, step_response
 from scripts import loop_bench
+from tests.test_spicerun import signoff_folder  # noqa: F401
 
 SimulationError = loop_bench.spicerun.SimulationError
 TARGET = 6.4e9
@@ -12,26 +13,45 @@ PERIOD = 1 / loop_bench.REFERENCE_HZ
 
 # preset tries
 
+class Stopped:
+    def __init__(self, last, period):
+        self.last, self.period, self.closed = last, period, False
+
+    def close(self):
+        self.closed = True
+
+
 class FreeRuns:
     """A free run whose frequency error falls by a fixed share each try, recording the voltages run."""
 
     def __init__(self, errors):
         self.errors = list(errors)
         self.voltages = []
+        self.runs = []
 
-    def __call__(self, vtune):
+    def __call__(self, vtune, attempt):
         self.voltages.append(vtune)
+        assert attempt == len(self.voltages)
         error = self.errors[len(self.voltages) - 1]
-        return 1e-6 + len(self.voltages), loop_bench.DIVIDE / (TARGET * (1 + error))
+        self.runs.append(Stopped(1e-6 + len(self.voltages), loop_bench.DIVIDE / (TARGET * (1 + error))))
+        return self.runs[-1]
 
 
-def test_preset_returns_the_voltage_that_was_simulated():
+def test_preset_returns_the_run_that_was_simulated():
     runs = FreeRuns([5e-3, 2e-4])
-    vtune, last, period, error = loop_bench.preset(0.6, KVCO, TARGET, runs)
+    vtune, run, error = loop_bench.preset(0.6, KVCO, TARGET, runs)
     assert runs.voltages[-1] == vtune
     assert len(runs.voltages) == 2
-    assert last == pytest.approx(1e-6 + 2)
+    assert run is runs.runs[-1]
+    assert run.last == pytest.approx(1e-6 + 2)
     assert error == pytest.approx(2e-4)
+
+
+def test_preset_closes_the_runs_it_rejects():
+    runs = FreeRuns([5e-3, -4e-4, 1e-4])
+    _, run, _ = loop_bench.preset(0.6, KVCO, TARGET, runs)
+    assert [free.closed for free in runs.runs] == [True, True, False]
+    assert run is runs.runs[2]
 
 
 def test_preset_moves_vtune_against_the_frequency_error():
@@ -49,12 +69,12 @@ def test_preset_takes_the_gain_from_its_last_two_free_runs():
     lock_v, gain = 0.7, 0.6 * KVCO
     voltages = []
 
-    def run_free(vtune):
+    def run_free(vtune, attempt):
         voltages.append(vtune)
         error = (vtune - lock_v) * gain / TARGET
-        return 1.0, loop_bench.DIVIDE / (TARGET * (1 + error))
+        return Stopped(1.0, loop_bench.DIVIDE / (TARGET * (1 + error)))
 
-    vtune, _, _, error = loop_bench.preset(0.6, KVCO, TARGET, run_free)
+    vtune, _, error = loop_bench.preset(0.6, KVCO, TARGET, run_free)
     assert len(voltages) == 3
     assert vtune == pytest.approx(lock_v, abs=1e-9)
     assert error == pytest.approx(0, abs=1e-9)
@@ -65,13 +85,127 @@ def test_spent_preset_tries_stop_the_bench():
     with pytest.raises(SimulationError, match="preset tries"):
         loop_bench.preset(0.6, KVCO, TARGET, runs)
     assert len(runs.voltages) == loop_bench.PRESET_TRIES
+    assert all(free.closed for free in runs.runs)
 
 
-def test_reference_leads_the_next_feedback_edge_by_the_phase_error():
-    enable, delay = loop_bench.reference_timing(30e-9, 5e-9)
-    assert enable == pytest.approx(31e-9)
+# reference timing after the free run
+
+FB_PERIOD = 5.01e-9
+
+
+@pytest.mark.parametrize("last", [7.2e-9, 8.9e-9, 10.4e-9, 11.9e-9])
+def test_reference_leads_the_first_feedback_edge_after_the_enable(last):
+    pause = 12e-9
+    enable, delay = loop_bench.reference_timing(last, FB_PERIOD, pause)
+    assert enable == pytest.approx(pause + loop_bench.ENABLE_DELAY_S)
+
+    # the edge it leads is a whole number of feedback periods after the last one, and the earliest such
+    # edge that is ENABLE_DELAY_S or more after the enable
     first = delay + loop_bench.REFERENCE_RAMP_S / 2
-    assert 35e-9 - first == pytest.approx(loop_bench.PHASE_ERROR_S)
+    led = first + loop_bench.PHASE_ERROR_S
+    periods = (led - last) / FB_PERIOD
+    assert periods == pytest.approx(round(periods), abs=1e-9)
+    assert led >= enable + loop_bench.ENABLE_DELAY_S - 1e-15
+    assert led - FB_PERIOD < enable + loop_bench.ENABLE_DELAY_S
+
+
+def test_reference_timing_keeps_the_phase_error_for_a_slower_feedback():
+    _, fast = loop_bench.reference_timing(11.5e-9, 4.99e-9, 12e-9)
+    _, slow = loop_bench.reference_timing(11.5e-9, 5.01e-9, 12e-9)
+    assert slow - fast == pytest.approx(0.02e-9)
+
+
+@pytest.mark.parametrize("last, period, pause", [
+    (12.5e-9, FB_PERIOD, 12e-9),
+    (11e-9, 0.0, 12e-9),
+    (11e-9, -FB_PERIOD, 12e-9),
+    (np.nan, FB_PERIOD, 12e-9),
+    (11e-9, np.inf, 12e-9),
+])
+def test_reference_timing_refuses_a_garbled_free_run(last, period, pause):
+    with pytest.raises(ValueError):
+        loop_bench.reference_timing(last, period, pause)
+
+
+# whole deck
+
+def pulse_values(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(f"{source} "))
+    return [float(word) for word in line[line.index("pulse(") + 6:line.rindex(")")].split()]
+
+
+def test_the_whole_deck_holds_reference_and_enable_low_until_the_free_run_stops(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = loop_bench.deck(1, 20, 0.6)
+    reference = pulse_values(text, "vref")
+    enable = pulse_values(text, "vcpen")
+    assert reference[:3] == [0.0, 0.0, pytest.approx(loop_bench.FREE_S)]
+    assert reference[3:] == pytest.approx([50e-12, 50e-12, PERIOD / 2 - 50e-12, PERIOD])
+    assert enable[:3] == [0.0, 0.0, pytest.approx(loop_bench.FREE_S)]
+    assert f" {loop_bench.LOCK_S:.6e} " in next(line for line in text.splitlines() if line.startswith(".tran"))
+
+
+def test_the_reference_rises_at_its_delay_for_half_a_period():
+    values = loop_bench.reference_pulse(1.14, 20.1e-9)
+    assert values[:3] == [0.0, 1.14, 20.1e-9]
+    assert values[3] + values[5] == pytest.approx(PERIOD / 2)
+    assert values[6] == pytest.approx(PERIOD)
+    assert loop_bench.pulse_text(values).split()[2] == "2.01e-08"
+
+
+# ngspice session
+
+RC_DECK = """
+vref a 0 pulse(0 0 10n 50p 50p 2.45n 5n)
+ven b 0 pulse(0 0 10n 50p 50p 1 2)
+r1 a n 1k
+c1 n 0 1p
+r2 b m 1k
+c2 m 0 1p
+.tran 5p 40n 0 5p
+"""
+
+
+def test_a_session_stops_and_goes_on_with_new_edges(signoff_folder):
+    with loop_bench.Session("rc", RC_DECK) as session:
+        session.command("stop when time ge 10n", "run")
+        early = session.table("early.txt", ["v(n)", "v(m)"])
+        assert early["time"][-1] == pytest.approx(10e-9)
+        assert np.ptp(early["v(n)"]) == 0
+
+        session.command("delete all", "alter @vref[pulse] = [ 0 1.2 13.3217n 50p 50p 2.45n 5n ]",
+                        "alter @ven[pulse] = [ 0 1.2 11.0003n 50p 50p 1 2 ]", "resume")
+        table = session.table("late.txt", ["v(n)", "v(m)"])
+    time = table["time"]
+    assert time[-1] == pytest.approx(40e-9)
+
+    # ngspice lands on every corner of the edges given at the stop
+    for corner in [11.0003e-9, 11.0503e-9, 13.3217e-9, 13.3717e-9, 15.8217e-9, 15.8717e-9, 38.3717e-9]:
+        assert np.min(np.abs(time - corner)) < 1e-16
+    assert np.all(table["v(n)"][time < 13.3217e-9] == 0)
+    assert np.max(table["v(n)"]) > 1.0
+    assert (signoff_folder / "rc.log").read_text()
+
+
+def test_a_session_raises_on_a_fatal_line(signoff_folder):
+    with loop_bench.Session("rc", RC_DECK) as session:
+        with pytest.raises(SimulationError, match="ngspice failed on rc.sp"):
+            session.command("alterparm x=1")
+
+
+def test_a_session_raises_when_ngspice_stops(signoff_folder):
+    session = loop_bench.Session("rc", RC_DECK)
+    session.process.stdin.write("quit\n")
+    session.process.stdin.flush()
+    with pytest.raises(SimulationError, match="stopped"):
+        session.command("run")
+    session.close()
+
+
+def test_a_session_raises_on_a_missing_table(signoff_folder):
+    with loop_bench.Session("rc", RC_DECK) as session:
+        with pytest.raises(SimulationError):
+            session.table("none.txt", ["v(n)"])
 
 
 # divider delay
