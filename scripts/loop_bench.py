@@ -1,7 +1,6 @@
 """Closed loop of the transistor blocks, and the loop with fitted oscillator and dividers against the model."""
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -84,12 +83,8 @@ class Session:
     READY = "@@ready"
 
     def __init__(self, name, body, title=None):
-        header = spicerun.environment_path("SIGNOFF_HEADER")
-        netlist = spicerun.environment_path("SIGNOFF_NETLIST")
         where = spicerun.folder()
-        self.deck = where / f"{name}.sp"
-        self.deck.write_text("\n".join([f"* {title or name}", f'.include "{header}"', f'.include "{netlist}"',
-                                        body.strip(), ".end", ""]))
+        self.deck = spicerun.write_deck(name, body, title)
         self.log = open(where / f"{name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=where, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -308,15 +303,6 @@ def reference_timing(last, period, pause):
     periods = np.ceil((enable + ENABLE_DELAY_S - last) / period)
     first_reference = last + periods * period - PHASE_ERROR_S
     return enable, first_reference - REFERENCE_RAMP_S / 2
-
-
-def cpu_seconds():
-    """CPU time of this bench and of the simulators it has run."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 # oscillator and divider fit
@@ -736,7 +722,7 @@ def main():
     corner = spicerun.corner()
     vdd = corner["vdd"]
     target = DIVIDE * REFERENCE_HZ
-    cpu_start = cpu_seconds()
+    cpu_start = spicerun.cpu_seconds()
 
     # the logic calibrates the tail at mid code before the band search, and power is judged at that code
     tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V)
@@ -791,7 +777,7 @@ def main():
     charge = filter_charge(table["v(xlpf.nzero)"], table["v(vctrl)"], table["v(vtune)"], values)
     spicerun.figure("icp_step_ua", step_pump_current(reference, feedback, time, charge, step_time) * 1e6)
     spicerun.figure("pump_gate_swing_mv", np.ptp(table["v(xcp.pgate)"][time >= step_time]) * 1e3)
-    cpu_fitted = cpu_seconds() - cpu_start
+    cpu_fitted = spicerun.cpu_seconds() - cpu_start
     spicerun.figure("cpu_fitted_s", cpu_fitted)
 
     if corner["corner"] in WHOLE_DECK_CORNERS:
@@ -799,9 +785,9 @@ def main():
     else:
         cycles = transistor_cycles(band, tail, settled_vtune, kvco, vdd, target, values)
         locked = settled and cycles
-    spicerun.figure("cpu_deck_s", cpu_seconds() - cpu_start - cpu_fitted)
+    spicerun.figure("cpu_deck_s", spicerun.cpu_seconds() - cpu_start - cpu_fitted)
     spicerun.figure("locked", int(locked))
-    spicerun.figure("cpu_s", cpu_seconds() - cpu_start)
+    spicerun.figure("cpu_s", spicerun.cpu_seconds() - cpu_start)
 
 
 if __name__ == "__main__":

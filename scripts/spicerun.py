@@ -46,25 +46,24 @@ def corner():
     return found
 
 
+def write_deck(name, body, title=None):
+    """Write NAME.sp in the run folder from the corner's header, the cells and BODY, and return its path."""
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    deck = folder() / f"{name}.sp"
+    deck.write_text("\n".join([f"* {title or name}", f'.include "{header}"', f'.include "{netlist}"', body.strip(),
+                               ".end", ""]))
+    return deck
+
+
 def run(name, body, title=None, timeout_s=None):
     """Write NAME.sp from the corner's header, the cells and BODY, run it, and return the log text.
 
     A deck that ngspice can't finish raises SimulationError with the first fatal line.
     """
-    header = environment_path("SIGNOFF_HEADER")
-    netlist = environment_path("SIGNOFF_NETLIST")
     where = folder()
-    deck = where / f"{name}.sp"
+    deck = write_deck(name, body, title)
     log = where / f"{name}.log"
-    text = "\n".join([
-        f"* {title or name}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        body.strip(),
-        ".end",
-        "",
-    ])
-    deck.write_text(text)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=where, stdout=out, stderr=subprocess.STDOUT,
                               timeout=timeout_s)
