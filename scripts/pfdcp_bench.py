@@ -16,17 +16,23 @@ import spicerun  # noqa: E402
 REFERENCE_HZ = 200e6
 EDGE_S = 50e-12
 TARGET_HZ = 6.4e9
+SEARCH_STOP_S = 1.0e-9
+SEARCH_WINDOW_S = 0.4e-9
 GAIN_SPAN_V = 0.05
 PROBE_HZ = 800e6
 PROBE_V = 0.01
 PROBE_CYCLES = 2
 STEP_S = 10e-12
+ENABLE_S = 0.1e-9
+FIRST_EDGE_S = 0.6e-9
 PUMP_A = 125e-6
 RANGE_S = 150e-12
 SEARCH_RUNS = 4
 TOLERANCE_S = 0.5e-12
-SETTLE_CYCLES = 8
-COUNTED_CYCLES = 2
+# the zero of the net charge holds from the second cycle on and then creeps with the slow servo, by
+# about 0.03 ps a cycle at 0.3 V, so a short settling reads it well inside the tolerance
+SETTLE_CYCLES = 4
+COUNTED_CYCLES = 1
 RIPPLE_CYCLES = 4
 FOURIER_POINTS = 2000
 
@@ -184,7 +190,7 @@ def spur_dbc(kvco, ripple_v, reference_hz):
 
 def clock_edges(offsets, period):
     """Rising mid-crossing times of reference and feedback, one feedback offset for each cycle."""
-    reference = period * (1 + np.arange(len(offsets)))
+    reference = FIRST_EDGE_S + period * np.arange(len(offsets))
     return reference, reference + np.asarray(offsets, dtype=float)
 
 
@@ -206,11 +212,12 @@ def deck(vctrl, offsets, vdd, name, varactor=None):
     """Pump deck text and its reference edges. varactor is (capacitance, cap_cmim density) or None.
 
     cp_en stays low through the operating point, because a detector flop left set there would park
-    the replica node at a rail and the servo would take microseconds to recover.
+    the replica node at a rail and the servo would take microseconds to recover. The run stops one
+    step after the last cycle's window.
     """
     period = 1 / REFERENCE_HZ
     reference, feedback = clock_edges(offsets, period)
-    stop = reference[-1] + 0.6 * period
+    stop = reference[-1] + period / 2 + STEP_S
     nodes = ["pump", "vctrl", "xlpf.nzero", "vtune"]
     lines = [
         f"vsupply vdd 0 {vdd}",
@@ -230,8 +237,8 @@ def deck(vctrl, offsets, vdd, name, varactor=None):
         feedback_source(feedback, period, vdd),
         "xrfb fb_source fb 0 rppd w=2u l=0.8u b=0",
         "",
-        "* detector, pump and filter, with the pump enabled half a cycle before the first reference edge",
-        f"vcpen cp_en 0 pwl(0 0 {period / 2:.6e} 0 {period / 2 + EDGE_S:.6e} {vdd})",
+        "* detector, pump and filter, with the pump enabled after the operating point",
+        f"vcpen cp_en 0 pwl(0 0 {ENABLE_S:.6e} 0 {ENABLE_S + EDGE_S:.6e} {vdd})",
         "vhold hold 0 0",
         "xpfd ref_in fb cp_en up upb dn dnb ref_buf vdd 0 pfd",
         "xcp up upb dn dnb hold pump vhold ib_cp vdd 0 cp",
@@ -354,8 +361,8 @@ def probe_deck(band, vctrl, vdd):
 
     step = 1 / (oscillator.NOMINAL_HZ * oscillator.STEPS_PER_CYCLE)
     stop = oscillator.SETTLE_S + PROBE_CYCLES / PROBE_HZ
-    lines += [f".save {' '.join(PROBE_VECTORS)}", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames"]
+    lines += [f".save {' '.join(PROBE_VECTORS)}", ".options klu", ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames"]
     lines += [f"alter vband{bit} dc={vdd if bit < band else 0}" for bit in range(oscillator.BANDS - 1)]
     lines += [f"alter vtail{bit} dc={vdd}" for bit in range(5)]
     lines += [f"tran {step:.6e} {stop:.6e} 0 {step:.6e}", f"wrdata probe.txt {' '.join(PROBE_VECTORS)}", ".endc"]
@@ -382,11 +389,23 @@ def varactor_capacitance(band, vctrl, vdd):
     return total - own, own / area
 
 
+def search_frequency(band):
+    """Tank frequency of one band at mid window, from a run only long enough to rank the bands.
+
+    The oscillator is still growing when it is read, so this reads some MHz low against the full
+    run, far less than the 40 MHz or more between neighbouring bands.
+    """
+    table = oscillator.run_tables([(band, oscillator.MID_V)], tag=f"search_{band}", stop=SEARCH_STOP_S, klu=True)[0]
+    time = table["time"]
+    _, frequency = oscillator.swing_and_frequency(time, table["v(tankp)"] - table["v(tankn)"],
+                                                  time[-1] - SEARCH_WINDOW_S, time[-1])
+    return frequency
+
+
 def oscillator_at(vctrl):
     """(band, Hz/V, varactor capacitance, cap_cmim density) in the band that holds 6.4 GHz, at vctrl."""
     vdd = spicerun.corner()["vdd"]
-    band, _ = oscillator.band_search(TARGET_HZ,
-                                     lambda code: oscillator.frequency(code, oscillator.MID_V, tag=f"search_{code}"))
+    band, _ = oscillator.band_search(TARGET_HZ, search_frequency)
     low, high = oscillator.WINDOW_V
     centre = float(np.clip(vctrl, low + GAIN_SPAN_V, high - GAIN_SPAN_V))
     points = [(band, centre - GAIN_SPAN_V), (band, centre + GAIN_SPAN_V)]

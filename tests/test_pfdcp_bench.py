@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -308,6 +309,105 @@ def test_cap_area_of_an_instance_line():
 def test_cap_area_refuses_a_line_without_sizes(line):
     with pytest.raises(ValueError):
         cap_area(line)
+
+
+# pump deck timing
+
+def test_clock_edges_start_at_the_first_edge_and_carry_each_offset():
+    reference, feedback = bench.clock_edges([0.0, 20e-12, -30e-12], PERIOD)
+    np.testing.assert_allclose(reference, bench.FIRST_EDGE_S + PERIOD * np.arange(3), rtol=0, atol=1e-18)
+    np.testing.assert_allclose(feedback - reference, [0.0, 20e-12, -30e-12], rtol=0, atol=1e-18)
+
+
+def pwl_points(text, source):
+    words = re.search(rf"^{source} \S+ 0 pwl\(([^)]*)\)", text, re.M)[1].split()
+    return [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
+def test_pump_deck_enables_the_pump_between_the_operating_point_and_the_first_edge():
+    text, reference = bench.deck(0.6, [0.0] * 5, 1.2, "steady_0")
+    times, levels = pwl_points(text, "vcpen")
+    assert (times[0], levels[0]) == (0.0, 0.0)
+    rise = times[levels.index(1.2)]
+    assert 0.0 < rise < reference[0] - bench.EDGE_S
+
+
+def test_pump_deck_runs_just_past_the_last_window():
+    for cycles in (2, 6):
+        text, reference = bench.deck(0.6, [10e-12] * cycles, 1.2, "steady_0")
+        stop = float(re.search(r"^tran \S+ (\S+)", text, re.M)[1])
+        assert reference[-1] + PERIOD / 2 < stop <= reference[-1] + PERIOD / 2 + 2 * bench.STEP_S
+
+
+def test_feedback_edges_lag_the_reference_by_the_offset():
+    text, reference = bench.deck(0.6, [40e-12, 40e-12], 1.2, "steady_0")
+    times, levels = pwl_points(text, "vfb")
+    rises = [time for time, level, previous in zip(times[1:], levels[1:], levels) if level > previous]
+    np.testing.assert_allclose(np.array(rises) - bench.EDGE_S / 2, reference + 40e-12, rtol=0, atol=1e-15)
+
+
+# band search
+
+def tank_table(frequency, stop, amplitude=0.4, early_hz=None, points=6001):
+    """Tank nodes ringing at frequency, or at early_hz over the first half of the run."""
+    t = np.linspace(0.0, stop, points)
+    rate = np.full(points, frequency) if early_hz is None else np.where(t < stop / 2, early_hz, frequency)
+    angle = 2 * np.pi * np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(t))])
+    swing = amplitude / 2 * np.sin(angle)
+    return {"time": t, "v(tankp)": 0.96 + swing, "v(tankn)": 0.96 - swing,
+            "v(amp_ok)": np.zeros(points), "v(vhold)": np.zeros(points)}
+
+
+def fake_tank(monkeypatch, frequency_of_band, **shape):
+    calls = []
+
+    def run_tables(points, tail=31, tag="osc", stop=None, kick_v=None, klu=False):
+        calls.append((points, tag, stop, klu))
+        return [tank_table(frequency_of_band(band), stop, **shape) for band, *_ in points]
+
+    monkeypatch.setattr(bench.oscillator, "run_tables", run_tables)
+    return calls
+
+
+def test_search_frequency_reads_the_end_of_a_short_run(monkeypatch):
+    calls = fake_tank(monkeypatch, lambda band: 6.41e9, early_hz=5.9e9)
+    assert bench.search_frequency(3) == pytest.approx(6.41e9, rel=1e-4)
+    assert calls == [([(3, bench.oscillator.MID_V)], "search_3", bench.SEARCH_STOP_S, True)]
+
+
+def test_search_frequency_refuses_an_oscillator_that_did_not_start(monkeypatch):
+    fake_tank(monkeypatch, lambda band: 6.41e9, amplitude=0.02)
+    with pytest.raises(ValueError):
+        bench.search_frequency(3)
+
+
+def test_search_frequency_refuses_a_garbled_record(monkeypatch):
+    def run_tables(points, tail=31, tag="osc", stop=None, kick_v=None, klu=False):
+        table = tank_table(6.41e9, stop)
+        table["v(tankp)"][-100] = np.nan
+        return [table]
+
+    monkeypatch.setattr(bench.oscillator, "run_tables", run_tables)
+    with pytest.raises(ValueError):
+        bench.search_frequency(3)
+
+
+@pytest.mark.parametrize("step_hz, band", [(45e6, 2), (35e6, 3)])
+def test_oscillator_at_takes_the_band_nearest_the_target(monkeypatch, step_hz, band):
+    # from 6.50 GHz, 45 MHz a code puts code 2 nearest 6.4 GHz from above, 35 MHz a code puts code 3 nearest from below
+    fake_tank(monkeypatch, lambda code: 6.50e9 - step_hz * code)
+    monkeypatch.setattr(bench.spicerun, "corner", lambda: {"vdd": 1.2})
+    monkeypatch.setattr(bench.oscillator, "run_points", lambda points, tag: [(6.30e9, 0.5), (6.32e9, 0.5)])
+    monkeypatch.setattr(bench, "varactor_capacitance", lambda code, vctrl, vdd: (0.3e-12, 2e-3))
+    assert bench.oscillator_at(0.6) == (band, pytest.approx(200e6), 0.3e-12, 2e-3)
+
+
+def test_probe_deck_solves_with_klu():
+    text, _ = bench.probe_deck(2, 0.6, 1.2)
+    lines = text.splitlines()
+    assert lines.count(".options klu") == 1
+    assert lines.index(".options klu") < lines.index(".control")
+    assert not any(line.startswith(".noise") or line.startswith("noise") for line in lines)
 
 
 # run settings
