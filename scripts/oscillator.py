@@ -1,5 +1,6 @@
 """Short transient runs of the oscillator with its bank, coil, varactor and real loads."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -32,6 +33,8 @@ AMPLITUDE_READ_S = 0.5e-9
 KICK = "v({prefix}tankp)={{0.8*vdd+0.03}} v({prefix}tankn)={{0.8*vdd-0.03}}"
 
 PROBES = ["v(tankp)", "v(tankn)", "v(amp_ok)", "v(vhold)"]
+
+MISSING_NODE = re.compile(r"IC on non-existent node\W*([\w.#]+)", re.I)
 
 
 def code_sources(band, tail, vdd):
@@ -132,8 +135,17 @@ def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=Non
     where = spicerun.folder()
     for index in range(len(points)):
         (where / f"osc_{index}.txt").unlink(missing_ok=True)
-    spicerun.run(tag, deck(points, tail, corner["vdd"], corner["temp"], stop, kick_v, klu), title=f"oscillator {tag}")
+    log = spicerun.run(tag, deck(points, tail, corner["vdd"], corner["temp"], stop, kick_v, klu),
+                       title=f"oscillator {tag}")
+    check_initial_conditions(log, tag)
     return [spicerun.read_table(where / f"osc_{index}.txt", PROBES) for index in range(len(points))]
+
+
+def check_initial_conditions(log, name):
+    """Raise when ngspice dropped an initial condition because its node does not exist, which it only warns."""
+    missing = MISSING_NODE.search(log)
+    if missing:
+        raise spicerun.SimulationError(f"{name}: no node {missing.group(1)} for its initial condition")
 
 
 def run_points(points, tail=31, tag="osc", kick_v=None):
@@ -181,7 +193,7 @@ def least_code(is_high, codes=TAIL_CODES):
     return low if tried[low] else None
 
 
-def calibrated_tail(band, vtune, temp=None, supply=None, tag="amplitude", klu=False):
+def calibrated_tail(band, vtune, temp=None, supply=None, tag="amplitude", klu=True):
     """Tail code that the amplitude calibration picks at the corner: the least code with amp_ok high, plus the margin.
 
     Each trial starts from the usual small kick and reads amp_ok from the real peak detector after

@@ -305,11 +305,9 @@ def divides(t, output, input_hz, vdd):
     return bool(abs(found / (0.5 * input_hz) - 1) < DIVIDER_TOLERANCE)
 
 
-def divider_deck(vdd, swing, frequency):
-    step = 1 / (frequency * oscillator.STEPS_PER_CYCLE)
-    stop = DIVIDER_SETTLE_S + DIVIDER_MEASURE_S
+def divider_circuit(vdd, swing, frequency):
     amplitude = 0.5 * swing
-    return "\n".join([
+    return [
         "vsupply vdd 0 {vdd}",
         "xbias ib_vco ib_div ib_post ib_out ib_peak ib_cp vhold vdd 0 bias",
         *[f"xm{name} {name} {name} 0 0 sg13_lv_nmos w=4u l=1u" for name in ("ib_vco", "ib_post", "ib_out", "ib_peak", "ib_cp")],
@@ -321,6 +319,18 @@ def divider_deck(vdd, swing, frequency):
         "xrinn sourcen tankn 0 rppd w=2u l=1u b=0",
         "xdiv2 tankp tankn clk_div2 ib_div vdd 0 div2_cml",
         "xdivt clk_div2 0 fb fb_half clk_logic vdd 0 div_tspc",
+    ]
+
+
+def divider_deck(vdd, swing, frequency, start=None):
+    """The divider transient, started from the operating point start {node: V} when it is given."""
+    step = 1 / (frequency * oscillator.STEPS_PER_CYCLE)
+    stop = DIVIDER_SETTLE_S + DIVIDER_MEASURE_S
+    lines = divider_circuit(vdd, swing, frequency)
+    if start:
+        lines.append(".ic " + " ".join(f"v({node})={value:.15g}" for node, value in start.items()))
+    return "\n".join([
+        *lines,
         ".save v(clk_div2) v(tankp) v(tankn)",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
@@ -329,7 +339,45 @@ def divider_deck(vdd, swing, frequency):
     ])
 
 
-def divider_least_swing(vdd, frequency):
+def node_voltages(path):
+    """{node: V} from a wrdata of every vector after an op, leaving out branch currents and device-internal nodes."""
+    path = Path(path)
+    if not path.is_file():
+        raise spicerun.SimulationError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]) or len(lines[0]) < 2:
+        raise spicerun.SimulationError(f"{path} is not one row of named values")
+    try:
+        values = [float(word) for word in lines[1]]
+    except ValueError as error:
+        raise spicerun.SimulationError(f"{path} has a value that is not a number: {error}") from None
+    if not np.all(np.isfinite(values)):
+        raise spicerun.SimulationError(f"{path} holds values that are not finite")
+
+    # the first column is the scale
+    nodes = {name.lower(): value for name, value in zip(lines[0][1:], values[1:]) if "#" not in name}
+    if not nodes:
+        raise spicerun.SimulationError(f"{path} holds no node voltage")
+    return nodes
+
+
+def divider_operating_point(vdd):
+    """Operating point {node: V} of the divider deck.
+
+    With its clock held, div_tspc leaves dynamic nodes near mid rail, where gmin stepping takes some 5000
+    iterations. Every search run starts from this one instead, which is the same point because the sources
+    sit at their dc level at t = 0 for any swing and frequency.
+    """
+    where = spicerun.folder()
+    (where / "divider_op.txt").unlink(missing_ok=True)
+    lines = divider_circuit(vdd, DIVIDER_SWINGS_V[0], DIVIDER_HZ[0])
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "op",
+              "wrdata divider_op.txt all", ".endc"]
+    spicerun.run("divider_op", "\n".join(lines), title="div2_cml operating point")
+    return node_voltages(where / "divider_op.txt")
+
+
+def divider_least_swing(vdd, frequency, start=None):
     """Least differential peak swing (V) on the div2_cml inputs at which it divides, by a binary search.
 
     None when it does not divide at the largest swing of the sweep.
@@ -340,7 +388,9 @@ def divider_least_swing(vdd, frequency):
     def divides_at(index):
         (where / "divider.txt").unlink(missing_ok=True)
         name = f"divider_{frequency / 1e9:.1f}".replace(".", "g")
-        spicerun.run(name, divider_deck(vdd, DIVIDER_SWINGS_V[index], frequency), title="div2_cml sensitivity")
+        log = spicerun.run(name, divider_deck(vdd, DIVIDER_SWINGS_V[index], frequency, start),
+                           title="div2_cml sensitivity")
+        oscillator.check_initial_conditions(log, name)
         table = spicerun.read_table(where / "divider.txt", ["v(clk_div2)", "v(tankp)", "v(tankn)"])
         t = table["time"]
         at_inputs[index] = swing_at(t, table["v(tankp)"] - table["v(tankn)"], t[-1], DIVIDER_MEASURE_S)
@@ -522,14 +572,15 @@ def main():
         transient()
 
     # divider sensitivity, swept over frequency at the slow corner
+    start = divider_operating_point(corner["vdd"])
     frequencies = DIVIDER_HZ if corner["corner"] == SWEEP_CORNER else ()
     for frequency in frequencies:
-        least = divider_least_swing(corner["vdd"], frequency)
+        least = divider_least_swing(corner["vdd"], frequency, start)
         if least is None:
             print(f"div2_cml does not divide {frequency / 1e9:.2f} GHz at any swing of the sweep", file=sys.stderr)
         else:
             spicerun.figure(f"div2_least_swing_{frequency / 1e9:.1f}".replace(".", "g") + "_v", least)
-    divider_least = divider_least_swing(corner["vdd"], figures["resonance"])
+    divider_least = divider_least_swing(corner["vdd"], figures["resonance"], start)
     if divider_least is None:
         # no swing is enough, so the ratio is zero and the row fails while the start-up figures stand
         print(f"div2_cml does not divide band {BAND} at any swing of the sweep", file=sys.stderr)

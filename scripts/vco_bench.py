@@ -205,7 +205,7 @@ def end_headroom(tables, vhold, targets):
 
 
 def main():
-    tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V, klu=True)
+    tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V)
     spicerun.figure("tail_code", tail)
 
     points = [(band, v) for v in WINDOW_POINTS_V for band in range(oscillator.BANDS)]

@@ -345,3 +345,29 @@ def test_the_vco_runs_leave_room_to_settle_and_compare():
     assert vco_bench.STOP_S - oscillator.MEASURE_S >= 2.2e-9
     swing, held = vco_bench.holds(t, v)
     assert held and swing == pytest.approx(0.4, rel=1e-2)
+
+
+def initial_conditions(text):
+    lines = [line for line in text.splitlines() if line.startswith(".ic ")]
+    return {word.split("=")[0]: word.split("=", 1)[1] for line in lines for word in line.split()[1:]}
+
+
+def test_a_dropped_initial_condition_fails():
+    log = "Warning : IC on non-existent node - xpost.sel9, ignored\n   Please check line .ic v(xpost.sel9)=0\n"
+    with pytest.raises(oscillator.spicerun.SimulationError, match="xpost.sel9"):
+        oscillator.check_initial_conditions(log, "window")
+    oscillator.check_initial_conditions("Initial Transient Solution\n", "window")
+
+
+def test_the_amplitude_calibration_runs_with_klu(monkeypatch):
+    calls = []
+
+    def run_tables(points, tag, stop, klu):
+        calls.append(klu)
+        t = np.linspace(0, stop, 200)
+        return [{"time": t, "v(amp_ok)": np.full_like(t, 1.2 if points[0][4] >= 9 else 0.0)}]
+
+    monkeypatch.setattr(oscillator, "run_tables", run_tables)
+    monkeypatch.setattr(oscillator.spicerun, "corner", lambda: {"vdd": 1.2, "temp": 27.0})
+    assert oscillator.calibrated_tail(8, 0.6) == 9 + oscillator.MARGIN_CODE
+    assert calls and all(calls)

@@ -333,3 +333,30 @@ def test_printed_values_are_read_from_the_log():
 def test_a_missing_or_garbled_print_fails(log):
     with pytest.raises(spicerun.SimulationError):
         startup_bench.printed_values(log, ["gmside0", "gmside1"])
+
+
+# divider operating point
+
+def test_node_voltages_skip_the_scale_branches_and_internal_nodes(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" vdd  vdd  tankp  n.xm1.nsg13_lv_nmos#GP  vsupply#branch\n"
+                    " 1.14  1.14  0.912  0.45  -1.0e-3\n")
+    assert startup_bench.node_voltages(path) == {"vdd": 1.14, "tankp": 0.912}
+
+
+@pytest.mark.parametrize("text", ["", " vdd tankp\n 1.14\n", " vdd tankp\n 1.14 abc\n", " vdd tankp\n 1.14 nan\n",
+                                  " vdd a#branch\n 1.14 0.1\n"])
+def test_a_missing_or_garbled_operating_point_fails(tmp_path, text):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(spicerun.SimulationError):
+        startup_bench.node_voltages(path)
+    with pytest.raises(spicerun.SimulationError):
+        startup_bench.node_voltages(tmp_path / "absent.txt")
+
+
+def test_the_divider_deck_starts_from_the_given_operating_point():
+    assert ".ic " not in startup_bench.divider_deck(1.14, 0.2, 6.8e9)
+    text = startup_bench.divider_deck(1.14, 0.2, 6.8e9, {"tankp": 0.912073, "xdivt.qb1": 0.61336})
+    assert ".ic v(tankp)=0.912073 v(xdivt.qb1)=0.61336" in text.splitlines()
+    assert text.index(".ic ") < text.index(".control")
