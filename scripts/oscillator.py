@@ -34,6 +34,15 @@ KICK = "v({prefix}tankp)={{0.8*vdd+0.03}} v({prefix}tankn)={{0.8*vdd-0.03}}"
 
 PROBES = ["v(tankp)", "v(tankn)", "v(amp_ok)", "v(vhold)"]
 
+# post-divider flops as circuit()'s tied inputs (div_sel 0, div_req low) leave them, divide by one selected
+DIVIDE_BY_ONE = {
+    **{f"xpost.fs{stage}m1": "0" for stage in (1, 2, 3)},
+    **{f"xpost.fs{stage}s1": "{vdd}" for stage in (1, 2, 3)},
+    **{f"xpost.req{stage}": "0" for stage in (1, 2, 3)},
+    **{f"xpost.fq{bit}m1": "0" for bit in (0, 1)},
+    **{f"xpost.fq{bit}s1": "{vdd}" for bit in (0, 1)},
+    **{f"xpost.sel{bit}": "0" for bit in (0, 1)},
+}
 MISSING_NODE = re.compile(r"IC on non-existent node\W*([\w.#]+)", re.I)
 
 
@@ -80,17 +89,20 @@ def circuit(vdd):
     ]
 
 
-def deck(points, tail, vdd, temp, stop=SETTLE_S + MEASURE_S, kick_v=None, klu=False):
+def deck(points, tail, vdd, temp, stop=SETTLE_S + MEASURE_S, kick_v=None, klu=False, divide_by_one=False):
     """One deck that runs every point in turn, writing osc_N.txt for the Nth.
 
     A point is (band, vtune), (band, vtune, temp, supply) or (band, vtune, temp, supply, tail), where None
-    keeps the corner's or the deck's value.
+    keeps the corner's or the deck's value. divide_by_one starts the post-divider's select flops in the
+    state that their tied inputs reach after a few clocks.
     """
     step = 1 / (NOMINAL_HZ * STEPS_PER_CYCLE)
     lines = circuit(vdd)
     if kick_v is not None:
         lines = [line for line in lines if not line.startswith(".ic")]
         lines.append(f".ic v(tankp)={{0.8*vdd+{kick_v}}} v(tankn)={{0.8*vdd-{kick_v}}}")
+    if divide_by_one:
+        lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in DIVIDE_BY_ONE.items()))
     if klu:
         lines.append(".options klu")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -126,7 +138,7 @@ def swing_and_frequency(t, difference, start, stop):
     return swing, measure.mean_frequency(t, difference, 0.0, start, stop)
 
 
-def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=None, klu=False):
+def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=None, klu=False, divide_by_one=False):
     """The probe table of each point, from one ngspice run."""
     corner = spicerun.corner()
     points = list(points)
@@ -135,7 +147,7 @@ def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=Non
     where = spicerun.folder()
     for index in range(len(points)):
         (where / f"osc_{index}.txt").unlink(missing_ok=True)
-    log = spicerun.run(tag, deck(points, tail, corner["vdd"], corner["temp"], stop, kick_v, klu),
+    log = spicerun.run(tag, deck(points, tail, corner["vdd"], corner["temp"], stop, kick_v, klu, divide_by_one),
                        title=f"oscillator {tag}")
     check_initial_conditions(log, tag)
     return [spicerun.read_table(where / f"osc_{index}.txt", PROBES) for index in range(len(points))]

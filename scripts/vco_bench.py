@@ -20,8 +20,10 @@ DRIFT_SUPPLIES = (1.14, 1.26)
 # a band counts while its swing grows or holds after the kick
 HOLD_SHARE = 0.97
 
-# The post-divider starts dividing near 2 ns and pulls the tank about 0.1 % lower, so every run measures
-# after it.
+# Every run starts the post-divider's select flops in divide by one, the mode their tied inputs give. From the
+# operating point alone some runs hold divide by four until 2.6 ns, and the switch pulls the tank about 0.1 %
+# lower inside the measure window. The swing still settles from the kick and the gate bias for several ns,
+# so the run length sets the figures and stays at 3 ns.
 STOP_S = 3.0e-9
 
 # band search and lock, as the control logic runs them
@@ -45,7 +47,7 @@ def holds(t, difference):
 def run_held(points, tag, tail):
     """[(frequency or None, swing, vhold)] for each point at one tail code, None where the swing rings down."""
     results = []
-    for table in oscillator.run_tables(points, tail, tag=tag, stop=STOP_S, klu=True):
+    for table in oscillator.run_tables(points, tail, tag=tag, stop=STOP_S, klu=True, divide_by_one=True):
         t = table["time"]
         difference = table["v(tankp)"] - table["v(tankn)"]
         swing, held = holds(t, difference)

@@ -352,6 +352,23 @@ def initial_conditions(text):
     return {word.split("=")[0]: word.split("=", 1)[1] for line in lines for word in line.split()[1:]}
 
 
+def test_divide_by_one_starts_the_select_flops_as_their_tied_inputs_leave_them():
+    plain = initial_conditions(oscillator.deck([(3, 0.45)], 20, 1.2, 27))
+    started = initial_conditions(oscillator.deck([(3, 0.45)], 20, 1.2, 27, divide_by_one=True))
+    assert set(plain) == {"v(tankp)", "v(tankn)"}
+    assert {key: started[key] for key in plain} == plain
+    assert started["v(xpost.sel0)"] == started["v(xpost.sel1)"] == "0"
+    assert [started[f"v(xpost.req{stage})"] for stage in (1, 2, 3)] == ["0", "0", "0"]
+    assert [started[f"v(xpost.fs{stage}s1)"] for stage in (1, 2, 3)] == ["{vdd}"] * 3
+    assert "xpost tankp tankn 0 0 0 vdd " in "\n".join(oscillator.circuit(1.2))
+
+
+def test_the_kick_of_another_size_keeps_the_divider_state():
+    started = initial_conditions(oscillator.deck([(3, 0.45)], 20, 1.2, 27, kick_v=0.003, divide_by_one=True))
+    assert started["v(tankp)"] == "{0.8*vdd+0.003}"
+    assert started["v(xpost.sel1)"] == "0"
+
+
 def test_a_dropped_initial_condition_fails():
     log = "Warning : IC on non-existent node - xpost.sel9, ignored\n   Please check line .ic v(xpost.sel9)=0\n"
     with pytest.raises(oscillator.spicerun.SimulationError, match="xpost.sel9"):
