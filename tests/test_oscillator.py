@@ -345,3 +345,46 @@ def test_the_vco_runs_leave_room_to_settle_and_compare():
     assert vco_bench.STOP_S - oscillator.MEASURE_S >= 2.2e-9
     swing, held = vco_bench.holds(t, v)
     assert held and swing == pytest.approx(0.4, rel=1e-2)
+
+
+def initial_conditions(text):
+    lines = [line for line in text.splitlines() if line.startswith(".ic ")]
+    return {word.split("=")[0]: word.split("=", 1)[1] for line in lines for word in line.split()[1:]}
+
+
+def test_divide_by_one_starts_the_select_flops_as_their_tied_inputs_leave_them():
+    plain = initial_conditions(oscillator.deck([(3, 0.45)], 20, 1.2, 27))
+    started = initial_conditions(oscillator.deck([(3, 0.45)], 20, 1.2, 27, divide_by_one=True))
+    assert set(plain) == {"v(tankp)", "v(tankn)"}
+    assert {key: started[key] for key in plain} == plain
+    assert started["v(xpost.sel0)"] == started["v(xpost.sel1)"] == "0"
+    assert [started[f"v(xpost.req{stage})"] for stage in (1, 2, 3)] == ["0", "0", "0"]
+    assert [started[f"v(xpost.fs{stage}s1)"] for stage in (1, 2, 3)] == ["{vdd}"] * 3
+    assert "xpost tankp tankn 0 0 0 vdd " in "\n".join(oscillator.circuit(1.2))
+
+
+def test_the_kick_of_another_size_keeps_the_divider_state():
+    started = initial_conditions(oscillator.deck([(3, 0.45)], 20, 1.2, 27, kick_v=0.003, divide_by_one=True))
+    assert started["v(tankp)"] == "{0.8*vdd+0.003}"
+    assert started["v(xpost.sel1)"] == "0"
+
+
+def test_a_dropped_initial_condition_fails():
+    log = "Warning : IC on non-existent node - xpost.sel9, ignored\n   Please check line .ic v(xpost.sel9)=0\n"
+    with pytest.raises(oscillator.spicerun.SimulationError, match="xpost.sel9"):
+        oscillator.check_initial_conditions(log, "window")
+    oscillator.check_initial_conditions("Initial Transient Solution\n", "window")
+
+
+def test_the_amplitude_calibration_runs_with_klu(monkeypatch):
+    calls = []
+
+    def run_tables(points, tag, stop, klu):
+        calls.append(klu)
+        t = np.linspace(0, stop, 200)
+        return [{"time": t, "v(amp_ok)": np.full_like(t, 1.2 if points[0][4] >= 9 else 0.0)}]
+
+    monkeypatch.setattr(oscillator, "run_tables", run_tables)
+    monkeypatch.setattr(oscillator.spicerun, "corner", lambda: {"vdd": 1.2, "temp": 27.0})
+    assert oscillator.calibrated_tail(8, 0.6) == 9 + oscillator.MARGIN_CODE
+    assert calls and all(calls)
