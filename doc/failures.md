@@ -53,6 +53,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps above zero whatever holds vrep: with vrep held by an 800 um square capacitor in a trial deck the zero-charge offset at 0.6 V is the same +7.4 ps, so it comes from the switching of the detector and pump at that corner and not from the servo.
 
+**Secant step from the nominal pump current.** The pfdcp bench's search for the zero of the net charge takes its first step from 125 uA, but the slope that a steady run sees is 88, 145 and 130 uA at 0.3, 0.6 and 0.9 V, because the net charge moves vctrl on the filter's fast nodes within the run and changes the pump's imbalance. The source and sink each carry 129 to 130 uA. A first step from the run's own pulsed current was no better, so about a third of the mismatch samples still take a third steady run. Still open.
+
+**Mismatch at the slow corner at 0.3 V.** The phase_error_mismatch row draws its 20 samples at the typical corner. The same samples at the slow corner, run by `signoff sim` of the shortened pfdcp bench (schematic), read mean plus three sigma of 30.8 ps at 0.3 V, over 25 ps. No row judges that statistic, so it is recorded here and not listed as a missed row.
+
 **Lone pulses upset the replica node.** vrep has no low impedance of its own, so during a lone up or down pulse the idle side pulls it toward a rail, and the servo then moves the source gate. In the model bench's pump deck at the typical corner and 0.6 V (feedback 300 ps late for five cycles, then 300 ps early for five, schematic), vrep fell by 250 mV during each lone up pulse and sat 47 mV above vctrl when the next one began, because the servo averages vrep over the whole cycle. A 4 pF capacitor straight on vrep (xcd) limits the drift to about 20 mV over five lone pulses. The same deck then gives 117 and 126 uA up and 107 and 119 uA down at 0.3 and 0.9 V at the typical corner, and 101 to 109 uA up and 95 to 104 uA down at the slow corner. With vrep held by an 800 um square capacitor in a trial deck the slow corner reads 114 and 111 uA up and 106 and 109 uA down at 0.3 and 0.9 V, so this bench's reading at the slow corner cannot reach 125 uA by holding vrep alone. A larger hold capacitor needs a larger zero capacitor for phase margin, and 12 pF with the zero at the gate (attempt 4 above) came within about 5 % of that ceiling but cost the mismatch row at the slow corner. The next step is a small buffer that supplies the idle side's charge during a lone pulse, with the servo sensing a replica branch that never switches.
 
 **Pump charge arrives after the pulse.** With the buffered replica node, each cycle the pump sank about 5 fC around the pulse and returned it over about 2 ns, which left a sawtooth of 37 to 72 uV on vtune (spur -81 to -83 dBc). With the servo and the run held at its zero-charge offset, the ripple is 0.9 to 21 uV and the spur -95 to -123 dBc over the three corners and control voltages. With the hold capacitor on vrep it reads 8.3 to 32.3 uV and -95.9 to -108.7 dBc, still far inside the spur row. With the slower servo (attempt 5 in the note on the transistor loop under Closed loop) it reads 21 to 77 uV and -89.0 to -98.2 dBc at the typical corner. It grows toward 0.9 V, where the charge still moves within the cycle, and is not fixed further.
@@ -112,6 +116,8 @@ Earlier versions were run on a scratch deck with the previous oscillator (a 6.4 
 4. A second tank-clocked flop ahead of the /1 retiming, with the inverters of attempt 3, still gave 0.42 to 0.47 at tt. The master, loaded by a 6 um slave input pair, was too slow at 6.4 GHz.
 
 **The /4 output decays at the fast corner.** After a change to /4 the low level falls from -223 mV to about -50 mV and the high level to +123 mV within about 10 ns with the post-divider in the netlist. The cause is not found; the second stage's latches at -40 C are the first suspect. With the retimed post-divider the outclk bench read a least /4 swing of 0.36 V at the fast corner, so that design does not show it.
+
+**A reset between the bench's request phases leaves a 21 ps pulse.** With the wait between select and request cut from four to two /4 periods on a trial copy of the outclk bench (schematic, typical corner, commit 6105717), the reset of the first round fell just after a falling edge of the /4 output and left a high pulse of 21 ps, 0.266 of the faster mode's half period, about 290 ps later. The bench's three request phases at four periods read 0.859 for the same reset, so the recorded 0.438 at the typical corner is optimistic. Reset clears the select flops directly, and the decode drives the switch enables without retiming, so the /1 path takes over partway through a cycle. The figure also depends on how long the divider stays in a mode before the next change (0.451, 0.437 and 0.422 at the fast corner with 9, 8 and 7 /4 periods an event), which is not traced yet. The fix belongs to the retimed post-divider, whose reset takes the same break-before-make sequence as a mode change. Still open.
 
 ## Oscillator
 
@@ -177,6 +183,10 @@ The band grid moves against the two targets, so the headroom changes with it (at
 
 **vco bench measured before the tank settled.** The bench measured each band 1.4 to 2.2 ns after the kick, but the tank frequency falls about 0.1 % between 1.8 and 2.6 ns while the loads settle (bands 0 and 15 at codes 20 and 31, tt), and then moves by less than 0.03 % to 6 ns. The bench now measures 2.2 to 3.0 ns after the kick. The other benches that use the shared oscillator runs (model, pfdcp, loop fit, outclk and the noise setting) still measure at 1.4 to 2.2 ns.
 
+**Post-divider switching inside the vco bench's measure window.** From the operating point alone the post-divider's select flops held /4 for up to 2.66 ns before their tied inputs brought them to /1, and the change pulls the tank about 0.1 % lower. Some readings were therefore taken partly before it: band 1 at 0.3 V read 0.036 % high at the typical corner, and at the slow corner the drift runs at 105 C and 1.26 V switched at 2.61 to 2.66 ns, which moved their ratios by 0.08 % and tuning_headroom by 0.074 %. The oscillator runs of the vco bench now start the select flops in /1 through an initial condition, and a run fails if ngspice drops an initial condition for want of its node. With it the vco bench reads tuning_headroom of -0.10, -0.20 and -0.06 % at tt, slow and fast (signoff sim of each corner, schematic). At slow that figure rests on a small margin: at 105 C and 1.14 V band 3 holds 0.004 % below 6.24 GHz, and a shift of 0.006 % changes the candidate bands and moves the figure by 0.15 %.
+
+**Oscillator runs still drift after 3 ns.** Even with the post-divider started in /1, the frequency keeps falling for more than 6 ns, and at slow in band 15 the swing decays from 0.52 to 0.41 V. The cores' gate-bias filter (about 4 ns) and the varactor's DC blocks (about 20 ns) settle slowly, so the 3 ns readings sit 0.02 to 0.05 % above the settled frequency, and a 2.6 ns run, which would save about 10 % of the vco bench, moved tuning_headroom at slow from -0.20 to -0.06 %. The run length stays at 3 ns. At slow and -40 C, amp_ok at code 27 starts to rise between 5.5 and 6 ns, so the 6 ns amplitude reading is also near its edge there.
+
 **Core current follows temperature.** ib_vco from the beta multiplier rises with temperature, so the cores run 1.97 mA each at -40 C and 3.51 mA at 105 C at the fast corner, 7 mA in all against a budget of 4 mA, and cold is the worst start-up case. Still open.
 
 **Gain hump over the window.** The segment bias can't go above vdd, so the top of the window sees only the tail of the vdd segment's C-V curve, and the gain departs from its mean by 24 to 32 % against the 12 % of the frequency plan. Still open.
@@ -206,6 +216,8 @@ The coil alone takes 1.88 mS at band 15, so the rest of the tank must lose under
 **Repeated time stamps in the fitted run.** ngspice takes steps under 1e-14 s at the reference's breakpoints, which wrdata prints as equal times at 1 us, and the edge search refused the table. The bench drops samples whose printed time does not advance.
 
 **Whole deck slower than the oscillator bench.** At the same band and vtune the whole deck runs about 0.45 % below the oscillator bench, mostly from the 8 fF tank wires in pll_analog that the oscillator bench does not carry. The fitted oscillator follows its bench as the specification asks, so the ten transistor cycles need a second free run to bring the preset within 1000 ppm.
+
+**Preset read while the oscillator still drifts.** The whole deck's free-run frequency is still moving when the preset reads it: at tt it is 633 ppm above its settled value at 1 to 2 ns, about 240 ppm above over 4 to 8 ns, and drifting at -10 ppm/ns at 15 ns, as the amplitude settles and vtune moves from 0.668 to 0.664 V. The free run now stops at 12 ns instead of 16 ns and the lock run continues from it, so the preset reads 6 to 12 ns and the lock run starts about 100 ppm lower than before. The loop bench at tt then reads a phase error of 10.9 ps (worst 14.8 ps) and 64 ppm over the last 20 cycles instead of 7.1 ps and 47 ppm, against 50 ps and 200 ppm (signoff sim, schematic). The first free run misses the 300 ppm tolerance at every corner, because the oscillator bench reads its frequency during start-up and carries no tank wires, and costs 50 to 60 s of CPU a corner.
 
 **Band searched at one tail code and run at another.** The loop bench searched the band and control voltage at tail code 31 and then ran the loop at the calibrated code (19 at tt), where the smaller swing moves the varactor's mean capacitance. The fitted oscillator sat 0.9 % below 6.4 GHz at the searched voltage, so the settling run did not settle in 0.45 us at any corner (locked_settling 0, 155 ps and 814 ppm at tt), and the whole-deck preset spent its tries moving vtune from 0.52 to 0.80 V and started the lock run 887 ppm off, which left lock_typical at 0 (205 ppm over the last 20 cycles) in that signoff run. The bench now calibrates the tail at mid code first, as the logic does, and searches the band at that code. The preset accepts a free run within 300 ppm, and after its first try it takes the gain from its last two free runs. At the slow corner the settling run then ended 6.2 ps and 0.5 ppm off, and the ten transistor cycles counted 32 every cycle with a correction of the right sign.
 
@@ -288,6 +300,8 @@ The charge per cycle grew by up to 10 % from one lone pulse to the next, because
 With the 4 pF hold capacitor on vrep (Charge pump and detector, lone pulses), the model bench at the slow corner reads 101 to 109 uA up and 95 to 104 uA down, a lock time of 8.07 us and a least bandwidth of 1.40 MHz (band 4 at 0.9 V, oscillator gain 151 to 267 MHz/V over the locking bands), for 540 s of CPU. The typical and fast corners were not rerun with this pump. The least bandwidth stays open for the oscillator gain's spread.
 
 **Acquisition model too slow with a matrix exponential per interval.** The first acquisition run took 26 s of CPU for 600 reference cycles, because each uneven interval between detector events needed its own matrix exponential. The propagation is a Taylor series on powers of the state matrix stored for each pump current, which gives the same phase errors at 1.5 s for eight runs of 1500 cycles.
+
+**Solver noise in the model bench's oscillator runs.** The tuning runs carry about 40 kHz of numerical noise, about 0.5 % of bandwidth_min, and the pushing run about 6 %, about 0.02 ps of jitter. KLU in the tuning runs moved bandwidth_min at the typical corner from 2.501 to 2.489 MHz, and KLU in the pushing run moved the pushing gain from 2.373 to 2.237 MHz, so the model bench keeps the default solver there. The impulse-sensitivity cross-check (oscillator_isf_ps) follows the swing's settling and reads 0.478 ps with kicks from 6.6 ns against 0.069 ps when they start at 8.6 ns. No fix is made.
 
 ## Noise
 
