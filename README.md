@@ -18,14 +18,14 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 54cffb8 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-23), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. Schematic means ngspice on the transistor netlists, and model means the phase-domain model fed with what the model bench measured on those netlists at the corner.
+Every figure comes from the signoff run that CI made on commit 26b2601 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-23), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. Schematic means ngspice on the transistor netlists, and model means the phase-domain model fed with what the model bench measured on those netlists at the corner.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
 | band_low (GHz) | at most 6.2 | 5.799 | 5.696 | 5.879 | schematic, vco |
 | band_high (GHz) | at least 6.45 | 6.536 | 6.485 | 6.555 | schematic, vco |
-| band_overlap (%) | at least 30 | 261 | 201 | 326 | schematic, vco |
-| tuning_headroom (%) | at least 0.3 | -0.09 | -0.28 | -0.06 | schematic, vco at the calibrated tail code 20 (missed) |
+| band_overlap (%) | at least 30 | 264 | 201 | 327 | schematic, vco |
+| tuning_headroom (%) | at least 0.3 | -0.10 | -0.20 | -0.06 | schematic, vco at the calibrated tail code 20 (missed) |
 | startup, gm margin at -40 / 105 C | at least 2 | 1.71 / 1.70 | 1.48 / 1.50 | 1.96 / 1.91 | schematic, startup (missed) |
 | swing_hold at -40 / 105 C | at least 1.5 | 1.99 / 3.51 | 1.97 / 2.64 | 1.86 / 4.88 | schematic, startup |
 | bandwidth_min (MHz) | at least 2 | 2.50 | 2.06 | 2.58 | model |
@@ -35,8 +35,8 @@ Every figure comes from the signoff run that CI made on commit 54cffb8 (`signoff
 | lock_time (us) | at most 10 | 8.09 | 8.63 | 7.65 | model |
 | amplitude_model (%) | at most 15 (stretch) | 19.9 | 15.2 | 22.5 | model against schematic (missed) |
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.0 | -90.0 | -88.1 | schematic, pfdcp |
-| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.27 | +5.54 | -4.87 | schematic, pfdcp |
-| phase_error_mismatch, 3 sigma of 20 samples (ps) | -25 to 25 | -22.3 to +24.2 | | | schematic, pfdcp |
+| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.30 | +5.50 | -4.90 | schematic, pfdcp |
+| phase_error_mismatch, 3 sigma of 20 samples (ps) | -25 to 25 | -22.4 to +24.1 | | | schematic, pfdcp |
 | mode_switch | at least 0.75 | 0.438 | 0.368 | 0.451 | schematic, outclk (missed) |
 | lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | schematic, loop |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | schematic, loop |
@@ -45,7 +45,7 @@ Every figure comes from the signoff run that CI made on commit 54cffb8 (`signoff
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 26, 0 | | | Icarus, logic |
 | flow_setup, flow_hold, flow_violations, logic_power | | | | | not built |
 
-The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 1, code 20), with the filter charged, the reference leading by 50 ps and a free run within 18 ppm. Over the last 20 reference cycles, from 140 to 240 ns, the phase error is 7.1 ps (worst 10.2 ps) and the frequency error 47 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The loop bench at tt took 1461 s of CPU in that run, 1230 s of it in the whole-deck runs; alone on the work machine (`signoff sim signoff/pll.toml loop --corner tt`) the same bench took 1230 s in all.
+The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 1, code 20), with the filter charged and the reference leading by 50 ps. Its free run stops at 12 ns and reads 16 ppm off, and the lock run continues from it. Over the last 20 reference cycles, from 140 to 240 ns, the phase error is 10.9 ps (worst 14.8 ps) and the frequency error 64 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The loop bench at tt took 1587 s of CPU in that run, 1299 s of it in the whole-deck runs.
 
 Figures marked schematic come from ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. Figures marked model come from the phase-domain model in `model/`, fed with what the model bench measured on the netlists at that corner. Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 
@@ -63,7 +63,25 @@ The tests: the unit tests, then `signoff run signoff/pll.toml` whole, then the o
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run on commit 54cffb8 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine: 587 unit tests passed, the signoff run ended SIGNOFF OPEN with every failing item on the pending list, and all three planted faults were caught. It printed a wall time of 6238 s and a CPU time of 10807 s user and 52 s system, 181 CPU minutes against the 180 budgeted for a whole signoff run, so the budget is still missed by about one minute. No single bench run took more than 1461 s of CPU (the loop bench at tt). An earlier run of the same commit beside other work on the machine took 6498 s of wall time and 11463 s of user CPU with the same figures, and the run of commit 28b7be7 took 5902 s and 11343 s. The CPU time of a bench grows when other runs share the machine: the loop bench at tt took 1230 s alone, 1461 s beside one other run and 1560 s beside more.
+CI was run on commit 26b2601 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine: 641 unit tests passed, the signoff run ended SIGNOFF OPEN with every failing item on the pending list, and all three planted faults were caught. It printed a wall time of 6316 s (105 minutes) and a CPU time of 11133 s user and 57 s system, 186.5 CPU minutes, over the 150 CPU minutes, faults included, that the architecture (Benches) allocates to a whole run. No single bench run took more than 1587 s of CPU (the loop bench at tt).
+
+After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation for the three corners. In the run of commit 26b2601:
+
+| Bench | Runs | CPU (min) | Allocation (min) |
+|---|---|---|---|
+| loop | 3 | 49.2 | 40 (over) |
+| vco | 3 | 32.4 | 18 (over) |
+| outclk | 3 | 33.7 | 15 (over) |
+| model | 3 | 19.0 | 12 (over) |
+| fault filter_c2 (model bench) | 3 | 16.1 | 12 (over) |
+| startup | 6 | 13.8 | 9 (over) |
+| pfdcp | 9 | 9.8 | 9 (over) |
+| pfdcp mismatch samples | 60 | 10.4 | 10 (over) |
+| fault replica_off (pfdcp bench) | 9 | 1.1 | 9 |
+| logic bench and its fault | 2 | 0.1 | 10, shared with the flow, the behavioural view and the unit tests (17 s) |
+| all benches | | 185.7 | 150 |
+
+The CPU time of one run varies by up to 25 % on this machine: the startup bench's 6 ns hold run at tt and -40 C took 12.7 and 15.9 s of CPU in two runs alone and 13.1 to 15.3 s in six runs two at a time, and the benches took 5 to 46 % more CPU in this run than in the single-corner runs of the same benches made while they were cut. The allocations are not yet met; `doc/failures.md` (Whole signoff run over its CPU budget) gives where the time goes.
 
 ## Layout of the repository
 

@@ -32,18 +32,18 @@ Holding cp_en low holds both detector flops in reset, so both pump currents flow
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that CI made on commit 54cffb8 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-23). Schematic means ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. No block is drawn yet, so no figure comes from an extracted layout. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), each run at its own temperature unless a temperature is given.
+Every figure below was printed by the benches in the signoff run that CI made on commit 26b2601 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-23). Schematic means ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. No block is drawn yet, so no figure comes from an extracted layout. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), each run at its own temperature unless a temperature is given.
 
 | Parameter | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | lowest band at 0.3 V (GHz) | 5.799 | 5.696 | 5.879 | at most 6.2 | schematic, vco bench |
 | highest band at 0.9 V (GHz) | 6.536 | 6.485 | 6.555 | at least 6.45 | schematic, vco bench |
-| least overlap of adjacent bands (% of a step) | 261 | 201 | 326 | at least 30 | schematic, vco bench |
-| least fine range of a band (%) | 2.11 | 1.92 | 2.20 | | schematic, vco bench |
-| oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 325 | 308 | 313 | | schematic, vco bench |
-| gain departure over the window (%) | 24.7 | 39.1 | 27.2 | | schematic, vco bench |
-| fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.29 | 0.37 | 0.15 | | schematic, vco bench |
-| tuning headroom (% of the carrier) | -0.09 | -0.28 | -0.06 | at least 0.3 | schematic, vco bench (missed) |
+| least overlap of adjacent bands (% of a step) | 264 | 201 | 327 | at least 30 | schematic, vco bench |
+| least fine range of a band (%) | 2.10 | 1.92 | 2.20 | | schematic, vco bench |
+| oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 325 | 308 | 314 | | schematic, vco bench |
+| gain departure over the window (%) | 24.5 | 39.1 | 27.3 | | schematic, vco bench |
+| fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.29 | 0.37 | 0.14 | | schematic, vco bench |
+| tuning headroom (% of the carrier) | -0.10 | -0.20 | -0.06 | at least 0.3 | schematic, vco bench (missed) |
 | start-up gm margin at -40 / 105 C | 1.71 / 1.70 | 1.48 / 1.50 | 1.96 / 1.91 | at least 2 | schematic, startup bench (missed) |
 | swing hold at -40 / 105 C | 1.99 / 3.51 | 1.97 / 2.64 | 1.86 / 4.88 | at least 1.5 | schematic, startup bench |
 | least closed-loop bandwidth (MHz) | 2.50 | 2.06 | 2.58 | at least 2 | model |
@@ -51,14 +51,14 @@ Every figure below was printed by the benches in the signoff run that CI made on
 | least phase margin (deg) | 55.7 | 54.6 | 57.2 | at least 50 | model |
 | lock time from reset release (us) | 8.09 | 8.63 | 7.65 | at most 10 | model |
 | rms jitter, 10 kHz to 100 MHz (ps) | | 0.52 | | at most 1.5 (1.1 stretch) | model |
-| static phase error, worst of 0.3, 0.6 and 0.9 V (ps) | -2.27 | +5.54 | -4.87 | -25 to 25 | schematic, pfdcp bench |
+| static phase error, worst of 0.3, 0.6 and 0.9 V (ps) | -2.30 | +5.50 | -4.90 | -25 to 25 | schematic, pfdcp bench |
 | reference spur, worst of 0.3, 0.6 and 0.9 V (dBc) | -89.0 | -90.0 | -88.1 | at most -42 | schematic, pfdcp bench |
 | up and down pump currents over the window (uA) | 113 to 127, 116 to 124 | 100 to 109, 99 to 107 | 126 to 147, 136 to 146 | | schematic, model bench |
 | detector reset overlap (ps) | 204 | 284 | 151 | | schematic, model bench |
 | shortest output pulse across mode changes (share of the half period) | 0.438 | 0.368 | 0.451 | at least 0.75 | schematic, outclk bench (missed) |
 | class-C amplitude against the transient (%) | 19.9 | 15.2 | 22.5 | at most 15 (stretch) | model against schematic |
 
-The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -22.3 to +24.2 ps at 0.3 V, -15.4 to +15.4 ps at 0.6 V and -19.9 to +16.8 ps at 0.9 V, against +-25 ps (schematic, pfdcp bench). With the same pump and the earlier bias, before the hold tap was added, a single run of the bench read -15.9 to +20.5 ps at 0.3 V. The margin at 0.3 V is now under 1 ps.
+The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -22.4 to +24.1 ps at 0.3 V, -15.4 to +15.3 ps at 0.6 V and -19.9 to +16.8 ps at 0.9 V, against +-25 ps (schematic, pfdcp bench). With the same pump and the earlier bias, before the hold tap was added, a single run of the bench read -15.9 to +20.5 ps at 0.3 V. The margin at 0.3 V is now under 1 ps.
 
 The jitter at the slow corner comes from the oscillator (0.43 ps), the pump (0.21 ps), the detector (0.12 ps), the dividers (0.12 ps), R1 (0.10 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model, with the oscillator's sensitivity from an injection transient and the device noise from .noise). `plots/phase_noise_slow.png` gives the output phase noise by source.
 
@@ -95,7 +95,7 @@ At the slow corner the divider needs 0.114, 0.221 and 0.539 V at 5.8, 6.8 and 7.
 
 ## Plots
 
-`plots/tuning_tt.png` shows the 16 bands over the control window at the typical corner (schematic), `plots/lock_tt.png` the phase error and vctrl of the closed loop on transistors at the typical corner (schematic), and `plots/phase_noise_slow.png` the output phase noise by source at the slow corner (model). They are generated by `scripts/plots.py` and `scripts/plot_noise.py`, as their usage lines give, from the files that the vco, loop and model benches left in their run folders in the signoff run that CI made on commit 54cffb8.
+`plots/tuning_tt.png` shows the 16 bands over the control window at the typical corner (schematic), `plots/lock_tt.png` the phase error and vctrl of the closed loop on transistors at the typical corner (schematic), and `plots/phase_noise_slow.png` the output phase noise by source at the slow corner (model). They are generated by `scripts/plots.py` and `scripts/plot_noise.py`, as their usage lines give, from the files that the vco, loop and model benches left in their run folders in the signoff run that CI made on commit 26b2601.
 
 ## Control logic
 
