@@ -63,7 +63,7 @@ The tests: the unit tests, then `signoff run signoff/pll.toml` whole, then the o
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run on commit 26b2601 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine: 641 unit tests passed, the signoff run ended SIGNOFF OPEN with every failing item on the pending list, and all three planted faults were caught. It printed a wall time of 6316 s (105 minutes) and a CPU time of 11133 s user and 57 s system, 186.5 CPU minutes, over the 150 CPU minutes, faults included, that the architecture (Benches) allocates to a whole run. No single bench run took more than 1587 s of CPU (the loop bench at tt).
+CI was run on commit 26b2601 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine: 641 unit tests passed, the signoff run ended SIGNOFF OPEN with every failing item on the pending list, and all three planted faults were caught. It printed a wall time of 6316 s (105 minutes) and a CPU time of 11133 s user and 57 s system, 186.5 CPU minutes, over the 150 CPU minutes, faults included, that the architecture (Benches) allocates to a whole run. No single bench run took more than 1587 s of CPU (the loop bench at tt). A second run of the same kind on commit 07fb561, which changed only documents, gave the same figures in every bench's log and took 6245 s of wall time and 10921 s user and 57 s system of CPU, 183.0 minutes (loop 47.8, vco 34.4, outclk 31.3, model 18.1 and its fault 17.0, startup 12.7, pfdcp 9.3 and its samples 10.2). The budget miss is listed in `signoff/pending` as cpu_budget.
 
 After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation for the three corners. In the run of commit 26b2601:
 
@@ -81,7 +81,7 @@ After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_repo
 | logic bench and its fault | 2 | 0.1 | 10, shared with the flow, the behavioural view and the unit tests (17 s) |
 | all benches | | 185.7 | 150 |
 
-The CPU time of one run varies by up to 25 % on this machine: the startup bench's 6 ns hold run at tt and -40 C took 12.7 and 15.9 s of CPU in two runs alone and 13.1 to 15.3 s in six runs two at a time, and the benches took 5 to 46 % more CPU in this run than in the single-corner runs of the same benches made while they were cut. The allocations are not yet met; `doc/failures.md` (Whole signoff run over its CPU budget) gives where the time goes.
+The CPU time of one run varies by up to 25 % on this machine: the startup bench's 6 ns hold run at tt and -40 C (the schematic deck from that run's folder, run again by ngspice) took 12.7 and 15.9 s of CPU in two runs alone and 13.1 to 15.3 s in six runs two at a time, and the benches took 5 to 46 % more CPU in this run than in the single-corner runs of the same benches (`signoff sim` of one bench at one corner, beside other runs) made while they were cut. The allocations are not yet met; `doc/failures.md` (Whole signoff run over its CPU budget) gives where the time goes.
 
 ## Layout of the repository
 
