@@ -725,7 +725,8 @@ def main():
     cpu_start = spicerun.cpu_seconds()
 
     # the logic calibrates the tail at mid code before the band search, and power is judged at that code
-    tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V)
+    tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V,
+                                      start=oscillator.CALIBRATION_START_CODE)
     spicerun.figure("tail_code", tail)
     band, vtune = oscillator.setting_for(target, tail)
     spicerun.figure("band_code", band)

@@ -26,6 +26,9 @@ SECANT_TOLERANCE = 2e-4
 SECANT_STEPS = 6
 TAIL_CODES = 32
 MARGIN_CODE = 2
+# where the amplitude search at mid code and mid control voltage starts: the least code with amp_ok was
+# 18 at every corner of the CI run of commit 26b2601. It sets only the order of the tries, not the answer.
+CALIBRATION_START_CODE = 18
 AMPLITUDE_SETTLE_S = 6e-9
 AMPLITUDE_READ_S = 0.5e-9
 
@@ -186,26 +189,49 @@ def settled_high(t, level, threshold, read_s):
     return bool(np.min(level[inside]) > threshold)
 
 
-def least_code(is_high, codes=TAIL_CODES):
-    """Least code for which is_high(code) holds, by a binary search, or None when no code does.
+def least_code(is_high, codes=TAIL_CODES, start=None):
+    """Least code for which is_high(code) holds, or None when no code does.
 
-    is_high must be monotonic: once high, every larger code is high too.
+    is_high must be monotonic: once high, every larger code is high too. Without start this is a binary
+    search over every code. With start, the search tries start first and then steps away from it by 1, 2,
+    4 ... codes until the answer is bracketed, then halves the bracket: the answer is the same, and a
+    start at the answer or next to it costs two or three tries instead of five.
     """
-    low, high = 0, codes - 1
     tried = {}
-    while low < high:
-        middle = (low + high) // 2
-        tried[middle] = is_high(middle)
-        if tried[middle]:
-            high = middle
+
+    def high(code):
+        if code not in tried:
+            tried[code] = is_high(code)
+        return tried[code]
+
+    low, top = 0, codes - 1
+    if start is not None:
+        if not 0 <= start < codes:
+            raise ValueError(f"start code {start} is outside 0 to {codes - 1}")
+        # probes at start, then 1, 2, 4 ... codes away, until one comes out the other way
+        direction = -1 if high(start) else +1
+        near, distance = start, 1
+        while True:
+            probe = min(max(start + direction * distance, 0), codes - 1)
+            if probe == near or high(probe) != high(start):
+                break
+            near, distance = probe, distance * 2
+        if direction < 0:
+            low, top = (probe + 1 if probe != near else 0), near
+        elif probe == near:
+            return None
+        else:
+            low, top = near + 1, probe
+    while low < top:
+        middle = (low + top) // 2
+        if high(middle):
+            top = middle
         else:
             low = middle + 1
-    if low not in tried:
-        tried[low] = is_high(low)
-    return low if tried[low] else None
+    return low if high(low) else None
 
 
-def calibrated_tail(band, vtune, temp=None, supply=None, tag="amplitude", klu=True):
+def calibrated_tail(band, vtune, temp=None, supply=None, tag="amplitude", klu=True, start=None):
     """Tail code that the amplitude calibration picks at the corner: the least code with amp_ok high, plus the margin.
 
     Each trial starts from the usual small kick and reads amp_ok from the real peak detector after
@@ -220,7 +246,7 @@ def calibrated_tail(band, vtune, temp=None, supply=None, tag="amplitude", klu=Tr
                            klu=klu)[0]
         return settled_high(table["time"], table["v(amp_ok)"], level, AMPLITUDE_READ_S)
 
-    code = least_code(is_high)
+    code = least_code(is_high, start=start)
     if code is None:
         raise ValueError(f"no tail code raises amp_ok in band {band} at {vtune} V")
     return min(code + MARGIN_CODE, TAIL_CODES - 1)

@@ -207,7 +207,8 @@ def end_headroom(tables, vhold, targets):
 
 
 def main():
-    tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V)
+    tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V,
+                                      start=oscillator.CALIBRATION_START_CODE)
     spicerun.figure("tail_code", tail)
 
     points = [(band, v) for v in WINDOW_POINTS_V for band in range(oscillator.BANDS)]

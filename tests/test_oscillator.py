@@ -262,6 +262,31 @@ def test_least_code_finds_the_threshold_in_five_tries(threshold):
 
 def test_least_code_reports_no_code():
     assert oscillator.least_code(lambda code: False) is None
+    assert oscillator.least_code(lambda code: False, start=18) is None
+
+
+@pytest.mark.parametrize("start", [0, 1, 17, 18, 19, 30, 31])
+@pytest.mark.parametrize("threshold", [0, 1, 12, 17, 18, 19, 28, 31])
+def test_least_code_from_a_start_gives_the_binary_search_answer(start, threshold):
+    tried = []
+
+    def is_high(code):
+        tried.append(code)
+        return code >= threshold
+
+    assert oscillator.least_code(is_high, start=start) == threshold
+    assert len(set(tried)) == len(tried)
+    if start == threshold and threshold > 0:
+        assert tried == [start, start - 1]
+    if abs(start - threshold) == 1:
+        assert len(tried) <= 3
+
+
+def test_least_code_rejects_a_start_outside_the_codes():
+    with pytest.raises(ValueError):
+        oscillator.least_code(lambda code: True, start=32)
+    with pytest.raises(ValueError):
+        oscillator.least_code(lambda code: True, start=-1)
 
 
 # band search and headroom
