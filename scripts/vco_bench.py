@@ -16,6 +16,7 @@ GAIN_POINTS_V = (0.45, 0.75)
 TARGET_HZ = 6.4e9
 DRIFT_TEMPS = (-40, 105)
 DRIFT_SUPPLIES = (1.14, 1.26)
+DRIFT_CONDITIONS = [(temp, supply) for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES]
 
 # a band counts while its swing grows or holds after the kick
 HOLD_SHARE = 0.97
@@ -206,6 +207,31 @@ def end_headroom(tables, vhold, targets):
     return min(margins)
 
 
+def fixed_code_drift(table, band, tail, own, own_vhold):
+    """({condition: {vtune: frequency ratio}}, {condition: vhold}) of one band at the temperature and supply ends.
+
+    own is the corner's (temp, supply). An end that equals it is the window run itself, so its ratios are 1
+    and its vhold comes from own_vhold {vtune: level} of the window runs.
+    """
+    # The code calibrated at the corner stands in for the one calibrated at each search end, because four
+    # more calibrations, with these runs repeated at each code, would add about half again to the CPU time.
+    points = [(band, v, *condition) for condition in DRIFT_CONDITIONS if condition != tuple(own)
+              for v in WINDOW_POINTS_V]
+    runs = run_held(points, "drift", tail)
+    ratios = {}
+    vhold = {}
+    for (_, v, *condition), (frequency, _, level) in zip(points, runs):
+        if frequency is None:
+            raise ValueError(f"band {band} rings down at {tuple(condition)} and {v} V")
+        ratios.setdefault(tuple(condition), {})[v] = frequency / table[band][v]
+        vhold[tuple(condition)] = level
+    if tuple(own) in DRIFT_CONDITIONS:
+        ratios[tuple(own)] = {v: 1.0 for v in WINDOW_POINTS_V}
+        vhold[tuple(own)] = own_vhold[WINDOW_POINTS_V[-1]]
+    return {condition: ratios[condition] for condition in DRIFT_CONDITIONS}, \
+        {condition: vhold[condition] for condition in DRIFT_CONDITIONS}
+
+
 def main():
     tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V,
                                       start=oscillator.CALIBRATION_START_CODE)
@@ -244,21 +270,12 @@ def main():
     spicerun.figure("kvco_spread_pct", spread)
 
     # fixed-code drift over the temperature and supply ends
-    # The code calibrated at the corner stands in for the one calibrated at each search end, because four
-    # more calibrations, with these runs repeated at each code, would add about half again to the CPU time.
-    conditions = [(temp, supply) for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES]
-    drift_points = [(band, v, *condition) for condition in conditions for v in WINDOW_POINTS_V]
-    drift_runs = run_held(drift_points, "drift", tail)
-    ratios = {}
-    vhold = {}
-    for (_, v, *condition), (frequency, _, level) in zip(drift_points, drift_runs):
-        if frequency is None:
-            raise ValueError(f"band {band} rings down at {tuple(condition)} and {v} V")
-        ratios.setdefault(tuple(condition), {})[v] = frequency / table[band][v]
-        vhold[tuple(condition)] = level
+    corner = spicerun.corner()
+    ratios, vhold = fixed_code_drift(table, band, tail, (corner["temp"], corner["vdd"]),
+                                     {v: level for (code, v), (_, _, level) in zip(points, results) if code == band})
     at_mid = [ratio[oscillator.MID_V] * table[band][oscillator.MID_V] for ratio in ratios.values()]
     spicerun.figure("drift_pct", drift(at_mid, table[band][oscillator.MID_V]))
-    for condition in conditions:
+    for condition in DRIFT_CONDITIONS:
         name = f"vhold_{condition[0]:g}c_{condition[1]:g}v".replace("-", "m").replace(".", "p")
         spicerun.figure(name, vhold[condition])
 

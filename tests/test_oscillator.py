@@ -351,6 +351,49 @@ def test_end_headroom_needs_two_ends():
         vco_bench.end_headroom({"cold": band_table()}, {"cold": 0.62}, [6.4e9])
 
 
+# fixed-code drift
+
+def drift_runs(monkeypatch, shift):
+    """Runs that move every frequency by shift per degree away from 27 C and record what was run."""
+    ran = []
+
+    def run_held(points, tag, tail):
+        ran.extend(points)
+        return [(band_table()[band][v] * (1 + shift * (temp - 27)), 0.4, 0.6 - 0.001 * temp)
+                for band, v, temp, supply in points]
+
+    monkeypatch.setattr(vco_bench, "run_held", run_held)
+    return ran
+
+
+def test_drift_runs_every_end_at_the_typical_corner(monkeypatch):
+    ran = drift_runs(monkeypatch, 2e-5)
+    ratios, vhold = vco_bench.fixed_code_drift(band_table(), 2, 20, (27.0, 1.2), {0.3: 0.5, 0.6: 0.5, 0.9: 0.5})
+    assert len(ran) == 12 and {point[0] for point in ran} == {2}
+    assert list(ratios) == vco_bench.DRIFT_CONDITIONS
+    assert ratios[(-40, 1.14)][0.6] == pytest.approx(1 - 67 * 2e-5)
+    assert ratios[(105, 1.26)][0.9] == pytest.approx(1 + 78 * 2e-5)
+    assert vhold[(105, 1.14)] == pytest.approx(0.495)
+
+
+@pytest.mark.parametrize("own", [(105.0, 1.14), (-40.0, 1.26)])
+def test_the_end_at_the_corner_reuses_the_window_runs(monkeypatch, own):
+    ran = drift_runs(monkeypatch, -3e-5)
+    ratios, vhold = vco_bench.fixed_code_drift(band_table(), 0, 20, own, {0.3: 0.71, 0.6: 0.72, 0.9: 0.73})
+    assert len(ran) == 9 and all(tuple(point[2:]) != own for point in ran)
+    assert ratios[own] == {0.3: 1.0, 0.6: 1.0, 0.9: 1.0}
+    assert vhold[own] == 0.73
+    other = next(condition for condition in vco_bench.DRIFT_CONDITIONS if condition[0] != own[0])
+    assert ratios[other][0.3] == pytest.approx(1 - 3e-5 * (other[0] - 27))
+
+
+def test_an_end_that_rings_down_fails(monkeypatch):
+    monkeypatch.setattr(vco_bench, "run_held",
+                        lambda points, tag, tail: [(None if point[2] == -40 else 6.4e9, 0.01, 0.6) for point in points])
+    with pytest.raises(ValueError, match="rings down"):
+        vco_bench.fixed_code_drift(band_table(), 1, 20, (27.0, 1.2), {0.9: 0.5})
+
+
 # decks
 
 def test_deck_sets_the_tail_code_and_solver():
