@@ -37,6 +37,12 @@ PRESET_TOLERANCE = 3e-4
 LOOP_FILTER_NODES = ["xpll.xlpf.nzero"]
 WHOLE_DECK_CORNERS = ("tt",)
 CHECKED_CYCLES = 10
+# direct Newton fails on the whole deck and the divider deck, and gmin stepping then takes about 4000
+# iterations or fails too, so the operating point goes straight to source stepping
+SOURCE_STEPPING = ".options noopiter gminsteps=0"
+
+# the target fell in bands 0 to 2 at every corner, and the start sets only the order of the band runs
+SEARCH_START_BAND = 1
 
 # fitting
 FIT_OFFSETS_V = (-0.08, -0.03, 0.03, 0.08)
@@ -191,6 +197,7 @@ def deck(band, tail, vtune):
         preset_lines(vtune),
         f".save {' '.join(PROBES)}",
         ".options klu",
+        SOURCE_STEPPING,
         f".tran {step:.6e} {LOCK_S:.6e} 0 {step:.6e}",
     ])
 
@@ -305,6 +312,36 @@ def reference_timing(last, period, pause):
     return enable, first_reference - REFERENCE_RAMP_S / 2
 
 
+# lock band and control voltage
+
+def band_search(target_hz, frequency_at_mid, start=SEARCH_START_BAND):
+    """Band whose mid-window frequency is nearest the target, and that frequency, as oscillator.band_search
+    finds them, from a search that starts at the given band and steps out from it.
+    """
+    known = {}
+
+    def at(band):
+        if band not in known:
+            known[band] = frequency_at_mid(band)
+        return known[band]
+
+    # slowest band still at or above the target
+    below = oscillator.least_code(lambda band: at(band) < target_hz, oscillator.BANDS, start=start)
+    low = oscillator.BANDS - 1 if below is None else max(below - 1, 0)
+    candidates = [low] + ([low + 1] if low + 1 < oscillator.BANDS else [])
+    band = min(candidates, key=lambda code: abs(at(code) - target_hz))
+    return band, at(band)
+
+
+def setting_for(target_hz, tail):
+    """(band, vtune) that puts the oscillator at the target at this tail code, as oscillator.setting_for."""
+    band, mid_hz = band_search(
+        target_hz, lambda code: oscillator.frequency(code, oscillator.MID_V, tail, tag=f"search_{code}"))
+    vtune = oscillator.secant(target_hz, lambda v: oscillator.frequency(band, v, tail, tag="secant"),
+                              oscillator.MID_V, mid_hz)
+    return band, vtune
+
+
 # oscillator and divider fit
 
 def fit_oscillator(band, tail, vtune):
@@ -358,6 +395,7 @@ def divider_deck(frequency, swing, vdd):
         # a noiseless simulator never leaves the latch's balanced state, so start off it
         ".ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.3}",
         f".save {' '.join(DIVIDER_PROBES)}",
+        SOURCE_STEPPING,
         f".tran {step:.6e} {DIVIDER_RUN_S:.6e} 0 {step:.6e}",
         ".control",
         "set num_threads=1",
@@ -678,11 +716,17 @@ def correction_sign_right(mean_error, net_charge, kvco):
     return bool(np.sign(net_charge * kvco) == np.sign(mean_error))
 
 
+def checked_stop(first):
+    """End of the ten cycles' run: half a period after the last checked reference edge, where the window
+    that pairs feedback edges with it closes."""
+    return first + (CHECKED_CYCLES - 0.5) / REFERENCE_HZ
+
+
 def transistor_cycles(band, tail, vtune, kvco, vdd, target, values):
     with started_in_lock("cycles", band, tail, vtune, kvco, vdd, target, prefix="cycles_") as run:
         enable, delay = reference_timing(run.last, run.period, run.pause)
         first = delay + REFERENCE_RAMP_S / 2
-        stop = first + (CHECKED_CYCLES + 0.5) / REFERENCE_HZ
+        stop = checked_stop(first)
         table = run.go_on(enable, delay, stop)
 
     time = table["time"]
@@ -728,7 +772,7 @@ def main():
     tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V,
                                       start=oscillator.CALIBRATION_START_CODE)
     spicerun.figure("tail_code", tail)
-    band, vtune = oscillator.setting_for(target, tail)
+    band, vtune = setting_for(target, tail)
     spicerun.figure("band_code", band)
     spicerun.figure("lock_vtune_v", vtune)
     f0, k1, k2, swing = fit_oscillator(band, tail, vtune)

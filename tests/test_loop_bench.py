@@ -533,3 +533,74 @@ def test_a_garbled_pump_reading_raises(monkeypatch):
         pump_run(monkeypatch, (100e-6, float("nan")), (80e-6, 120e-6))
 
 
+# lock band
+
+def falling_bands(code):
+    return 6.5e9 - 30e6 * code
+
+
+@pytest.mark.parametrize("start", [0, 1, 7, 15])
+@pytest.mark.parametrize("target", [6.6e9, 6.5e9, 6.41e9, 6.395e9, 6.385e9, 6.06e9, 6.0e9])
+def test_band_search_from_a_start_finds_what_the_binary_search_finds(start, target):
+    assert loop_bench.band_search(target, falling_bands, start) == loop_bench.oscillator.band_search(
+        target, falling_bands)
+
+
+@pytest.mark.parametrize("target, band", [(6.4e9 + 1e6, 3), (6.39e9, 4)])
+def test_band_search_takes_the_nearer_of_the_two_bands_about_the_target(target, band):
+    # bands 3 and 4 run at 6.41 and 6.38 GHz
+    assert loop_bench.band_search(target, falling_bands, 1) == (band, pytest.approx(falling_bands(band)))
+
+
+def test_band_search_next_to_the_answer_runs_two_bands():
+    runs = []
+
+    def at(code):
+        runs.append(code)
+        return falling_bands(code)
+
+    assert loop_bench.band_search(6.46e9 + 1e6, at, 1)[0] == 1
+    assert sorted(runs) == [1, 2]
+
+
+def test_band_search_from_a_start_outside_the_bands_raises():
+    with pytest.raises(ValueError):
+        loop_bench.band_search(6.4e9, falling_bands, 16)
+
+
+def test_a_failed_band_run_stops_the_search():
+    def at(code):
+        raise SimulationError("no oscillation")
+
+    with pytest.raises(SimulationError):
+        loop_bench.band_search(6.4e9, at, 1)
+
+
+def test_setting_for_searches_and_then_runs_the_secant_in_the_band(monkeypatch):
+    tags = []
+
+    def frequency(band, vtune, tail, tag):
+        assert tail == 20
+        tags.append(tag)
+        return falling_bands(band) + 350e6 * (vtune - 0.6)
+
+    monkeypatch.setattr(loop_bench.oscillator, "frequency", frequency)
+    band, vtune = loop_bench.setting_for(6.4e9, 20)
+    assert band == 3
+    assert falling_bands(3) + 350e6 * (vtune - 0.6) == pytest.approx(6.4e9, rel=loop_bench.oscillator.SECANT_TOLERANCE)
+    assert set(tags) == {"search_1", "search_2", "search_3", "search_4", "search_5", "secant"}
+
+
+# operating point and run lengths
+
+def test_the_whole_deck_and_the_divider_deck_go_straight_to_source_stepping(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    for text in (loop_bench.deck(1, 20, 0.6), loop_bench.divider_deck(6.4e9, 0.7, 1.2)):
+        assert loop_bench.SOURCE_STEPPING in text.splitlines()
+    assert "noopiter" in loop_bench.SOURCE_STEPPING and "gminsteps=0" in loop_bench.SOURCE_STEPPING
+
+
+def test_the_ten_cycles_run_stops_as_the_last_pairing_window_closes():
+    first = 20e-9
+    last_edge = first + (loop_bench.CHECKED_CYCLES - 1) * PERIOD
+    assert loop_bench.checked_stop(first) == pytest.approx(last_edge + PERIOD / 2)
