@@ -75,6 +75,82 @@ def run(name, body, title=None, timeout_s=None):
     return output
 
 
+class Session:
+    """An ngspice process fed one command at a time.
+
+    A transient can then stop, be read and go on, and a search can run each try without loading the deck again.
+    """
+
+    READY = "@@ready"
+
+    def __init__(self, name, body, title=None):
+        where = folder()
+        self.deck = write_deck(name, body, title)
+        self.log = open(where / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=where, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        try:
+            self.command("set noaskquit", "set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+        except SimulationError:
+            self.close()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+    def command(self, *lines):
+        """Send lines and return what ngspice printed for them. A fatal line or a lost process raises."""
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in [*lines, f"echo {self.READY}"]))
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise self.stopped() from None
+        printed = []
+        for line in self.process.stdout:
+            if line.strip() == self.READY:
+                break
+            printed.append(line)
+        else:
+            self.log.write("".join(printed))
+            raise self.stopped()
+        text = "".join(printed)
+        self.log.write(text)
+        self.log.flush()
+        fatal = FATAL.search(text)
+        if fatal:
+            raise SimulationError(f"ngspice failed on {self.deck.name}: {fatal.group(0).strip()} (see {self.log.name})")
+        return text
+
+    def stopped(self):
+        return SimulationError(f"ngspice has stopped on {self.deck.name} (see {self.log.name})")
+
+    def table(self, name, probes):
+        path = folder() / name
+        path.unlink(missing_ok=True)
+        self.command(f"wrdata {name} {' '.join(probes)}")
+        return read_table(path, probes)
+
+    def close(self):
+        if self.log.closed:
+            return
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, ValueError):
+                pass
+        try:
+            rest = self.process.communicate(timeout=60)[0]
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            rest = self.process.communicate()[0]
+        self.log.write(rest or "")
+        self.log.close()
+
+
 def read_table(path, names):
     """Read a file written by wrdata with wr_singlescale and wr_vecnames, and return {name: array}.
 

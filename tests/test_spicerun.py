@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scripts.spicerun import SimulationError, bench_main, figure, read_table, run
+from scripts.spicerun import Session, SimulationError, bench_main, figure, read_table, run
 
 CASE = Path(__file__).parent / "cases" / "wrdata_rc.txt"
 
@@ -207,3 +207,47 @@ def test_run_needs_the_header(signoff_folder, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(signoff_folder / "absent.spice"))
     with pytest.raises(SimulationError, match="does not exist"):
         run("clean", CLEAN_DECK)
+
+
+# session
+
+SESSION_DECK = """
+v1 a 0 sin(0 1 1g 0 0 0)
+r1 a n 1k
+c1 n 0 1p
+"""
+
+
+def test_a_session_runs_each_try_on_the_loaded_deck(signoff_folder):
+    with Session("rc", SESSION_DECK) as session:
+        session.command("tran 10p 3n 0 10p")
+        first = session.table("first.txt", ["v(n)"])
+        session.command("alter @v1[sin] = [ 0 2 1g 0 0 0 ]", "tran 10p 3n 0 10p")
+        second = session.table("second.txt", ["v(n)"])
+    late = first["time"] > 2e-9
+    assert np.ptp(second["v(n)"][late]) == pytest.approx(2 * np.ptp(first["v(n)"][late]), rel=1e-3)
+
+    # a first-order lag of 1 ns at 1 GHz passes 1 / sqrt(1 + (2 pi)^2) of the sine
+    assert np.ptp(first["v(n)"][late]) / 2 == pytest.approx(1 / np.sqrt(1 + (2 * np.pi) ** 2), rel=0.02)
+    assert "alter @v1[sin]" in (signoff_folder / "rc.log").read_text()
+
+
+def test_a_session_fails_on_a_fatal_line(signoff_folder):
+    with Session("rc", SESSION_DECK) as session:
+        with pytest.raises(SimulationError, match="ngspice failed on rc.sp"):
+            session.command("alterparm x=1")
+
+
+def test_a_session_fails_when_ngspice_stops(signoff_folder):
+    session = Session("rc", SESSION_DECK)
+    session.process.stdin.write("quit\n")
+    session.process.stdin.flush()
+    with pytest.raises(SimulationError, match="stopped"):
+        session.command("tran 10p 1n")
+    session.close()
+
+
+def test_a_session_fails_on_a_missing_table(signoff_folder):
+    with Session("rc", SESSION_DECK) as session:
+        with pytest.raises(SimulationError):
+            session.table("none.txt", ["v(n)"])
