@@ -58,6 +58,13 @@ DIVIDER_MEASURE_S = 1e-9
 # a divider running free near half the input reads within a few percent, so only a locked one passes
 DIVIDER_TOLERANCE = 0.01
 DIVIDER_FULL_SWING = 0.6
+DIVIDER_PROBES = ["v(clk_div2)", "v(tankp)", "v(tankn)"]
+
+# the amplitude search goes on from the code where the first try's swing, taken as rising in proportion to the
+# tail code less an offset, reaches the detector's trip. Runs at both temperature ends of the typical and slow
+# corners put the trip between 0.477 and 0.488 V and the offset at 4 to 6 codes. They set only the order of the tries.
+TRIP_SWING_V = 0.48
+SWING_OFFSET_CODE = 5
 
 
 def subcircuit(text, name):
@@ -305,16 +312,21 @@ def divides(t, output, input_hz, vdd):
     return bool(abs(found / (0.5 * input_hz) - 1) < DIVIDER_TOLERANCE)
 
 
+def sine_terms(swing, frequency):
+    """Amplitude a side and frequency of the divider's input sines, as the deck and the session write them."""
+    return f"{0.5 * swing:.5f}", f"{frequency:.6e}"
+
+
 def divider_circuit(vdd, swing, frequency):
-    amplitude = 0.5 * swing
+    amplitude, hertz = sine_terms(swing, frequency)
     return [
         "vsupply vdd 0 {vdd}",
         "xbias ib_vco ib_div ib_post ib_out ib_peak ib_cp vhold vdd 0 bias",
         *[f"xm{name} {name} {name} 0 0 sg13_lv_nmos w=4u l=1u" for name in ("ib_vco", "ib_post", "ib_out", "ib_peak", "ib_cp")],
         "",
         "* tank stand-in through a few hundred ohm of rppd a side, divider loaded by div_tspc",
-        f"vinp sourcep 0 dc {{0.8*vdd}} sin({{0.8*vdd}} {amplitude:.5f} {frequency:.6e} 0 0 0)",
-        f"vinn sourcen 0 dc {{0.8*vdd}} sin({{0.8*vdd}} {amplitude:.5f} {frequency:.6e} 0 0 180)",
+        f"vinp sourcep 0 dc {{0.8*vdd}} sin({{0.8*vdd}} {amplitude} {hertz} 0 0 0)",
+        f"vinn sourcen 0 dc {{0.8*vdd}} sin({{0.8*vdd}} {amplitude} {hertz} 0 0 180)",
         "xrinp sourcep tankp 0 rppd w=2u l=1u b=0",
         "xrinn sourcen tankn 0 rppd w=2u l=1u b=0",
         "xdiv2 tankp tankn clk_div2 ib_div vdd 0 div2_cml",
@@ -322,21 +334,25 @@ def divider_circuit(vdd, swing, frequency):
     ]
 
 
-def divider_deck(vdd, swing, frequency, start=None):
-    """The divider transient, started from the operating point start {node: V} when it is given."""
-    step = 1 / (frequency * oscillator.STEPS_PER_CYCLE)
-    stop = DIVIDER_SETTLE_S + DIVIDER_MEASURE_S
-    lines = divider_circuit(vdd, swing, frequency)
+def divider_session_deck(vdd, start=None):
+    """The divider deck that a session keeps loaded, started from the operating point start {node: V} when given."""
+    lines = divider_circuit(vdd, DIVIDER_SWINGS_V[0], DIVIDER_HZ[0])
     if start:
         lines.append(".ic " + " ".join(f"v({node})={value:.15g}" for node, value in start.items()))
-    return "\n".join([
-        *lines,
-        ".save v(clk_div2) v(tankp) v(tankn)",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    return "\n".join([*lines, f".save {' '.join(DIVIDER_PROBES)}"])
+
+
+def divider_commands(vdd, swing, frequency):
+    """Session commands for one divider transient at the swing and frequency."""
+    amplitude, hertz = sine_terms(swing, frequency)
+    level = repr(0.8 * vdd)
+    step = 1 / (frequency * oscillator.STEPS_PER_CYCLE)
+    stop = DIVIDER_SETTLE_S + DIVIDER_MEASURE_S
+    return [
+        f"alter @vinp[sin] = [ {level} {amplitude} {hertz} 0 0 0 ]",
+        f"alter @vinn[sin] = [ {level} {amplitude} {hertz} 0 0 180 ]",
         f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-        "wrdata divider.txt v(clk_div2) v(tankp) v(tankn)",
-        ".endc",
-    ])
+    ]
 
 
 def node_voltages(path):
@@ -377,27 +393,76 @@ def divider_operating_point(vdd):
     return node_voltages(where / "divider_op.txt")
 
 
-def divider_least_swing(vdd, frequency, start=None):
-    """Least differential peak swing (V) on the div2_cml inputs at which it divides, by a binary search.
+def divider_least_swing(session, vdd, frequency, first=None):
+    """(index into DIVIDER_SWINGS_V, least differential peak swing in V on the div2_cml inputs) at which it divides.
 
-    None when it does not divide at the largest swing of the sweep.
+    The search tries the index first, when it is given, and binary-searches otherwise. (None, None) when it does
+    not divide at the largest swing of the sweep.
     """
-    where = spicerun.folder()
     at_inputs = {}
 
     def divides_at(index):
-        (where / "divider.txt").unlink(missing_ok=True)
-        name = f"divider_{frequency / 1e9:.1f}".replace(".", "g")
-        log = spicerun.run(name, divider_deck(vdd, DIVIDER_SWINGS_V[index], frequency, start),
-                           title="div2_cml sensitivity")
-        oscillator.check_initial_conditions(log, name)
-        table = spicerun.read_table(where / "divider.txt", ["v(clk_div2)", "v(tankp)", "v(tankn)"])
+        output = session.command(*divider_commands(vdd, DIVIDER_SWINGS_V[index], frequency))
+        oscillator.check_initial_conditions(output, session.deck.stem)
+        table = session.table("divider.txt", DIVIDER_PROBES)
         t = table["time"]
         at_inputs[index] = swing_at(t, table["v(tankp)"] - table["v(tankn)"], t[-1], DIVIDER_MEASURE_S)
         return divides(t, table["v(clk_div2)"], frequency, vdd)
 
-    index = oscillator.least_code(divides_at, len(DIVIDER_SWINGS_V))
-    return None if index is None else at_inputs[index]
+    index = oscillator.least_code(divides_at, len(DIVIDER_SWINGS_V), start=first)
+    return (None, None) if index is None else (index, at_inputs[index])
+
+
+def predicted_code(code, swing):
+    """Tail code nearest the one whose swing reaches TRIP_SWING_V, from the swing at one code.
+
+    The search costs two tries from the answer or the code below it, so the nearest code is taken rather than
+    the next one up.
+    """
+    if not np.isfinite(swing) or swing <= 0:
+        raise ValueError(f"swing {swing!r} is not a positive number")
+    if not SWING_OFFSET_CODE < code < oscillator.TAIL_CODES:
+        raise ValueError(f"tail code {code} is outside {SWING_OFFSET_CODE + 1} to {oscillator.TAIL_CODES - 1}")
+    estimate = SWING_OFFSET_CODE + (code - SWING_OFFSET_CODE) * TRIP_SWING_V / swing
+    return int(np.clip(np.rint(estimate), 0, oscillator.TAIL_CODES - 1))
+
+
+def least_tail_code(trial):
+    """Least tail code with amp_ok high, where trial(code) gives (amp_ok high, swing in V).
+
+    The first try is at the calibration start code, and the search goes on from the code that its swing
+    predicts. Any start gives the same answer, because the search brackets it from there.
+    """
+    results = {}
+
+    def high(code):
+        if code not in results:
+            results[code] = trial(code)
+        return results[code][0]
+
+    first = oscillator.CALIBRATION_START_CODE
+    high(first)
+    return oscillator.least_code(high, start=predicted_code(first, results[first][1]))
+
+
+def calibrated_tail(temp):
+    """The code that the amplitude calibration picks at mid code and mid control voltage at temp.
+
+    Each try is the run of oscillator.calibrated_tail, read the same way, and also gives its swing.
+    """
+    level = 0.5 * spicerun.corner()["vdd"]
+
+    def trial(code):
+        point = (oscillator.CALIBRATION_BAND, oscillator.MID_V, temp, None, code)
+        table = oscillator.run_tables([point], tag=f"amplitude_{code}", stop=oscillator.AMPLITUDE_SETTLE_S, klu=True)[0]
+        t = table["time"]
+        swing = swing_at(t, table["v(tankp)"] - table["v(tankn)"], t[-1], oscillator.AMPLITUDE_READ_S)
+        return oscillator.settled_high(t, table["v(amp_ok)"], level, oscillator.AMPLITUDE_READ_S), swing
+
+    code = least_tail_code(trial)
+    if code is None:
+        raise ValueError(f"no tail code raises amp_ok in band {oscillator.CALIBRATION_BAND} at {oscillator.MID_V} V")
+    return min(code + oscillator.MARGIN_CODE, oscillator.TAIL_CODES - 1)
 
 
 def hold_ratio(swing, divider_least):
@@ -574,13 +639,20 @@ def main():
     # divider sensitivity, swept over frequency at the slow corner
     start = divider_operating_point(corner["vdd"])
     frequencies = DIVIDER_HZ if corner["corner"] == SWEEP_CORNER else ()
-    for frequency in frequencies:
-        least = divider_least_swing(corner["vdd"], frequency, start)
-        if least is None:
-            print(f"div2_cml does not divide {frequency / 1e9:.2f} GHz at any swing of the sweep", file=sys.stderr)
-        else:
-            spicerun.figure(f"div2_least_swing_{frequency / 1e9:.1f}".replace(".", "g") + "_v", least)
-    divider_least = divider_least_swing(corner["vdd"], figures["resonance"], start)
+    found = {}
+    divider_text = divider_session_deck(corner["vdd"], start)
+    with spicerun.Session("divider", divider_text, title="div2_cml sensitivity") as session:
+        for frequency in frequencies:
+            index, least = divider_least_swing(session, corner["vdd"], frequency)
+            if least is None:
+                print(f"div2_cml does not divide {frequency / 1e9:.2f} GHz at any swing of the sweep", file=sys.stderr)
+            else:
+                found[frequency] = index
+                spicerun.figure(f"div2_least_swing_{frequency / 1e9:.1f}".replace(".", "g") + "_v", least)
+
+        # the band's search starts from the answer at the nearest swept frequency
+        nearest = min(found, key=lambda frequency: abs(frequency - figures["resonance"]), default=None)
+        _, divider_least = divider_least_swing(session, corner["vdd"], figures["resonance"], found.get(nearest))
     if divider_least is None:
         # no swing is enough, so the ratio is zero and the row fails while the start-up figures stand
         print(f"div2_cml does not divide band {BAND} at any swing of the sweep", file=sys.stderr)
@@ -589,8 +661,8 @@ def main():
     spicerun.figure("div2_least_swing_v", divider_least)
 
     # tail calibrated at the other temperature end, swing in band 15 here
-    code = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V, temp=other_end(corner["temp"]))
-    table = oscillator.run_tables([(BAND, VTUNE_V, None, None, code)], tag="hold", stop=HOLD_SETTLE_S)[0]
+    code = calibrated_tail(other_end(corner["temp"]))
+    table = oscillator.run_tables([(BAND, VTUNE_V, None, None, code)], tag="hold", stop=HOLD_SETTLE_S, klu=True)[0]
     difference = table["v(tankp)"] - table["v(tankn)"]
     swing = swing_at(table["time"], difference, table["time"][-1], SWING_WINDOW_S)
     spicerun.figure("calibrated_tail_code", code)
@@ -605,7 +677,7 @@ def transient():
     point and the usual kick already rings the tank near its final swing.
     """
     table = oscillator.run_tables([(BAND, VTUNE_V, None, None, TAIL_CODE)], tag="transient", stop=TRANSIENT_S,
-                                  kick_v=TRANSIENT_KICK_V)[0]
+                                  kick_v=TRANSIENT_KICK_V, klu=True)[0]
     difference = table["v(tankp)"] - table["v(tankn)"]
     for time in SWING_TIMES_S:
         name = f"swing_{time * 1e9:g}ns_v"

@@ -296,11 +296,15 @@ def test_a_flat_divider_output_does_not_divide():
     assert startup_bench.divides(t, np.full(t.shape, 1.2), 7e9, 1.2) is False
 
 
-def test_the_divider_deck_drives_half_the_swing_a_side_in_antiphase():
-    text = startup_bench.divider_deck(1.2, 0.3, 7.5e9)
+def test_the_divider_drives_half_the_swing_a_side_in_antiphase():
+    text = "\n".join(startup_bench.divider_circuit(1.2, 0.3, 7.5e9))
     assert "sin({0.8*vdd} 0.15000 7.500000e+09 0 0 0)" in text
     assert "sin({0.8*vdd} 0.15000 7.500000e+09 0 0 180)" in text
     assert "xdivt clk_div2" in text
+    commands = startup_bench.divider_commands(1.2, 0.3, 7.5e9)
+    assert commands[:3] == ["alter @vinp[sin] = [ 0.96 0.15000 7.500000e+09 0 0 0 ]",
+                            "alter @vinn[sin] = [ 0.96 0.15000 7.500000e+09 0 0 180 ]",
+                            "tran 2.666667e-12 2.000000e-09 0 2.666667e-12"]
 
 
 def test_divider_swings_rise():
@@ -356,7 +360,54 @@ def test_a_missing_or_garbled_operating_point_fails(tmp_path, text):
 
 
 def test_the_divider_deck_starts_from_the_given_operating_point():
-    assert ".ic " not in startup_bench.divider_deck(1.14, 0.2, 6.8e9)
-    text = startup_bench.divider_deck(1.14, 0.2, 6.8e9, {"tankp": 0.912073, "xdivt.qb1": 0.61336})
+    assert ".ic " not in startup_bench.divider_session_deck(1.14)
+    text = startup_bench.divider_session_deck(1.14, {"tankp": 0.912073, "xdivt.qb1": 0.61336})
     assert ".ic v(tankp)=0.912073 v(xdivt.qb1)=0.61336" in text.splitlines()
-    assert text.index(".ic ") < text.index(".control")
+    assert "tran " not in text and ".control" not in text
+
+
+# amplitude search
+
+def test_the_predicted_code_is_where_the_swing_reaches_the_trip():
+    slope = startup_bench.TRIP_SWING_V / (25 - startup_bench.SWING_OFFSET_CODE)
+    swing = slope * (18 - startup_bench.SWING_OFFSET_CODE)
+    assert startup_bench.predicted_code(18, swing) == 25
+    assert startup_bench.predicted_code(18, 2 * swing) == 15
+    assert startup_bench.predicted_code(18, 0.01) == 31
+
+
+@pytest.mark.parametrize("code, swing", [(18, 0.0), (18, -0.3), (18, float("nan")), (3, 0.3), (32, 0.3)])
+def test_a_garbled_first_try_fails(code, swing):
+    with pytest.raises(ValueError):
+        startup_bench.predicted_code(code, swing)
+
+
+def proportional_tank(least, slope=0.04):
+    """Trial whose swing rises in proportion to the code less the offset, with amp_ok high from least up."""
+    calls = []
+
+    def trial(code):
+        calls.append(code)
+        return code >= least, slope * (code - startup_bench.SWING_OFFSET_CODE)
+    return trial, calls
+
+
+@pytest.mark.parametrize("least", [12, 17, 18, 22, 28])
+def test_the_search_finds_the_least_code_from_either_side(least):
+    slope = startup_bench.TRIP_SWING_V / (least - 0.5 - startup_bench.SWING_OFFSET_CODE)
+    trial, calls = proportional_tank(least, slope)
+    assert startup_bench.least_tail_code(trial) == least
+    assert calls[0] == 18
+    assert len(calls) == len(set(calls)) <= 3
+
+
+@pytest.mark.parametrize("least", [0, 5, 19, 31])
+def test_a_misleading_swing_still_gives_the_least_code(least):
+    trial, calls = proportional_tank(least, slope=0.001)
+    assert startup_bench.least_tail_code(trial) == least
+    assert len(calls) == len(set(calls))
+
+
+def test_no_code_with_amp_ok_gives_none():
+    trial, _ = proportional_tank(32)
+    assert startup_bench.least_tail_code(trial) is None
