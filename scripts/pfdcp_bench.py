@@ -255,6 +255,7 @@ def deck(vctrl, offsets, vdd, name, varactor=None):
         "",
         ".ic " + " ".join(f"v({node})={vctrl}" for node in nodes),
         f".save {' '.join(PROBES)}",
+        ".options klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -389,6 +390,14 @@ def varactor_capacitance(band, vctrl, vdd):
     return total - own, own / area
 
 
+def tank_frequency(table, window=oscillator.MEASURE_S):
+    """Mean tank frequency over the last window of an oscillator run."""
+    time = table["time"]
+    _, frequency = oscillator.swing_and_frequency(time, table["v(tankp)"] - table["v(tankn)"], time[-1] - window,
+                                                  time[-1])
+    return frequency
+
+
 def search_frequency(band):
     """Tank frequency of one band at mid window, from a run only long enough to rank the bands.
 
@@ -396,10 +405,7 @@ def search_frequency(band):
     run, far less than the 40 MHz or more between neighbouring bands.
     """
     table = oscillator.run_tables([(band, oscillator.MID_V)], tag=f"search_{band}", stop=SEARCH_STOP_S, klu=True)[0]
-    time = table["time"]
-    _, frequency = oscillator.swing_and_frequency(time, table["v(tankp)"] - table["v(tankn)"],
-                                                  time[-1] - SEARCH_WINDOW_S, time[-1])
-    return frequency
+    return tank_frequency(table, SEARCH_WINDOW_S)
 
 
 def oscillator_at(vctrl):
@@ -409,7 +415,7 @@ def oscillator_at(vctrl):
     low, high = oscillator.WINDOW_V
     centre = float(np.clip(vctrl, low + GAIN_SPAN_V, high - GAIN_SPAN_V))
     points = [(band, centre - GAIN_SPAN_V), (band, centre + GAIN_SPAN_V)]
-    (below, _), (above, _) = oscillator.run_points(points, tag="gain")
+    below, above = (tank_frequency(table) for table in oscillator.run_tables(points, tag="gain", klu=True))
     kvco = (above - below) / (2 * GAIN_SPAN_V)
     if not kvco > 0:
         raise spicerun.SimulationError(f"oscillator gain of {kvco / 1e6:.1f} MHz/V in band {band} is not positive")

@@ -339,6 +339,12 @@ def test_pump_deck_runs_just_past_the_last_window():
         assert reference[-1] + PERIOD / 2 < stop <= reference[-1] + PERIOD / 2 + 2 * bench.STEP_S
 
 
+def test_pump_deck_solves_with_klu():
+    lines = bench.deck(0.6, [0.0] * 5, 1.2, "steady_0")[0].splitlines()
+    assert lines.count(".options klu") == 1
+    assert lines.index(".options klu") < lines.index(".control")
+
+
 def test_feedback_edges_lag_the_reference_by_the_offset():
     text, reference = bench.deck(0.6, [40e-12, 40e-12], 1.2, "steady_0")
     times, levels = pwl_points(text, "vfb")
@@ -395,11 +401,30 @@ def test_search_frequency_refuses_a_garbled_record(monkeypatch):
 @pytest.mark.parametrize("step_hz, band", [(45e6, 2), (35e6, 3)])
 def test_oscillator_at_takes_the_band_nearest_the_target(monkeypatch, step_hz, band):
     # from 6.50 GHz, 45 MHz a code puts code 2 nearest 6.4 GHz from above, 35 MHz a code puts code 3 nearest from below
-    fake_tank(monkeypatch, lambda code: 6.50e9 - step_hz * code)
+    calls = []
+
+    # 200 MHz/V about the frequency that the search reads at mid window
+    def run_tables(points, tail=31, tag="osc", stop=None, kick_v=None, klu=False):
+        calls.append((tag, klu))
+        return [tank_table(6.50e9 - step_hz * code + 200e6 * (vtune - bench.oscillator.MID_V),
+                           stop or bench.oscillator.SETTLE_S + bench.oscillator.MEASURE_S) for code, vtune in points]
+
+    monkeypatch.setattr(bench.oscillator, "run_tables", run_tables)
     monkeypatch.setattr(bench.spicerun, "corner", lambda: {"vdd": 1.2})
-    monkeypatch.setattr(bench.oscillator, "run_points", lambda points, tag: [(6.30e9, 0.5), (6.32e9, 0.5)])
     monkeypatch.setattr(bench, "varactor_capacitance", lambda code, vctrl, vdd: (0.3e-12, 2e-3))
-    assert bench.oscillator_at(0.6) == (band, pytest.approx(200e6), 0.3e-12, 2e-3)
+    assert bench.oscillator_at(0.6) == (band, pytest.approx(200e6, rel=1e-3), 0.3e-12, 2e-3)
+    assert calls[-1] == ("gain", True)
+
+
+def test_a_falling_gain_fails(monkeypatch):
+    def run_tables(points, tail=31, tag="osc", stop=None, kick_v=None, klu=False):
+        return [tank_table(6.50e9 - 45e6 * code - 200e6 * (vtune - bench.oscillator.MID_V),
+                           stop or bench.oscillator.SETTLE_S + bench.oscillator.MEASURE_S) for code, vtune in points]
+
+    monkeypatch.setattr(bench.oscillator, "run_tables", run_tables)
+    monkeypatch.setattr(bench.spicerun, "corner", lambda: {"vdd": 1.2})
+    with pytest.raises(bench.spicerun.SimulationError, match="not positive"):
+        bench.oscillator_at(0.6)
 
 
 def test_probe_deck_solves_with_klu():
