@@ -445,7 +445,27 @@ def least_tail_code(trial):
     return oscillator.least_code(high, start=predicted_code(first, results[first][1]))
 
 
-def calibrated_tail(temp):
+def oscillator_session(vdd, temp):
+    """A session on the oscillator deck with the usual kick and KLU, for runs at any temperature and code."""
+    return spicerun.Session("oscillator", oscillator.deck([], TAIL_CODE, vdd, temp, klu=True),
+                            title="oscillator amplitude search and hold")
+
+
+def oscillator_table(session, point, temp, stop):
+    """Probe table of one oscillator point run at temp in the session.
+
+    The commands are those that oscillator.deck writes for the point. Only the temperature changes between
+    the runs, and it needs no reset, so the deck is never read again.
+    """
+    text = oscillator.deck([point], TAIL_CODE, spicerun.corner()["vdd"], temp, stop, klu=True)
+    commands = [line for line in text.split(".control\n", 1)[1].splitlines()
+                if not line.startswith(("set ", "wrdata ", ".endc"))]
+    output = session.command(f"option temp={temp}", *commands)
+    oscillator.check_initial_conditions(output, session.deck.stem)
+    return session.table("osc_0.txt", oscillator.PROBES)
+
+
+def calibrated_tail(session, temp):
     """The code that the amplitude calibration picks at mid code and mid control voltage at temp.
 
     Each try is the run of oscillator.calibrated_tail, read the same way, and also gives its swing.
@@ -453,8 +473,8 @@ def calibrated_tail(temp):
     level = 0.5 * spicerun.corner()["vdd"]
 
     def trial(code):
-        point = (oscillator.CALIBRATION_BAND, oscillator.MID_V, temp, None, code)
-        table = oscillator.run_tables([point], tag=f"amplitude_{code}", stop=oscillator.AMPLITUDE_SETTLE_S, klu=True)[0]
+        point = (oscillator.CALIBRATION_BAND, oscillator.MID_V, None, None, code)
+        table = oscillator_table(session, point, temp, oscillator.AMPLITUDE_SETTLE_S)
         t = table["time"]
         swing = swing_at(t, table["v(tankp)"] - table["v(tankn)"], t[-1], oscillator.AMPLITUDE_READ_S)
         return oscillator.settled_high(t, table["v(amp_ok)"], level, oscillator.AMPLITUDE_READ_S), swing
@@ -661,8 +681,9 @@ def main():
     spicerun.figure("div2_least_swing_v", divider_least)
 
     # tail calibrated at the other temperature end, swing in band 15 here
-    code = calibrated_tail(other_end(corner["temp"]))
-    table = oscillator.run_tables([(BAND, VTUNE_V, None, None, code)], tag="hold", stop=HOLD_SETTLE_S, klu=True)[0]
+    with oscillator_session(corner["vdd"], corner["temp"]) as session:
+        code = calibrated_tail(session, other_end(corner["temp"]))
+        table = oscillator_table(session, (BAND, VTUNE_V, None, None, code), corner["temp"], HOLD_SETTLE_S)
     difference = table["v(tankp)"] - table["v(tankn)"]
     swing = swing_at(table["time"], difference, table["time"][-1], SWING_WINDOW_S)
     spicerun.figure("calibrated_tail_code", code)

@@ -411,3 +411,39 @@ def test_a_misleading_swing_still_gives_the_least_code(least):
 def test_no_code_with_amp_ok_gives_none():
     trial, _ = proportional_tank(32)
     assert startup_bench.least_tail_code(trial) is None
+
+
+# oscillator session
+
+class RecordingSession:
+    def __init__(self, output=""):
+        self.sent = []
+        self.output = output
+        self.deck = type("Deck", (), {"stem": "oscillator"})()
+
+    def command(self, *lines):
+        self.sent.append(lines)
+        return self.output
+
+    def table(self, name, probes):
+        return {"time": np.array([0.0, 1e-9]), **{probe: np.zeros(2) for probe in probes}}
+
+
+def test_an_oscillator_point_sets_its_temperature_and_codes_without_a_reset(monkeypatch):
+    monkeypatch.setattr(startup_bench.spicerun, "corner", lambda: {"vdd": 1.14, "temp": 105.0})
+    session = RecordingSession()
+    startup_bench.oscillator_table(session, (8, 0.6, None, None, 20), -40.0, 6e-9)
+    lines = session.sent[0]
+    assert lines[0] == "option temp=-40.0"
+    assert not any(line.startswith(("reset", "alterparam", "wrdata", "set ")) for line in lines)
+    assert [line for line in lines if line.startswith("alter vtail")] == [
+        "alter vtail0 dc=0", "alter vtail1 dc=0", "alter vtail2 dc=1.14", "alter vtail3 dc=0", "alter vtail4 dc=1.14"]
+    assert "alter vband7 dc=1.14" in lines and "alter vband8 dc=0" in lines
+    assert lines[-1] == "tran 3.125000e-12 6.000000e-09 0 3.125000e-12"
+
+
+def test_a_dropped_initial_condition_fails_the_session_run(monkeypatch):
+    monkeypatch.setattr(startup_bench.spicerun, "corner", lambda: {"vdd": 1.14, "temp": 105.0})
+    session = RecordingSession("Warning: IC on non-existent node xpost.fs1m1")
+    with pytest.raises(spicerun.SimulationError, match="xpost.fs1m1"):
+        startup_bench.oscillator_table(session, (15, 0.3, None, None, 31), 105.0, 6e-9)
