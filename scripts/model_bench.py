@@ -1,11 +1,15 @@
 """Block measurements at the corner, then the phase-domain model: bandwidth, phase margin, lock time, amplitude."""
 
 import itertools
+import os
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-import numpy as np
+# OpenBLAS otherwise spins a thread on every core through each fit, which costs CPU time and gains nothing
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
