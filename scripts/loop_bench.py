@@ -1,7 +1,6 @@
 """Closed loop of the transistor blocks, and the loop with fitted oscillator and dividers against the model."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -83,80 +82,6 @@ def code_lines(band, tail):
     return lines
 
 
-class Session:
-    """An ngspice process fed one command at a time, so that a transient can stop, be read and go on."""
-
-    READY = "@@ready"
-
-    def __init__(self, name, body, title=None):
-        where = spicerun.folder()
-        self.deck = spicerun.write_deck(name, body, title)
-        self.log = open(where / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=where, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        try:
-            self.command("set noaskquit", "set num_threads=1", "set wr_singlescale", "set wr_vecnames")
-        except spicerun.SimulationError:
-            self.close()
-            raise
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *_):
-        self.close()
-
-    def command(self, *lines):
-        """Send lines and return what ngspice printed for them. A fatal line or a lost process raises."""
-        try:
-            self.process.stdin.write("".join(f"{line}\n" for line in [*lines, f"echo {self.READY}"]))
-            self.process.stdin.flush()
-        except (BrokenPipeError, ValueError):
-            raise self.stopped() from None
-        printed = []
-        for line in self.process.stdout:
-            if line.strip() == self.READY:
-                break
-            printed.append(line)
-        else:
-            self.log.write("".join(printed))
-            raise self.stopped()
-        text = "".join(printed)
-        self.log.write(text)
-        self.log.flush()
-        fatal = spicerun.FATAL.search(text)
-        if fatal:
-            raise spicerun.SimulationError(f"ngspice failed on {self.deck.name}: {fatal.group(0).strip()} "
-                                           f"(see {self.log.name})")
-        return text
-
-    def stopped(self):
-        return spicerun.SimulationError(f"ngspice has stopped on {self.deck.name} (see {self.log.name})")
-
-    def table(self, name, probes):
-        path = spicerun.folder() / name
-        path.unlink(missing_ok=True)
-        self.command(f"wrdata {name} {' '.join(probes)}")
-        return spicerun.read_table(path, probes)
-
-    def close(self):
-        if self.log.closed:
-            return
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-            except (BrokenPipeError, ValueError):
-                pass
-        try:
-            rest = self.process.communicate(timeout=60)[0]
-        except subprocess.TimeoutExpired:
-            self.process.kill()
-            rest = self.process.communicate()[0]
-        self.log.write(rest or "")
-        self.log.close()
-
-
 def deck(band, tail, vtune):
     """The whole transistor deck: pll_analog with its reference, codes, control lines and output loads.
 
@@ -230,7 +155,7 @@ def tank(table):
     return table["v(xpll.tankp)"] - table["v(xpll.tankn)"]
 
 
-class FreeRun(Session):
+class FreeRun(spicerun.Session):
     """The whole deck with the pump off and no reference, stopped at FREE_S: its last feedback edge and the
     feedback period there. The accepted run goes on from that point into the lock or the cycles run."""
 

@@ -167,7 +167,7 @@ c2 m 0 1p
 
 
 def test_a_session_stops_and_goes_on_with_new_edges(signoff_folder):
-    with loop_bench.Session("rc", RC_DECK) as session:
+    with loop_bench.spicerun.Session("rc", RC_DECK) as session:
         session.command("stop when time ge 10n", "run")
         early = session.table("early.txt", ["v(n)", "v(m)"])
         assert early["time"][-1] == pytest.approx(10e-9)
@@ -185,27 +185,6 @@ def test_a_session_stops_and_goes_on_with_new_edges(signoff_folder):
     assert np.all(table["v(n)"][time < 13.3217e-9] == 0)
     assert np.max(table["v(n)"]) > 1.0
     assert (signoff_folder / "rc.log").read_text()
-
-
-def test_a_session_raises_on_a_fatal_line(signoff_folder):
-    with loop_bench.Session("rc", RC_DECK) as session:
-        with pytest.raises(SimulationError, match="ngspice failed on rc.sp"):
-            session.command("alterparm x=1")
-
-
-def test_a_session_raises_when_ngspice_stops(signoff_folder):
-    session = loop_bench.Session("rc", RC_DECK)
-    session.process.stdin.write("quit\n")
-    session.process.stdin.flush()
-    with pytest.raises(SimulationError, match="stopped"):
-        session.command("run")
-    session.close()
-
-
-def test_a_session_raises_on_a_missing_table(signoff_folder):
-    with loop_bench.Session("rc", RC_DECK) as session:
-        with pytest.raises(SimulationError):
-            session.table("none.txt", ["v(n)"])
 
 
 # divider delay
