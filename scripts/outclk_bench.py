@@ -15,6 +15,9 @@ TARGET_HZ = 6.4e9
 TAIL_CODE = 31
 DIVIDES = (1, 2, 4)
 SELECT_BITS = {1: (0, 0), 2: (0, 1), 4: (1, 0)}
+# the band setting was 1 to 3 at every corner of the last CI run, so the band search starts there; the
+# start sets only the order of the tries, not the answer
+BAND_START = 2
 
 # the second 1 to 4 leaves the divider at /4 for the reset that ends each round
 CHANGES = [(1, 2), (2, 4), (4, 1), (1, 4), (4, 2), (2, 1), (1, 4)]
@@ -27,12 +30,15 @@ RESET_RELEASE_S = 2e-9
 FIRST_CHANGE_S = 4e-9
 START_WINDOW_S = 1e-9
 
-# div_req follows div_sel by 2.5 ns here instead of the register block's 20 ns, so that three rounds
-# fit the bench's eight minutes. postdiv loads the select bits only on its synchronised request, so the
-# longer wait adds nothing but steady cycles.
+# div_req follows div_sel by 2.5 ns here instead of the register block's 20 ns. postdiv loads the select
+# bits only on its synchronised request, so the longer wait adds nothing but steady cycles. Keep the
+# events this far apart, because the narrowest pulse of a change depends on the spacing of the events
+# before it: events six periods apart instead of nine lowered ratio_1_to_4 at tt from 0.44 to 0.42.
 WAIT_CYCLES = 4
 SETTLE_CYCLES = 5
 RESET_LOW_CYCLES = 2
+# the last steady window holds two periods of the slowest mode
+TAIL_CYCLES = 2
 DIVIDE_TOLERANCE = 0.1
 
 PROBES = ["v(clk_out_p)", "v(clk_out_n)", "v(tankp)", "v(tankn)"]
@@ -214,7 +220,7 @@ def edited(lines, changes):
 
 def deck(band, vtune, vdd, oscillator_hz, events, table):
     step = 1 / (TARGET_HZ * oscillator.STEPS_PER_CYCLE)
-    stop = events[-1][6] + WAIT_CYCLES * 4 / oscillator_hz
+    stop = events[-1][6] + TAIL_CYCLES * 4 / oscillator_hz
     changes = {line.split()[0]: [] for line in oscillator.code_sources(0, 0, vdd)}
     changes.update({
         "vband0": oscillator.code_sources(band, TAIL_CODE, vdd),
@@ -234,6 +240,36 @@ def deck(band, vtune, vdd, oscillator_hz, events, table):
               f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
               f"wrdata {table} {' '.join(PROBES)}", ".endc"]
     return "\n".join(lines)
+
+
+# band setting
+
+def band_from(target_hz, frequency_at_mid, start=BAND_START):
+    """The band that oscillator.band_search picks, found from a start band in fewer tries.
+
+    Returns (band, its mid-window frequency). frequency_at_mid(band) must fall as the code rises.
+    """
+    known = {}
+
+    def at(band):
+        if band not in known:
+            known[band] = frequency_at_mid(band)
+        return known[band]
+
+    slower = oscillator.least_code(lambda band: at(band) < target_hz, oscillator.BANDS, start)
+    low = oscillator.BANDS - 1 if slower is None else max(slower - 1, 0)
+    candidates = [low] + ([low + 1] if low + 1 < oscillator.BANDS else [])
+    band = min(candidates, key=lambda code: abs(at(code) - target_hz))
+    return band, at(band)
+
+
+def setting_for(target_hz, tail):
+    """(band, vtune) by the rule of oscillator.setting_for, with the band search started at BAND_START."""
+    band, mid_hz = band_from(target_hz, lambda code: oscillator.frequency(code, oscillator.MID_V, tail,
+                                                                          tag=f"search_{code}"))
+    vtune = oscillator.secant(target_hz, lambda v: oscillator.frequency(band, v, tail, tag="secant"),
+                              oscillator.MID_V, mid_hz)
+    return band, vtune
 
 
 # bench
@@ -264,7 +300,7 @@ def main():
     corner = spicerun.corner()
     vdd = corner["vdd"]
 
-    band, vtune = oscillator.setting_for(TARGET_HZ)
+    band, vtune = setting_for(TARGET_HZ, TAIL_CODE)
     spicerun.figure("band_code", band)
     spicerun.figure("vtune_v", vtune)
 
