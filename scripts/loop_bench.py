@@ -239,34 +239,6 @@ def reference_timing(last, period, pause):
 
 # lock band and control voltage
 
-def band_search(target_hz, frequency_at_mid, start=SEARCH_START_BAND):
-    """Band whose mid-window frequency is nearest the target, and that frequency, as oscillator.band_search
-    finds them, from a search that starts at the given band and steps out from it.
-    """
-    known = {}
-
-    def at(band):
-        if band not in known:
-            known[band] = frequency_at_mid(band)
-        return known[band]
-
-    # slowest band still at or above the target
-    below = oscillator.least_code(lambda band: at(band) < target_hz, oscillator.BANDS, start=start)
-    low = oscillator.BANDS - 1 if below is None else max(below - 1, 0)
-    candidates = [low] + ([low + 1] if low + 1 < oscillator.BANDS else [])
-    band = min(candidates, key=lambda code: abs(at(code) - target_hz))
-    return band, at(band)
-
-
-def setting_for(target_hz, tail):
-    """(band, vtune) that puts the oscillator at the target at this tail code, as oscillator.setting_for."""
-    band, mid_hz = band_search(
-        target_hz, lambda code: oscillator.frequency(code, oscillator.MID_V, tail, tag=f"search_{code}"))
-    vtune = oscillator.secant(target_hz, lambda v: oscillator.frequency(band, v, tail, tag="secant"),
-                              oscillator.MID_V, mid_hz)
-    return band, vtune
-
-
 # oscillator and divider fit
 
 def fit_oscillator(band, tail, vtune):
@@ -697,7 +669,7 @@ def main():
     tail = oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V,
                                       start=oscillator.CALIBRATION_START_CODE)
     spicerun.figure("tail_code", tail)
-    band, vtune = setting_for(target, tail)
+    band, vtune = oscillator.setting_for(target, tail, start=SEARCH_START_BAND)
     spicerun.figure("band_code", band)
     spicerun.figure("lock_vtune_v", vtune)
     f0, k1, k2, swing = fit_oscillator(band, tail, vtune)

@@ -332,7 +332,7 @@ def oscillator_noise(f, setting=None):
     setting is the (band, vtune) for 6.4 GHz, searched for here when not given.
     """
     vdd = spicerun.corner()["vdd"]
-    band, vtune = setting or oscillator.setting_for(CARRIER_HZ)
+    band, vtune = setting or oscillator.setting_for(CARRIER_HZ, start=oscillator.TOP_CODE_START_BAND)
 
     # injection and kick transient
     deck, kicks, stop = oscillator_deck(band, vtune, vdd)

@@ -29,6 +29,9 @@ MARGIN_CODE = 2
 # where the amplitude search at mid code and mid control voltage starts: the least code with amp_ok was
 # 18 at every corner of the CI run of commit 26b2601. It sets only the order of the tries, not the answer.
 CALIBRATION_START_CODE = 18
+# where a search for 6.4 GHz at mid window and tail code 31 starts: that band was 2 at tt, 1 at slow and 3
+# at fast in the same run
+TOP_CODE_START_BAND = 2
 AMPLITUDE_SETTLE_S = 6e-9
 AMPLITUDE_READ_S = 0.5e-9
 
@@ -257,10 +260,11 @@ def frequency(band, vtune, tail=31, tag="osc"):
     return run_points([(band, vtune)], tail, tag)[0][0]
 
 
-def band_search(target_hz, frequency_at_mid):
-    """Band whose mid-window frequency is nearest the target, by a binary search on the code.
+def band_search(target_hz, frequency_at_mid, start=None):
+    """Band whose mid-window frequency is nearest the target, searched on the code as least_code searches.
 
-    frequency_at_mid(band) falls as the code rises. Returns (band, its mid-window frequency).
+    frequency_at_mid(band) falls as the code rises. Returns (band, its mid-window frequency). A start band
+    next to the answer saves runs and never changes the answer.
     """
     known = {}
 
@@ -269,15 +273,9 @@ def band_search(target_hz, frequency_at_mid):
             known[band] = frequency_at_mid(band)
         return known[band]
 
-    # slowest band still at or above the target
-    low, high = 0, BANDS - 1
-    while low < high:
-        middle = (low + high + 1) // 2
-        if at(middle) >= target_hz:
-            low = middle
-        else:
-            high = middle - 1
-
+    # slowest band still at or above the target, then the nearer of it and the next
+    below = least_code(lambda band: at(band) < target_hz, BANDS, start=start)
+    low = BANDS - 1 if below is None else max(below - 1, 0)
     candidates = [low] + ([low + 1] if low + 1 < BANDS else [])
     band = min(candidates, key=lambda code: abs(at(code) - target_hz))
     return band, at(band)
@@ -305,8 +303,8 @@ def secant(target_hz, frequency_at, start_v, start_hz):
                                    f"(last {f1 / 1e9:.4f} GHz at {v1:.3f} V)")
 
 
-def setting_for(target_hz, tail=31):
+def setting_for(target_hz, tail=31, start=None):
     """(band, vtune) that puts the oscillator at the target frequency at this tail code."""
-    band, mid_hz = band_search(target_hz, lambda code: frequency(code, MID_V, tail, tag=f"search_{code}"))
+    band, mid_hz = band_search(target_hz, lambda code: frequency(code, MID_V, tail, tag=f"search_{code}"), start)
     vtune = secant(target_hz, lambda v: frequency(band, v, tail, tag="secant"), MID_V, mid_hz)
     return band, vtune

@@ -15,9 +15,6 @@ TARGET_HZ = 6.4e9
 TAIL_CODE = 31
 DIVIDES = (1, 2, 4)
 SELECT_BITS = {1: (0, 0), 2: (0, 1), 4: (1, 0)}
-# the band setting was 1 to 3 at every corner of the last CI run, so the band search starts there; the
-# start sets only the order of the tries, not the answer
-BAND_START = 2
 
 # the second 1 to 4 leaves the divider at /4 for the reset that ends each round
 CHANGES = [(1, 2), (2, 4), (4, 1), (1, 4), (4, 2), (2, 1), (1, 4)]
@@ -242,36 +239,6 @@ def deck(band, vtune, vdd, oscillator_hz, events, table):
     return "\n".join(lines)
 
 
-# band setting
-
-def band_from(target_hz, frequency_at_mid, start=BAND_START):
-    """The band that oscillator.band_search picks, found from a start band in fewer tries.
-
-    Returns (band, its mid-window frequency). frequency_at_mid(band) must fall as the code rises.
-    """
-    known = {}
-
-    def at(band):
-        if band not in known:
-            known[band] = frequency_at_mid(band)
-        return known[band]
-
-    slower = oscillator.least_code(lambda band: at(band) < target_hz, oscillator.BANDS, start)
-    low = oscillator.BANDS - 1 if slower is None else max(slower - 1, 0)
-    candidates = [low] + ([low + 1] if low + 1 < oscillator.BANDS else [])
-    band = min(candidates, key=lambda code: abs(at(code) - target_hz))
-    return band, at(band)
-
-
-def setting_for(target_hz, tail):
-    """(band, vtune) by the rule of oscillator.setting_for, with the band search started at BAND_START."""
-    band, mid_hz = band_from(target_hz, lambda code: oscillator.frequency(code, oscillator.MID_V, tail,
-                                                                          tag=f"search_{code}"))
-    vtune = oscillator.secant(target_hz, lambda v: oscillator.frequency(band, v, tail, tag="secant"),
-                              oscillator.MID_V, mid_hz)
-    return band, vtune
-
-
 # bench
 
 def measure_run(table, events, oscillator_hz):
@@ -300,7 +267,7 @@ def main():
     corner = spicerun.corner()
     vdd = corner["vdd"]
 
-    band, vtune = setting_for(TARGET_HZ, TAIL_CODE)
+    band, vtune = oscillator.setting_for(TARGET_HZ, TAIL_CODE, start=oscillator.TOP_CODE_START_BAND)
     spicerun.figure("band_code", band)
     spicerun.figure("vtune_v", vtune)
 

@@ -411,7 +411,7 @@ def search_frequency(band):
 def oscillator_at(vctrl):
     """(band, Hz/V, varactor capacitance, cap_cmim density) in the band that holds 6.4 GHz, at vctrl."""
     vdd = spicerun.corner()["vdd"]
-    band, _ = oscillator.band_search(TARGET_HZ, search_frequency)
+    band, _ = oscillator.band_search(TARGET_HZ, search_frequency, start=oscillator.TOP_CODE_START_BAND)
     low, high = oscillator.WINDOW_V
     centre = float(np.clip(vctrl, low + GAIN_SPAN_V, high - GAIN_SPAN_V))
     points = [(band, centre - GAIN_SPAN_V), (band, centre + GAIN_SPAN_V)]

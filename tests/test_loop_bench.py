@@ -518,43 +518,6 @@ def falling_bands(code):
     return 6.5e9 - 30e6 * code
 
 
-@pytest.mark.parametrize("start", [0, 1, 7, 15])
-@pytest.mark.parametrize("target", [6.6e9, 6.5e9, 6.41e9, 6.395e9, 6.385e9, 6.06e9, 6.0e9])
-def test_band_search_from_a_start_finds_what_the_binary_search_finds(start, target):
-    assert loop_bench.band_search(target, falling_bands, start) == loop_bench.oscillator.band_search(
-        target, falling_bands)
-
-
-@pytest.mark.parametrize("target, band", [(6.4e9 + 1e6, 3), (6.39e9, 4)])
-def test_band_search_takes_the_nearer_of_the_two_bands_about_the_target(target, band):
-    # bands 3 and 4 run at 6.41 and 6.38 GHz
-    assert loop_bench.band_search(target, falling_bands, 1) == (band, pytest.approx(falling_bands(band)))
-
-
-def test_band_search_next_to_the_answer_runs_two_bands():
-    runs = []
-
-    def at(code):
-        runs.append(code)
-        return falling_bands(code)
-
-    assert loop_bench.band_search(6.46e9 + 1e6, at, 1)[0] == 1
-    assert sorted(runs) == [1, 2]
-
-
-def test_band_search_from_a_start_outside_the_bands_raises():
-    with pytest.raises(ValueError):
-        loop_bench.band_search(6.4e9, falling_bands, 16)
-
-
-def test_a_failed_band_run_stops_the_search():
-    def at(code):
-        raise SimulationError("no oscillation")
-
-    with pytest.raises(SimulationError):
-        loop_bench.band_search(6.4e9, at, 1)
-
-
 def test_setting_for_searches_and_then_runs_the_secant_in_the_band(monkeypatch):
     tags = []
 
@@ -564,7 +527,7 @@ def test_setting_for_searches_and_then_runs_the_secant_in_the_band(monkeypatch):
         return falling_bands(band) + 350e6 * (vtune - 0.6)
 
     monkeypatch.setattr(loop_bench.oscillator, "frequency", frequency)
-    band, vtune = loop_bench.setting_for(6.4e9, 20)
+    band, vtune = loop_bench.oscillator.setting_for(6.4e9, 20, start=loop_bench.SEARCH_START_BAND)
     assert band == 3
     assert falling_bands(3) + 350e6 * (vtune - 0.6) == pytest.approx(6.4e9, rel=loop_bench.oscillator.SECANT_TOLERANCE)
     assert set(tags) == {"search_1", "search_2", "search_3", "search_4", "search_5", "secant"}

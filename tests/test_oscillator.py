@@ -291,6 +291,57 @@ def test_least_code_rejects_a_start_outside_the_codes():
 
 # band search and headroom
 
+def nearest_band(target, at_mid):
+    """The band search's rule by brute force: slowest band at or above the target, or the next if nearer."""
+    above = [band for band in range(oscillator.BANDS) if at_mid(band) >= target]
+    low = max(above) if above else 0
+    candidates = [low] + ([low + 1] if low + 1 < oscillator.BANDS else [])
+    return min(candidates, key=lambda code: abs(at_mid(code) - target))
+
+
+def even_bands(code):
+    return 6.5e9 - 30e6 * code
+
+
+@pytest.mark.parametrize("start", [None, 0, 1, 2, 7, 15])
+@pytest.mark.parametrize("target", [6.6e9, 6.5e9, 6.41e9, 6.395e9, 6.385e9, 6.06e9, 6.0e9, 5.0e9])
+def test_band_search_from_any_start_follows_the_rule(start, target):
+    band, frequency = oscillator.band_search(target, even_bands, start)
+    assert band == nearest_band(target, even_bands)
+    assert frequency == even_bands(band)
+
+
+@pytest.mark.parametrize("target, band", [(6.4e9 + 1e6, 3), (6.39e9, 4)])
+def test_band_search_takes_the_nearer_of_the_two_bands_about_the_target(target, band):
+    # bands 3 and 4 run at 6.41 and 6.38 GHz
+    assert oscillator.band_search(target, even_bands, 1)[0] == band
+    assert oscillator.band_search(target, even_bands)[0] == band
+
+
+def test_band_search_next_to_the_answer_runs_two_bands():
+    runs = []
+
+    def at(code):
+        runs.append(code)
+        return even_bands(code)
+
+    assert oscillator.band_search(6.46e9 + 1e6, at, 1)[0] == 1
+    assert sorted(runs) == [1, 2]
+
+
+def test_band_search_from_a_start_outside_the_bands_raises():
+    with pytest.raises(ValueError):
+        oscillator.band_search(6.4e9, even_bands, oscillator.BANDS)
+
+
+def test_a_failed_band_run_stops_the_search():
+    def at(code):
+        raise oscillator.spicerun.SimulationError("no oscillation")
+
+    with pytest.raises(oscillator.spicerun.SimulationError):
+        oscillator.band_search(6.4e9, at, 1)
+
+
 def hold_frequencies(step=0.0073, top=6.8e9, bands=range(oscillator.BANDS)):
     return {band: top * (1 - step * band) for band in bands}
 

@@ -156,36 +156,6 @@ def test_register_block_sets_the_select_before_the_request():
         assert level("vreq", action_at + 2 * bench.EDGE_S) == request
 
 
-# band setting
-
-def falling_bands(code):
-    return 6.8e9 * (1 - 0.007 * code)
-
-
-@pytest.mark.parametrize("target", [6.9e9, 6.79e9, 6.62e9, 6.6e9, 6.57e9, 6.45e9, 6.1e9, 5.0e9])
-def test_band_from_any_start_gives_the_band_search_answer(target):
-    expected = bench.oscillator.band_search(target, falling_bands)
-    for start in range(bench.oscillator.BANDS):
-        assert bench.band_from(target, falling_bands, start) == expected
-
-
-def test_band_from_a_start_next_to_the_answer_takes_two_tries():
-    calls = []
-
-    def at_mid(code):
-        calls.append(code)
-        return falling_bands(code)
-
-    target = falling_bands(2) - 1e6
-    assert bench.band_from(target, at_mid, 2)[0] == 2
-    assert sorted(calls) == [2, 3]
-
-
-def test_band_from_refuses_a_start_outside_the_codes():
-    with pytest.raises(ValueError):
-        bench.band_from(6.4e9, falling_bands, bench.oscillator.BANDS)
-
-
 # missing or garbled input
 
 @pytest.mark.parametrize("t, v", [
