@@ -261,6 +261,14 @@ The slower servo still settles within the pfdcp bench's 8 cycles. In the first s
 
 **Whole signoff run over its CPU budget.** The CI run of commit 28b7be7, held to two cores, took 11343 s of user CPU (190 minutes) against the 180 minutes budgeted for a whole signoff run. The loop bench takes about 3100 s over its three corners, the pfdcp bench about 2600 s with its 60 mismatch samples at tt and the nine runs of its fault, the model bench about 2200 s with the three runs of its fault, the outclk bench about 1800 s and the vco bench about 1600 s (single-bench runs beside other work, schematic). The vco bench was cut from about 1240 to 500 to 590 s a corner by KLU and by running at the calibrated tail code. Two more cuts followed: the whole-deck lock run at tt from 0.34 to 0.24 us (1752 to 1230 s of CPU for the loop bench at tt, `signoff sim` on the work machine), and the pfdcp bench no longer runs the oscillator and ripple runs of the spur where the pump finds no zero of its net charge inside +-150 ps, as in every run of the replica fault (about 66 s of the 85 s of such a run): without a steady state the loop has no reference spur to read, so spur_dbc is left out and the spur row fails for want of a figure. The CI run of commit 54cffb8, held to two cores with no other work on the machine, then took 10807 s of user and 52 s of system CPU, 181 minutes, still one over the budget. A bench's CPU time grows with the other runs on the machine (the loop bench at tt took 1230 s alone, 1461 s beside one other run in that CI run and 1560 s beside more), so the budget needs more margin than this. The next cuts are listed here; against the CI run of commit 54cffb8 they moved the static phase error by at most 0.04 ps and its mismatch bound by 0.1 ps, while the vco bench's divider start moved tuning_headroom and band_overlap and the shorter free run moved the tt lock figures (both noted under Oscillator and Closed loop). Each command bench prints its own CPU time, and `.ci/run` sums it by bench against the allocation of the architecture (Benches); the outclk deck runs with KLU; the model bench walks the bands from one operating point and runs a shorter detector run; the loop bench continues its lock and ten-cycle runs from the accepted free run in one ngspice session (free run 16 to 12 ns, step response 0.6 to 0.25 us); the pfdcp bench's pump runs settle four cycles and count one; the vco and startup benches search the divider from one operating point, calibrate the tail with KLU and start the post-divider in /1. Measured one corner at a time while they were made, the benches summed to about 142 CPU minutes. The CI run of commit 26b2601, held to two cores with no other work on the machine, took 11133 s of user and 57 s of system CPU, 186.5 minutes: loop 49.2, outclk 33.7, vco 32.4, model 19.0 and its fault 16.1, startup 13.8, pfdcp 9.8 and its samples 10.4 minutes, each 5 to 46 % more than in the single-corner runs. Against the allocation of 150 minutes, outclk (15), vco (18), loop (40), model and its fault (12 each) and startup (9) are over. Still open.
 
+**Cuts that moved the figures.** The next round of cuts was tried one bench at a time with `signoff sim` at one corner beside other runs, and the cuts below were dropped because they moved a figure. Continuing one oscillator transient across control voltages read 0.25 % low 3 ns after each step, because the varactor gates follow the control voltage through their 31 kohm feeds, and continuing it across bands read 0.43 to 0.69 % high, because a bank switch that turns on conducts only after its nodes discharge through 52 kohm. Both would need about 25 ns of settling a point, more than a restart from the operating point, so every vco bench point still restarts. Stopping the vco bench's runs at 2.6 ns instead of 3 ns moved tuning_headroom at slow from -0.204 to -0.057 %, because band 3 at the hold voltage at 105 C and 1.14 V sits 0.004 % under 6.24 GHz at 3 ns and 0.0015 % over it at 2.6 ns while the frequency still falls about 0.01 %/ns. Events six divide-by-4 periods apart in the outclk bench instead of nine lowered min_pulse_ratio from 0.439 to 0.416 at tt and from 0.451 to 0.407 at fast, because the narrowest pulse of a change depends on how long the incoming path has been off. A 4 ns injection settle in the model bench moved the fitted charge kick by 26 %, and a 1.4 to 2.0 ns read of the band walk and profile moved the 6.4 GHz setting by 1.2 mV and oscillator_isf_ps by 10 %. A 0.3 us settling run in the loop bench left the fast corner still settling (model_error about 15.3 % instead of 12.6 %), and a shorter divider run had not converged (2 to 3 ps at 12 ns, up to 39 ps at 6 ns at slow). KLU changed the startup bench's AC results (resonance 5.8637 to 5.8688 GHz, gm_margin 1.6985 to 1.7088), so it is used there only in transients. A 12 to 8.5 ns start-up transient moved swing_final by 2.2 %. Neither itl4 = 40 nor bypass changed a count, because the rejected points come from the truncation-error check and the PSP devices are never bypassed.
+
+**Cuts kept in that round.** The amplitude search at mid code starts at code 18 and steps out from it, and the band search for a target starts at a band near the answer (1 at the calibrated code, 2 at code 31), so each finds the binary search's answer in two or three runs instead of five. The startup bench predicts its next amplitude try from the swing of the first one and runs its tries and the hold run in one ngspice session. The loop bench's whole deck and divider deck go straight to source stepping for the operating point (about 200 iterations instead of about 4000 of gmin stepping), and the ten-cycle run stops where the window that pairs the last reference edge closes. The vco bench reuses its window runs for the drift end that is the corner's own temperature and supply, the outclk transient ends two divide-by-4 periods after its last event, and the pfdcp bench solves its pump decks and gain run with KLU (kvco moved by up to 1.3 %, spur_dbc by up to 0.12 dB, phase_error by under 1e-5 ps). The loop bench's source stepping lands the post-divider's flip-flops in another state where gmin stepping had won, which moved lock_typical's phase error from 10.94 to 11.01 ps at tt.
+
+**Request phases of the outclk bench drift.** The bench spaces its three rounds a third of a divide-by-4 period apart at 6.4 GHz, while the oscillator runs at 6.388 GHz at tt, so the request falls at 0.98, 0.82 and 0.56 of the output period for the change from /1 to /2 instead of a third apart. A schedule that reads the divide-by-4 clock before each round and shifts the stimulus spreads the rounds evenly, but it came with the shorter event spacing above and was not kept. It goes with the post-divider's redesign.
+
+**Model bench reads its bands while the post-divider leaves its start mode.** The model bench's oscillator runs do not start the post-divider in /1, and at tt its flip-flops leave the start mode at about 2.2 ns and pull the tank about 5 MHz lower. With the /1 start the frequency is flat from 1.2 ns, but kvco_max then moved by 1.3 %, bandwidth_max by 1.45 %, the 6.4 GHz setting by 22 mV and amplitude_error from 19.9 to 18.5 % at tt, so it goes with the model bench's move to the calibrated tail code.
+
 **Stale pending row failed the CI run.** The slowed servo met model_agreement at every corner in the CI run of commit 28b7be7, but its pending row was still listed, and signoff fails a pending row under which nothing fails, so that run ended SIGNOFF FAIL. The row was dropped in the next commit. A pending row is now dropped as soon as a bench run meets it at every corner, before the CI run.
 
 ## Control logic
