@@ -123,7 +123,7 @@ The first transistor loop was reviewed after it locked at three corners, by read
    * - A whole signoff run needs 270 to 330 CPU minutes, over CI's 120 minutes on a 2-core machine, and the whole-deck loop run timed out on a slower machine.
      - high
      - Whole deck at tt alone, cut to about 0.4 us, the two-run replacement at slow and fast, mismatch samples that measure only their row, 180 CPU minutes in all.
-     - loop bench figure ``cpu_s``, and the CPU and wall times that ``.ci/run`` prints in a run held to two cores. The whole deck at tt runs for 0.24 us, and the pfdcp bench leaves out the spur runs where the pump finds no zero of its net charge, as in every run of its fault. The CI run of commit 26b2601, held to two cores with no other work on the machine, took 105 minutes of wall time and 186.5 CPU minutes (11133 s user and 57 s system), over the budget; the whole-deck runs at tt took 1299 s of CPU of the loop bench's 1587 s. Still missed.
+     - loop bench figure ``cpu_s``, and the CPU and wall times that ``.ci/run`` prints in a run held to two cores. The whole deck at tt runs for 0.24 us, and the pfdcp bench leaves out the spur runs where the pump finds no zero of its net charge, as in every run of its fault. The CI run of commit fef941f, held to two cores with no other work on the machine, took 83 minutes of wall time and 145.1 CPU minutes (8658 s user and 47 s system), within the 180 minutes; no bench run took more than 1305 s of CPU (the loop bench at tt, 1149 s of it in the whole-deck runs). Met.
    * - The pfdcp bench used typical-corner varactor capacitance, the loop bench went on after its preset tries, the vco bench counted bands that ring down, the runner's abort check had no test, and the divider's upper toggle frequency at slow was not bracketed.
      - medium
      - Measure at the corner, stop when the tries are spent, count a band only while its swing holds, test the runner on failing decks, sweep the divider's sensitivity at slow.
@@ -177,8 +177,8 @@ Findings 23 to 45 go with the drawn bank, the flow and the later oscillator and 
    * - The whole run took 172 to 181 CPU minutes and 104 minutes of wall time on two cores, and the drawn bank's configuration, the flow and the behavioural view's test are still to be added.
      - high
      - A budget of 150 CPU minutes for a whole run, faults included, with every run other than the whole deck at tt within 10 CPU minutes a corner.
-     - The CPU time that ``.ci/run`` prints (README, Set-up and use). The CI run of commit 26b2601 took 186.5 CPU minutes; the vco bench at fast (786 s), the outclk bench at every corner (623 to 746 s) and the loop bench at slow and fast (671 and 690 s) are over 10 minutes a corner. Still missed.
+     - The CPU time that ``.ci/run`` prints (README, Set-up and use). The CI run of commit fef941f took 145.1 CPU minutes, within the 150; the outclk bench at fast (611 s) is still over 10 minutes a corner, and every other run is within it. Still missed for outclk.
    * - The per-bench times of the plan add up to more than its stated total, and the rule of 25 minutes for the tt deck and 10 a corner for every other run allows about 275 minutes.
      - high
      - An allocation by bench for the three corners, faults included, that sums to 144 of the 150 CPU minutes.
-     - The CPU time by bench that ``scripts/cpu_report.py`` prints at the end of ``.ci/run`` against the allocation (table in the README, tests in ``tests/test_cpu_report.py``). In the CI run of commit 26b2601 loop, vco, outclk, model, its fault, startup, pfdcp and the mismatch samples were over their allocations. Still missed.
+     - The CPU time by bench that ``scripts/cpu_report.py`` prints at the end of ``.ci/run`` against the allocation (table in the README, tests in ``tests/test_cpu_report.py``). In the CI run of commit fef941f loop, startup, pfdcp, the mismatch samples and the pump fault were within their allocations, and outclk (27.4 against 15 minutes), vco (22.6 against 18), model (15.1 against 12) and its fault (15.6 against 12) were over. Still missed.

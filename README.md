@@ -18,7 +18,7 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 26b2601 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-23), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. Schematic means ngspice on the transistor netlists, and model means the phase-domain model fed with what the model bench measured on those netlists at the corner.
+Every figure comes from the signoff run that CI made on commit fef941f (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. Schematic means ngspice on the transistor netlists, and model means the phase-domain model fed with what the model bench measured on those netlists at the corner.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure comes from the signoff run that CI made on commit 26b2601 (`signoff
 | jitter (ps) | at most 1.5 (stretch 1.1) | | 0.52 | | model |
 | lock_time (us) | at most 10 | 8.09 | 8.63 | 7.65 | model |
 | amplitude_model (%) | at most 15 (stretch) | 19.9 | 15.2 | 22.5 | model against schematic (missed) |
-| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.0 | -90.0 | -88.1 | schematic, pfdcp |
+| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.0 | -90.1 | -88.1 | schematic, pfdcp |
 | phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.30 | +5.50 | -4.90 | schematic, pfdcp |
 | phase_error_mismatch, 3 sigma of 20 samples (ps) | -25 to 25 | -22.4 to +24.1 | | | schematic, pfdcp |
 | mode_switch | at least 0.75 | 0.438 | 0.368 | 0.451 | schematic, outclk (missed) |
@@ -45,7 +45,7 @@ Every figure comes from the signoff run that CI made on commit 26b2601 (`signoff
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 26, 0 | | | Icarus, logic |
 | flow_setup, flow_hold, flow_violations, logic_power | | | | | not built |
 
-The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 1, code 20), with the filter charged and the reference leading by 50 ps. Its free run stops at 12 ns and reads 16 ppm off, and the lock run continues from it. Over the last 20 reference cycles, from 140 to 240 ns, the phase error is 10.9 ps (worst 14.8 ps) and the frequency error 64 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The loop bench at tt took 1587 s of CPU in that run, 1299 s of it in the whole-deck runs.
+The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 1, code 20), with the filter charged and the reference leading by 50 ps. Its free run stops at 12 ns and reads 16 ppm off, and the lock run continues from it. Over the last 20 reference cycles, from 140 to 240 ns, the phase error is 11.0 ps (worst 14.8 ps) and the frequency error 64 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The loop bench at tt took 1305 s of CPU in that run, 1149 s of it in the whole-deck runs.
 
 Figures marked schematic come from ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. Figures marked model come from the phase-domain model in `model/`, fed with what the model bench measured on the netlists at that corner. Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 
@@ -63,25 +63,25 @@ The tests: the unit tests, then `signoff run signoff/pll.toml` whole, then the o
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run on commit 26b2601 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine: 641 unit tests passed, the signoff run ended SIGNOFF OPEN with every failing item on the pending list, and all three planted faults were caught. It printed a wall time of 6316 s (105 minutes) and a CPU time of 11133 s user and 57 s system, 186.5 CPU minutes, over the 150 CPU minutes, faults included, that the architecture (Benches) allocates to a whole run. No single bench run took more than 1587 s of CPU (the loop bench at tt). A second run of the same kind on commit 07fb561, which changed only documents, gave the same figures in every bench's log and took 6245 s of wall time and 10921 s user and 57 s system of CPU, 183.0 minutes (loop 47.8, vco 34.4, outclk 31.3, model 18.1 and its fault 17.0, startup 12.7, pfdcp 9.3 and its samples 10.2). The budget miss is listed in `signoff/pending` as cpu_budget.
+CI was run on commit fef941f in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine: 779 unit tests passed, the signoff run ended SIGNOFF OPEN with every failing item on the pending list, and all three planted faults were caught. It printed a wall time of 4965 s (83 minutes) and a CPU time of 8658 s user and 47 s system, 145.1 CPU minutes, within the 150 CPU minutes, faults included, that the architecture (Benches) allocates to a whole run. No single bench run took more than 1305 s of CPU (the loop bench at tt). The two CI runs before the last CPU cuts, on commits 26b2601 and 07fb561, took 186.5 and 183.0 CPU minutes and 105 minutes of wall time, with the same figures as this run except those noted in `doc/failures.md` (Cuts kept in that round).
 
-After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation for the three corners. In the run of commit 26b2601:
+After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation for the three corners. In the run of commit fef941f, with the run of commit 26b2601 beside it:
 
-| Bench | Runs | CPU (min) | Allocation (min) |
-|---|---|---|---|
-| loop | 3 | 49.2 | 40 (over) |
-| vco | 3 | 32.4 | 18 (over) |
-| outclk | 3 | 33.7 | 15 (over) |
-| model | 3 | 19.0 | 12 (over) |
-| fault filter_c2 (model bench) | 3 | 16.1 | 12 (over) |
-| startup | 6 | 13.8 | 9 (over) |
-| pfdcp | 9 | 9.8 | 9 (over) |
-| pfdcp mismatch samples | 60 | 10.4 | 10 (over) |
-| fault replica_off (pfdcp bench) | 9 | 1.1 | 9 |
-| logic bench and its fault | 2 | 0.1 | 10, shared with the flow, the behavioural view and the unit tests (17 s) |
-| all benches | | 185.7 | 150 |
+| Bench | Runs | CPU (min) | Before the cuts (min) | Allocation (min) |
+|---|---|---|---|---|
+| loop | 3 | 38.9 | 49.2 | 40 |
+| outclk | 3 | 27.4 | 33.7 | 15 (over) |
+| vco | 3 | 22.6 | 32.4 | 18 (over) |
+| model | 3 | 15.1 | 19.0 | 12 (over) |
+| fault filter_c2 (model bench) | 3 | 15.6 | 16.1 | 12 (over) |
+| pfdcp mismatch samples | 60 | 9.3 | 10.4 | 10 |
+| pfdcp | 9 | 7.7 | 9.8 | 9 |
+| startup | 6 | 6.5 | 13.8 | 9 |
+| fault replica_off (pfdcp bench) | 9 | 1.2 | 1.1 | 9 |
+| logic bench and its fault | 2 | 0.1 | 0.1 | 10, shared with the flow, the behavioural view and the unit tests (17 s) |
+| all benches | | 144.5 | 185.7 | 150 |
 
-The CPU time of one run varies by up to 25 % on this machine: the startup bench's 6 ns hold run at tt and -40 C (the schematic deck from that run's folder, run again by ngspice) took 12.7 and 15.9 s of CPU in two runs alone and 13.1 to 15.3 s in six runs two at a time, and the benches took 5 to 46 % more CPU in this run than in the single-corner runs of the same benches (`signoff sim` of one bench at one corner, beside other runs) made while they were cut. The allocations are not yet met; `doc/failures.md` (Whole signoff run over its CPU budget) gives where the time goes.
+The whole run is within its budget, but outclk, vco, model and the model bench's fault are over their allocations, and the outclk bench at fast (611 s) is over 10 CPU minutes a corner. Every vco point restarts from its operating point and every outclk event keeps its spacing, because the shorter runs that were tried moved tuning_headroom and min_pulse_ratio (`doc/failures.md`, Cuts that moved the figures). These misses are listed in `signoff/pending` as cpu_budget. The CPU time of one run varies by up to 25 % on this machine: the startup bench's 6 ns hold run at tt and -40 C took 12.7 and 15.9 s of CPU in two runs alone and 13.1 to 15.3 s in six runs two at a time.
 
 ## Layout of the repository
 

@@ -259,7 +259,7 @@ The runs of attempt 5 (schematic) are listed below. The loop bench took 788 s of
 
 The slower servo still settles within the pfdcp bench's 8 cycles. In the first steady run at 0.9 V the net charge per cycle falls from 417 to 289 aC over the ten cycles, by 4 to 5 aC a cycle at the two counted cycles, and its steps shrink by about 0.8 a cycle, so about 20 aC (0.15 ps) of drift is left. At the zero-charge offset the run holds -8 aC a cycle from the second cycle on. The ripple is two to three times that of attempt 3, still 47 dB inside the spur row. With the 1.48 nH coil and the new hold level merged beside it, the signoff run that CI made on commit 28b7be7 (schematic) reads model_agreement of 11.8 % at tt, 12.7 % at slow and 12.6 % at fast, so the row is met. The same run reads phase_error of -2.27 to +5.54 ps over every corner and control voltage, and phase_error_mismatch at tt of -22.3 to +24.2 ps at 0.3 V, -15.4 to +15.4 ps at 0.6 V and -19.9 to +16.8 ps at 0.9 V, so the margin of the mismatch row at 0.3 V is now under 1 ps. The mismatch samples are drawn at tt only in a signoff run and were not run at the slow corner with this pump.
 
-**Whole signoff run over its CPU budget.** The CI run of commit 28b7be7, held to two cores, took 11343 s of user CPU (190 minutes) against the 180 minutes budgeted for a whole signoff run. The loop bench takes about 3100 s over its three corners, the pfdcp bench about 2600 s with its 60 mismatch samples at tt and the nine runs of its fault, the model bench about 2200 s with the three runs of its fault, the outclk bench about 1800 s and the vco bench about 1600 s (single-bench runs beside other work, schematic). The vco bench was cut from about 1240 to 500 to 590 s a corner by KLU and by running at the calibrated tail code. Two more cuts followed: the whole-deck lock run at tt from 0.34 to 0.24 us (1752 to 1230 s of CPU for the loop bench at tt, `signoff sim` on the work machine), and the pfdcp bench no longer runs the oscillator and ripple runs of the spur where the pump finds no zero of its net charge inside +-150 ps, as in every run of the replica fault (about 66 s of the 85 s of such a run): without a steady state the loop has no reference spur to read, so spur_dbc is left out and the spur row fails for want of a figure. The CI run of commit 54cffb8, held to two cores with no other work on the machine, then took 10807 s of user and 52 s of system CPU, 181 minutes, still one over the budget. A bench's CPU time grows with the other runs on the machine (the loop bench at tt took 1230 s alone, 1461 s beside one other run in that CI run and 1560 s beside more), so the budget needs more margin than this. The next cuts are listed here; against the CI run of commit 54cffb8 they moved the static phase error by at most 0.04 ps and its mismatch bound by 0.1 ps, while the vco bench's divider start moved tuning_headroom and band_overlap and the shorter free run moved the tt lock figures (both noted under Oscillator and Closed loop). Each command bench prints its own CPU time, and `.ci/run` sums it by bench against the allocation of the architecture (Benches); the outclk deck runs with KLU; the model bench walks the bands from one operating point and runs a shorter detector run; the loop bench continues its lock and ten-cycle runs from the accepted free run in one ngspice session (free run 16 to 12 ns, step response 0.6 to 0.25 us); the pfdcp bench's pump runs settle four cycles and count one; the vco and startup benches search the divider from one operating point, calibrate the tail with KLU and start the post-divider in /1. Measured one corner at a time while they were made, the benches summed to about 142 CPU minutes. The CI run of commit 26b2601, held to two cores with no other work on the machine, took 11133 s of user and 57 s of system CPU, 186.5 minutes: loop 49.2, outclk 33.7, vco 32.4, model 19.0 and its fault 16.1, startup 13.8, pfdcp 9.8 and its samples 10.4 minutes, each 5 to 46 % more than in the single-corner runs. Against the allocation of 150 minutes, outclk (15), vco (18), loop (40), model and its fault (12 each) and startup (9) are over. Still open.
+**Whole signoff run over its CPU budget.** The CI run of commit 28b7be7, held to two cores, took 11343 s of user CPU (190 minutes) against the 180 minutes budgeted for a whole signoff run. The loop bench takes about 3100 s over its three corners, the pfdcp bench about 2600 s with its 60 mismatch samples at tt and the nine runs of its fault, the model bench about 2200 s with the three runs of its fault, the outclk bench about 1800 s and the vco bench about 1600 s (single-bench runs beside other work, schematic). The vco bench was cut from about 1240 to 500 to 590 s a corner by KLU and by running at the calibrated tail code. Two more cuts followed: the whole-deck lock run at tt from 0.34 to 0.24 us (1752 to 1230 s of CPU for the loop bench at tt, `signoff sim` on the work machine), and the pfdcp bench no longer runs the oscillator and ripple runs of the spur where the pump finds no zero of its net charge inside +-150 ps, as in every run of the replica fault (about 66 s of the 85 s of such a run): without a steady state the loop has no reference spur to read, so spur_dbc is left out and the spur row fails for want of a figure. The CI run of commit 54cffb8, held to two cores with no other work on the machine, then took 10807 s of user and 52 s of system CPU, 181 minutes, still one over the budget. A bench's CPU time grows with the other runs on the machine (the loop bench at tt took 1230 s alone, 1461 s beside one other run in that CI run and 1560 s beside more), so the budget needs more margin than this. The next cuts are listed here; against the CI run of commit 54cffb8 they moved the static phase error by at most 0.04 ps and its mismatch bound by 0.1 ps, while the vco bench's divider start moved tuning_headroom and band_overlap and the shorter free run moved the tt lock figures (both noted under Oscillator and Closed loop). Each command bench prints its own CPU time, and `.ci/run` sums it by bench against the allocation of the architecture (Benches); the outclk deck runs with KLU; the model bench walks the bands from one operating point and runs a shorter detector run; the loop bench continues its lock and ten-cycle runs from the accepted free run in one ngspice session (free run 16 to 12 ns, step response 0.6 to 0.25 us); the pfdcp bench's pump runs settle four cycles and count one; the vco and startup benches search the divider from one operating point, calibrate the tail with KLU and start the post-divider in /1. Measured one corner at a time while they were made, the benches summed to about 142 CPU minutes. The CI run of commit 26b2601, held to two cores with no other work on the machine, took 11133 s of user and 57 s of system CPU, 186.5 minutes: loop 49.2, outclk 33.7, vco 32.4, model 19.0 and its fault 16.1, startup 13.8, pfdcp 9.8 and its samples 10.4 minutes, each 5 to 46 % more than in the single-corner runs. Against the allocation of 150 minutes, outclk (15), vco (18), loop (40), model and its fault (12 each) and startup (9) were over. After the round of cuts below, the CI run of commit fef941f, held to two cores, took 8658 s of user and 47 s of system CPU, 145.1 minutes and 83 minutes of wall time, within the budget; outclk, vco, model and its fault are still over their allocations.
 
 **Cuts that moved the figures.** The next round of cuts was tried one bench at a time with `signoff sim` at one corner beside other runs, and the cuts below were dropped because they moved a figure. Continuing one oscillator transient across control voltages read 0.25 % low 3 ns after each step, because the varactor gates follow the control voltage through their 31 kohm feeds, and continuing it across bands read 0.43 to 0.69 % high, because a bank switch that turns on conducts only after its nodes discharge through 52 kohm. Both would need about 25 ns of settling a point, more than a restart from the operating point, so every vco bench point still restarts. Stopping the vco bench's runs at 2.6 ns instead of 3 ns moved tuning_headroom at slow from -0.204 to -0.057 %, because band 3 at the hold voltage at 105 C and 1.14 V sits 0.004 % under 6.24 GHz at 3 ns and 0.0015 % over it at 2.6 ns while the frequency still falls about 0.01 %/ns. Events six divide-by-4 periods apart in the outclk bench instead of nine lowered min_pulse_ratio from 0.439 to 0.416 at tt and from 0.451 to 0.407 at fast, because the narrowest pulse of a change depends on how long the incoming path has been off. A 4 ns injection settle in the model bench moved the fitted charge kick by 26 %, and a 1.4 to 2.0 ns read of the band walk and profile moved the 6.4 GHz setting by 1.2 mV and oscillator_isf_ps by 10 %. A 0.3 us settling run in the loop bench left the fast corner still settling (model_error about 15.3 % instead of 12.6 %), and a shorter divider run had not converged (2 to 3 ps at 12 ns, up to 39 ps at 6 ns at slow). KLU changed the startup bench's AC results (resonance 5.8637 to 5.8688 GHz, gm_margin 1.6985 to 1.7088), so it is used there only in transients. A 12 to 8.5 ns start-up transient moved swing_final by 2.2 %. Neither itl4 = 40 nor bypass changed a count, because the rejected points come from the truncation-error check and the PSP devices are never bypassed.
 
