@@ -237,8 +237,6 @@ def reference_timing(last, period, pause):
     return enable, first_reference - REFERENCE_RAMP_S / 2
 
 
-# lock band and control voltage
-
 # oscillator and divider fit
 
 def fit_oscillator(band, tail, vtune):

@@ -102,7 +102,6 @@ def deck(points, tail, vdd, temp, stop=SETTLE_S + MEASURE_S, kick_v=None, klu=Fa
     keeps the corner's or the deck's value. divide_by_one starts the post-divider's select flops in the
     state that their tied inputs reach after a few clocks.
     """
-    step = 1 / (NOMINAL_HZ * STEPS_PER_CYCLE)
     lines = circuit(vdd)
     if kick_v is not None:
         lines = [line for line in lines if not line.startswith(".ic")]
@@ -123,14 +122,19 @@ def deck(points, tail, vdd, temp, stop=SETTLE_S + MEASURE_S, kick_v=None, klu=Fa
         if wanted != condition:
             lines += [f"alterparam vdd={wanted[1]}", "reset", f"option temp={wanted[0]}"]
             condition = wanted
-        level = wanted[1]
-        lines += [f"alter vband{bit} dc={level if bit < band else 0}" for bit in range(BANDS - 1)]
-        lines += [f"alter vtail{bit} dc={level if code >> bit & 1 else 0}" for bit in range(5)]
-        lines += [f"alter vtuneset dc={vtune:.4f}",
-                  f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-                  f"wrdata osc_{index}.txt {' '.join(PROBES)}"]
+        lines += point_commands(band, vtune, code, wanted[1], stop)
+        lines.append(f"wrdata osc_{index}.txt {' '.join(PROBES)}")
     lines.append(".endc")
     return "\n".join(lines)
+
+
+def point_commands(band, vtune, code, level, stop):
+    """Control commands that set the codes and control voltage of one point and run its transient."""
+    step = 1 / (NOMINAL_HZ * STEPS_PER_CYCLE)
+    return [*(f"alter vband{bit} dc={level if bit < band else 0}" for bit in range(BANDS - 1)),
+            *(f"alter vtail{bit} dc={level if code >> bit & 1 else 0}" for bit in range(5)),
+            f"alter vtuneset dc={vtune:.4f}",
+            f"tran {step:.6e} {stop:.6e} 0 {step:.6e}"]
 
 
 def swing_and_frequency(t, difference, start, stop):
@@ -241,15 +245,23 @@ def calibrated_tail(band, vtune, temp=None, supply=None, tag="amplitude", klu=Tr
     AMPLITUDE_SETTLE_S. A larger kick leaves a large current in the coil after the operating point, and the
     detector then holds a false peak for several ns.
     """
-    corner = spicerun.corner()
-    level = 0.5 * (corner["vdd"] if supply is None else supply)
+    vdd = spicerun.corner()["vdd"] if supply is None else supply
 
     def is_high(code):
         table = run_tables([(band, vtune, temp, supply, code)], tag=f"{tag}_{code}", stop=AMPLITUDE_SETTLE_S,
                            klu=klu)[0]
-        return settled_high(table["time"], table["v(amp_ok)"], level, AMPLITUDE_READ_S)
+        return amp_ok_high(table, vdd)
 
-    code = least_code(is_high, start=start)
+    return with_margin(least_code(is_high, start=start), band, vtune)
+
+
+def amp_ok_high(table, vdd):
+    """Whether the peak detector's amp_ok holds high over the end of an amplitude try."""
+    return settled_high(table["time"], table["v(amp_ok)"], 0.5 * vdd, AMPLITUDE_READ_S)
+
+
+def with_margin(code, band, vtune):
+    """The calibrated code: the least code with amp_ok high, plus the margin code."""
     if code is None:
         raise ValueError(f"no tail code raises amp_ok in band {band} at {vtune} V")
     return min(code + MARGIN_CODE, TAIL_CODES - 1)

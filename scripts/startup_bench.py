@@ -457,9 +457,8 @@ def oscillator_table(session, point, temp, stop):
     The commands are those that oscillator.deck writes for the point. Only the temperature changes between
     the runs, and it needs no reset, so the deck is never read again.
     """
-    text = oscillator.deck([point], TAIL_CODE, spicerun.corner()["vdd"], temp, stop, klu=True)
-    commands = [line for line in text.split(".control\n", 1)[1].splitlines()
-                if not line.startswith(("set ", "wrdata ", ".endc"))]
+    band, vtune, _, _, code = point
+    commands = oscillator.point_commands(band, vtune, code, spicerun.corner()["vdd"], stop)
     output = session.command(f"option temp={temp}", *commands)
     oscillator.check_initial_conditions(output, session.deck.stem)
     return session.table("osc_0.txt", oscillator.PROBES)
@@ -470,19 +469,16 @@ def calibrated_tail(session, temp):
 
     Each try is the run of oscillator.calibrated_tail, read the same way, and also gives its swing.
     """
-    level = 0.5 * spicerun.corner()["vdd"]
+    vdd = spicerun.corner()["vdd"]
 
     def trial(code):
         point = (oscillator.CALIBRATION_BAND, oscillator.MID_V, None, None, code)
         table = oscillator_table(session, point, temp, oscillator.AMPLITUDE_SETTLE_S)
         t = table["time"]
         swing = swing_at(t, table["v(tankp)"] - table["v(tankn)"], t[-1], oscillator.AMPLITUDE_READ_S)
-        return oscillator.settled_high(t, table["v(amp_ok)"], level, oscillator.AMPLITUDE_READ_S), swing
+        return oscillator.amp_ok_high(table, vdd), swing
 
-    code = least_tail_code(trial)
-    if code is None:
-        raise ValueError(f"no tail code raises amp_ok in band {oscillator.CALIBRATION_BAND} at {oscillator.MID_V} V")
-    return min(code + oscillator.MARGIN_CODE, oscillator.TAIL_CODES - 1)
+    return oscillator.with_margin(least_tail_code(trial), oscillator.CALIBRATION_BAND, oscillator.MID_V)
 
 
 def hold_ratio(swing, divider_least):
