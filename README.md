@@ -63,7 +63,7 @@ The tests: the unit tests, then `signoff run signoff/pll.toml` whole, then the o
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run on commit fef941f in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine: 779 unit tests passed, the signoff run ended SIGNOFF OPEN with every failing item on the pending list, and all three planted faults were caught. It printed a wall time of 4965 s (83 minutes) and a CPU time of 8658 s user and 47 s system, 145.1 CPU minutes, within the 150 CPU minutes, faults included, that the architecture (Benches) allocates to a whole run. No single bench run took more than 1305 s of CPU (the loop bench at tt). The two CI runs before the last CPU cuts, on commits 26b2601 and 07fb561, took 186.5 and 183.0 CPU minutes and 105 minutes of wall time, with the same figures as this run except those noted in `doc/failures.md` (Cuts kept in that round).
+CI was run on commit fef941f in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine: 779 unit tests passed, the signoff run ended SIGNOFF OPEN with every failing item on the pending list, and all three planted faults were caught. It printed a wall time of 4965 s (83 minutes) and a CPU time of 8658 s user and 47 s system, 145.1 CPU minutes, within the 150 CPU minutes, faults included, that the architecture (Benches) allocates to a whole run. No single bench run took more than 1305 s of CPU (the loop bench at tt). A second run of the same kind on commit b7ffb2e, which shares the amplitude calibration's reading and the oscillator point's commands with the startup bench's session, passed as well (SIGNOFF OPEN, three faults caught) in 4799 s of wall time (80 minutes) and 8331 s user and 42 s system of CPU, 139.6 minutes (loop 37.9, outclk 25.8, vco 21.9, model 14.1 and its fault 15.3, pfdcp 7.4 and its samples 9.3, startup 6.0); outclk, vco, model and its fault are again over their allocations. The two CI runs before the last CPU cuts, on commits 26b2601 and 07fb561, took 186.5 and 183.0 CPU minutes and 105 minutes of wall time, with the same figures as this run except those noted in `doc/failures.md` (Cuts kept in that round).
 
 After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation for the three corners. In the run of commit fef941f, with the run of commit 26b2601 beside it:
 
