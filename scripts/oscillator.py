@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
+
 BANDS = 16
 WINDOW_V = (0.3, 0.9)
 MID_V = 0.6
@@ -63,6 +65,7 @@ def circuit(vdd):
     bands = " ".join(f"band{bit}" for bit in range(BANDS - 1))
     tails = " ".join(f"tail{bit}" for bit in range(5))
     return [
+        f'.include "{ROOT / "spice" / "pll_analog.spice"}"',
         "vsupply vdd 0 {vdd}",
         "",
         "* bias, with diode stand-ins for the outputs that have no consumer here",
@@ -83,6 +86,7 @@ def circuit(vdd):
         "xcpostp postp 0 cap_cmim w=4u l=4u",
         "xcpostn postn 0 cap_cmim w=4u l=4u",
         "xcamp amp_ok 0 cap_cmim w=2u l=2u",
+        "xwtank tankp tankn 0 tank_wires",
         "",
         "* control voltage through a filter-like source impedance",
         f"vtuneset tune_source 0 {MID_V}",

@@ -28,6 +28,11 @@ xout postp postn clk_out_p clk_out_n ib_out vdd vss outbuf
 * wires between blocks
 cwfb fb vss 10f $ fb route to the detector, about 100 um
 cwvt vtune vss 5f $ vtune route to the varactor, about 50 um
+xwtank tankp tankn vss tank_wires
+.ends pll_analog
+
+* every oscillator bench places this too, so that its tank carries the same route
+.subckt tank_wires tankp tankn vss
 cwtp tankp vss 8f $ tank to divider and post-divider inputs, about 80 um
 cwtn tankn vss 8f $ tank to divider and post-divider inputs, about 80 um
-.ends pll_analog
+.ends tank_wires
