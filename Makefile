@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CONFIG = signoff/pll.toml
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # numpy's BLAS would otherwise spin a thread on every core beside each bench's own
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: setup loop unit signoff test
+.PHONY: setup loop unit layout plot-layout signoff test
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -24,7 +25,21 @@ loop: setup
 unit:
 	bash -c 'TIMEFORMAT="unit tests: wall %0R s, cpu %0U s user and %0S s system"; time $(PYTHON) -m pytest -q'
 
-signoff:
+# the drawn bank, from the kit's device generators; Magic exits 0 even when the script fails
+layout:
+	rm -f layout/vco_bank.mag
+	$(MAGIC) layout/vco_bank.tcl > /dev/null
+	test -s layout/vco_bank.mag
+
+# the drawn bank as Magic writes its GDS, rendered for the datasheet
+plot-layout: layout
+	mkdir -p build/layout
+	printf 'load layout/vco_bank.mag\ngds write build/layout/vco_bank.gds\nquit -noprompt\n' > build/layout/gds.tcl
+	$(MAGIC) build/layout/gds.tcl > /dev/null
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/vco_bank.gds vco_bank doc/plots/vco_bank.png
+
+signoff: layout
+	signoff run signoff/vco_bank.toml
 	signoff run $(CONFIG)
 
 test: setup unit signoff
