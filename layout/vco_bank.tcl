@@ -4,36 +4,42 @@
 set units 15
 set cap_side 2.86
 set switch_width 8
-
 set res_width 0.5
 set res_length 100
 
-# Keep the two tank strips more than 8 um apart (edge to edge), so that their differential coupling is
-# negligible. That is also the side halo of Magic's extraction.
+# The tank strips stay more than 8 um apart, edge to edge, so that their differential coupling is
+# negligible (8 um is also the side halo of Magic's extraction).
 set tank_gap 8.1
 
-# derived sizes
-set plate [expr {$cap_side + 1.2}]
-set pitch [expr {$plate + 0.25}]
 # The top plate's contact covers only the outer two thirds of each capacitor, which lets the caps sit
 # closer to the switch for the same gap between the tank strips.
 set cover 67
+
+# unit rows
+set plate [expr {$cap_side + 1.2}]
+set pitch [expr {$plate + 0.25}]
 set span [expr {$cap_side - 0.4}]
 set tank_width [expr {$span * $cover / 100.0}]
 set cap_x [expr {$tank_gap / 2 + $tank_width - $span / 2}]
 set tank_x [expr {$cap_x + ($span - $tank_width) / 2}]
-set stack_x [expr {$cap_x - $plate / 2 + 0.45}]
+
+# switch, with the generator's strip pitch and contact offset
 set finger [expr {$switch_width / 4.0}]
 set device_y 1.2
+set strip_pitch 0.51
+set contact_offset 0.095
 set contact_x [expr {$finger / 2 + 0.125}]
 set collector_x [expr {$contact_x + 0.1}]
-set node_y [expr {$device_y + 0.51}]
-set head_x $stack_x
+set node_y [expr {$device_y + $strip_pitch}]
+
+# stacks, resistors, lines and rails
+set stack_x [expr {$cap_x - $plate / 2 + 0.45}]
 set head [expr {$res_length / 2 + 0.28}]
-set far_x [expr {$head_x + $res_length + 2 * 0.28}]
+set far_x [expr {$stack_x + $res_length + 2 * 0.28}]
 set off_y 0.7
 set spine_x 2.0
 set hop_x 2.25
+set code_hop_x -2.5
 set vss_x [expr {-$far_x - 1.4}]
 set nmos_x [expr {$vss_x - 1.4}]
 set pmos_x [expr {$nmos_x - 1.8}]
@@ -90,8 +96,8 @@ proc strip {side cx y} {
 # One unit, point-symmetric about its centre except for the code line, which enters from the left.
 # Side a is on the left, side b on the right.
 proc unit {k} {
-    global pitch cap_side cap_x stack_x device_y contact_x collector_x node_y head_x head far_x off_y cover
-    global res_width res_length finger edge_x extblock hop_x
+    global pitch cap_side cap_x cover device_y strip_pitch contact_offset contact_x collector_x node_y
+    global stack_x head far_x off_y hop_x code_hop_x edge_x res_width res_length extblock
     set y [expr {$k * $pitch}]
 
     # capacitors
@@ -103,12 +109,12 @@ proc unit {k} {
     switch_device 0 [expr {$y - $device_y}] 270
     set upper [expr {$y + $device_y}]
     set lower [expr {$y - $device_y}]
-    strip -1 0.095 [expr {$upper + 0.51}]
-    strip 1 0.095 $upper
-    strip -1 0.095 [expr {$upper - 0.51}]
-    strip 1 -0.095 [expr {$lower + 0.51}]
-    strip -1 -0.095 $lower
-    strip 1 -0.095 [expr {$lower - 0.51}]
+    strip -1 $contact_offset [expr {$upper + $strip_pitch}]
+    strip 1 $contact_offset $upper
+    strip -1 $contact_offset [expr {$upper - $strip_pitch}]
+    strip 1 -$contact_offset [expr {$lower + $strip_pitch}]
+    strip -1 -$contact_offset $lower
+    strip 1 -$contact_offset [expr {$lower - $strip_pitch}]
 
     # gate, a Z through the gap between the two devices
     set top [expr {$upper + 0.4}]
@@ -125,12 +131,12 @@ proc unit {k} {
 
         # node out to the stack and the resistor head
         set ny [expr {$y - $side * $node_y}]
-        set x1 [expr {$side * ($head_x + 0.2)}]
+        set x1 [expr {$side * ($stack_x + 0.2)}]
         rect metal2 [expr {min($cx, $x1)}] [expr {$ny - 0.1}] [expr {max($cx, $x1)}] [expr {$ny + 0.1}]
         via {2 3 4} [expr {$side * $stack_x}] $ny
 
         # off-bias resistor
-        set rx [expr {$side * ($head_x + $head)}]
+        set rx [expr {$side * ($stack_x + $head)}]
         place rppd $rx $ny 90 w $res_width l $res_length guard 0 bar 0
         set reach [expr {$res_length / 2 + 0.61}]
         set half [expr {$res_width / 2 + 0.18}]
@@ -158,10 +164,10 @@ proc unit {k} {
     rect metal4 -0.1 [expr {$y + $off_y - 0.1}] $hop_x [expr {$y + $off_y + 0.1}]
 
     # code line, over the tap and the a collector on metal 3, down at the centre
-    via 2 -2.5 $y 0.26
+    via 2 $code_hop_x $y 0.26
     via {1 2} 0 $y
-    rect metal3 -2.5 [expr {$y - 0.1}] 0 [expr {$y + 0.1}]
-    rect metal2 $edge_x [expr {$y - 0.1}] -2.5 [expr {$y + 0.1}]
+    rect metal3 $code_hop_x [expr {$y - 0.1}] 0 [expr {$y + 0.1}]
+    rect metal2 $edge_x [expr {$y - 0.1}] $code_hop_x [expr {$y + 0.1}]
 }
 
 # Inverter at the left end, gates on the code line and drains on the off line.
@@ -239,10 +245,11 @@ for {set k 0} {$k < $units} {incr k} {
 pin vdd metal1 [expr {$vdd_x - 0.48}] [expr {$bottom_y + 0.02}] [expr {$vdd_x + 0.48}] [expr {$bottom_y + 0.5}] [expr {$units + 3}]
 pin vss metal1 $vss_x [expr {$bottom_y - 0.4}] [expr {$vss_x + 0.5}] $bottom_y [expr {$units + 4}]
 
-save layout/vco_bank.mag
-
 # Magic writes mask hints into its GDS but saves them empty, so the resistors' EXTBlock goes into the
-# saved file here, in its internal units.
+# saved file here, in its internal units. Reading them back, Magic warns once a rectangle that the count
+# is not divisible by four; the rectangles come out whole.
+property MASKHINTS_EXTBLOCK $extblock
+save layout/vco_bank.mag
 set hints {}
 foreach value $extblock {
     lappend hints [expr {round([magic::u2i $value])}]
@@ -251,7 +258,8 @@ set file [open layout/vco_bank.mag r]
 set text [read $file]
 close $file
 if {![regsub {string MASKHINTS_EXTBLOCK\n} $text "string MASKHINTS_EXTBLOCK $hints\n" text]} {
-    regsub {<< end >>} $text "<< properties >>\nstring MASKHINTS_EXTBLOCK $hints\n<< end >>" text
+    file delete layout/vco_bank.mag
+    error "Magic saved no EXTBlock line"
 }
 set file [open layout/vco_bank.mag w]
 puts -nonewline $file $text
