@@ -47,7 +47,7 @@ Every figure comes from the signoff run that CI made on commit fef941f (`signoff
 
 The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 1, code 20), with the filter charged and the reference leading by 50 ps. Its free run stops at 12 ns and reads 16 ppm off, and the lock run continues from it. Over the last 20 reference cycles, from 140 to 240 ns, the phase error is 11.0 ps (worst 14.8 ps) and the frequency error 64 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The loop bench at tt took 1305 s of CPU in that run, 1149 s of it in the whole-deck runs.
 
-Figures marked schematic come from ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. Figures marked model come from the phase-domain model in `model/`, fed with what the model bench measured on the netlists at that corner. Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports and the rest of the figures, and `doc/failures.md` the design failures met on the way.
+Figures marked schematic come from ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. No block was drawn at that commit, so no figure in the table comes from an extracted layout. The capacitor bank is now drawn, every bench simulates its extraction, and its own checks and figures are in the datasheet (Capacitor bank layout). Figures marked model come from the phase-domain model in `model/`, fed with what the model bench measured on the netlists at that corner. Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 
 ## Set-up and use
 
@@ -57,7 +57,7 @@ The main job, the closed loop on transistors at the typical corner followed by t
 
     make loop
 
-The tests: the unit tests, then `signoff run signoff/pll.toml` whole, then the open items:
+The tests: the unit tests, then the drawn bank (`make layout`, then `signoff run signoff/vco_bank.toml`), then `signoff run signoff/pll.toml` whole, then the open items:
 
     make test
 
@@ -93,5 +93,6 @@ The whole run is within its budget, but outclk, vco, model and the model bench's
 | bench/ | plain ngspice decks used while designing the blocks, and the fitted oscillator and dividers of the loop bench |
 | model/ | the phase-domain loop model, its acquisition and noise |
 | tests/ | pytest, with cases/ for inputs the project writes |
-| signoff/ | pll.limits.toml (the locked copy), pll.toml, the planted faults and pending |
+| layout/ | the Magic script that draws the capacitor bank; `make layout` writes vco_bank.mag beside it, which is not committed |
+| signoff/ | pll.limits.toml and vco_bank.limits.toml (the locked copies), pll.toml, vco_bank.toml, the planted faults and pending |
 | doc/ | the datasheet, design_review.rst, failures.md, model.md and the plots |

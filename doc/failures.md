@@ -199,6 +199,22 @@ The band grid moves against the two targets, so the headroom changes with it (at
 
 The coil alone takes 1.88 mS at band 15, so the rest of the tank must lose under about 0.3 mS with cores near 60 mS each for a margin of 2 at this coil. With the honest band check, the first-cut oscillator in this netlist holds its swing only in bands 0 to 3 at tt, so its band rows are read from decaying swings. Version 3 is not adopted because its model bench and its slow and fast loop runs have not been repeated on the resized filter. Still open.
 
+## Capacitor bank layout
+
+Figures in this section are from the bank bench (`bench/bank.sp`) at the typical corner, run with `signoff sim signoff/vco_bank.toml bank` on each drawing's extraction, against 42.1 fF of differential capacitance with every unit off for the same devices with no wiring. A side carries twice the differential figure, and the budget is about 15 fF a side.
+
+**Switch contacts along the whole finger.** The first drawing, with the generator's contacts and metal over the full length of each 2 um strip, read 54.5 fF with every unit off, 12.4 fF (24.8 fF a side) over the bare devices. Its a and b strips faced each other in Metal1 across every gate, 1.35 fF a unit, which alone cost 5.1 fF. Each strip now has one contact at its centre, with its metal reaching towards its own side only, and the a-b coupling fell to 0.33 fF a unit.
+
+**Still 8.3 fF over the bare devices.** With the short contacts the bank read 50.4 fF. The tank strips to the substrate, the plates and the switch wiring to vss and the code line's path past the a plate set most of it. The rows were pulled together to the Metal5 space of 0.24 um (pitch 4.31 um), the top-plate contacts were moved to the outer two thirds of each capacitor so that the plates sit 0.8 um nearer the switch for the same 8.1 um between the tank strips, the stacks went onto the resistor heads, the off line was moved to Metal2 under the plates and to Metal4 over the switch, and the code line reaches the gate at the switch centre. The bank now reads 49.7 fF, 7.6 fF (15.3 fF a side) over the bare devices, and band_high at the slow corner is 6.486 GHz on the oscillator bench (Clock generator datasheet, Capacitor bank layout). Each of these changes moved the figure by 0.1 to 0.4 fF.
+
+**Resistors without EXTBlock.** LVS refused every rppd ("no EXTBlock (111/0), so it is no device"), because Magic's GDS output leaves that layer out for its own resistors. The script now sets the EXTBlock rectangles as mask hints, which Magic writes into its GDS. Magic saves that property empty in the .mag, so the script writes the values into the saved file itself.
+
+**Tap under the resistor heads.** When the plates moved inward, the vss taps beside the switch lay under the heads of the off-bias resistors, and Magic's extraction of the drawing ran for 12 minutes without ending before it was stopped. The taps moved to 2.0 um from the switch centre, 0.31 um clear of the resistors' EXTBlock (EXTB.c), and the code line crosses them on Metal3.
+
+**First DRC run.** The kit's deck found the n-well 0.2 um from the inverters' N+ diffusion (NW.d, 0.31), Metal2 and Metal3 pads under the minimum area of 0.144 um2 at single vias (M2.d, M3.d) and a Metal1 sliver where the vss rail met the taps (M1.a). The n-well ends 0.5 um from the N+ diffusion, vias that stand alone are 0.38 um, and the rail covers the taps.
+
+**Code line on the a side.** The code line reaches the switch past the a plate and the a collector, and couples 0.43 fF to a against 0.30 fF to b in each unit (extraction of a single row), about 0.6 fF more on tankp than on tankn with every unit off. A matching stub on the b side would balance it at the cost of that much more on tankn. Still open.
+
 ## Closed loop
 
 **Repeated unit devices made the loop too slow to simulate.** The tail DAC and varactor were drawn as repeated unit instances, 122 devices in the oscillator alone, and the whole deck ran at 4.1 s of CPU for each ns, which put 1.2 us at 82 minutes. Parallel units of one bit or segment are one device with its width and finger count scaled, 44 devices in the oscillator. The shared diffusions of the merged devices raised every band by about 1 %.
