@@ -164,7 +164,7 @@ Review of the revised plan
 Review of the first corners run
 -------------------------------
 
-Findings 23 to 45 go with the drawn bank, the flow and the later oscillator and output work; the two below are listed here because the CPU time by bench that covers them is already printed.
+The rest of findings 23 to 45 go with the flow and the later oscillator and output work. The two CPU findings are listed because the CPU time by bench that covers them is already printed.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +174,14 @@ Findings 23 to 45 go with the drawn bank, the flow and the later oscillator and 
      - Severity
      - Fix
      - Covered by
+   * - The oscillator runs of the vco, startup, model, outclk and pfdcp benches carry none of the 8 fF a side that pll_analog puts on tankp and tankn, so band_high at slow reads about 30 MHz high.
+     - high
+     - The tank's route is the subcircuit tank_wires in ``spice/pll_analog.spice``, which pll_analog and every oscillator run (``scripts/oscillator.py``) place.
+     - vco bench rows ``band_low``, ``band_high`` and ``band_overlap`` at every corner, on the extracted bank.
+   * - The bank is sized for a +-10 % spread, while the corners move the lowest band -1.8 to +1.4 % about tt, so band 15 sits at 5.72 GHz at slow, where the coil loses most.
+     - high
+     - Units of two thirds of the capacitance (2.86 um cap_cmim, 8 um switches), which put band 0 at 6.551 GHz at the top of the window and band 15 at 5.963 GHz at the bottom at slow (schematic with the tank's wire loads, ``signoff sim signoff/pll.toml vco --corner slow --schematic`` on commit 9da108f). The drawn bank at that size reads 6.486 and 5.937 GHz in the same run without ``--schematic`` (extracted).
+     - vco bench rows ``band_low``, ``band_high``, ``band_overlap`` and ``tuning_headroom`` on the extracted bank, and startup bench row ``startup``.
    * - The whole run took 172 to 181 CPU minutes and 104 minutes of wall time on two cores, and the drawn bank's configuration, the flow and the behavioural view's test are still to be added.
      - high
      - A budget of 150 CPU minutes for a whole run, faults included, with every run other than the whole deck at tt within 10 CPU minutes a corner.
