@@ -1,6 +1,5 @@
 """Short transient runs of the oscillator with its bank, coil, varactor and real loads."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -51,7 +50,6 @@ DIVIDE_BY_ONE = {
     **{f"xpost.fq{bit}s1": "{vdd}" for bit in (0, 1)},
     **{f"xpost.sel{bit}": "0" for bit in (0, 1)},
 }
-MISSING_NODE = re.compile(r"IC on non-existent node\W*([\w.#]+)", re.I)
 
 
 def code_sources(band, tail, vdd):
@@ -163,15 +161,8 @@ def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=Non
         (where / f"osc_{index}.txt").unlink(missing_ok=True)
     log = spicerun.run(tag, deck(points, tail, corner["vdd"], corner["temp"], stop, kick_v, klu, divide_by_one),
                        title=f"oscillator {tag}")
-    check_initial_conditions(log, tag)
+    spicerun.check_initial_conditions(log, tag)
     return [spicerun.read_table(where / f"osc_{index}.txt", PROBES) for index in range(len(points))]
-
-
-def check_initial_conditions(log, name):
-    """Raise when ngspice dropped an initial condition because its node does not exist, which it only warns."""
-    missing = MISSING_NODE.search(log)
-    if missing:
-        raise spicerun.SimulationError(f"{name}: no node {missing.group(1)} for its initial condition")
 
 
 def run_points(points, tail=31, tag="osc", kick_v=None):

@@ -12,6 +12,8 @@ import numpy as np
 FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                    r"unable to open input file|no such command|undefined parameter|"
                    r"too (few|many) parameters for subcircuit|could not find a valid modelname", re.I | re.M)
+# ngspice only warns when it drops an initial condition, as it loads or resets a deck
+MISSING_NODE = re.compile(r"IC on non-existent node\W*([\w.#]+)", re.I)
 
 
 CPU_FIGURE = "bench_cpu_s"
@@ -75,10 +77,19 @@ def run(name, body, title=None, timeout_s=None):
     return output
 
 
+def check_initial_conditions(log, name):
+    """Raise when ngspice dropped an initial condition because its node does not exist, which it only warns."""
+    missing = MISSING_NODE.search(log)
+    if missing:
+        raise SimulationError(f"{name}: no node {missing.group(1)} for its initial condition")
+
+
 class Session:
     """An ngspice process fed one command at a time.
 
     A transient can then stop, be read and go on, and a search can run each try without loading the deck again.
+    What ngspice prints while it loads the deck arrives with the first command's output, so it is checked as
+    every command's output is.
     """
 
     READY = "@@ready"
@@ -122,6 +133,7 @@ class Session:
         fatal = FATAL.search(text)
         if fatal:
             raise SimulationError(f"ngspice failed on {self.deck.name}: {fatal.group(0).strip()} (see {self.log.name})")
+        check_initial_conditions(text, self.deck.name)
         return text
 
     def stopped(self):

@@ -402,8 +402,7 @@ def divider_least_swing(session, vdd, frequency, first=None):
     at_inputs = {}
 
     def divides_at(index):
-        output = session.command(*divider_commands(vdd, DIVIDER_SWINGS_V[index], frequency))
-        oscillator.check_initial_conditions(output, session.deck.stem)
+        session.command(*divider_commands(vdd, DIVIDER_SWINGS_V[index], frequency))
         table = session.table("divider.txt", DIVIDER_PROBES)
         t = table["time"]
         at_inputs[index] = swing_at(t, table["v(tankp)"] - table["v(tankn)"], t[-1], DIVIDER_MEASURE_S)
@@ -459,8 +458,7 @@ def oscillator_table(session, point, temp, stop):
     """
     band, vtune, _, _, code = point
     commands = oscillator.point_commands(band, vtune, code, spicerun.corner()["vdd"], stop)
-    output = session.command(f"option temp={temp}", *commands)
-    oscillator.check_initial_conditions(output, session.deck.stem)
+    session.command(f"option temp={temp}", *commands)
     return session.table("osc_0.txt", oscillator.PROBES)
 
 

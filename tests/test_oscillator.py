@@ -491,8 +491,8 @@ def test_the_kick_of_another_size_keeps_the_divider_state():
 def test_a_dropped_initial_condition_fails():
     log = "Warning : IC on non-existent node - xpost.sel9, ignored\n   Please check line .ic v(xpost.sel9)=0\n"
     with pytest.raises(oscillator.spicerun.SimulationError, match="xpost.sel9"):
-        oscillator.check_initial_conditions(log, "window")
-    oscillator.check_initial_conditions("Initial Transient Solution\n", "window")
+        oscillator.spicerun.check_initial_conditions(log, "window")
+    oscillator.spicerun.check_initial_conditions("Initial Transient Solution\n", "window")
 
 
 def test_the_amplitude_calibration_runs_with_klu(monkeypatch):

@@ -251,3 +251,55 @@ def test_a_session_fails_on_a_missing_table(signoff_folder):
     with Session("rc", SESSION_DECK) as session:
         with pytest.raises(SimulationError):
             session.table("none.txt", ["v(n)"])
+
+
+# initial conditions in a session
+
+RC_PARTS = """
+v1 a 0 1
+r1 a n 1k
+c1 n 0 1p
+.subckt lag in out
+r2 in out 1k
+c2 out 0 1p
+.ends lag
+x1 n m lag
+"""
+
+
+@pytest.mark.parametrize("node", ["nx", "x1.out"])
+def test_a_session_fails_on_an_initial_condition_for_a_missing_node(signoff_folder, node):
+    # x1.out is the port's own net m, so that name does not exist either
+    with pytest.raises(SimulationError, match=f"no node {node}"):
+        Session("misnamed", f"{RC_PARTS}.ic v(n)=0.2 v({node})=0.5\n")
+    assert "IC on non-existent node" in (signoff_folder / "misnamed.log").read_text()
+
+
+def test_a_session_loads_a_deck_whose_initial_conditions_all_have_nodes(signoff_folder):
+    with Session("named", f"{RC_PARTS}.ic v(n)=0.2 v(m)=0.5\n") as session:
+        session.command("tran 1p 2p")
+        table = session.table("start.txt", ["v(n)", "v(m)"])
+    assert table["v(n)"][0] == pytest.approx(0.2)
+    assert table["v(m)"][0] == pytest.approx(0.5)
+
+
+def test_a_session_fails_on_the_warning_during_an_analysis(signoff_folder, monkeypatch):
+    # ngspice 45 prints it as the deck loads and again on reset; a stand-in that prints it on a transient
+    # covers a version that would wait for the analysis
+    tools = signoff_folder / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "while read -r line; do\n"
+                      "  case \"$line\" in\n"
+                      "    tran*) echo 'Warning : IC on non-existent node - x1.nx, ignored' ;;\n"
+                      "    echo*) echo \"${line#echo }\" ;;\n"
+                      "    quit) exit 0 ;;\n"
+                      "  esac\n"
+                      "done\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with Session("late", RC_PARTS) as session:
+        session.command("op")
+        with pytest.raises(SimulationError, match="no node x1.nx"):
+            session.command("tran 1p 2p")

@@ -416,14 +416,12 @@ def test_no_code_with_amp_ok_gives_none():
 # oscillator session
 
 class RecordingSession:
-    def __init__(self, output=""):
+    def __init__(self):
         self.sent = []
-        self.output = output
-        self.deck = type("Deck", (), {"stem": "oscillator"})()
 
     def command(self, *lines):
         self.sent.append(lines)
-        return self.output
+        return ""
 
     def table(self, name, probes):
         return {"time": np.array([0.0, 1e-9]), **{probe: np.zeros(2) for probe in probes}}
@@ -441,9 +439,3 @@ def test_an_oscillator_point_sets_its_temperature_and_codes_without_a_reset(monk
     assert "alter vband7 dc=1.14" in lines and "alter vband8 dc=0" in lines
     assert lines[-1] == "tran 3.125000e-12 6.000000e-09 0 3.125000e-12"
 
-
-def test_a_dropped_initial_condition_fails_the_session_run(monkeypatch):
-    monkeypatch.setattr(startup_bench.spicerun, "corner", lambda: {"vdd": 1.14, "temp": 105.0})
-    session = RecordingSession("Warning: IC on non-existent node xpost.fs1m1")
-    with pytest.raises(spicerun.SimulationError, match="xpost.fs1m1"):
-        startup_bench.oscillator_table(session, (15, 0.3, None, None, 31), 105.0, 6e-9)
