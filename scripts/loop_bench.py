@@ -33,6 +33,9 @@ PHASE_LIMIT_S = 50e-12
 FREQUENCY_LIMIT = 200e-6
 PRESET_TRIES = 3
 PRESET_TOLERANCE = 3e-4
+# the ten cycles start in lock, well inside the lock criterion's 200 ppm, and may need one more try for it
+CYCLES_PRESET_TRIES = 4
+CYCLES_PRESET_TOLERANCE = 1e-4
 LOOP_FILTER_NODES = ["xpll.xlpf.nzero"]
 WHOLE_DECK_CORNERS = ("tt",)
 CHECKED_CYCLES = 10
@@ -190,27 +193,29 @@ class FreeRun(spicerun.Session):
         return self.table("loop.txt", PROBES)
 
 
-def started_in_lock(name, band, tail, vtune, kvco, vdd, target, prefix=""):
+def started_in_lock(name, band, tail, vtune, kvco, vdd, target, prefix="", tolerance=PRESET_TOLERANCE,
+                    tries=PRESET_TRIES):
     """The free run that the preset accepts, with its control voltage and frequency error printed."""
     vtune, run, error = preset(vtune, kvco, target,
-                               lambda voltage, attempt: FreeRun(f"{name}_{attempt}", band, tail, voltage, vdd))
+                               lambda voltage, attempt: FreeRun(f"{name}_{attempt}", band, tail, voltage, vdd),
+                               tolerance, tries)
     spicerun.figure(f"{prefix}preset_vtune_v", vtune)
     spicerun.figure(f"{prefix}preset_error_ppm", error * 1e6)
     return run
 
 
-def preset(vtune, kvco, target, run_free):
-    """Control voltage whose free run lies within PRESET_TOLERANCE of the target, that free run and its error.
+def preset(vtune, kvco, target, run_free, tolerance=PRESET_TOLERANCE, tries=PRESET_TRIES):
+    """Control voltage whose free run lies within tolerance of the target, that free run and its error.
 
     run_free(vtune, attempt) gives a stopped free run with its last feedback edge and feedback period. The
     lock run goes on from a free run that was actually simulated, so spent tries stop the bench instead of
     moving vtune once more. Rejected free runs are closed.
     """
     gain, previous = kvco, None
-    for attempt in range(1, PRESET_TRIES + 1):
+    for attempt in range(1, tries + 1):
         run = run_free(vtune, attempt)
         error = DIVIDE / run.period / target - 1
-        if abs(error) < PRESET_TOLERANCE:
+        if abs(error) < tolerance:
             return vtune, run, error
         run.close()
 
@@ -219,8 +224,8 @@ def preset(vtune, kvco, target, run_free):
             gain = (error - previous[1]) * target / (vtune - previous[0])
         previous = (vtune, error)
         vtune -= error * target / gain
-    raise spicerun.SimulationError(f"the free run is still {error * 1e6:.0f} ppm off after {PRESET_TRIES} "
-                                   f"preset tries")
+    raise spicerun.SimulationError(f"the free run is still {error * 1e6:.0f} ppm off after {tries} preset tries, "
+                                   f"against {tolerance * 1e6:.0f} ppm")
 
 
 def reference_timing(last, period, pause):
@@ -618,7 +623,8 @@ def checked_stop(first):
 
 
 def transistor_cycles(band, tail, vtune, kvco, vdd, target, values):
-    with started_in_lock("cycles", band, tail, vtune, kvco, vdd, target, prefix="cycles_") as run:
+    with started_in_lock("cycles", band, tail, vtune, kvco, vdd, target, prefix="cycles_",
+                         tolerance=CYCLES_PRESET_TOLERANCE, tries=CYCLES_PRESET_TRIES) as run:
         enable, delay = reference_timing(run.last, run.period, run.pause)
         first = delay + REFERENCE_RAMP_S / 2
         stop = checked_stop(first)

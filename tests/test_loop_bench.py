@@ -88,6 +88,58 @@ def test_spent_preset_tries_stop_the_bench():
     assert all(free.closed for free in runs.runs)
 
 
+def test_a_cycles_preset_at_150_ppm_takes_another_try():
+    runs = FreeRuns([1.5e-4, 4e-5])
+    _, run, error = loop_bench.preset(0.6, KVCO, TARGET, runs, loop_bench.CYCLES_PRESET_TOLERANCE,
+                                      loop_bench.CYCLES_PRESET_TRIES)
+    assert len(runs.voltages) == 2
+    assert runs.runs[0].closed and run is runs.runs[1]
+    assert error == pytest.approx(4e-5)
+
+    # the whole deck's preset keeps the first of the same runs
+    runs = FreeRuns([1.5e-4, 4e-5])
+    _, run, _ = loop_bench.preset(0.6, KVCO, TARGET, runs)
+    assert len(runs.voltages) == 1 and run is runs.runs[0]
+
+
+@pytest.mark.parametrize("error", [1.5e-4, -1.02e-4])
+def test_a_cycles_preset_never_within_100_ppm_stops_after_four_tries(error):
+    runs = FreeRuns([error] * 10)
+    with pytest.raises(SimulationError, match="after 4 preset tries, against 100 ppm"):
+        loop_bench.preset(0.6, KVCO, TARGET, runs, loop_bench.CYCLES_PRESET_TOLERANCE,
+                          loop_bench.CYCLES_PRESET_TRIES)
+    assert len(runs.voltages) == 4
+    assert all(free.closed for free in runs.runs)
+
+
+class PresetUsed(Exception):
+    pass
+
+
+def preset_settings(monkeypatch, bench_step, *arguments):
+    used = []
+
+    def preset(vtune, kvco, target, run_free, tolerance=None, tries=None):
+        used.append((tolerance, tries))
+        raise PresetUsed
+
+    monkeypatch.setattr(loop_bench, "preset", preset)
+    with pytest.raises(PresetUsed):
+        bench_step(*arguments)
+    return used
+
+
+def test_the_ten_cycles_use_their_own_preset_tolerance(monkeypatch):
+    used = preset_settings(monkeypatch, loop_bench.transistor_cycles, 1, 20, 0.6, KVCO, 1.2, TARGET, None)
+    assert used == [(1e-4, 4)]
+    assert (loop_bench.CYCLES_PRESET_TOLERANCE, loop_bench.CYCLES_PRESET_TRIES) == (1e-4, 4)
+
+
+def test_the_whole_deck_keeps_its_preset_tolerance(monkeypatch):
+    used = preset_settings(monkeypatch, loop_bench.whole_deck_lock, 1, 20, 0.6, KVCO, 1.2, TARGET)
+    assert used == [(3e-4, 3)]
+
+
 # reference timing after the free run
 
 FB_PERIOD = 5.01e-9
