@@ -172,9 +172,7 @@ def step_response(params, t, step=1.0, pade_order=0):
     The sampling delay is left out for pade_order 0 and approximated to that order otherwise.
     """
     loop = as_loop(params)
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or t.size == 0 or not np.all(np.isfinite(t)) or t[0] < 0 or np.any(np.diff(t) <= 0):
-        raise ValueError("times must be finite, non-negative and increasing")
+    t = _times(t)
     if not isfinite(step):
         raise ValueError("step is not finite")
 
@@ -204,20 +202,160 @@ def step_response(params, t, step=1.0, pade_order=0):
     augmented[:order, order] = b[:, 0]
     state = np.zeros(order + 1)
     state[order] = 1.0
-    output = np.empty(t.size)
+    return _propagate(augmented, state, w0 * t, 1.0)[:, :order] @ c[0] + direct[0, 0]
+
+
+def _times(t):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size == 0 or not np.all(np.isfinite(t)) or t[0] < 0 or np.any(np.diff(t) <= 0):
+        raise ValueError("times must be finite, non-negative and increasing")
+    return t
+
+
+def _propagate(a, state, t, scale):
+    # exact steps of dx/dt = a x between the given times; intervals of an even grid differ in their last
+    # bits, so they share a key at the scale of the time
+    states = np.empty((t.size, state.size))
     transitions = {}
     now = 0.0
-    for index, time in enumerate(w0 * t):
+    for position, time in enumerate(t):
         interval = time - now
         if interval > 0:
-            # intervals of an even grid differ in their last bits, so they share a key
-            key = round(interval, 12)
+            key = round(interval * scale, 12)
             if key not in transitions:
-                transitions[key] = expm(augmented * interval)
+                transitions[key] = expm(a * interval)
             state = transitions[key] @ state
             now = time
-        output[index] = c[0] @ state[:order] + direct[0, 0]
-    return output
+        states[position] = state
+    return states
+
+
+# state space about lock
+
+def _loop_rows(loop, pade_order, pump_on=True):
+    # A, the state names and vtune as a row over the states
+    names = ["lag", "c1"] + ["c2"] * (loop.c2 is not None) + ["c3"] * (loop.r3 is not None)
+    delayed = pade_order != 0 and loop.delay > 0
+    if delayed:
+        delay_a, delay_b, delay_c, delay_d = tf2ss(*_pade(pade_order, 1.0))
+        names += [f"delay{index + 1}" for index in range(pade_order)]
+    index = {name: position for position, name in enumerate(names)}
+    states = np.eye(len(names))
+
+    # pump current and the filter's nodes as rows over the states
+    seen = states[index["lag"]]
+    if delayed:
+        seen = delay_d[0, 0] * seen + delay_c[0] @ states[len(names) - pade_order:]
+    pump = loop.icp * loop.f_ref * seen * pump_on
+    c1 = states[index["c1"]]
+    c3 = states[index["c3"]] if loop.r3 is not None else None
+    if loop.c2 is not None:
+        vctrl = states[index["c2"]]
+    elif c3 is not None:
+        vctrl = (pump + c1 / loop.r1 + c3 / loop.r3) / (1 / loop.r1 + 1 / loop.r3)
+    else:
+        vctrl = c1 + loop.r1 * pump
+    vtune = c3 if c3 is not None else vctrl
+
+    a = np.zeros((len(names), len(names)))
+    a[index["lag"]] = -loop.kvco / (loop.n * loop.f_ref) * vtune
+    a[index["c1"]] = (vctrl - c1) / (loop.r1 * loop.c1)
+    if loop.c2 is not None:
+        through_r3 = (vctrl - c3) / loop.r3 if c3 is not None else 0.0
+        a[index["c2"]] = (pump - (vctrl - c1) / loop.r1 - through_r3) / loop.c2
+    if c3 is not None:
+        a[index["c3"]] = (vctrl - c3) / (loop.r3 * loop.c3)
+    if delayed:
+        first = len(names) - pade_order
+        a[first:, first:] = delay_a / loop.delay
+        a[first:, index["lag"]] = delay_b[:, 0] / loop.delay
+    return a, names, vtune
+
+
+def state_space(params, pade_order=2):
+    """The loop about lock as dx/dt = A x: A and the names of the states.
+
+    The states are the feedback's lag behind the reference (s), the voltages of the filter's capacitors
+    from the lock voltage (V) and the Pade states of the sampling delay. The pump drives Icp f_ref of current
+    for each second of delayed lag, and the oscillator shortens the lag at its deviation over N f_ref. The
+    delay is left out for pade_order 0.
+    """
+    a, names, _ = _loop_rows(as_loop(params), pade_order)
+    return a, names
+
+
+def _start(names, lag, offsets):
+    unknown = set(offsets) - set(names) - {"lag"}
+    if unknown or "lag" in offsets or any(name.startswith("delay") for name in offsets):
+        raise ValueError(f"a start sets the lag and the filter's capacitors, not {', '.join(sorted(offsets))}")
+    values = {"lag": lag, **offsets}
+    if not all(isfinite(value) for value in values.values()):
+        raise ValueError("a start holds a value that is not finite")
+    return np.array([values.get(name, 0.0) for name in names])
+
+
+def free_response(params, t, lag, pade_order=2, **offsets):
+    """The feedback's lag (s) at times t after a start with that lag and the capacitors' offsets from lock.
+
+    offsets take the names of state_space (c1, c2, c3) in volts, and those not given start at lock. The delay
+    starts empty, as it does when the reference's first edge ends a quiet spell of the detector.
+    """
+    loop = as_loop(params)
+    t = _times(t)
+    a, names = state_space(loop, pade_order)
+    return _propagate(a, _start(names, lag, offsets), t, loop.f_ref)[:, 0]
+
+
+def idle_filter(params, t, c1):
+    """The capacitors' offsets from lock (V) at times t while the pump is idle, from C1 at c1 and the rest at lock.
+
+    Returns the offsets, a row for each time and a column for each capacitor, and vtune's offset at each time.
+    """
+    loop = as_loop(params)
+    t = _times(t)
+    if not isfinite(c1):
+        raise ValueError("c1 is not finite")
+    a, names, vtune = _loop_rows(loop, 0, pump_on=False)
+    start = np.zeros(len(names))
+    start[1] = c1
+    offsets = _propagate(a[1:, 1:], start[1:], t, loop.f_ref)
+    return offsets, offsets @ vtune[1:]
+
+
+def quiet_start(params, lag, pade_order=2, idle=0.0, read=None):
+    """C1's start from the lock voltage (V) that leaves the loop's slowest mode out when the reference's first
+    edge then leads with that lag.
+
+    The other capacitors start at lock, and the filter runs alone for idle seconds before that edge, so C1
+    shares some of its offset with them. Where the lock voltage is taken as vtune's mean over read, a
+    (start, stop) inside the idle spell, the offset that vtune carries there counts against every capacitor.
+    The slowest mode must be real, as the pole near the zero is, and the start lies on no part of that mode's
+    left eigenvector.
+    """
+    loop = as_loop(params)
+    if not isfinite(lag):
+        raise ValueError("lag is not finite")
+    if not (isfinite(idle) and idle >= 0):
+        raise ValueError(f"idle must be a time of 0 or more, not {idle!r}")
+    a, names = state_space(loop, pade_order)
+    rates, vectors = np.linalg.eig(a.T)
+    slowest = int(np.argmin(np.abs(rates.real)))
+    if abs(rates[slowest].imag) > 1e-9 * abs(rates[slowest]):
+        raise ValueError("the loop's slowest mode is not real, so no single offset of C1 removes it")
+    weights = vectors[:, slowest].real
+
+    # capacitors at the reference's first edge, for a unit start of C1
+    capacitors = idle_filter(loop, [idle], 1.0)[0][0]
+    if read is not None:
+        begin, end = read
+        if not (isfinite(begin) and isfinite(end) and 0 <= begin < end <= idle):
+            raise ValueError(f"the read {read!r} must lie inside the idle spell")
+        times = np.linspace(begin, end, 241)
+        capacitors = capacitors - np.trapezoid(idle_filter(loop, times, 1.0)[1], times) / (end - begin)
+    share = weights[1:1 + capacitors.size] @ capacitors
+    if abs(share) <= 1e-9 * np.max(np.abs(weights)) * np.max(np.abs(capacitors), initial=1.0):
+        raise ValueError("an offset of C1 reaches none of the slowest mode at the first edge")
+    return float(-weights[0] * lag / share)
 
 
 # sizing

@@ -14,7 +14,7 @@ import measure  # noqa: E402
 import model_bench  # noqa: E402
 import oscillator  # noqa: E402
 import spicerun  # noqa: E402
-from model.loop import Loop, step_response  # noqa: E402
+from model.loop import Loop, free_response, quiet_start, step_response  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 200e6
@@ -36,7 +36,14 @@ PRESET_TOLERANCE = 3e-4
 # the ten cycles start in lock, well inside the lock criterion's 200 ppm, and may need one more try for it
 CYCLES_PRESET_TRIES = 4
 CYCLES_PRESET_TOLERANCE = 1e-4
-LOOP_FILTER_NODES = ["xpll.xlpf.nzero"]
+C1_NODE = "xpll.xlpf.nzero"
+# the preset reads the free run's frequency over the second half of it, and the reference's first edge
+# comes 14 to 19 ns after the start, 16.5 ns on average, all the while with the pump idle
+PRESET_READ_S = (FREE_S / 2, FREE_S)
+START_IDLE_S = FREE_S + 2 * ENABLE_DELAY_S + 0.5 / REFERENCE_HZ
+# the continuous model with its Pade delay misses the detector's first few samples
+COMPARED_FROM_CYCLE = 4
+START_TANK_PERIODS = 8
 WHOLE_DECK_CORNERS = ("tt",)
 CHECKED_CYCLES = 10
 # direct Newton fails on the whole deck and the divider deck, and gmin stepping then takes about 4000
@@ -85,7 +92,7 @@ def code_lines(band, tail):
     return lines
 
 
-def deck(band, tail, vtune):
+def deck(band, tail, vtune, c1_offset=0.0):
     """The whole transistor deck: pll_analog with its reference, codes, control lines and output loads.
 
     The reference and the pump enable stay low until the free run stops at FREE_S. Each has its first
@@ -122,7 +129,7 @@ def deck(band, tail, vtune):
         "xllogic clk_logic_load clk_logic vdd 0 sg13g2_inv_1",
         "xlamp amp_ok_load amp_ok vdd 0 sg13g2_inv_1",
         "",
-        preset_lines(vtune),
+        preset_lines(vtune, c1_offset),
         f".save {' '.join(PROBES)}",
         ".options klu",
         SOURCE_STEPPING,
@@ -143,10 +150,9 @@ def pulse_text(values):
     return " ".join(f"{value:.9g}" for value in values)
 
 
-def preset_lines(vtune):
-    """Filter charged to the lock voltage and a small tank imbalance to start the oscillator."""
-    nodes = ["xpll.vctrl", "xpll.vtune", *LOOP_FILTER_NODES]
-    charged = " ".join(f"v({node})={vtune:.4f}" for node in nodes)
+def preset_lines(vtune, c1_offset=0.0):
+    """Filter charged to the lock voltage with C1 offset from it, and a small tank imbalance to start the oscillator."""
+    charged = f"v(xpll.vctrl)={vtune:.6f} v(xpll.vtune)={vtune:.6f} v({C1_NODE})={vtune + c1_offset:.6f}"
     return f".ic {charged}\n.ic {oscillator.KICK.format(prefix='xpll.')}"
 
 
@@ -159,22 +165,18 @@ def tank(table):
 
 
 class FreeRun(spicerun.Session):
-    """The whole deck with the pump off and no reference, stopped at FREE_S: its last feedback edge and the
-    feedback period there. The accepted run goes on from that point into the lock or the cycles run."""
+    """The whole deck with the pump off and no reference, stopped at FREE_S: its last feedback edge, the
+    feedback period over the read, vtune's mean there and the frequency's drift across it. The accepted run
+    goes on from that point into the lock or the cycles run."""
 
-    def __init__(self, name, band, tail, vtune, vdd):
-        super().__init__(name, deck(band, tail, vtune), title=f"loop {name}")
+    def __init__(self, name, band, tail, vtune, vdd, c1_offset=0.0):
+        super().__init__(name, deck(band, tail, vtune, c1_offset), title=f"loop {name}")
         self.vdd = vdd
         try:
             self.command(f"stop when time ge {FREE_S:.6e}", "run")
             table = self.table("free.txt", PROBES)
             self.pause = float(table["time"][-1])
-            edges = feedback_edges(table, vdd)
-            settled = edges[edges > FREE_S / 2]
-            if settled.size == 0:
-                raise spicerun.SimulationError("the feedback divider gave no edge after the oscillator settled")
-            frequency = measure.mean_frequency(table["time"], tank(table), 0.0, FREE_S / 2, self.pause)
-            self.last, self.period = float(settled[-1]), DIVIDE / frequency
+            self.last, self.period, self.read_vtune, self.drift = free_reading(table, vdd)
         except (spicerun.SimulationError, ValueError):
             self.close()
             raise
@@ -193,14 +195,35 @@ class FreeRun(spicerun.Session):
         return self.table("loop.txt", PROBES)
 
 
+def free_reading(table, vdd):
+    """The free run's last feedback edge, feedback period, vtune's mean and relative drift in frequency (1/s),
+    all over the read from PRESET_READ_S's start to the end of the table.
+
+    The drift is the frequency of the read's second half against its first, over the time between them.
+    """
+    time = table["time"]
+    start, stop = PRESET_READ_S[0], float(time[-1])
+    edges = feedback_edges(table, vdd)
+    settled = edges[edges > start]
+    if settled.size == 0:
+        raise spicerun.SimulationError("the feedback divider gave no edge after the oscillator settled")
+    frequency = measure.mean_frequency(time, tank(table), 0.0, start, stop)
+    vtune = measure.integral(time, table["v(xpll.vtune)"], start, stop) / (stop - start)
+    middle = (start + stop) / 2
+    early, late = (measure.mean_frequency(time, tank(table), 0.0, *span) for span in ((start, middle), (middle, stop)))
+    return float(settled[-1]), DIVIDE / frequency, vtune, (late / early - 1) / (middle - start)
+
+
 def started_in_lock(name, band, tail, vtune, kvco, vdd, target, prefix="", tolerance=PRESET_TOLERANCE,
-                    tries=PRESET_TRIES):
-    """The free run that the preset accepts, with its control voltage and frequency error printed."""
-    vtune, run, error = preset(vtune, kvco, target,
-                               lambda voltage, attempt: FreeRun(f"{name}_{attempt}", band, tail, voltage, vdd),
-                               tolerance, tries)
+                    tries=PRESET_TRIES, c1_offset=0.0):
+    """The free run that the preset accepts, with its control voltage, frequency error and drift printed."""
+    vtune, run, error = preset(
+        vtune, kvco, target,
+        lambda voltage, attempt: FreeRun(f"{name}_{attempt}", band, tail, voltage, vdd, c1_offset),
+        tolerance, tries)
     spicerun.figure(f"{prefix}preset_vtune_v", vtune)
     spicerun.figure(f"{prefix}preset_error_ppm", error * 1e6)
+    spicerun.figure(f"{prefix}preset_drift_ppm_per_ns", run.drift * 1e-3)
     return run
 
 
@@ -491,6 +514,17 @@ def strictly_increasing(table):
     return {name: values[keep] for name, values in table.items()}
 
 
+def model_loop(icp, kvco, values, detector_delay, divider_delay=0.0):
+    """The model of a loop that the bench runs.
+
+    The dividers' delay counts only where the feedback edge carries the oscillator's phase that late, as on
+    the whole deck. The fitted dividers delay the time alone.
+    """
+    r1, c1, c2, r3, c3 = values
+    return Loop(icp=icp, kvco=kvco, n=DIVIDE, f_ref=REFERENCE_HZ, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3,
+                delay=model_bench.loop_delay(REFERENCE_HZ, detector_delay) + divider_delay)
+
+
 def fitted_timing(f0, delay):
     """Pump enable and the first reference edge, which leads a stand-in feedback edge by PHASE_ERROR_S."""
     fb_period = DIVIDE / f0
@@ -572,10 +606,42 @@ def step_error(reference, feedback, step_time, loop):
 
 # whole deck at the typical corner
 
-def whole_deck_lock(band, tail, vtune, kvco, vdd, target):
-    with started_in_lock("lock", band, tail, vtune, kvco, vdd, target) as run:
+def deck_start(time, table, first, lock_v, tank_period):
+    """The capacitors' offsets from the lock voltage (V) just before the reference's first edge, by the model's
+    names.
+
+    The varactors carry the tank's swing onto vtune, some 15 mV peak to peak at tt, so each node is averaged
+    over START_TANK_PERIODS whole tank periods that end at the edge.
+    """
+    probes = {"c1": f"v({C1_NODE})", "c2": "v(xpll.vctrl)", "c3": "v(xpll.vtune)"}
+    span = START_TANK_PERIODS * tank_period
+    return {name: measure.integral(time, table[probe], first - span, first) / span - lock_v
+            for name, probe in probes.items()}
+
+
+def model_difference(reference, feedback, start, loop):
+    """Largest difference (s) between the run's phase error and the model's from the same start, from
+    COMPARED_FROM_CYCLE on, with both traces.
+
+    start holds the capacitors' offsets from lock at the reference's first edge, and the run's first phase
+    error is the model's starting lag.
+    """
+    window = feedback[(feedback > reference[0] - 0.5 / REFERENCE_HZ) & (feedback < reference[-1] + 0.5 / REFERENCE_HZ)]
+    errors = measure.phase_errors(reference, window)
+    if errors.size <= COMPARED_FROM_CYCLE:
+        raise ValueError(f"only {errors.size} reference cycles to compare with the model")
+    modelled = free_response(loop, reference - reference[0], errors[0], MODEL_PADE_ORDER, **start)
+    return float(np.max(np.abs(errors - modelled)[COMPARED_FROM_CYCLE:])), errors, modelled
+
+
+def whole_deck_lock(band, tail, vtune, vdd, target, loop):
+    """Lock from preset codes with C1 started where the model's slowest mode stays out of the 50 ps lead."""
+    offset = quiet_start(loop, PHASE_ERROR_S, MODEL_PADE_ORDER, idle=START_IDLE_S, read=PRESET_READ_S)
+    spicerun.figure("c1_start_offset_mv", offset * 1e3)
+    with started_in_lock("lock", band, tail, vtune, loop.kvco, vdd, target, c1_offset=offset) as run:
         enable, delay = reference_timing(run.last, run.period, run.pause)
         table = run.go_on(enable, delay, LOCK_S)
+    lock_v = run.read_vtune - (DIVIDE / run.period / target - 1) * target / loop.kvco
 
     time = table["time"]
     reference = measure.crossings(time, table["v(ref_in)"], vdd / 2, +1)
@@ -586,11 +652,24 @@ def whole_deck_lock(band, tail, vtune, kvco, vdd, target):
         window_start, LOCK_S)
     spicerun.figure("frequency_error_ppm", frequency_error * 1e6)
     spicerun.figure("vctrl_final_v", float(np.mean(table["v(xpll.vctrl)"][time >= window_start])))
+    spicerun.figure("vtune_final_v", measure.integral(time, table["v(xpll.vtune)"], window_start, LOCK_S)
+                    / (LOCK_S - window_start))
     spicerun.figure("power_mw", measure.average_power(time, table["i(vsupply)"], vdd, window_start, LOCK_S) * 1e3)
     if np.isfinite(mean_error):
         spicerun.figure("phase_error_final_ps", mean_error * 1e12)
         spicerun.figure("phase_error_worst_ps", worst * 1e12)
     spicerun.figure("locked_deck", int(locked))
+
+    # the model from the run's own start, with the lock voltage that the preset read
+    try:
+        start = deck_start(time, table, reference[0], lock_v, run.period / DIVIDE)
+        difference, _, modelled = model_difference(reference, feedback, start, loop)
+    except ValueError as error:
+        print(f"no comparison with the model: {error}", file=sys.stderr)
+    else:
+        spicerun.figure("deck_lock_vtune_v", lock_v)
+        spicerun.figure("model_phase_error_final_ps", np.mean(modelled[reference >= window_start]) * 1e12)
+        spicerun.figure("deck_model_error_ps", difference * 1e12)
     return locked
 
 
@@ -713,10 +792,7 @@ def main():
     spicerun.figure("locked_settling", int(settled))
 
     kvco = k1 + 2 * k2 * (settled_vtune - vtune)
-    r1, c1, c2, r3, c3 = values
-    loop = Loop(icp=icp, kvco=kvco, n=DIVIDE, f_ref=REFERENCE_HZ, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3,
-                delay=model_bench.loop_delay(REFERENCE_HZ, detector_delay))
-    error, _, _ = step_error(reference, feedback, step_time, loop)
+    error, _, _ = step_error(reference, feedback, step_time, model_loop(icp, kvco, values, detector_delay))
     spicerun.figure("model_error_pct", error * 100)
 
     # the pump as the step drives it, beside its pulsed reading
@@ -727,7 +803,7 @@ def main():
     spicerun.figure("cpu_fitted_s", cpu_fitted)
 
     if corner["corner"] in WHOLE_DECK_CORNERS:
-        locked = whole_deck_lock(band, tail, vtune, k1, vdd, target)
+        locked = whole_deck_lock(band, tail, vtune, vdd, target, model_loop(icp, k1, values, detector_delay, delay))
     else:
         cycles = transistor_cycles(band, tail, settled_vtune, kvco, vdd, target, values)
         locked = settled and cycles

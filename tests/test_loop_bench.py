@@ -1,7 +1,9 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
-from model.loop import Loop, step_response
+from model.loop import Loop, free_response, quiet_start, step_response
 from scripts import loop_bench
 from tests.test_spicerun import signoff_folder  # noqa: F401
 
@@ -136,8 +138,115 @@ def test_the_ten_cycles_use_their_own_preset_tolerance(monkeypatch):
 
 
 def test_the_whole_deck_keeps_its_preset_tolerance(monkeypatch):
-    used = preset_settings(monkeypatch, loop_bench.whole_deck_lock, 1, 20, 0.6, KVCO, 1.2, TARGET)
+    used = preset_settings(monkeypatch, loop_bench.whole_deck_lock, 1, 20, 0.6, 1.2, TARGET, DECK_LOOP)
     assert used == [(3e-4, 3)]
+
+
+# free run reading
+
+def free_table(drift, vtune_rise, frequency=6.4e9, stop=12e-9):
+    # frequency rising by drift a second about mid read, vtune rising by vtune_rise over the run
+    time = np.arange(0, stop, 1 / (frequency * 64))
+    middle = (loop_bench.PRESET_READ_S[0] + stop) / 2
+    phase = frequency * (time + drift * ((time - middle) ** 2 - middle ** 2) / 2)
+    tank = np.sin(2 * np.pi * phase)
+    fb = np.where(np.sin(2 * np.pi * phase / loop_bench.DIVIDE) > 0, 1.2, 0.0)
+    return {"time": time, "v(xpll.tankp)": tank / 2, "v(xpll.tankn)": -tank / 2, "v(xpll.fb)": fb,
+            "v(xpll.vtune)": 0.6 + vtune_rise * time / stop}
+
+
+@pytest.mark.parametrize("drift", [-25e-6 / 1e-9, 10e-6 / 1e-9])
+def test_the_free_reading_gives_the_period_vtune_and_drift(drift):
+    table = free_table(drift, 1e-3)
+    last, period, vtune, found = loop_bench.free_reading(table, 1.2)
+    assert period == pytest.approx(loop_bench.DIVIDE / 6.4e9, rel=2e-6)
+    assert vtune == pytest.approx(0.6 + 0.75e-3, abs=1e-6)
+    assert found == pytest.approx(drift, rel=0.02)
+    assert 12e-9 - period < last < 12e-9
+
+
+def test_the_free_reading_needs_feedback_edges_in_the_read():
+    table = free_table(0.0, 0.0)
+    table["v(xpll.fb)"] = np.zeros_like(table["time"])
+    with pytest.raises(SimulationError, match="no edge"):
+        loop_bench.free_reading(table, 1.2)
+
+
+# whole deck against the model
+
+DECK_LOOP = Loop(icp=125e-6, kvco=337e6, n=32, f_ref=200e6, r1=16e3, c1=33.5e-12, c2=0.85e-12, r3=5e3,
+                 c3=0.81e-12, delay=3.2e-9)
+
+
+def test_c1_starts_at_its_offset_and_the_rest_of_the_filter_at_the_preset():
+    conditions = loop_bench.preset_lines(0.6, -2.5e-3).splitlines()[0].split()[1:]
+    assert conditions == ["v(xpll.vctrl)=0.600000", "v(xpll.vtune)=0.600000", "v(xpll.xlpf.nzero)=0.597500"]
+
+
+def test_the_start_offset_is_the_models_for_the_idle_spell_and_the_read():
+    offset = quiet_start(DECK_LOOP, 50e-12, 2, idle=loop_bench.START_IDLE_S, read=loop_bench.PRESET_READ_S)
+    assert loop_bench.START_IDLE_S == pytest.approx(16.5e-9)
+    assert loop_bench.PRESET_READ_S == pytest.approx((6e-9, 12e-9))
+    assert -3e-3 < offset < quiet_start(DECK_LOOP, 50e-12, 2) < -1.5e-3
+
+
+def test_the_deck_start_reads_each_capacitor_just_before_the_first_edge():
+    # ramps read at the middle of the eight tank periods before 15 ns, and vtune's swing averaged out
+    tank_period = 1 / 6.4e9
+    time = np.linspace(0, 20e-9, 20001)
+    swing = 7e-3 * np.sin(2 * np.pi * time / tank_period + 0.3)
+    table = {"v(xpll.xlpf.nzero)": 0.6 - 0.2 * time / 1e-6, "v(xpll.vctrl)": 0.6 + 0.2 * time / 1e-6,
+             "v(xpll.vtune)": 0.601 + swing}
+    start = loop_bench.deck_start(time, table, 15e-9, 0.6005, tank_period)
+    middle = 15e-9 - 4 * tank_period
+    assert start["c1"] == pytest.approx(0.6 - 0.2 * middle / 1e-6 - 0.6005, abs=1e-7)
+    assert start["c2"] == pytest.approx(0.6 + 0.2 * middle / 1e-6 - 0.6005, abs=1e-7)
+    assert start["c3"] == pytest.approx(0.5e-3, abs=1e-6)
+
+
+def deck_edges(loop, start, lag=50e-12, cycles=48):
+    reference = 17e-9 + np.arange(cycles) * PERIOD
+    return reference, reference + free_response(loop, reference - reference[0], lag, 2, **start)
+
+
+START = {"c1": -2.4e-3, "c2": -1.0e-3, "c3": -0.8e-3}
+
+
+def test_a_deck_that_follows_the_model_agrees():
+    reference, feedback = deck_edges(DECK_LOOP, START)
+    difference, errors, modelled = loop_bench.model_difference(reference, feedback, START, DECK_LOOP)
+    assert difference < 1e-18
+    assert errors[0] == pytest.approx(50e-12)
+    assert np.min(modelled) < -1e-12
+
+
+@pytest.mark.parametrize("start, loop, least", [
+    (START, replace(DECK_LOOP, icp=2 * DECK_LOOP.icp), 3e-12),
+    ({**START, "c1": -START["c1"]}, DECK_LOOP, 3e-12),
+    ({**START, "c3": 0.0}, DECK_LOOP, 0.3e-12),
+])
+def test_a_deck_off_the_model_misses(start, loop, least):
+    # twice the pump, C1's offset of the wrong sign and a missing vtune offset
+    reference, feedback = deck_edges(loop, start)
+    difference, _, _ = loop_bench.model_difference(reference, feedback, START, DECK_LOOP)
+    assert difference > least
+
+
+def test_the_first_cycles_are_left_out_of_the_comparison():
+    reference, feedback = deck_edges(DECK_LOOP, START)
+    feedback[:loop_bench.COMPARED_FROM_CYCLE] += 20e-12
+    feedback[0] -= 20e-12
+    assert loop_bench.model_difference(reference, feedback, START, DECK_LOOP)[0] < 1e-18
+    feedback[loop_bench.COMPARED_FROM_CYCLE] += 2e-12
+    assert loop_bench.model_difference(reference, feedback, START, DECK_LOOP)[0] == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_a_missing_feedback_edge_stops_the_comparison():
+    reference, feedback = deck_edges(DECK_LOOP, START)
+    with pytest.raises(ValueError):
+        loop_bench.model_difference(reference, np.delete(feedback, 20), START, DECK_LOOP)
+    with pytest.raises(ValueError, match="cycles"):
+        loop_bench.model_difference(reference[:4], feedback[:4], START, DECK_LOOP)
 
 
 # reference timing after the free run

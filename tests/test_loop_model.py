@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from model.loop import (Loop, as_loop, bandwidth_3db, closed_loop, crossover, filter_impedance, open_loop,
-                        phase_margin, size_filter, step_response)
+from model.loop import (Loop, as_loop, bandwidth_3db, closed_loop, crossover, filter_impedance, free_response,
+                        idle_filter, open_loop, phase_margin, quiet_start, size_filter, state_space, step_response)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -176,6 +176,155 @@ def test_step_response_on_an_uneven_grid_agrees():
     on_shared = np.isin(uneven, shared)
     np.testing.assert_allclose(step_response(loop, uneven)[on_shared], step_response(loop, even)[::7],
                                rtol=1e-9, atol=1e-9 * N)
+
+
+# start with no slow mode
+
+LAG = 50e-12
+
+
+def second_order_roots(r1):
+    # A = [[-K R1 I, -K], [I / C1, 0]] with K = Kvco / (N f_ref) and I = Icp f_ref
+    k, current = KVCO / (N * F_REF), ICP * F_REF
+    b, c = k * r1 * current, k * current / C1
+    root = np.sqrt(b * b - 4 * c)
+    return (-b + root) / 2, (-b - root) / 2
+
+
+def test_the_second_order_state_space_is_the_hand_one():
+    a, names = state_space(second_order(16e3))
+    assert names == ["lag", "c1"]
+    k, current = KVCO / (N * F_REF), ICP * F_REF
+    np.testing.assert_allclose(a, [[-k * 16e3 * current, -k], [current / C1, 0.0]], rtol=1e-12)
+
+
+def test_a_quiet_second_order_start_decays_with_the_fast_root_alone():
+    # overdamped at 16 kohm: the start on the fast mode's eigenvector has C1 at I lag / (C1 fast root)
+    loop = second_order(16e3)
+    slow, fast = second_order_roots(16e3)
+    assert fast < 10 * slow < 0
+    offset = quiet_start(loop, LAG)
+    expected = ICP * F_REF * LAG / (C1 * fast)
+    assert offset == pytest.approx(expected, rel=1e-9)
+    assert offset == pytest.approx(-1.1436e-3, rel=1e-3)
+
+    t = np.linspace(0, 1e-6, 101)
+    np.testing.assert_allclose(free_response(loop, t, LAG, c1=offset), LAG * np.exp(fast * t), rtol=1e-6,
+                               atol=1e-9 * LAG)
+
+    # the offset of the wrong sign leaves a slow tail that the check above must see
+    swapped = free_response(loop, t, LAG, c1=-offset)
+    assert np.max(np.abs(swapped - LAG * np.exp(fast * t))) > 0.05 * LAG
+
+
+def test_the_offset_follows_the_lag():
+    loop = third_order()
+    assert quiet_start(loop, -LAG) == pytest.approx(-quiet_start(loop, LAG), rel=1e-12)
+    assert quiet_start(loop, 2 * LAG) == pytest.approx(2 * quiet_start(loop, LAG), rel=1e-12)
+
+
+@pytest.mark.parametrize("pade_order", [0, 1, 2])
+def test_a_lag_alone_is_the_step_response_seen_from_the_reference(pade_order):
+    # a reference that leads by LAG is a step of LAG, and the lag left is LAG less the feedback's answer over N
+    loop = third_order()
+    t = np.linspace(0, 2e-6, 201)
+    expected = LAG * (1 - step_response(loop, t, pade_order=pade_order) / N)
+    np.testing.assert_allclose(free_response(loop, t, LAG, pade_order=pade_order), expected, atol=1e-6 * LAG)
+
+
+def typical_loop():
+    return third_order(icp=125.5e-6, kvco=337e6, r1=16e3, c1=33.5e-12, c2=0.848e-12, r3=5.03e3, c3=0.812e-12,
+                       delay=2.74e-9)
+
+
+def test_a_quiet_third_order_start_settles_with_the_fast_modes():
+    # the lone lag leaves a slow tail of several ps
+    loop = typical_loop()
+    t = np.arange(0, 1.2e-6, 5e-9)
+    offset = quiet_start(loop, LAG)
+    assert -2.1e-3 < offset < -1.8e-3
+    plain = free_response(loop, t, LAG)
+    quiet = free_response(loop, t, LAG, c1=offset)
+    late = t >= 0.4e-6
+    assert np.max(np.abs(plain[late])) > 2e-12
+    assert np.max(np.abs(quiet[late])) < 0.3e-12
+    assert np.max(np.abs(free_response(loop, t, LAG, c1=-offset)[late])) > 4e-12
+
+
+def filter_alone(loop, c1, idle, read):
+    # capacitors at the end of the idle spell less vtune's mean over the read, from the nodal equations
+    def derivative(time, state):
+        v1, vctrl, vtune = state
+        through_r1 = (vctrl - v1) / loop.r1
+        through_r3 = (vctrl - vtune) / loop.r3
+        return [through_r1 / loop.c1, (-through_r1 - through_r3) / loop.c2, through_r3 / loop.c3]
+
+    t = np.linspace(0, idle, 1651)
+    solved = solve_ivp(derivative, (0, idle), [c1, 0, 0], method="Radau", t_eval=t, rtol=1e-10, atol=1e-15)
+    inside = (t >= read[0]) & (t <= read[1])
+    return solved.y[:, -1] - np.trapezoid(solved.y[2][inside], t[inside]) / (read[1] - read[0])
+
+
+def test_the_idle_filter_follows_the_nodal_equations():
+    loop = typical_loop()
+    offsets, vtune = idle_filter(loop, [0.0, 6e-9, 16.5e-9], 1e-3)
+    np.testing.assert_allclose(offsets[0], [1e-3, 0, 0], atol=1e-15)
+    np.testing.assert_allclose(vtune, offsets[:, 2], rtol=1e-12)
+    expected = filter_alone(loop, 1e-3, 16.5e-9, (0.0, 16.5e-9))
+    mean = np.trapezoid(idle_filter(loop, np.linspace(0, 16.5e-9, 1651), 1e-3)[1], dx=16.5e-9 / 1650) / 16.5e-9
+    np.testing.assert_allclose(offsets[2] - mean, expected, rtol=1e-6, atol=1e-10)
+
+    # the charge stays on the filter while the pump is idle
+    charge = offsets @ [loop.c1, loop.c2, loop.c3]
+    np.testing.assert_allclose(charge, 1e-3 * loop.c1, rtol=1e-9)
+
+
+def test_a_quiet_start_counts_the_idle_spell_and_the_read():
+    # C1 starts 16.5 ns before the reference's first edge, and the lock voltage is read over 6 to 12 ns
+    loop = typical_loop()
+    t = np.arange(0, 1.2e-6, 5e-9)
+    late = t >= 0.4e-6
+    offset = quiet_start(loop, LAG, idle=16.5e-9, read=(6e-9, 12e-9))
+    start = filter_alone(loop, offset, 16.5e-9, (6e-9, 12e-9))
+    quiet = free_response(loop, t, LAG, c1=start[0], c2=start[1], c3=start[2])
+    assert np.max(np.abs(quiet[late])) < 0.1e-12
+
+    # the offset for a start at the edge itself leaves a slow tail after the same idle spell
+    plain = filter_alone(loop, quiet_start(loop, LAG), 16.5e-9, (6e-9, 12e-9))
+    missed = free_response(loop, t, LAG, c1=plain[0], c2=plain[1], c3=plain[2])
+    assert np.max(np.abs(missed[late])) > 0.4e-12
+
+
+def test_a_read_that_takes_up_the_whole_offset_raises():
+    # with C1 alone the idle filter holds its offset, and a read over the idle spell counts it all as lock
+    assert quiet_start(second_order(16e3), LAG, idle=10e-9) == pytest.approx(quiet_start(second_order(16e3), LAG))
+    with pytest.raises(ValueError, match="none of the slowest mode"):
+        quiet_start(second_order(16e3), LAG, idle=10e-9, read=(5e-9, 10e-9))
+
+
+@pytest.mark.parametrize("idle, read", [(-1e-9, None), (np.nan, None), (10e-9, (5e-9, 12e-9)), (10e-9, (6e-9, 5e-9))])
+def test_a_garbled_idle_spell_raises(idle, read):
+    with pytest.raises(ValueError):
+        quiet_start(third_order(), LAG, idle=idle, read=read)
+
+
+def test_a_start_names_only_the_lag_and_the_capacitors():
+    with pytest.raises(ValueError):
+        free_response(third_order(), [0.0, 1e-9], LAG, c4=1e-3)
+    with pytest.raises(ValueError):
+        free_response(third_order(), [0.0, 1e-9], LAG, delay1=1e-3)
+    with pytest.raises(ValueError):
+        free_response(second_order(8e3), [0.0, 1e-9], LAG, c2=1e-3)
+    with pytest.raises(ValueError):
+        free_response(third_order(), [0.0, 1e-9], np.nan)
+    with pytest.raises(ValueError):
+        free_response(third_order(), [1e-9, 0.0], LAG)
+
+
+def test_a_slowest_mode_that_rings_has_no_quiet_start():
+    # underdamped second-order loop: the slowest modes are a complex pair
+    with pytest.raises(ValueError, match="not real"):
+        quiet_start(second_order(3.7e3), LAG)
 
 
 # sizing
