@@ -190,3 +190,43 @@ The rest of findings 23 to 45 go with the flow and the later oscillator and outp
      - high
      - An allocation by bench for the three corners, faults included, that sums to 144 of the 150 CPU minutes.
      - The CPU time by bench that ``scripts/cpu_report.py`` prints at the end of ``.ci/run`` against the allocation (table in the README, tests in ``tests/test_cpu_report.py``). In the CI run of commit fef941f loop, startup, pfdcp, the mismatch samples and the pump fault were within their allocations, and outclk (27.4 against 15 minutes), vco (22.6 against 18), model (15.1 against 12) and its fault (15.6 against 12) were over. Still missed.
+
+Review of the plan revised for the first corners run
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A 50 ps phase step at tt excites a closed-loop pole near 0.49 MHz that carries about 0.44 of the step, so the 20 judged cycles of the 0.25 us whole-deck run see the error move by about 7 ps, and settling within 1 ps would take about 1 us.
+     - medium
+     - C1 starts at the offset that the model's state space gives for a start with no part in the slow mode (``model.loop.quiet_start``), counting the pump's idle spell before the first edge and the preset's read of the lock voltage, and the run is compared with the model's trajectory from the same state.
+     - ``tests/test_loop_model.py`` (an overdamped second-order loop against its hand result, the swapped sign caught), ``tests/test_loop_bench.py``, row ``lock_typical`` and the loop bench's figure ``deck_model_error_ps`` at tt. The run of commit 4be29d2 at tt read 11.6 ps against the model's -0.13 ps from the same start, because the free run's oscillator still drifts through the lock run (``doc/failures.md``, Closed loop). Still open for that drift.
+
+Review of the cuts in CPU time
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``spicerun.Session`` discards what ngspice prints while it loads the deck, where an initial condition on a missing node is reported, so the startup bench's guard never fires in a session.
+     - low
+     - Every session command, the load included, fails on that warning, with one pattern in ``scripts/spicerun.py``.
+     - ``tests/test_spicerun.py``: a real ngspice session on an R-C deck with a misnamed node, at top level or inside a subcircuit, must fail, a correct deck must load, and a stand-in that warns during a transient must fail.
+   * - The preset of the ten transistor cycles accepts a free run within 300 ppm, and at slow they started 252 ppm off, outside the 200 ppm of the lock criterion.
+     - low
+     - The cycles' preset accepts 100 ppm with four tries. The whole deck keeps 300 ppm and three tries.
+     - ``tests/test_loop_bench.py`` (a run at 150 ppm takes another try, a run never within 100 ppm stops after four), row ``lock`` at slow and fast with the figure ``cycles_preset_error_ppm`` (3.95 ppm at slow, loop bench on commit 77895d4).
+   * - The vco bench prints a gain spread over the window of 24.5, 39.1 and 27.3 % in the band that holds 6.4 GHz against the +-12 % allocated, and at the calibrated tail code the bandwidth and phase margin rows are missed where the loop runs.
+     - high
+     - The re-biased varactor, the centred pump and the model bench at the calibrated code land together with the oscillator's rows. Until then the bandwidth rows are read at tail code 31, which the README and the datasheet state, and the pending row ``bandwidth_calibrated_code`` gives the figures at the calibrated code.
+     - ``signoff/pending`` row ``bandwidth_calibrated_code``; later the rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at the calibrated code.

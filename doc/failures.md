@@ -287,6 +287,14 @@ The slower servo still settles within the pfdcp bench's 8 cycles. In the first s
 
 **Stale pending row failed the CI run.** The slowed servo met model_agreement at every corner in the CI run of commit 28b7be7, but its pending row was still listed, and signoff fails a pending row under which nothing fails, so that run ended SIGNOFF FAIL. The row was dropped in the next commit. A pending row is now dropped as soon as a bench run meets it at every corner, before the CI run.
 
+**Whole-deck run judged while the phase step's slow mode still moved.** A 50 ps lead alone excites the closed-loop pole near the zero (0.33 MHz at tt with the loop that the bench measured). In the model the error crosses zero near 100 ns, reaches -9.8 ps at 150 ns and averages -6.2 ps over the judged cycles, and settling within 1 ps would take about 1 us. C1 now starts at the offset that the model's state space gives for a start with no part in that mode. The offset counts the 16.5 ns that the pump idles before the first edge and the preset's read of the lock voltage over 6 to 12 ns (-2.54 mV at tt). From the run's own start the model reads -0.13 ps over the judged cycles, and the bench prints the largest difference from it as deck_model_error_ps (`signoff sim` of the loop bench at tt, commit 4be29d2, schematic and model).
+
+**The whole deck's oscillator still drifts through the lock run.** The run at tt of commit 4be29d2 read 11.6 ps (worst 14.4 ps) and 48 ppm, and 13.3 ps from the model at most. vtune ended 8.4 mV above the lock voltage that the preset read, a fall of about 400 ppm after the read. An 80 ns free run at the same codes (a trial deck outside signoff, tt, schematic) fell from -857 ppm at 6 to 10 ns to -1339 ppm at 78 to 80 ns, while the swing settled from 0.609 to 0.585 V and the varactor gates recovered through their 31 kohm feeds. The pump charges C1 to follow the drift, which holds the error near +10 ps well past 0.24 us, so a longer run would not help. Still open: the free run must start the varactor gates and the swing at their running levels, because a free run of about 60 ns would cost about 200 s of CPU for each preset try.
+
+**Ten transistor cycles started outside the lock criterion.** The cycles' preset accepted the whole deck's 300 ppm, so at slow the cycles started 252 ppm off and averaged 53.8 ps. Their preset now accepts 100 ppm with four tries. At slow the second try read 3.95 ppm, and the cycles counted 32 each with a correction of the right sign and a mean error of 46.8 ps (`signoff sim` of the loop bench at slow, commit 77895d4, schematic).
+
+**A session hid ngspice's load warnings.** ngspice 45 reports an initial condition on a missing node as it loads or resets a deck, and the session never checked that output for it, so the startup bench's guard could not fire. Every session command now fails on that warning.
+
 ## Control logic
 
 Figures are from the logic bench, an Icarus run around the behavioural analog model.
