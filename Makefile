@@ -5,7 +5,7 @@ CONFIG = signoff/pll.toml
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: setup loop unit signoff test
+.PHONY: setup loop pump-creep unit signoff test
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -20,6 +20,15 @@ loop: setup
 	test -n "$$kvco" -a -n "$$icp" -a -n "$$r1" -a -n "$$c1" -a -n "$$c2" -a -n "$$r3" -a -n "$$c3" && \
 	$(PYTHON) -m model.design --kvco $${kvco}e6 --icp $${icp}e-6 --r1 $${r1}e3 --c1 $${c1}e-12 \
 		--c2 $${c2}e-12 --r3 $${r3}e3 --c3 $${c3}e-12
+
+# outside CI: the pump's zero of net charge, cycle by cycle over 800 cycles from the idle operating point, for
+# the mismatch sample at 0.3 V whose phase error lies furthest from zero
+pump-creep: setup
+	mkdir -p build
+	bash -o pipefail -c 'signoff sim $(CONFIG) pfdcp --corner tt --samples 20 --at vctrl=0.3 -j 2 \
+		--out build/pump_creep | tee build/pump_creep.txt'
+	bash -o pipefail -c '$(PYTHON) scripts/pump_creep.py build/pump_creep/spec/pfdcp build/pump_creep/long \
+		| tee -a build/pump_creep.txt'
 
 unit:
 	bash -c 'TIMEFORMAT="unit tests: wall %0R s, cpu %0U s user and %0S s system"; time $(PYTHON) -m pytest -q'

@@ -1,13 +1,12 @@
 """CPU time of a signoff run by bench, from the figure that every command bench prints last."""
 
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from spicerun import CPU_FIGURE  # noqa: E402
+from spicerun import CPU_FIGURE, printed  # noqa: E402
 
 # allocation over the three corners, in CPU minutes
 ALLOCATION_MIN = {
@@ -24,8 +23,6 @@ ALLOCATION_MIN = {
 SHARED_MIN = 10
 BUDGET_MIN = 150
 
-LINE = re.compile(rf"^{CPU_FIGURE}\s*=\s*(\S+)\s*$", re.M)
-
 
 def group(log, top):
     """The budget line that a run's command.log belongs to, from its place in the run folder."""
@@ -40,15 +37,9 @@ def group(log, top):
 
 def run_seconds(text, log):
     """The CPU seconds that one run printed, which must appear exactly once."""
-    found = LINE.findall(text)
-    if len(found) != 1:
-        raise ValueError(f"{log} prints {CPU_FIGURE} {len(found)} times, not once")
-    try:
-        seconds = float(found[0])
-    except ValueError:
-        raise ValueError(f"{log} prints {CPU_FIGURE} as {found[0]!r}, which is not a number") from None
-    if not seconds >= 0 or seconds == float("inf"):
-        raise ValueError(f"{log} prints {CPU_FIGURE} as {found[0]}")
+    seconds = printed(text, CPU_FIGURE, log)
+    if seconds < 0:
+        raise ValueError(f"{log} prints {CPU_FIGURE} as {seconds}")
     return seconds
 
 

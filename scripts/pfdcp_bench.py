@@ -194,12 +194,14 @@ def clock_edges(offsets, period):
     return reference, reference + np.asarray(offsets, dtype=float)
 
 
-def feedback_source(edges, period, vdd):
+def feedback_source(edges, period, vdd, digits=6):
+    """PWL source of the feedback clock, its times printed with digits after the point."""
     points = ["0 0"]
     for edge in edges:
         rise = edge - EDGE_S / 2
         fall = rise + period / 2
-        points += [f"{rise:.6e} 0", f"{rise + EDGE_S:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + EDGE_S:.6e} 0"]
+        points += [f"{time:.{digits}e} {level}" for time, level in
+                   ((rise, 0), (rise + EDGE_S, vdd), (fall, vdd), (fall + EDGE_S, 0))]
     return f"vfb fb_source 0 pwl({' '.join(points)})"
 
 
@@ -208,8 +210,11 @@ def varactor_line(capacitance_f, density_f_per_m2):
     return f"xcvar vtune 0 cap_cmim w={side * 1e6:.2f}u l={side * 1e6:.2f}u"
 
 
-def deck(vctrl, offsets, vdd, name, varactor=None):
+def deck(vctrl, offsets, vdd, name, varactor=None, digits=6):
     """Pump deck text and its reference edges. varactor is (capacitance, cap_cmim density) or None.
+
+    The feedback edges are printed with digits after the point. Six place an edge within 0.5 ps at
+    1 us, so runs of more than a few hundred cycles need more.
 
     cp_en stays low through the operating point, because a detector flop left set there would park
     the replica node at a rail and the servo would take microseconds to recover. The run stops one
@@ -234,7 +239,7 @@ def deck(vctrl, offsets, vdd, name, varactor=None):
         f"vref ref_source 0 pulse(0 {vdd} {reference[0] - EDGE_S / 2:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
         f"{period / 2 - EDGE_S:.6e} {period:.6e})",
         "xrref ref_source ref_in 0 rppd w=2u l=0.8u b=0",
-        feedback_source(feedback, period, vdd),
+        feedback_source(feedback, period, vdd, digits),
         "xrfb fb_source fb 0 rppd w=2u l=0.8u b=0",
         "",
         "* detector, pump and filter, with the pump enabled after the operating point",
@@ -267,9 +272,9 @@ def deck(vctrl, offsets, vdd, name, varactor=None):
     return "\n".join(lines), reference
 
 
-def run_pump(vctrl, offsets, vdd, name, varactor=None):
+def run_pump(vctrl, offsets, vdd, name, varactor=None, digits=6):
     """Reference edges and the table read back from one pump run."""
-    text, reference = deck(vctrl, offsets, vdd, name, varactor)
+    text, reference = deck(vctrl, offsets, vdd, name, varactor, digits)
     where = spicerun.folder()
     (where / f"{name}.txt").unlink(missing_ok=True)
     spicerun.run(name, text, title=f"detector and pump {name}")

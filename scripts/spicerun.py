@@ -181,6 +181,20 @@ def read_table(path, names):
     return {name: columns[name.lower()] for name in ["time", *names]}
 
 
+def printed(text, name, where):
+    """The value that text prints once as 'name = number', which must be finite; where names text in errors."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"{where} prints {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{where} prints {name} as {found[0]!r}, which is not a number") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{where} prints {name} as {found[0]}")
+    return value
+
+
 def figure(name, value, digits=6):
     """Print one figure in signoff's form."""
     try:

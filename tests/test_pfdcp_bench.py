@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import scripts.pfdcp_bench as bench
+import scripts.pump_creep as pump_creep
 
 from scripts.pfdcp_bench import (amplitude_at, cap_area, capacitance, control_voltage, cycle_charges, is_sample,
                                  next_offset, phasor_at, spur_dbc, zero_charge_offset)
@@ -345,6 +346,21 @@ def test_pump_deck_solves_with_klu():
     assert lines.index(".options klu") < lines.index(".control")
 
 
+def feedback_offsets(text, reference):
+    times, levels = pwl_points(text, "vfb")
+    rises = [time for time, level, previous in zip(times[1:], levels[1:], levels) if level > previous]
+    return np.array(rises) - bench.EDGE_S / 2 - reference
+
+
+def test_long_pump_deck_places_late_edges_within_a_femtosecond():
+    offsets = [15.6901e-12] * 800
+    text, reference = bench.deck(0.3, offsets, 1.2, "idle_0", digits=9)
+    np.testing.assert_allclose(feedback_offsets(text, reference), offsets, rtol=0, atol=0.6e-15)
+    # six digits put the edges of the last microsecond on whole picoseconds
+    text, reference = bench.deck(0.3, offsets, 1.2, "idle_0")
+    assert np.max(np.abs(feedback_offsets(text, reference) - offsets)) > 0.3e-12
+
+
 def test_feedback_edges_lag_the_reference_by_the_offset():
     text, reference = bench.deck(0.6, [40e-12, 40e-12], 1.2, "steady_0")
     times, levels = pwl_points(text, "vfb")
@@ -480,3 +496,130 @@ def test_a_pump_with_no_zero_charge_gives_no_spur(monkeypatch, capsys):
     assert "phase_error_ps = -150" in printed.out
     assert "spur_dbc" not in printed.out
     assert "no steady lock" in printed.err
+
+
+# long runs for the servo's creep
+
+def sample_folder(tmp_path, figures):
+    for number, text in figures.items():
+        run = tmp_path / f"tt_vctrl_0.3_sample_{number}"
+        run.mkdir()
+        (run / "command.log").write_text(text)
+    (tmp_path / "tt_vctrl_0.3").mkdir()
+    return tmp_path
+
+
+def test_sample_figures_read_every_sample_run(tmp_path):
+    folder = sample_folder(tmp_path, {1: "phase_error_ps = 1.55083\nbench_cpu_s = 8.3\n",
+                                      19: "phase_error_ps = 15.8899\nbench_cpu_s = 16.9\n",
+                                      9: "phase_error_ps = -13.3743\n"})
+    assert pump_creep.sample_figures(folder) == {1: pytest.approx(1.55083e-12), 9: pytest.approx(-13.3743e-12),
+                                                 19: pytest.approx(15.8899e-12)}
+
+
+@pytest.mark.parametrize("text", ["bench_cpu_s = 8.3\n", "phase_error_ps = 1.5\nphase_error_ps = 1.6\n",
+                                  "phase_error_ps = fast\n", "phase_error_ps = nan\n"])
+def test_sample_figures_refuse_a_missing_or_garbled_figure(tmp_path, text):
+    folder = sample_folder(tmp_path, {1: "phase_error_ps = 1.5\n", 2: text})
+    with pytest.raises(ValueError):
+        pump_creep.sample_figures(folder)
+
+
+def test_sample_figures_refuse_a_folder_without_samples(tmp_path):
+    with pytest.raises(ValueError):
+        pump_creep.sample_figures(sample_folder(tmp_path, {}))
+
+
+@pytest.mark.parametrize("figures, worst", [
+    ({1: 2e-12, 2: -13e-12, 3: 12e-12}, (2, -13e-12)),
+    ({1: 12e-12, 2: 2e-12, 3: -13e-12}, (3, -13e-12)),
+    ({1: -12e-12, 2: 15.9e-12, 3: 2e-12}, (2, 15.9e-12)),
+    ({4: 5e-12, 2: -5e-12}, (2, -5e-12)),
+])
+def test_worst_sample_is_the_one_furthest_from_zero(figures, worst):
+    assert pump_creep.worst_sample(figures) == worst
+    assert pump_creep.worst_sample(dict(reversed(list(figures.items())))) == worst
+
+
+HEADER = "* tt vctrl=0.3 sample 19\n.option seed=19 method=trap\n.temp 27\n.param vdd=1.2\n.param vctrl=0.3\n"
+
+
+def test_header_parameter_reads_the_run_settings():
+    assert (pump_creep.header_parameter(HEADER, "vctrl"), pump_creep.header_parameter(HEADER, "vdd")) == (0.3, 1.2)
+
+
+@pytest.mark.parametrize("header", [HEADER.replace(".param vctrl=0.3\n", ""), HEADER + ".param vctrl=0.6\n",
+                                    HEADER.replace("vctrl=0.3", "vctrl=low"), HEADER.replace("vctrl=0.3", "vctrl=inf")])
+def test_header_parameter_refuses_a_missing_or_garbled_setting(header):
+    with pytest.raises(ValueError):
+        pump_creep.header_parameter(header, "vctrl")
+
+
+def test_cycle_zeros_take_the_charge_back_through_the_slope():
+    # 0.25 fC over at 15.9 ps with 125 uA puts the zero at 13.9 ps, and 0.25 fC short at 17.9 ps
+    zeros = pump_creep.cycle_zeros([15.9e-12, 15.9e-12], [0.25e-15, -0.25e-15], PUMP_A)
+    np.testing.assert_allclose(zeros, [13.9e-12, 17.9e-12], rtol=0, atol=1e-18)
+
+
+@pytest.mark.parametrize("offsets, charges, slope", [
+    ([1e-12], [0.1e-15], -PUMP_A), ([1e-12], [0.1e-15], 0.0), ([1e-12, 2e-12], [0.1e-15], PUMP_A),
+    ([], [], PUMP_A), ([np.nan], [0.1e-15], PUMP_A), ([1e-12], [np.inf], PUMP_A),
+])
+def test_cycle_zeros_refuse_a_swapped_slope_or_garbled_tables(offsets, charges, slope):
+    with pytest.raises(ValueError):
+        pump_creep.cycle_zeros(offsets, charges, slope)
+
+
+def test_creep_is_the_settled_mean_less_the_counted_zero():
+    zeros = np.concatenate([[15.78e-12, 15.82e-12, 15.85e-12, 15.87e-12], np.full(6, 15.90e-12), np.full(4, 15.66e-12)])
+    assert pump_creep.creep(zeros, 3, 4) == pytest.approx(-0.21e-12)
+    assert pump_creep.creep(-zeros, 3, 4) == pytest.approx(0.21e-12)
+
+
+@pytest.mark.parametrize("zeros, settle, tail", [
+    (np.zeros(10), 3, 7), (np.zeros(10), 3, 0), (np.zeros(10), -1, 4), (np.array([0.0, np.nan, 0.0, 0.0]), 0, 2),
+    (np.zeros((2, 5)), 0, 2),
+])
+def test_creep_refuses_too_short_or_garbled_tables(zeros, settle, tail):
+    with pytest.raises(ValueError):
+        pump_creep.creep(zeros, settle, tail)
+
+
+def fake_long_runs(monkeypatch, truth, lag=0.0):
+    """Long runs of a pump with its nominal slope whose zero in each cycle is truth, read lag of the way
+    from the offset run toward it; returns the offsets of every run."""
+    monkeypatch.setattr(pump_creep, "LONG_CYCLES", truth.size)
+    schedules = []
+
+    def long_run(vctrl, offsets, vdd, name):
+        schedules.append(np.array(offsets))
+        zeros = truth[1:] + lag * (offsets[1:] - truth[1:])
+        return offsets[1:], PUMP_A * (offsets[1:] - zeros)
+
+    monkeypatch.setattr(pump_creep, "long_run", long_run)
+    return schedules
+
+
+def test_follow_runs_each_pass_at_the_zeros_that_the_last_one_read(monkeypatch):
+    # every cycle's zero lies 0.1 ps a cycle above 15 ps
+    truth = 15e-12 + 0.1e-12 * np.arange(6)
+    schedules = fake_long_runs(monkeypatch, truth)
+    measured, charges = pump_creep.follow(0.3, 15e-12, 1.2)
+    assert len(schedules) == 2
+    np.testing.assert_allclose(schedules[0], np.full(6, 15e-12))
+    np.testing.assert_allclose(schedules[1], np.concatenate([truth[1:2], truth[1:]]), rtol=0, atol=1e-18)
+    np.testing.assert_allclose(charges, 0.0, atol=1e-24)
+
+
+def test_follow_stops_on_the_first_run_whose_charge_is_small(monkeypatch):
+    schedules = fake_long_runs(monkeypatch, np.full(6, 15.05e-12))
+    pump_creep.follow(0.3, 15e-12, 1.2)
+    assert len(schedules) == 1
+
+
+def test_follow_fails_where_the_runs_do_not_settle(monkeypatch):
+    # a zero that moves with the offset run, as a ramping control voltage makes it, is never caught
+    schedules = fake_long_runs(monkeypatch, 15e-12 + 0.1e-12 * np.arange(6), lag=1.5)
+    with pytest.raises(pump_creep.spicerun.SimulationError):
+        pump_creep.follow(0.3, 12e-12, 1.2)
+    assert len(schedules) == pump_creep.FOLLOW_RUNS
