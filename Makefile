@@ -21,8 +21,8 @@ loop: setup
 	$(PYTHON) -m model.design --kvco $${kvco}e6 --icp $${icp}e-6 --r1 $${r1}e3 --c1 $${c1}e-12 \
 		--c2 $${c2}e-12 --r3 $${r3}e3 --c3 $${c3}e-12
 
-# outside CI: the pump's zero of net charge, cycle by cycle over 800 cycles from the idle operating point, for
-# the mismatch sample at 0.3 V whose phase error lies furthest from zero
+# outside CI: the pump's zero of net charge, cycle by cycle over 800 cycles from the idle operating point and
+# from the servo's settled state, for the mismatch sample at 0.3 V whose phase error lies furthest from zero
 pump-creep: setup
 	mkdir -p build
 	bash -o pipefail -c 'signoff sim $(CONFIG) pfdcp --corner tt --samples 20 --at vctrl=0.3 -j 2 \

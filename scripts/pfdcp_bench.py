@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -29,14 +30,24 @@ PUMP_A = 125e-6
 RANGE_S = 150e-12
 SEARCH_RUNS = 4
 TOLERANCE_S = 0.5e-12
-# the zero of the net charge holds from the second cycle on and then creeps with the slow servo, by
-# about 0.03 ps a cycle at 0.3 V, so a short settling reads it well inside the tolerance
+# Started from the idle operating point, the servo rings for about 300 cycles, and the zero of the net
+# charge swings by 0.6 ps before it settles about 0.2 ps from its reading at the counted cycle, so every
+# run after the first starts from the servo's settled state and the four cycles settle the fast nodes only.
 SETTLE_CYCLES = 4
 COUNTED_CYCLES = 1
+SERVO_TOLERANCE_C = 0.03e-15
+SERVO_LIMIT_V = 0.5e-3
 RIPPLE_CYCLES = 4
 FOURIER_POINTS = 2000
 
-PROBES = ["v(ref_in)", "v(fb)", "i(vpump)", "v(vtune)"]
+SERVO_NODES = ["v(xcp.pgate)", "v(xcp.vrep)", "v(xcp.nzero)"]
+PROBES = ["v(ref_in)", "v(fb)", "i(vpump)", "v(vtune)", *SERVO_NODES]
+SERVO_VALUES = {
+    "source_gm": "@n.xcp.xmp2.nsg13_lv_pmos[gm]",
+    "source_gds": "@n.xcp.xmp2.nsg13_lv_pmos[gds]",
+    "replica_cap": "@c.xcp.xcd.c1[capacitance]",
+    "zero_cap": "@c.xcp.xcz.c1[capacitance]",
+}
 PROBE_VECTORS = ["v(vtune)", "i(vtuneset)", "v(replica)", "i(vreplica)"]
 
 
@@ -131,6 +142,44 @@ def cycle_charges(t, current, starts, period):
                      for start in np.atleast_1d(np.asarray(starts, dtype=float))])
 
 
+def replica_charge(t, replica, zero, start, stop, capacitances, conductance, idle):
+    """Charge that the pump leaves on the servo's replica side over [start, stop], as it would with vrep at idle.
+
+    The replica side is the hold capacitor on vrep and the zero capacitor on nzero, capacitances in that
+    order. While vrep drifts from its idle level, the source's output conductance changes the current
+    that the side receives, and that share is added back, because the settled servo holds vrep there.
+    """
+    capacitances = np.asarray(capacitances, dtype=float)
+    if capacitances.shape != (2,) or not np.all(np.isfinite(capacitances) & (capacitances > 0)):
+        raise ValueError(f"need two positive capacitances, not {capacitances}")
+    if not (np.isfinite(conductance) and conductance >= 0 and np.isfinite(idle)):
+        raise ValueError(f"conductance {conductance} and idle level {idle} must be finite, the first not negative")
+    drift = measure.integral(t, replica, start, stop) - idle * (stop - start)
+    measure.integral(t, zero, start, stop)  # same checks on the zero node
+
+    def step(v):
+        return np.interp(stop, t, v) - np.interp(start, t, v)
+
+    return float(capacitances[0] * step(replica) + capacitances[1] * step(zero) + conductance * drift)
+
+
+def gate_shift(shift, residual, source_gm, period):
+    """Source gate shift for the next run, which makes the source also supply residual each cycle.
+
+    residual is the charge per cycle that the pump leaves on the replica side, so a positive residual
+    raises the gate of the PMOS source. The shift is held within SERVO_LIMIT_V of the idle gate.
+    """
+    if not (np.isfinite(source_gm) and source_gm > 0 and period > 0):
+        raise ValueError(f"source gm {source_gm} and period {period} must be positive")
+    if not (np.isfinite(shift) and np.isfinite(residual)):
+        raise ValueError(f"shift {shift} and residual {residual} must be finite")
+    wanted = shift + residual / (source_gm * period)
+    held = float(np.clip(wanted, -SERVO_LIMIT_V, SERVO_LIMIT_V))
+    if held != wanted:
+        print(f"pfdcp: source gate shift of {wanted * 1e3:+.2f} mV held at {held * 1e3:+.2f} mV", file=sys.stderr)
+    return held
+
+
 def phasor_at(t, v, frequency, start, cycles):
     """Complex amplitude X of the component at frequency over whole cycles from start, v ~ Re(X exp(jwt)).
 
@@ -210,8 +259,31 @@ def varactor_line(capacitance_f, density_f_per_m2):
     return f"xcvar vtune 0 cap_cmim w={side * 1e6:.2f}u l={side * 1e6:.2f}u"
 
 
-def deck(vctrl, offsets, vdd, name, varactor=None, digits=6):
-    """Pump deck text and its reference edges. varactor is (capacitance, cap_cmim density) or None.
+@dataclass(frozen=True)
+class Servo:
+    """Source gate, replica node and zero node voltages of the pump's servo, in the order of SERVO_NODES."""
+
+    gate: float
+    replica: float
+    zero: float
+
+    def conditions(self):
+        return [f"{node}={value:.9f}" for node, value in zip(SERVO_NODES, (self.gate, self.replica, self.zero))]
+
+
+@dataclass(frozen=True)
+class Reading:
+    """What a steady run tells of the servo: its voltages at the start, the charge per cycle left on the
+    replica side (replica_charge plus the net pump charge) and the source's gm."""
+
+    start: Servo
+    residual: float
+    source_gm: float
+
+
+def deck(vctrl, offsets, vdd, name, varactor=None, start=None, digits=6):
+    """Pump deck text and its reference edges. varactor is (capacitance, cap_cmim density) or None, and
+    start the Servo that the run starts from, or None for the idle operating point.
 
     The feedback edges are printed with digits after the point. Six place an edge within 0.5 ps at
     1 us, so runs of more than a few hundred cycles need more.
@@ -258,7 +330,7 @@ def deck(vctrl, offsets, vdd, name, varactor=None, digits=6):
                   varactor_line(*varactor)]
     lines += [
         "",
-        ".ic " + " ".join(f"v({node})={vctrl}" for node in nodes),
+        ".ic " + " ".join([f"v({node})={vctrl}" for node in nodes] + (start.conditions() if start else [])),
         f".save {' '.join(PROBES)}",
         ".options klu",
         ".control",
@@ -267,18 +339,25 @@ def deck(vctrl, offsets, vdd, name, varactor=None, digits=6):
         "set wr_vecnames",
         f"tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e}",
         f"wrdata {name}.txt {' '.join(PROBES)}",
-        ".endc",
     ]
+    for label, vector in SERVO_VALUES.items():
+        lines += [f"let {label} = {vector}", f"echo {label} = $&{label}"]
+    lines.append(".endc")
     return "\n".join(lines), reference
 
 
-def run_pump(vctrl, offsets, vdd, name, varactor=None, digits=6):
-    """Reference edges and the table read back from one pump run."""
-    text, reference = deck(vctrl, offsets, vdd, name, varactor, digits)
+def echoed(log, names):
+    """{name: value} of the lines 'name = number' that an ngspice log prints once each."""
+    return {name: spicerun.printed(log, name, "the ngspice log") for name in names}
+
+
+def run_pump(vctrl, offsets, vdd, name, varactor=None, start=None, digits=6):
+    """Reference edges, the table read back from one pump run and the servo values it printed."""
+    text, reference = deck(vctrl, offsets, vdd, name, varactor, start, digits)
     where = spicerun.folder()
     (where / f"{name}.txt").unlink(missing_ok=True)
-    spicerun.run(name, text, title=f"detector and pump {name}")
-    return reference, spicerun.read_table(where / f"{name}.txt", PROBES)
+    log = spicerun.run(name, text, title=f"detector and pump {name}")
+    return reference, spicerun.read_table(where / f"{name}.txt", PROBES), echoed(log, SERVO_VALUES)
 
 
 def pin_offsets(table, vdd, reference):
@@ -291,50 +370,78 @@ def pin_offsets(table, vdd, reference):
     return measure.phase_errors(at_reference, at_feedback)
 
 
-def steady_charge(vctrl, offset, vdd, name):
-    """(offset at the pins, net charge per cycle) once the pump has settled at a steady offset."""
+def steady_charge(vctrl, offset, vdd, name, start=None):
+    """(offset at the pins, net charge per cycle, Reading) once the pump has settled at a steady offset,
+    from start (a Servo) or from the idle operating point."""
     period = 1 / REFERENCE_HZ
-    reference, table = run_pump(vctrl, [offset] * (SETTLE_CYCLES + COUNTED_CYCLES), vdd, name)
+    reference, table, values = run_pump(vctrl, [offset] * (SETTLE_CYCLES + COUNTED_CYCLES), vdd, name,
+                                        start=start)
     counted = slice(SETTLE_CYCLES, None)
     measured = pin_offsets(table, vdd, reference)[counted]
-    charges = cycle_charges(table["time"], table["i(vpump)"], reference[counted] - period / 2, period)
-    return float(np.mean(measured)), float(np.mean(charges))
+    windows = reference[counted] - period / 2
+    charges = cycle_charges(table["time"], table["i(vpump)"], windows, period)
+
+    # charge that misses vctrl lands on the replica side, so the residual is what is left at zero net charge
+    beginning = Servo(*(float(table[node][0]) for node in SERVO_NODES))
+    capacitances = (values["replica_cap"], values["zero_cap"])
+    residuals = [replica_charge(table["time"], table["v(xcp.vrep)"], table["v(xcp.nzero)"], window,
+                                window + period, capacitances, values["source_gds"], beginning.replica) + charge
+                 for window, charge in zip(windows, charges)]
+    reading = Reading(beginning, float(np.mean(residuals)), values["source_gm"])
+    return float(np.mean(measured)), float(np.mean(charges)), reading
 
 
-def ripple(vctrl, offset, vdd, varactor):
+def ripple(vctrl, offset, vdd, varactor, start=None):
     """Ripple amplitude on vtune at the reference frequency, with a steady offset."""
     period = 1 / REFERENCE_HZ
-    reference, table = run_pump(vctrl, [offset] * (SETTLE_CYCLES + RIPPLE_CYCLES), vdd, "ripple", varactor)
-    start = reference[SETTLE_CYCLES] - period / 2
-    return amplitude_at(table["time"], table["v(vtune)"], REFERENCE_HZ, start, RIPPLE_CYCLES)
+    reference, table, _ = run_pump(vctrl, [offset] * (SETTLE_CYCLES + RIPPLE_CYCLES), vdd, "ripple", varactor,
+                                   start)
+    window = reference[SETTLE_CYCLES] - period / 2
+    return amplitude_at(table["time"], table["v(vtune)"], REFERENCE_HZ, window, RIPPLE_CYCLES)
 
 
 def phase_error(vctrl, vdd):
-    """(zero-charge offset in s, whether the net charge crosses zero), by secant steps over steady runs
-    within +-RANGE_S.
+    """(zero-charge offset in s, whether the net charge crosses zero, Servo of the settled state), by secant
+    steps over steady runs within +-RANGE_S.
 
     The replica node and the servo take several cycles to settle after each change of offset, so
-    every row is a run of its own. An offset beyond the range is given as the range's end, with a
-    note on stderr, and False.
+    every row is a run of its own. The first run starts from the idle operating point, and each later
+    one from the settled state that the runs before it give: vrep and nzero at their idle level and the
+    source gate moved to supply what the pump leaves on the replica side. The search ends only on a run
+    that started settled. An offset beyond the range is given as the range's end, with a note on
+    stderr, and False.
     """
+    period = 1 / REFERENCE_HZ
     offsets, charges = [], []
+    steps = ([], [])
     offset = 0.0
+    idle = start = None
     for attempt in range(SEARCH_RUNS):
-        measured, charge = steady_charge(vctrl, offset, vdd, f"steady_{attempt}")
+        measured, charge, reading = steady_charge(vctrl, offset, vdd, f"steady_{attempt}", start)
         offsets.append(measured)
         charges.append(charge)
         if abs(offset) == RANGE_S and len(offsets) >= 2 and not zero_charge_offset(offsets, charges)[1]:
             print(f"pfdcp: net charge keeps its sign out to {offset * 1e12:+.0f} ps at {vctrl} V, "
                   "so the phase error is given as that end of the range", file=sys.stderr)
-            return offset, False
-        following = next_offset(offsets, charges, PUMP_A, RANGE_S)
-        if abs(following - measured) < TOLERANCE_S:
-            return following, True
+            return offset, False, start
+
+        # the idle run only aims the first settled one, because its zero lies up to the creep away
+        settled = start is not None and abs(reading.residual) < SERVO_TOLERANCE_C
+        if start is not None:
+            steps[0].append(measured)
+            steps[1].append(charge)
+        if idle is None:
+            idle = reading.start
+        shift = gate_shift(reading.start.gate - idle.gate, reading.residual, reading.source_gm, period)
+        start = Servo(idle.gate + shift, idle.replica, idle.zero)
+        following = next_offset(*(steps if steps[0] else ([measured], [charge])), PUMP_A, RANGE_S)
+        if settled and abs(following - measured) < TOLERANCE_S:
+            return following, True, start
         offset = following
-    error, inside = zero_charge_offset(offsets, charges)
+    error, inside = zero_charge_offset(*(steps if len(steps[0]) >= 2 else (offsets, charges)))
     if not inside:
         raise spicerun.SimulationError(f"no zero of the net charge found in {SEARCH_RUNS} runs at {vctrl} V")
-    return error, True
+    return error, True, start
 
 
 # oscillator at the corner
@@ -430,7 +537,7 @@ def oscillator_at(vctrl):
 def main():
     vdd = spicerun.corner()["vdd"]
     vctrl = control_voltage()
-    error, balanced = phase_error(vctrl, vdd)
+    error, balanced, servo = phase_error(vctrl, vdd)
     spicerun.figure("phase_error_ps", error * 1e12)
     if is_sample():
         return
@@ -442,7 +549,7 @@ def main():
 
     # the varactor sits behind R3 and shapes only the ripple, so only the spur run carries it
     band, kvco, varactor_f, density = oscillator_at(vctrl)
-    ripple_v = ripple(vctrl, error, vdd, (varactor_f, density))
+    ripple_v = ripple(vctrl, error, vdd, (varactor_f, density), servo)
     spicerun.figure("spur_dbc", spur_dbc(kvco, ripple_v, REFERENCE_HZ))
     spicerun.figure("ripple_uv", ripple_v * 1e6)
     spicerun.figure("kvco_mhz_per_v", kvco / 1e6)

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -80,10 +81,11 @@ def creep(zeros, settle, tail):
     return float(np.mean(zeros[-tail:]) - zeros[settle])
 
 
-def long_run(vctrl, offsets, vdd, name):
-    """(pin offsets, charges) of every cycle after the first, whose window starts before the run."""
+def long_run(vctrl, offsets, vdd, name, start=None):
+    """(pin offsets, charges) of every cycle after the first, whose window starts before the run, from start
+    (a bench.Servo) or from the idle operating point."""
     period = 1 / bench.REFERENCE_HZ
-    reference, table = bench.run_pump(vctrl, offsets, vdd, name, digits=DIGITS)
+    reference, table, _ = bench.run_pump(vctrl, offsets, vdd, name, start=start, digits=DIGITS)
     measured = bench.pin_offsets(table, vdd, reference)[1:]
     charges = bench.cycle_charges(table["time"], table["i(vpump)"], reference[1:] - period / 2, period)
     return measured, charges
@@ -135,30 +137,40 @@ def main(arguments):
         vctrl, vdd = use_sample(next(samples.glob(f"*_sample_{number}")), folder)
 
         # the bench's own search first, which must give the sample's figure again
-        error, balanced = bench.phase_error(vctrl, vdd)
+        error, balanced, servo = bench.phase_error(vctrl, vdd)
         if not balanced or abs(error - figure) > REPRODUCED_S:
             raise spicerun.SimulationError(f"the search reads {error * 1e12:.4f} ps, and the sample "
                                            f"{figure * 1e12:.4f} ps")
-        measured, charges = follow(vctrl, error, vdd)
-        zeros = cycle_zeros(measured, charges, bench.PUMP_A)
+        idle_gate = spicerun.read_table(folder / "steady_0.txt", bench.PROBES)["v(xcp.pgate)"][0]
+
+        with ThreadPoolExecutor(2) as pool:
+            settled = pool.submit(long_run, vctrl, np.full(LONG_CYCLES, error), vdd, "settled", servo)
+            idle = pool.submit(follow, vctrl, error, vdd)
+            runs = {"idle": idle.result(), "settled": settled.result()}
+        zeros = {name: cycle_zeros(*run, bench.PUMP_A) for name, run in runs.items()}
 
         # index 0 is the second cycle
         counted = bench.SETTLE_CYCLES - 1
         spicerun.figure("sample", number)
         spicerun.figure("vctrl_v", vctrl)
         spicerun.figure("phase_error_ps", error * 1e12)
-        spicerun.figure("idle_zero_at_count_ps", zeros[counted] * 1e12)
-        spicerun.figure("idle_zero_settled_ps", np.mean(zeros[-TAIL_CYCLES:]) * 1e12)
-        spicerun.figure("idle_creep_ps", creep(zeros, counted, TAIL_CYCLES) * 1e12)
-        spicerun.figure("idle_swing_ps", np.ptp(zeros[counted:]) * 1e12)
-        spicerun.figure("idle_charge_largest_fc", np.max(np.abs(charges)) * 1e15)
+        spicerun.figure("source_gate_shift_uv", (servo.gate - idle_gate) * 1e6)
+        for name, run in runs.items():
+            spicerun.figure(f"{name}_zero_at_count_ps", zeros[name][counted] * 1e12)
+            spicerun.figure(f"{name}_zero_settled_ps", np.mean(zeros[name][-TAIL_CYCLES:]) * 1e12)
+            spicerun.figure(f"{name}_creep_ps", creep(zeros[name], counted, TAIL_CYCLES) * 1e12)
+            spicerun.figure(f"{name}_swing_ps", np.ptp(zeros[name][counted:]) * 1e12)
+            spicerun.figure(f"{name}_charge_largest_fc", np.max(np.abs(run[1])) * 1e15)
     except (OSError, ValueError, StopIteration, spicerun.SimulationError) as error:
         print(f"pump creep failed: {error}", file=sys.stderr)
         return 1
 
-    columns = [np.arange(2, LONG_CYCLES + 1), measured * 1e12, charges * 1e15, zeros * 1e12]
+    columns = [np.arange(2, LONG_CYCLES + 1)]
+    for name in ("idle", "settled"):
+        columns += [runs[name][0] * 1e12, runs[name][1] * 1e15, zeros[name] * 1e12]
     np.savetxt(folder / "creep.csv", np.column_stack(columns), delimiter=",", fmt="%.6g", comments="",
-               header="cycle,idle_offset_ps,idle_charge_fc,idle_zero_ps")
+               header="cycle,idle_offset_ps,idle_charge_fc,idle_zero_ps,settled_offset_ps,settled_charge_fc,"
+                      "settled_zero_ps")
     return 0
 
 

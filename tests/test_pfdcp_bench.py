@@ -7,11 +7,14 @@ import pytest
 import scripts.pfdcp_bench as bench
 import scripts.pump_creep as pump_creep
 
-from scripts.pfdcp_bench import (amplitude_at, cap_area, capacitance, control_voltage, cycle_charges, is_sample,
-                                 next_offset, phasor_at, spur_dbc, zero_charge_offset)
+from scripts.pfdcp_bench import (Reading, Servo, amplitude_at, cap_area, capacitance, control_voltage, cycle_charges,
+                                 echoed, gate_shift, is_sample, next_offset, phasor_at, replica_charge, spur_dbc,
+                                 zero_charge_offset)
 
 PERIOD = 5e-9
 PUMP_A = 125e-6
+SOURCE_GM = 1.6e-3
+IDLE = Servo(0.731, 0.2899, 0.2899)
 
 
 # zero-charge offset
@@ -117,13 +120,18 @@ def test_next_offset_refuses_swapped_or_garbled_rows(offsets, charges, slope, li
 
 # search over steady runs
 
-def fake_pump(monkeypatch, zero, gain=1.5):
-    """A pump whose steady charge is gain times the nominal slope from its zero; returns the offsets run."""
+def fake_pump(monkeypatch, zero, gain=1.5, settled_shift=-14e-6, creep=0.0):
+    """A pump whose steady charge is gain times the nominal slope from its zero, and whose servo settles with
+    the source gate settled_shift from idle; a run started off that gate reads the zero creep s per volt
+    of the difference later. Returns the (offset, start) of every run."""
     runs = []
 
-    def steady_charge(vctrl, offset, vdd, name):
-        runs.append(offset)
-        return offset, gain * PUMP_A * (offset - zero)
+    def steady_charge(vctrl, offset, vdd, name, start=None):
+        runs.append((offset, start))
+        shift = 0.0 if start is None else start.gate - IDLE.gate
+        error = settled_shift - shift
+        reading = Reading(start or IDLE, SOURCE_GM * PERIOD * error, SOURCE_GM)
+        return offset, gain * PUMP_A * (offset - zero - creep * error), reading
 
     monkeypatch.setattr(bench, "steady_charge", steady_charge)
     return runs
@@ -132,16 +140,42 @@ def fake_pump(monkeypatch, zero, gain=1.5):
 @pytest.mark.parametrize("zero", [-8.9e-12, 7.3e-12, 0.0])
 def test_phase_error_finds_the_zero_of_a_linear_pump(monkeypatch, zero):
     runs = fake_pump(monkeypatch, zero)
-    error, balanced = bench.phase_error(0.6, 1.2)
+    error, balanced, servo = bench.phase_error(0.6, 1.2)
     assert error == pytest.approx(zero, abs=0.01e-12)
     assert balanced
     assert len(runs) <= bench.SEARCH_RUNS
+    assert servo.gate - IDLE.gate == pytest.approx(-14e-6, abs=1e-9)
+
+
+def test_phase_error_starts_the_first_run_idle_and_every_later_one_settled(monkeypatch):
+    runs = fake_pump(monkeypatch, 12e-12, settled_shift=25e-6)
+    bench.phase_error(0.3, 1.2)
+    assert runs[0][1] is None
+    assert len(runs) >= 2
+    for _, start in runs[1:]:
+        assert (start.replica, start.zero) == (IDLE.replica, IDLE.zero)
+        assert start.gate - IDLE.gate == pytest.approx(25e-6, abs=1e-9)
+
+
+def test_phase_error_reads_the_settled_zero_where_the_idle_start_creeps(monkeypatch):
+    # zero 0.2 ps off in the idle start and inside the tolerance, so only a settled run may end the search
+    runs = fake_pump(monkeypatch, -0.3e-12, gain=1.0, settled_shift=-14e-6, creep=-0.2e-12 / 14e-6)
+    error, balanced, _ = bench.phase_error(0.3, 1.2)
+    assert error == pytest.approx(-0.3e-12, abs=0.005e-12)
+    assert len(runs) == 2 and runs[-1][1] is not None
+
+
+@pytest.mark.parametrize("settled_shift", [-60e-6, 60e-6])
+def test_phase_error_moves_the_gate_the_way_the_residual_asks(monkeypatch, settled_shift):
+    runs = fake_pump(monkeypatch, 3e-12, settled_shift=settled_shift)
+    bench.phase_error(0.6, 1.2)
+    assert np.sign(runs[1][1].gate - IDLE.gate) == np.sign(settled_shift)
 
 
 @pytest.mark.parametrize("zero, end", [(-400e-12, -150e-12), (320e-12, 150e-12)])
 def test_phase_error_beyond_the_range_gives_its_end_with_a_note(monkeypatch, capsys, zero, end):
     fake_pump(monkeypatch, zero)
-    assert bench.phase_error(0.3, 1.2) == (end, False)
+    assert bench.phase_error(0.3, 1.2)[:2] == (end, False)
     assert "end of the range" in capsys.readouterr().err
 
 
@@ -480,7 +514,7 @@ def run_main(monkeypatch, capsys, zero):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     monkeypatch.setattr(bench.spicerun, "corner", lambda: {"vdd": 1.2})
     monkeypatch.setattr(bench, "oscillator_at", lambda vctrl: (2, 300e6, 0.3e-12, 2e-3))
-    monkeypatch.setattr(bench, "ripple", lambda vctrl, offset, vdd, varactor: 20e-6)
+    monkeypatch.setattr(bench, "ripple", lambda vctrl, offset, vdd, varactor, start=None: 20e-6)
     bench.main()
     return capsys.readouterr()
 
@@ -496,6 +530,162 @@ def test_a_pump_with_no_zero_charge_gives_no_spur(monkeypatch, capsys):
     assert "phase_error_ps = -150" in printed.out
     assert "spur_dbc" not in printed.out
     assert "no steady lock" in printed.err
+
+
+# servo's settled state
+
+def replica_record(replica_step=20e-6, zero_step=2e-6, level=0.0, cycles=3, points=3001):
+    """vrep and nzero rising by the given steps each cycle from idle plus level, over whole cycles."""
+    t = np.linspace(0.0, cycles * PERIOD, points)
+    replica = IDLE.replica + level + replica_step * t / PERIOD
+    zero = IDLE.zero + zero_step * t / PERIOD
+    return t, replica, zero
+
+
+def test_replica_charge_of_steps_on_both_capacitors():
+    # 4 pF up 20 uV and 12 pF up 2 uV in a cycle hold 80 aC and 24 aC
+    t, replica, zero = replica_record()
+    charge = replica_charge(t, replica, zero, PERIOD, 2 * PERIOD, (4e-12, 12e-12), 0.0, IDLE.replica)
+    assert charge == pytest.approx(104e-18, rel=1e-6)
+
+
+def test_replica_charge_of_a_falling_replica_node_is_negative():
+    t, replica, zero = replica_record(replica_step=-20e-6, zero_step=0.0)
+    charge = replica_charge(t, replica, zero, PERIOD, 2 * PERIOD, (4e-12, 12e-12), 0.0, IDLE.replica)
+    assert charge == pytest.approx(-80e-18, rel=1e-6)
+
+
+def test_replica_charge_adds_back_the_current_lost_to_a_raised_replica_node():
+    # held 1 mV above idle, 25 uS of output conductance takes 25 nA, 125 aC a cycle
+    t, replica, zero = replica_record(replica_step=0.0, zero_step=0.0, level=1e-3)
+    charge = replica_charge(t, replica, zero, PERIOD, 2 * PERIOD, (4e-12, 12e-12), 25e-6, IDLE.replica)
+    assert charge == pytest.approx(125e-18, rel=1e-6)
+    lowered = replica_charge(t, replica - 2e-3, zero, PERIOD, 2 * PERIOD, (4e-12, 12e-12), 25e-6, IDLE.replica)
+    assert lowered == pytest.approx(-125e-18, rel=1e-6)
+
+
+def test_replica_charge_tells_the_two_capacitors_apart():
+    t, replica, zero = replica_record(replica_step=20e-6, zero_step=0.0)
+    assert replica_charge(t, replica, zero, 0.0, PERIOD, (4e-12, 12e-12), 0.0, IDLE.replica) == \
+        pytest.approx(80e-18, rel=1e-6)
+    assert replica_charge(t, zero, replica, 0.0, PERIOD, (4e-12, 12e-12), 0.0, IDLE.replica) == \
+        pytest.approx(240e-18, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "window", "capacitance", "conductance", "idle"])
+def test_replica_charge_refuses_garbled_input(change):
+    t, replica, zero = replica_record()
+    arguments = dict(start=PERIOD, stop=2 * PERIOD, capacitances=(4e-12, 12e-12), conductance=25e-6,
+                     idle=IDLE.replica)
+    if change == "nan":
+        zero[100] = np.nan
+    elif change == "short":
+        zero = zero[:-1]
+    elif change == "window":
+        arguments["stop"] = 4 * PERIOD
+    elif change == "capacitance":
+        arguments["capacitances"] = (4e-12, -12e-12)
+    elif change == "conductance":
+        arguments["conductance"] = -1e-6
+    else:
+        arguments["idle"] = np.nan
+    with pytest.raises(ValueError):
+        replica_charge(t, replica, zero, **arguments)
+
+
+def test_gate_shift_of_a_known_residual():
+    # 0.1 fC a cycle left on the replica side is 20 nA, which 1.6 mS takes from the source with 12.5 uV
+    assert gate_shift(0.0, 0.1e-15, SOURCE_GM, PERIOD) == pytest.approx(12.5e-6)
+    assert gate_shift(-5e-6, -0.1e-15, SOURCE_GM, PERIOD) == pytest.approx(-17.5e-6)
+
+
+@pytest.mark.parametrize("residual, held", [(10e-15, bench.SERVO_LIMIT_V), (-10e-15, -bench.SERVO_LIMIT_V)])
+def test_gate_shift_is_held_within_its_limit_with_a_note(capsys, residual, held):
+    assert gate_shift(0.0, residual, SOURCE_GM, PERIOD) == held
+    assert "held at" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("shift, residual, source_gm, period", [
+    (0.0, 0.1e-15, 0.0, PERIOD), (0.0, 0.1e-15, -SOURCE_GM, PERIOD), (0.0, 0.1e-15, SOURCE_GM, 0.0),
+    (np.nan, 0.1e-15, SOURCE_GM, PERIOD), (0.0, np.inf, SOURCE_GM, PERIOD), (0.0, 0.1e-15, np.nan, PERIOD),
+])
+def test_gate_shift_refuses_garbled_input(shift, residual, source_gm, period):
+    with pytest.raises(ValueError):
+        gate_shift(shift, residual, source_gm, period)
+
+
+SERVO_LOG = "\n".join(["Note: simulation done", "source_gm = 0.00168448", "source_gds = 1.66854E-05",
+                       "replica_cap = 4.06432E-12", "zero_cap = 1.21644E-11", ""])
+
+
+def test_echoed_reads_the_servo_values():
+    assert echoed(SERVO_LOG, bench.SERVO_VALUES) == {"source_gm": pytest.approx(1.68448e-3),
+                                                     "source_gds": pytest.approx(16.6854e-6),
+                                                     "replica_cap": pytest.approx(4.06432e-12),
+                                                     "zero_cap": pytest.approx(12.1644e-12)}
+
+
+@pytest.mark.parametrize("log", [SERVO_LOG.replace("zero_cap = 1.21644E-11", ""),
+                                 SERVO_LOG + "source_gm = 0.0017\n",
+                                 SERVO_LOG.replace("0.00168448", "nan"),
+                                 SERVO_LOG.replace("0.00168448", "0.00168448x")])
+def test_echoed_refuses_a_missing_repeated_or_garbled_value(log):
+    with pytest.raises(ValueError):
+        echoed(log, bench.SERVO_VALUES)
+
+
+def initial_conditions(text):
+    return dict(word.split("=") for word in re.search(r"^\.ic (.*)$", text, re.M)[1].split())
+
+
+def test_pump_deck_starts_the_servo_where_asked():
+    start = Servo(0.730986, 0.2899, 0.2898)
+    text = bench.deck(0.3, [0.0] * 5, 1.2, "steady_1", start=start)[0]
+    conditions = initial_conditions(text)
+    assert float(conditions["v(xcp.pgate)"]) == pytest.approx(0.730986, abs=1e-9)
+    assert (float(conditions["v(xcp.vrep)"]), float(conditions["v(xcp.nzero)"])) == (0.2899, 0.2898)
+    assert float(conditions["v(vctrl)"]) == 0.3
+
+
+def test_pump_deck_from_the_idle_operating_point_sets_no_servo_node():
+    assert not any("xcp" in node for node in initial_conditions(bench.deck(0.3, [0.0] * 5, 1.2, "steady_0")[0]))
+
+
+def test_pump_deck_prints_the_servo_values_after_its_run():
+    lines = bench.deck(0.6, [0.0] * 5, 1.2, "steady_0")[0].splitlines()
+    written = [index for index, line in enumerate(lines) if line.startswith("wrdata ")][0]
+    for label in bench.SERVO_VALUES:
+        assert written < lines.index(f"echo {label} = $&{label}") < lines.index(".endc")
+    assert all(node in lines[written] for node in bench.SERVO_NODES)
+
+
+def pump_record(charge, replica_step, cycles=5, points=20001):
+    """Table of a steady run at zero offset: a pulse of charge at each reference edge and vrep rising by
+    replica_step a cycle from idle."""
+    reference, _ = bench.clock_edges([0.0] * cycles, PERIOD)
+    t = np.linspace(0.0, reference[-1] + PERIOD / 2 + bench.STEP_S, points)
+    clock = (np.mod(t - bench.FIRST_EDGE_S, PERIOD) < PERIOD / 2).astype(float) * 1.2
+    current = np.zeros_like(t)
+    for edge in reference:
+        current[(t >= edge) & (t < edge + 100e-12)] = charge / 100e-12
+    replica = IDLE.replica + replica_step * np.clip(t - bench.FIRST_EDGE_S, 0, None) / PERIOD
+    table = {"time": t, "v(ref_in)": clock, "v(fb)": clock, "i(vpump)": current, "v(vtune)": np.full_like(t, 0.3),
+             "v(xcp.pgate)": np.full_like(t, IDLE.gate), "v(xcp.vrep)": replica,
+             "v(xcp.nzero)": np.full_like(t, IDLE.zero)}
+    return reference, table
+
+
+@pytest.mark.parametrize("charge, replica_step", [(0.05e-15, -20e-6), (-0.05e-15, 20e-6)])
+def test_steady_charge_reads_the_residual_of_its_counted_cycle(monkeypatch, charge, replica_step):
+    values = {"source_gm": SOURCE_GM, "source_gds": 0.0, "replica_cap": 4e-12, "zero_cap": 12e-12}
+    monkeypatch.setattr(bench, "run_pump", lambda *arguments, **keywords: (*pump_record(charge, replica_step), values))
+    measured, net, reading = bench.steady_charge(0.3, 0.0, 1.2, "steady_0")
+    assert measured == pytest.approx(0.0, abs=1e-13)
+    assert net == pytest.approx(charge, rel=0.01)
+    # 4 pF by the step, plus the net charge that missed vctrl
+    assert reading.residual == pytest.approx(4e-12 * replica_step + charge, rel=0.01)
+    assert reading.start == Servo(IDLE.gate, IDLE.replica, IDLE.zero)
+    assert reading.source_gm == SOURCE_GM
 
 
 # long runs for the servo's creep
