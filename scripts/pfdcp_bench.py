@@ -31,7 +31,7 @@ RANGE_S = 150e-12
 SEARCH_RUNS = 4
 TOLERANCE_S = 0.5e-12
 # Started from the idle operating point, the servo rings for about 300 cycles, and the zero of the net
-# charge swings by 0.6 ps before it settles about 0.17 ps from its reading at the counted cycle, so every
+# charge swings by 0.6 ps before it settles about 0.2 ps from its reading at the counted cycle, so every
 # run after the first starts from the servo's settled state and the four cycles settle the fast nodes only.
 SETTLE_CYCLES = 4
 COUNTED_CYCLES = 1

@@ -17,7 +17,8 @@ import spicerun  # noqa: E402
 # started idle, the servo rings for about 300 cycles, so the last 100 of 800 read the settled zero
 LONG_CYCLES = 800
 TAIL_CYCLES = 100
-FOLLOW_RUNS = 3
+FOLLOW_RUNS = 5
+FOLLOW_CHARGE_C = 0.02e-15
 DIGITS = 9
 REPRODUCED_S = 0.01e-12
 FIGURE = "phase_error_ps"
@@ -90,18 +91,22 @@ def long_run(vctrl, offsets, vdd, name, start=None):
     return measured, charges
 
 
-def follow(vctrl, offset, vdd, runs):
+def follow(vctrl, offset, vdd):
     """(pin offsets, charges) of a run from the idle operating point whose offset follows the zero of each cycle.
 
     A run at one steady offset leaves a small net charge, and the control voltage's slope then moves the
-    servo, so each run after the first takes the zeros that the run before it read.
+    servo and reads as more charge, so each run after the first takes the zeros that the run before it
+    read, until no cycle carries more than FOLLOW_CHARGE_C.
     """
     offsets = np.full(LONG_CYCLES, offset)
-    for attempt in range(runs):
+    for attempt in range(FOLLOW_RUNS):
         measured, charges = long_run(vctrl, offsets, vdd, f"idle_{attempt}")
+        largest = np.max(np.abs(charges))
+        if largest <= FOLLOW_CHARGE_C:
+            return measured, charges
         zeros = cycle_zeros(measured, charges, bench.PUMP_A)
         offsets = np.concatenate([zeros[:1], zeros])
-    return measured, charges
+    raise spicerun.SimulationError(f"a cycle still carries {largest * 1e15:.3f} fC after {FOLLOW_RUNS} runs")
 
 
 # the sample's own runs
@@ -140,7 +145,7 @@ def main(arguments):
 
         with ThreadPoolExecutor(2) as pool:
             settled = pool.submit(long_run, vctrl, np.full(LONG_CYCLES, error), vdd, "settled", servo)
-            idle = pool.submit(follow, vctrl, error, vdd, FOLLOW_RUNS)
+            idle = pool.submit(follow, vctrl, error, vdd)
             runs = {"idle": idle.result(), "settled": settled.result()}
         zeros = {name: cycle_zeros(*run, bench.PUMP_A) for name, run in runs.items()}
 

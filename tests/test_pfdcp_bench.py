@@ -775,18 +775,41 @@ def test_creep_refuses_too_short_or_garbled_tables(zeros, settle, tail):
         pump_creep.creep(zeros, settle, tail)
 
 
-def test_follow_runs_each_pass_at_the_zeros_that_the_last_one_read(monkeypatch):
-    # every cycle's zero lies 0.1 ps a cycle above 15 ps, and the pump has its nominal slope
-    monkeypatch.setattr(pump_creep, "LONG_CYCLES", 6)
-    truth = 15e-12 + 0.1e-12 * np.arange(6)
+def fake_long_runs(monkeypatch, truth, lag=0.0):
+    """Long runs of a pump with its nominal slope whose zero in each cycle is truth, read lag of the way
+    from the offset run toward it; returns the offsets of every run."""
+    monkeypatch.setattr(pump_creep, "LONG_CYCLES", truth.size)
     schedules = []
 
     def long_run(vctrl, offsets, vdd, name):
         schedules.append(np.array(offsets))
-        return offsets[1:], PUMP_A * (offsets[1:] - truth[1:])
+        zeros = truth[1:] + lag * (offsets[1:] - truth[1:])
+        return offsets[1:], PUMP_A * (offsets[1:] - zeros)
 
     monkeypatch.setattr(pump_creep, "long_run", long_run)
-    measured, charges = pump_creep.follow(0.3, 15e-12, 1.2, 2)
+    return schedules
+
+
+def test_follow_runs_each_pass_at_the_zeros_that_the_last_one_read(monkeypatch):
+    # every cycle's zero lies 0.1 ps a cycle above 15 ps
+    truth = 15e-12 + 0.1e-12 * np.arange(6)
+    schedules = fake_long_runs(monkeypatch, truth)
+    measured, charges = pump_creep.follow(0.3, 15e-12, 1.2)
+    assert len(schedules) == 2
     np.testing.assert_allclose(schedules[0], np.full(6, 15e-12))
     np.testing.assert_allclose(schedules[1], np.concatenate([truth[1:2], truth[1:]]), rtol=0, atol=1e-18)
     np.testing.assert_allclose(charges, 0.0, atol=1e-24)
+
+
+def test_follow_stops_on_the_first_run_whose_charge_is_small(monkeypatch):
+    schedules = fake_long_runs(monkeypatch, np.full(6, 15.05e-12))
+    pump_creep.follow(0.3, 15e-12, 1.2)
+    assert len(schedules) == 1
+
+
+def test_follow_fails_where_the_runs_do_not_settle(monkeypatch):
+    # a zero that moves with the offset run, as a ramping control voltage makes it, is never caught
+    schedules = fake_long_runs(monkeypatch, 15e-12 + 0.1e-12 * np.arange(6), lag=1.5)
+    with pytest.raises(pump_creep.spicerun.SimulationError):
+        pump_creep.follow(0.3, 12e-12, 1.2)
+    assert len(schedules) == pump_creep.FOLLOW_RUNS
