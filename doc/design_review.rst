@@ -218,6 +218,10 @@ Review of the cuts in CPU time
      - Severity
      - Fix
      - Covered by
+   * - The pfdcp bench settles its pump runs 4 cycles and counts 1, while the zero of the net charge creeps with the slow servo, so 1.2 to 2.4 ps of creep could remain against the 0.9 ps margin of the mismatch row at 0.3 V.
+     - medium
+     - One run of 800 cycles of the worst mismatch sample at 0.3 V (``make pump-creep``) bounds the creep. It read 0.21 ps from the idle start, over the 0.2 ps allowed, so every pump run after the bench's first starts from the servo's settled state.
+     - ``make pump-creep`` (0.21 ps from the idle start, 0.046 ps from the settled start, ``doc/failures.md``, Charge pump and detector), ``tests/test_pfdcp_bench.py``, and the pfdcp rows ``phase_error`` and ``phase_error_mismatch``.
    * - ``spicerun.Session`` discards what ngspice prints while it loads the deck, where an initial condition on a missing node is reported, so the startup bench's guard never fires in a session.
      - low
      - Every session command, the load included, fails on that warning, with one pattern in ``scripts/spicerun.py``.

@@ -18,36 +18,38 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit fef941f (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. Schematic means ngspice on the transistor netlists, and model means the phase-domain model fed with what the model bench measured on those netlists at the corner.
+Every figure comes from the signoff run that CI made on commit 73b7374 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 6.2 | 5.799 | 5.696 | 5.879 | schematic, vco |
-| band_high (GHz) | at least 6.45 | 6.536 | 6.485 | 6.555 | schematic, vco |
-| band_overlap (%) | at least 30 | 264 | 201 | 327 | schematic, vco |
-| tuning_headroom (%) | at least 0.3 | -0.10 | -0.20 | -0.06 | schematic, vco at the calibrated tail code 20 (missed) |
-| startup, gm margin at -40 / 105 C | at least 2 | 1.71 / 1.70 | 1.48 / 1.50 | 1.96 / 1.91 | schematic, startup (missed) |
-| swing_hold at -40 / 105 C | at least 1.5 | 1.99 / 3.51 | 1.97 / 2.64 | 1.86 / 4.88 | schematic, startup |
-| bandwidth_min (MHz) | at least 2 | 2.50 | 2.06 | 2.58 | model |
-| bandwidth_max (MHz) | at most 5 | 4.19 | 3.76 | 4.35 | model |
-| phase_margin (deg) | at least 50 | 55.7 | 54.6 | 57.2 | model |
+| band_low (GHz) | at most 6.2 | 6.020 | 5.937 | 6.079 | extracted bank, vco |
+| band_high (GHz) | at least 6.45 | 6.536 | 6.486 | 6.554 | extracted bank, vco |
+| band_overlap (%) | at least 30 | 535 | 429 | 645 | extracted bank, vco |
+| tuning_headroom (%) | at least 0.3 | -0.14 | -0.21 | -0.08 | extracted bank, vco at the calibrated tail code 19 (missed) |
+| startup, gm margin at -40 / 105 C | at least 2 | 1.85 / 1.86 | 1.63 / 1.65 | 2.10 / 2.06 | extracted bank, startup (missed at tt and slow) |
+| swing_hold at -40 / 105 C | at least 1.5 | 2.09 / 3.75 | 2.75 / 2.78 | 3.24 / 7.90 | extracted bank, startup |
+| bandwidth_min (MHz) | at least 2 | 2.50 | 2.09 | 2.57 | model, tuning curves at tail code 31 |
+| bandwidth_max (MHz) | at most 5 | 4.17 | 3.80 | 4.34 | model, tuning curves at tail code 31 |
+| phase_margin (deg) | at least 50 | 55.7 | 54.4 | 57.3 | model, tuning curves at tail code 31 |
 | jitter (ps) | at most 1.5 (stretch 1.1) | | 0.52 | | model |
-| lock_time (us) | at most 10 | 8.09 | 8.63 | 7.65 | model |
-| amplitude_model (%) | at most 15 (stretch) | 19.9 | 15.2 | 22.5 | model against schematic (missed) |
-| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.0 | -90.1 | -88.1 | schematic, pfdcp |
-| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.30 | +5.50 | -4.90 | schematic, pfdcp |
-| phase_error_mismatch, 3 sigma of 20 samples (ps) | -25 to 25 | -22.4 to +24.1 | | | schematic, pfdcp |
-| mode_switch | at least 0.75 | 0.438 | 0.368 | 0.451 | schematic, outclk (missed) |
-| lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | schematic, loop |
-| lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | schematic, loop |
-| model_agreement (%) | at most 20 | 11.8 | 12.7 | 12.6 | schematic against model, loop |
-| power (mW) | at most 36 (stretch 24) | 17.5 | | | schematic, loop, whole deck at tail code 20 |
+| lock_time (us) | at most 10 | 8.03 | 8.54 | 7.62 | model |
+| amplitude_model (%) | at most 15 (stretch) | 19.8 | 15.7 | 22.6 | model against extracted bank (missed) |
+| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.1 | -90.1 | -88.0 | schematic pump, oscillator gain from the extracted bank, pfdcp |
+| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.25 | +5.45 | -4.89 | schematic pump, pfdcp |
+| phase_error_mismatch, mean and 3 sigma of 20 samples (ps) | -25 to 25 | -22.5 to +23.9 | | | schematic pump, pfdcp |
+| mode_switch | at least 0.75 | 0.446 | 0.271 | 0.451 | extracted bank, outclk (missed) |
+| lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop |
+| lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop |
+| model_agreement (%) | at most 20 | 11.7 | 10.3 | 12.0 | extracted bank against model, loop |
+| power (mW) | at most 36 (stretch 24) | 17.2 | | | extracted bank, loop, whole deck at tail code 19 |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 26, 0 | | | Icarus, logic |
 | flow_setup, flow_hold, flow_violations, logic_power | | | | | not built |
 
-The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 1, code 20), with the filter charged and the reference leading by 50 ps. Its free run stops at 12 ns and reads 16 ppm off, and the lock run continues from it. Over the last 20 reference cycles, from 140 to 240 ns, the phase error is 11.0 ps (worst 14.8 ps) and the frequency error 64 ppm, against the lock criterion of 50 ps and 200 ppm (`doc/plots/lock_tt.png`). The loop bench at tt took 1305 s of CPU in that run, 1149 s of it in the whole-deck runs.
+The bandwidth and phase margin rows are read at tail code 31, the start-up code, because the model bench measures its tuning curves there. The loop runs at the code that the amplitude calibration picks (19 at every corner with the drawn bank), where the oscillator's gain is higher. A copy of the model bench with its tuning curves at that code, run outside CI on commit 70fda53, read bandwidth_min 2.81, 2.06 and 2.92 MHz, bandwidth_max 5.07, 4.79 and 5.56 MHz and phase_margin 51.8, 49.2 and 53.2 deg at tt, slow and fast, so bandwidth_max at tt and fast and phase_margin at slow would be missed there. That miss stands in `signoff/pending` as bandwidth_calibrated_code, until the varactor's gain holds its allocation and the pump current is centred on it.
 
-Figures marked schematic come from ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. No block was drawn at that commit, so no figure in the table comes from an extracted layout. The capacitor bank is now drawn, every bench simulates its extraction, and its own checks and figures are in the datasheet (Capacitor bank layout). Figures marked model come from the phase-domain model in `model/`, fed with what the model bench measured on the netlists at that corner. Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports and the rest of the figures, and `doc/failures.md` the design failures met on the way.
+The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 2, code 19), with the filter charged, C1 started 2.42 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. Over the last 20 reference cycles the phase error is 9.96 ps (worst 11.3 ps) and the frequency error 24 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -3.1 ps there, and the run departs from it by 14.8 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). The loop bench at tt took 1355 s of CPU in that run.
+
+Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports, the drawn bank and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 
 ## Set-up and use
 
@@ -63,25 +65,25 @@ The tests: the unit tests, then the drawn bank (`make layout`, then `signoff run
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run on commit fef941f in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine: 779 unit tests passed, the signoff run ended SIGNOFF OPEN with every failing item on the pending list, and all three planted faults were caught. It printed a wall time of 4965 s (83 minutes) and a CPU time of 8658 s user and 47 s system, 145.1 CPU minutes, within the 150 CPU minutes, faults included, that the architecture (Benches) allocates to a whole run. No single bench run took more than 1305 s of CPU (the loop bench at tt). A second run of the same kind on commit b7ffb2e, which shares the amplitude calibration's reading and the oscillator point's commands with the startup bench's session, passed as well (SIGNOFF OPEN, three faults caught) in 4799 s of wall time (80 minutes) and 8331 s user and 42 s system of CPU, 139.6 minutes (loop 37.9, outclk 25.8, vco 21.9, model 14.1 and its fault 15.3, pfdcp 7.4 and its samples 9.3, startup 6.0); outclk, vco, model and its fault are again over their allocations. The two CI runs before the last CPU cuts, on commits 26b2601 and 07fb561, took 186.5 and 183.0 CPU minutes and 105 minutes of wall time, with the same figures as this run except those noted in `doc/failures.md` (Cuts kept in that round).
+CI was run on commit 73b7374 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with other work on the remaining cores of the machine: 880 unit tests passed, the drawn bank's run ended SIGNOFF PASS with its fault caught, the signoff run of pll.toml ended SIGNOFF OPEN with every failing item on the pending list and all three of its planted faults caught. It printed a wall time of 6424 s (107 minutes) and a CPU time of 10957 s user and 56 s system, 183.5 CPU minutes. The commits after it change only the long creep script of the pump (`make pump-creep`, outside CI), its tests, a comment and the documents.
 
-After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation for the three corners. In the run of commit fef941f, with the run of commit 26b2601 beside it:
+After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation for the three corners. In the run of commit 73b7374, with the run of commit fef941f, before the drawn bank, beside it:
 
-| Bench | Runs | CPU (min) | Before the cuts (min) | Allocation (min) |
+| Bench | Runs | CPU (min) | Before the drawn bank (min) | Allocation (min) |
 |---|---|---|---|---|
-| loop | 3 | 38.9 | 49.2 | 40 |
-| outclk | 3 | 27.4 | 33.7 | 15 (over) |
-| vco | 3 | 22.6 | 32.4 | 18 (over) |
-| model | 3 | 15.1 | 19.0 | 12 (over) |
-| fault filter_c2 (model bench) | 3 | 15.6 | 16.1 | 12 (over) |
-| pfdcp mismatch samples | 60 | 9.3 | 10.4 | 10 |
-| pfdcp | 9 | 7.7 | 9.8 | 9 |
-| startup | 6 | 6.5 | 13.8 | 9 |
-| fault replica_off (pfdcp bench) | 9 | 1.2 | 1.1 | 9 |
-| logic bench and its fault | 2 | 0.1 | 0.1 | 10, shared with the flow, the behavioural view and the unit tests (17 s) |
-| all benches | | 144.5 | 185.7 | 150 |
+| loop | 3 | 43.4 | 38.9 | 40 (over) |
+| outclk | 3 | 32.5 | 27.4 | 15 (over) |
+| vco | 3 | 29.1 | 22.6 | 18 (over) |
+| model | 3 | 23.4 | 15.1 | 12 (over) |
+| fault filter_c2 (model bench) | 3 | 22.2 | 15.6 | 12 (over) |
+| pfdcp | 9 | 10.9 | 7.7 | 9 (over) |
+| pfdcp mismatch samples | 60 | 10.4 | 9.3 | 10 (over) |
+| startup | 6 | 8.8 | 6.5 | 9 |
+| fault replica_off (pfdcp bench) | 9 | 1.5 | 1.2 | 9 |
+| logic bench and its fault | 2 | 0.1 | 0.1 | 10, shared with the flow, the behavioural view and the unit tests |
+| all benches | | 182.3 | 144.5 | 150 (over) |
 
-The whole run is within its budget, but outclk, vco, model and the model bench's fault are over their allocations, and the outclk bench at fast (611 s) is over 10 CPU minutes a corner. Every vco point restarts from its operating point and every outclk event keeps its spacing, because the shorter runs that were tried moved tuning_headroom and min_pulse_ratio (`doc/failures.md`, Cuts that moved the figures). These misses are listed in `signoff/pending` as cpu_budget. The CPU time of one run varies by up to 25 % on this machine: the startup bench's 6 ns hold run at tt and -40 C took 12.7 and 15.9 s of CPU in two runs alone and 13.1 to 15.3 s in six runs two at a time.
+The whole run is over its budget of 150 CPU minutes, and the wall time on two cores is within 3 minutes of the 110 that CI allows. Part of the growth is the extracted bank and part is the other work that shared the machine during this run, since one bench's CPU time varies by up to 25 % here. The miss is listed in `signoff/pending` as cpu_budget, and the cuts are left until the specification stands.
 
 ## Layout of the repository
 

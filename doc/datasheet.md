@@ -32,7 +32,7 @@ Holding cp_en low holds both detector flops in reset, so both pump currents flow
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that CI made on commit fef941f (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24). Schematic means ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. These figures predate the drawn bank, so every one of them comes from the bank's schematic, and none from an extracted layout. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), each run at its own temperature unless a temperature is given.
+Every figure below was printed by the benches in the signoff run that CI made on commit fef941f (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24). Schematic means ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. These figures predate the drawn bank, so every one of them comes from the bank's schematic, and none from an extracted layout. The README (Results) gives the figures of the CI run of commit 73b7374, in which every bench that holds the bank simulates its extraction. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code). The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), each run at its own temperature unless a temperature is given.
 
 | Parameter | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|

@@ -61,6 +61,8 @@ The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps abo
 
 **Pump charge arrives after the pulse.** With the buffered replica node, each cycle the pump sank about 5 fC around the pulse and returned it over about 2 ns, which left a sawtooth of 37 to 72 uV on vtune (spur -81 to -83 dBc). With the servo and the run held at its zero-charge offset, the ripple is 0.9 to 21 uV and the spur -95 to -123 dBc over the three corners and control voltages. With the hold capacitor on vrep it reads 8.3 to 32.3 uV and -95.9 to -108.7 dBc, still far inside the spur row. With the slower servo (attempt 5 in the note on the transistor loop under Closed loop) it reads 21 to 77 uV and -89.0 to -98.2 dBc at the typical corner. It grows toward 0.9 V, where the charge still moves within the cycle, and is not fixed further.
 
+**Servo creep in the static phase error reading.** The pfdcp bench read the zero of the pump's net charge in the fifth cycle of runs started from the idle operating point. `make pump-creep` (schematic, typical corner, 0.3 V, mismatch sample 19 of 20, the furthest from zero) ran that sample's pump deck for 800 cycles, each run following the zero that the run before it read. The servo rings for about 300 cycles rather than decaying within 40 to 80: the zero rises to 16.12 ps at cycle 32, falls to 15.54 ps at cycle 258 and settles at 15.651 ps, 0.21 ps under the 15.857 ps of the counted cycle, so a run of 100 cycles would have stopped mid-swing. In the settled loop vrep and nzero sit at their idle level and the source gate sits 14.4 uV lower, so that the source supplies the charge that the pulses leave on the replica side. Every pump run after the bench's first now starts there, through initial conditions on pgate, vrep and nzero, with the gate shift read from the replica side's charge in the runs before. The same deck started that way reads 15.682 ps at the counted cycle and 15.636 ps settled, a creep of 0.046 ps. The bench then reads phase_error of -0.655 ps at tt and -1.424 ps at slow at 0.3 V (-0.464 and -1.434 ps before), and the mismatch samples at 0.3 V -22.47 to +23.87 ps (-22.36 to +24.08 ps before), with 51 steady runs for the 20 samples against 48 (`signoff sim`, commit d3eb4a8; the long runs on ccd0b15, which differs only in a comment). Trial decks outside the project on the same sample read the zero 0.43 ps lower at a 10 ps time step than at 2 ps, which is more than the creep and is not yet run as a recorded case.
+
 ## Dividers and output
 
 **NMOS tail under the clock pair (div2_cml).** At the slow corner the tank common mode left about 0.1 V for the tail, which sat in triode at half current, and the latch gain fell below 1. The tail is a PMOS mirror above the loads and the clock pair goes straight to vss. The same change went into postdiv.
