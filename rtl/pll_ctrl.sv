@@ -6,9 +6,11 @@ module pll_ctrl
   input  logic                  rst_n,
   input  logic                  amp_ok,
   input  logic                  reg_req,
+  input  logic                  reg_write,
   input  logic [3:0]            reg_addr,
   input  logic [7:0]            reg_data,
   output logic                  reg_ack,
+  output logic [7:0]            reg_rdata,
   output logic [BAND_UNITS-1:0] band,
   output logic [TAIL_BITS-1:0]  tail,
   output logic                  hold,
@@ -59,15 +61,23 @@ module pll_ctrl
   logic                 tail_override;
   logic                 window_long;
   logic [2:0]           tail_margin;
+  logic [BAND_BITS-1:0] band_code;
+  logic [TAIL_BITS-1:0] tail_q;
+  logic [7:0]           status;
 
   pll_regs u_regs (
     .clk          (clk_logic),
     .rst_n        (logic_rst_n),
     .reg_req      (reg_req),
+    .reg_write    (reg_write),
     .reg_addr     (reg_addr),
     .reg_data     (reg_data),
     .div_resend   (div_resend),
+    .band_in_use  (band_code),
+    .tail_in_use  (tail_q),
+    .status       (status),
     .reg_ack      (reg_ack),
+    .reg_rdata    (reg_rdata),
     .div_sel      (div_sel),
     .div_req      (div_req),
     .recal        (recal),
@@ -90,6 +100,7 @@ module pll_ctrl
   logic       search_done;
   logic       search_fail;
   logic       seq_idle;
+  logic       wait_done;
 
   pll_seq u_seq (
     .clk          (clk_logic),
@@ -105,12 +116,27 @@ module pll_ctrl
     .amp_start    (amp_start),
     .search_start (search_start),
     .div_resend   (div_resend),
+    .wait_done    (wait_done),
     .hold         (hold),
     .cp_en        (cp_en),
     .cal_fail     (cal_fail)
   );
 
   assign seq_idle = seq_state == SEQ_WAIT;
+
+  // window and margin taken once per calibration, at the end of the start-up wait
+  logic       window_long_cal;
+  logic [2:0] tail_margin_cal;
+
+  always_ff @(posedge clk_logic or negedge logic_rst_n) begin
+    if (!logic_rst_n) begin
+      window_long_cal <= 1'b0;
+      tail_margin_cal <= 3'(TAIL_MARGIN_CODES);
+    end else if (wait_done) begin
+      window_long_cal <= window_long;
+      tail_margin_cal <= tail_margin;
+    end
+  end
 
   // feedback count
   logic [FB_COUNT_BITS-1:0] fb_edges;
@@ -134,7 +160,7 @@ module pll_ctrl
     .idle  (seq_idle),
     .start (amp_start),
     .amp_ok(amp_ok_sync),
-    .margin(tail_margin),
+    .margin(tail_margin_cal),
     .locked(lock_q),
     .tail  (tail_code_cal),
     .done  (amp_done),
@@ -146,7 +172,7 @@ module pll_ctrl
     .rst_n      (logic_rst_n),
     .idle       (seq_idle),
     .start      (search_start),
-    .window_long(window_long),
+    .window_long(window_long_cal),
     .edges      (fb_edges),
     .code       (band_code_search),
     .done       (search_done),
@@ -176,7 +202,7 @@ module pll_ctrl
   pll_lock_det u_lock_det (
     .clk   (clk_logic),
     .rst_n (logic_rst_n),
-    .enable(cp_en),
+    .enable(cp_en && !recal),
     .clear (lol_clear),
     .edges (fb_edges),
     .lost  (lost_sync),
@@ -188,10 +214,12 @@ module pll_ctrl
   assign lock = lock_q & ~lost;
   assign lol  = lol_q | lost;
 
+  // lock_q and lol_q already follow lost_sync, so the status register stays in the clk_logic domain
+  assign status = {2'd0, seq_state, amp_ok_sync, cal_fail, lol_q, lock_q};
+
   // codes to the oscillator
-  logic [BAND_BITS-1:0]  band_code;
   logic [BAND_UNITS-1:0] band_q, band_d;
-  logic [TAIL_BITS-1:0]  tail_q, tail_d;
+  logic [TAIL_BITS-1:0]  tail_d;
 
   always_comb begin
     band_code = band_override ? band_code_reg : band_code_search;

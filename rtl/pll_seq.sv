@@ -14,6 +14,7 @@ module pll_seq
   output logic       amp_start,
   output logic       search_start,
   output logic       div_resend,
+  output logic       wait_done,
   output logic       hold,
   output logic       cp_en,
   output logic       cal_fail
@@ -105,6 +106,7 @@ module pll_seq
   assign amp_start    = amp_start_d;
   assign search_start = search_start_d;
   assign div_resend   = div_resend_q;
+  assign wait_done    = div_resend_d;
   assign hold         = hold_q;
   assign cp_en        = cp_en_q;
   assign cal_fail     = cal_fail_q;

@@ -12,8 +12,7 @@ module pll_analog_model #(
   parameter int  AMP_CODE       = 13,
   parameter int  AMP_LOSSY_BAND = 12,
   parameter real AMP_DELAY_NS   = 30.0,
-  parameter real LOCK_PHASE_NS  = 3.1,
-  parameter real SELECT_DELAY_NS = 2.0
+  parameter real LOCK_PHASE_NS  = 3.1
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -151,12 +150,17 @@ module pll_analog_model #(
 
   assign #(AMP_DELAY_NS) amp_ok = amp_level;
 
-  // post-divider: captures div_sel on its own copy of each div_req toggle, /1 from reset
+  // post-divider: captures div_sel at each div_req toggle, /1 from reset
+  real select_changed_ns = -1.0;
+
+  always @(div_sel) select_changed_ns = $realtime;
+
+  // a select that moves in the same step as the toggle has no defined capture, so it is marked -1
   always @(div_req) begin
     if (rst_n === 1'b1 && !$isunknown(div_req)) begin
       div_req_toggles++;
-      #(SELECT_DELAY_NS);
-      post_select = div_sel;
+      #0;
+      post_select = select_changed_ns == $realtime ? -1 : int'(div_sel);
     end
   end
 

@@ -16,12 +16,14 @@ module pll_ctrl_tb;
   logic       rst_n;
   logic       host_clk = 1'b0;
   logic       reg_req = 1'b0;
+  logic       reg_write = 1'b0;
   logic [3:0] reg_addr = '0;
   logic [7:0] reg_data = '0;
   real        ref_mhz = 200.0;
   bit         ref_running = 0;
 
   wire        reg_ack;
+  wire [7:0]  reg_rdata;
   wire [14:0] band;
   wire [4:0]  tail;
   wire        hold;
@@ -42,9 +44,11 @@ module pll_ctrl_tb;
     .rst_n    (rst_n),
     .amp_ok   (amp_ok),
     .reg_req  (reg_req),
+    .reg_write(reg_write),
     .reg_addr (reg_addr),
     .reg_data (reg_data),
     .reg_ack  (reg_ack),
+    .reg_rdata(reg_rdata),
     .band     (band),
     .tail     (tail),
     .hold     (hold),
@@ -119,7 +123,8 @@ module pll_ctrl_tb;
     if (dut.logic_rst_n === 1'b1) begin
       if (dut.recal === 1'b1) foreach (stage_cycles[index]) stage_cycles[index] = 0;
       else stage_cycles[dut.seq_state]++;
-      if ($isunknown({reg_ack, band, tail, hold, cp_en, div_sel, div_req, swing_sel, lock, lol, cal_fail})) begin
+      // icarus misreads $isunknown on a concatenation wider than 32 bits, so reg_rdata is tested on its own
+      if ($isunknown({reg_ack, band, tail, hold, cp_en, div_sel, div_req, swing_sel, lock, lol, cal_fail}) || $isunknown(reg_rdata)) begin
         monitor_error($sformatf("an output is unknown at %0t", $realtime));
       end
       if (!model.band_valid) begin
@@ -143,7 +148,7 @@ module pll_ctrl_tb;
 
   task automatic sample_unknowns();
     logic [39:0] outputs;
-    outputs = {reg_ack, band, tail, hold, cp_en, div_sel, div_req, swing_sel, lock, lol, cal_fail, 8'd0};
+    outputs = {reg_ack, reg_rdata, band, tail, hold, cp_en, div_sel, div_req, swing_sel, lock, lol, cal_fail, 8'd0};
     foreach (outputs[index]) if ($isunknown(outputs[index])) unknown[index] = 1'b1;
   endtask
 
@@ -192,9 +197,10 @@ module pll_ctrl_tb;
     rst_n = 1'b1;
   endtask
 
-  task automatic write(input logic [3:0] address, input logic [7:0] data);
+  task automatic access(input bit is_write, input logic [3:0] address, input logic [7:0] data);
     int waited;
     @(posedge host_clk);
+    reg_write = is_write;
     reg_addr = address;
     reg_data = data;
     reg_req = 1'b1;
@@ -212,6 +218,15 @@ module pll_ctrl_tb;
       waited++;
     end
     check(reg_ack === 1'b0, $sformatf("reg_ack held for address %0d", address));
+  endtask
+
+  task automatic write(input logic [3:0] address, input logic [7:0] data);
+    access(1'b1, address, data);
+  endtask
+
+  task automatic read(input logic [3:0] address, output logic [7:0] data);
+    access(1'b0, address, 8'd0);
+    data = reg_rdata;
   endtask
 
   task automatic wait_cycles(input int cycles);
@@ -320,7 +335,7 @@ module pll_ctrl_tb;
     check(hold === 1'b1 && cp_en === 1'b0 && lock === 1'b0 && lol === 1'b0 && cal_fail === 1'b0,
           "flags not at reset values");
     check(int'(tail) == TAIL_FULL_CODE && code_of(band) == BAND_MID_CODE, "codes not at reset values");
-    check(div_sel === 2'd0 && div_req === 1'b0 && swing_sel === 2'd0 && reg_ack === 1'b0,
+    check(div_sel === 2'd0 && div_req === 1'b0 && swing_sel === 2'd0 && reg_ack === 1'b0 && reg_rdata === 8'd0,
           "register outputs not at reset values");
     @(negedge ref_clk);
     rst_n = 1'b1;
@@ -417,7 +432,7 @@ module pll_ctrl_tb;
     model.slip(4, 0.02);
     wait_lock(cycles);
     check(lol === 1'b1, "lol not set by the slip");
-    write(4'd0, 8'b0000_1000);
+    write(4'd5, 8'd2);
     wait_cycles(4);
     check(lol === 1'b0, "lol not cleared");
     check(lock === 1'b1, "lock fell at lol_clear");
@@ -464,7 +479,7 @@ module pll_ctrl_tb;
     write(4'd1, 8'h10 | 8'd3);
     wait_cycles(3);
     check(code_of(band) == 3, $sformatf("band %0d with override 3", code_of(band)));
-    write(4'd0, 8'b0000_0100);
+    write(4'd5, 8'd1);
     wait_pump(cycles);
     check(stage_cycles[SEQ_SEARCH] == 0, "the search ran under the band override");
     check(code_of(band) == 3, $sformatf("band %0d after recal with override", code_of(band)));
@@ -483,7 +498,7 @@ module pll_ctrl_tb;
     wait_cycles(3);
     check(int'(tail) == tail_before, $sformatf("tail %0d after the override", tail));
     write(4'd2, 8'h20 | 8'd20);
-    write(4'd0, 8'b0000_0100);
+    write(4'd5, 8'd1);
     wait_pump(cycles);
     check(stage_cycles[SEQ_AMP] == 0, "the amplitude calibration ran under the tail override");
     check(stage_cycles[SEQ_SEARCH] > 0, "the search did not run under the tail override");
@@ -508,7 +523,7 @@ module pll_ctrl_tb;
     power_on(200.0, TYPICAL, AMP_CODE);
     wait_cycles(8);
     write(4'd3, 8'd0);
-    write(4'd0, 8'b0000_0100);
+    write(4'd5, 8'd1);
     acquire(WINDOW_CYCLES, 0, lock_cycles);
     end_case();
 
@@ -516,7 +531,7 @@ module pll_ctrl_tb;
     power_on(200.0, TYPICAL, AMP_CODE);
     wait_cycles(8);
     write(4'd3, 8'd1 | (8'(TAIL_MARGIN_CODES) << 1));
-    write(4'd0, 8'b0000_0100);
+    write(4'd5, 8'd1);
     acquire(WINDOW_CYCLES_LONG, TAIL_MARGIN_CODES, lock_cycles);
     figure("search_cycles_long", stage_cycles[SEQ_SEARCH]);
     end_case();
@@ -560,7 +575,8 @@ module pll_ctrl_tb;
       check(model.post_select == mode, $sformatf("post-divider captured %0d, not %0d", model.post_select, mode));
     end
     toggles = model.div_req_toggles;
-    write(4'd0, 8'b0000_0110);
+    write(4'd0, 8'd2);
+    write(4'd5, 8'd1);
     wait_cycles(START_WAIT_CYCLES + 8);
     check(model.div_req_toggles == toggles + 2, "no div_req toggle after the start-up wait of a recal");
     check(model.post_select == 2, "post-divider left /4 at recal");

@@ -12,8 +12,9 @@ The sequence counts are in `pll_ctrl_pkg.sv`, one `localparam int NAME = VALUE;`
 | fb_half | input | | feedback clock divided by two, 100 MHz in lock |
 | rst_n | input | asynchronous | reset, active low, released through a synchroniser in each clock domain |
 | amp_ok | input | asynchronous | peak detector output, high when the swing reaches its target |
-| reg_req, reg_addr[3:0], reg_data[7:0] | input | host | register write request, address and data |
-| reg_ack | output | clk_logic | write acknowledge |
+| reg_req, reg_write, reg_addr[3:0], reg_data[7:0] | input | host | register access request, write (high) or read (low), address and write data |
+| reg_ack | output | clk_logic | access acknowledge |
+| reg_rdata[7:0] | output | clk_logic | read data, valid when reg_ack rises and held until the next read |
 | band[14:0] | output | clk_logic | bank units, thermometer (code k turns on units 0 to k-1) |
 | tail[4:0] | output | clk_logic | tail DAC code |
 | hold | output | clk_logic | filter held at vhold |
