@@ -154,10 +154,11 @@ module pll_ctrl
   logic [BAND_BITS-1:0] band_code_search;
   logic                 lock_q;
 
+  // recal returns the tail to full scale in the first cycle of the wait
   pll_amp_cal u_amp_cal (
     .clk   (clk_logic),
     .rst_n (logic_rst_n),
-    .idle  (seq_idle),
+    .idle  (seq_idle || recal),
     .start (amp_start),
     .amp_ok(amp_ok_sync),
     .margin(tail_margin_cal),

@@ -9,6 +9,10 @@ module pll_ctrl_tb;
   localparam int  AMP_CODE = 13;
   localparam int  CYCLE_LIMIT = 1500;
 
+  // registers 5 to 0 after reset, and written then read back (the command register reads 0)
+  localparam logic [47:0] RESET_VALUES = {8'd0, 8'd0, 8'd4, 8'd31, 8'd8, 8'd0};
+  localparam logic [47:0] WRITTEN_VALUES = {8'd0, 8'd3, 8'd7, 8'h34, 8'h15, 8'd2};
+
   // /2, /4, /1, /4, /2, /1, /4: every change between the three modes
   localparam logic [13:0] MODES = {2'd1, 2'd2, 2'd0, 2'd2, 2'd1, 2'd0, 2'd2};
 
@@ -119,7 +123,35 @@ module pll_ctrl_tb;
   int  lock_falls = 0;
   real select_changed_ns = 0.0;
 
+  int logic_edges = 0;
+  int select_changed_edge = 0;
+  int wait_samples = 0;
+  int full_wait_samples = 0;
+  bit recal_watch = 0;
+  bit recal_armed = 0;
+  bit lock_fell_after_recal = 0;
+  int lock_held_after_recal = 0;
+
   always @(posedge clk_logic) begin
+    logic_edges++;
+
+    // the tail stays at full scale from the second cycle of every start-up wait
+    if (dut.logic_rst_n === 1'b1 && dut.seq_state == SEQ_WAIT) wait_samples++;
+    else wait_samples = 0;
+    if (wait_samples >= 2 && dut.tail_override === 1'b0) begin
+      if (int'(tail) == TAIL_FULL_CODE) full_wait_samples++;
+      else monitor_error($sformatf("tail %0d in cycle %0d of the start-up wait", tail, wait_samples));
+    end
+
+    // lock falls at the first edge after a recal and stays low until the loop relocks
+    if (recal_watch) begin
+      if (recal_armed && !lock_fell_after_recal) begin
+        if (lock === 1'b0) lock_fell_after_recal = 1;
+        else lock_held_after_recal++;
+      end
+      if (dut.recal === 1'b1) recal_armed = 1;
+    end
+
     if (dut.logic_rst_n === 1'b1) begin
       if (dut.recal === 1'b1) foreach (stage_cycles[index]) stage_cycles[index] = 0;
       else stage_cycles[dut.seq_state]++;
@@ -133,7 +165,10 @@ module pll_ctrl_tb;
     end
   end
 
-  always @(div_sel) select_changed_ns = $realtime;
+  always @(div_sel) begin
+    select_changed_ns = $realtime;
+    select_changed_edge = logic_edges;
+  end
 
   always @(div_req) begin
     if (dut.logic_rst_n === 1'b1
@@ -197,36 +232,67 @@ module pll_ctrl_tb;
     rst_n = 1'b1;
   endtask
 
-  task automatic access(input bit is_write, input logic [3:0] address, input logic [7:0] data);
+  // the host clock paces an access, or clk_logic when it must take effect at a given edge
+  task automatic host_step(input int landing_edge);
+    if (landing_edge < 0) @(posedge host_clk);
+    else @(negedge clk_logic);
+  endtask
+
+  // raised after edge N, reg_req passes the synchroniser and the access takes effect at edge N + 3
+  task automatic access(input bit is_write, input logic [3:0] address, input logic [7:0] data,
+                        input int landing_edge);
     int waited;
-    @(posedge host_clk);
+    host_step(landing_edge);
+    while (landing_edge >= 0 && logic_edges < landing_edge - 3) host_step(landing_edge);
     reg_write = is_write;
     reg_addr = address;
     reg_data = data;
     reg_req = 1'b1;
     waited = 0;
     while (reg_ack !== 1'b1 && waited < 100) begin
-      @(posedge host_clk);
+      host_step(landing_edge);
       waited++;
     end
     check(reg_ack === 1'b1, $sformatf("no reg_ack for address %0d", address));
-    @(posedge host_clk);
+    if (landing_edge < 0) host_step(landing_edge);
     reg_req = 1'b0;
     waited = 0;
     while (reg_ack !== 1'b0 && waited < 100) begin
-      @(posedge host_clk);
+      host_step(landing_edge);
       waited++;
     end
     check(reg_ack === 1'b0, $sformatf("reg_ack held for address %0d", address));
   endtask
 
   task automatic write(input logic [3:0] address, input logic [7:0] data);
-    access(1'b1, address, data);
+    access(1'b1, address, data, -1);
   endtask
 
   task automatic read(input logic [3:0] address, output logic [7:0] data);
-    access(1'b0, address, 8'd0);
+    access(1'b0, address, 8'd0, -1);
     data = reg_rdata;
+  endtask
+
+  // div_sel written on a given cycle of the start-up wait, after reset or after a recal
+  task automatic divider_write_on_cycle(input bit after_recal, input int cycle);
+    int start_edge;
+    logic [1:0] mode;
+    mode = cycle % 2 == 1 ? 2'd1 : 2'd2;
+    power_on(200.0, TYPICAL, AMP_CODE);
+    while (dut.logic_rst_n !== 1'b1) @(negedge clk_logic);
+    start_edge = logic_edges;
+    if (after_recal) begin
+      start_edge = start_edge + 60;
+      access(1'b1, 4'd5, 8'd1, start_edge);
+    end
+    access(1'b1, 4'd0, {6'd0, mode}, start_edge + cycle);
+    check(select_changed_edge == start_edge + cycle,
+          $sformatf("div_sel landed on cycle %0d, not %0d", select_changed_edge - start_edge, cycle));
+    wait_cycles(10);
+    check(div_sel === mode, $sformatf("div_sel %0d after writing %0d", div_sel, mode));
+    check(model.post_select == int'(mode),
+          $sformatf("post-divider captured %0d with %0d written on cycle %0d%s", model.post_select, mode, cycle,
+                    after_recal ? " after recal" : ""));
   endtask
 
   task automatic wait_cycles(input int cycles);
@@ -322,6 +388,8 @@ module pll_ctrl_tb;
     int tail_before;
     int toggles;
     int fb_cycles;
+    logic [7:0] data;
+    logic [7:0] reg_value;
 
     // every flop starts unknown: reset first with the reference stopped, then with it running
     begin_case("reset_release");
@@ -580,6 +648,132 @@ module pll_ctrl_tb;
     wait_cycles(START_WAIT_CYCLES + 8);
     check(model.div_req_toggles == toggles + 2, "no div_req toggle after the start-up wait of a recal");
     check(model.post_select == 2, "post-divider left /4 at recal");
+    end_case();
+
+    // a div_sel write on every cycle around the div_req toggle that ends the start-up wait
+    begin_case("divider_write_on_toggle");
+    for (int cycle = 30; cycle <= 40; cycle++) begin
+      divider_write_on_cycle(1'b0, cycle);
+      divider_write_on_cycle(1'b1, cycle);
+    end
+    end_case();
+
+    begin_case("lock_low_at_recal");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
+    recal_armed = 0;
+    lock_fell_after_recal = 0;
+    lock_held_after_recal = 0;
+    recal_watch = 1;
+    write(4'd5, 8'd1);
+    wait_lock(cycles);
+    recal_watch = 0;
+    check(lock_fell_after_recal && lock_held_after_recal == 0,
+          $sformatf("lock held %0d cycles after the recal", lock_held_after_recal));
+    check(lock === 1'b1, "no relock after the recal");
+    check(stage_cycles[SEQ_WAIT] == START_WAIT_CYCLES && stage_cycles[SEQ_SEARCH] > 0,
+          "lock returned before the calibration ran again");
+    end_case();
+
+    // a raised tail goes back to full scale for the wait of a recal
+    begin_case("tail_full_in_wait");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
+    full_wait_samples = 0;
+    write(4'd5, 8'd1);
+    wait_pump(cycles);
+    check(full_wait_samples == START_WAIT_CYCLES - 1,
+          $sformatf("tail at full scale in %0d cycles of the wait", full_wait_samples));
+    end_case();
+
+    // the search register written mid-search waits for the next calibration
+    begin_case("search_written_mid_search");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    cycles = 0;
+    while (dut.seq_state != SEQ_SEARCH && cycles < CYCLE_LIMIT) begin
+      @(posedge clk_logic);
+      cycles++;
+    end
+    wait_cycles(50);
+    write(4'd3, 8'd1 | (8'd5 << 1));
+    acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
+    write(4'd5, 8'd1);
+    acquire(WINDOW_CYCLES_LONG, 5, lock_cycles);
+    end_case();
+
+    begin_case("margin_written_in_lock");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
+    write(4'd3, 8'd4 << 1);
+    write(4'd5, 8'd1);
+    wait_pump(cycles);
+    read(4'd2, data);
+    check(data == 8'(AMP_CODE + 4), $sformatf("tail register reads %0d after recal with margin 4", data));
+    end_case();
+
+    // reset values, written values and the codes in use through the read path
+    begin_case("register_read_back");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    wait_cycles(8);
+    for (int address = 0; address < 6; address++) begin
+      read(4'(address), data);
+      check(data == RESET_VALUES[8*address +: 8], $sformatf("register %0d reads %0h after reset", address, data));
+    end
+    for (int address = 0; address < 6; address++) begin
+      write(4'(address), WRITTEN_VALUES[8*address +: 8]);
+      read(4'(address), data);
+      check(data == WRITTEN_VALUES[8*address +: 8],
+            $sformatf("register %0d reads %0h after writing %0h", address, data, WRITTEN_VALUES[8*address +: 8]));
+    end
+    read(4'd6, data);
+    write(4'd6, 8'hff);
+    read(4'd6, reg_value);
+    check(reg_value == data, "a write to the status register changed it");
+    read(4'd9, data);
+    check(data == 8'd0, $sformatf("address 9 reads %0h", data));
+    read(4'd4, data);
+    wait_cycles(20);
+    check(reg_rdata === data, "reg_rdata moved before the next access");
+    write(4'd1, 8'd5);
+    write(4'd2, 8'd20);
+    wait_pump(cycles);
+    wait_lock(cycles);
+    read(4'd1, data);
+    check(data == 8'(code_of(band)), $sformatf("band register reads %0h, code %0d in use", data, code_of(band)));
+    read(4'd2, data);
+    check(data == 8'(tail), $sformatf("tail register reads %0h, code %0d in use", data, tail));
+    end_case();
+
+    start_locked("recal_keeps_div_sel");
+    write(4'd0, 8'd1);
+    write(4'd5, 8'd1);
+    wait_pump(cycles);
+    read(4'd0, data);
+    check(data == 8'd1 && div_sel === 2'd1 && model.post_select == 1,
+          $sformatf("control reads %0d, div_sel %0d, post-divider %0d after recal", data, div_sel, model.post_select));
+    end_case();
+
+    // status: lock, lol, cal_fail, amp_ok and the sequencer state
+    begin_case("status_bits");
+    power_on(200.0, TYPICAL, AMP_CODE);
+    wait_cycles(4);
+    read(4'd6, data);
+    check(data[7:4] == 4'(SEQ_WAIT) && data[2:0] == 3'b000, $sformatf("status %b in the start-up wait", data));
+    while (dut.seq_state != SEQ_SEARCH) @(posedge clk_logic);
+    wait_cycles(20);
+    read(4'd6, data);
+    check(data == {2'd0, 2'(SEQ_SEARCH), 4'b1000}, $sformatf("status %b in the search", data));
+    wait_lock(cycles);
+    read(4'd6, data);
+    check(data == {2'd0, 2'(SEQ_RUN), 4'b1001}, $sformatf("status %b in lock", data));
+    model.slip(4, 0.02);
+    wait_lock(cycles);
+    read(4'd6, data);
+    check(data == {2'd0, 2'(SEQ_RUN), 4'b1011}, $sformatf("status %b after a slip", data));
+    power_on(200.0, TYPICAL, TAIL_FULL_CODE + 1);
+    wait_pump(cycles);
+    read(4'd6, data);
+    check(data[3:2] == 2'b01, $sformatf("status %b with the swing out of reach", data));
     end_case();
 
     $display("logic: end cases=%0d failures=%0d", case_count, failures);
