@@ -42,6 +42,7 @@ module pll_analog_model #(
   bit  band_valid = 1;
   int  post_select = 0;
   int  div_req_toggles = 0;
+  int  unsettled_captures = 0;
 
   real last_ref_ns = -1.0;
   real last_logic_ns = -1.0;
@@ -161,6 +162,7 @@ module pll_analog_model #(
       div_req_toggles++;
       #0;
       post_select = select_changed_ns == $realtime ? -1 : int'(div_sel);
+      if (post_select < 0) unsettled_captures++;
     end
   end
 

@@ -276,11 +276,14 @@ module pll_ctrl_tb;
   // div_sel written on a given cycle of the start-up wait, after reset or after a recal
   task automatic divider_write_on_cycle(input bit after_recal, input int cycle);
     int start_edge;
+    int unsettled;
     logic [1:0] mode;
     mode = cycle % 2 == 1 ? 2'd1 : 2'd2;
+    unsettled = model.unsettled_captures;
     power_on(200.0, TYPICAL, AMP_CODE);
-    while (dut.logic_rst_n !== 1'b1) @(negedge clk_logic);
-    start_edge = logic_edges;
+    repeat (4) @(negedge clk_logic);
+    check(dut.logic_rst_n === 1'b1, "reset not released");
+    start_edge = logic_edges - 2;
     if (after_recal) begin
       start_edge = start_edge + 60;
       access(1'b1, 4'd5, 8'd1, start_edge);
@@ -290,9 +293,20 @@ module pll_ctrl_tb;
           $sformatf("div_sel landed on cycle %0d, not %0d", select_changed_edge - start_edge, cycle));
     wait_cycles(10);
     check(div_sel === mode, $sformatf("div_sel %0d after writing %0d", div_sel, mode));
-    check(model.post_select == int'(mode),
-          $sformatf("post-divider captured %0d with %0d written on cycle %0d%s", model.post_select, mode, cycle,
-                    after_recal ? " after recal" : ""));
+    check(model.post_select == int'(mode) && model.unsettled_captures == unsettled,
+          $sformatf("post-divider at %0d after %0d written on cycle %0d%s, %0d captures while div_sel moved",
+                    model.post_select, mode, cycle, after_recal ? " after recal" : "",
+                    model.unsettled_captures - unsettled));
+  endtask
+
+  task automatic wait_search();
+    int cycles;
+    cycles = 0;
+    while (dut.seq_state != SEQ_SEARCH && cycles < CYCLE_LIMIT) begin
+      @(posedge clk_logic);
+      cycles++;
+    end
+    check(dut.seq_state == SEQ_SEARCH, "the band search never started");
   endtask
 
   task automatic wait_cycles(input int cycles);
@@ -609,11 +623,7 @@ module pll_ctrl_tb;
     power_on(200.0, TYPICAL, AMP_CODE);
     wait_cycles(8);
     write(4'd0, 8'd2);
-    cycles = 0;
-    while (dut.seq_state != SEQ_SEARCH && cycles < CYCLE_LIMIT) begin
-      @(posedge clk_logic);
-      cycles++;
-    end
+    wait_search();
     wait_cycles(150);
     rst_n = 1'b0;
     #(25.0);
@@ -689,11 +699,7 @@ module pll_ctrl_tb;
     // the search register written mid-search waits for the next calibration
     begin_case("search_written_mid_search");
     power_on(200.0, TYPICAL, AMP_CODE);
-    cycles = 0;
-    while (dut.seq_state != SEQ_SEARCH && cycles < CYCLE_LIMIT) begin
-      @(posedge clk_logic);
-      cycles++;
-    end
+    wait_search();
     wait_cycles(50);
     write(4'd3, 8'd1 | (8'd5 << 1));
     acquire(WINDOW_CYCLES, TAIL_MARGIN_CODES, lock_cycles);
@@ -759,7 +765,7 @@ module pll_ctrl_tb;
     wait_cycles(4);
     read(4'd6, data);
     check(data[7:4] == 4'(SEQ_WAIT) && data[2:0] == 3'b000, $sformatf("status %b in the start-up wait", data));
-    while (dut.seq_state != SEQ_SEARCH) @(posedge clk_logic);
+    wait_search();
     wait_cycles(20);
     read(4'd6, data);
     check(data == {2'd0, 2'(SEQ_SEARCH), 4'b1000}, $sformatf("status %b in the search", data));

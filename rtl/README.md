@@ -1,6 +1,6 @@
 # Control logic (pll_ctrl)
 
-pll_ctrl brings the loop up after reset and then watches it. It runs on clk_logic, the reference divided by two (97.5 to 100 MHz). A counter and a watchdog run on fb_half, the feedback clock divided by two, and register writes arrive by handshake from the host clock domain. After reset the filter is held at vhold, the tail DAC is at full scale and the bank at mid code. The sequencer waits for the bias and the oscillator to start, calibrates the tail current at mid code, searches the band, and then releases the hold and enables the pump. Lock is judged from a running count of feedback edges against logic cycles.
+pll_ctrl brings the loop up after reset and then watches it. It runs on clk_logic, the reference divided by two (97.5 to 100 MHz). A counter and a watchdog run on fb_half, the feedback clock divided by two, and register reads and writes arrive by handshake from the host clock domain. After reset the filter is held at vhold, the tail DAC is at full scale and the bank at mid code. The sequencer waits for the bias and the oscillator to start, calibrates the tail current at mid code, searches the band, and then releases the hold and enables the pump. Lock is judged from a running count of feedback edges against logic cycles.
 
 The sequence counts are in `pll_ctrl_pkg.sv`, one `localparam int NAME = VALUE;` a line. The phase-domain model reads its lock time from these lines, so the names and the form must be kept.
 
@@ -51,11 +51,11 @@ swing_sel has no input on the present peak detector and is left open in pll_anal
 | recount of code 0, when the search ends there | 8 + W | 1.07 µs |
 | lock after pump enable, with no slip | 128 | 1.31 µs |
 
-div_req toggles once after every start-up wait, with div_sel unchanged, so the post-divider always returns to the mode that the register holds.
+div_req toggles once after every start-up wait, with div_sel unchanged, so the post-divider always returns to the mode that the register holds. The search window and the tail margin are taken from the search register once per calibration, at the end of the start-up wait. A write to the search register during a calibration or in lock therefore takes effect at the next recal.
 
 ### Amplitude calibration
 
-The start-up wait runs at tail code 31. If amp_ok is low at its end, no code reaches the swing target and cal_fail is set. The calibration then finds the least tail code that keeps amp_ok high by a binary search from the most significant bit, with 12 cycles of settling per step, and adds the margin from the search register (2 codes after reset), limited to 31. The bank stays at mid code (8) throughout, so the band search counts at the tail code that the loop will run at.
+The start-up wait runs at tail code 31, which a recal restores in the first cycle of the wait. If amp_ok is low at its end, no code reaches the swing target and cal_fail is set. The calibration then finds the least tail code that keeps amp_ok high by a binary search from the most significant bit, with 12 cycles of settling per step, and adds the margin taken at the end of the wait (2 codes after reset), limited to 31. The bank stays at mid code (8) throughout, so the band search counts at the tail code that the loop will run at.
 
 While lock is asserted, a low amp_ok raises the tail by one code and the next raise waits 12 cycles for the swing to settle. The code is never lowered in lock, so a die that heats after calibration keeps its swing. Only a recalibration or a reset returns the tail to full scale.
 
@@ -77,6 +77,8 @@ After the search the hold is released and the pump enabled whether or not cal_fa
 
 pll_lock_det keeps the difference between fb_half edges and logic cycles since it was last zeroed. The difference is zeroed when the pump is enabled, at lol_clear, and each time it reaches ±2. Lock is set once the difference has stayed within ±1 for 4 windows of 32 cycles. Reaching ±2 clears lock and restarts the four-window count, so lock returns when the loop holds again.
 
+A recal clears lock at the next edge, and lock stays low until the loop has been calibrated again and holds for four windows.
+
 lol is set by reaching ±2 only after lock has been asserted once since the pump was enabled. Slips during acquisition are expected and do not set it. lol stays set until a write of lol_clear, which does not clear lock.
 
 Note that a loop railed 0.24 % off frequency slips one fb_half cycle in about 420 and reaches ±2 every 830 cycles or so. Lock is then asserted again for most of that time, 128 cycles after each zeroing, while lol stays set. lol is the flag to rely on for a slowly slipping loop.
@@ -87,24 +89,31 @@ clk_logic stops with the reference, and the lock detector would then freeze with
 
 ## Registers
 
-Writes use a four-phase handshake. The host sets reg_addr and reg_data, raises reg_req, waits for reg_ack, lowers reg_req and waits for reg_ack to fall. Address and data must stay unchanged while reg_req is high. A write to an address outside the map is acknowledged and ignored. There is no read path.
+Every access uses a four-phase handshake. The host sets reg_write (high for a write, low for a read), reg_addr and reg_data, raises reg_req, waits for reg_ack, lowers reg_req and waits for reg_ack to fall. reg_write, address and data must stay unchanged while reg_req is high. On a read, reg_rdata is loaded in the cycle that reg_ack rises and is held until the next read. A write to an address outside the map or to the status register is acknowledged and ignored, and a read of an address outside the map returns 0.
 
 | Address | Register | Bits | Field | Reset |
 |---|---|---|---|---|
 | 0 | control | 1:0 | div_sel (0 for /1, 1 for /2, 2 for /4, and postdiv decodes 3 as /4) | 0 |
-| | | 2 | recal, restarts the sequence from the start-up wait (self-clearing) | 0 |
-| | | 3 | lol_clear (self-clearing) | 0 |
-| 1 | band | 3:0 | code | 8 |
+| 1 | band | 3:0 | code, reads back the code in use | 8 |
 | | | 4 | override | 0 |
-| 2 | tail | 4:0 | code | 31 |
+| 2 | tail | 4:0 | code, reads back the code in use | 31 |
 | | | 5 | override | 0 |
 | 3 | search | 0 | window select (0 for W = 96, 1 for W = 128) | 0 |
 | | | 3:1 | tail margin in codes | 2 |
 | 4 | amplitude | 1:0 | swing target select, to swing_sel | 0 |
+| 5 | command | 0 | recal, restarts the sequence from the start-up wait | 0 |
+| | | 1 | lol_clear | 0 |
+| 6 | status, read only | 0 | lock | 0 |
+| | | 1 | lol | 0 |
+| | | 2 | cal_fail | 0 |
+| | | 3 | amp_ok, synchronised | 0 |
+| | | 5:4 | sequencer state (0 wait, 1 amplitude calibration, 2 band search, 3 run) | 0 |
+
+recal and lol_clear clear themselves after one cycle, read as 0 and leave every other register alone, so a recal keeps the post-divider mode. The band and tail registers read back the code that drives the oscillator, which is the register's own code under override and the calibrated code otherwise. The status register reads lock and lol from the clk_logic domain, so a stopped reference shows there only once the clock returns.
 
 An override drives its code to the oscillator at once. A sequence that starts with the band override set skips the band search, and one that starts with the tail override set skips the amplitude calibration. The lock and watchdog logic are unaffected by either override.
 
-Every write to address 0 starts the div_req request. div_sel changes with the write, and div_req toggles two cycles later. postdiv captures div_sel only on its own synchronised copy of div_req, so skew between the two select bits never reaches the output.
+Every write to address 0 starts the div_req request. div_sel changes with the write, and div_req toggles two cycles later. A write restarts that two-cycle wait and holds back a toggle that falls due in the same cycle, which includes the toggle at the end of a start-up wait, so div_sel never changes in the cycle that div_req toggles. postdiv captures div_sel only on its own synchronised copy of div_req, so skew between the two select bits never reaches the output.
 
 ## Clock-domain crossings
 
@@ -114,7 +123,8 @@ Every write to address 0 starts the div_req request. div_sel changes with the wr
 | rst_n release | asynchronous | fb_half | two-flop synchroniser, asynchronous assert | u_sync_rst_fb |
 | amp_ok | asynchronous | clk_logic | two-flop synchroniser | u_sync_amp_ok |
 | reg_req | host | clk_logic | two-flop synchroniser, four-phase handshake | u_regs.u_sync_reg_req |
-| reg_addr, reg_data | host | clk_logic | held stable by the handshake | |
+| reg_write, reg_addr, reg_data | host | clk_logic | held stable by the handshake | |
+| reg_rdata | clk_logic | host | loaded with reg_ack, held stable by the handshake | |
 | fb_half edge count | fb_half | clk_logic | 6-bit Gray code from a register, two-flop synchroniser | u_fb_count.u_sync_fb_gray |
 | clk_logic toggle | clk_logic | fb_half | two-flop synchroniser | u_watchdog.u_sync_logic_toggle |
 | lost | fb_half | clk_logic | two-flop synchroniser | u_sync_lost |
@@ -139,7 +149,7 @@ The model has these parameters and run-time settings:
 | AMP_CODE | 13 | least tail code with amp_ok high, one more from band 12 up |
 | LOCK_PHASE_NS | 3.1 | fb_half edge after the clk_logic edge once in lock |
 
-In lock the model places fb_half edges on a fixed phase after clk_logic, and out of lock it runs at the frequency that vctrl gives. A railed vctrl leaves the frequency off target, so the count slips. The post-divider part captures div_sel on each div_req toggle and returns to /1 from reset.
+In lock the model places fb_half edges on a fixed phase after clk_logic, and out of lock it runs at the frequency that vctrl gives. A railed vctrl leaves the frequency off target, so the count slips. The post-divider part captures div_sel at the div_req toggle itself and returns to /1 from reset. A div_sel that changes in the same time step as the toggle is captured as −1, which no mode equals.
 
 The reset test is the first case of the same run. Every flop starts unknown. rst_n is asserted with the reference stopped, the reference is started during reset, and the output bits are sampled twice in reset and twice after its release. reset_unknowns counts the bits that were ever x or z.
 
@@ -166,17 +176,25 @@ The reset test is the first case of the same run. Every flop starts unknown. rst
 | window_128 | search length 544 cycles, band within 1/128 |
 | reset_mid_search | every output back to its reset value, then a full sequence to lock |
 | divider_writes | all changes among /1, /2 and /4, one div_req toggle each, div_sel stable two cycles before it, and the toggle after a recal |
+| divider_write_on_toggle | div_sel written on each cycle from 30 to 40 after reset and after a recal, the captured mode equals the register |
+| lock_low_at_recal | lock falls at the first edge after a recal and stays low until relock |
+| tail_full_in_wait | tail at 31 in 31 cycles of the wait of a recal from lock |
+| search_written_mid_search | window 128 and margin 5 written in mid-search leave W = 96 and tail 15, and take effect at the next recal |
+| margin_written_in_lock | margin 4 written in lock, then a recal, reads back tail 17 |
+| register_read_back | every register after reset and after a write, the status register ignores a write, address 9 reads 0, reg_rdata held, codes in use |
+| recal_keeps_div_sel | div_sel, its read-back and the post-divider keep /2 through a recal |
+| status_bits | sequencer state, lock, lol after a slip, amp_ok, and cal_fail with the swing out of reach |
 
-Every case also checks that no output is unknown after reset, that band is a thermometer code, and that div_req never toggles within two cycles of a div_sel change.
+Every case also checks that no output is unknown after reset, that band is a thermometer code, that div_req never toggles within two cycles of a div_sel change, and that the tail is 31 from the second cycle of every start-up wait without the tail override.
 
 ### Results
 
-All figures are from one Icarus run of the logic bench around the behavioural analog model. The bench has no corner.
+All figures are from one Icarus run of the logic bench around the behavioural analog model (`signoff sim signoff/pll.toml logic --corner tt`, run folder build/signoff/pll.sim.logic). The bench has no corner, so tt only names the run.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 26 |
+| cases | 34 |
 | reset_unknowns | 0 |
 | startup_cycles | 32 |
 | amp_cal_cycles | 60 |
@@ -187,8 +205,10 @@ All figures are from one Icarus run of the logic bench around the behavioural an
 | lock_cycles, start of the wait to lock | 636 |
 | watchdog_fb_cycles | 16 |
 
-The run takes about 3 s of CPU. The planted fault `signoff/faults/band_search_inverted.patch` inverts the search comparison and gives 77 failed checks in 26 cases.
+The run takes about 3 s of CPU. The planted fault `signoff/faults/band_search_inverted.patch` inverts the search comparison and gives 99 failed checks in 29 of the 34 cases.
 
 ## Synthesis
 
-`verilator --lint-only -Wall` is clean on pll_ctrl. One waiver covers the two unused bits of reg_data. The logic has no delays and no initial blocks. `yosys` with read_slang, `synth -top pll_ctrl`, then dfflibmap and abc on sg13g2_stdcell_typ_1p20V_25C maps it to 809 cells, 183 of them flip-flops (sg13g2_dfrbpq_1), with 14,842 µm² of cell area. The OpenROAD flow is not run yet.
+`verilator --lint-only -Wall` is clean on pll_ctrl. One waiver covers the two unused bits of reg_data. The logic has no delays and no initial blocks. `yosys` with read_slang, `synth -top pll_ctrl`, then dfflibmap and abc on sg13g2_stdcell_typ_1p20V_25C maps it to 841 cells, 191 of them flip-flops (sg13g2_dfrbpq_1), with 15,594 µm² of cell area. The OpenROAD flow is not run yet.
+
+A test synthesises the logic with `synth -flatten -top pll_ctrl` and checks that every first flop of u_fb_count.u_sync_fb_gray takes its D input directly from a flop of the Gray register, with no gate between. It also checks that a copy with a gate inserted there fails.
