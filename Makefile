@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: setup loop pump-creep unit layout plot-layout signoff test
+.PHONY: setup loop pump-creep unit layout plot-layout flow signoff test
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -46,6 +46,10 @@ plot-layout: layout
 	printf 'load layout/vco_bank.mag\ngds write build/layout/vco_bank.gds\nquit -noprompt\n' > build/layout/gds.tcl
 	$(MAGIC) build/layout/gds.tcl > /dev/null
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/vco_bank.gds vco_bank doc/plots/vco_bank.png
+
+# the control logic through the stock OpenROAD flow, with final timing at the slow and fast corners
+flow:
+	bash flow/run.sh build/flow
 
 signoff: layout
 	signoff run signoff/vco_bank.toml

@@ -1,11 +1,9 @@
 """Self-checking bench of the control logic under Icarus, around a behavioural model of the analog side."""
 
-import os
 import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -127,11 +125,7 @@ def run(where):
 def main():
     for name in TOOLS:
         tool(name)
-    if os.environ.get("SIGNOFF_DIR"):
-        run(spicerun.folder())
-    else:
-        with tempfile.TemporaryDirectory(prefix="logic_bench_") as scratch:
-            run(Path(scratch))
+    spicerun.in_run_folder(run, "logic_bench_")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +36,14 @@ def environment_path(name):
 
 def folder():
     return Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+
+
+def in_run_folder(function, prefix):
+    """Call function with signoff's run folder, or with a scratch folder when the bench is run by hand."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return function(folder())
+    with tempfile.TemporaryDirectory(prefix=prefix) as scratch:
+        return function(Path(scratch))
 
 
 def corner():
