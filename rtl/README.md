@@ -190,4 +190,33 @@ The run takes about 3 s of CPU. The planted fault `signoff/faults/band_search_in
 
 ## Synthesis
 
-`verilator --lint-only -Wall` is clean on pll_ctrl. One waiver covers the two unused bits of reg_data. The logic has no delays and no initial blocks. `yosys` with read_slang, `synth -top pll_ctrl`, then dfflibmap and abc on sg13g2_stdcell_typ_1p20V_25C maps it to 809 cells, 183 of them flip-flops (sg13g2_dfrbpq_1), with 14,842 µm² of cell area. The OpenROAD flow is not run yet.
+`verilator --lint-only -Wall` is clean on pll_ctrl. One waiver covers the two unused bits of reg_data. The logic has no delays and no initial blocks. `yosys` with read_slang, `synth -top pll_ctrl`, then dfflibmap and abc on sg13g2_stdcell_typ_1p20V_25C maps it to 809 cells, 183 of them flip-flops (sg13g2_dfrbpq_1), with 14,842 µm² of cell area.
+
+## Place and route
+
+`flow/` runs the stock OpenROAD-flow-scripts on the ihp-sg13g2 platform, from rtl/*.sv through read_slang to a routed and filled block. `make flow` writes it to build/flow, and the flow bench (`scripts/flow_bench.py`, bench flow in `signoff/pll.toml`) writes it to its own run folder. clk_logic is constrained at 10 ns and fb_half at 9.5 ns, which covers the top of the oscillator range. The flow repairs timing at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) library corners. The final timing is then read at each corner alone on the extracted parasitics, with a 5 % early and late derate, and power at the typical corner (1.2 V, 25 °C).
+
+| Paths | Constraint |
+|---|---|
+| host and asynchronous inputs to clk_logic | max delay of one clk_logic period without clock latency, no hold check |
+| clk_logic to fb_half and back, with the Gray bus | max delay of one fb_half period without clock latency, no hold check |
+| outputs | output delay 0 against clk_logic, 10 fF load |
+| inputs | driven by sg13g2_buf_4 |
+
+OpenSTA has no -datapath_only, and -ignore_clock_latency gives the same bound. The constraints name only the two clock ports, so added ports are covered by all_inputs and all_outputs.
+
+### Flow results
+
+All figures are from the extracted layout of one flow bench run (`signoff sim`, commit 2c38943, two OpenROAD threads). The bench has no corner.
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns, slow corner | 6.37 |
+| hold_slack_ns, fast corner | 0.109 |
+| violations (routing, antenna, placement, slew, capacitance, fanout) | 0 |
+| power_mw, clocks at 100 and 105.3 MHz, input activity 0.1 | 1.95 |
+| standard cells | 1,121, 183 of them flip-flops |
+| area_um2, standard cells | 18,592 |
+| core_area_um2 | 48,513 |
+
+The run takes 272 s of CPU and 3 min 15 s of wall time.
