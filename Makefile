@@ -6,10 +6,14 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: setup loop pump-creep unit layout plot-layout signoff test
+.PHONY: setup behav loop pump-creep unit layout plot-layout signoff test
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# the behavioural view of the whole IP under Icarus, against the model's sequencing and lock time
+behav:
+	$(PYTHON) scripts/behav_view.py
 
 # closed loop on transistors at the typical corner, then the loop model at the gain that it measured
 loop: setup

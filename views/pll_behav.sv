@@ -2,7 +2,7 @@
 
 module pll_behav #(
   // fitted so that the view's acquisition at tt matches the model's (views/README.md)
-  parameter real LOOP_TAU_NS = 485.0,
+  parameter real LOOP_TAU_NS = 917.5,
   parameter real PHASE_LIMIT_NS = 0.05
 ) (
   input  logic       ref_clk,
@@ -38,9 +38,11 @@ module pll_behav #(
     .rst_n    (rst_n),
     .amp_ok   (amp_ok),
     .reg_req  (reg_req),
+    .reg_write(reg_write),
     .reg_addr (reg_addr),
     .reg_data (reg_data),
     .reg_ack  (reg_ack),
+    .reg_rdata(reg_rdata),
     .band     (band),
     .tail     (tail),
     .hold     (hold),
@@ -52,9 +54,6 @@ module pll_behav #(
     .lol      (lol),
     .cal_fail (cal_fail)
   );
-
-  // pll_ctrl has no read port yet, so every access is a write and reads return zero
-  assign reg_rdata = 8'd0;
 
   // oscillator, loop, dividers and peak detector
   pll_analog_model #(.LOOP_TAU_NS(LOOP_TAU_NS)) u_analog (

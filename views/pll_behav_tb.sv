@@ -8,7 +8,7 @@ module pll_behav_tb;
   localparam int  UNREACHABLE_CODE = 40;
 
   // the search ends on code 0 and counts it again, the case whose lock time the model states
-  localparam real CODE_0_SCALE = 0.935;
+  localparam real CODE_0_SCALE = 0.931;
 
   logic       ref_clk = 1'b0;
   logic       rst_n = 1'b0;

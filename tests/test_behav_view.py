@@ -1,0 +1,58 @@
+from pathlib import Path
+
+import pytest
+
+from model.sequence import read_package
+from scripts import behav_view
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+KNOWN = "\n".join(line for line in (CASES / "behav_view.log").read_text().splitlines()
+                  if line.startswith("behav: ")) + "\n"
+COUNTS = read_package(ROOT / "rtl" / "pll_ctrl_pkg.sv")
+
+
+def test_a_known_log_passes():
+    assert behav_view.compare(behav_view.parse(KNOWN), COUNTS) == []
+
+
+def test_model_events_with_and_without_the_recount():
+    assert behav_view.model_events(COUNTS, recount=False) == {
+        "startup_end": 32, "amp_end": 92, "search_end": 508, "pump": 508}
+    assert behav_view.model_events(COUNTS, recount=True)["search_end"] == 612
+
+
+@pytest.mark.parametrize("old, new", [
+    ("event startup_end 351.282", "event startup_end 371.795"),
+    ("event search_end 6300.001", "event search_end 5233.334"),
+    ("event settled 8053.433", "event settled 8500.000"),
+    ("event settled 8053.433", "event settled 7600.000"),
+    ("event lock 7623.078", "event lock 6400.000"),
+    ("mode 2 4.000002", "mode 2 2.000002"),
+    ("mode 2 4.000002\nbehav: mode 1 1.999995", "mode 1 1.999995\nbehav: mode 2 4.000002"),
+    ("figure cal_fail 1", "figure cal_fail 0"),
+], ids=["start-up wait two cycles late", "recount missing", "lock late", "lock early", "lock flag early",
+        "divide by 2 in the /4 mode", "modes swapped", "no cal_fail"])
+def test_a_wrong_view_misses(old, new):
+    assert old in KNOWN
+    assert behav_view.compare(behav_view.parse(KNOWN.replace(old, new)), COUNTS)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    KNOWN.replace("behav: end\n", ""),
+    KNOWN.replace("behav: event pump 6310.257\n", ""),
+    KNOWN.replace("6310.257", "6.31e3"),
+    KNOWN + "behav: event late 1.000\n",
+    "ERROR: stopped\n" + KNOWN,
+    KNOWN.replace("behav: case cal_fail\n", ""),
+    KNOWN.replace("behav: figure band_code 0\n", "behav: figure band_code 0\nbehav: figure band_code 0\n"),
+], ids=["empty", "no end", "no pump event", "garbled time", "line after the end", "foreign line",
+        "no cal_fail case", "repeated figure"])
+def test_a_garbled_log_fails(text):
+    with pytest.raises(ValueError):
+        behav_view.compare(behav_view.parse(text), COUNTS)
+
+
+def test_the_view_against_the_model(tmp_path):
+    assert behav_view.compare(behav_view.parse(behav_view.simulate(tmp_path)), COUNTS) == []
