@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: setup loop pump-creep unit layout plot-layout signoff test
+.PHONY: setup loop pump-creep noise-steps unit layout plot-layout signoff test
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -30,6 +30,15 @@ pump-creep: setup
 		--out build/pump_creep | tee build/pump_creep.txt'
 	bash -o pipefail -c '$(PYTHON) scripts/pump_creep.py build/pump_creep/spec/pfdcp build/pump_creep/long \
 		| tee -a build/pump_creep.txt'
+
+# outside CI: the oscillator's tone gains and impulse sensitivity at the noise bench's step count and at 400,
+# from the setting and netlists of a model bench run at slow (made first if there is none)
+NOISE_RUN = build/signoff/pll.sim.model/spec/model/slow
+noise-steps: setup
+	mkdir -p build
+	grep -q '^nominal_vtune_v' $(NOISE_RUN)/command.log || signoff sim $(CONFIG) model --corner slow
+	bash -o pipefail -c '$(PYTHON) scripts/noise_sources.py $(NOISE_RUN) build/noise_steps --vdd 1.14 --temp 105 \
+		| tee build/noise_steps.txt'
 
 unit:
 	bash -c 'TIMEFORMAT="unit tests: wall %0R s, cpu %0U s user and %0S s system"; time $(PYTHON) -m pytest -q'

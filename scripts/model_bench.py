@@ -28,6 +28,8 @@ from model.loop import Loop, bandwidth_3db, phase_margin  # noqa: E402
 from model.sequence import read_package, sequence_time  # noqa: E402
 
 JITTER_CORNERS = ("slow",)
+CROSS_CHECKS = ("oscillator_isf_ps", "isf_agreement_db", "tone_isf_ratio", "low_tone_isf_ratio",
+                "pushing_mhz_per_ma", "low_tone_pushing_ratio", "filter_check_db")
 
 PACKAGE = ROOT / "rtl" / "pll_ctrl_pkg.sv"
 DIVIDE = 32
@@ -705,15 +707,24 @@ def main():
     spicerun.figure("swing_simulated_v", blocks.profile_swings[point])
     spicerun.figure("amplitude_error_pct", amplitude_miss)
 
-    # the noise runs take about four cpu minutes, so they run only where the jitter row is judged
+    # the noise runs take several cpu minutes, so they run only where the jitter row is judged
     if spicerun.corner()["corner"] in JITTER_CORNERS:
         found = noise_sources.budget(loop, (band, vtune))
         noise_sources.save(found, spicerun.folder() / "noise_budget.npz")
         spicerun.figure("jitter_ps", found.total * 1e12)
         for name, value in found.jitters.items():
             spicerun.figure(f"jitter_{name}_ps", value * 1e12)
-        spicerun.figure("oscillator_isf_ps", found.details["oscillator_isf_ps"])
         spicerun.figure("free_running_1mhz_dbc", found.details["free_running_1mhz_dbc"])
+
+        # cross-checks of the oscillator's conversion
+        spicerun.figure("noise_steps_per_cycle", noise_sources.STEPS_PER_CYCLE)
+        spicerun.figure("pushing_tail_code", found.oscillator["tail_code"])
+        for name in CROSS_CHECKS:
+            spicerun.figure(name, found.details[name])
+        for name, value in found.oscillator["gains"].items():
+            spicerun.figure(f"tone_{name}_gain", value)
+        spicerun.figure("isf_c0_half", found.oscillator["isf_c0_half"])
+        spicerun.figure("isf_c1", found.oscillator["isf_c1"])
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Noise sources of the loop from ngspice, and their rms jitter at the output through the loop model."""
 
+import argparse
+import os
 import re
-import resource
+import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,8 +22,9 @@ from model.loop import Loop, as_loop  # noqa: E402
 CARRIER_HZ = 6.4e9
 
 # injection and kick transient
-# 100 steps a cycle moved the gains by 1 to 8 % at twice the CPU time
-STEPS_PER_CYCLE = 50
+# 100 steps a cycle moved the gains by 1 to 8 % from 50 steps, so the count is held by make noise-steps
+STEPS_PER_CYCLE = 200
+CHECK_STEPS_PER_CYCLE = 400
 SETTLE_S = 6.0e-9
 KICKS = 24
 KICK_SPACING_CYCLES = 6
@@ -44,7 +47,6 @@ TONES = [
 ]
 
 # the swing settles for several ns, and the frequency step between codes holds within 5 % after 4 ns
-PUSH_CODES = (31, 30)
 PUSH_STOP_S = 8e-9
 PUSH_WINDOW_S = 2e-9
 
@@ -242,23 +244,31 @@ def oscillator_deck(band, vtune, vdd, tail=31, steps=STEPS_PER_CYCLE):
     return "\n".join(lines), kicks + KICK_WIDTH_S / 2, stop
 
 
-def pushing(band, vtune, vdd):
-    """Settled frequency change (Hz) from tail code 30 to 31 at the 6.4 GHz setting."""
-    step = 1 / (CARRIER_HZ * STEPS_PER_CYCLE)
+def push_codes(tail):
+    """The tail code and its lower neighbour, or the upper one at code 0."""
+    if not 0 <= tail < oscillator.TAIL_CODES:
+        raise ValueError(f"tail code {tail} is out of range")
+    return (tail, tail - 1) if tail > 0 else (1, 0)
+
+
+def pushing(band, vtune, vdd, tail):
+    """Settled frequency change (Hz) for one step of the tail code below the given one, at the 6.4 GHz setting."""
+    step = 1 / (CARRIER_HZ * oscillator.STEPS_PER_CYCLE)
+    codes = push_codes(tail)
     lines = list(oscillator.circuit(vdd))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     lines += [f"alter vband{bit} dc={vdd if bit < band else 0}" for bit in range(oscillator.BANDS - 1)]
     lines.append(f"alter vtuneset dc={vtune:.4f}")
-    for index, tail in enumerate(PUSH_CODES):
-        lines += [f"alter vtail{bit} dc={vdd if tail >> bit & 1 else 0}" for bit in range(5)]
+    for index, code in enumerate(codes):
+        lines += [f"alter vtail{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
         lines += [f"tran {step:.6e} {PUSH_STOP_S:.6e} 0 {step:.6e}", f"wrdata push_{index}.txt v(tankp) v(tankn)"]
     lines.append(".endc")
     where = spicerun.folder()
-    for index in range(len(PUSH_CODES)):
+    for index in range(len(codes)):
         (where / f"push_{index}.txt").unlink(missing_ok=True)
     spicerun.run("pushing", "\n".join(lines), title="oscillator pushing by one tail code")
     found = []
-    for index in range(len(PUSH_CODES)):
+    for index in range(len(codes)):
         table = spicerun.read_table(where / f"push_{index}.txt", ["v(tankp)", "v(tankn)"])
         difference = table["v(tankp)"] - table["v(tankn)"]
         found.append(oscillator.swing_and_frequency(table["time"], difference, PUSH_STOP_S - PUSH_WINDOW_S,
@@ -322,31 +332,55 @@ def density_at(frequency, spectrum, at):
     return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(spectrum))))
 
 
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+def tone_gains(fit, tones=TONES):
+    """|phase| / injected current * offset (rad Hz/A) of each tone of a phase fit."""
+    return {name: abs(fit.tones[name][1]) / amplitude * fit.tones[name][0] for name, _, _, _, amplitude in tones}
 
 
-def oscillator_noise(f, setting=None):
+def injection(band, vtune, vdd, steps=STEPS_PER_CYCLE, tag="injection"):
+    """(waveforms, phase fit, kick centre times) of the injection and kick transient."""
+    deck, kicks, stop = oscillator_deck(band, vtune, vdd, steps=steps)
+    where = spicerun.folder()
+    (where / "transient.txt").unlink(missing_ok=True)
+    spicerun.run(tag, deck, title="oscillator injection and kicks")
+    table = spicerun.read_table(where / "transient.txt", ["v(tankp)", "v(tankn)", "v(xvco.sp)", "v(xvco.g4)"])
+    difference = table["v(tankp)"] - table["v(tankn)"]
+    tones = {name: (tone_frequency(side, offset), side) for name, _, side, offset, _ in TONES}
+    return table, phase_fit(table["time"], difference, SETTLE_S, stop, tones, kicks), kicks
+
+
+def oscillator_parts(f, gains, push, core_white, core_low, tail_white, tail_low, tank_white):
+    """Free-running phase density of the cores, the tails and the tank at the offsets f.
+
+    Beside the carrier each core's noise reaches the phase through the source node's tones, and both
+    cores add, each with its own uncorrelated noise. Near the offset itself it acts through one side's
+    share of the settled pushing, which push gives for both sides at once (Hz/A).
+    """
+    sides = [gains["source_upper"], gains["source_lower"]]
+    one_side = push / 2
+    return {
+        "core": 2 * noise.injection_psd(f, sides, core_white, core_low, one_side),
+        "tail": 2 * noise.injection_psd(f, sides, tail_white, tail_low, one_side),
+        "tank": noise.injection_psd(f, [gains["tank_upper"], gains["tank_lower"]], tank_white),
+    }
+
+
+def oscillator_noise(f, setting=None, tail=None):
     """Oscillator phase density at the offsets f, from the injection transient and the device noise.
 
-    setting is the (band, vtune) for 6.4 GHz, searched for here when not given.
+    setting is the (band, vtune) for 6.4 GHz, searched for here when not given, and tail the calibrated
+    tail code at which the pushing is measured, also found here when not given.
     """
     vdd = spicerun.corner()["vdd"]
     band, vtune = setting or oscillator.setting_for(CARRIER_HZ, start=oscillator.TOP_CODE_START_BAND)
+    if tail is None:
+        tail = calibrated_tail()
 
     # injection and kick transient
-    deck, kicks, stop = oscillator_deck(band, vtune, vdd)
-    where = spicerun.folder()
-    (where / "transient.txt").unlink(missing_ok=True)
-    spicerun.run("injection", deck, title="oscillator injection and kicks")
-    names = ["v(tankp)", "v(tankn)", "v(xvco.sp)", "v(xvco.g4)"]
-    table = spicerun.read_table(where / "transient.txt", names)
+    table, fit, kicks = injection(band, vtune, vdd)
     t = table["time"]
     difference = table["v(tankp)"] - table["v(tankn)"]
-    tones = {name: (tone_frequency(side, offset), side) for name, _, side, offset, _ in TONES}
-    fit = phase_fit(t, difference, SETTLE_S, stop, tones, kicks)
-    gains = {name: abs(fit.tones[name][1]) / amplitude * fit.tones[name][0]
-             for name, _, _, _, amplitude in TONES}
+    gains = tone_gains(fit)
     sensitivity = fit.kick_steps / KICK_CHARGE_C
 
     # bias of the core over one cycle, and of the tail
@@ -367,7 +401,7 @@ def oscillator_noise(f, setting=None):
     if not found:
         raise spicerun.SimulationError("the device noise deck printed no tail unit current")
     unit_current = float(found.group(1))
-    push = pushing(band, vtune, vdd) / unit_current
+    push = pushing(band, vtune, vdd, tail) / unit_current
     spectra = read_noise(count, "oscillator device noise")
     core, tail, tail_gain, tank, gate_line = spectra[:-4], spectra[-4], spectra[-3], spectra[-2], spectra[-1]
 
@@ -379,19 +413,13 @@ def oscillator_noise(f, setting=None):
     tail_low = np.exp(np.interp(np.log(f), np.log(tail[0]), np.log(tail[1])))
     tank_white = density_at(tank[0], tank[1], carrier)
 
-    # transimpedance: both cores, each with its own uncorrelated noise
-    sides = [gains["source_upper"], gains["source_lower"]]
-    by_part = {
-        "core": 2 * noise.injection_psd(f, sides, core_white.mean(), core_low.mean(axis=0),
-                                        gains["source_low"]),
-        "tail": 2 * noise.injection_psd(f, sides, tail_white, tail_low, gains["source_low"]),
-        "tank": noise.injection_psd(f, [gains["tank_upper"], gains["tank_lower"]], tank_white),
-    }
+    # Flicker reaches the phase through the settled pushing, because the 200 MHz tone and the kicks see
+    # only the first nanoseconds of the swing's settling and gave 2.7 to 4.8 and 0.24 to 2 times the
+    # settled figure over the corners.
+    by_part = oscillator_parts(f, gains, push, core_white.mean(), core_low.mean(axis=0), tail_white, tail_low,
+                               tank_white)
 
-    # The reference mirror's noise reaches both tails alike, so its components beside the carrier cancel
-    # between the two sides. Its low-frequency part acts through the settled pushing of one tail code,
-    # because the 200 MHz tone and the kicks see only the first nanoseconds of the swing's settling and
-    # gave 2.7 to 4.8 and 0.24 to 2 times the settled figure over the corners.
+    # the reference mirror's noise reaches both tails alike, so its components beside the carrier cancel
     transconductance = np.sqrt(density_at(tail_gain[0], tail_gain[2] / tail_gain[1], 1e6)
                                / density_at(tail[0], tail[2] / tail[1], 1e6))
     mirror = transconductance ** 2 * np.exp(np.interp(np.log(f), np.log(gate_line[0]), np.log(gate_line[2])))
@@ -412,7 +440,8 @@ def oscillator_noise(f, setting=None):
     isf["mirror"] = (2 * c0_half) ** 2 * mirror / (2 * np.pi * f) ** 2
     return {
         "band": band, "vtune": vtune, "carrier_hz": carrier, "amplitude_v": fit.amplitude_v,
-        "gains": gains, "tones": fit.tones, "isf_c0_half": c0_half, "isf_c1": c1, "pushing": push,
+        "tail_code": tail, "gains": gains, "tones": fit.tones, "isf_c0_half": c0_half, "isf_c1": c1,
+        "pushing": push,
         "sensitivity": sensitivity, "kick_phases": fit.kick_phases, "residual_s": fit.residual_s,
         "core_white": core_white, "tail_white": tail_white, "tank_white": tank_white,
         "by_part": by_part, "isf": isf,
@@ -673,6 +702,21 @@ def pump_noise(vctrl, f):
     return low, white, tune
 
 
+def pump_density(white, low, on_time, f_ref):
+    """Pump current density into the filter (A^2/Hz) from its density with both currents on.
+
+    White noise folds into the pulses, so it scales by the duty, and flicker by the duty squared.
+    """
+    duty = on_time * f_ref
+    return noise.gated_density(white, on_time, f_ref) + duty ** 2 * np.clip(np.asarray(low) - white, 0, None)
+
+
+def calibrated_tail():
+    """The tail code that the amplitude calibration picks at the corner, as the loop bench finds it."""
+    return oscillator.calibrated_tail(oscillator.CALIBRATION_BAND, oscillator.MID_V,
+                                      start=oscillator.CALIBRATION_START_CODE)
+
+
 @dataclass
 class Budget:
     offsets: np.ndarray
@@ -683,20 +727,17 @@ class Budget:
     details: dict
 
 
-def budget(loop, setting=None):
+def budget(loop, setting=None, tail=None):
     """Output phase density and rms jitter of every source at the signoff corner."""
     loop = as_loop(loop)
     corner = spicerun.corner()
     f = noise.offsets()
 
-    oscillator_part = oscillator_noise(f, setting)
+    oscillator_part = oscillator_noise(f, setting, tail)
     sigma, by_net, on_time = edge_noise(oscillator_part["amplitude_v"] / 2)
     pump_low, pump_white, tune_density = pump_noise(oscillator_part["vtune"], f)
 
-    # white pump noise folds into the pulses, flicker is only scaled by their duty
-    duty = on_time * loop.f_ref
-    pump_current = noise.gated_density(pump_white, on_time, loop.f_ref) + duty ** 2 * np.clip(
-        pump_low - pump_white, 0, None)
+    pump_current = pump_density(pump_white, pump_low, on_time, loop.f_ref)
     from_r1, from_r3 = noise.filter_voltages(loop, f)
     tune = noise.vtune_transfer(loop, f)
     reference = noise.reference_transfer(loop, f)
@@ -765,3 +806,59 @@ def save(found, path):
     np.savez(path, offsets=found.offsets, free_running=found.details["free_running"],
              isf_free_running=found.details["isf_free_running"],
              **{f"part_{name}": density for name, density in found.oscillator["by_part"].items()}, **arrays)
+
+
+def step_figures(fit):
+    """The figures that the step count may move: each tone's gain and the sensitivity's two harmonics."""
+    c0_half, c1 = noise.isf_harmonics(fit.kick_steps / KICK_CHARGE_C, fit.kick_phases)
+    return {**tone_gains(fit), "isf_c0_half": c0_half, "isf_c1": c1}
+
+
+def step_changes(figures, reference):
+    """Relative change (%) of each figure from its value in the reference run."""
+    if set(figures) != set(reference):
+        raise ValueError("the two runs give different figures")
+    return {name: 100 * (figures[name] / reference[name] - 1) for name in reference}
+
+
+def corner_environment(run, out):
+    """The environment of a model bench run folder, its corner read from its figures, writing into out."""
+    log = (run / "command.log").read_text()
+
+    # ngspice loads the kit's OSDI models from a start-up file beside the deck, which signoff provides for its own runs
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", out / ".spiceinit")
+    os.environ.update({"PDK": kit.name, "SIGNOFF_HEADER": str(run / "header.spice"), "SIGNOFF_NETLIST": str(run / "cells.spice"),
+                       "SIGNOFF_DIR": str(out), "SIGNOFF_CORNER": run.name})
+    return int(spicerun.printed(log, "nominal_band", run)), spicerun.printed(log, "nominal_vtune_v", run)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="gains of the injection transient at two step counts")
+    parser.add_argument("run", type=Path, help="a model bench run folder, build/.../spec/model/slow")
+    parser.add_argument("out", type=Path)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--temp", type=float, required=True)
+    parser.add_argument("--steps", type=int, nargs="+", default=[STEPS_PER_CYCLE, CHECK_STEPS_PER_CYCLE],
+                        help="step counts a cycle, each compared with the last")
+    arguments = parser.parse_args()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    band, vtune = corner_environment(arguments.run, arguments.out)
+    os.environ.update({"SIGNOFF_VDD": str(arguments.vdd), "SIGNOFF_TEMP": str(arguments.temp)})
+
+    found = []
+    for steps in arguments.steps:
+        start = spicerun.cpu_seconds()
+        found.append(step_figures(injection(band, vtune, arguments.vdd, steps, tag=f"injection_{steps}")[1]))
+        print(f"steps_{steps}_cpu_s = {spicerun.cpu_seconds() - start:.1f}")
+        for name, value in found[-1].items():
+            print(f"steps_{steps}_{name} = {value:.6g}")
+    for steps, figures in zip(arguments.steps[:-1], found):
+        changes = step_changes(figures, found[-1])
+        for name, value in changes.items():
+            print(f"steps_{steps}_change_{name}_pct = {value:+.3f}")
+        print(f"steps_{steps}_change_worst_pct = {max(abs(value) for value in changes.values()):.3f}")
+
+
+if __name__ == "__main__":
+    main()
