@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -231,6 +233,113 @@ def test_pulse_widths_of_a_known_train():
     np.testing.assert_allclose(widths, 0.6e-9, atol=2e-12)
     with pytest.raises(ValueError):
         noise_sources.pulse_widths(t, v, 19.5e-9)
+
+
+# oscillator arithmetic
+
+def test_tone_gain_is_phase_per_injected_current_times_offset():
+    offset, index, amplitude = 150e6, 4e-3, 5e-6
+    t, v = carrier_wave(lambda t: index * np.sin(2 * np.pi * offset * t))
+    fit = noise_sources.phase_fit(t, v, 0.5e-9, t[-1], {"upper": (CARRIER + offset, +1)}, [])
+    gains = noise_sources.tone_gains(fit, [("upper", "source", +1, offset, amplitude)])
+    assert gains["upper"] == pytest.approx(index / amplitude * offset, rel=0.03)
+
+
+def test_tones_are_injected_at_their_own_amplitude():
+    lines = noise_sources.tone_sources([("low", "source", 0, 200e6, 5e-6), ("upper", "tank", +1, 250e6, 2e-6)])
+    assert lines == [f"ilow 0 {noise_sources.SOURCE_NODE} sin(0 5.000000e-06 2.000000e+08)",
+                     "iupper tankn tankp sin(0 2.000000e-06 6.650000e+09)"]
+
+
+KNOWN_GAINS = {"source_upper": 3.0, "source_lower": 4.0, "source_low": 50.0, "tank_upper": 1.0, "tank_lower": 2.0}
+
+
+def known_parts(f):
+    return noise_sources.oscillator_parts(f, KNOWN_GAINS, push=10.0, core_white=2.0, core_low=np.full(f.size, 5.0),
+                                          tail_white=1.0, tail_low=np.full(f.size, 7.0), tank_white=3.0)
+
+
+def test_both_cores_add_their_sidebands_and_half_the_pushing_each():
+    f = np.array([1e6, 2e6])
+    parts = known_parts(f)
+
+    # two cores, (9 + 16) of tone gain squared on the white part, (10 / 2)^2 of pushing on the low part
+    np.testing.assert_allclose(parts["core"], 2 * (25 * 2.0 + 25 * 5.0) / f ** 2, rtol=1e-12)
+    np.testing.assert_allclose(parts["tail"], 2 * (25 * 1.0 + 25 * 7.0) / f ** 2, rtol=1e-12)
+    np.testing.assert_allclose(parts["tank"], 5 * 3.0 / f ** 2, rtol=1e-12)
+
+
+def test_the_low_tone_gain_does_not_reach_the_flicker():
+    f = np.array([1e6])
+    louder = dict(KNOWN_GAINS, source_low=500.0)
+    again = noise_sources.oscillator_parts(f, louder, 10.0, 2.0, np.full(1, 5.0), 1.0, np.full(1, 7.0), 3.0)
+    for name, density in known_parts(f).items():
+        np.testing.assert_allclose(again[name], density, rtol=1e-12)
+
+
+def test_pushing_rises_the_flicker_as_its_square():
+    f = np.array([1e6])
+    quiet = noise_sources.oscillator_parts(f, KNOWN_GAINS, 10.0, 0.0, np.full(1, 5.0), 0.0, np.full(1, 7.0), 0.0)
+    loud = noise_sources.oscillator_parts(f, KNOWN_GAINS, 20.0, 0.0, np.full(1, 5.0), 0.0, np.full(1, 7.0), 0.0)
+    np.testing.assert_allclose(loud["core"], 4 * quiet["core"], rtol=1e-12)
+    np.testing.assert_allclose(quiet["core"], 2 * 25 * 5.0 / f ** 2, rtol=1e-12)
+
+
+def test_a_missing_tone_gain_fails():
+    gains = dict(KNOWN_GAINS)
+    del gains["source_lower"]
+    with pytest.raises(KeyError):
+        noise_sources.oscillator_parts(np.array([1e6]), gains, 10.0, 2.0, np.ones(1), 1.0, np.ones(1), 3.0)
+
+
+def test_pushing_steps_down_from_the_calibrated_code():
+    assert noise_sources.push_codes(19) == (19, 18)
+    assert noise_sources.push_codes(0) == (1, 0)
+    for code in (-1, 32):
+        with pytest.raises(ValueError):
+            noise_sources.push_codes(code)
+
+
+# pump arithmetic
+
+def test_pump_white_noise_scales_by_the_duty_and_flicker_by_its_square():
+    # 0.5 ns in 5 ns is a duty of 0.1
+    density = noise_sources.pump_density(2.0, np.array([2.0, 5.0]), 0.5e-9, 200e6)
+    np.testing.assert_allclose(density, [0.2, 0.2 + 0.01 * 3.0], rtol=1e-12)
+
+
+def test_a_pump_on_time_beyond_the_period_fails():
+    with pytest.raises(ValueError):
+        noise_sources.pump_density(2.0, np.array([2.0]), 6e-9, 200e6)
+
+
+# step count pair
+
+def test_step_changes_are_read_from_the_reference_run():
+    changes = noise_sources.step_changes({"a": 1.02, "b": 0.97}, {"a": 1.0, "b": 1.0})
+    assert changes == pytest.approx({"a": 2.0, "b": -3.0})
+    assert noise_sources.step_changes({"a": 1.0}, {"a": 1.02})["a"] == pytest.approx(-1.96, abs=0.01)
+    with pytest.raises(ValueError):
+        noise_sources.step_changes({"a": 1.0}, {"a": 1.0, "b": 1.0})
+
+
+def test_the_pair_needs_a_model_run_with_its_setting(tmp_path, monkeypatch):
+    for name in ("PDK", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(name, "")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    (tmp_path / "kit/ihp-sg13g2/libs.tech/ngspice").mkdir(parents=True)
+    (tmp_path / "kit/ihp-sg13g2/libs.tech/ngspice/.spiceinit").write_text("* start-up\n")
+    run = tmp_path / "slow"
+    run.mkdir()
+    with pytest.raises(FileNotFoundError):
+        noise_sources.corner_environment(run, tmp_path)
+    (run / "command.log").write_text("nominal_band = 2\nnominal_vtune_v = garbled\n")
+    with pytest.raises(ValueError):
+        noise_sources.corner_environment(run, tmp_path)
+    (run / "command.log").write_text("nominal_band = 2\nnominal_vtune_v = 0.6043\n")
+    assert noise_sources.corner_environment(run, tmp_path) == (2, 0.6043)
+    assert (tmp_path / ".spiceinit").is_file()
+    assert os.environ["SIGNOFF_CORNER"] == "slow"
 
 
 # loop
