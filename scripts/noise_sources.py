@@ -252,7 +252,7 @@ def push_codes(tail):
 
 
 def pushing(band, vtune, vdd, tail):
-    """Settled frequency change (Hz) for one step of the tail code below the given one, at the 6.4 GHz setting."""
+    """Settled frequency change (Hz) between a tail code and its neighbour, at the 6.4 GHz setting."""
     step = 1 / (CARRIER_HZ * oscillator.STEPS_PER_CYCLE)
     codes = push_codes(tail)
     lines = list(oscillator.circuit(vdd))
