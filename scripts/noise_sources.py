@@ -22,7 +22,8 @@ from model.loop import Loop, as_loop  # noqa: E402
 CARRIER_HZ = 6.4e9
 
 # injection and kick transient
-# 100 steps a cycle moved the gains by 1 to 8 % from 50 steps, so the count is held by make noise-steps
+# Against 400 steps a cycle at slow, 200 steps moved the tone gains and the kick harmonics by up to 6 % and
+# 100 steps by up to 65 %, so no lower count holds. make noise-steps repeats the pair.
 STEPS_PER_CYCLE = 200
 CHECK_STEPS_PER_CYCLE = 400
 SETTLE_S = 6.0e-9
@@ -365,16 +366,16 @@ def oscillator_parts(f, gains, push, core_white, core_low, tail_white, tail_low,
     }
 
 
-def oscillator_noise(f, setting=None, tail=None):
+def oscillator_noise(f, setting=None, tail_code=None):
     """Oscillator phase density at the offsets f, from the injection transient and the device noise.
 
-    setting is the (band, vtune) for 6.4 GHz, searched for here when not given, and tail the calibrated
+    setting is the (band, vtune) for 6.4 GHz, searched for here when not given, and tail_code the calibrated
     tail code at which the pushing is measured, also found here when not given.
     """
     vdd = spicerun.corner()["vdd"]
     band, vtune = setting or oscillator.setting_for(CARRIER_HZ, start=oscillator.TOP_CODE_START_BAND)
-    if tail is None:
-        tail = calibrated_tail()
+    if tail_code is None:
+        tail_code = calibrated_tail()
 
     # injection and kick transient
     table, fit, kicks = injection(band, vtune, vdd)
@@ -401,7 +402,7 @@ def oscillator_noise(f, setting=None, tail=None):
     if not found:
         raise spicerun.SimulationError("the device noise deck printed no tail unit current")
     unit_current = float(found.group(1))
-    push = pushing(band, vtune, vdd, tail) / unit_current
+    push = pushing(band, vtune, vdd, tail_code) / unit_current
     spectra = read_noise(count, "oscillator device noise")
     core, tail, tail_gain, tank, gate_line = spectra[:-4], spectra[-4], spectra[-3], spectra[-2], spectra[-1]
 
@@ -440,7 +441,7 @@ def oscillator_noise(f, setting=None, tail=None):
     isf["mirror"] = (2 * c0_half) ** 2 * mirror / (2 * np.pi * f) ** 2
     return {
         "band": band, "vtune": vtune, "carrier_hz": carrier, "amplitude_v": fit.amplitude_v,
-        "tail_code": tail, "gains": gains, "tones": fit.tones, "isf_c0_half": c0_half, "isf_c1": c1,
+        "tail_code": tail_code, "gains": gains, "tones": fit.tones, "isf_c0_half": c0_half, "isf_c1": c1,
         "pushing": push,
         "sensitivity": sensitivity, "kick_phases": fit.kick_phases, "residual_s": fit.residual_s,
         "core_white": core_white, "tail_white": tail_white, "tank_white": tank_white,
@@ -727,13 +728,13 @@ class Budget:
     details: dict
 
 
-def budget(loop, setting=None, tail=None):
+def budget(loop, setting=None, tail_code=None):
     """Output phase density and rms jitter of every source at the signoff corner."""
     loop = as_loop(loop)
     corner = spicerun.corner()
     f = noise.offsets()
 
-    oscillator_part = oscillator_noise(f, setting, tail)
+    oscillator_part = oscillator_noise(f, setting, tail_code)
     sigma, by_net, on_time = edge_noise(oscillator_part["amplitude_v"] / 2)
     pump_low, pump_white, tune_density = pump_noise(oscillator_part["vtune"], f)
 
