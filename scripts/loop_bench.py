@@ -67,7 +67,10 @@ FITTED_START_S = 10e-9
 FITTED_MAX_STEP_S = 20e-12
 SETTLE_S = 0.45e-6
 STEP_S = 250e-12
-RESPONSE_S = 0.25e-6
+# the response is compared over this many times the model's peak time, so that it covers the overshoot's fall
+RESPONSE_PEAKS = 3
+PEAK_SEARCH_S = 4e-6
+PEAK_GRID_S = 0.5e-9
 MODEL_PADE_ORDER = 2
 
 PROBES = ["v(ref_in)", "v(xpll.fb)", "v(xpll.tankp)", "v(xpll.tankn)", "v(xpll.vctrl)", "v(xpll.vtune)",
@@ -533,12 +536,24 @@ def fitted_timing(f0, delay):
     return last + ENABLE_DELAY_S, last + fb_period - PHASE_ERROR_S
 
 
-def fitted_run(fit, delay, vtune, vdd):
-    """The settling run with a phase step at its end: the table and the time of the step."""
+def response_window(loop):
+    """The model's peak time after a phase step and the window (s) that the response is compared over,
+    RESPONSE_PEAKS peak times rounded up to whole reference cycles."""
+    times = np.arange(1, int(round(PEAK_SEARCH_S / PEAK_GRID_S)) + 1) * PEAK_GRID_S
+    response = step_response(loop, times, step=1.0, pade_order=MODEL_PADE_ORDER)
+    peak = int(np.argmax(response))
+    if peak == times.size - 1 or not response[peak] > loop.n:
+        raise ValueError(f"the model's step response has no overshoot within {PEAK_SEARCH_S * 1e6:g} us")
+    cycles = np.ceil(RESPONSE_PEAKS * times[peak] * loop.f_ref)
+    return float(times[peak]), float(cycles / loop.f_ref)
+
+
+def fitted_run(fit, delay, vtune, vdd, response_s):
+    """The settling run with a phase step, followed for response_s: the table and the time of the step."""
     f0 = fit[0]
     enable, first = fitted_timing(f0, delay)
     step_index = int(np.ceil((SETTLE_S - first) * REFERENCE_HZ))
-    stop = first + step_index / REFERENCE_HZ + RESPONSE_S
+    stop = first + step_index / REFERENCE_HZ + response_s
     edges = reference_edges(first, step_index, int(np.ceil((stop - first) * REFERENCE_HZ)) + 1)
     spicerun.run("fitted", fitted_deck(fit, delay, vtune, edges, enable, stop), title="loop fitted")
     table = strictly_increasing(spicerun.read_table(spicerun.folder() / "fitted.txt", FITTED_PROBES))
@@ -762,15 +777,27 @@ def main():
     spicerun.figure("divider_delay_ps", delay * 1e12)
     icp = pump_current(vtune, vdd)
     spicerun.figure("icp_ua", icp * 1e6)
-    _, detector_delay = model_bench.detector(vdd)
+
+    # the model bench's own loop at 6.4 GHz, measured here the same way, is the one the step is judged against
+    blocks = model_bench.measure_blocks()
+    model_band, model_vtune, model = model_bench.nominal_loop(blocks)
+    detector_delay = blocks.detector_delay_s
     spicerun.figure("detector_delay_ps", detector_delay * 1e12)
+    spicerun.figure("model_band", model_band)
+    spicerun.figure("model_vtune_v", model_vtune)
+    spicerun.figure("model_kvco_mhz_per_v", model.kvco / 1e6)
+    spicerun.figure("model_icp_ua", model.icp * 1e6)
+    spicerun.figure("model_c3_pf", model.c3 * 1e12)
+    peak_time, response_s = response_window(model)
+    spicerun.figure("model_peak_time_us", peak_time * 1e6)
+    spicerun.figure("response_window_us", response_s * 1e6)
     values = filter_values(vtune)
     for name, value, scale in zip(["r1_kohm", "c1_pf", "c2_pf", "r3_kohm", "c3_pf"], values,
                                   [1e-3, 1e12, 1e12, 1e-3, 1e12]):
         spicerun.figure(f"filter_{name}", value * scale)
 
     # settling run with the fitted oscillator and dividers, then a phase step
-    table, step_time = fitted_run((f0, k1, k2), delay, vtune, vdd)
+    table, step_time = fitted_run((f0, k1, k2), delay, vtune, vdd, response_s)
     time = table["time"]
     reference = measure.crossings(time, table["v(ref_in)"], vdd / 2, +1)
     feedback = measure.crossings(time, table["v(fb)"], vdd / 2, +1)
@@ -792,8 +819,11 @@ def main():
     spicerun.figure("locked_settling", int(settled))
 
     kvco = k1 + 2 * k2 * (settled_vtune - vtune)
-    error, _, _ = step_error(reference, feedback, step_time, model_loop(icp, kvco, values, detector_delay))
+    error, _, _ = step_error(reference, feedback, step_time, model)
     spicerun.figure("model_error_pct", error * 100)
+    # beside it, the loop of the run's own gain, pump and filter, which leaves out how the model bench measures them
+    fitted_error, _, _ = step_error(reference, feedback, step_time, model_loop(icp, kvco, values, detector_delay))
+    spicerun.figure("fitted_loop_error_pct", fitted_error * 100)
 
     # the pump as the step drives it, beside its pulsed reading
     charge = filter_charge(table["v(xlpf.nzero)"], table["v(vctrl)"], table["v(vtune)"], values)
