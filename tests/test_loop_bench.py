@@ -487,6 +487,44 @@ def test_a_response_of_the_wrong_sign_misses():
     assert error > 1.5
 
 
+def window_edges(advance_of):
+    _, window = loop_bench.response_window(LOOP)
+    return step_edges(advance_of, cycles=40 + int(round(window / PERIOD)) + 1)
+
+
+@pytest.mark.parametrize("scale", [1.5, 1 / 1.5])
+def test_a_loop_gain_error_in_the_model_alone_misses(scale):
+    reference, feedback, step_time = window_edges(model_advance)
+    matched, _, _ = loop_bench.step_error(reference, feedback, step_time, LOOP)
+    error, _, _ = loop_bench.step_error(reference, feedback, step_time, replace(LOOP, kvco=scale * LOOP.kvco))
+    assert matched < 1e-6
+    # 23.5 % for 1.5 and 21.8 % for 1 / 1.5, on a response that itself follows the model exactly
+    assert error > 0.2
+
+
+def test_the_response_window_is_three_model_peak_times_in_whole_cycles():
+    peak, window = loop_bench.response_window(LOOP)
+    times = np.arange(1, 20001) * 0.1e-9
+    fine = times[np.argmax(step_response(LOOP, times, step=1.0, pade_order=loop_bench.MODEL_PADE_ORDER))]
+    assert peak == pytest.approx(fine, abs=1e-9)
+    assert 3 * peak <= window < 3 * peak + PERIOD
+    assert window / PERIOD == pytest.approx(round(window / PERIOD), abs=1e-9)
+
+
+def test_a_loop_twice_as_fast_peaks_at_half_the_time():
+    # halved capacitors and delay with doubled gain give G(s / 2), so every time in the response halves exactly
+    quick = replace(LOOP, kvco=2 * LOOP.kvco, c1=LOOP.c1 / 2, c2=LOOP.c2 / 2, c3=LOOP.c3 / 2, delay=LOOP.delay / 2)
+    peak, window = loop_bench.response_window(LOOP)
+    quick_peak, quick_window = loop_bench.response_window(quick)
+    assert quick_peak == pytest.approx(peak / 2, abs=loop_bench.PEAK_GRID_S)
+    assert quick_window == pytest.approx(window / 2, abs=PERIOD)
+
+
+def test_a_loop_that_peaks_beyond_the_search_raises():
+    with pytest.raises(ValueError, match="no overshoot"):
+        loop_bench.response_window(replace(LOOP, kvco=LOOP.kvco / 1e4))
+
+
 def test_a_missing_feedback_edge_after_the_step_raises():
     reference, feedback, step_time = step_edges(model_advance)
     with pytest.raises(ValueError):
