@@ -164,7 +164,7 @@ Review of the revised plan
 Review of the first corners run
 -------------------------------
 
-The rest of findings 23 to 45 go with the flow and the later oscillator and output work. The two CPU findings are listed because the CPU time by bench that covers them is already printed.
+The findings on the start-up margin, the tuning headroom and the output path go with the later oscillator and output work. The two CPU findings are listed because the CPU time by bench that covers them is already printed.
 
 .. list-table::
    :header-rows: 1
@@ -190,6 +190,34 @@ The rest of findings 23 to 45 go with the flow and the later oscillator and outp
      - high
      - An allocation by bench for the three corners, faults included, that sums to 144 of the 150 CPU minutes.
      - The CPU time by bench that ``scripts/cpu_report.py`` prints at the end of ``.ci/run`` against the allocation (table in the README, tests in ``tests/test_cpu_report.py``). In the CI run of commit fef941f loop, startup, pfdcp, the mismatch samples and the pump fault were within their allocations, and outclk (27.4 against 15 minutes), vco (22.6 against 18), model (15.1 against 12) and its fault (15.6 against 12) were over. Still missed.
+   * - Core and tail flicker reach the phase through the gain of a 200 MHz tone, 4.8 times the settled pushing at slow, and the tone and impulse-sensitivity cross-checks are computed but never printed. A copy with the two-core factor dropped, the tone gains halved and the pump duty doubled passes every test.
+     - medium
+     - Flicker goes through one side's share of the settled pushing at the calibrated tail code, the model bench prints the cross-checks (``oscillator_isf_ps``, ``tone_isf_ratio``, ``low_tone_pushing_ratio`` and the pushing) beside the jitter, and the noise arithmetic has known-answer tests.
+     - Row ``jitter`` at slow and ``tests/test_noise_sources.py``, where each of the three planted errors, applied to a copy, fails a test. The model bench at slow read 1.05 ps on commit 06e5a76 (model), against 0.52 ps through the tone. The tones and device noise are still at tail code 31 (``signoff/pending``, noise_calibrated_code).
+   * - The loop bench compares the transistor step response with a loop built from the fitted run's own pump current, gain and filter, so a pure loop-gain error of 1.5 in the model reads 23.5 to 25.2 %, caught by 3 to 5 points.
+     - medium
+     - Compare with the model bench's own loop at the corner.
+     - Built and run on commit e48306a (17.5 % at slow and 13.8 % at fast, extracted bank against model, and a model gain error of 1.5 or 1/1.5 reads 23.5 and 21.8 % in ``tests/test_loop_bench.py``), but the model bench's block runs inside the loop bench would put the two-core CI run over its wall time, so it is not in the bench yet. Open, in ``signoff/pending`` as model_agreement_model_loop.
+   * - A div_sel write 36 cycles after a recal or reset release meets the div_req toggle that follows the start-up wait, so postdiv can capture any of the four codes.
+     - high
+     - A control write restarts the two-cycle wait and holds back a toggle due in that cycle.
+     - The logic bench case divider_write_on_toggle, which writes div_sel on every cycle from 30 to 40 after reset and after a recal and checks postdiv's capture at the toggle edge (0 failures in 34 cases, logic bench on commit b3c60e2).
+   * - Mutations that keep lock high through a recal, keep the calibrated tail through the start-up wait, or feed the Gray synchroniser from combinational logic all pass the logic bench.
+     - medium
+     - The recal pulse clears lock and returns the tail to full scale, and the Gray register's outputs feed the synchroniser directly.
+     - The logic bench cases lock_low_at_recal and tail_full_in_wait, a tail monitor in every case, and a test in ``tests/test_rtl_lint.py`` that synthesises pll_ctrl with yosys and checks that each first flop of u_fb_count.u_sync_fb_gray takes its D input from a flop of the Gray register, and fails on a copy with a gate between.
+   * - Switching the window from 128 to 96 after the search timer passes 95 wraps the 8-bit timer, and the step lasts about 350 cycles and keeps a wrong bit.
+     - medium
+     - The window and the margin code are taken once per calibration, at the end of the start-up wait.
+     - The logic bench case search_written_mid_search (window 128 and margin 5 written in mid-search leave the search at 416 cycles and the tail at 15, and take effect at the next recal).
+   * - A recal written as 0x04 also selects /1, and the host can read neither lock nor the codes in use.
+     - medium
+     - Every register reads back through the handshake (reg_write low, reg_rdata), register 5 holds the self-clearing recal and lol_clear, and register 6 is a read-only status register.
+     - The logic bench cases register_read_back, recal_keeps_div_sel and status_bits.
+   * - In lock, the host raises the margin and writes recal. The amplitude calibration adds the old margin and the band search latches the new one, so the tail register reads the least code plus the old margin.
+     - medium
+     - The window and the margin code are taken once per calibration, at the end of the start-up wait, before the amplitude calibration.
+     - The logic bench case margin_written_in_lock (the tail reads 17 after margin 4 and a recal).
 
 Review of the plan revised for the first corners run
 ----------------------------------------------------
@@ -234,3 +262,11 @@ Review of the cuts in CPU time
      - high
      - The re-biased varactor, the centred pump and the model bench at the calibrated code land together with the oscillator's rows. Until then the bandwidth rows are read at tail code 31, which the README and the datasheet state, and the pending row ``bandwidth_calibrated_code`` gives the figures at the calibrated code.
      - ``signoff/pending`` row ``bandwidth_calibrated_code``; later the rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` at the calibrated code.
+   * - The fitted loop's response to the 250 ps step is compared for 0.25 us, which at slow closes 25 to 50 ns after the model's peak.
+     - medium
+     - The response is compared over three peak times of the model loop, rounded up to whole reference cycles, and the bench prints the peak time and the window.
+     - Row ``model_agreement`` at every corner with the loop bench's figures ``model_peak_time_us`` and ``response_window_us``, and ``tests/test_loop_bench.py`` (a loop twice as fast peaks at half the time, a response with no overshoot fails).
+   * - The injection and kick transient of the noise sources runs at 50 steps a cycle, where 100 steps moved the gains by 1 to 8 %.
+     - medium
+     - The transient runs at 200 steps a cycle. The specification's limits read the jitter as model.jitter_ps, so the runs stay in the model bench at slow, and the filter fault's rerun of that bench repeats them.
+     - Row ``jitter`` with the figure ``noise_steps_per_cycle``, and the pair of injection runs that ``make noise-steps`` makes, run with ``scripts/noise_sources.py --steps`` from the slow-corner model run of commit c7b7c43: 200 steps differ from 400 by up to 6.0 % in the tone gains and 2.5 % in the kick harmonics at slow (``doc/failures.md``, Noise).

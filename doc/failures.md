@@ -297,6 +297,8 @@ The slower servo still settles within the pfdcp bench's 8 cycles. In the first s
 
 **A session hid ngspice's load warnings.** ngspice 45 reports an initial condition on a missing node as it loads or resets a deck, and the session never checked that output for it, so the startup bench's guard could not fire. Every session command now fails on that warning.
 
+**The phase step was followed for 0.25 us.** At slow the model's response to the 250 ps step peaks at 200 to 255 ns, so the comparison ended soon after the peak and never saw the transistor loop's first trough. The fitted run now follows the step for three peak times of the model loop of the run's own gain, pump current and filter, rounded up to whole reference cycles, and the bench prints the peak time and the window. The comparison with the model bench's own loop, measured in the loop bench with the model bench's code, read 17.5 % at slow and 13.8 % at fast against 10.3 and 12.0 % (loop bench on commit e48306a, extracted bank against model), but its block runs took the bench from 567 to 1100 s at slow and from 681 to 1241 s at fast, which would put the two-core CI run over its wall time, so it waits until those runs can be shared with the model bench.
+
 ## Control logic
 
 Figures are from the logic bench, an Icarus run around the behavioural analog model.
@@ -306,6 +308,13 @@ Figures are from the logic bench, an Icarus run around the behavioural analog mo
 **Pump enabled one cycle before the last band code.** hold and cp_en were computed from the sequencer's next state, while the band output is registered once more after the search, so the loop started for one cycle on the last trial band. hold and cp_en now follow the present state.
 
 **Watchdog late by three cycles.** lol rose 19 fb_half cycles after the last clk_logic edge with the reference stopped, because the synchroniser and the edge register delay each toggle by three fb_half cycles. The idle limit is shortened by those three cycles, and lol now rises 16 cycles after the last edge.
+
+
+**A control write on the div_req toggle.** A div_sel write that landed in the cycle after the start-up wait, when its div_req toggle was due, changed div_sel on the edge that toggled div_req, so the post-divider could capture either mode. A control write now restarts the two-cycle wait and holds back a toggle due in that cycle. The logic bench writes div_sel on every cycle from 30 to 40 after reset and after a recal and checks each capture at the toggle edge (commit b3c60e2).
+
+**Window and margin read live.** The band search read the window select and the amplitude calibration read the margin straight from the search register, so a write during a calibration changed them halfway, and a margin written before a recal was latched only after the calibration had used the old one. Both are now taken once, at the end of the start-up wait.
+
+**Lock held after a recal.** lock stayed high for two cycles after a recal, until cp_en fell, and the tail returned to full scale only in the third cycle of the wait. The recal pulse now disables the lock detector and returns the tail at once, so lock falls at the first edge and the tail is at 31 from the second cycle of the wait.
 
 ## Model
 
@@ -347,10 +356,18 @@ With the 4 pF hold capacitor on vrep (Charge pump and detector, lone pulses), th
 
 **Amplitude still settling at the typical corner.** After 2 ns the tank swing at the typical corner was still falling from 0.65 to 0.51 V, which it reaches at about 8 ns, and even the sixth-order trend left 4.1 fs of residual timing there. The tones and kicks now start after 6 ns.
 
-**Time step of the injection transient.** With the sixth-order trend, 100 steps a cycle moved the source-node tone gain by 1 % and the kick sensitivity's first harmonic by 8 % against 50 steps, for twice the CPU time. The transient stays at 50 steps a cycle to keep the noise runs within 4 CPU minutes at the slow corner.
+**Time step of the injection transient.** With the sixth-order trend, 100 steps a cycle moved the source-node tone gain by 1 % and the kick sensitivity's first harmonic by 8 % against 50 steps. Against 400 steps a cycle at slow, 200 steps moved the tone gains by up to 6.0 % and the kick harmonics by up to 2.5 %, and 100 steps by up to 65 % (injection runs of `scripts/noise_sources.py --steps` from the slow-corner model run of commit c7b7c43, model). The transient now runs at 200 steps a cycle, as the architecture asks. The pair does not agree within 2 %, so no lower count is used, and 400 steps would add about 290 CPU s to the model bench at slow. `make noise-steps` repeats the pair.
 
 **Wide detector pulses set the pump's share.** The pump's noise flows only while its currents are switched to vctrl. With reference and feedback in phase, the edge deck reads up and down pulses of 542 and 651 ps at the slow corner, three times the reset overlap of about 200 ps that the architecture allows, so the pump is the largest source (0.28 ps at slow). The pump's white noise density is proportional to the pulse width and its flicker to the square of it, so the pump figure falls once the overlap is cut.
 
 **The tail's reference mirror dominates the oscillator.** The tail gate line (xrr and xcr in vco) filters the reference mirror's noise only above about 150 MHz, with the tail's own gate capacitance. At the slow corner the gate line carries 41 nV/rtHz at 1 MHz, mostly flicker, which the tail's 19 mS turns into 0.78 nA/rtHz on each source node, twenty times the tail's own channel noise. It reaches both cores alike, so it moves the phase only through the low-frequency sensitivity. Taken through the 200 MHz tone's gain, it gave 1.17 ps of the oscillator's 1.18 ps at the slow corner, 1.33 ps at the typical and 2.08 ps at the fast corner, which would miss the stretch row and leave little of the 1.5 ps. Still open in the oscillator; a gate-line filter corner well below 1 MHz would take most of it out.
 
 **Low-frequency sensitivity depends on how it is read.** The source node's low-frequency gain from the 200 MHz tone was 2.3 times (slow) to 17 times (fast) what the kicks' mean sensitivity (c0) predicts, while the two agree within 20 % beside the carrier. A settled run at tail codes 31 and 30 moves the slow-corner frequency by 1.0 MHz for one 80 uA unit on each side (12.8 MHz/mA, 33.2 at typical and 30.8 at fast). The tone read for both sides together gives 4.8, 2.7 and 4.0 times that, and the kicks 2.0, 0.46 and 0.24 times. Both short readings see only the first nanoseconds of the swing's settling, which pulls the frequency back. The mirror's share is therefore taken from the settled pushing, which holds for offsets below the settling's own bandwidth of a few tens of MHz, and gives 0.24 ps at slow, 0.50 ps at typical and 0.52 ps at fast.
+
+**Flicker through the 200 MHz tone.** The flicker of the cores and the tail reached the phase through the gain of a 200 MHz tone at the source node, which sees only the first nanoseconds of the swing's settling. It now goes through one side's share of the settled pushing at the calibrated tail code (19 at slow), which the model bench read as 4.92 MHz for one tail code step there (28.7 MHz/mA). The slow-corner jitter rose from 0.52 to 1.05 ps, 1.01 ps of it from the oscillator, and the free-running phase noise at 1 MHz from -96.8 to -89.6 dBc/Hz (model bench at slow, commit 06e5a76, model). The tones and the device noise are still taken at code 31, where the mirror carries 31 tail units rather than 19, so the mirror's part is probably about 4 dB pessimistic. A gate-line filter corner well below 1 MHz remains the fix for the mirror.
+
+## Behavioural view
+
+**The view hung at time zero.** With rst_n low from the start, the post-divider's reset never saw a falling edge, so its select stayed unknown and the output clock's half period came out as zero, which looped for ever. An unknown select now gives the /1 half period.
+
+**The first lock-time comparison was off by 2.8 us.** At the typical tank the search ended on band 8 or 9, whose error at vhold is within 2e-4, and the analog model counted that as locked, so the view settled at pump enable (5.24 us against the model's 8.03 us). The view now times the settling from the band's own error with a first-order loop, and its typical case runs the recount of code 0 that the model's lock time assumes.
