@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: setup loop pump-creep unit layout plot-layout signoff test
+.PHONY: setup loop pump-creep crossings unit layout plot-layout signoff test
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -54,3 +54,7 @@ signoff: layout
 test: setup unit signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# outside CI: the shortest bench of every analog block at the crossings of the specification's ranges
+crossings: setup layout
+	$(PYTHON) scripts/crossings.py

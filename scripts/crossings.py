@@ -1,0 +1,241 @@
+"""Shortest benches of every analog block at the crossings of the specification's ranges, outside CI."""
+
+import argparse
+import csv
+import datetime
+import json
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ROOT / "signoff/crossing_corners.toml"
+LIMITS = [ROOT / "signoff/pll.limits.toml", ROOT / "signoff/vco_bank.limits.toml"]
+
+# the shortest set of benches that holds every analog block, shortest first
+BENCHES = [
+    ("bank", "signoff/crossings_bank.toml", []),
+    ("pfdcp", "signoff/crossings.toml", ["--at", "vctrl=0.6", "--samples", "0"]),
+    ("startup", "signoff/crossings.toml", ["--at", "temp={temp}"]),
+    ("outclk", "signoff/crossings.toml", []),
+]
+
+
+def crossings(path=CORNERS):
+    """[(name, corner table)] in the order of the file."""
+    corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    if not corners:
+        raise ValueError(f"{path} defines no corner")
+    for corner in corners:
+        missing = {"name", "process", "vdd", "temp", "res", "cap"} - corner.keys()
+        if missing:
+            raise ValueError(f"{path}: corner {corner.get('name', '?')} lacks {', '.join(sorted(missing))}")
+    return [(corner["name"], corner) for corner in corners]
+
+
+def limits(paths=LIMITS):
+    """{row name: spec table} from the locked limits files."""
+    rows = {}
+    for path in paths:
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if "name" not in spec or "figure" not in spec:
+                raise ValueError(f"{path}: a spec row lacks its name or figure")
+            rows[spec["name"]] = spec
+    if not rows:
+        raise ValueError("no spec rows in " + ", ".join(str(path) for path in paths))
+    return rows
+
+
+def read_values(path):
+    """[(row, where, value, unit, netlist)] from a run's spec/values.csv."""
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise ValueError(f"{path} is not a signoff values table")
+        values = []
+        for entry in reader:
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}: row {entry['row']} has no number ({entry['value']!r})") from None
+            values.append((entry["row"], entry["where"], value, entry["unit"], entry["netlist"]))
+    if not values:
+        raise ValueError(f"{path} holds no figures")
+    return values
+
+
+def held(value, spec):
+    return not ("min" in spec and value < spec["min"]) and not ("max" in spec and value > spec["max"])
+
+
+def worst(values, spec):
+    """The (value, where) furthest on the wrong side of the row's limits."""
+    if not values:
+        raise ValueError(f"row {spec['name']} has no figures")
+    if "min" in spec and "max" in spec:
+        middle = (spec["min"] + spec["max"]) / 2
+        return max(values, key=lambda item: abs(item[0] - middle))
+    if "min" in spec:
+        return min(values, key=lambda item: item[0])
+    if "max" in spec:
+        return max(values, key=lambda item: item[0])
+    raise ValueError(f"row {spec['name']} has no limit")
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return " ".join(parts)
+
+
+def judge(run, specs):
+    """Table rows [(crossing, bench, row, limit, worst, where, status, netlist)] of one run."""
+    rows = []
+    by_row = {}
+    for row, where, value, unit, netlist in run["values"]:
+        if row not in specs:
+            raise ValueError(f"run {run['crossing']}/{run['bench']} prints row {row}, which the limits lack")
+        by_row.setdefault(row, []).append((value, where, unit, netlist))
+    for row, values in by_row.items():
+        spec = specs[row]
+        value, where, unit, netlist = worst(values, spec)
+        if held(value, spec):
+            status = "met"
+        else:
+            status = "stretch missed" if spec.get("stretch") else "missed"
+        rows.append((run["crossing"], run["bench"], row, limit_text(spec), f"{value:.4g}", unit, where, status, netlist))
+    return rows
+
+
+def bench_folder(out, crossing, bench):
+    return Path(out) / crossing / bench
+
+
+def run_one(out, crossing, corner, bench, config, extra, commit):
+    folder = bench_folder(out, crossing, bench)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", config, bench, "--corner", crossing, "-j", "1", "--out", str(folder)]
+    command += [argument.format(**corner) for argument in extra]
+    started = datetime.datetime.now(datetime.timezone.utc)
+    with open(folder.parent / f"{bench}.log", "w") as log:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    record = {
+        "crossing": crossing,
+        "bench": bench,
+        "command": " ".join(command),
+        "commit": commit,
+        "date": started.strftime("%Y-%m-%d %H:%M UTC"),
+        "exit": os.waitstatus_to_exitcode(status),
+        "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
+    }
+    (folder.parent / f"{bench}.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"{crossing} {bench}: exit {record['exit']}, {record['cpu_s']} s CPU", flush=True)
+    return record
+
+
+def commit_name():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                            check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.strip()
+    return commit + ("-dirty" if dirty else "")
+
+
+def run_all(out, jobs):
+    commit = commit_name()
+    plan = [(name, corner, bench, config, extra)
+            for bench, config, extra in BENCHES for name, corner in crossings()]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_one, out, name, corner, bench, config, extra, commit)
+                   for name, corner, bench, config, extra in plan]
+        for future in futures:
+            future.result()
+
+
+def collect(out):
+    """Every planned run with its record and figures, or the reason why it has none."""
+    runs = []
+    for bench, _, _ in BENCHES:
+        for name, _ in crossings():
+            folder = bench_folder(out, name, bench)
+            run = {"crossing": name, "bench": bench, "values": [], "problem": None}
+            record = folder.parent / f"{bench}.json"
+            if not record.exists():
+                run["problem"] = "did not run"
+            else:
+                run.update(json.loads(record.read_text()))
+                values = folder / "spec/values.csv"
+                if run["exit"] != 0:
+                    run["problem"] = f"signoff sim exited {run['exit']}"
+                if values.exists():
+                    try:
+                        run["values"] = read_values(values)
+                    except ValueError as error:
+                        run["problem"] = str(error)
+                elif run["problem"] is None:
+                    run["problem"] = "no values table"
+            runs.append(run)
+    return runs
+
+
+def report(runs, specs, corners):
+    lines = ["<!-- generated by scripts/crossings.py (make crossings) from build/crossings; do not edit -->", "",
+             "# Crossings", "",
+             "Each analog block's shortest bench was run once with `signoff sim` outside CI at the crossings of the "
+             "specification's ranges below, defined in `signoff/crossing_corners.toml`. Every figure is ngspice on "
+             "the transistor netlists, with the bank's Magic extraction (capacitance only) where the netlist "
+             "column says layout and its schematic where it says schematic. Each row gives the worst figure of "
+             "its run against the specification's limit.", "",
+             "| Crossing | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |", "|---|---|---|---|---|---|"]
+    for name, corner in corners:
+        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {corner['res']} "
+                     f"| {corner['cap']} |")
+    lines += ["", "## Figures", "",
+              "| Crossing | Bench | Row | Limit | Worst | Unit | Where | Status | Netlist | Run |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for run in runs:
+        if not run["values"]:
+            continue
+        name = f"{run['commit']}, {run['date']}, {run['cpu_s']:g} s CPU"
+        for row in judge(run, specs):
+            lines.append("| " + " | ".join(row) + f" | {name} |")
+            if row[7] != "met":
+                misses.append(f"- {row[2]} at {row[0]} ({row[1]}): {row[4]} {row[5]} at {row[6]}, "
+                              f"limit {row[3]}, {row[7]}")
+    failed = [f"- {run['crossing']} {run['bench']}: {run['problem']}" for run in runs if run["problem"]]
+    lines += ["", "## Misses", ""] + (misses or ["None."])
+    lines += ["", "## Runs that did not finish", ""] + (failed or ["None."])
+    total = sum(run.get("cpu_s", 0) for run in runs)
+    lines += ["", f"The runs took {total:.0f} s of CPU in all, signoff included.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--table-only", action="store_true", help="write the table from the runs already made")
+    parser.add_argument("--copy", default="doc/crossings.md")
+    args = parser.parse_args(argv)
+
+    out = ROOT / args.out
+    if not args.table_only:
+        run_all(out, args.jobs)
+    text = report(collect(out), limits(), crossings())
+    (out / "results.md").write_text(text)
+    (ROOT / args.copy).write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
