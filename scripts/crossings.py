@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = {"layout": "extracted bank", "schematic": "schematic bank"}
 CORNERS = ROOT / "signoff/crossing_corners.toml"
 LIMITS = [ROOT / "signoff/pll.limits.toml", ROOT / "signoff/vco_bank.limits.toml"]
 
@@ -61,7 +62,9 @@ def read_values(path):
                 value = float(entry["value"])
             except (TypeError, ValueError):
                 raise ValueError(f"{path}: row {entry['row']} has no number ({entry['value']!r})") from None
-            values.append((entry["row"], entry["where"], value, entry["unit"], entry["netlist"]))
+            if entry["netlist"] not in NETLISTS:
+                raise ValueError(f"{path}: row {entry['row']} names an unknown netlist ({entry['netlist']!r})")
+            values.append((entry["row"], entry["where"], value, entry["unit"], NETLISTS[entry["netlist"]]))
     if not values:
         raise ValueError(f"{path} holds no figures")
     return values
@@ -192,8 +195,8 @@ def report(runs, specs, corners):
              "# Crossings", "",
              "Each analog block's shortest bench was run once with `signoff sim` outside CI at the crossings of the "
              "specification's ranges below, defined in `signoff/crossing_corners.toml`. Every figure is ngspice on "
-             "the transistor netlists, with the bank's Magic extraction (capacitance only) where the netlist "
-             "column says layout and its schematic where it says schematic. Each row gives the worst figure of "
+             "the transistor netlists, with the bank's Magic extraction (capacitance only) or its schematic as the "
+             "netlist column says. Each row gives the worst figure of "
              "its run against the specification's limit.", "",
              "| Crossing | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |", "|---|---|---|---|---|---|"]
     for name, corner in corners:
