@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLISTS = {"layout": "extracted bank", "schematic": "schematic bank"}
+NETLISTS = {"vco_bank.spice": "extracted bank", "vco_bank.schematic.spice": "schematic bank"}
 CORNERS = ROOT / "signoff/crossing_corners.toml"
 LIMITS = [ROOT / "signoff/pll.limits.toml", ROOT / "signoff/vco_bank.limits.toml"]
 
@@ -51,7 +51,7 @@ def limits(paths=LIMITS):
 
 
 def read_values(path):
-    """[(row, where, value, unit, netlist)] from a run's spec/values.csv."""
+    """[(row, where, value, unit)] from a run's spec/values.csv."""
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
@@ -62,12 +62,20 @@ def read_values(path):
                 value = float(entry["value"])
             except (TypeError, ValueError):
                 raise ValueError(f"{path}: row {entry['row']} has no number ({entry['value']!r})") from None
-            if entry["netlist"] not in NETLISTS:
+            if entry["netlist"] not in ("layout", "schematic"):
                 raise ValueError(f"{path}: row {entry['row']} names an unknown netlist ({entry['netlist']!r})")
-            values.append((entry["row"], entry["where"], value, entry["unit"], NETLISTS[entry["netlist"]]))
+            values.append((entry["row"], entry["where"], value, entry["unit"]))
     if not values:
         raise ValueError(f"{path} holds no figures")
     return values
+
+
+def bank_netlist(folder):
+    """Whether a run simulated the bank's extraction or its schematic, from the netlists signoff wrote."""
+    found = [name for file, name in NETLISTS.items() if (Path(folder) / "netlists" / file).exists()]
+    if len(found) != 1:
+        raise ValueError(f"{folder} holds {len(found)} netlists of vco_bank")
+    return found[0]
 
 
 def held(value, spec):
@@ -103,18 +111,18 @@ def judge(run, specs):
     """Table rows [(crossing, bench, row, limit, worst, where, status, netlist)] of one run."""
     rows = []
     by_row = {}
-    for row, where, value, unit, netlist in run["values"]:
+    for row, where, value, unit in run["values"]:
         if row not in specs:
             raise ValueError(f"run {run['crossing']}/{run['bench']} prints row {row}, which the limits lack")
-        by_row.setdefault(row, []).append((value, where, unit, netlist))
+        by_row.setdefault(row, []).append((value, where, unit))
     for row, values in by_row.items():
         spec = specs[row]
-        value, where, unit, netlist = worst(values, spec)
+        value, where, unit = worst(values, spec)
         if held(value, spec):
             status = "met"
         else:
             status = "stretch missed" if spec.get("stretch") else "missed"
-        rows.append((run["crossing"], run["bench"], row, limit_text(spec), f"{value:.4g}", unit, where, status, netlist))
+        rows.append((run["crossing"], run["bench"], row, limit_text(spec), f"{value:.4g}", unit, where, status, run["netlist"]))
     return rows
 
 
@@ -177,15 +185,14 @@ def collect(out):
             else:
                 run.update(json.loads(record.read_text()))
                 values = folder / "spec/values.csv"
-                if run["exit"] != 0:
-                    run["problem"] = f"signoff sim exited {run['exit']}"
                 if values.exists():
                     try:
                         run["values"] = read_values(values)
+                        run["netlist"] = bank_netlist(folder)
                     except ValueError as error:
                         run["problem"] = str(error)
-                elif run["problem"] is None:
-                    run["problem"] = "no values table"
+                else:
+                    run["problem"] = f"signoff sim exited {run['exit']} with no values table"
             runs.append(run)
     return runs
 
@@ -210,11 +217,18 @@ def report(runs, specs, corners):
         if not run["values"]:
             continue
         name = f"{run['commit']}, {run['date']}, {run['cpu_s']:g} s CPU"
-        for row in judge(run, specs):
+        rows = judge(run, specs)
+        for row in rows:
             lines.append("| " + " | ".join(row) + f" | {name} |")
             if row[7] != "met":
-                misses.append(f"- {row[2]} at {row[0]} ({row[1]}): {row[4]} {row[5]} at {row[6]}, "
+                misses.append(f"- {row[2]} at {row[0]} ({row[1]}): {' '.join(filter(None, row[4:6]))} at {row[6]}, "
                               f"limit {row[3]}, {row[7]}")
+        # signoff sim exits 1 on a missed row, so only an exit that the rows do not explain is a failed run
+        missed = any(row[7] == "missed" for row in rows)
+        if run["exit"] != 0 and not missed:
+            run["problem"] = f"signoff sim exited {run['exit']} although every row was met"
+        if run["exit"] == 0 and missed:
+            run["problem"] = "signoff sim exited 0 although a row was missed"
     failed = [f"- {run['crossing']} {run['bench']}: {run['problem']}" for run in runs if run["problem"]]
     lines += ["", "## Misses", ""] + (misses or ["None."])
     lines += ["", "## Runs that did not finish", ""] + (failed or ["None."])
