@@ -181,7 +181,7 @@ def collect(out):
             run = {"crossing": name, "bench": bench, "values": [], "problem": None}
             record = folder.parent / f"{bench}.json"
             if not record.exists():
-                run["problem"] = "did not run"
+                run["problem"] = "not finished"
             else:
                 run.update(json.loads(record.read_text()))
                 values = folder / "spec/values.csv"
@@ -234,7 +234,7 @@ def report(runs, specs, corners):
     lines += ["", "## Runs that did not finish", ""] + (failed or ["None."])
     total = sum(run.get("cpu_s", 0) for run in runs)
     lines += ["", f"The runs took {total:.0f} s of CPU in all, signoff included.", ""]
-    return "\n".join(lines)
+    return "\n".join(lines).replace(f"{ROOT}/", "")
 
 
 def main(argv=None):

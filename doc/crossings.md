@@ -41,19 +41,20 @@ Each analog block's shortest bench was run once with `signoff sim` outside CI at
 | slow_fast_passives | startup | swing_hold | at least 1.5 | 2.968 |  | slow_fast_passives temp=105.0 | met | extracted bank | e9b56bc, 2026-12-24 14:29 UTC, 82.3 s CPU |
 | fast_slow_passives | startup | startup | at least 2 | 1.785 |  | fast_slow_passives temp=-40.0 | missed | extracted bank | e9b56bc, 2026-12-24 14:30 UTC, 103.6 s CPU |
 | fast_slow_passives | startup | swing_hold | at least 1.5 | 3.022 |  | fast_slow_passives temp=-40.0 | met | extracted bank | e9b56bc, 2026-12-24 14:30 UTC, 103.6 s CPU |
+| fast_hot_low | outclk | mode_switch | at least 0.75 | 0.3858 |  | fast_hot_low | missed | extracted bank | e9b56bc, 2026-12-24 14:32 UTC, 877.9 s CPU |
 
 ## Misses
 
 - startup at slow_cold (startup): 1.626 at slow_cold temp=-40.0, limit at least 2, missed
 - startup at slow_fast_passives (startup): 1.978 at slow_fast_passives temp=105.0, limit at least 2, missed
 - startup at fast_slow_passives (startup): 1.785 at fast_slow_passives temp=-40.0, limit at least 2, missed
+- mode_switch at fast_hot_low (outclk): 0.3858 at fast_hot_low, limit at least 0.75, missed
 
 ## Runs that did not finish
 
-- slow_cold outclk: did not run
-- fast_hot_low outclk: did not run
-- fast_hot outclk: did not run
-- slow_fast_passives outclk: did not run
-- fast_slow_passives outclk: did not run
+- slow_cold outclk: build/crossings/slow_cold/outclk/spec/values.csv holds no figures
+- fast_hot outclk: not finished
+- slow_fast_passives outclk: not finished
+- fast_slow_passives outclk: not finished
 
-The runs took 968 s of CPU in all, signoff included.
+The runs took 2532 s of CPU in all, signoff included.
