@@ -42,6 +42,8 @@ Each analog block's shortest bench was run once with `signoff sim` outside CI at
 | fast_slow_passives | startup | startup | at least 2 | 1.785 |  | fast_slow_passives temp=-40.0 | missed | extracted bank | e9b56bc, 2026-12-24 14:30 UTC, 103.6 s CPU |
 | fast_slow_passives | startup | swing_hold | at least 1.5 | 3.022 |  | fast_slow_passives temp=-40.0 | met | extracted bank | e9b56bc, 2026-12-24 14:30 UTC, 103.6 s CPU |
 | fast_hot_low | outclk | mode_switch | at least 0.75 | 0.3858 |  | fast_hot_low | missed | extracted bank | e9b56bc, 2026-12-24 14:32 UTC, 877.9 s CPU |
+| fast_hot | outclk | mode_switch | at least 0.75 | 0.3106 |  | fast_hot | missed | extracted bank | 59b8bdd, 2026-12-24 14:51 UTC, 971.3 s CPU |
+| slow_fast_passives | outclk | mode_switch | at least 0.75 | 0.1605 |  | slow_fast_passives | missed | extracted bank | 59b8bdd, 2026-12-24 14:51 UTC, 994 s CPU |
 
 ## Misses
 
@@ -49,12 +51,12 @@ Each analog block's shortest bench was run once with `signoff sim` outside CI at
 - startup at slow_fast_passives (startup): 1.978 at slow_fast_passives temp=105.0, limit at least 2, missed
 - startup at fast_slow_passives (startup): 1.785 at fast_slow_passives temp=-40.0, limit at least 2, missed
 - mode_switch at fast_hot_low (outclk): 0.3858 at fast_hot_low, limit at least 0.75, missed
+- mode_switch at fast_hot (outclk): 0.3106 at fast_hot, limit at least 0.75, missed
+- mode_switch at slow_fast_passives (outclk): 0.1605 at slow_fast_passives, limit at least 0.75, missed
 
 ## Runs that did not finish
 
 - slow_cold outclk: build/crossings/slow_cold/outclk/spec/values.csv holds no figures
-- fast_hot outclk: not finished
-- slow_fast_passives outclk: not finished
-- fast_slow_passives outclk: not finished
+- fast_slow_passives outclk: build/crossings/fast_slow_passives/outclk/spec/values.csv holds no figures
 
-The runs took 2532 s of CPU in all, signoff included.
+The runs took 5240 s of CPU in all, signoff included.
