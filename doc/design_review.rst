@@ -265,7 +265,7 @@ Review of the cuts in CPU time
    * - The fitted loop's response to the 250 ps step is compared for 0.25 us, which at slow closes 25 to 50 ns after the model's peak.
      - medium
      - The response is compared over three peak times of the model loop, rounded up to whole reference cycles, and the bench prints the peak time and the window.
-     - Row ``model_agreement`` at every corner with the loop bench's figures ``model_peak_time_us`` and ``response_window_us``, and ``tests/test_loop_bench.py`` (a loop twice as fast peaks at half the time, a response with no overshoot fails).
+     - Row ``model_agreement`` at every corner with the loop bench's figures ``model_peak_time_us`` and ``response_window_us``, and ``tests/test_loop_bench.py`` (a loop twice as fast peaks at half the time, a response with no overshoot fails). The peak time is that of the model loop of the run's own gain, pump current and filter, 0.149, 0.181 and 0.140 us at tt, slow and fast, which gives windows of 0.450, 0.545 and 0.420 us in the CI run of commit 34c1ff9. The model bench's own loop peaks at 0.255 us at slow, which would give 0.765 us, so the window at slow is still under the 0.6 us asked for, until the comparison with that loop lands (model_agreement_model_loop). Open at slow.
    * - The injection and kick transient of the noise sources runs at 50 steps a cycle, where 100 steps moved the gains by 1 to 8 %.
      - medium
      - The transient runs at 200 steps a cycle. The specification's limits read the jitter as model.jitter_ps, so the runs stay in the model bench at slow, and the filter fault's rerun of that bench repeats them.

@@ -1,6 +1,6 @@
 # 6.4 GHz integer-N clock generator on IHP SG13G2
 
-This IP is an integer-N charge-pump PLL that multiplies a 195 to 200 MHz reference by 32 to clock a stacked-memory PHY at 6.24 to 6.40 GHz. A differential Colpitts LC oscillator with a 15-unit thermometer capacitor bank and a segmented MOS varactor sets the frequency, and a control block in synthesisable SystemVerilog (pll_ctrl) calibrates the tail current and the band after reset and then watches the lock. Post-dividers give /1, /2 and /4, and a CML driver delivers the clock. Every analog block is a hand-written transistor netlist on sg13_lv devices at 1.2 V (1.14 to 1.26 V), from -40 to 105 C, and a NumPy/SciPy phase-domain model predicts the loop's bandwidth, phase margin, lock time and jitter from what the benches measure on those netlists.
+This IP is an integer-N charge-pump PLL that multiplies a 195 to 200 MHz reference by 32 to clock a stacked-memory PHY at 6.24 to 6.40 GHz. A differential Colpitts LC oscillator with a 15-unit thermometer capacitor bank and a segmented MOS varactor sets the frequency, and a control block in synthesisable SystemVerilog (pll_ctrl) calibrates the tail current and the band after reset and then watches the lock. Post-dividers give /1, /2 and /4, and a CML driver delivers the clock. Every analog block is a hand-written transistor netlist on sg13_lv devices at 1.2 V (1.14 to 1.26 V), from -40 to 105 C, and a NumPy/SciPy phase-domain model predicts the loop's bandwidth, phase margin, lock time and jitter from what the benches measure on those netlists. A SystemVerilog behavioural view of the whole IP (`views/`) runs the real control logic for chip integration, and the logic goes through the stock OpenROAD flow (`flow/`).
 
 ```
             ┌──────────────────────── pll_ctrl (rtl/) ─────────────────────────┐
@@ -18,42 +18,46 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 73b7374 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus.
+Every figure comes from the signoff run that CI made on commit 34c1ff9 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
 | band_low (GHz) | at most 6.2 | 6.020 | 5.937 | 6.079 | extracted bank, vco |
 | band_high (GHz) | at least 6.45 | 6.536 | 6.486 | 6.554 | extracted bank, vco |
 | band_overlap (%) | at least 30 | 535 | 429 | 645 | extracted bank, vco |
-| tuning_headroom (%) | at least 0.3 | -0.14 | -0.21 | -0.08 | extracted bank, vco at the calibrated tail code 19 (missed) |
+| tuning_headroom (%) | at least 0.3 | -0.14 | -0.21 | -0.08 | extracted bank, vco (missed) |
 | startup, gm margin at -40 / 105 C | at least 2 | 1.85 / 1.86 | 1.63 / 1.65 | 2.10 / 2.06 | extracted bank, startup (missed at tt and slow) |
 | swing_hold at -40 / 105 C | at least 1.5 | 2.09 / 3.75 | 2.75 / 2.78 | 3.24 / 7.90 | extracted bank, startup |
 | bandwidth_min (MHz) | at least 2 | 2.50 | 2.09 | 2.57 | model, tuning curves at tail code 31 |
 | bandwidth_max (MHz) | at most 5 | 4.17 | 3.80 | 4.34 | model, tuning curves at tail code 31 |
 | phase_margin (deg) | at least 50 | 55.7 | 54.4 | 57.3 | model, tuning curves at tail code 31 |
-| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.52 | | model |
+| jitter (ps) | at most 1.5 (stretch 1.1) | | 1.05 | | model |
 | lock_time (us) | at most 10 | 8.03 | 8.54 | 7.62 | model |
-| amplitude_model (%) | at most 15 (stretch) | 19.8 | 15.7 | 22.6 | model against extracted bank (missed) |
-| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.1 | -90.1 | -88.0 | schematic pump, oscillator gain from the extracted bank, pfdcp |
+| amplitude_model (%) | at most 15 (stretch) | 19.8 | 15.7 | 22.6 | model against extracted bank (stretch missed) |
+| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.1 | -90.1 | -88.0 | schematic pump, pfdcp |
 | phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.25 | +5.45 | -4.89 | schematic pump, pfdcp |
-| phase_error_mismatch, mean and 3 sigma of 20 samples (ps) | -25 to 25 | -22.5 to +23.9 | | | schematic pump, pfdcp |
+| phase_error_mismatch, mean and 3 sigma of 20 samples at 0.3 V (ps) | -25 to 25 | -22.5 to +23.9 | | | schematic pump, pfdcp |
 | mode_switch | at least 0.75 | 0.446 | 0.271 | 0.451 | extracted bank, outclk (missed) |
 | lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop |
 | model_agreement (%) | at most 20 | 11.7 | 10.3 | 12.0 | extracted bank against model, loop |
 | power (mW) | at most 36 (stretch 24) | 17.2 | | | extracted bank, loop, whole deck at tail code 19 |
-| logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 26, 0 | | | Icarus, logic |
-| flow_setup, flow_hold, flow_violations, logic_power | | | | | not built |
+| logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 34, 0 | | | Icarus, logic |
+| flow_setup, worst of the slow and fast libraries (ns) | at least 0 | 6.43 | | | extracted layout of the routed logic, flow |
+| flow_hold, worst of the slow and fast libraries (ns) | at least 0 | 0.110 | | | extracted layout of the routed logic, flow |
+| flow_violations | 0 | 0 | | | routed logic, flow |
+| logic_power (mW) | at most 2 (stretch) | 2.34 | | | extracted layout of the routed logic, flow (stretch missed) |
+| ip_power_mw, power plus logic_power (mW) | at most 36 | 19.5 | | | loop and flow |
 
 The bandwidth and phase margin rows are read at tail code 31, the start-up code, because the model bench measures its tuning curves there. The loop runs at the code that the amplitude calibration picks (19 at every corner with the drawn bank), where the oscillator's gain is higher. A copy of the model bench with its tuning curves at that code, run outside CI on commit 70fda53, read bandwidth_min 2.81, 2.06 and 2.92 MHz, bandwidth_max 5.07, 4.79 and 5.56 MHz and phase_margin 51.8, 49.2 and 53.2 deg at tt, slow and fast, so bandwidth_max at tt and fast and phase_margin at slow would be missed there. That miss stands in `signoff/pending` as bandwidth_calibrated_code, until the varactor's gain holds its allocation and the pump current is centred on it.
 
-The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 2, code 19), with the filter charged, C1 started 2.42 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. Over the last 20 reference cycles the phase error is 9.96 ps (worst 11.3 ps) and the frequency error 24 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -3.1 ps there, and the run departs from it by 14.8 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). The loop bench at tt took 1355 s of CPU in that run.
+The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 2, code 19), with the filter charged, C1 started 2.42 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. Over the last 20 reference cycles the phase error is 9.96 ps (worst 11.3 ps) and the frequency error 24 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -3.1 ps there, and the run departs from it by 14.8 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). The loop bench at tt took 1590 s of CPU in that run.
 
 Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports, the drawn bank and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, Icarus Verilog, Python 3 with the packages of `requirements.txt`, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, and SIGNOFF FAIL that something failed that is not.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, Magic, netgen and KLayout for the drawn bank, Icarus Verilog, Verilator and Yosys with read_slang for the logic, OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform for the logic's flow, Python 3 with the packages of `requirements.txt`, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, and SIGNOFF FAIL that something failed that is not.
 
 The main job, the closed loop on transistors at the typical corner followed by the loop model at the gain, pump current and filter that the loop bench measured:
 
@@ -91,10 +95,12 @@ The whole run is over its budget of 150 CPU minutes, and the wall time on two co
 |---|---|
 | spice/ | one block a file, the coil model and pll_analog, which instantiates the blocks |
 | rtl/, tb/ | pll_ctrl, one module a file, and its self-checking testbench around a behavioural model of the analog side |
-| scripts/ | the command benches (vco, startup, pfdcp, outclk, loop, model, logic), the oscillator runs they share, the ngspice runner, the measurement code and the plots |
+| flow/ | the OpenROAD flow's configuration, constraints and script for pll_ctrl (`make flow`) |
+| views/ | the behavioural view of the whole IP and its testbench (`make behav`) |
+| scripts/ | the command benches (vco, startup, pfdcp, outclk, loop, model, logic, flow), the oscillator runs they share, the ngspice runner, the measurement code, the crossings runs and the plots |
 | bench/ | plain ngspice decks used while designing the blocks, and the fitted oscillator and dividers of the loop bench |
 | model/ | the phase-domain loop model, its acquisition and noise |
 | tests/ | pytest, with cases/ for inputs the project writes |
 | layout/ | the Magic script that draws the capacitor bank; `make layout` writes vco_bank.mag beside it, which is not committed |
-| signoff/ | pll.limits.toml and vco_bank.limits.toml (the locked copies), pll.toml, vco_bank.toml, the planted faults and pending |
-| doc/ | the datasheet, design_review.rst, failures.md, model.md and the plots |
+| signoff/ | pll.limits.toml and vco_bank.limits.toml (the locked copies), pll.toml, vco_bank.toml, the crossings' corners and configurations, the planted faults and pending |
+| doc/ | the datasheet, design_review.rst, failures.md, model.md, crossings.md (generated by `make crossings`) and the plots |

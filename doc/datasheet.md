@@ -14,7 +14,21 @@ Holding cp_en low holds both detector flops in reset, so both pump currents flow
 
 ## Ports
 
+The IP's ports are those of the behavioural view (`views/pll_behav.sv`), which places the control logic and the analog macro together.
+
 | Port | Direction | Description |
+|---|---|---|
+| ref_clk | input | 195 to 200 MHz CMOS reference |
+| rst_n | input | asynchronous reset, active low |
+| reg_req, reg_write, reg_addr[3:0], reg_data[7:0] | input | register access, four-phase handshake from the host clock domain |
+| reg_ack, reg_rdata[7:0] | output | acknowledge, and the register's value on a read |
+| clk_out_p, clk_out_n | output | CML clock, 6.24 to 6.40 GHz divided by 1, 2 or 4, into 150 fF per side |
+| lock, lol, cal_fail | output | lock, sticky loss of lock, calibration failure |
+| vdd, vss | supply | 1.2 V +-5 % |
+
+The analog macro pll_analog (`spice/pll_analog.spice`) has these pins, which pll_ctrl drives or reads.
+
+| Pin | Direction | Description |
 |---|---|---|
 | ref_in | input | 195 to 200 MHz CMOS reference |
 | band0 to band14 | input | thermometer band code, band k high adds unit k |
@@ -30,37 +44,81 @@ Holding cp_en low holds both detector flops in reset, so both pump currents flow
 | amp_ok | output | high when the tank swing is above the peak detector's target |
 | vdd, vss | supply | 1.2 V +-5 % |
 
+## Registers
+
+Every access uses a four-phase handshake. The host sets reg_write (high for a write, low for a read), reg_addr and reg_data, raises reg_req, waits for reg_ack, lowers reg_req and waits for reg_ack to fall. reg_write, reg_addr and reg_data must stay unchanged while reg_req is high. On a read, reg_rdata is loaded in the cycle that reg_ack rises and is held until the next read. A write outside the map or to the status register is acknowledged and ignored, and a read outside the map returns 0.
+
+| Address | Register | Bits | Field | Reset |
+|---|---|---|---|---|
+| 0 | control | 1:0 | div_sel (0 for /1, 1 for /2, 2 for /4, and 3 is taken as /4) | 0 |
+| 1 | band | 3:0 | code, reads back the code in use | 8 |
+| | | 4 | override | 0 |
+| 2 | tail | 4:0 | code, reads back the code in use | 31 |
+| | | 5 | override | 0 |
+| 3 | search | 0 | window select (0 for W = 96, 1 for W = 128) | 0 |
+| | | 3:1 | tail margin in codes | 2 |
+| 4 | amplitude | 1:0 | swing target select | 0 |
+| 5 | command | 0 | recal, restarts the sequence from the start-up wait | 0 |
+| | | 1 | lol_clear | 0 |
+| 6 | status, read only | 0 | lock | 0 |
+| | | 1 | lol | 0 |
+| | | 2 | cal_fail | 0 |
+| | | 3 | amp_ok | 0 |
+| | | 5:4 | sequencer state (0 wait, 1 amplitude calibration, 2 band search, 3 run) | 0 |
+
+recal and lol_clear clear themselves and leave every other register alone, so a recal keeps the output mode. The window and the margin are taken once per calibration, at the end of the start-up wait, so a write during a calibration takes effect at the next one. A write to the control register changes div_sel at once and toggles div_req two cycles later, and the post-divider captures div_sel on its own synchronised copy of div_req. An override drives its code to the oscillator at once, and a sequence that starts with an override set skips that calibration step. `rtl/README.md` gives the logic's sequence, lock rules and clock-domain crossings in full.
+
+## Start-up and lock
+
+After reset the filter is held at vhold, the tail is at full scale and the bank at mid code. The logic waits 32 cycles of clk_logic, calibrates the tail in 60 cycles, searches the band in 4 steps of 8 + W cycles, recounts code 0 when the search ends there, and then releases the hold and enables the pump. Lock is asserted once the count of feedback edges has stayed within one of the logic cycles for four windows of 32 cycles. lol is set by a slip of two counts after lock, or by a stopped reference, and holds until lol_clear. cal_fail is set when no tail code reaches the swing target or when the search ends on a band that can't reach the target.
+
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that CI made on commit fef941f (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24). Schematic means ngspice on the transistor netlists with the kit's junction areas and estimated wire loads. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. These figures predate the drawn bank, so every one of them comes from the bank's schematic, and none from an extracted layout. The README (Results) gives the figures of the CI run of commit 73b7374, in which every bench that holds the bank simulates its extraction. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code). The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), each run at its own temperature unless a temperature is given.
+Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 34c1ff9, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24). Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
 
-| Parameter | tt | slow | fast | Limit | Source |
+| Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
-| lowest band at 0.3 V (GHz) | 5.799 | 5.696 | 5.879 | at most 6.2 | schematic, vco bench |
-| highest band at 0.9 V (GHz) | 6.536 | 6.485 | 6.555 | at least 6.45 | schematic, vco bench |
-| least overlap of adjacent bands (% of a step) | 264 | 201 | 327 | at least 30 | schematic, vco bench |
-| least fine range of a band (%) | 2.10 | 1.92 | 2.20 | | schematic, vco bench |
-| oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 325 | 308 | 314 | | schematic, vco bench |
-| gain departure over the window (%) | 24.5 | 39.1 | 27.3 | | schematic, vco bench |
-| fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.29 | 0.37 | 0.14 | | schematic, vco bench |
-| tuning headroom (% of the carrier) | -0.10 | -0.20 | -0.06 | at least 0.3 | schematic, vco bench (missed) |
-| start-up gm margin at -40 / 105 C | 1.71 / 1.70 | 1.48 / 1.50 | 1.96 / 1.91 | at least 2 | schematic, startup bench (missed) |
-| swing hold at -40 / 105 C | 1.99 / 3.51 | 1.97 / 2.64 | 1.86 / 4.88 | at least 1.5 | schematic, startup bench |
-| least closed-loop bandwidth (MHz) | 2.50 | 2.06 | 2.58 | at least 2 | model |
-| greatest closed-loop bandwidth (MHz) | 4.19 | 3.76 | 4.35 | at most 5 | model |
-| least phase margin (deg) | 55.7 | 54.6 | 57.2 | at least 50 | model |
-| lock time from reset release (us) | 8.09 | 8.63 | 7.65 | at most 10 | model |
-| rms jitter, 10 kHz to 100 MHz (ps) | | 0.52 | | at most 1.5 (1.1 stretch) | model |
-| static phase error, worst of 0.3, 0.6 and 0.9 V (ps) | -2.30 | +5.50 | -4.90 | -25 to 25 | schematic, pfdcp bench |
-| reference spur, worst of 0.3, 0.6 and 0.9 V (dBc) | -89.0 | -90.1 | -88.1 | at most -42 | schematic, pfdcp bench |
-| up and down pump currents over the window (uA) | 113 to 127, 116 to 124 | 100 to 109, 99 to 107 | 126 to 147, 136 to 146 | | schematic, model bench |
-| detector reset overlap (ps) | 204 | 284 | 151 | | schematic, model bench |
-| shortest output pulse across mode changes (share of the half period) | 0.438 | 0.368 | 0.451 | at least 0.75 | schematic, outclk bench (missed) |
-| class-C amplitude against the transient (%) | 19.9 | 15.2 | 22.5 | at most 15 (stretch) | model against schematic |
+| band_low (GHz) | at most 6.2 | 6.020 | 5.937 | 6.079 | extracted bank, vco |
+| band_high (GHz) | at least 6.45 | 6.536 | 6.486 | 6.554 | extracted bank, vco |
+| band_overlap (%) | at least 30 | 535 | 429 | 645 | extracted bank, vco |
+| tuning_headroom (%) | at least 0.3 | -0.14 | -0.21 | -0.08 | extracted bank, vco (missed) |
+| startup, gm margin at -40 / 105 C | at least 2 | 1.85 / 1.86 | 1.63 / 1.65 | 2.10 / 2.06 | extracted bank, startup (missed at tt and slow) |
+| swing_hold at -40 / 105 C | at least 1.5 | 2.09 / 3.75 | 2.75 / 2.78 | 3.24 / 7.90 | extracted bank, startup |
+| bandwidth_min (MHz) | at least 2 | 2.50 | 2.09 | 2.57 | model, tuning curves at tail code 31 |
+| bandwidth_max (MHz) | at most 5 | 4.17 | 3.80 | 4.34 | model, tuning curves at tail code 31 |
+| phase_margin (deg) | at least 50 | 55.7 | 54.4 | 57.3 | model, tuning curves at tail code 31 |
+| jitter (ps) | at most 1.5 (stretch 1.1) | | 1.05 | | model |
+| lock_time (us) | at most 10 | 8.03 | 8.54 | 7.62 | model |
+| amplitude_model (%) | at most 15 (stretch) | 19.8 | 15.7 | 22.6 | model against extracted bank (stretch missed) |
+| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.1 | -90.1 | -88.0 | schematic pump, pfdcp |
+| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.25 | +5.45 | -4.89 | schematic pump, pfdcp |
+| phase_error_mismatch, mean and 3 sigma of 20 samples at 0.3 V (ps) | -25 to 25 | -22.5 to +23.9 | | | schematic pump, pfdcp |
+| mode_switch | at least 0.75 | 0.446 | 0.271 | 0.451 | extracted bank, outclk (missed) |
+| lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop |
+| lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop |
+| model_agreement (%) | at most 20 | 11.7 | 10.3 | 12.0 | extracted bank against model, loop |
+| power (mW) | at most 36 (stretch 24) | 17.2 | | | extracted bank, loop, whole deck at tail code 19 |
+| logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 34, 0 | | | Icarus, logic |
+| flow_setup, worst of the slow and fast libraries (ns) | at least 0 | 6.43 | | | extracted layout of the routed logic, flow |
+| flow_hold, worst of the slow and fast libraries (ns) | at least 0 | 0.110 | | | extracted layout of the routed logic, flow |
+| flow_violations | 0 | 0 | | | routed logic, flow |
+| logic_power (mW) | at most 2 (stretch) | 2.34 | | | extracted layout of the routed logic, flow (stretch missed) |
+| ip_power_mw, power plus logic_power (mW) | at most 36 | 19.5 | | | loop and flow |
 
-The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -22.4 to +24.1 ps at 0.3 V, -15.4 to +15.3 ps at 0.6 V and -19.9 to +16.8 ps at 0.9 V, against +-25 ps (schematic, pfdcp bench). With the same pump and the earlier bias, before the hold tap was added, a single run of the bench read -15.9 to +20.5 ps at 0.3 V. The margin at 0.3 V is now under 1 ps.
+Further figures of the same run:
 
-The jitter at the slow corner comes from the oscillator (0.43 ps), the pump (0.21 ps), the detector (0.12 ps), the dividers (0.12 ps), R1 (0.10 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model, with the oscillator's sensitivity from an injection transient and the device noise from .noise). `plots/phase_noise_slow.png` gives the output phase noise by source.
+| Parameter | tt | slow | fast | Source |
+|---|---|---|---|---|
+| least fine range of a band (%) | 2.34 | 2.16 | 2.41 | extracted bank, vco bench |
+| oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 328 | 309 | 318 | extracted bank, vco bench |
+| gain departure over the window (%) | 24.3 | 39.9 | 27.4 | extracted bank, vco bench |
+| fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.35 | 0.41 | 0.22 | extracted bank, vco bench |
+| up and down pump currents over the window (uA) | 113 to 127, 116 to 124 | 100 to 109, 99 to 107 | 126 to 147, 136 to 146 | schematic, model bench |
+| detector reset overlap (ps) | 204 | 284 | 151 | schematic, model bench |
+
+The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -22.5 to +23.9 ps at 0.3 V, -15.4 to +15.3 ps at 0.6 V and -19.8 to +16.7 ps at 0.9 V, against +-25 ps (schematic pump, pfdcp bench). The margin at 0.3 V is about 1 ps.
+
+The jitter at the slow corner comes from the oscillator (1.01 ps), the pump (0.19 ps), the detector (0.11 ps), the dividers (0.11 ps), R1 (0.09 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model). The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (28.7 MHz/mA at slow). The impulse sensitivity of the kicks in the same run gives 1.02 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -89.6 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
 
 ### Tank loss
 
@@ -95,7 +153,14 @@ At the slow corner the divider needs 0.114, 0.221 and 0.539 V at 5.8, 6.8 and 7.
 
 ## Plots
 
-`plots/tuning_tt.png` shows the 16 bands over the control window at the typical corner (schematic), `plots/lock_tt.png` the phase error and vctrl of the closed loop on transistors at the typical corner (schematic), and `plots/phase_noise_slow.png` the output phase noise by source at the slow corner (model). They are generated by `scripts/plots.py` and `scripts/plot_noise.py`, as their usage lines give, from the files that the vco, loop and model benches left in their run folders in the signoff run that CI made on commit fef941f.
+| Plot | Shows | Source |
+|---|---|---|
+| `plots/tuning_tt.png` | the 16 bands over the control window at the typical corner and the calibrated tail code | extracted bank, vco bench |
+| `plots/lock_tt.png` | phase error and vctrl of the whole transistor deck locking at the typical corner | extracted bank, loop bench |
+| `plots/phase_noise_slow.png` | output phase noise by source at the slow corner | model |
+| `plots/vco_bank.png` | the drawn capacitor bank | layout, `make plot-layout` |
+
+`scripts/plots.py` and `scripts/plot_noise.py` generate the first three, as their usage lines give, from the files that the vco, loop and model benches left in their run folders in the signoff run that CI made on commit 34c1ff9.
 
 ## Capacitor bank layout
 
@@ -140,8 +205,56 @@ The oscillator bench at the slow corner, `signoff sim signoff/pll.toml vco --cor
 
 ## Control logic
 
-pll_ctrl runs the start-up wait (32 cycles of clk_logic), the amplitude calibration at mid band (5 steps of 12 cycles), the four-step band search (8 + 96 cycles a step) and, when the search ends at code 0, a recount of that code, then releases the hold and enables the pump. Lock is judged from a running difference between fb_half edges and logic cycles, and a watchdog on fb_half sets lol when the reference stops. Its ports, registers, sequence and clock-domain crossings are given in `rtl/README.md`, and the phase-domain model that turns the cycle counts into lock time in `doc/model.md`.
+pll_ctrl is synthesised and placed and routed by the stock OpenROAD flow on sg13g2_stdcell (`flow/`, `make flow`, and the flow bench in `signoff/pll.toml`), with clk_logic at 10 ns and fb_half at 9.5 ns. The flow repairs timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, which lie outside the IP's supply range on both sides. The final timing is read at each library alone on the routed layout's extracted parasitics with a 5 % early and late derate, and power at the typical library (1.2 V, 25 C) with the clocks at their constrained rates and every other input at an activity of 0.1.
 
-## Not yet built
+| Item | Figure | Limit | Source |
+|---|---|---|---|
+| worst setup slack, slow and fast libraries (ns) | 6.43 (slow) | at least 0 | extracted layout of the routed logic, flow bench |
+| worst hold slack, slow and fast libraries (ns) | 0.110 (fast) | at least 0 | extracted layout of the routed logic, flow bench |
+| routing, antenna and placement violations, with slew, capacitance and fanout misses | 0 | 0 | routed logic, flow bench |
+| power at the typical library (mW) | 2.34 | at most 2 (stretch) | extracted layout of the routed logic, flow bench (missed) |
+| standard cells | 1138 | | routed logic, flow bench |
+| standard-cell area (um2) | 18975 | | routed logic, flow bench |
+| core area (um2) | 48829 | | routed logic, flow bench |
 
-The logic's OpenROAD flow, the behavioural view of the IP and the crossings runs are not built. Rows that are built but not met stand in `signoff/pending` with their figures and causes, together with every part not yet built. The IP's area is not given because its blocks are not placed; the bank's own area is given above.
+These figures come from the flow bench in the signoff run that CI made on commit 34c1ff9. The flow is not checked by `make lvs`, which fails as the flow installs it, and the flow's GDS is not run through the kit's KLayout deck. The logic bench (`scripts/logic_bench.py`, 34 cases, Icarus) closes the logic's loops around a behavioural model of the analog side.
+
+## Behavioural view
+
+`views/pll_behav.sv` is a SystemVerilog view of the whole IP for chip integration. It holds the real pll_ctrl and behavioural oscillator, dividers, loop and post-divider, and has the ports of the table above without vdd and vss. `make behav` and `tests/test_behav_view.py` run it under Icarus and compare its event times with the phase-domain model's sequencing. At the typical corner, with the search ending on code 0 and its recount, the start-up wait ends after 32 logic cycles, the amplitude calibration after 92 and the band search after 612, as in the model, and the pump is enabled one cycle later. The view locks 8.053 us after rst_n against the model's 8.031 us (model bench at tt on commit c7b7c43), 0.28 % apart. The view's loop time constant is fitted to the model's acquisition at tt, so that agreement checks the sequencing of the real logic, not the loop. `views/README.md` lists what the view models and what it leaves out.
+
+## Area
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| capacitor bank, drawn | 14142 (214.4 by 66.0 um) | layout, signoff run of vco_bank.toml |
+| control logic, core of the routed block | 48829 (18975 of standard cells) | routed logic, flow bench |
+
+The IP's own area is not given, because its analog blocks other than the bank are not drawn and the IP is not placed.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each analog block once, outside CI, at the crossings of the specification's ranges: slow and cold (ss, 1.14 V, -40 C, wcs passives), fast and hot at 1.14 and at 1.26 V (ff, 105 C, bcs passives), and the slow and fast transistors each against the other side's passives. `doc/crossings.md` gives every figure with its run. The bank, the detector and pump, and the swing hold meet their rows at every crossing. The start-up margin reads 1.63 at slow and cold, 1.98 with slow transistors and fast passives, and 1.79 with fast transistors and slow passives, against at least 2, which widens the start-up miss of the corners. The output path fails at two crossings. At slow and cold the post-divider's output stayed at /1 after every requested change to /2 or /4, and with fast transistors at 1.26 V and -40 C against slow passives the output ran at 1/2.88 of the oscillator. mode_switch reads 0.386 fast and hot at 1.14 V, 0.311 fast and hot at 1.26 V and 0.160 with slow transistors against fast passives. These cases are not mended yet and stand in `signoff/pending` (crossings_run).
+
+## Stretch rows
+
+| Row | Figure | Stretch limit | Source |
+|---|---|---|---|
+| jitter at slow (ps) | 1.05 | at most 1.1 | model |
+| power at tt (mW) | 17.2 | at most 24 | extracted bank, loop |
+| logic power (mW) | 2.34 | at most 2 | routed logic, flow (missed) |
+| class-C amplitude against the transient (%) | 19.8 / 15.7 / 22.6 | at most 15 | model against extracted bank (missed) |
+
+The jitter meets its stretch limit with 0.05 ps to spare, and 1.01 ps of it comes from the oscillator, most of that from the tail's reference mirror, whose gate line filters its flicker only above about 150 MHz. A gate-line filter corner well below 1 MHz would take most of it out. The logic's power rests on an input activity of 0.1 on every input but the clocks, and the flow's own clock tree and fill. The amplitude model's square-law class-C expansion understates the cores' large-signal current in moderate inversion.
+
+## Remaining misses
+
+Every row below stands in `signoff/pending` with its best figure and cause, and `doc/failures.md` holds the attempts.
+
+| Row | Best figure | Limit | Cause |
+|---|---|---|---|
+| startup | 1.63 at slow and -40 C | at least 2 | the coil takes most of the tank's loss, and wider cores put overlap capacitance on the tank and pull the top band under band_high |
+| tuning_headroom | -0.21 % at slow | at least 0.3 % | the fine range at the calibrated tail code is 1.9 to 2.2 % against the 3.2 % of the frequency plan |
+| mode_switch | 0.271 at slow | at least 0.75 | the post-divider's mux passes through an all-off state, and its select flops switch at a phase that moves with corner |
+
+The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code, where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code). The drift budget of the frequency plan is over at slow (drift_budget), the whole signoff run is over its CPU budget (cpu_budget), and the output path fails at slow and cold (crossings_run).

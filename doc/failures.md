@@ -121,6 +121,8 @@ Earlier versions were run on a scratch deck with the previous oscillator (a 6.4 
 
 **A reset between the bench's request phases leaves a 21 ps pulse.** With the wait between select and request cut from four to two /4 periods on a trial copy of the outclk bench (schematic, typical corner, commit 6105717), the reset of the first round fell just after a falling edge of the /4 output and left a high pulse of 21 ps, 0.266 of the faster mode's half period, about 290 ps later. The bench's three request phases at four periods read 0.859 for the same reset, so the recorded 0.438 at the typical corner is optimistic. Reset clears the select flops directly, and the decode drives the switch enables without retiming, so the /1 path takes over partway through a cycle. The figure also depends on how long the divider stays in a mode before the next change (0.451, 0.437 and 0.422 at the fast corner with 9, 8 and 7 /4 periods an event), which is not traced yet. The fix belongs to the retimed post-divider, whose reset takes the same break-before-make sequence as a mode change. Still open.
 
+**No ratio change slow and cold (postdiv).** At ss, 1.14 V and -40 C with wcs passives, a crossing that no corner of the sign-off run holds, the outclk bench found the output still at /1 after every requested change to /2 or /4 (`make crossings` on commit e9b56bc, extracted bank, 683 s of CPU). The post-divider's select path does not respond at that crossing. Its cause is not found yet. With ff transistors, 1.26 V and -40 C against wcs passives the same bench stopped because the output ran at 1/2.88 of the oscillator, which is no divide ratio (`make crossings` on commit 59b8bdd, extracted bank, 739 s of CPU). Both cases stand open in `signoff/pending` (crossings_run) for the output path's redesign.
+
 ## Oscillator
 
 **Colpitts did not start with small C1 and C2.** With about 0.2 pF of C1 and C2 in series the divider's negative conductance is capped near w Cs / 2 once gm approaches w (C1 + C2). C1 is about 0.68 pF and C2 about 0.76 pF, and the cores were narrowed from 640u to 360u to take their gate-drain overlap off the tank.
@@ -297,7 +299,7 @@ The slower servo still settles within the pfdcp bench's 8 cycles. In the first s
 
 **A session hid ngspice's load warnings.** ngspice 45 reports an initial condition on a missing node as it loads or resets a deck, and the session never checked that output for it, so the startup bench's guard could not fire. Every session command now fails on that warning.
 
-**The phase step was followed for 0.25 us.** At slow the model's response to the 250 ps step peaks at 200 to 255 ns, so the comparison ended soon after the peak and never saw the transistor loop's first trough. The fitted run now follows the step for three peak times of the model loop of the run's own gain, pump current and filter, rounded up to whole reference cycles, and the bench prints the peak time and the window. The comparison with the model bench's own loop, measured in the loop bench with the model bench's code, read 17.5 % at slow and 13.8 % at fast against 10.3 and 12.0 % (loop bench on commit e48306a, extracted bank against model), but its block runs took the bench from 567 to 1100 s at slow and from 681 to 1241 s at fast, which would put the two-core CI run over its wall time, so it waits until those runs can be shared with the model bench.
+**The phase step was followed for 0.25 us.** At slow the model's response to the 250 ps step peaks at 200 to 255 ns, so the comparison ended soon after the peak and never saw the transistor loop's first trough. The fitted run now follows the step for three peak times of the model loop of the run's own gain, pump current and filter, rounded up to whole reference cycles, and the bench prints the peak time and the window. That loop peaks at 0.181 us at slow, so the window there is 0.545 us (CI run of commit 34c1ff9), while the model bench's own loop peaks at 0.255 us. The comparison with the model bench's own loop, measured in the loop bench with the model bench's code, read 17.5 % at slow and 13.8 % at fast against 10.3 and 12.0 % (loop bench on commit e48306a, extracted bank against model), but its block runs took the bench from 567 to 1100 s at slow and from 681 to 1241 s at fast, which would put the two-core CI run over its wall time, so it waits until those runs can be shared with the model bench.
 
 ## Control logic
 

@@ -228,16 +228,16 @@ OpenSTA has no -datapath_only, and -ignore_clock_latency gives the same bound. T
 
 ### Flow results
 
-All figures are from the extracted layout of one flow bench run (`signoff sim`, commit 2c38943, two OpenROAD threads). The bench has no corner.
+All figures are from the flow bench in the signoff run that CI made on commit 34c1ff9, on the routed logic's extracted parasitics. The bench has no corner.
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns, slow corner | 6.37 |
-| hold_slack_ns, fast corner | 0.109 |
+| setup_slack_ns, slow library | 6.43 |
+| hold_slack_ns, fast library | 0.110 |
 | violations (routing, antenna, placement, slew, capacitance, fanout) | 0 |
-| power_mw, clocks at 100 and 105.3 MHz, input activity 0.1 | 1.95 |
-| standard cells | 1,121, 183 of them flip-flops |
-| area_um2, standard cells | 18,592 |
-| core_area_um2 | 48,513 |
+| power_mw, clocks at 100 and 105.3 MHz, input activity 0.1 | 2.34 |
+| standard cells | 1,138 |
+| area_um2, standard cells | 18,975 |
+| core_area_um2 | 48,829 |
 
-The run takes 272 s of CPU and 3 min 15 s of wall time.
+The bench took 262 s of CPU with two OpenROAD threads.
