@@ -69,7 +69,7 @@ The tests: the unit tests, then the drawn bank (`make layout`, then `signoff run
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run on commit 73b7374 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with other work on the remaining cores of the machine: 880 unit tests passed, the drawn bank's run ended SIGNOFF PASS with its fault caught, the signoff run of pll.toml ended SIGNOFF OPEN with every failing item on the pending list and all three of its planted faults caught. It printed a wall time of 6424 s (107 minutes) and a CPU time of 10957 s user and 56 s system, 183.5 CPU minutes. The commits after it change only the long creep script of the pump (`make pump-creep`, outside CI), its tests, a comment and the documents.
+CI was run on commit 34c1ff9 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with three outclk runs of `make crossings` on other cores of the machine for its first 23 minutes. After 118 minutes of wall time it had passed 974 unit tests, the drawn bank's run had ended SIGNOFF PASS with its fault caught, every bench of pll.toml had run, its spec check was open only on rows of the pending list and its goal passed, and the logic and pump faults had been caught. The filter fault's rerun of the model bench had read a phase margin of 26.6 deg at slow and was still running at tt, one corner at a time. The run is therefore over the 110 minutes that CI allows on two cores, and its end, its printed times and its CPU report are not given here. The benches' own CPU times in that run were vco 34.2, loop 48.0, model 33.2, outclk 42.3, startup 10.3, flow 4.4 and logic 0.04 minutes, and the filter fault's model bench took 864 s at slow. The changes that pushed it over are the noise estimate at 200 time steps a cycle, which the filter fault's rerun repeats, the longer phase-step window of the loop bench, and the flow bench.
 
 After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation for the three corners. In the run of commit 73b7374, with the run of commit fef941f, before the drawn bank, beside it:
 
