@@ -1,7 +1,6 @@
 """The behavioural view of the whole IP under Icarus, with its event times against the model's sequencing."""
 
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -34,17 +33,7 @@ LINE = re.compile(
 
 
 def simulate(where):
-    sources = [*map(str, logic_bench.sources()), *map(str, sorted(VIEW.glob("*.sv")))]
-    compiled = where / f"{BENCH_TOP}.vvp"
-    done = subprocess.run([logic_bench.tool("iverilog"), "-g2012", "-o", str(compiled), "-s", BENCH_TOP, *sources],
-                          cwd=where, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {done.stderr.strip()[-2000:]}")
-    done = subprocess.run([logic_bench.tool("vvp"), "-n", str(compiled)], cwd=where, capture_output=True,
-                          text=True, timeout=120)
-    if done.returncode != 0:
-        raise RuntimeError(f"{BENCH_TOP} stopped with exit code {done.returncode}")
-    return done.stdout
+    return logic_bench.simulate(BENCH_TOP, where, sorted(VIEW.glob("*.sv")))
 
 
 def parse(text):
@@ -54,13 +43,7 @@ def parse(text):
     cases["typical"] = current
     ended = False
     # vvp reports the $finish itself
-    lines = [line.strip() for line in text.splitlines() if line.strip() and ": $finish called at " not in line]
-    if not lines:
-        raise ValueError("the bench printed nothing")
-    for number, line in enumerate(lines, 1):
-        found = LINE.fullmatch(line)
-        if not found:
-            raise ValueError(f"line {number} is not the bench's: {line!r}")
+    for number, found in logic_bench.bench_lines(text, LINE, skip=(": $finish called at ",)):
         if ended:
             raise ValueError(f"line {number} follows the end line")
         if found["event"]:

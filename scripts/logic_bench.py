@@ -50,10 +50,11 @@ def sources():
     return [PACKAGE, *others, *benches]
 
 
-def simulate(top, where):
-    """Compile TOP with Icarus and run it, returning what it printed."""
+def simulate(top, where, extra=()):
+    """Compile TOP with Icarus, with the logic, its testbench and any extra sources, and run it,
+    returning what it printed."""
     compiled = where / f"{top}.vvp"
-    command = [tool("iverilog"), "-g2012", "-o", str(compiled), "-s", top, *map(str, sources())]
+    command = [tool("iverilog"), "-g2012", "-o", str(compiled), "-s", top, *map(str, [*sources(), *extra])]
     done = subprocess.run(command, cwd=where, capture_output=True, text=True)
     if done.returncode != 0:
         raise spicerun.SimulationError(f"iverilog failed on {top}: {done.stderr.strip()[-2000:]}")
@@ -64,16 +65,22 @@ def simulate(top, where):
     return done.stdout
 
 
-def parse(text):
-    """Read a bench log line by line. Every line must be one of the bench's own, and the last one the end line."""
-    log = Log()
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
+def bench_lines(text, pattern, skip=()):
+    """(line number, match) for every non-empty line, each of which must match the pattern."""
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not any(part in line for part in skip)]
     if not lines:
         raise ValueError("the bench printed nothing")
     for number, line in enumerate(lines, 1):
-        found = LINE.fullmatch(line)
+        found = pattern.fullmatch(line)
         if not found:
             raise ValueError(f"line {number} is not the bench's: {line!r}")
+        yield number, found
+
+
+def parse(text):
+    """Read a bench log line by line. Every line must be one of the bench's own, and the last one the end line."""
+    log = Log()
+    for number, found in bench_lines(text, LINE):
         if log.failures is not None:
             raise ValueError(f"line {number} follows the end line")
         if found["case"]:
