@@ -156,7 +156,7 @@ def holding_bands():
 def run_missing(points, known, tag):
     missing = [point for point in points if point not in known]
     if missing:
-        known.update(zip(missing, oscillator.run_points(missing, tag=tag)))
+        known.update(zip(missing, oscillator.run_points(missing, tag=tag, klu=True)))
 
 
 def crossing_voltage(voltages, frequencies, target_hz):

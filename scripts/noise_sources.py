@@ -235,6 +235,7 @@ def oscillator_deck(band, vtune, vdd, tail=31, steps=STEPS_PER_CYCLE):
     lines += tone_sources()
     lines.append(kick_source(kicks))
     lines.append(".save v(xvco.sp) v(xvco.g4)")
+    lines.append(".options klu")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     lines += [f"alter vband{bit} dc={vdd if bit < band else 0}" for bit in range(oscillator.BANDS - 1)]
     lines += [f"alter vtail{bit} dc={vdd if tail >> bit & 1 else 0}" for bit in range(5)]

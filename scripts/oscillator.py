@@ -165,11 +165,11 @@ def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=Non
     return [spicerun.read_table(where / f"osc_{index}.txt", PROBES) for index in range(len(points))]
 
 
-def run_points(points, tail=31, tag="osc", kick_v=None):
+def run_points(points, tail=31, tag="osc", kick_v=None, klu=False):
     """[(frequency in Hz, differential swing in V)] for each point, from one ngspice run."""
     points = list(points)
     results = []
-    for point, table in zip(points, run_tables(points, tail, tag, kick_v=kick_v)):
+    for point, table in zip(points, run_tables(points, tail, tag, kick_v=kick_v, klu=klu)):
         stop = table["time"][-1]
         try:
             results.append(swing_and_frequency(table["time"], table["v(tankp)"] - table["v(tankn)"],

@@ -346,7 +346,7 @@ With the 4 pF hold capacitor on vrep (Charge pump and detector, lone pulses), th
 
 **Acquisition model too slow with a matrix exponential per interval.** The first acquisition run took 26 s of CPU for 600 reference cycles, because each uneven interval between detector events needed its own matrix exponential. The propagation is a Taylor series on powers of the state matrix stored for each pump current, which gives the same phase errors at 1.5 s for eight runs of 1500 cycles.
 
-**Solver noise in the model bench's oscillator runs.** The tuning runs carry about 40 kHz of numerical noise, about 0.5 % of bandwidth_min, and the pushing run about 6 %, about 0.02 ps of jitter. KLU in the tuning runs moved bandwidth_min at the typical corner from 2.501 to 2.489 MHz, and KLU in the pushing run moved the pushing gain from 2.373 to 2.237 MHz, so the model bench keeps the default solver there. The impulse-sensitivity cross-check (oscillator_isf_ps) follows the swing's settling and reads 0.478 ps with kicks from 6.6 ns against 0.069 ps when they start at 8.6 ns. No fix is made.
+**Solver noise in the model bench's oscillator runs.** The tuning runs carry about 40 kHz of numerical noise, about 0.5 % of bandwidth_min, and the pushing run about 6 %, about 0.02 ps of jitter. KLU in the tuning runs moved bandwidth_min at the typical corner from 2.501 to 2.489 MHz, and KLU in the pushing run moved the pushing gain from 2.373 to 2.237 MHz, so the model bench keeps the default solver there. The impulse-sensitivity cross-check (oscillator_isf_ps) follows the swing's settling and reads 0.478 ps with kicks from 6.6 ns against 0.069 ps when they start at 8.6 ns. No fix is made. Under the two-core CPU bound the tuning runs and the injection transient now run with KLU (the pushing run and the .noise decks keep the default solver). `signoff sim` of the model bench, one corner a run on commit 621360b against the CI run of commit 34c1ff9 (extracted bank): at tt the bench took 430 s instead of 516 s, with bandwidth_min 2.491 against 2.501 MHz, bandwidth_max 4.166 against 4.174 MHz and phase_margin 55.72 against 55.67 deg; at slow it took 752 s instead of 915 s, with bandwidth_min 2.042 against 2.086 MHz, phase_margin 54.55 against 54.45 deg, the tone gains within 2 % and jitter 0.982 against 1.049 ps, most of that through the pushing run (27.0 against 28.7 MHz/mA), which kept its solver and moved with the 0.08 mV shift of its setting. Rerunning the slow corner's profile deck of that CI run with and without KLU moved one point, band 2 at 0.75 V, by 438 kHz and the others by 6 to 46 kHz, so the tuning runs carry solver noise of up to about 2 % of bandwidth_min at slow whichever solver runs them, and that row's margin there (2.1 % with KLU, 4.3 % without) is of the same size.
 
 ## Noise
 
