@@ -185,11 +185,11 @@ The findings on the start-up margin, the tuning headroom and the output path go 
    * - The whole run took 172 to 181 CPU minutes and 104 minutes of wall time on two cores, and the drawn bank's configuration, the flow and the behavioural view's test are still to be added.
      - high
      - A budget of 150 CPU minutes for a whole run, faults included, with every run other than the whole deck at tt within 10 CPU minutes a corner.
-     - The CPU time that ``.ci/run`` prints (README, Set-up and use). The CI run of commit fef941f took 145.1 CPU minutes, within the 150; the outclk bench at fast (611 s) is still over 10 minutes a corner, and every other run is within it. Still missed for outclk.
+     - The CPU time that ``.ci/run`` prints (README, Set-up and use). The CI run of commit fef941f took 145.1 CPU minutes, within the 150; the outclk bench at fast (611 s) is still over 10 minutes a corner, and every other run is within it. The CI run of commit 9293afa took 232.0 CPU minutes and 133.7 minutes of wall time on two cores, with runs over 10 minutes a corner in the vco and outclk benches at every corner, the model bench at slow and the loop bench's settling and ten-cycle runs at slow and fast. Missed, in ``signoff/pending`` as cpu_budget.
    * - The per-bench times of the plan add up to more than its stated total, and the rule of 25 minutes for the tt deck and 10 a corner for every other run allows about 275 minutes.
      - high
      - An allocation by bench for the three corners, faults included, that sums to 144 of the 150 CPU minutes.
-     - The CPU time by bench that ``scripts/cpu_report.py`` prints at the end of ``.ci/run`` against the allocation (table in the README, tests in ``tests/test_cpu_report.py``). In the CI run of commit fef941f loop, startup, pfdcp, the mismatch samples and the pump fault were within their allocations, and outclk (27.4 against 15 minutes), vco (22.6 against 18), model (15.1 against 12) and its fault (15.6 against 12) were over. Still missed.
+     - The CPU time by bench that ``scripts/cpu_report.py`` prints at the end of ``.ci/run`` against the allocation (table in the README, tests in ``tests/test_cpu_report.py``). In the CI run of commit fef941f loop, startup, pfdcp, the mismatch samples and the pump fault were within their allocations, and outclk (27.4 against 15 minutes), vco (22.6 against 18), model (15.1 against 12) and its fault (15.6 against 12) were over. In the CI run of commit 9293afa every bench but the pump fault was over its allocation (README, Set-up and use). Still missed.
    * - Core and tail flicker reach the phase through the gain of a 200 MHz tone, 4.8 times the settled pushing at slow, and the tone and impulse-sensitivity cross-checks are computed but never printed. A copy with the two-core factor dropped, the tone gains halved and the pump duty doubled passes every test.
      - medium
      - Flicker goes through one side's share of the settled pushing at the calibrated tail code, the model bench prints the cross-checks (``oscillator_isf_ps``, ``tone_isf_ratio``, ``low_tone_pushing_ratio`` and the pushing) beside the jitter, and the noise arithmetic has known-answer tests.
@@ -270,3 +270,7 @@ Review of the cuts in CPU time
      - medium
      - The transient runs at 200 steps a cycle. The specification's limits read the jitter as model.jitter_ps, so the runs stay in the model bench at slow, and the filter fault's rerun of that bench repeats them.
      - Row ``jitter`` with the figure ``noise_steps_per_cycle``, and the pair of injection runs that ``make noise-steps`` makes, run with ``scripts/noise_sources.py --steps`` from the slow-corner model run of commit c7b7c43: 200 steps differ from 400 by up to 6.0 % in the tone gains and 2.5 % in the kick harmonics at slow (``doc/failures.md``, Noise).
+   * - The noise transient at 200 steps a cycle costs four times its 50-step run and the filter fault reruns the whole model bench, so the fixes of the pump's settling, the step window and the noise steps grow the run from about 140 to about 164 CPU minutes.
+     - high
+     - The jitter's runs in a bench of their own at slow that no fault reruns, the pump runs started from the servo's settled state, and the allocation derived again bench by bench within the two-core bound.
+     - The CPU report that ``.ci/run`` prints (README, Set-up and use). The pump runs start from the settled servo. The jitter's runs stay in the model bench, because the specification's jitter row reads the figure model.jitter_ps, and the model bench's tuning and injection runs use KLU instead. The CI run of commit 9293afa took 232.0 CPU minutes and 133.7 minutes of wall time on two cores, 1729 s of it in the filter fault's serial rerun of the model bench. Missed, in ``signoff/pending`` as cpu_budget.

@@ -18,7 +18,7 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 34c1ff9 (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
+Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -28,10 +28,10 @@ Every figure comes from the signoff run that CI made on commit 34c1ff9 (`signoff
 | tuning_headroom (%) | at least 0.3 | -0.14 | -0.21 | -0.08 | extracted bank, vco (missed) |
 | startup, gm margin at -40 / 105 C | at least 2 | 1.85 / 1.86 | 1.63 / 1.65 | 2.10 / 2.06 | extracted bank, startup (missed at tt and slow) |
 | swing_hold at -40 / 105 C | at least 1.5 | 2.09 / 3.75 | 2.75 / 2.78 | 3.24 / 7.90 | extracted bank, startup |
-| bandwidth_min (MHz) | at least 2 | 2.50 | 2.09 | 2.57 | model, tuning curves at tail code 31 |
-| bandwidth_max (MHz) | at most 5 | 4.17 | 3.80 | 4.34 | model, tuning curves at tail code 31 |
-| phase_margin (deg) | at least 50 | 55.7 | 54.4 | 57.3 | model, tuning curves at tail code 31 |
-| jitter (ps) | at most 1.5 (stretch 1.1) | | 1.05 | | model |
+| bandwidth_min (MHz) | at least 2 | 2.49 | 2.04 | 2.58 | model, tuning curves at tail code 31 |
+| bandwidth_max (MHz) | at most 5 | 4.17 | 3.78 | 4.33 | model, tuning curves at tail code 31 |
+| phase_margin (deg) | at least 50 | 55.7 | 54.6 | 57.3 | model, tuning curves at tail code 31 |
+| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model |
 | lock_time (us) | at most 10 | 8.03 | 8.54 | 7.62 | model |
 | amplitude_model (%) | at most 15 (stretch) | 19.8 | 15.7 | 22.6 | model against extracted bank (stretch missed) |
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.1 | -90.1 | -88.0 | schematic pump, pfdcp |
@@ -51,7 +51,7 @@ Every figure comes from the signoff run that CI made on commit 34c1ff9 (`signoff
 
 The bandwidth and phase margin rows are read at tail code 31, the start-up code, because the model bench measures its tuning curves there. The loop runs at the code that the amplitude calibration picks (19 at every corner with the drawn bank), where the oscillator's gain is higher. A copy of the model bench with its tuning curves at that code, run outside CI on commit 70fda53, read bandwidth_min 2.81, 2.06 and 2.92 MHz, bandwidth_max 5.07, 4.79 and 5.56 MHz and phase_margin 51.8, 49.2 and 53.2 deg at tt, slow and fast, so bandwidth_max at tt and fast and phase_margin at slow would be missed there. That miss stands in `signoff/pending` as bandwidth_calibrated_code, until the varactor's gain holds its allocation and the pump current is centred on it.
 
-The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 2, code 19), with the filter charged, C1 started 2.42 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. Over the last 20 reference cycles the phase error is 9.96 ps (worst 11.3 ps) and the frequency error 24 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -3.1 ps there, and the run departs from it by 14.8 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). The loop bench at tt took 1590 s of CPU in that run.
+The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 2, code 19), with the filter charged, C1 started 2.42 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. Over the last 20 reference cycles the phase error is 9.96 ps (worst 11.3 ps) and the frequency error 24 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -3.1 ps there, and the run departs from it by 14.8 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). The loop bench at tt took 1661 s of CPU in that run.
 
 Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports, the drawn bank and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 
@@ -69,25 +69,25 @@ The tests: the unit tests, then the drawn bank (`make layout`, then `signoff run
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run on commit 34c1ff9 in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with three outclk runs of `make crossings` on other cores of the machine for its first 23 minutes. After 118 minutes of wall time it had passed 974 unit tests, the drawn bank's run had ended SIGNOFF PASS with its fault caught, every bench of pll.toml had run, its spec check was open only on rows of the pending list and its goal passed, and the logic and pump faults had been caught. The filter fault's rerun of the model bench had read a phase margin of 26.6 deg at slow and was still running at tt, one corner at a time. The run is therefore over the 110 minutes that CI allows on two cores, and its end, its printed times and its CPU report are not given here. The benches' own CPU times in that run were vco 34.2, loop 48.0, model 33.2, outclk 42.3, startup 10.3, flow 4.4 and logic 0.04 minutes, and the filter fault's model bench took 864 s at slow. The changes that pushed it over are the noise estimate at 200 time steps a cycle, which the filter fault's rerun repeats, the longer phase-step window of the loop bench, and the flow bench.
+CI was run on commit 9293afa in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine. It passed 974 unit tests, the drawn bank's run ended SIGNOFF PASS, and `signoff run signoff/pll.toml` ended SIGNOFF OPEN: its spec check was open only on rows of the pending list, its goal passed and its three faults were caught. `.ci/run` exited 0 and printed a wall time of 8020 s (133.7 minutes) and 13916 s of user and 87 s of system CPU. That is over the 110 minutes of wall time that CI allows on two cores, and over CI's own 120 minutes, so the run is not green on two cores. The spec check took 6244 s of wall time with both cores busy, and the faults 1729 s, because the filter fault reruns the model bench's three corners one after another on one core (823 s at slow, 433 s at tt and the rest at fast). The model bench's tuning and injection runs now use KLU, which cut the bench by 17 % a corner in runs made one corner at a time, but in this run it took 488, 905 and 548 s at tt, slow and fast against 516, 915 and 559 s in the run of commit 34c1ff9, while the runs of the unchanged benches took from 9 % less to 15 % more CPU than in that run.
 
-After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation for the three corners. In the run of commit 73b7374, with the run of commit fef941f, before the drawn bank, beside it:
+After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation for the three corners. In the run of commit 9293afa, with the run of commit 73b7374, the first on the drawn bank, beside it:
 
-| Bench | Runs | CPU (min) | Before the drawn bank (min) | Allocation (min) |
+| Bench | Runs | CPU (min) | Commit 73b7374 (min) | Allocation (min) |
 |---|---|---|---|---|
-| loop | 3 | 43.4 | 38.9 | 40 (over) |
-| outclk | 3 | 32.5 | 27.4 | 15 (over) |
-| vco | 3 | 29.1 | 22.6 | 18 (over) |
-| model | 3 | 23.4 | 15.1 | 12 (over) |
-| fault filter_c2 (model bench) | 3 | 22.2 | 15.6 | 12 (over) |
-| pfdcp | 9 | 10.9 | 7.7 | 9 (over) |
-| pfdcp mismatch samples | 60 | 10.4 | 9.3 | 10 (over) |
-| startup | 6 | 8.8 | 6.5 | 9 |
-| fault replica_off (pfdcp bench) | 9 | 1.5 | 1.2 | 9 |
-| logic bench and its fault | 2 | 0.1 | 0.1 | 10, shared with the flow, the behavioural view and the unit tests |
-| all benches | | 182.3 | 144.5 | 150 (over) |
+| loop | 3 | 51.2 | 43.4 | 40 (over) |
+| outclk | 3 | 41.6 | 32.5 | 15 (over) |
+| vco | 3 | 36.5 | 29.1 | 18 (over) |
+| model | 3 | 32.3 | 23.4 | 12 (over) |
+| fault filter_c2 (model bench) | 3 | 28.6 | 22.2 | 12 (over) |
+| pfdcp | 9 | 13.5 | 10.9 | 9 (over) |
+| pfdcp mismatch samples | 60 | 11.4 | 10.4 | 10 (over) |
+| startup | 6 | 10.5 | 8.8 | 9 (over) |
+| fault replica_off (pfdcp bench) | 9 | 1.6 | 1.5 | 9 |
+| logic bench, its fault and the flow | 3 | 4.9 | 0.1 | 10, shared with the behavioural view and the unit tests |
+| all benches | | 232.0 | 182.3 | 150 (over) |
 
-The whole run is over its budget of 150 CPU minutes, and the wall time on two cores is within 3 minutes of the 110 that CI allows. Part of the growth is the extracted bank and part is the other work that shared the machine during this run, since one bench's CPU time varies by up to 25 % here. The miss is listed in `signoff/pending` as cpu_budget, and the cuts are left until the specification stands.
+The whole run is 82 CPU minutes over its budget of 150. Since the run of commit 73b7374 the model bench gained the noise estimate at 200 steps a cycle (about 8 minutes at slow, repeated by the filter fault), the loop bench its longer step window, and the flow bench came in; the rest is the machine, on which one run of an unchanged bench took from 9 % less to 15 % more CPU than in the run of commit 34c1ff9 on the same day. The filter fault's serial rerun of the model bench sets about 29 minutes of the wall time, so each CPU second cut from the model bench saves about 1.5 s of wall time. The miss is listed in `signoff/pending` as cpu_budget, with the cuts that it needs.
 
 ## Layout of the repository
 

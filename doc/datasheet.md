@@ -74,7 +74,7 @@ After reset the filter is held at vhold, the tail is at full scale and the bank 
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 34c1ff9, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24). Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
+Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24). Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -84,10 +84,10 @@ Every figure below was printed by the benches in the signoff run that `.ci/run` 
 | tuning_headroom (%) | at least 0.3 | -0.14 | -0.21 | -0.08 | extracted bank, vco (missed) |
 | startup, gm margin at -40 / 105 C | at least 2 | 1.85 / 1.86 | 1.63 / 1.65 | 2.10 / 2.06 | extracted bank, startup (missed at tt and slow) |
 | swing_hold at -40 / 105 C | at least 1.5 | 2.09 / 3.75 | 2.75 / 2.78 | 3.24 / 7.90 | extracted bank, startup |
-| bandwidth_min (MHz) | at least 2 | 2.50 | 2.09 | 2.57 | model, tuning curves at tail code 31 |
-| bandwidth_max (MHz) | at most 5 | 4.17 | 3.80 | 4.34 | model, tuning curves at tail code 31 |
-| phase_margin (deg) | at least 50 | 55.7 | 54.4 | 57.3 | model, tuning curves at tail code 31 |
-| jitter (ps) | at most 1.5 (stretch 1.1) | | 1.05 | | model |
+| bandwidth_min (MHz) | at least 2 | 2.49 | 2.04 | 2.58 | model, tuning curves at tail code 31 |
+| bandwidth_max (MHz) | at most 5 | 4.17 | 3.78 | 4.33 | model, tuning curves at tail code 31 |
+| phase_margin (deg) | at least 50 | 55.7 | 54.6 | 57.3 | model, tuning curves at tail code 31 |
+| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model |
 | lock_time (us) | at most 10 | 8.03 | 8.54 | 7.62 | model |
 | amplitude_model (%) | at most 15 (stretch) | 19.8 | 15.7 | 22.6 | model against extracted bank (stretch missed) |
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.1 | -90.1 | -88.0 | schematic pump, pfdcp |
@@ -118,7 +118,7 @@ Further figures of the same run:
 
 The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -22.5 to +23.9 ps at 0.3 V, -15.4 to +15.3 ps at 0.6 V and -19.8 to +16.7 ps at 0.9 V, against +-25 ps (schematic pump, pfdcp bench). The margin at 0.3 V is about 1 ps.
 
-The jitter at the slow corner comes from the oscillator (1.01 ps), the pump (0.19 ps), the detector (0.11 ps), the dividers (0.11 ps), R1 (0.09 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model). The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (28.7 MHz/mA at slow). The impulse sensitivity of the kicks in the same run gives 1.02 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -89.6 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
+The jitter at the slow corner comes from the oscillator (0.95 ps), the pump (0.19 ps), the detector (0.11 ps), the dividers (0.11 ps), R1 (0.09 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model). The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (27.0 MHz/mA at slow). The impulse sensitivity of the kicks in the same run gives 1.02 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -90.1 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
 
 ### Tank loss
 
@@ -160,7 +160,7 @@ At the slow corner the divider needs 0.114, 0.221 and 0.539 V at 5.8, 6.8 and 7.
 | `plots/phase_noise_slow.png` | output phase noise by source at the slow corner | model |
 | `plots/vco_bank.png` | the drawn capacitor bank | layout, `make plot-layout` |
 
-`scripts/plots.py` and `scripts/plot_noise.py` generate the first three, as their usage lines give, from the files that the vco, loop and model benches left in their run folders in the signoff run that CI made on commit 34c1ff9.
+`scripts/plots.py` and `scripts/plot_noise.py` generate the first three, as their usage lines give, from the files that the vco, loop and model benches left in their run folders in the signoff run that CI made on commit 9293afa.
 
 ## Capacitor bank layout
 
@@ -217,7 +217,7 @@ pll_ctrl is synthesised and placed and routed by the stock OpenROAD flow on sg13
 | standard-cell area (um2) | 18975 | | routed logic, flow bench |
 | core area (um2) | 48829 | | routed logic, flow bench |
 
-These figures come from the flow bench in the signoff run that CI made on commit 34c1ff9. The flow is not checked by `make lvs`, which fails as the flow installs it, and the flow's GDS is not run through the kit's KLayout deck. The logic bench (`scripts/logic_bench.py`, 34 cases, Icarus) closes the logic's loops around a behavioural model of the analog side.
+These figures come from the flow bench in the signoff run that CI made on commit 9293afa. The flow is not checked by `make lvs`, which fails as the flow installs it, and the flow's GDS is not run through the kit's KLayout deck. The logic bench (`scripts/logic_bench.py`, 34 cases, Icarus) closes the logic's loops around a behavioural model of the analog side.
 
 ## Behavioural view
 
@@ -240,12 +240,12 @@ The IP's own area is not given, because its analog blocks other than the bank ar
 
 | Row | Figure | Stretch limit | Source |
 |---|---|---|---|
-| jitter at slow (ps) | 1.05 | at most 1.1 | model |
+| jitter at slow (ps) | 0.98 | at most 1.1 | model |
 | power at tt (mW) | 17.2 | at most 24 | extracted bank, loop |
 | logic power (mW) | 2.34 | at most 2 | routed logic, flow (missed) |
 | class-C amplitude against the transient (%) | 19.8 / 15.7 / 22.6 | at most 15 | model against extracted bank (missed) |
 
-The jitter meets its stretch limit with 0.05 ps to spare, and 1.01 ps of it comes from the oscillator, most of that from the tail's reference mirror, whose gate line filters its flicker only above about 150 MHz. A gate-line filter corner well below 1 MHz would take most of it out. The logic's power rests on an input activity of 0.1 on every input but the clocks, and the flow's own clock tree and fill. The amplitude model's square-law class-C expansion understates the cores' large-signal current in moderate inversion.
+The jitter meets its stretch limit with 0.12 ps to spare, and 0.95 ps of it comes from the oscillator, most of that from the tail's reference mirror, whose gate line filters its flicker only above about 150 MHz. A gate-line filter corner well below 1 MHz would take most of it out. The logic's power rests on an input activity of 0.1 on every input but the clocks, and the flow's own clock tree and fill. The amplitude model's square-law class-C expansion understates the cores' large-signal current in moderate inversion.
 
 ## Remaining misses
 

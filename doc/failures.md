@@ -285,6 +285,8 @@ The slower servo still settles within the pfdcp bench's 8 cycles. In the first s
 
 **Cuts kept in that round.** The amplitude search at mid code starts at code 18 and steps out from it, and the band search for a target starts at a band near the answer (1 at the calibrated code, 2 at code 31), so each finds the binary search's answer in two or three runs instead of five. The startup bench predicts its next amplitude try from the swing of the first one and runs its tries and the hold run in one ngspice session. The loop bench's whole deck and divider deck go straight to source stepping for the operating point (about 200 iterations instead of about 4000 of gmin stepping), and the ten-cycle run stops where the window that pairs the last reference edge closes. The vco bench reuses its window runs for the drift end that is the corner's own temperature and supply, the outclk transient ends two divide-by-4 periods after its last event, and the pfdcp bench solves its pump decks and gain run with KLU (kvco moved by up to 1.3 %, spur_dbc by up to 0.12 dB, phase_error by under 1e-5 ps). The loop bench's source stepping lands the post-divider's flip-flops in another state where gmin stepping had won, which moved lock_typical's phase error from 10.94 to 11.01 ps at tt.
 
+**Two-core run over its wall time again.** The CI run of commit 34c1ff9, held to two cores, was still rerunning the filter fault's model bench after 118 minutes. Its growth over the run of commit 73b7374 (183.5 CPU minutes, 107 minutes of wall time) came from the noise estimate at 200 steps a cycle, about 8 CPU minutes at slow that the fault's rerun repeats, the loop bench's longer step window and the flow bench. The model bench's tuning runs and its injection transient were then moved to KLU (Model, solver noise), which took the bench from 516 to 430 s at tt and from 915 to 752 s at slow in `signoff sim` runs made one corner at a time beside one other run. The CI run of commit 9293afa, held to two cores with no other work on the machine, still took 8020 s of wall time and 232.0 CPU minutes: the model bench read 488, 905 and 548 s, and the unchanged benches from 9 % less to 15 % more than in the run of commit 34c1ff9. Its faults took 1729 s of wall time, because the filter fault reruns the model bench at slow, tt and fast one after another on one core while the other core idles, so the model bench's time counts about one and a half times in the wall time. Still open (cpu_budget in `signoff/pending`): the benches need the allocation of the architecture, which asks for redesigned runs rather than solver options: the model bench within 12 minutes, the outclk bench within 15 and the vco bench within 18.
+
 **Request phases of the outclk bench drift.** The bench spaces its three rounds a third of a divide-by-4 period apart at 6.4 GHz, while the oscillator runs at 6.388 GHz at tt, so the request falls at 0.98, 0.82 and 0.56 of the output period for the change from /1 to /2 instead of a third apart. A schedule that reads the divide-by-4 clock before each round and shifts the stimulus spreads the rounds evenly, but it came with the shorter event spacing above and was not kept. It goes with the post-divider's redesign.
 
 **Model bench reads its bands while the post-divider leaves its start mode.** The model bench's oscillator runs do not start the post-divider in /1, and at tt its flip-flops leave the start mode at about 2.2 ns and pull the tank about 5 MHz lower. With the /1 start the frequency is flat from 1.2 ns, but kvco_max then moved by 1.3 %, bandwidth_max by 1.45 %, the 6.4 GHz setting by 22 mV and amplitude_error from 19.9 to 18.5 % at tt, so it goes with the model bench's move to the calibrated tail code.
