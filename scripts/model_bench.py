@@ -154,6 +154,8 @@ def holding_bands():
 
 
 def run_missing(points, known, tag):
+    """Run the points not yet known, with KLU, whose solver noise is about that of the default solver
+    (doc/failures.md, Model)."""
     missing = [point for point in points if point not in known]
     if missing:
         known.update(zip(missing, oscillator.run_points(missing, tag=tag, klu=True)))

@@ -235,6 +235,7 @@ def oscillator_deck(band, vtune, vdd, tail=31, steps=STEPS_PER_CYCLE):
     lines += tone_sources()
     lines.append(kick_source(kicks))
     lines.append(".save v(xvco.sp) v(xvco.g4)")
+    # KLU, for CPU time: against the default solver it moved the tone gains by under 2 % at slow (doc/failures.md, Model)
     lines.append(".options klu")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     lines += [f"alter vband{bit} dc={vdd if bit < band else 0}" for bit in range(oscillator.BANDS - 1)]
