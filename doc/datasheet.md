@@ -57,7 +57,7 @@ Every access uses a four-phase handshake. The host sets reg_write (high for a wr
 | | | 5 | override | 0 |
 | 3 | search | 0 | window select (0 for W = 96, 1 for W = 128) | 0 |
 | | | 3:1 | tail margin in codes | 2 |
-| 4 | amplitude | 1:0 | swing target select | 0 |
+| 4 | amplitude | 1:0 | swing target select, not connected on this macro, so a write has no effect | 0 |
 | 5 | command | 0 | recal, restarts the sequence from the start-up wait | 0 |
 | | | 1 | lol_clear | 0 |
 | 6 | status, read only | 0 | lock | 0 |
