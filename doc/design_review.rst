@@ -274,3 +274,7 @@ Review of the cuts in CPU time
      - high
      - The jitter's runs in a bench of their own at slow that no fault reruns, the pump runs started from the servo's settled state, and the allocation derived again bench by bench within the two-core bound.
      - The CPU report that ``.ci/run`` prints (README, Set-up and use). The pump runs start from the settled servo. The jitter's runs stay in the model bench, because the specification's jitter row reads the figure model.jitter_ps, and the model bench's tuning and injection runs use KLU instead. The CI run of commit 9293afa took 232.0 CPU minutes and 133.7 minutes of wall time on two cores, 1729 s of it in the filter fault's serial rerun of the model bench. Missed, in ``signoff/pending`` as cpu_budget.
+   * - After a supply ramp, vrep stays over 50 mV from vctrl for tens of microseconds, and no rst_n hold is stated.
+     - high
+     - The datasheet states 80 us.
+     - Row ``reset_hold``, 51.9 us at slow, -40 C (schematic, powerup bench, commit bcbc1e5).

@@ -19,7 +19,7 @@ The IP's ports are those of the behavioural view (`views/pll_behav.sv`), which p
 | Port | Direction | Description |
 |---|---|---|
 | ref_clk | input | 195 to 200 MHz CMOS reference |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | asynchronous reset, active low, held low for at least 80 us after vdd reaches 1.14 V |
 | reg_req, reg_write, reg_addr[3:0], reg_data[7:0] | input | register access, four-phase handshake from the host clock domain |
 | reg_ack, reg_rdata[7:0] | output | acknowledge, and the register's value on a read |
 | clk_out_p, clk_out_n | output | CML clock, 6.24 to 6.40 GHz divided by 1, 2 or 4, into 150 fF per side |
@@ -69,6 +69,8 @@ Every access uses a four-phase handshake. The host sets reg_write (high for a wr
 recal and lol_clear clear themselves and leave every other register alone, so a recal keeps the output mode. The window and the margin are taken once per calibration, at the end of the start-up wait, so a write during a calibration takes effect at the next one. A write to the control register changes div_sel at once and toggles div_req two cycles later, and the post-divider captures div_sel on its own synchronised copy of div_req. An override drives its code to the oscillator at once, and a sequence that starts with an override set skips that calibration step. `rtl/README.md` gives the logic's sequence, lock rules and clock-domain crossings in full.
 
 ## Start-up and lock
+
+After vdd reaches 1.14 V, rst_n must be held low for at least 80 us, a margin of 54 % over the 51.9 us that the pump's source servo takes to bring the replica node within 50 mV of vctrl after a 1 us supply ramp from 0 V (schematic, powerup bench at slow and -40 C on commit bcbc1e5).
 
 After reset the filter is held at vhold, the tail is at full scale and the bank at mid code. The logic waits 32 cycles of clk_logic, calibrates the tail in 60 cycles, searches the band in 4 steps of 8 + W cycles, recounts code 0 when the search ends there, and then releases the hold and enables the pump. Lock is asserted once the count of feedback edges has stayed within one of the logic cycles for four windows of 32 cycles. lol is set by a slip of two counts after lock, or by a stopped reference, and holds until lol_clear. cal_fail is set when no tail code reaches the swing target or when the search ends on a band that can't reach the target.
 
