@@ -8,20 +8,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from spicerun import CPU_FIGURE, printed  # noqa: E402
 
-# allocation over the three corners, in CPU minutes
+# allocation of the spec check over the three corners, in two-core CPU minutes
 ALLOCATION_MIN = {
-    "loop": 40,
-    "vco": 18,
-    "startup": 9,
-    "pfdcp": 9,
-    "pfdcp samples": 10,
-    "outclk": 15,
-    "model": 12,
-    "fault filter_c2": 12,
-    "fault replica_off": 9,
+    "loop": 50,
+    "vco": 26,
+    "model": 15,
+    "jitter": 8,
+    "outclk": 12,
+    "pfdcp": 12,
+    "pfdcp samples": 12,
+    "startup": 10,
 }
-SHARED_MIN = 10
+SHARED_MIN = 5
 BUDGET_MIN = 150
+
+# each planted fault's rerun, beside the spec check
+FAULT_MIN = {"fault filter_c2": 15}
+OTHER_FAULT_MIN = 2
 
 
 def group(log, top):
@@ -57,23 +60,37 @@ def by_group(top):
     return {name: tuple(value) for name, value in totals.items()}
 
 
+def allocation(name):
+    """CPU minutes allowed to a group, or None for the benches that share one allocation."""
+    if name.startswith("fault "):
+        return FAULT_MIN.get(name, OTHER_FAULT_MIN)
+    return ALLOCATION_MIN.get(name)
+
+
+def row(name, runs, seconds, minutes, note=""):
+    mark = f"{minutes}" + (" over" if seconds > 60 * minutes else "")
+    return f"{name:<20} {runs:>4} {seconds / 60:8.1f} {mark:>10}{note}"
+
+
 def table(groups):
     """The report's lines, with each group's CPU minutes beside its allocation."""
     lines = [f"{'bench':<20} {'runs':>4} {'cpu min':>8} {'allocation':>10}"]
-    shared = 0.0
+    shared = spec = 0.0
     for name in sorted(groups):
         runs, seconds = groups[name]
-        allocation = ALLOCATION_MIN.get(name)
-        if allocation is None:
+        minutes = allocation(name)
+        if not name.startswith("fault "):
+            spec += seconds
+        if minutes is None:
             shared += seconds
-            note = "shared"
+            lines.append(f"{name:<20} {runs:>4} {seconds / 60:8.1f} {'shared':>10}")
         else:
-            note = f"{allocation}" + (" over" if seconds > 60 * allocation else "")
-        lines.append(f"{name:<20} {runs:>4} {seconds / 60:8.1f} {note:>10}")
+            lines.append(row(name, runs, seconds, minutes))
+    lines.append(row("shared", "", shared, SHARED_MIN, " (logic bench and flow, with the behavioural view and "
+                     "the unit tests, whose time make unit prints)"))
+    lines.append(row("spec check", "", spec, BUDGET_MIN))
     total = sum(seconds for _, seconds in groups.values())
-    lines.append(f"{'shared':<20} {'':>4} {shared / 60:8.1f} {SHARED_MIN:>10} (logic bench, its fault, flow, "
-                 "behavioural view and unit tests, which make unit prints)")
-    lines.append(f"{'all benches':<20} {'':>4} {total / 60:8.1f} {BUDGET_MIN:>10}")
+    lines.append(f"{'all benches':<20} {'':>4} {total / 60:8.1f} {'':>10} (spec check and faults)")
     return lines
 
 
