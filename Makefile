@@ -35,12 +35,12 @@ pump-creep: setup
 	bash -o pipefail -c '$(PYTHON) scripts/pump_creep.py build/pump_creep/spec/pfdcp build/pump_creep/long \
 		| tee -a build/pump_creep.txt'
 
-# outside CI: the oscillator's tone gains and impulse sensitivity at the noise bench's step count and at 400,
-# from the setting and netlists of a model bench run at slow (made first if there is none)
-NOISE_RUN = build/signoff/pll.sim.model/spec/model/slow
+# outside CI: the oscillator's tone gains and impulse sensitivity at the jitter bench's step count and at 400,
+# from the setting and netlists of a jitter bench run at slow (made first if there is none)
+NOISE_RUN = build/signoff/pll.sim.jitter/spec/jitter/slow
 noise-steps: setup
 	mkdir -p build
-	grep -q '^nominal_vtune_v' $(NOISE_RUN)/command.log || signoff sim $(CONFIG) model --corner slow
+	grep -q '^nominal_vtune_v' $(NOISE_RUN)/command.log || signoff sim $(CONFIG) jitter --corner slow
 	bash -o pipefail -c '$(PYTHON) scripts/noise_sources.py $(NOISE_RUN) build/noise_steps --vdd 1.14 --temp 105 \
 		| tee build/noise_steps.txt'
 

@@ -16,7 +16,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
-import noise_sources  # noqa: E402
 import oscillator  # noqa: E402
 import pfdcp_bench  # noqa: E402
 import spicerun  # noqa: E402
@@ -26,10 +25,6 @@ from model.acquisition import acquire, settling_time  # noqa: E402
 from model.filterfit import fit_error, fit_filter  # noqa: E402
 from model.loop import Loop, bandwidth_3db, phase_margin  # noqa: E402
 from model.sequence import read_package, sequence_time  # noqa: E402
-
-JITTER_CORNERS = ("slow",)
-CROSS_CHECKS = ("oscillator_isf_ps", "isf_agreement_db", "tone_isf_ratio", "low_tone_isf_ratio",
-                "pushing_mhz_per_ma", "low_tone_pushing_ratio", "filter_check_db")
 
 PACKAGE = ROOT / "rtl" / "pll_ctrl_pkg.sv"
 DIVIDE = 32
@@ -68,33 +63,39 @@ PUMP_OFFSET_S = 300e-12
 
 
 @dataclass(frozen=True)
-class Blocks:
-    """What the model takes from the block runs at one corner."""
+class LoopBlocks:
+    """What a loop at one setting takes from the block runs at one corner."""
 
     curves: dict
-    profile: int
-    profile_swings: np.ndarray
-    shape_check_pct: float
     pump_v: np.ndarray
     up_a: np.ndarray
     down_a: np.ndarray
-    overlap_s: float
     detector_delay_s: float
     filter: tuple
-    band_step: float
     varactor_v: tuple
     varactor_f: tuple
 
 
+@dataclass(frozen=True)
+class Blocks(LoopBlocks):
+    """What the model takes from the block runs at one corner."""
+
+    profile: int
+    profile_swings: np.ndarray
+    shape_check_pct: float
+    overlap_s: float
+    band_step: float
+
+
 # oscillator
 
-def band_walk(measure, start=START_BAND):
-    """(first, last) code whose range over the control window holds some of 6.24 to 6.40 GHz.
+def band_walk(measure, start=START_BAND, low_hz=LOCK_LOW_HZ, high_hz=LOCK_HIGH_HZ):
+    """(first, last) code whose range over the control window holds some of low_hz to high_hz.
 
     measure([(band, vtune)]) returns each point's frequency, and is called once a round with every
     point that round needs. Frequency falls as the code rises and rises with vtune, so a band below
-    a holding one holds when its bottom lies at or below 6.40 GHz, and a band above when its top
-    reaches 6.24 GHz. A holding band is found by bisection from start, and the walk then steps out
+    a holding one holds when its bottom lies at or below high_hz, and a band above when its top
+    reaches low_hz. A holding band is found by bisection from start, and the walk then steps out
     on both sides at once, asking for the other end of each band found to hold in the next round.
     Past the bisection, every point asked for is an end of a holding band or the one point that
     shows the next band out does not hold.
@@ -104,14 +105,15 @@ def band_walk(measure, start=START_BAND):
     band = start
     while True:
         bottom, top = measure([(band, low_v), (band, high_v)])
-        if bottom > LOCK_HIGH_HZ:
+        if bottom > high_hz:
             low = band + 1
-        elif top < LOCK_LOW_HZ:
+        elif top < low_hz:
             high = band - 1
         else:
             break
         if low > high:
-            raise spicerun.SimulationError("no band holds any of 6.24 to 6.40 GHz over the control window")
+            raise spicerun.SimulationError(f"no band holds any of {low_hz / 1e9:.2f} to {high_hz / 1e9:.2f} GHz "
+                                           "over the control window")
         band = (low + high) // 2
 
     first = last = band
@@ -126,13 +128,13 @@ def band_walk(measure, start=START_BAND):
         found = dict(zip(points, measure(points), strict=True))
         pending = []
         if downward:
-            downward = found[(first - 1, low_v)] <= LOCK_HIGH_HZ
+            downward = found[(first - 1, low_v)] <= high_hz
             if downward:
                 first -= 1
                 pending.append((first, high_v))
                 downward = first > 0
         if upward:
-            upward = found[(last + 1, high_v)] >= LOCK_LOW_HZ
+            upward = found[(last + 1, high_v)] >= low_hz
             if upward:
                 last += 1
                 pending.append((last, low_v))
@@ -140,8 +142,8 @@ def band_walk(measure, start=START_BAND):
     return first, last
 
 
-def holding_bands():
-    """Codes whose range over the control window holds some of 6.24 to 6.40 GHz, and the runs made."""
+def holding_bands(start=START_BAND, low_hz=LOCK_LOW_HZ, high_hz=LOCK_HIGH_HZ):
+    """Codes whose range over the control window holds some of low_hz to high_hz, and the runs made."""
     known = {}
     rounds = itertools.count(1)
 
@@ -149,7 +151,7 @@ def holding_bands():
         run_missing(points, known, f"find_{next(rounds)}")
         return [known[point][0] for point in points]
 
-    first, last = band_walk(measure)
+    first, last = band_walk(measure, start, low_hz, high_hz)
     return list(range(first, last + 1)), known
 
 
@@ -191,9 +193,9 @@ def borrowed_curve(low_hz, high_hz, profile_v, profile_hz):
     return low_hz + share * (high_hz - low_hz)
 
 
-def tuning_curves(bands, known):
+def tuning_curves(bands, known, checked=True):
     """{band: (control voltages, frequencies)}, the profile band, its swings and the check of the
-    borrowed shape (% of the band's span).
+    borrowed shape (% of the band's span, None when not checked).
 
     The window ends of every band and the inner points of one profile band are simulated. One more
     run at mid window, on the slowest band or on the fastest when the slowest is the profile band,
@@ -204,7 +206,8 @@ def tuning_curves(bands, known):
     ends = {band: (known[(band, low_v)][0], known[(band, high_v)][0]) for band in bands}
     profile = profile_band(ends)
     check = max(bands) if max(bands) != profile else min(bands)
-    run_missing([(profile, vtune) for vtune in PROFILE_POINTS_V] + [(check, oscillator.MID_V)], known, "profile")
+    extra = [(check, oscillator.MID_V)] if checked else []
+    run_missing([(profile, vtune) for vtune in PROFILE_POINTS_V] + extra, known, "profile")
 
     profile_v = np.array(sorted({low_v, high_v, *PROFILE_POINTS_V}))
     profile_hz = np.array([known[(profile, vtune)][0] for vtune in profile_v])
@@ -215,6 +218,8 @@ def tuning_curves(bands, known):
             frequencies = profile_hz
         curves[band] = (profile_v, frequencies)
     swings = np.array([known[(profile, vtune)][1] for vtune in profile_v])
+    if not checked:
+        return curves, profile, swings, None
     measured = known[(check, oscillator.MID_V)][0]
     borrowed = np.interp(oscillator.MID_V, profile_v, curves[check][1])
     miss = 100 * abs(borrowed - measured) / (ends[check][1] - ends[check][0])
@@ -549,9 +554,23 @@ def amplitude_error(core, swing):
 
 # model
 
-def varactor_table(band, vdd):
-    """Varactor capacitance on vtune with the oscillator running in one band, at VARACTOR_POINTS_V."""
-    return tuple(pfdcp_bench.varactor_capacitance(band, vtune, vdd)[0] for vtune in VARACTOR_POINTS_V)
+def varactor_table(band, vdd, points=VARACTOR_POINTS_V):
+    """Varactor capacitance on vtune with the oscillator running in one band, at each control voltage."""
+    return tuple(pfdcp_bench.varactor_capacitance(band, vtune, vdd)[0] for vtune in points)
+
+
+def neighbours(grid, value):
+    """The two adjacent points of a rising grid that hold value between them.
+
+    Interpolating between them gives what interpolating over the whole grid gives.
+    """
+    grid = np.asarray(grid, dtype=float)
+    if grid.ndim != 1 or grid.size < 2 or np.any(np.diff(grid) <= 0):
+        raise ValueError("a grid needs two or more rising points")
+    if not grid[0] <= value <= grid[-1]:
+        raise ValueError(f"{value!r} lies outside the grid from {grid[0]} to {grid[-1]}")
+    index = int(np.clip(np.searchsorted(grid, value, side="right"), 1, grid.size - 1))
+    return float(grid[index - 1]), float(grid[index])
 
 
 def varactor(blocks, vtune):
@@ -581,15 +600,21 @@ def loop_at(blocks, kvco, vtune, f_ref):
                 c3=c3 + varactor(blocks, vtune), delay=loop_delay(f_ref, blocks.detector_delay_s))
 
 
-def nominal_loop(blocks):
-    """The corner's loop at 6.4 GHz in the band whose locking voltage lies nearest mid window."""
+def nominal_setting(curves):
+    """(band, gain in Hz/V, control voltage) at 6.4 GHz in the band whose locking voltage lies nearest mid window."""
     choices = []
-    for band, (voltages, frequencies) in blocks.curves.items():
+    for band, (voltages, frequencies) in curves.items():
         for gain, ends in locking_segments(voltages, frequencies, NOMINAL_HZ, NOMINAL_HZ):
             choices.append((abs(ends[0] - oscillator.MID_V), band, gain, ends[0]))
     if not choices:
         raise ValueError("no band reaches 6.4 GHz inside the control window")
     _, band, gain, vtune = min(choices)
+    return band, gain, vtune
+
+
+def nominal_loop(blocks):
+    """The corner's loop at 6.4 GHz in the band whose locking voltage lies nearest mid window."""
+    band, gain, vtune = nominal_setting(blocks.curves)
     return band, vtune, loop_at(blocks, gain, vtune, NOMINAL_HZ / DIVIDE)
 
 
@@ -708,25 +733,6 @@ def main():
     spicerun.figure("swing_large_signal_v", 4 * core["current"] / core["gm_critical"] / (1 - core["divider"]))
     spicerun.figure("swing_simulated_v", blocks.profile_swings[point])
     spicerun.figure("amplitude_error_pct", amplitude_miss)
-
-    # the noise runs take several cpu minutes, so they run only where the jitter row is judged
-    if spicerun.corner()["corner"] in JITTER_CORNERS:
-        found = noise_sources.budget(loop, (band, vtune))
-        noise_sources.save(found, spicerun.folder() / "noise_budget.npz")
-        spicerun.figure("jitter_ps", found.total * 1e12)
-        for name, value in found.jitters.items():
-            spicerun.figure(f"jitter_{name}_ps", value * 1e12)
-        spicerun.figure("free_running_1mhz_dbc", found.details["free_running_1mhz_dbc"])
-
-        # cross-checks of the oscillator's conversion
-        spicerun.figure("noise_steps_per_cycle", noise_sources.STEPS_PER_CYCLE)
-        spicerun.figure("pushing_tail_code", found.oscillator["tail_code"])
-        for name in CROSS_CHECKS:
-            spicerun.figure(name, found.details[name])
-        for name, value in found.oscillator["gains"].items():
-            spicerun.figure(f"tone_{name}_gain", value)
-        spicerun.figure("isf_c0_half", found.oscillator["isf_c0_half"])
-        spicerun.figure("isf_c1", found.oscillator["isf_c1"])
 
 
 if __name__ == "__main__":

@@ -825,7 +825,7 @@ def step_changes(figures, reference):
 
 
 def corner_environment(run, out):
-    """The environment of a model bench run folder, its corner read from its figures, writing into out."""
+    """The environment of a jitter bench run folder, its setting read from its figures, writing into out."""
     log = (run / "command.log").read_text()
 
     # ngspice loads the kit's OSDI models from a start-up file beside the deck, which signoff provides for its own runs
@@ -838,7 +838,7 @@ def corner_environment(run, out):
 
 def main():
     parser = argparse.ArgumentParser(description="gains of the injection transient at two step counts")
-    parser.add_argument("run", type=Path, help="a model bench run folder, build/.../spec/model/slow")
+    parser.add_argument("run", type=Path, help="a jitter bench run folder, build/.../spec/jitter/slow")
     parser.add_argument("out", type=Path)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--temp", type=float, required=True)

@@ -1,6 +1,6 @@
-"""Makes doc/plots/phase_noise_slow.png, the output phase noise by source, from the model bench's run folder at the slow corner.
+"""Makes doc/plots/phase_noise_slow.png, the output phase noise by source, from the jitter bench's run folder at the slow corner.
 
-    python3 scripts/plot_noise.py build/signoff/pll.sim.model/spec/model/slow/noise_budget.npz doc/plots/phase_noise_slow.png
+    python3 scripts/plot_noise.py build/signoff/pll.sim.jitter/spec/jitter/slow/noise_budget.npz doc/plots/phase_noise_slow.png
 """
 
 import argparse
@@ -58,7 +58,7 @@ def plot(f, densities, free_running, output, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("budget", help="noise_budget.npz from a noise bench run")
+    parser.add_argument("budget", help="noise_budget.npz from a jitter bench run")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--title", default="Output phase noise by source, slow corner (estimate)")
     options = parser.parse_args(argv)

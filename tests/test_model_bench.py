@@ -81,6 +81,20 @@ def test_band_walk_fails_when_no_band_holds():
         model_bench.band_walk(Recorder(lambda band, vtune: 7e9 - band * 10e6 + vtune * 1e6))
 
 
+def test_band_walk_to_one_frequency_finds_the_bands_that_reach_it():
+    frequency = bank(1, 7)
+    reaching = [band for band in range(16) if frequency(band, 0.3) <= 6.4e9 <= frequency(band, 0.9)]
+    assert len(reaching) >= 2
+    for start in (0, 4, 15):
+        record = Recorder(frequency)
+        assert model_bench.band_walk(record, start, 6.4e9, 6.4e9) == (reaching[0], reaching[-1])
+    # the narrower target asks for no more points than the whole range
+    narrow, whole = Recorder(frequency), Recorder(frequency)
+    model_bench.band_walk(narrow, 4, 6.4e9, 6.4e9)
+    model_bench.band_walk(whole, 4)
+    assert len(narrow.asked()) < len(whole.asked())
+
+
 def test_band_walk_fails_on_a_short_answer():
     with pytest.raises(ValueError):
         model_bench.band_walk(lambda points: [6.3e9])
@@ -138,6 +152,25 @@ def test_borrowed_curve_keeps_its_own_ends_and_the_profile_shape():
     np.testing.assert_allclose(np.diff(curve) / np.diff(profile_hz), 0.5)
     with pytest.raises(ValueError):
         model_bench.borrowed_curve(6.1e9, 6.2e9, profile_v, profile_hz[::-1])
+
+
+def test_neighbours_hold_the_value_and_interpolate_as_the_whole_grid():
+    grid = (0.3, 0.45, 0.6, 0.75, 0.9)
+    assert model_bench.neighbours(grid, 0.52) == (0.45, 0.6)
+    assert model_bench.neighbours(grid, 0.3) == (0.3, 0.45)
+    assert model_bench.neighbours(grid, 0.9) == (0.75, 0.9)
+    values = np.array([100.0, 104.0, 109.0, 111.0, 112.0])
+    for value in (0.31, 0.6, 0.68, 0.89):
+        pair = model_bench.neighbours(grid, value)
+        inside = [grid.index(point) for point in pair]
+        assert np.interp(value, pair, values[inside]) == pytest.approx(np.interp(value, grid, values))
+
+
+@pytest.mark.parametrize("grid, value", [((0.3, 0.9), 0.95), ((0.3, 0.9), 0.2), ((0.9, 0.3), 0.6), ((0.6,), 0.6),
+                                         ((0.3, 0.9), np.nan)])
+def test_neighbours_refuse_a_value_outside_or_a_garbled_grid(grid, value):
+    with pytest.raises(ValueError):
+        model_bench.neighbours(grid, value)
 
 
 # pump

@@ -323,7 +323,7 @@ def test_step_changes_are_read_from_the_reference_run():
         noise_sources.step_changes({"a": 1.0}, {"a": 1.0, "b": 1.0})
 
 
-def test_the_pair_needs_a_model_run_with_its_setting(tmp_path, monkeypatch):
+def test_the_pair_needs_a_jitter_run_with_its_setting(tmp_path, monkeypatch):
     for name in ("PDK", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         monkeypatch.setenv(name, "")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
