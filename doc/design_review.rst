@@ -49,7 +49,7 @@ First review
    * - The jitter budget leaves out R3, which adds 0.2 to 0.35 ps.
      - medium
      - R3 has a 0.3 ps line, and the total is 0.8 ps.
-     - The model bench's jitter figures by source at the slow corner (``jitter_r3_ps`` among them).
+     - The jitter bench's figures by source at the slow corner (``jitter_r3_ps`` among them).
    * - A 192-cycle search window makes the lock time 11.7 us.
      - medium
      - The window register offers 96 and 128 only, and lock time is stated at 96.
@@ -192,7 +192,7 @@ The findings on the start-up margin, the tuning headroom and the output path go 
      - The CPU time by bench that ``scripts/cpu_report.py`` prints at the end of ``.ci/run`` against the allocation (table in the README, tests in ``tests/test_cpu_report.py``). In the CI run of commit fef941f loop, startup, pfdcp, the mismatch samples and the pump fault were within their allocations, and outclk (27.4 against 15 minutes), vco (22.6 against 18), model (15.1 against 12) and its fault (15.6 against 12) were over. In the CI run of commit 9293afa every bench but the pump fault was over its allocation (README, Set-up and use). Still missed.
    * - Core and tail flicker reach the phase through the gain of a 200 MHz tone, 4.8 times the settled pushing at slow, and the tone and impulse-sensitivity cross-checks are computed but never printed. A copy with the two-core factor dropped, the tone gains halved and the pump duty doubled passes every test.
      - medium
-     - Flicker goes through one side's share of the settled pushing at the calibrated tail code, the model bench prints the cross-checks (``oscillator_isf_ps``, ``tone_isf_ratio``, ``low_tone_pushing_ratio`` and the pushing) beside the jitter, and the noise arithmetic has known-answer tests.
+     - Flicker goes through one side's share of the settled pushing at the calibrated tail code, the jitter bench prints the cross-checks (``oscillator_isf_ps``, ``tone_isf_ratio``, ``low_tone_pushing_ratio`` and the pushing) beside the jitter, and the noise arithmetic has known-answer tests.
      - Row ``jitter`` at slow and ``tests/test_noise_sources.py``, where each of the three planted errors, applied to a copy, fails a test. The model bench at slow read 1.05 ps on commit 06e5a76 (model), against 0.52 ps through the tone. The tones and device noise are still at tail code 31 (``signoff/pending``, noise_calibrated_code).
    * - The loop bench compares the transistor step response with a loop built from the fitted run's own pump current, gain and filter, so a pure loop-gain error of 1.5 in the model reads 23.5 to 25.2 %, caught by 3 to 5 points.
      - medium
@@ -268,9 +268,41 @@ Review of the cuts in CPU time
      - Row ``model_agreement`` at every corner with the loop bench's figures ``model_peak_time_us`` and ``response_window_us``, and ``tests/test_loop_bench.py`` (a loop twice as fast peaks at half the time, a response with no overshoot fails). The peak time is that of the model loop of the run's own gain, pump current and filter, 0.149, 0.181 and 0.140 us at tt, slow and fast, which gives windows of 0.450, 0.545 and 0.420 us in the CI run of commit 34c1ff9. The model bench's own loop peaks at 0.255 us at slow, which would give 0.765 us, so the window at slow is still under the 0.6 us asked for, until the comparison with that loop lands (model_agreement_model_loop). Open at slow.
    * - The injection and kick transient of the noise sources runs at 50 steps a cycle, where 100 steps moved the gains by 1 to 8 %.
      - medium
-     - The transient runs at 200 steps a cycle. The specification's limits read the jitter as model.jitter_ps, so the runs stay in the model bench at slow, and the filter fault's rerun of that bench repeats them.
+     - The transient runs at 200 steps a cycle, in the jitter bench at slow, which no fault reruns.
      - Row ``jitter`` with the figure ``noise_steps_per_cycle``, and the pair of injection runs that ``make noise-steps`` makes, run with ``scripts/noise_sources.py --steps`` from the slow-corner model run of commit c7b7c43: 200 steps differ from 400 by up to 6.0 % in the tone gains and 2.5 % in the kick harmonics at slow (``doc/failures.md``, Noise).
    * - The noise transient at 200 steps a cycle costs four times its 50-step run and the filter fault reruns the whole model bench, so the fixes of the pump's settling, the step window and the noise steps grow the run from about 140 to about 164 CPU minutes.
      - high
      - The jitter's runs in a bench of their own at slow that no fault reruns, the pump runs started from the servo's settled state, and the allocation derived again bench by bench within the two-core bound.
-     - The CPU report that ``.ci/run`` prints (README, Set-up and use). The pump runs start from the settled servo. The jitter's runs stay in the model bench, because the specification's jitter row reads the figure model.jitter_ps, and the model bench's tuning and injection runs use KLU instead. The CI run of commit 9293afa took 232.0 CPU minutes and 133.7 minutes of wall time on two cores, 1729 s of it in the filter fault's serial rerun of the model bench. Missed, in ``signoff/pending`` as cpu_budget.
+     - The CPU report that ``.ci/run`` prints against the allocation of the architecture (README, Set-up and use). The pump runs start from the settled servo. The jitter rows read the jitter bench at slow, which no fault reruns, and the model bench runs no noise (``signoff sim`` on commit 55336e5: jitter bench 1218 s, model bench 865, 764 and 924 s, beside other work). Both are still over their allocations, in ``signoff/pending`` as cpu_budget.
+
+Review after the drawn bank, the flow and the behavioural view
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The two-core run of commit 9293afa took 134 minutes, over CI's 120, and the filter fault reran the model bench's three corners one after another, noise runs included, for 29 minutes of wall time.
+     - high
+     - The jitter rows read a bench of their own at slow (jitter.jitter_ps in the locked limits), so the model bench loses its noise runs, and every bench is held to an allocation in two-core CPU minutes, 150 for the spec check.
+     - The CPU report that ``.ci/run`` prints. ``signoff sim`` on commit 55336e5, beside other work: jitter bench 1218 s at slow (jitter_ps 0.982, as the model bench read), model bench 865, 764 and 924 s. No two-core CI run since. Missed, cpu_budget.
+
+Review of the plan revised after the drawn bank
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2 ten times too large raises the jitter 1.75 times, to an estimated 1.15 to 1.29 ps once the noise is taken at the calibrated code, which passes, so a fault aimed at the jitter would have to rerun the noise runs.
+     - high
+     - The filter fault stays aimed at phase_margin, on a model bench that runs no noise, and its rerun is allocated 15 CPU minutes.
+     - The [[fault]] entry ``signoff/faults/filter_c2.patch``: a patched copy of commit 55336e5 read phase_margin 26.7 to 30.0 deg at the three corners in 2180 s of CPU, one corner after another, beside other work (over its 15 minutes, cpu_budget).

@@ -31,7 +31,7 @@ Every figure comes from the signoff run that CI made on commit 9293afa (`signoff
 | bandwidth_min (MHz) | at least 2 | 2.49 | 2.04 | 2.58 | model, tuning curves at tail code 31 |
 | bandwidth_max (MHz) | at most 5 | 4.17 | 3.78 | 4.33 | model, tuning curves at tail code 31 |
 | phase_margin (deg) | at least 50 | 55.7 | 54.6 | 57.3 | model, tuning curves at tail code 31 |
-| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model |
+| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model, jitter bench (`signoff sim` on commit 55336e5) |
 | lock_time (us) | at most 10 | 8.03 | 8.54 | 7.62 | model |
 | amplitude_model (%) | at most 15 (stretch) | 19.8 | 15.7 | 22.6 | model against extracted bank (stretch missed) |
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.1 | -90.1 | -88.0 | schematic pump, pfdcp |
@@ -71,23 +71,23 @@ Both targets install the Python packages first. `.ci/run` runs `make test` with 
 
 CI was run on commit 9293afa in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine. It passed 974 unit tests, the drawn bank's run ended SIGNOFF PASS, and `signoff run signoff/pll.toml` ended SIGNOFF OPEN: its spec check was open only on rows of the pending list, its goal passed and its three faults were caught. `.ci/run` exited 0 and printed a wall time of 8020 s (133.7 minutes) and 13916 s of user and 87 s of system CPU. That is over the 110 minutes of wall time that CI allows on two cores, and over CI's own 120 minutes, so the run is not green on two cores. The spec check took 6244 s of wall time with both cores busy, and the faults 1729 s, because the filter fault reruns the model bench's three corners one after another on one core (823 s at slow, 433 s at tt and the rest at fast). The model bench's tuning and injection runs now use KLU, which cut the bench by 17 % a corner in runs made one corner at a time, but in this run it took 488, 905 and 548 s at tt, slow and fast against 516, 915 and 559 s in the run of commit 34c1ff9, while the runs of the unchanged benches took from 9 % less to 15 % more CPU than in that run.
 
-After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation for the three corners. In the run of commit 9293afa, with the run of commit 73b7374, the first on the drawn bank, beside it:
+After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation of the architecture (Benches) in two-core CPU minutes for the three corners: 150 for the spec check, 15 for the filter fault's rerun and 2 for each other fault. In the run of commit 9293afa, with the run of commit 73b7374, the first on the drawn bank, beside it:
 
 | Bench | Runs | CPU (min) | Commit 73b7374 (min) | Allocation (min) |
 |---|---|---|---|---|
-| loop | 3 | 51.2 | 43.4 | 40 (over) |
-| outclk | 3 | 41.6 | 32.5 | 15 (over) |
-| vco | 3 | 36.5 | 29.1 | 18 (over) |
-| model | 3 | 32.3 | 23.4 | 12 (over) |
-| fault filter_c2 (model bench) | 3 | 28.6 | 22.2 | 12 (over) |
-| pfdcp | 9 | 13.5 | 10.9 | 9 (over) |
-| pfdcp mismatch samples | 60 | 11.4 | 10.4 | 10 (over) |
-| startup | 6 | 10.5 | 8.8 | 9 (over) |
-| fault replica_off (pfdcp bench) | 9 | 1.6 | 1.5 | 9 |
-| logic bench, its fault and the flow | 3 | 4.9 | 0.1 | 10, shared with the behavioural view and the unit tests |
-| all benches | | 232.0 | 182.3 | 150 (over) |
+| loop | 3 | 51.2 | 43.4 | 50 (over) |
+| outclk | 3 | 41.6 | 32.5 | 12 (over) |
+| vco | 3 | 36.5 | 29.1 | 26 (over) |
+| model | 3 | 32.3 | 23.4 | 15 (over) |
+| fault filter_c2 (model bench) | 3 | 28.6 | 22.2 | 15 (over) |
+| pfdcp | 9 | 13.5 | 10.9 | 12 (over) |
+| pfdcp mismatch samples | 60 | 11.4 | 10.4 | 12 |
+| startup | 6 | 10.5 | 8.8 | 10 (over) |
+| fault replica_off (pfdcp bench) | 9 | 1.6 | 1.5 | 2 |
+| logic bench, its fault and the flow | 3 | 4.9 | 0.1 | 5 for the bench and the flow, shared with the behavioural view and the unit tests, and 2 for the fault |
+| all benches | | 232.0 | 182.3 | 150 for the spec check, about 202 of this run (over) |
 
-The whole run is 82 CPU minutes over its budget of 150. Since the run of commit 73b7374 the model bench gained the noise estimate at 200 steps a cycle (about 8 minutes at slow, repeated by the filter fault), the loop bench its longer step window, and the flow bench came in; the rest is the machine, on which one run of an unchanged bench took from 9 % less to 15 % more CPU than in the run of commit 34c1ff9 on the same day. The filter fault's serial rerun of the model bench sets about 29 minutes of the wall time, so each CPU second cut from the model bench saves about 1.5 s of wall time. The miss is listed in `signoff/pending` as cpu_budget, with the cuts that it needs.
+The spec check took about 202 CPU minutes, 52 over its 150, and the filter fault's rerun 28.6 against its 15. Since the run of commit 73b7374 the model bench gained the noise estimate at 200 steps a cycle (about 8 minutes at slow, repeated by the filter fault), the loop bench its longer step window, and the flow bench came in; the rest is the machine, on which one run of an unchanged bench took from 9 % less to 15 % more CPU than in the run of commit 34c1ff9 on the same day. The filter fault's serial rerun of the model bench sets about 29 minutes of the wall time, so each CPU second cut from the model bench saves about 1.5 s of wall time. The miss is listed in `signoff/pending` as cpu_budget, with the CPU times of the jitter bench, which has since taken the noise runs out of the model bench and its fault's rerun, and what is still over.
 
 ## Layout of the repository
 
@@ -97,7 +97,7 @@ The whole run is 82 CPU minutes over its budget of 150. Since the run of commit 
 | rtl/, tb/ | pll_ctrl, one module a file, and its self-checking testbench around a behavioural model of the analog side |
 | flow/ | the OpenROAD flow's configuration, constraints and script for pll_ctrl (`make flow`) |
 | views/ | the behavioural view of the whole IP and its testbench (`make behav`) |
-| scripts/ | the command benches (vco, startup, pfdcp, outclk, loop, model, logic, flow), the oscillator runs they share, the ngspice runner, the measurement code, the crossings runs and the plots |
+| scripts/ | the command benches (vco, startup, pfdcp, outclk, loop, model, jitter, logic, flow), the oscillator runs they share, the ngspice runner, the measurement code, the crossings runs and the plots |
 | bench/ | plain ngspice decks used while designing the blocks, and the fitted oscillator and dividers of the loop bench |
 | model/ | the phase-domain loop model, its acquisition and noise |
 | tests/ | pytest, with cases/ for inputs the project writes |

@@ -87,7 +87,7 @@ Every figure below was printed by the benches in the signoff run that `.ci/run` 
 | bandwidth_min (MHz) | at least 2 | 2.49 | 2.04 | 2.58 | model, tuning curves at tail code 31 |
 | bandwidth_max (MHz) | at most 5 | 4.17 | 3.78 | 4.33 | model, tuning curves at tail code 31 |
 | phase_margin (deg) | at least 50 | 55.7 | 54.6 | 57.3 | model, tuning curves at tail code 31 |
-| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model |
+| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model, jitter bench (`signoff sim` on commit 55336e5) |
 | lock_time (us) | at most 10 | 8.03 | 8.54 | 7.62 | model |
 | amplitude_model (%) | at most 15 (stretch) | 19.8 | 15.7 | 22.6 | model against extracted bank (stretch missed) |
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.1 | -90.1 | -88.0 | schematic pump, pfdcp |
@@ -118,7 +118,7 @@ Further figures of the same run:
 
 The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -22.5 to +23.9 ps at 0.3 V, -15.4 to +15.3 ps at 0.6 V and -19.8 to +16.7 ps at 0.9 V, against +-25 ps (schematic pump, pfdcp bench). The margin at 0.3 V is about 1 ps.
 
-The jitter at the slow corner comes from the oscillator (0.95 ps), the pump (0.19 ps), the detector (0.11 ps), the dividers (0.11 ps), R1 (0.09 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model). The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (27.0 MHz/mA at slow). The impulse sensitivity of the kicks in the same run gives 1.02 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -90.1 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
+The jitter bench reads the jitter at the slow corner alone, with its own runs of the loop at 6.4 GHz and of every noise source. In `signoff sim signoff/pll.toml jitter` on commit 55336e5 it read 0.982 ps, the model bench's figure in the CI run of commit 9293afa (0.98 ps), and each figure that both benches print equals, to the last printed digit, what the model bench with its noise runs printed at slow in a run on commit e56ace7 made at the same time. The jitter comes from the oscillator (0.95 ps), the pump (0.19 ps), the detector (0.11 ps), the dividers (0.11 ps), R1 (0.09 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model). The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (27.0 MHz/mA at slow). The impulse sensitivity of the kicks in the same run gives 1.02 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -90.1 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
 
 ### Tank loss
 
@@ -157,10 +157,10 @@ At the slow corner the divider needs 0.114, 0.221 and 0.539 V at 5.8, 6.8 and 7.
 |---|---|---|
 | `plots/tuning_tt.png` | the 16 bands over the control window at the typical corner and the calibrated tail code | extracted bank, vco bench |
 | `plots/lock_tt.png` | phase error and vctrl of the whole transistor deck locking at the typical corner | extracted bank, loop bench |
-| `plots/phase_noise_slow.png` | output phase noise by source at the slow corner | model |
+| `plots/phase_noise_slow.png` | output phase noise by source at the slow corner | model, jitter bench |
 | `plots/vco_bank.png` | the drawn capacitor bank | layout, `make plot-layout` |
 
-`scripts/plots.py` and `scripts/plot_noise.py` generate the first three, as their usage lines give, from the files that the vco, loop and model benches left in their run folders in the signoff run that CI made on commit 9293afa.
+`scripts/plots.py` and `scripts/plot_noise.py` generate the first three, as their usage lines give, from the files that the vco and loop benches left in their run folders in the signoff run that CI made on commit 9293afa and that the jitter bench left in its run on commit 55336e5, which gives the committed phase-noise plot byte for byte.
 
 ## Capacitor bank layout
 
@@ -240,7 +240,7 @@ The IP's own area is not given, because its analog blocks other than the bank ar
 
 | Row | Figure | Stretch limit | Source |
 |---|---|---|---|
-| jitter at slow (ps) | 0.98 | at most 1.1 | model |
+| jitter at slow (ps) | 0.98 | at most 1.1 | model, jitter bench |
 | power at tt (mW) | 17.2 | at most 24 | extracted bank, loop |
 | logic power (mW) | 2.34 | at most 2 | routed logic, flow (missed) |
 | class-C amplitude against the transient (%) | 19.8 / 15.7 / 22.6 | at most 15 | model against extracted bank (missed) |

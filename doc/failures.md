@@ -285,7 +285,9 @@ The slower servo still settles within the pfdcp bench's 8 cycles. In the first s
 
 **Cuts kept in that round.** The amplitude search at mid code starts at code 18 and steps out from it, and the band search for a target starts at a band near the answer (1 at the calibrated code, 2 at code 31), so each finds the binary search's answer in two or three runs instead of five. The startup bench predicts its next amplitude try from the swing of the first one and runs its tries and the hold run in one ngspice session. The loop bench's whole deck and divider deck go straight to source stepping for the operating point (about 200 iterations instead of about 4000 of gmin stepping), and the ten-cycle run stops where the window that pairs the last reference edge closes. The vco bench reuses its window runs for the drift end that is the corner's own temperature and supply, the outclk transient ends two divide-by-4 periods after its last event, and the pfdcp bench solves its pump decks and gain run with KLU (kvco moved by up to 1.3 %, spur_dbc by up to 0.12 dB, phase_error by under 1e-5 ps). The loop bench's source stepping lands the post-divider's flip-flops in another state where gmin stepping had won, which moved lock_typical's phase error from 10.94 to 11.01 ps at tt.
 
-**Two-core run over its wall time again.** The CI run of commit 34c1ff9, held to two cores, was still rerunning the filter fault's model bench after 118 minutes. Its growth over the run of commit 73b7374 (183.5 CPU minutes, 107 minutes of wall time) came from the noise estimate at 200 steps a cycle, about 8 CPU minutes at slow that the fault's rerun repeats, the loop bench's longer step window and the flow bench. The model bench's tuning runs and its injection transient were then moved to KLU (Model, solver noise), which took the bench from 516 to 430 s at tt and from 915 to 752 s at slow in `signoff sim` runs made one corner at a time beside one other run. The CI run of commit 9293afa, held to two cores with no other work on the machine, still took 8020 s of wall time and 232.0 CPU minutes: the model bench read 488, 905 and 548 s, and the unchanged benches from 9 % less to 15 % more than in the run of commit 34c1ff9. Its faults took 1729 s of wall time, because the filter fault reruns the model bench at slow, tt and fast one after another on one core while the other core idles, so the model bench's time counts about one and a half times in the wall time. Still open (cpu_budget in `signoff/pending`): the benches need the allocation of the architecture, which asks for redesigned runs rather than solver options: the model bench within 12 minutes, the outclk bench within 15 and the vco bench within 18.
+**Two-core run over its wall time again.** The CI run of commit 34c1ff9, held to two cores, was still rerunning the filter fault's model bench after 118 minutes. Its growth over the run of commit 73b7374 (183.5 CPU minutes, 107 minutes of wall time) came from the noise estimate at 200 steps a cycle, about 8 CPU minutes at slow that the fault's rerun repeats, the loop bench's longer step window and the flow bench. The model bench's tuning runs and its injection transient were then moved to KLU (Model, solver noise), which took the bench from 516 to 430 s at tt and from 915 to 752 s at slow in `signoff sim` runs made one corner at a time beside one other run. The CI run of commit 9293afa, held to two cores with no other work on the machine, still took 8020 s of wall time and 232.0 CPU minutes: the model bench read 488, 905 and 548 s, and the unchanged benches from 9 % less to 15 % more than in the run of commit 34c1ff9. Its faults took 1729 s of wall time, because the filter fault reruns the model bench at slow, tt and fast one after another on one core while the other core idles, so the model bench's time counts about one and a half times in the wall time. Still open (cpu_budget in `signoff/pending`, against the allocation of the architecture, which asks for redesigned runs rather than solver options).
+
+**Noise runs in the model bench and its fault's rerun.** The jitter rows read model.jitter_ps, so the noise runs stayed in the model bench at slow and the filter fault's rerun repeated them. The locked limits now read jitter.jitter_ps at slow, so the noise runs moved to the jitter bench, which signoff runs at slow alone because its rows name only that corner, and the model bench runs no noise at any corner. The jitter bench builds the model bench's nominal loop with the model bench's own functions from 11 ngspice runs where the model bench makes 18, and read jitter_ps 0.982269 ps, as the model bench with its noise runs did on commit e56ace7 at the same time (`signoff sim` on commit 55336e5, model). It took 1218 s of CPU against 1458 s for that model bench. The model bench then took 865, 764 and 924 s at tt, slow and fast, and the filter fault's rerun of it, on a patched copy one corner after another, 2180 s, with phase_margin 26.7 to 30.0 deg. These runs shared the machine with other work, on which the model bench at slow took 1.61 times its 905 s in the CI run of commit 9293afa, so the jitter bench, the model bench and the fault's rerun are all still over their allocations (cpu_budget).
 
 **Request phases of the outclk bench drift.** The bench spaces its three rounds a third of a divide-by-4 period apart at 6.4 GHz, while the oscillator runs at 6.388 GHz at tt, so the request falls at 0.98, 0.82 and 0.56 of the output period for the change from /1 to /2 instead of a third apart. A schedule that reads the divide-by-4 clock before each round and shifts the stimulus spreads the rounds evenly, but it came with the shorter event spacing above and was not kept. It goes with the post-divider's redesign.
 
@@ -360,7 +362,7 @@ With the 4 pF hold capacitor on vrep (Charge pump and detector, lone pulses), th
 
 **Amplitude still settling at the typical corner.** After 2 ns the tank swing at the typical corner was still falling from 0.65 to 0.51 V, which it reaches at about 8 ns, and even the sixth-order trend left 4.1 fs of residual timing there. The tones and kicks now start after 6 ns.
 
-**Time step of the injection transient.** With the sixth-order trend, 100 steps a cycle moved the source-node tone gain by 1 % and the kick sensitivity's first harmonic by 8 % against 50 steps. Against 400 steps a cycle at slow, 200 steps moved the tone gains by up to 6.0 % and the kick harmonics by up to 2.5 %, and 100 steps by up to 65 % (injection runs of `scripts/noise_sources.py --steps` from the slow-corner model run of commit c7b7c43, model). The transient now runs at 200 steps a cycle, as the architecture asks. The pair does not agree within 2 %, so no lower count is used, and 400 steps would add about 290 CPU s to the model bench at slow. `make noise-steps` repeats the pair.
+**Time step of the injection transient.** With the sixth-order trend, 100 steps a cycle moved the source-node tone gain by 1 % and the kick sensitivity's first harmonic by 8 % against 50 steps. Against 400 steps a cycle at slow, 200 steps moved the tone gains by up to 6.0 % and the kick harmonics by up to 2.5 %, and 100 steps by up to 65 % (injection runs of `scripts/noise_sources.py --steps` from the slow-corner model run of commit c7b7c43, model). The transient now runs at 200 steps a cycle, as the architecture asks. The pair does not agree within 2 %, so no lower count is used, and 400 steps would add about 290 CPU s to the jitter bench. `make noise-steps` repeats the pair.
 
 **Wide detector pulses set the pump's share.** The pump's noise flows only while its currents are switched to vctrl. With reference and feedback in phase, the edge deck reads up and down pulses of 542 and 651 ps at the slow corner, three times the reset overlap of about 200 ps that the architecture allows, so the pump is the largest source (0.28 ps at slow). The pump's white noise density is proportional to the pulse width and its flicker to the square of it, so the pump figure falls once the overlap is cut.
 

@@ -20,7 +20,7 @@ A band is counted when its range over the control window (0.3 to 0.9 V) holds so
 | Filter values | AC current into vctrl of lpf, 1 kHz to 1 GHz | R1, C1, C2, R3 and C3 fitted to the impedance and to vtune / vctrl, a fit worse than 5 % fails |
 | Core gm, current, critical gm and divider | the start-up bench's AC deck at the 6.4 GHz band and tail code 31 | amplitude only |
 
-Every tuning curve is measured at tail code 31, the start-up code. The varactor's capacitance on vtune is measured at the corner with the oscillator running, by a small 800 MHz sine on vtune at 0.3, 0.6 and 0.9 V, and is added to C3. At the slow corner the bench also runs the noise estimate of `scripts/noise_sources.py` and prints jitter_ps with its share by source. The oscillator's white noise reaches the phase through its transimpedance, read from sidebands of small currents injected at a core's source node and at the tank in one transient at 200 time steps a cycle, and cross-checked by the impulse sensitivity of charge kicks in the same run. The flicker of the cores and the tail, which moves both sides alike, reaches it through one side's share of the settled pushing, the frequency step of one tail code at the code that the amplitude calibration picks. The bench prints the pushing, the tone and impulse-sensitivity ratios and the step count beside the jitter.
+Every tuning curve is measured at tail code 31, the start-up code. The varactor's capacitance on vtune is measured at the corner with the oscillator running, by a small 800 MHz sine on vtune at 0.3, 0.6 and 0.9 V, and is added to C3. The jitter has a bench of its own (scripts/jitter_bench.py), which signoff runs at the slow corner alone, where the jitter rows are judged. It builds the nominal loop at 6.4 GHz with the model bench's functions, from fewer runs: it walks only the bands that reach 6.4 GHz, leaves out the shape check, and runs the pump and the varactor at the two points of the model bench's grids that hold the control voltage, so the loop is the one that the model bench would build. It then runs the noise estimate of `scripts/noise_sources.py` and prints jitter_ps with its share by source. The oscillator's white noise reaches the phase through its transimpedance, read from sidebands of small currents injected at a core's source node and at the tank in one transient at 200 time steps a cycle, and cross-checked by the impulse sensitivity of charge kicks in the same run. The flicker of the cores and the tail, which moves both sides alike, reaches it through one side's share of the settled pushing, the frequency step of one tail code at the code that the amplitude calibration picks. The jitter bench prints the pushing, the tone and impulse-sensitivity ratios and the step count beside the jitter.
 
 ## Lock time
 
