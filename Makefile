@@ -16,9 +16,9 @@ behav:
 	$(PYTHON) scripts/behav_view.py
 
 # closed loop on transistors at the typical corner, then the loop model at the gain that it measured
-loop: setup
+loop: setup layout
 	mkdir -p build
-	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
+	bash -o pipefail -c 'signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt'
 	figure() { sed -n "s/.*$$1=\([0-9.]*\).*/\1/p" build/loop_tt.txt | tail -1; }; \
 	kvco=$$(figure kvco_mhz_per_v); icp=$$(figure icp_ua); r1=$$(figure filter_r1_kohm); c1=$$(figure filter_c1_pf); \
 	c2=$$(figure filter_c2_pf); r3=$$(figure filter_r3_kohm); c3=$$(figure filter_c3_pf); \

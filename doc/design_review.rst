@@ -274,3 +274,23 @@ Review of the cuts in CPU time
      - high
      - The jitter's runs in a bench of their own at slow that no fault reruns, the pump runs started from the servo's settled state, and the allocation derived again bench by bench within the two-core bound.
      - The CPU report that ``.ci/run`` prints (README, Set-up and use). The pump runs start from the settled servo. The jitter's runs stay in the model bench, because the specification's jitter row reads the figure model.jitter_ps, and the model bench's tuning and injection runs use KLU instead. The CI run of commit 9293afa took 232.0 CPU minutes and 133.7 minutes of wall time on two cores, 1729 s of it in the filter fault's serial rerun of the model bench. Missed, in ``signoff/pending`` as cpu_budget.
+
+Review after the drawn bank, the flow and the behavioural view
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The behavioural view takes div_sel = 3 as /1, while postdiv decodes en4 = sel1 and divides by 4, so a chip-level simulation that writes 3 sees the wrong output frequency.
+     - medium
+     - The view decodes div_sel as the netlist does, and its testbench writes select 3 among the modes.
+     - ``make behav`` and ``tests/test_behav_view.py``: select 3 gives 4.000 oscillator cycles a period, and a log that reads 1 for it fails.
+   * - ``make loop`` needs layout/vco_bank.mag, which is not committed, so the main job stops at once in a fresh clone.
+     - high
+     - ``make loop`` draws the bank first, as ``make test`` does.
+     - The README's main job, run in a fresh clone with an empty HOME (pending until that run is made).

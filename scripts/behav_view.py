@@ -19,6 +19,9 @@ MODEL_ACQUISITION_NS = 1753.85
 MODEL_LOCK_NS = 8030.77
 LOCK_TOLERANCE = 0.05
 MODE_TOLERANCE = 0.01
+# output period in oscillator cycles for each div_sel code, as postdiv decodes it (en4 = sel1)
+RATIOS = {0: 1, 1: 2, 2: 4, 3: 4}
+MODES = [0, 2, 1, 3, 0]
 STEPS = ("startup_end", "amp_end", "search_end", "pump")
 EVENTS = ("reset", "logic_reset", *STEPS, "settled", "lock")
 
@@ -26,7 +29,7 @@ LINE = re.compile(
     r"behav: (?:"
     r"event (?P<event>\w+) (?P<time>\d+\.\d+)"
     r"|figure (?P<figure>\w+) (?P<value>\d+(?:\.\d+)?)"
-    r"|mode (?P<mode>[012]) (?P<ratio>\d+\.\d+)"
+    r"|mode (?P<mode>[0-3]) (?P<ratio>\d+\.\d+)"
     r"|case (?P<case>\w+)"
     r"|(?P<end>end)"
     r")")
@@ -109,10 +112,10 @@ def compare(cases, counts):
         misses.append("lol or cal_fail is set in the typical case")
 
     modes = typical["modes"]
-    if [mode for mode, _ in modes] != [0, 2, 1, 0]:
-        misses.append(f"post-divider modes {modes}, not /1 from reset, /4, /2, /1")
+    if [mode for mode, _ in modes] != MODES:
+        misses.append(f"post-divider modes {modes}, not the select codes {MODES} from reset")
     for mode, ratio in modes:
-        if abs(ratio - 2 ** mode) > MODE_TOLERANCE * 2 ** mode:
+        if abs(ratio - RATIOS[mode]) > MODE_TOLERANCE * RATIOS[mode]:
             misses.append(f"mode {mode} gives a period of {ratio} oscillator cycles")
 
     failing = cases["cal_fail"]["figures"]

@@ -30,9 +30,10 @@ def test_model_events_with_and_without_the_recount():
     ("event lock 7623.078", "event lock 6400.000"),
     ("mode 2 4.000002", "mode 2 2.000002"),
     ("mode 2 4.000002\nbehav: mode 1 1.999995", "mode 1 1.999995\nbehav: mode 2 4.000002"),
+    ("mode 3 4.000002", "mode 3 0.999997"),
     ("figure cal_fail 1", "figure cal_fail 0"),
 ], ids=["start-up wait two cycles late", "recount missing", "lock late", "lock early", "lock flag early",
-        "divide by 2 in the /4 mode", "modes swapped", "no cal_fail"])
+        "divide by 2 in the /4 mode", "modes swapped", "select 3 taken as /1", "no cal_fail"])
 def test_a_wrong_view_misses(old, new):
     assert old in KNOWN
     assert behav_view.compare(behav_view.parse(KNOWN.replace(old, new)), COUNTS)

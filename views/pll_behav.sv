@@ -111,14 +111,14 @@ module pll_behav #(
     end
   end
 
-  // output clock: a realtime half period of the divided oscillator
+  // output clock: a realtime half period of the divided oscillator, with select 3 taken as /4 as in postdiv
   initial clk_out_p = 1'b0;
 
   always begin
     case (post_sel)
+      2'd0:    #(0.5 / u_analog.frequency_ghz);
       2'd1:    #(1.0 / u_analog.frequency_ghz);
-      2'd2:    #(2.0 / u_analog.frequency_ghz);
-      default: #(0.5 / u_analog.frequency_ghz);
+      default: #(2.0 / u_analog.frequency_ghz);
     endcase
     clk_out_p = ~clk_out_p;
   end

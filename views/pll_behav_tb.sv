@@ -141,13 +141,16 @@ module pll_behav_tb;
     output_period(period_ns);
     $display("behav: mode 0 %0.6f", period_ns * dut.u_analog.frequency_ghz);
 
-    // post-divider modes through the control register, then back to /1
+    // post-divider modes through the control register, select 3 among them, then back to /1
     write(4'd0, 8'd2);
     output_period(period_ns);
     $display("behav: mode 2 %0.6f", period_ns * dut.u_analog.frequency_ghz);
     write(4'd0, 8'd1);
     output_period(period_ns);
     $display("behav: mode 1 %0.6f", period_ns * dut.u_analog.frequency_ghz);
+    write(4'd0, 8'd3);
+    output_period(period_ns);
+    $display("behav: mode 3 %0.6f", period_ns * dut.u_analog.frequency_ghz);
     write(4'd0, 8'd0);
     output_period(period_ns);
     $display("behav: mode 0 %0.6f", period_ns * dut.u_analog.frequency_ghz);

@@ -15,7 +15,7 @@ pll_behav is a SystemVerilog view of the whole IP for chip integration under an 
 
 ## What is modelled
 
-The reference is divided by two to clk_logic. The oscillator frequency follows the band code, the tail code (through amp_ok) and vctrl, with the parameters of pll_analog_model, and fb_half runs at the oscillator frequency divided by 64. vctrl is held at vhold until cp_en rises and then follows a first-order loop. The post-divider captures div_sel on its own two-flop copy of div_req, clocked at a quarter of the oscillator, and resets to /1. clk_out_p toggles on a realtime half period of the divided oscillator.
+The reference is divided by two to clk_logic. The oscillator frequency follows the band code, the tail code (through amp_ok) and vctrl, with the parameters of pll_analog_model, and fb_half runs at the oscillator frequency divided by 64. vctrl is held at vhold until cp_en rises and then follows a first-order loop. The post-divider captures div_sel on its own two-flop copy of div_req, clocked at a quarter of the oscillator, and resets to /1. Select 3 gives /4, as the macro's decode does. clk_out_p toggles on a realtime half period of the divided oscillator.
 
 At pump enable the view takes the band's frequency error e0 at vhold and raises its internal signal settled after tau ln(e0 tau / 50 ps), the time at which a first-order loop's phase error falls below the 50 ps of the model's lock criterion.
 
@@ -41,4 +41,4 @@ Phase noise, jitter, spurs, the supply and temperature, the amplitude of the out
 | end of band search, with the recount | 612 | 612 |
 | pump enable | 613 | 612 (release of the hold) |
 
-Pump enable comes one cycle after the search ends because hold and cp_en are registered from the sequencer state. From rst_n, the view's lock time is 8.053 µs against the model's 8.031 µs (model bench at tt, commit c7b7c43), a difference of 0.28 %. The lock flag rises at 7.623 µs, 128 logic cycles after pump enable. With no tail code reaching the swing target, cal_fail is set and the pump is still enabled. Writes of /4, /2 and /1 to the control register give output periods of 4, 2 and 1 oscillator cycles. These view figures come from the view's own Icarus run, not from the schematic or the extracted layout.
+Pump enable comes one cycle after the search ends because hold and cp_en are registered from the sequencer state. From rst_n, the view's lock time is 8.053 µs against the model's 8.031 µs (model bench at tt, commit c7b7c43), a difference of 0.28 %. The lock flag rises at 7.623 µs, 128 logic cycles after pump enable. With no tail code reaching the swing target, cal_fail is set and the pump is still enabled. Writes of select 2 (/4), 1 (/2), 3 (taken as /4) and 0 (/1) to the control register give output periods of 4, 2, 4 and 1 oscillator cycles. These view figures come from the view's own Icarus run, not from the schematic or the extracted layout.
