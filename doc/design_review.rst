@@ -294,6 +294,14 @@ Review after the drawn bank, the flow and the behavioural view
      - high
      - The datasheet states 80 us.
      - Row ``reset_hold``, 51.9 us at slow, -40 C (schematic, powerup bench, commit bcbc1e5).
+   * - The behavioural view takes div_sel = 3 as /1, while postdiv decodes en4 = sel1 and divides by 4, so a chip-level simulation that writes 3 sees the wrong output frequency.
+     - medium
+     - The view decodes div_sel as the netlist does, and its testbench writes select 3 among the modes.
+     - ``make behav`` and ``tests/test_behav_view.py``: select 3 gives 4.000 oscillator cycles a period, and a log that reads 1 for it fails.
+   * - ``make loop`` needs layout/vco_bank.mag, which is not committed, so the main job stops at once in a fresh clone.
+     - high
+     - ``make loop`` draws the bank first, as ``make test`` does.
+     - The README's main job, run in a fresh clone with an empty HOME (pending until that run is made).
 
 Review of the plan revised after the drawn bank
 -----------------------------------------------
