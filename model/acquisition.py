@@ -186,3 +186,15 @@ def settling_time(times, errors, limit, hold):
     if times.size - first < hold:
         raise ValueError(f"the phase error is not within {limit * 1e12:.0f} ps for the last {hold} edges")
     return float(times[first])
+
+
+def worst_settling_time(params, frequency_error, overlap, up_current, down_current, phases, cycles, limit, hold):
+    """Latest settling time (s) over phases evenly spaced starting phases of the feedback edge."""
+    if int(phases) != phases or phases < 1:
+        raise ValueError("phases must be a whole number of 1 or more")
+    times = []
+    for index in range(int(phases)):
+        run = acquire(params, frequency_error, start_phase=index / phases, overlap=overlap,
+                      up_current=up_current, down_current=down_current, cycles=cycles)
+        times.append(settling_time(run.times, run.errors, limit, hold))
+    return max(times)

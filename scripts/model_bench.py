@@ -21,7 +21,7 @@ import pfdcp_bench  # noqa: E402
 import spicerun  # noqa: E402
 import startup_bench  # noqa: E402
 from model.amplitude import tank_amplitude  # noqa: E402
-from model.acquisition import acquire, settling_time  # noqa: E402
+from model.acquisition import worst_settling_time  # noqa: E402
 from model.filterfit import fit_error, fit_filter  # noqa: E402
 from model.loop import Loop, bandwidth_3db, phase_margin  # noqa: E402
 from model.sequence import read_package, sequence_time  # noqa: E402
@@ -641,12 +641,8 @@ def loop_figures(cases):
 def acquisition_time(loop, frequency_error, blocks):
     """Worst time over START_PHASES starting phases for the phase error to settle within 50 ps."""
     up, down = pump_at(blocks, oscillator.MID_V)
-    times = []
-    for index in range(START_PHASES):
-        run = acquire(loop, frequency_error, start_phase=index / START_PHASES, overlap=blocks.overlap_s,
-                      up_current=up, down_current=down, cycles=ACQUISITION_CYCLES)
-        times.append(settling_time(run.times, run.errors, PHASE_LIMIT_S, HOLD_CYCLES))
-    return max(times)
+    return worst_settling_time(loop, frequency_error, blocks.overlap_s, up, down, START_PHASES, ACQUISITION_CYCLES,
+                               PHASE_LIMIT_S, HOLD_CYCLES)
 
 
 def lock_time(blocks, loop, recount):
@@ -725,6 +721,14 @@ def main():
     spicerun.figure("sequence_us", sequencing * 1e6)
     spicerun.figure("acquisition_us", acquisition * 1e6)
     spicerun.figure("lock_time_us", (sequencing + acquisition) * 1e6)
+
+    # the acquisition's loop, which the behavioural view's comparison runs through the model again
+    up, down = pump_at(blocks, oscillator.MID_V)
+    spicerun.figure("acquisition_kvco_mhz_per_v", slowest.kvco / 1e6)
+    spicerun.figure("acquisition_icp_ua", slowest.icp * 1e6)
+    spicerun.figure("acquisition_c3_pf", slowest.c3 * 1e12)
+    spicerun.figure("acquisition_up_ua", up * 1e6)
+    spicerun.figure("acquisition_down_ua", down * 1e6)
     spicerun.figure("core_gm_ms", core["gm"] * 1e3)
     spicerun.figure("core_current_ma", core["current"] * 1e3)
     spicerun.figure("core_gm_critical_ms", core["gm_critical"] * 1e3)

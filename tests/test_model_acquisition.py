@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.acquisition import acquire, settling_time
+from model.acquisition import acquire, settling_time, worst_settling_time
 from model.loop import Loop, step_response
 
 F_REF = 200e6
@@ -104,3 +104,19 @@ def test_garbled_errors_fail():
         settling_time(np.arange(3.0), [0.0, np.nan, 0.0], 1, 1)
     with pytest.raises(ValueError):
         settling_time(np.arange(3.0), [0.0, 0.0], 1, 1)
+
+
+def test_the_worst_settling_time_is_the_latest_over_the_starting_phases():
+    loop = third_order()
+    each = []
+    for phase in (0.0, 0.5):
+        run = acquire(loop, 0.01 * 6.4e9, start_phase=phase, overlap=150e-12, cycles=2000)
+        each.append(settling_time(run.times, run.errors, 50e-12, 200))
+    assert each[0] != each[1]
+    worst = worst_settling_time(loop, 0.01 * 6.4e9, 150e-12, 125e-6, 125e-6, 2, 2000, 50e-12, 200)
+    assert worst == max(each)
+
+
+def test_no_starting_phase_fails():
+    with pytest.raises(ValueError):
+        worst_settling_time(third_order(), 0.0, 150e-12, 125e-6, 125e-6, 0, 2000, 50e-12, 200)
