@@ -302,6 +302,10 @@ Review after the drawn bank, the flow and the behavioural view
      - high
      - ``make loop`` draws the bank first, as ``make test`` does.
      - The README's main job, run in a fresh clone with an empty HOME (pending until that run is made).
+   * - The view's lock time is compared with a constant copied from the run it was fitted to, and its lock flag check passes 128 cycles only through rounding.
+     - low
+     - The comparison computes the model's lock time through the model's acquisition from the loop the model bench printed, and the testbench counts clk_logic edges to the lock flag, allowing half a cycle.
+     - ``tests/test_behav_view.py``: 8030.77 ns from the tt loop of commit 2dd5e37, a changed loop moves it, and logs with the lock flag a cycle early or late fail.
 
 Review of the plan revised after the drawn bank
 -----------------------------------------------

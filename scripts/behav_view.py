@@ -1,5 +1,6 @@
 """The behavioural view of the whole IP under Icarus, with its event times against the model's sequencing."""
 
+import functools
 import re
 import sys
 import tempfile
@@ -7,16 +8,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.sequence import read_package, search_cycles, sequence_cycles  # noqa: E402
-from scripts import logic_bench  # noqa: E402
+from model.acquisition import worst_settling_time  # noqa: E402
+from model.loop import Loop  # noqa: E402
+from model.sequence import read_package, search_cycles, sequence_cycles, sequence_time  # noqa: E402
+from scripts import logic_bench, model_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 VIEW = ROOT / "views"
 BENCH_TOP = "pll_behav_tb"
 
-# the model bench's lock time at tt, run of commit c7b7c43 (signoff sim, model bench)
-MODEL_ACQUISITION_NS = 1753.85
-MODEL_LOCK_NS = 8030.77
+# the loop of the model bench's lock time at tt, as that bench printed it (signoff sim, model bench, commit 2dd5e37)
+MODEL_TT = {
+    "kvco_mhz_per_v": 168.029, "icp_ua": 123.643, "up_ua": 127.067, "down_ua": 124.489,
+    "r1_kohm": 15.9814, "c1_pf": 33.5075, "c2_pf": 0.847845, "r3_kohm": 5.02769, "c3_pf": 0.829102,
+    "reset_overlap_ps": 203.622, "detector_delay_ps": 237.604, "band_step_pct": 0.399944,
+}
 LOCK_TOLERANCE = 0.05
 MODE_TOLERANCE = 0.01
 # output period in oscillator cycles for each div_sel code, as postdiv decodes it (en4 = sel1)
@@ -79,7 +85,30 @@ def model_events(counts, recount):
     return {"startup_end": wait, "amp_end": amplitude, "search_end": search, "pump": sequence_cycles(counts, recount)}
 
 
-def compare(cases, counts):
+def model_lock_ns(counts, run=MODEL_TT):
+    """The model's lock time at the view's 195 MHz reference, with the recount, computed by the model now."""
+    return _model_lock_ns(tuple(sorted(counts.items())), tuple(sorted(run.items())))
+
+
+# the acquisition takes seconds, and the tests compare many logs against one loop
+@functools.lru_cache(maxsize=8)
+def _model_lock_ns(counts, run):
+    counts, run = dict(counts), dict(run)
+    f_ref = model_bench.SLOW_REFERENCE_HZ
+    loop = Loop(icp=run["icp_ua"] * 1e-6, kvco=run["kvco_mhz_per_v"] * 1e6, n=model_bench.DIVIDE, f_ref=f_ref,
+                r1=run["r1_kohm"] * 1e3, c1=run["c1_pf"] * 1e-12, c2=run["c2_pf"] * 1e-12,
+                r3=run["r3_kohm"] * 1e3, c3=run["c3_pf"] * 1e-12,
+                delay=model_bench.loop_delay(f_ref, run["detector_delay_ps"] * 1e-12))
+    residual = run["band_step_pct"] / 100 + 1 / counts["WINDOW_CYCLES"]
+    acquisition = worst_settling_time(loop, residual * model_bench.DIVIDE * f_ref, run["reset_overlap_ps"] * 1e-12,
+                                      run["up_ua"] * 1e-6, run["down_ua"] * 1e-6, model_bench.START_PHASES,
+                                      model_bench.ACQUISITION_CYCLES, model_bench.PHASE_LIMIT_S,
+                                      model_bench.HOLD_CYCLES)
+    sequencing = sequence_time(counts, f_ref / model_bench.LOGIC_DIVIDE, recount=True)
+    return (sequencing + acquisition) * 1e9
+
+
+def compare(cases, counts, model_lock=None):
     """Misses of the view against the model, as sentences; an empty list is a pass."""
     for name in ("typical", "cal_fail"):
         if name not in cases:
@@ -89,7 +118,7 @@ def compare(cases, counts):
     for name in EVENTS:
         if name not in events:
             raise ValueError(f"event {name} is missing")
-    for name in ("logic_period_ns", "band_code", "lol", "cal_fail"):
+    for name in ("logic_period_ns", "band_code", "lock_cycles", "lol", "cal_fail"):
         if name not in figures:
             raise ValueError(f"figure {name} is missing")
     period = figures["logic_period_ns"]
@@ -103,11 +132,17 @@ def compare(cases, counts):
         if abs(cycles - expected[name]) > 1.001:
             misses.append(f"{name} at {cycles:.2f} cycles, model {expected[name]}")
     lock_ns = events["settled"]
-    if abs(lock_ns - MODEL_LOCK_NS) > LOCK_TOLERANCE * MODEL_LOCK_NS:
-        misses.append(f"lock time {lock_ns:.1f} ns, model {MODEL_LOCK_NS} ns")
+    model_lock = model_lock_ns(counts) if model_lock is None else model_lock
+    if abs(lock_ns - model_lock) > LOCK_TOLERANCE * model_lock:
+        misses.append(f"lock time {lock_ns:.1f} ns, model {model_lock:.1f} ns")
+
+    # the lock flag must rise on the clk_logic edge that ends the last lock window, to half a cycle
     windows = counts["LOCK_WINDOWS"] * counts["LOCK_WINDOW_CYCLES"]
-    if (events["lock"] - events["pump"]) / period < windows:
-        misses.append("lock rose before four lock windows had passed")
+    counted = figures["lock_cycles"]
+    if counted != windows:
+        misses.append(f"lock rose {counted:.0f} logic cycles after pump enable, not {windows}")
+    if abs((events["lock"] - events["pump"]) / period - counted) > 0.5:
+        misses.append("the lock event's time disagrees with its counted logic cycles")
     if figures["lol"] != 0 or figures["cal_fail"] != 0:
         misses.append("lol or cal_fail is set in the typical case")
 

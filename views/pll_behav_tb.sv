@@ -52,8 +52,8 @@ module pll_behav_tb;
     $display("behav: event %s %0.3f", name, $realtime - reset_ns);
   endtask
 
-  task automatic wait_logic(input int step, input int limit, output bit reached);
-    int cycles = 0;
+  task automatic wait_logic(input int step, input int limit, output bit reached, output int cycles);
+    cycles = 0;
     reached = 0;
     while (cycles < limit) begin
       @(posedge dut.clk_logic);
@@ -115,6 +115,7 @@ module pll_behav_tb;
 
   initial begin
     bit  reached;
+    int  cycles;
     real period_ns;
     real settled_ns;
 
@@ -124,7 +125,7 @@ module pll_behav_tb;
     power_on(CODE_0_SCALE, 13);
     event_at("reset");
     foreach (names[index]) begin
-      wait_logic(index, CYCLE_LIMIT, reached);
+      wait_logic(index, CYCLE_LIMIT, reached, cycles);
       if (reached) event_at(names[index]);
     end
     $display("behav: figure band_code %0d", dut.u_analog.band_code(dut.band));
@@ -134,8 +135,11 @@ module pll_behav_tb;
         event_at("settled");
       end
       begin
-        wait_logic(5, CYCLE_LIMIT, reached);
-        if (reached) event_at("lock");
+        wait_logic(5, CYCLE_LIMIT, reached, cycles);
+        if (reached) begin
+          event_at("lock");
+          $display("behav: figure lock_cycles %0d", cycles);
+        end
       end
     join
     output_period(period_ns);
@@ -160,7 +164,7 @@ module pll_behav_tb;
     // no tail code reaches the swing target
     power_on(1.0, UNREACHABLE_CODE);
     $display("behav: case cal_fail");
-    wait_logic(4, CYCLE_LIMIT, reached);
+    wait_logic(4, CYCLE_LIMIT, reached, cycles);
     if (reached) event_at("pump");
     $display("behav: figure cal_fail %0d", cal_fail);
 

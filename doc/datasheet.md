@@ -223,7 +223,7 @@ These figures come from the flow bench in the signoff run that CI made on commit
 
 ## Behavioural view
 
-`views/pll_behav.sv` is a SystemVerilog view of the whole IP for chip integration. It holds the real pll_ctrl and behavioural oscillator, dividers, loop and post-divider, and has the ports of the table above without vdd and vss. `make behav` and `tests/test_behav_view.py` run it under Icarus and compare its event times with the phase-domain model's sequencing. At the typical corner, with the search ending on code 0 and its recount, the start-up wait ends after 32 logic cycles, the amplitude calibration after 92 and the band search after 612, as in the model, and the pump is enabled one cycle later. The view locks 8.053 us after rst_n against the model's 8.031 us (model bench at tt on commit c7b7c43), 0.28 % apart. The view's loop time constant is fitted to the model's acquisition at tt, so that agreement checks the sequencing of the real logic, not the loop. `views/README.md` lists what the view models and what it leaves out.
+`views/pll_behav.sv` is a SystemVerilog view of the whole IP for chip integration. It holds the real pll_ctrl and behavioural oscillator, dividers, loop and post-divider, and has the ports of the table above without vdd and vss. `make behav` and `tests/test_behav_view.py` run it under Icarus and compare its event times with the phase-domain model's sequencing. At the typical corner, with the search ending on code 0 and its recount, the start-up wait ends after 32 logic cycles, the amplitude calibration after 92 and the band search after 612, as in the model, and the pump is enabled one cycle later. The view locks 8.053 us after rst_n against the model's 8.031 us, 0.28 % apart, where the model's figure is computed when the comparison runs from the loop that the model bench printed at tt on commit 2dd5e37. The view's loop time constant is fitted to the model's acquisition at tt, so that agreement checks the sequencing of the real logic, not the loop, and it has been compared at tt alone. `views/README.md` lists what the view models and what it leaves out.
 
 ## Area
 

@@ -24,7 +24,7 @@ At pump enable the view takes the band's frequency error e0 at vhold and raises 
 | LOOP_TAU_NS | 917.5 | loop time constant in ns |
 | PHASE_LIMIT_NS | 0.05 | phase error that counts as settled |
 
-LOOP_TAU_NS is fitted, so that the acquisition of the typical case below equals the model's acquisition time at tt (1.754 µs, model bench at tt on commit c7b7c43). The lock time agreement therefore checks the sequencing of the real logic and the fit, and the view's acquisition is not an independent prediction of the loop.
+LOOP_TAU_NS is fitted, so that the acquisition of the typical case below equals the model's acquisition time at tt (1.754 µs, model bench at tt on commit 2dd5e37). The lock time agreement therefore checks the sequencing of the real logic and the fit, and the view's acquisition is not an independent prediction of the loop. The comparison computes the model's lock time when it runs, through the model's own sequencing and acquisition code, from the loop that the model bench printed at tt on commit 2dd5e37 (gain, pump currents, filter, reset overlap and band step), so a change in the model's acquisition makes the comparison fail until the view is fitted again. The view has been compared with the model at tt alone.
 
 ## What is not modelled
 
@@ -41,4 +41,4 @@ Phase noise, jitter, spurs, the supply and temperature, the amplitude of the out
 | end of band search, with the recount | 612 | 612 |
 | pump enable | 613 | 612 (release of the hold) |
 
-Pump enable comes one cycle after the search ends because hold and cp_en are registered from the sequencer state. From rst_n, the view's lock time is 8.053 µs against the model's 8.031 µs (model bench at tt, commit c7b7c43), a difference of 0.28 %. The lock flag rises at 7.623 µs, 128 logic cycles after pump enable. With no tail code reaching the swing target, cal_fail is set and the pump is still enabled. Writes of select 2 (/4), 1 (/2), 3 (taken as /4) and 0 (/1) to the control register give output periods of 4, 2, 4 and 1 oscillator cycles. These view figures come from the view's own Icarus run, not from the schematic or the extracted layout.
+Pump enable comes one cycle after the search ends because hold and cp_en are registered from the sequencer state. From rst_n, the view's lock time is 8.053 µs against the model's 8.031 µs (computed from the loop of the model bench at tt, commit 2dd5e37), a difference of 0.28 %. The lock flag rises at 7.623 µs, on the 128th clk_logic edge after pump enable, which the testbench counts. The comparison requires exactly the 4 windows of 32 cycles, with the event's time within half a cycle of that count. With no tail code reaching the swing target, cal_fail is set and the pump is still enabled. Writes of select 2 (/4), 1 (/2), 3 (taken as /4) and 0 (/1) to the control register give output periods of 4, 2, 4 and 1 oscillator cycles. These view figures come from the view's own Icarus run, not from the schematic or the extracted layout.
