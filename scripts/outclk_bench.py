@@ -96,12 +96,19 @@ def divide_ratio(t, v, start, stop, oscillator_hz):
     return nearest
 
 
-def swing(t, v, start, stop):
-    """Differential peak swing inside [start, stop]."""
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError(f"no samples between {start} and {stop}")
-    return 0.5 * float(np.ptp(v[inside]))
+def least_swing(t, v, start, stop):
+    """Least peak-to-peak swing of v over one whole period, between rising zero crossings inside [start, stop]."""
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise ValueError(f"window {start} to {stop} is empty")
+    rising = measure.crossings(t, v, 0.0, +1)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size < 2:
+        raise ValueError(f"{rising.size} rising crossings between {start} and {stop}, so there is no whole period")
+    swings = []
+    for begin, end in zip(rising[:-1], rising[1:]):
+        inside = (t >= begin) & (t <= end)
+        swings.append(np.ptp(v[inside]))
+    return float(min(swings))
 
 
 def request_phase(rising, when):
@@ -111,6 +118,20 @@ def request_phase(rising, when):
     if index < 1 or index >= rising.size:
         raise ValueError(f"no output period holds {when:.6g} s")
     return float((when - rising[index - 1]) / (rising[index] - rising[index - 1]))
+
+
+def least_per_mode(swings):
+    """{divide: least swing} from (divide, swing) of every steady window."""
+    least = {}
+    for divide, value in swings:
+        if divide not in DIVIDES:
+            raise ValueError(f"divide ratio {divide} is not one of {DIVIDES}")
+        if not np.isfinite(value) or value < 0:
+            raise ValueError(f"a swing of {value} is not a finite positive number")
+        least[divide] = min(value, least.get(divide, value))
+    if not least:
+        raise ValueError("no steady window was measured")
+    return least
 
 
 def worst(ratios):
@@ -242,11 +263,11 @@ def deck(band, vtune, vdd, oscillator_hz, events, table):
 # bench
 
 def measure_run(table, events, oscillator_hz):
-    """Per event (name, round, request phase, pulse ratio), the swings of each mode and any wrong mode."""
+    """Per event (name, round, request phase, pulse ratio), (divide, swing) of each steady window and any wrong mode."""
     t = table["time"]
     v = table["v(clk_out_p)"] - table["v(clk_out_n)"]
     rising = measure.crossings(t, v, 0.0, +1)
-    results, swings, errors = [], {}, []
+    results, swings, errors = [], [], []
 
     steady = [("start", 1, FIRST_CHANGE_S - START_WINDOW_S, events[0][5])]
     for index, (name, round_index, before, after, select_at, action_at, end) in enumerate(events):
@@ -259,7 +280,7 @@ def measure_run(table, events, oscillator_hz):
         found = divide_ratio(t, v, start, stop, oscillator_hz)
         if found != divide:
             errors.append(f"after {name} the output runs at /{found}, not /{divide}")
-        swings.setdefault(divide, []).append(swing(t, v, start, stop))
+        swings.append((found, least_swing(t, v, start, stop)))
     return results, swings, errors
 
 
@@ -291,8 +312,8 @@ def main():
     spicerun.figure("oscillator_ghz", oscillator_hz / 1e9)
     for name, ratio in per_change.items():
         spicerun.figure(f"ratio_{name}", ratio)
-    for divide in DIVIDES:
-        spicerun.figure(f"swing_div{divide}_v", min(swings[divide]))
+    for divide, swing in sorted(least_per_mode(swings).items()):
+        spicerun.figure(f"swing_div{divide}_v", swing)
     if errors:
         raise spicerun.SimulationError("; ".join(errors))
     spicerun.figure("min_pulse_ratio", worst(per_change)[1])

@@ -89,9 +89,31 @@ def test_divide_ratio_of_a_divided_clock(divide):
     assert bench.divide_ratio(t, v, 0, t[-1], F0) == divide
 
 
-def test_swing_is_half_the_peak_to_peak():
+def test_swing_is_the_peak_to_peak_of_a_period():
     t, v = offset_sine(offset=0.0)
-    assert bench.swing(t, 0.45 * v, 0, t[-1]) == pytest.approx(0.45, rel=1e-4)
+    assert bench.least_swing(t, 0.45 * v, 0, t[-1]) == pytest.approx(0.9, rel=1e-4)
+
+
+@pytest.mark.parametrize("rate", [+1, -1])
+def test_swing_is_the_least_period_whether_it_grows_or_decays(rate):
+    # the envelope steps between 0.6 and 0.2 after the sixth period, in either direction
+    t, v = offset_sine(cycles=12, offset=0.0)
+    envelope = np.where(t < 6 / F0, 0.3, 0.1) if rate < 0 else np.where(t < 6 / F0, 0.1, 0.3)
+    assert bench.least_swing(t, envelope * v, 0, t[-1]) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_swing_counts_only_whole_periods_inside_the_window():
+    t, v = offset_sine(cycles=12, offset=0.0)
+    envelope = np.where(t < 3 / F0, 0.05, 0.3)
+    assert bench.least_swing(t, envelope * v, 3 / F0, t[-1]) == pytest.approx(0.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("swings", [
+    [(1, 0.9), (2, 0.8), (1, 0.3), (4, 0.7)],
+    [(4, 0.7), (1, 0.3), (2, 0.8), (1, 0.9)],
+])
+def test_least_swing_of_each_mode_in_either_order(swings):
+    assert bench.least_per_mode(swings) == {1: 0.3, 2: 0.8, 4: 0.7}
 
 
 def test_request_phase_inside_its_period():
@@ -193,6 +215,26 @@ def test_divide_ratio_refuses_a_clock_at_no_divide_ratio():
     t, v = offset_sine(cycles=9, offset=0.0, frequency=F0 / 3)
     with pytest.raises(ValueError, match="no divide ratio"):
         bench.divide_ratio(t, v, 0, t[-1], F0)
+
+
+@pytest.mark.parametrize("start, stop", [(0.0, 1.5 / F0), (5e-10, 4e-10), (np.nan, 1e-9), (1e-6, 2e-6)])
+def test_swing_refuses_a_window_without_a_whole_period(start, stop):
+    t, v = offset_sine(offset=0.0)
+    with pytest.raises(ValueError):
+        bench.least_swing(t, v, start, stop)
+
+
+def test_swing_refuses_a_garbled_waveform():
+    t, v = offset_sine(offset=0.0)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        bench.least_swing(t, v, 0, t[-1])
+
+
+@pytest.mark.parametrize("swings", [[], [(3, 0.5)], [(1, np.nan)], [(2, -0.1)]])
+def test_least_per_mode_refuses_missing_or_garbled_swings(swings):
+    with pytest.raises(ValueError):
+        bench.least_per_mode(swings)
 
 
 def test_request_phase_outside_the_record_fails():
