@@ -10,7 +10,6 @@ xmtam topam pbias vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 $ 10 units for 0.5 mA
 xmtas topas pbias vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 $ 10 units for 0.5 mA
 xmtbm topbm pbias vdd vdd sg13_lv_pmos w=24u l=0.3u ng=12 $ 6 units for 0.3 mA
 xmtbs topbs pbias vdd vdd sg13_lv_pmos w=24u l=0.3u ng=12 $ 6 units for 0.3 mA
-xmtx topx pbias vdd vdd sg13_lv_pmos w=80u l=0.3u ng=40 $ 20 units for 1 mA
 
 * master latch, stage a
 xram1 topam amp vss rppd w=1u l=4.4u b=0 $ 0.6 V swing
@@ -53,8 +52,10 @@ xmbs5 bsd amn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ clocked at 3.2 GHz from s
 xmbs6 bsl amp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ clocked at 3.2 GHz from stage a
 
 * output select
-xrx1 topx postp vss rppd w=1u l=2u b=0 $ 0.55 V swing at 1 mA, fast into outbuf
-xrx2 topx postn vss rppd w=1u l=2u b=0 $ 0.55 V swing at 1 mA, fast into outbuf
+* the loads return to vdd and the pairs have no current source, so the high level stays near vdd in every
+* mode and at every corner, and the selected pair's strength sets only the swing
+xrx1 vdd postp vss rppd w=1u l=3u b=0 $ 0.8 kohm, 0.5 V swing from the /1 pair at 6.4 GHz at the slow corner
+xrx2 vdd postn vss rppd w=1u l=3u b=0 $ 0.8 kohm, 0.5 V swing from the /1 pair at 6.4 GHz at the slow corner
 xmx1a postn tankp xs1 vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ on the tank
 xmx1b postp tankn xs1 vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ on the tank
 xmx1c xs1 en1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ enable switch, low drop at 1 mA
