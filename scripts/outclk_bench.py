@@ -98,8 +98,6 @@ def divide_ratio(t, v, start, stop, oscillator_hz):
 
 def least_swing(t, v, start, stop):
     """Least peak-to-peak swing of v over one whole period, between rising zero crossings inside [start, stop]."""
-    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
-        raise ValueError(f"window {start} to {stop} is empty")
     rising = measure.crossings(t, v, 0.0, +1)
     rising = rising[(rising >= start) & (rising <= stop)]
     if rising.size < 2:
