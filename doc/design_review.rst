@@ -120,6 +120,10 @@ The first transistor loop was reviewed after it locked at three corners, by read
      - high
      - A CML clock gate on each path with its enable retimed on its own clock, a parked pair that holds the output low, a break-before-make sequence clocked by /4, and reset through the same sequence.
      - outclk bench row ``mode_switch`` through every change and reset, select bits skewed by 50 ps, request at three phases. Still missed with the first post-divider.
+   * - In /4 at fast the post-divider's output sat at 0.32 V, outbuf's tail near 0 V, and the output swung 0.18 V.
+     - high
+     - Output loads to vdd, and an input stage in outbuf.
+     - outclk rows ``output_swing_div1``, ``output_swing_div2`` and ``output_swing_div4``.
    * - A whole signoff run needs 270 to 330 CPU minutes, over CI's 120 minutes on a 2-core machine, and the whole-deck loop run timed out on a slower machine.
      - high
      - Whole deck at tt alone, cut to about 0.4 us, the two-run replacement at slow and fast, mismatch samples that measure only their row, 180 CPU minutes in all.

@@ -75,6 +75,33 @@ The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps abo
 
 **Outbuf tail in triode.** The low input common mode from postdiv left the tail near 0.14 V, at 3.8 mA instead of 5 mA. A self-cascode reference runs its unit device at about the tail's voltage, for 4.6 mA at the typical corner.
 
+**No output swing in /4 at the fast corner (postdiv, outbuf).** The post-divider's output pairs sank the current of a PMOS source through loads hung from it and had no tail, so their common mode sat wherever the selected pair's drains had to be to sink that current, 0.3 to 1.1 V over the modes and corners. In /4 at the fast corner the /4 pair, driven by the second stage's latch, pulled postp and postn down to 0.32 V, outbuf's tail fell to about 1 mV and the output swung 0.18 V. At the slow corner outbuf's 24 um pair needed about 1 V of gate for its 5 mA, so its tail sat near 0.1 V in every mode. The outclk bench read the output only at its zero crossings and printed its swing with no limit, so no row caught it. The bench now prints the least differential peak-to-peak swing over a whole period in each mode's steady windows, and three rows hold each mode to 0.8 V, the 0.9 V that outbuf is sized for less the kit's 10 % spread of rppd.
+
+The output loads now return to vdd and the PMOS source is gone, so the high level of postp and postn stays near vdd whichever pair is selected and the pair's strength sets only the swing. outbuf has an input stage (a 20 um pair, 0.28 kohm loads to vdd, 2.2 mA at tt) ahead of a 48 um driver with 100 ohm loads (4.4 mA at tt, still 0.45 V a side), because the driver's wider gate on postp alone cut the /1 swing. No device on the tank changed, and the band search of the outclk bench found the same band and a control voltage within 1.2 mV. The outclk bench (extracted bank, `signoff sim`, one corner a run) reads:
+
+| Corner | Netlists | /1 (V) | /2 (V) | /4 (V) | mode_switch | CPU |
+|---|---|---|---|---|---|---|
+| tt | commit e56ace7 | 0.468 | 0.562 | 0.648 | 0.446 | 1562 s |
+| slow | commit e56ace7 | 0.431 | 0.441 | 0.487 | 0.271 | 1317 s |
+| fast | commit e56ace7 | 0.226 | 0.523 | 0.179 | 0.451 | 1628 s |
+| ff, 1.26 V, -40 C, wcs passives | commit e56ace7 | 0.039 | 0.297 | 0.001 | no value, output at 1/2.88 | 1309 s |
+| ss, 1.14 V, -40 C, wcs passives | commit e56ace7 | 0.235 | no value, output at /1 | no value, output at /1 | no value | 1295 s |
+| tt | commit 8cfb267 | 0.830 | 0.922 | 0.982 | 0.157 | 1318 s |
+| slow | commit 8cfb267 | 0.727 | 0.876 | 0.991 | 0.033 | 1027 s |
+| fast | commit 8cfb267 | 0.838 | 0.865 | 0.905 | 0.229 | 1376 s |
+| ff, 1.26 V, -40 C, wcs passives | commit 8cfb267 | 0.678 | 0.758 | 0.816 | 0.273 | 1208 s |
+| ss, 1.14 V, -40 C, wcs passives | commit 8cfb267 | 0.491 | no value, output at /1 | no value, output at /1 | no value | 1223 s |
+
+The runs on the netlists of commit e56ace7 were made before the swing measurement and read again with it, and the swings of the two crossings there are the least of the windows that each mode should have held. The swing at slow in /1 is still 0.727 V against 0.8 V. Three attempts, the first and third in a scratch deck of postdiv, outbuf and bias driven by a 6.4 GHz sine of 0.57 V a side on 0.8 vdd through rppd, which read 3 to 5 % above the bench:
+
+1. Loads to vdd and outbuf's single pair widened to 36 or 48 um: 0.55 to 0.60 V at slow in /1. The driver's gate on postp, about 2.5 fF/um, was the pole.
+2. The input stage above: 0.727 V on the bench. With 120 ohm driver loads the scratch deck read 0.87 V at slow, but at tt that is 0.56 V a side, over the driver's sizing.
+3. The input stage ac coupled to a 0.875 to 0.92 vdd tap through 0.3 pF and 10 kohm: 0.80 to 0.82 V at slow, with both tails above 0.16 V, but its gates would reach 1.5 V at fast, the kit's limit, so it is not in the netlist.
+
+The /1 pair on the tank (2.5 um) drives postp at 6.4 GHz, and more width there loads the tank. Still open.
+
+The shortest pulse of the mode changes fell at every corner. At tt and slow it is set by a dip that touches zero for 12 and 2.6 ps in the second round's reset (+17 mV and -0.5 mV at the output), and at fast by one that reaches -37 mV for 18 ps after each change from /4 to /1. Below them come the last /1 half period cut short by the change to /4 at fast (0.32 to 0.35) and the change from /4 to /2 at tt (0.45). The starved driver had smoothed these pulses into wider ones. In the scratch deck the previous post-divider with the new outbuf gives the same narrower pulses (0.29 from /4 to /1 and 0.45 from /1 to /4 at fast, against 0.50 and 0.56 with both previous blocks), so they come from the mux's handover itself, which the retimed post-divider addresses.
+
 **Mode-switch runts (postdiv).** The post-divider of commit 9f43b45 read a shortest pulse of 0.440 of the faster mode's half period at the typical corner, 0.363 at the slow corner and 0.449 at the fast corner on the outclk bench (schematic, signoff run of commit 9f43b45), against 0.75. Its mux passes through a state with every branch off, its select flops switch at a phase that moves with corner, and reset swaps branches asynchronously. Still open.
 
 **Retimed post-divider (not adopted).** Each path has its own switch, retimed by a CML master-slave flop on that path's clock, a parked pair whose series stack conducts only while every path is off, a blanked /4-clocked sequence, and a reset that takes the same sequence. It puts 11.5 um of gate width on each tank side against the present post-divider's 7.5 um. On the outclk bench with the reworked oscillator the first version read:
@@ -117,11 +144,11 @@ Earlier versions were run on a scratch deck with the previous oscillator (a 6.4 
 3. Driving the /1 switch and park device through high-trip CMOS inverters from the /1 slave gave 0.80 to 0.93 at slow and 0.72 to 0.76 at fast, but 0.09 to 0.56 at tt. There the /1 master resolved at the end of its open phase, so the slave flipped half a tank period late, inside the high phase.
 4. A second tank-clocked flop ahead of the /1 retiming, with the inverters of attempt 3, still gave 0.42 to 0.47 at tt. The master, loaded by a 6 um slave input pair, was too slow at 6.4 GHz.
 
-**The /4 output decays at the fast corner.** After a change to /4 the low level falls from -223 mV to about -50 mV and the high level to +123 mV within about 10 ns with the post-divider in the netlist. The cause is not found; the second stage's latches at -40 C are the first suspect. With the retimed post-divider the outclk bench read a least /4 swing of 0.36 V at the fast corner, so that design does not show it.
+**The /4 output decays at the fast corner.** After a change to /4 the low level fell from -223 mV to about -50 mV and the high level to +123 mV within about 10 ns. The cause was the post-divider's output common mode, which starved outbuf's tail (No output swing in /4 at the fast corner, above). With the output loads returned to vdd the least /4 swing at the fast corner is 0.905 V peak to peak (outclk bench, commit 8cfb267).
 
 **A reset between the bench's request phases leaves a 21 ps pulse.** With the wait between select and request cut from four to two /4 periods on a trial copy of the outclk bench (schematic, typical corner, commit 6105717), the reset of the first round fell just after a falling edge of the /4 output and left a high pulse of 21 ps, 0.266 of the faster mode's half period, about 290 ps later. The bench's three request phases at four periods read 0.859 for the same reset, so the recorded 0.438 at the typical corner is optimistic. Reset clears the select flops directly, and the decode drives the switch enables without retiming, so the /1 path takes over partway through a cycle. The figure also depends on how long the divider stays in a mode before the next change (0.451, 0.437 and 0.422 at the fast corner with 9, 8 and 7 /4 periods an event), which is not traced yet. The fix belongs to the retimed post-divider, whose reset takes the same break-before-make sequence as a mode change. Still open.
 
-**No ratio change slow and cold (postdiv).** At ss, 1.14 V and -40 C with wcs passives, a crossing that no corner of the sign-off run holds, the outclk bench found the output still at /1 after every requested change to /2 or /4 (`make crossings` on commit e9b56bc, extracted bank, 683 s of CPU). The post-divider's select path does not respond at that crossing. Its cause is not found yet. With ff transistors, 1.26 V and -40 C against wcs passives the same bench stopped because the output ran at 1/2.88 of the oscillator, which is no divide ratio (`make crossings` on commit 59b8bdd, extracted bank, 739 s of CPU). Both cases stand open in `signoff/pending` (crossings_run) for the output path's redesign.
+**No ratio change slow and cold (postdiv).** At ss, 1.14 V and -40 C with wcs passives, a crossing that no corner of the sign-off run holds, the outclk bench found the output still at /1 after every requested change to /2 or /4 (`make crossings` on commit e9b56bc, extracted bank, 683 s of CPU). The post-divider's select path does not respond at that crossing. Its cause is not found yet, and the mended output path of commit 8cfb267 still stays at /1 there. With ff transistors, 1.26 V and -40 C against wcs passives the same bench stopped because the output ran at 1/2.88 of the oscillator, which is no divide ratio (`make crossings` on commit 59b8bdd, extracted bank, 739 s of CPU). That output had almost no swing (0.04 V in /1), because outbuf's tail was starved, and with the output loads returned to vdd it divides in every mode (No output swing in /4 at the fast corner, above). The slow and cold case stands open in `signoff/pending` (crossings_run) for the output path's redesign.
 
 ## Oscillator
 
