@@ -18,7 +18,7 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), except the outclk rows, which come from `signoff sim` of the outclk bench on commit 8cfb267, one corner a run, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
+Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, one corner a run, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -44,13 +44,13 @@ Every figure comes from the signoff run that CI made on commit 9293afa (`signoff
 | lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop |
 | model_agreement (%) | at most 20 | 11.7 | 10.3 | 12.0 | extracted bank against model, loop |
-| power (mW) | at most 36 (stretch 24) | 17.2 | | | extracted bank, loop, whole deck at tail code 19 |
+| power (mW) | at most 36 (stretch 24) | 20.5 | | | extracted bank, loop, whole deck at tail code 19, `signoff sim` of commit 8cfb267 |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 34, 0 | | | Icarus, logic |
 | flow_setup, worst of the slow and fast libraries (ns) | at least 0 | 6.43 | | | extracted layout of the routed logic, flow |
 | flow_hold, worst of the slow and fast libraries (ns) | at least 0 | 0.110 | | | extracted layout of the routed logic, flow |
 | flow_violations | 0 | 0 | | | routed logic, flow |
 | logic_power (mW) | at most 2 (stretch) | 2.34 | | | extracted layout of the routed logic, flow (stretch missed) |
-| ip_power_mw, power plus logic_power (mW) | at most 36 | 19.5 | | | loop and flow |
+| ip_power_mw, power plus logic_power (mW) | at most 36 | 22.8 | | | loop (`signoff sim` of commit 8cfb267) and flow |
 
 The bandwidth and phase margin rows are read at tail code 31, the start-up code, because the model bench measures its tuning curves there. The loop runs at the code that the amplitude calibration picks (19 at every corner with the drawn bank), where the oscillator's gain is higher. A copy of the model bench with its tuning curves at that code, run outside CI on commit 70fda53, read bandwidth_min 2.81, 2.06 and 2.92 MHz, bandwidth_max 5.07, 4.79 and 5.56 MHz and phase_margin 51.8, 49.2 and 53.2 deg at tt, slow and fast, so bandwidth_max at tt and fast and phase_margin at slow would be missed there. That miss stands in `signoff/pending` as bandwidth_calibrated_code, until the varactor's gain holds its allocation and the pump current is centred on it.
 

@@ -74,7 +74,7 @@ After reset the filter is held at vhold, the tail is at full scale and the bank 
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the outclk rows, which come from `signoff sim` of the outclk bench on commit 8cfb267, one corner a run. Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
+Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, one corner a run. Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -100,13 +100,13 @@ Every figure below was printed by the benches in the signoff run that `.ci/run` 
 | lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop |
 | model_agreement (%) | at most 20 | 11.7 | 10.3 | 12.0 | extracted bank against model, loop |
-| power (mW) | at most 36 (stretch 24) | 17.2 | | | extracted bank, loop, whole deck at tail code 19 |
+| power (mW) | at most 36 (stretch 24) | 20.5 | | | extracted bank, loop, whole deck at tail code 19, `signoff sim` of commit 8cfb267 |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 34, 0 | | | Icarus, logic |
 | flow_setup, worst of the slow and fast libraries (ns) | at least 0 | 6.43 | | | extracted layout of the routed logic, flow |
 | flow_hold, worst of the slow and fast libraries (ns) | at least 0 | 0.110 | | | extracted layout of the routed logic, flow |
 | flow_violations | 0 | 0 | | | routed logic, flow |
 | logic_power (mW) | at most 2 (stretch) | 2.34 | | | extracted layout of the routed logic, flow (stretch missed) |
-| ip_power_mw, power plus logic_power (mW) | at most 36 | 19.5 | | | loop and flow |
+| ip_power_mw, power plus logic_power (mW) | at most 36 | 22.8 | | | loop (`signoff sim` of commit 8cfb267) and flow |
 
 Further figures of the same run:
 

@@ -92,7 +92,7 @@ The output loads now return to vdd and the PMOS source is gone, so the high leve
 | ff, 1.26 V, -40 C, wcs passives | commit 8cfb267 | 0.678 | 0.758 | 0.816 | 0.273 | 1208 s |
 | ss, 1.14 V, -40 C, wcs passives | commit 8cfb267 | 0.491 | no value, output at /1 | no value, output at /1 | no value | 1223 s |
 
-The runs on the netlists of commit e56ace7 were made before the swing measurement and read again with it, and the swings of the two crossings there are the least of the windows that each mode should have held. The swing at slow in /1 is still 0.727 V against 0.8 V. Three attempts, the first and third in a scratch deck of postdiv, outbuf and bias driven by a 6.4 GHz sine of 0.57 V a side on 0.8 vdd through rppd, which read 3 to 5 % above the bench:
+The runs on the netlists of commit e56ace7 were made before the swing measurement and read again with it, and the swings of the two crossings there are the least of the windows that each mode should have held. In /1 at tt the scratch deck below puts outbuf at 6.5 mA against 2.7 mA before, because its tail was starved, and postdiv at 2.56 mA against 2.53 mA, and the loop bench's whole deck at tt reads 20.5 mW (`signoff sim` of commit 8cfb267, 2683 s of CPU) against 17.2 mW in the CI run of commit 9293afa. The swing at slow in /1 is still 0.727 V against 0.8 V. Three attempts, the first and third in a scratch deck of postdiv, outbuf and bias driven by a 6.4 GHz sine of 0.57 V a side on 0.8 vdd through rppd, which read 2 to 5 % above the bench:
 
 1. Loads to vdd and outbuf's single pair widened to 36 or 48 um: 0.55 to 0.60 V at slow in /1. The driver's gate on postp, about 2.5 fF/um, was the pole.
 2. The input stage above: 0.727 V on the bench. With 120 ohm driver loads the scratch deck read 0.87 V at slow, but at tt that is 0.56 V a side, over the driver's sizing.
@@ -100,7 +100,7 @@ The runs on the netlists of commit e56ace7 were made before the swing measuremen
 
 The /1 pair on the tank (2.5 um) drives postp at 6.4 GHz, and more width there loads the tank. Still open.
 
-The shortest pulse of the mode changes fell at every corner. At tt and slow it is set by a dip that touches zero for 12 and 2.6 ps in the second round's reset (+17 mV and -0.5 mV at the output), and at fast by one that reaches -37 mV for 18 ps after each change from /4 to /1. Below them come the last /1 half period cut short by the change to /4 at fast (0.32 to 0.35) and the change from /4 to /2 at tt (0.45). The starved driver had smoothed these pulses into wider ones. In the scratch deck the previous post-divider with the new outbuf gives the same narrower pulses (0.29 from /4 to /1 and 0.45 from /1 to /4 at fast, against 0.50 and 0.56 with both previous blocks), so they come from the mux's handover itself, which the retimed post-divider addresses.
+The shortest pulse of the mode changes fell at every corner. At tt and slow it is set by a dip that touches zero for 12 and 2.6 ps in the second round's reset (+17 mV and -0.5 mV at the output), and at fast by one that reaches -37 mV for 18 ps after each change from /4 to /1. Next come the last /1 half period cut short by the change to /4 at fast (0.32 to 0.35) and the change from /4 to /2 at tt (0.45). The starved driver had smoothed these pulses into wider ones. In the scratch deck the previous post-divider with the new outbuf gives the same narrower pulses (0.29 from /4 to /1 and 0.45 from /1 to /4 at fast, against 0.50 and 0.56 with both previous blocks), so they come from the mux's handover itself, which the retimed post-divider addresses.
 
 **Mode-switch runts (postdiv).** The post-divider of commit 9f43b45 read a shortest pulse of 0.440 of the faster mode's half period at the typical corner, 0.363 at the slow corner and 0.449 at the fast corner on the outclk bench (schematic, signoff run of commit 9f43b45), against 0.75. Its mux passes through a state with every branch off, its select flops switch at a phase that moves with corner, and reset swaps branches asynchronously. Still open.
 
