@@ -37,10 +37,10 @@ Every figure comes from the signoff run that CI made on commit 9293afa (`signoff
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.1 | -90.1 | -88.0 | schematic pump, pfdcp |
 | phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.25 | +5.45 | -4.89 | schematic pump, pfdcp |
 | phase_error_mismatch, mean and 3 sigma of 20 samples at 0.3 V (ps) | -25 to 25 | -22.5 to +23.9 | | | schematic pump, pfdcp |
-| mode_switch | at least 0.75 | 0.157 | 0.033 | 0.229 | extracted bank, outclk, `signoff sim` of commit 8cfb267 (missed) |
-| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.830 | 0.727 | 0.838 | extracted bank, outclk, `signoff sim` of commit 8cfb267 (missed at slow) |
-| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.865 | extracted bank, outclk, `signoff sim` of commit 8cfb267 |
-| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.991 | 0.905 | extracted bank, outclk, `signoff sim` of commit 8cfb267 |
+| mode_switch | at least 0.75 | 0.157 | 0.033 | 0.229 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed) |
+| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.830 | 0.727 | 0.838 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed at slow) |
+| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.865 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
+| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.991 | 0.905 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
 | lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop |
 | model_agreement (%) | at most 20 | 11.7 | 10.3 | 12.0 | extracted bank against model, loop |
