@@ -14,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = {"vco_bank.spice": "extracted bank", "vco_bank.schematic.spice": "schematic bank"}
 CORNERS = ROOT / "signoff/crossing_corners.toml"
-LIMITS = [ROOT / "signoff/pll.limits.toml", ROOT / "signoff/vco_bank.limits.toml"]
+# the locked rows, then the rows that only the crossings run judges
+LIMITS = [ROOT / "signoff/pll.limits.toml", ROOT / "signoff/vco_bank.limits.toml", ROOT / "signoff/crossings.toml"]
 
 # the shortest set of benches that holds every analog block, shortest first
 BENCHES = [
@@ -22,6 +23,7 @@ BENCHES = [
     ("pfdcp", "signoff/crossings.toml", ["--at", "vctrl=0.6", "--samples", "0"]),
     ("startup", "signoff/crossings.toml", ["--at", "temp={temp}"]),
     ("outclk", "signoff/crossings.toml", []),
+    ("vco", "signoff/crossings.toml", []),
 ]
 
 
@@ -38,12 +40,14 @@ def crossings(path=CORNERS):
 
 
 def limits(paths=LIMITS):
-    """{row name: spec table} from the locked limits files."""
+    """{row name: spec table} from the limits files and the crossings run's own rows."""
     rows = {}
     for path in paths:
         for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
             if "name" not in spec or "figure" not in spec:
                 raise ValueError(f"{path}: a spec row lacks its name or figure")
+            if spec["name"] in rows:
+                raise ValueError(f"{path}: row {spec['name']} is defined twice")
             rows[spec["name"]] = spec
     if not rows:
         raise ValueError("no spec rows in " + ", ".join(str(path) for path in paths))
@@ -114,6 +118,9 @@ def judge(run, specs):
     for row, where, value, unit in run["values"]:
         if row not in specs:
             raise ValueError(f"run {run['crossing']}/{run['bench']} prints row {row}, which the limits lack")
+        if run["crossing"] not in specs[row].get("corners", [run["crossing"]]):
+            raise ValueError(f"run {run['crossing']}/{run['bench']} prints row {row}, which is judged only at "
+                             + ", ".join(specs[row]["corners"]))
         by_row.setdefault(row, []).append((value, where, unit))
     for row, values in by_row.items():
         spec = specs[row]

@@ -34,11 +34,23 @@ max = 25
 """
 
 
+CROSSING_ROWS = """
+[[spec]]
+name = "band_high_fast_slow_passives"
+figure = "vco.band_high_ghz"
+min = 6.45
+unit = "GHz"
+corners = ["fast_slow_passives"]
+"""
+
+
 @pytest.fixture
 def specs(tmp_path):
     path = tmp_path / "pll.limits.toml"
     path.write_text(LIMITS)
-    return limits([path])
+    crossing = tmp_path / "crossings.toml"
+    crossing.write_text(CROSSING_ROWS)
+    return limits([path, crossing])
 
 
 def values(tmp_path, text):
@@ -51,6 +63,36 @@ def test_limits_are_read_by_row(specs):
     assert specs["startup"]["min"] == 2
     assert specs["spur"]["max"] == -42
     assert (specs["phase_error"]["min"], specs["phase_error"]["max"]) == (-25, 25)
+
+
+def test_the_crossing_rows_are_read_beside_the_locked_ones():
+    rows = limits()
+    assert {"band_high", "bank_loss"} <= set(rows)
+    assert rows["band_high_fast_slow_passives"]["corners"] == ["fast_slow_passives"]
+    assert ("vco", "signoff/crossings.toml", []) in BENCHES
+
+
+def test_a_row_defined_twice_fails(tmp_path):
+    path = tmp_path / "crossings.toml"
+    path.write_text(LIMITS)
+    with pytest.raises(ValueError, match="twice"):
+        limits([path, path])
+
+
+@pytest.mark.parametrize("value, status", [(6.417, "missed"), (6.484, "met")])
+def test_a_crossing_row_is_judged_at_its_crossing(specs, value, status):
+    run = {"crossing": "fast_slow_passives", "bench": "vco", "netlist": "extracted bank",
+           "values": [("band_high_fast_slow_passives", "fast_slow_passives", value, "GHz")]}
+    (row,) = judge(run, specs)
+    assert row[2:8] == ("band_high_fast_slow_passives", "at least 6.45", f"{value:.4g}", "GHz",
+                        "fast_slow_passives", status)
+
+
+def test_a_crossing_row_printed_at_another_crossing_fails(specs):
+    run = {"crossing": "slow_cold", "bench": "vco", "netlist": "extracted bank",
+           "values": [("band_high_fast_slow_passives", "slow_cold", 6.5, "GHz")]}
+    with pytest.raises(ValueError, match="only at fast_slow_passives"):
+        judge(run, specs)
 
 
 def test_lowest_is_worst_under_a_minimum_in_both_orders(specs):
