@@ -158,7 +158,7 @@ Earlier versions were run on a scratch deck with the previous oscillator (a 6.4 
 
 **Narrow bank switches.** 5 um switches were 172 ohm at the slow corner and cost 0.8 mS per side at band 15, so the low bands would not start. The switches are 12u with ng=4 (72 ohm).
 
-**Long off-bias resistors.** 190 um of rppd added about 9 fF to each switch node and cut the band step. They are 100 um (52 kohm).
+**Long off-bias resistors.** 190 um of rppd added about 9 fF to each switch node and cut the band step. They were cut to 100 um (52 kohm), and later to 26 um (Top band under band_high with fast transistors and slow passives, below).
 
 **No start-up margin at the reset codes.** The first cut read a gm margin of 0.83 to 1.05 at band 15, 0.3 V and tail code 31. Its tank lost 2.90 mS differential at slow and -40 C (coil 1.84, cores 0.45, varactor 0.45, bank 0.12, divider inputs 0.03), and one Colpitts core can give at most w C1 C2 / (2 (C1 + C2)), about 1.2 times that. The op point showed why the cores cost so much: at slow and 105 C the source node sees gmb of 4.2 mS, a core gds of 3.0 mS at l = 0.13u and a tail gds of 2.7 mS, because the tail sat at 0.34 V. Still open at 1.49 to 1.50 at slow, 1.71 to 1.72 at tt and 1.92 to 1.97 at fast, against 2. Attempts, each run on the startup bench at slow, -40 and 105 C:
 
@@ -202,7 +202,7 @@ At slow the bench also sweeps frequency. At 6.8 GHz the divider needs 0.221 V at
 
 The supply-independent segment bias and the flat tail reference have not been tried, and the bench has not been run with a code calibrated at each search end. The fine range at the calibrated code, 1.9 to 2.2 %, is still well short of the 3.2 % that the plan budgets at slow. Still open.
 
-**Top band under band_high at the calibrated code.** At tail code 20, measured after the loads settle, the top of band 0 sits 0.4 to 0.6 % lower than at code 31, so the vco bench read band_high of 6.443 GHz at slow against at least 6.45 GHz (6.495 GHz at tt and 6.513 GHz at fast, schematic). At code 31 it had read 6.470 GHz at slow. The coil is now 1.48 nH differential instead of 1.5 nH, at the same Q of 11, which lifts every band by about 0.67 %. The vco bench (schematic, `signoff sim` of the coil change, one corner a run) then reads:
+**Top band under band_high at the calibrated code.** At tail code 20, measured after the loads settle, the top of band 0 sits 0.4 to 0.6 % lower than at code 31, so the vco bench read band_high of 6.443 GHz at slow against at least 6.45 GHz (6.495 GHz at tt and 6.513 GHz at fast, schematic). At code 31 it had read 6.470 GHz at slow. The coil was made 1.48 nH differential instead of 1.5 nH, at the same Q of 11, which lifts every band by about 0.67 %. The vco bench (schematic, `signoff sim` of the coil change, one corner a run) then reads:
 
 | Corner | band_low | band_high | band_overlap | headroom_pct | CPU |
 |---|---|---|---|---|---|
@@ -211,6 +211,26 @@ The supply-independent segment bias and the flat tail reference have not been tr
 | fast | 5.879 GHz | 6.555 GHz | 326 % | -0.06 % | 557 s |
 
 The band grid moves against the two targets, so the headroom changes with it (at slow from +0.10 to -0.28 %) while the fine range, gain and drift stay within 0.02 % of attempt 3. The startup bench at slow reads a gm margin of 1.484 at -40 C and 1.496 at 105 C, as before the change.
+
+**Top band under band_high with fast transistors and slow passives.** The crossings run had no oscillator bench, so band coverage was judged only at tt, slow and fast. At ff, 1.26 V and -40 C with wcs resistors and capacitors (the crossing fast_slow_passives) the vco bench read band_high of 6.401 GHz at tail code 25 against at least 6.45 GHz, every band about 2.3 % under the fast corner (extracted bank, `signoff sim` on the circuit of commit a0db570). The wcs corner raises every MIM capacitor of the tank, and at every corner the body capacitance of the 100 um off-bias resistors sits on the nodes of each open switch. Attempts, each on the extracted bank:
+
+1. Off-bias resistors 26 um (13.5 kohm) alone, in the layout script and the schematic: tuning_headroom at tt fell from -0.14 to -0.295 % (vco bench, in a trial whose run was not kept), worse by more than a tenth, so it is not kept alone.
+2. The same with the coil at 1.47 nH and the same Q of 11: band_high reads 6.483 GHz at the crossing (tail code 26), but the bands move up and band 11 now reaches 6.24 GHz at the top of the window at slow, where its gain is least (138 MHz/V), so bandwidth_min at slow fell to 1.924 MHz against at least 2 (model bench, `signoff sim` of that change). A trial at 1.4825 nH (run not kept) read 1.963 MHz there.
+3. Attempt 2 with the pump current raised 7.4 % to 134 uA through xr2 (94 um instead of 101 um), adopted (commit f466dc3). bandwidth_min at slow reads 2.130 MHz.
+
+With attempt 3 every row that held still holds (`signoff sim` of commit f466dc3, one corner a run, extracted bank; the bandwidth and phase margin rows are model):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band_low (GHz) | 6.044 | 5.960 | 6.103 |
+| band_high (GHz) | 6.616 | 6.567 | 6.630 |
+| band_overlap (%) | 460 | 370 | 557 |
+| tuning_headroom (%) | +0.039 | -0.177 | +0.039 |
+| bandwidth_min (MHz) | 2.624 | 2.130 | 2.660 |
+| bandwidth_max (MHz) | 4.634 | 4.208 | 4.710 |
+| phase_margin (deg) | 53.8 | 52.4 | 56.1 |
+
+tuning_headroom improves at every corner (from -0.14, -0.21 and -0.08 %). The startup bench reads a gm margin of 1.845 and 1.848 at tt, 1.622 and 1.645 at slow and 2.095 and 2.059 at fast (-40 and 105 C), against 1.623 and 1.645 at slow before the change (`signoff sim` of commit a0db570). swing_hold at slow and -40 C falls from 2.73 to 1.90, still over its 1.5, because the divider's least swing in band 15 there reads 0.143 V at 5.98 GHz against 0.091 V at 5.96 GHz before. With every unit off the extracted bank carries 42.1 fF differential instead of 49.7 fF at tt, and its loss at 6.4 GHz rises from 0.044 to 0.199 mS through the shorter resistors (bank bench, commits a0db570 and f466dc3). Every band still holds its swing at every corner. The vco bench at the crossing on commit f466dc3 reads band_high of 6.483 GHz at tail code 26, band_low 5.884 GHz, band_overlap 431 % and tuning_headroom +0.25 %.
 
 **vco bench measured before the tank settled.** The bench measured each band 1.4 to 2.2 ns after the kick, but the tank frequency falls about 0.1 % between 1.8 and 2.6 ns while the loads settle (bands 0 and 15 at codes 20 and 31, tt), and then moves by less than 0.03 % to 6 ns. The bench now measures 2.2 to 3.0 ns after the kick. The other benches that use the shared oscillator runs (model, pfdcp, loop fit, outclk and the noise setting) still measure at 1.4 to 2.2 ns.
 
