@@ -60,6 +60,8 @@ VARACTOR_POINTS_V = (0.3, 0.6, 0.9)
 # on leaves the replica node with only the other current and the servo drives the source to its
 # limit. Lone pulses of 300 ps still move the servo a little from cycle to cycle.
 PUMP_OFFSET_S = 300e-12
+# the fb driver's delay at tt, taken off both offsets so that fb lands near 300 ps from ref on each side
+PUMP_DRIVER_S = 100e-12
 
 
 @dataclass(frozen=True)
@@ -280,12 +282,12 @@ def bias_lines():
     ]
 
 
-def pump_deck(vctrl, vdd, name):
+def pump_deck(vctrl, vdd, name, driver):
     """(deck, counted cycle starts while leading, the same while lagging) for the pfdcp bench's detector
-    and pump deck with vctrl held by a source."""
+    and pump deck with vctrl held by a source. driver holds the lines of pfdcp_bench.feedback_driver."""
     per_side = PUMP_SETTLE_CYCLES + PUMP_COUNTED_CYCLES
-    offsets = [PUMP_OFFSET_S] * per_side + [-PUMP_OFFSET_S] * per_side
-    text, reference = pfdcp_bench.deck(vctrl, offsets, vdd, name)
+    offsets = [PUMP_OFFSET_S - PUMP_DRIVER_S] * per_side + [-PUMP_OFFSET_S - PUMP_DRIVER_S] * per_side
+    text, reference = pfdcp_bench.deck(vctrl, offsets, vdd, name, driver)
     save = f".save {' '.join(pfdcp_bench.PROBES)}"
     write = f"wrdata {name}.txt {' '.join(pfdcp_bench.PROBES)}"
     for line in (save, write):
@@ -344,11 +346,12 @@ def pump_solution(leading, lagging):
 def pump_currents(vdd, points=PUMP_POINTS_V):
     """Control voltages and the up and down currents (A), each positive for a working pump."""
     where = spicerun.folder()
+    driver = pfdcp_bench.feedback_driver(spicerun.environment_path("SIGNOFF_NETLIST").read_text())
     up_a, down_a = [], []
     for index, vctrl in enumerate(points):
         name = f"pump_{index}"
         (where / f"{name}.txt").unlink(missing_ok=True)
-        text, lead_starts, lag_starts = pump_deck(vctrl, vdd, name)
+        text, lead_starts, lag_starts = pump_deck(vctrl, vdd, name, driver)
         spicerun.run(name, text, title=f"pump leading and lagging at {vctrl} V")
         table = spicerun.read_table(where / f"{name}.txt", PUMP_PROBES)
         signals = (table["time"], table["v(upb)"], table["v(dn)"], table["i(vpump)"])

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -49,6 +50,10 @@ SERVO_VALUES = {
     "zero_cap": "@c.xcp.xcz.c1[capacitance]",
 }
 PROBE_VECTORS = ["v(vtune)", "i(vtuneset)", "v(replica)", "i(vreplica)"]
+
+# div_tspc's fb output stage, from qb4 through fb4 and fbn to fb
+DRIVER_DEVICES = ("xm4j", "xm4k", "xm4l", "xm4m", "xm4n", "xm4o")
+DRIVER_NODES = ("qb4", "fb4", "fbn", "fb", "vdd", "vss")
 
 
 # run settings
@@ -244,14 +249,39 @@ def clock_edges(offsets, period):
 
 
 def feedback_source(edges, period, vdd, digits=6):
-    """PWL source of the feedback clock, its times printed with digits after the point."""
-    points = ["0 0"]
+    """PWL source of the feedback driver's input, its times printed with digits after the point.
+
+    The driver inverts, so the source falls half an edge before each feedback edge that it stands for.
+    """
+    points = [f"0 {vdd}"]
     for edge in edges:
-        rise = edge - EDGE_S / 2
-        fall = rise + period / 2
+        fall = edge - EDGE_S / 2
+        rise = fall + period / 2
         points += [f"{time:.{digits}e} {level}" for time, level in
-                   ((rise, 0), (rise + EDGE_S, vdd), (fall, vdd), (fall + EDGE_S, 0))]
+                   ((fall, vdd), (fall + EDGE_S, 0), (rise, 0), (rise + EDGE_S, vdd))]
     return f"vfb fb_source 0 pwl({' '.join(points)})"
+
+
+def feedback_driver(netlist):
+    """Lines of subcircuit fb_driver (qb4 fb vdd vss): a copy of div_tspc's fb output stage from the cells' netlist."""
+    found = re.findall(r"^\.subckt\s+div_tspc\b.*?^\.ends\b", netlist, re.M | re.S | re.I)
+    if len(found) != 1:
+        raise ValueError(f"the netlist holds {len(found)} div_tspc subcircuits, not one")
+    devices = {}
+    for line in re.sub(r"\n\+", " ", found[0]).splitlines():
+        words = line.split()
+        if words and words[0].lower() in DRIVER_DEVICES:
+            devices.setdefault(words[0].lower(), []).append(" ".join(words))
+    lines = []
+    for name in DRIVER_DEVICES:
+        if len(devices.get(name, [])) != 1:
+            raise ValueError(f"div_tspc has {len(devices.get(name, []))} devices named {name}, not one")
+        line = devices[name][0]
+        strange = set(word.lower() for word in line.split()[1:5]) - set(DRIVER_NODES)
+        if strange:
+            raise ValueError(f"{name} of div_tspc reaches {', '.join(sorted(strange))}, outside the fb output stage")
+        lines.append(line)
+    return [f".subckt fb_driver {' '.join(DRIVER_NODES[:1] + DRIVER_NODES[3:])}", *lines, ".ends fb_driver"]
 
 
 def varactor_line(capacitance_f, density_f_per_m2):
@@ -281,9 +311,10 @@ class Reading:
     source_gm: float
 
 
-def deck(vctrl, offsets, vdd, name, varactor=None, start=None, digits=6):
-    """Pump deck text and its reference edges. varactor is (capacitance, cap_cmim density) or None, and
-    start the Servo that the run starts from, or None for the idle operating point.
+def deck(vctrl, offsets, vdd, name, driver, varactor=None, start=None, digits=6):
+    """Pump deck text and its reference edges. driver holds the lines of feedback_driver, varactor is
+    (capacitance, cap_cmim density) or None, and start the Servo that the run starts from, or None for
+    the idle operating point. offsets are taken at the sources, and the feedback driver's delay comes on top.
 
     The feedback edges are printed with digits after the point. Six place an edge within 0.5 ps at
     1 us, so runs of more than a few hundred cycles need more.
@@ -312,7 +343,12 @@ def deck(vctrl, offsets, vdd, name, varactor=None, start=None, digits=6):
         f"{period / 2 - EDGE_S:.6e} {period:.6e})",
         "xrref ref_source ref_in 0 rppd w=2u l=0.8u b=0",
         feedback_source(feedback, period, vdd, digits),
-        "xrfb fb_source fb 0 rppd w=2u l=0.8u b=0",
+        "xrfb fb_source qb4 0 rppd w=2u l=0.8u b=0",
+        "",
+        "* feedback as div_tspc drives it, into the fb wire",
+        *driver,
+        "xfbdrv qb4 fb vdd 0 fb_driver",
+        "cwfb fb 0 10f",
         "",
         "* detector, pump and filter, with the pump enabled after the operating point",
         f"vcpen cp_en 0 pwl(0 0 {ENABLE_S:.6e} 0 {ENABLE_S + EDGE_S:.6e} {vdd})",
@@ -353,7 +389,8 @@ def echoed(log, names):
 
 def run_pump(vctrl, offsets, vdd, name, varactor=None, start=None, digits=6):
     """Reference edges, the table read back from one pump run and the servo values it printed."""
-    text, reference = deck(vctrl, offsets, vdd, name, varactor, start, digits)
+    driver = feedback_driver(spicerun.environment_path("SIGNOFF_NETLIST").read_text())
+    text, reference = deck(vctrl, offsets, vdd, name, driver, varactor, start, digits)
     where = spicerun.folder()
     (where / f"{name}.txt").unlink(missing_ok=True)
     log = spicerun.run(name, text, title=f"detector and pump {name}")
@@ -392,7 +429,7 @@ def steady_charge(vctrl, offset, vdd, name, start=None):
 
 
 def ripple(vctrl, offset, vdd, varactor, start=None):
-    """Ripple amplitude on vtune at the reference frequency, with a steady offset."""
+    """Ripple amplitude on vtune at the reference frequency, with a steady offset at the sources."""
     period = 1 / REFERENCE_HZ
     reference, table, _ = run_pump(vctrl, [offset] * (SETTLE_CYCLES + RIPPLE_CYCLES), vdd, "ripple", varactor,
                                    start)
@@ -401,29 +438,31 @@ def ripple(vctrl, offset, vdd, varactor, start=None):
 
 
 def phase_error(vctrl, vdd):
-    """(zero-charge offset in s, whether the net charge crosses zero, Servo of the settled state), by secant
-    steps over steady runs within +-RANGE_S.
+    """(zero-charge offset at the pins in s, whether the net charge crosses zero, Servo of the settled state,
+    lag of the feedback pin behind its source offset in s), by secant steps over steady runs within +-RANGE_S.
 
     The replica node and the servo take several cycles to settle after each change of offset, so
     every row is a run of its own. The first run starts from the idle operating point, and each later
     one from the settled state that the runs before it give: vrep and nzero at their idle level and the
     source gate moved to supply what the pump leaves on the replica side. The search ends only on a run
     that started settled. An offset beyond the range is given as the range's end, with a note on
-    stderr, and False.
+    stderr, and False. Each run's source offset is its aim at the pins less the lag that the run before
+    it read, since the feedback driver's delay moves with corner and sample.
     """
     period = 1 / REFERENCE_HZ
     offsets, charges = [], []
     steps = ([], [])
-    offset = 0.0
+    target = lag = 0.0
     idle = start = None
     for attempt in range(SEARCH_RUNS):
-        measured, charge, reading = steady_charge(vctrl, offset, vdd, f"steady_{attempt}", start)
+        measured, charge, reading = steady_charge(vctrl, target - lag, vdd, f"steady_{attempt}", start)
+        lag = measured - (target - lag)
         offsets.append(measured)
         charges.append(charge)
-        if abs(offset) == RANGE_S and len(offsets) >= 2 and not zero_charge_offset(offsets, charges)[1]:
-            print(f"pfdcp: net charge keeps its sign out to {offset * 1e12:+.0f} ps at {vctrl} V, "
+        if abs(target) == RANGE_S and len(offsets) >= 2 and not zero_charge_offset(offsets, charges)[1]:
+            print(f"pfdcp: net charge keeps its sign out to {target * 1e12:+.0f} ps at {vctrl} V, "
                   "so the phase error is given as that end of the range", file=sys.stderr)
-            return offset, False, start
+            return target, False, start, lag
 
         # the idle run only aims the first settled one, because its zero lies up to the creep away
         settled = start is not None and abs(reading.residual) < SERVO_TOLERANCE_C
@@ -436,12 +475,12 @@ def phase_error(vctrl, vdd):
         start = Servo(idle.gate + shift, idle.replica, idle.zero)
         following = next_offset(*(steps if steps[0] else ([measured], [charge])), PUMP_A, RANGE_S)
         if settled and abs(following - measured) < TOLERANCE_S:
-            return following, True, start
-        offset = following
+            return following, True, start, lag
+        target = following
     error, inside = zero_charge_offset(*(steps if len(steps[0]) >= 2 else (offsets, charges)))
     if not inside:
         raise spicerun.SimulationError(f"no zero of the net charge found in {SEARCH_RUNS} runs at {vctrl} V")
-    return error, True, start
+    return error, True, start, lag
 
 
 # oscillator at the corner
@@ -537,7 +576,7 @@ def oscillator_at(vctrl):
 def main():
     vdd = spicerun.corner()["vdd"]
     vctrl = control_voltage()
-    error, balanced, servo = phase_error(vctrl, vdd)
+    error, balanced, servo, lag = phase_error(vctrl, vdd)
     spicerun.figure("phase_error_ps", error * 1e12)
     if is_sample():
         return
@@ -549,7 +588,7 @@ def main():
 
     # the varactor sits behind R3 and shapes only the ripple, so only the spur run carries it
     band, kvco, varactor_f, density = oscillator_at(vctrl)
-    ripple_v = ripple(vctrl, error, vdd, (varactor_f, density), servo)
+    ripple_v = ripple(vctrl, error - lag, vdd, (varactor_f, density), servo)
     spicerun.figure("spur_dbc", spur_dbc(kvco, ripple_v, REFERENCE_HZ))
     spicerun.figure("ripple_uv", ripple_v * 1e6)
     spicerun.figure("kvco_mhz_per_v", kvco / 1e6)

@@ -91,12 +91,13 @@ def long_run(vctrl, offsets, vdd, name, start=None):
     return measured, charges
 
 
-def follow(vctrl, offset, vdd):
+def follow(vctrl, offset, vdd, lag=0.0):
     """(pin offsets, charges) of a run from the idle operating point whose offset follows the zero of each cycle.
 
     A run at one steady offset leaves a small net charge, and the control voltage's slope then moves the
     servo and reads as more charge, so each run after the first takes the zeros that the run before it
-    read, until no cycle carries more than FOLLOW_CHARGE_C.
+    read, until no cycle carries more than FOLLOW_CHARGE_C. offset is taken at the sources, and lag is
+    how far the feedback pin trails them.
     """
     offsets = np.full(LONG_CYCLES, offset)
     for attempt in range(FOLLOW_RUNS):
@@ -104,7 +105,7 @@ def follow(vctrl, offset, vdd):
         largest = np.max(np.abs(charges))
         if largest <= FOLLOW_CHARGE_C:
             return measured, charges
-        zeros = cycle_zeros(measured, charges, bench.PUMP_A)
+        zeros = cycle_zeros(measured, charges, bench.PUMP_A) - lag
         offsets = np.concatenate([zeros[:1], zeros])
     raise spicerun.SimulationError(f"a cycle still carries {largest * 1e15:.3f} fC after {FOLLOW_RUNS} runs")
 
@@ -137,15 +138,15 @@ def main(arguments):
         vctrl, vdd = use_sample(next(samples.glob(f"*_sample_{number}")), folder)
 
         # the bench's own search first, which must give the sample's figure again
-        error, balanced, servo = bench.phase_error(vctrl, vdd)
+        error, balanced, servo, lag = bench.phase_error(vctrl, vdd)
         if not balanced or abs(error - figure) > REPRODUCED_S:
             raise spicerun.SimulationError(f"the search reads {error * 1e12:.4f} ps, and the sample "
                                            f"{figure * 1e12:.4f} ps")
         idle_gate = spicerun.read_table(folder / "steady_0.txt", bench.PROBES)["v(xcp.pgate)"][0]
 
         with ThreadPoolExecutor(2) as pool:
-            settled = pool.submit(long_run, vctrl, np.full(LONG_CYCLES, error), vdd, "settled", servo)
-            idle = pool.submit(follow, vctrl, error, vdd)
+            settled = pool.submit(long_run, vctrl, np.full(LONG_CYCLES, error - lag), vdd, "settled", servo)
+            idle = pool.submit(follow, vctrl, error - lag, vdd, lag)
             runs = {"idle": idle.result(), "settled": settled.result()}
         zeros = {name: cycle_zeros(*run, bench.PUMP_A) for name, run in runs.items()}
 

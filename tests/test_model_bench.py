@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -259,14 +260,31 @@ def test_pump_values_check_the_table():
         model_bench.pump_values([0.3, 0.9], [125e-6, np.nan], [125e-6, 125e-6])
 
 
+DRIVER = [".subckt fb_driver qb4 fb vdd vss", "xm4o fb qb4 vss vss sg13_lv_nmos w=2u l=0.13u", ".ends fb_driver"]
+
+
 def test_pump_deck_holds_vctrl_and_counts_cycles_on_each_side():
-    text, leading, lagging = model_bench.pump_deck(0.45, 1.2, "pump_1")
+    text, leading, lagging = model_bench.pump_deck(0.45, 1.2, "pump_1", DRIVER)
     period = 1 / pfdcp_bench.REFERENCE_HZ
     assert "vforce vctrl 0 0.45" in text
     assert "wrdata pump_1.txt v(upb) v(dn) i(vpump)" in text
     assert "xcp up upb dn dnb hold pump vhold ib_cp vdd 0 cp" in text
     assert len(leading) == len(lagging) == model_bench.PUMP_COUNTED_CYCLES
     assert lagging[0] - leading[-1] == pytest.approx((model_bench.PUMP_SETTLE_CYCLES + 1) * period)
+    assert "xfbdrv qb4 fb vdd 0 fb_driver" in text and DRIVER[1] in text.splitlines()
+
+
+def test_pump_deck_takes_the_driver_delay_off_both_offsets():
+    text, _, _ = model_bench.pump_deck(0.45, 1.2, "pump_1", DRIVER)
+    words = re.search(r"^vfb \S+ 0 pwl\(([^)]*)\)", text, re.M)[1].split()
+    times, levels = [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+    falls = np.array([time for time, level, previous in zip(times[1:], levels[1:], levels) if level < previous])
+    reference = pfdcp_bench.FIRST_EDGE_S + np.arange(falls.size) / pfdcp_bench.REFERENCE_HZ
+    side = falls.size // 2
+    late = model_bench.PUMP_OFFSET_S - model_bench.PUMP_DRIVER_S
+    early = -model_bench.PUMP_OFFSET_S - model_bench.PUMP_DRIVER_S
+    np.testing.assert_allclose(falls - pfdcp_bench.EDGE_S / 2 - reference, [late] * side + [early] * side,
+                               rtol=0, atol=1e-15)
 
 
 # detector

@@ -120,10 +120,11 @@ def test_next_offset_refuses_swapped_or_garbled_rows(offsets, charges, slope, li
 
 # search over steady runs
 
-def fake_pump(monkeypatch, zero, gain=1.5, settled_shift=-14e-6, creep=0.0):
+def fake_pump(monkeypatch, zero, gain=1.5, settled_shift=-14e-6, creep=0.0, lag=0.0):
     """A pump whose steady charge is gain times the nominal slope from its zero, and whose servo settles with
     the source gate settled_shift from idle; a run started off that gate reads the zero creep s per volt
-    of the difference later. Returns the (offset, start) of every run."""
+    of the difference later, and its feedback pin trails the source offset by lag. Returns the (source
+    offset, start) of every run."""
     runs = []
 
     def steady_charge(vctrl, offset, vdd, name, start=None):
@@ -131,7 +132,7 @@ def fake_pump(monkeypatch, zero, gain=1.5, settled_shift=-14e-6, creep=0.0):
         shift = 0.0 if start is None else start.gate - IDLE.gate
         error = settled_shift - shift
         reading = Reading(start or IDLE, SOURCE_GM * PERIOD * error, SOURCE_GM)
-        return offset, gain * PUMP_A * (offset - zero - creep * error), reading
+        return offset + lag, gain * PUMP_A * (offset + lag - zero - creep * error), reading
 
     monkeypatch.setattr(bench, "steady_charge", steady_charge)
     return runs
@@ -140,11 +141,22 @@ def fake_pump(monkeypatch, zero, gain=1.5, settled_shift=-14e-6, creep=0.0):
 @pytest.mark.parametrize("zero", [-8.9e-12, 7.3e-12, 0.0])
 def test_phase_error_finds_the_zero_of_a_linear_pump(monkeypatch, zero):
     runs = fake_pump(monkeypatch, zero)
-    error, balanced, servo = bench.phase_error(0.6, 1.2)
+    error, balanced, servo, lag = bench.phase_error(0.6, 1.2)
     assert error == pytest.approx(zero, abs=0.01e-12)
+    assert lag == 0.0
     assert balanced
     assert len(runs) <= bench.SEARCH_RUNS
     assert servo.gate - IDLE.gate == pytest.approx(-14e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("lag", [110e-12, -35e-12])
+def test_phase_error_aims_the_source_ahead_of_the_feedback_driver(monkeypatch, lag):
+    runs = fake_pump(monkeypatch, -4.2e-12, lag=lag)
+    error, balanced, _, measured_lag = bench.phase_error(0.6, 1.2)
+    assert (error, balanced) == (pytest.approx(-4.2e-12, abs=0.01e-12), True)
+    assert measured_lag == pytest.approx(lag, abs=1e-18)
+    assert runs[0][0] == 0.0
+    assert runs[-1][0] == pytest.approx(-4.2e-12 - lag, abs=0.5e-12)
 
 
 def test_phase_error_starts_the_first_run_idle_and_every_later_one_settled(monkeypatch):
@@ -160,7 +172,7 @@ def test_phase_error_starts_the_first_run_idle_and_every_later_one_settled(monke
 def test_phase_error_reads_the_settled_zero_where_the_idle_start_creeps(monkeypatch):
     # zero 0.2 ps off in the idle start and inside the tolerance, so only a settled run may end the search
     runs = fake_pump(monkeypatch, -0.3e-12, gain=1.0, settled_shift=-14e-6, creep=-0.2e-12 / 14e-6)
-    error, balanced, _ = bench.phase_error(0.3, 1.2)
+    error, balanced, *_ = bench.phase_error(0.3, 1.2)
     assert error == pytest.approx(-0.3e-12, abs=0.005e-12)
     assert len(runs) == 2 and runs[-1][1] is not None
 
@@ -360,7 +372,7 @@ def pwl_points(text, source):
 
 
 def test_pump_deck_enables_the_pump_between_the_operating_point_and_the_first_edge():
-    text, reference = bench.deck(0.6, [0.0] * 5, 1.2, "steady_0")
+    text, reference = bench.deck(0.6, [0.0] * 5, 1.2, "steady_0", DRIVER)
     times, levels = pwl_points(text, "vcpen")
     assert (times[0], levels[0]) == (0.0, 0.0)
     rise = times[levels.index(1.2)]
@@ -369,37 +381,89 @@ def test_pump_deck_enables_the_pump_between_the_operating_point_and_the_first_ed
 
 def test_pump_deck_runs_just_past_the_last_window():
     for cycles in (2, 6):
-        text, reference = bench.deck(0.6, [10e-12] * cycles, 1.2, "steady_0")
+        text, reference = bench.deck(0.6, [10e-12] * cycles, 1.2, "steady_0", DRIVER)
         stop = float(re.search(r"^tran \S+ (\S+)", text, re.M)[1])
         assert reference[-1] + PERIOD / 2 < stop <= reference[-1] + PERIOD / 2 + 2 * bench.STEP_S
 
 
 def test_pump_deck_solves_with_klu():
-    lines = bench.deck(0.6, [0.0] * 5, 1.2, "steady_0")[0].splitlines()
+    lines = bench.deck(0.6, [0.0] * 5, 1.2, "steady_0", DRIVER)[0].splitlines()
     assert lines.count(".options klu") == 1
     assert lines.index(".options klu") < lines.index(".control")
 
 
 def feedback_offsets(text, reference):
+    # the driver inverts, so each feedback edge starts as a fall of its source
     times, levels = pwl_points(text, "vfb")
-    rises = [time for time, level, previous in zip(times[1:], levels[1:], levels) if level > previous]
-    return np.array(rises) - bench.EDGE_S / 2 - reference
+    falls = [time for time, level, previous in zip(times[1:], levels[1:], levels) if level < previous]
+    return np.array(falls) - bench.EDGE_S / 2 - reference
 
 
 def test_long_pump_deck_places_late_edges_within_a_femtosecond():
     offsets = [15.6901e-12] * 800
-    text, reference = bench.deck(0.3, offsets, 1.2, "idle_0", digits=9)
+    text, reference = bench.deck(0.3, offsets, 1.2, "idle_0", DRIVER, digits=9)
     np.testing.assert_allclose(feedback_offsets(text, reference), offsets, rtol=0, atol=0.6e-15)
     # six digits put the edges of the last microsecond on whole picoseconds
-    text, reference = bench.deck(0.3, offsets, 1.2, "idle_0")
+    text, reference = bench.deck(0.3, offsets, 1.2, "idle_0", DRIVER)
     assert np.max(np.abs(feedback_offsets(text, reference) - offsets)) > 0.3e-12
 
 
 def test_feedback_edges_lag_the_reference_by_the_offset():
-    text, reference = bench.deck(0.6, [40e-12, 40e-12], 1.2, "steady_0")
+    text, reference = bench.deck(0.6, [40e-12, 40e-12], 1.2, "steady_0", DRIVER)
+    np.testing.assert_allclose(feedback_offsets(text, reference), [40e-12, 40e-12], rtol=0, atol=1e-15)
     times, levels = pwl_points(text, "vfb")
-    rises = [time for time, level, previous in zip(times[1:], levels[1:], levels) if level > previous]
-    np.testing.assert_allclose(np.array(rises) - bench.EDGE_S / 2, reference + 40e-12, rtol=0, atol=1e-15)
+    assert levels[0] == 1.2 and levels[-1] == 1.2
+
+
+def test_feedback_reaches_the_detector_through_the_driver_and_the_fb_wire():
+    lines = bench.deck(0.6, [0.0] * 3, 1.2, "steady_0", DRIVER)[0].splitlines()
+    assert lines.count(".subckt fb_driver qb4 fb vdd vss") == 1
+    assert "xrfb fb_source qb4 0 rppd w=2u l=0.8u b=0" in lines
+    assert "xfbdrv qb4 fb vdd 0 fb_driver" in lines
+    assert "cwfb fb 0 10f" in lines
+    assert not [line for line in lines if line.startswith("xr") and line.split()[2] == "fb"]
+
+
+# copy of the fb output stage
+
+TSPC = """* cells
+.subckt div_tspc clk_div2 ref_buf fb fb_half clk_logic vdd vss
+xm4i n4h y4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm4j fb4 qb4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm4k fb4 qb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm4l fbn fb4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm4m fbn fb4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm4n fb fbn vdd vdd sg13_lv_pmos
++ w=4u l=0.13u ng=2
+xm4o fb fbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm5l h4 qb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+.ends div_tspc
+.subckt pfd ref_in fb cp_en up upb dn dnb ref_buf vdd vss
+xm4j x y vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1
+.ends pfd
+"""
+DRIVER = bench.feedback_driver(TSPC)
+
+
+def test_feedback_driver_copies_the_fb_output_stage_of_div_tspc():
+    assert DRIVER[0] == ".subckt fb_driver qb4 fb vdd vss"
+    assert DRIVER[-1] == ".ends fb_driver"
+    assert [line.split()[0] for line in DRIVER[1:-1]] == list(bench.DRIVER_DEVICES)
+    assert DRIVER[1] == "xm4j fb4 qb4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1"
+    assert DRIVER[5] == "xm4n fb fbn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2"
+
+
+@pytest.mark.parametrize("text", [
+    TSPC.replace("xm4k fb4", "xm4q fb4"),
+    TSPC.replace("xm4m fbn fb4", "xm4m fbn fb5"),
+    TSPC.replace("xm5l", "xm4o"),
+    TSPC.replace(".subckt div_tspc", ".subckt div_other"),
+    TSPC + TSPC,
+    "",
+])
+def test_feedback_driver_refuses_a_changed_or_missing_stage(text):
+    with pytest.raises(ValueError):
+        bench.feedback_driver(text)
 
 
 # band search
@@ -508,13 +572,19 @@ def test_a_sample_is_marked_by_its_seed():
 
 # what a run prints
 
-def run_main(monkeypatch, capsys, zero):
-    fake_pump(monkeypatch, zero)
+def run_main(monkeypatch, capsys, zero, lag=0.0, ripples=None):
+    fake_pump(monkeypatch, zero, lag=lag)
     monkeypatch.setenv("SIGNOFF_VCTRL", "0.6")
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     monkeypatch.setattr(bench.spicerun, "corner", lambda: {"vdd": 1.2})
     monkeypatch.setattr(bench, "oscillator_at", lambda vctrl: (2, 300e6, 0.3e-12, 2e-3))
-    monkeypatch.setattr(bench, "ripple", lambda vctrl, offset, vdd, varactor, start=None: 20e-6)
+
+    def ripple(vctrl, offset, vdd, varactor, start=None):
+        if ripples is not None:
+            ripples.append(offset)
+        return 20e-6
+
+    monkeypatch.setattr(bench, "ripple", ripple)
     bench.main()
     return capsys.readouterr()
 
@@ -523,6 +593,12 @@ def test_a_balanced_pump_gives_phase_error_and_spur(monkeypatch, capsys):
     printed = run_main(monkeypatch, capsys, 7.3e-12).out
     assert "phase_error_ps = 7.3" in printed
     assert f"spur_dbc = {spur_dbc(300e6, 20e-6, 200e6):.6g}" in printed
+
+
+def test_the_spur_runs_at_the_source_offset_of_the_zero(monkeypatch, capsys):
+    ripples = []
+    run_main(monkeypatch, capsys, 7.3e-12, lag=95e-12, ripples=ripples)
+    assert ripples == [pytest.approx(7.3e-12 - 95e-12, abs=0.01e-12)]
 
 
 def test_a_pump_with_no_zero_charge_gives_no_spur(monkeypatch, capsys):
@@ -640,7 +716,7 @@ def initial_conditions(text):
 
 def test_pump_deck_starts_the_servo_where_asked():
     start = Servo(0.730986, 0.2899, 0.2898)
-    text = bench.deck(0.3, [0.0] * 5, 1.2, "steady_1", start=start)[0]
+    text = bench.deck(0.3, [0.0] * 5, 1.2, "steady_1", DRIVER, start=start)[0]
     conditions = initial_conditions(text)
     assert float(conditions["v(xcp.pgate)"]) == pytest.approx(0.730986, abs=1e-9)
     assert (float(conditions["v(xcp.vrep)"]), float(conditions["v(xcp.nzero)"])) == (0.2899, 0.2898)
@@ -648,11 +724,11 @@ def test_pump_deck_starts_the_servo_where_asked():
 
 
 def test_pump_deck_from_the_idle_operating_point_sets_no_servo_node():
-    assert not any("xcp" in node for node in initial_conditions(bench.deck(0.3, [0.0] * 5, 1.2, "steady_0")[0]))
+    assert not any("xcp" in node for node in initial_conditions(bench.deck(0.3, [0.0] * 5, 1.2, "steady_0", DRIVER)[0]))
 
 
 def test_pump_deck_prints_the_servo_values_after_its_run():
-    lines = bench.deck(0.6, [0.0] * 5, 1.2, "steady_0")[0].splitlines()
+    lines = bench.deck(0.6, [0.0] * 5, 1.2, "steady_0", DRIVER)[0].splitlines()
     written = [index for index, line in enumerate(lines) if line.startswith("wrdata ")][0]
     for label in bench.SERVO_VALUES:
         assert written < lines.index(f"echo {label} = $&{label}") < lines.index(".endc")
@@ -775,16 +851,18 @@ def test_creep_refuses_too_short_or_garbled_tables(zeros, settle, tail):
         pump_creep.creep(zeros, settle, tail)
 
 
-def fake_long_runs(monkeypatch, truth, lag=0.0):
+def fake_long_runs(monkeypatch, truth, lag=0.0, delay=0.0):
     """Long runs of a pump with its nominal slope whose zero in each cycle is truth, read lag of the way
-    from the offset run toward it; returns the offsets of every run."""
+    from the offset run toward it, with the feedback pin delay behind the source offset; returns the
+    source offsets of every run."""
     monkeypatch.setattr(pump_creep, "LONG_CYCLES", truth.size)
     schedules = []
 
     def long_run(vctrl, offsets, vdd, name):
         schedules.append(np.array(offsets))
-        zeros = truth[1:] + lag * (offsets[1:] - truth[1:])
-        return offsets[1:], PUMP_A * (offsets[1:] - zeros)
+        pins = np.asarray(offsets[1:]) + delay
+        zeros = truth[1:] + lag * (pins - truth[1:])
+        return pins, PUMP_A * (pins - zeros)
 
     monkeypatch.setattr(pump_creep, "long_run", long_run)
     return schedules
@@ -798,6 +876,16 @@ def test_follow_runs_each_pass_at_the_zeros_that_the_last_one_read(monkeypatch):
     assert len(schedules) == 2
     np.testing.assert_allclose(schedules[0], np.full(6, 15e-12))
     np.testing.assert_allclose(schedules[1], np.concatenate([truth[1:2], truth[1:]]), rtol=0, atol=1e-18)
+    np.testing.assert_allclose(charges, 0.0, atol=1e-24)
+
+
+def test_follow_aims_the_sources_ahead_of_the_feedback_driver(monkeypatch):
+    truth = 15e-12 + 0.1e-12 * np.arange(6)
+    schedules = fake_long_runs(monkeypatch, truth, delay=110e-12)
+    measured, charges = pump_creep.follow(0.3, 15e-12 - 110e-12, 1.2, 110e-12)
+    assert len(schedules) == 2
+    np.testing.assert_allclose(schedules[1], np.concatenate([truth[1:2], truth[1:]]) - 110e-12, rtol=0, atol=1e-18)
+    np.testing.assert_allclose(measured, truth[1:], rtol=0, atol=1e-18)
     np.testing.assert_allclose(charges, 0.0, atol=1e-24)
 
 
