@@ -41,31 +41,31 @@ xmb2 pbias pbias vdd vdd sg13_lv_pmos w=15u l=1.5u ng=3 $ half unit
 
 * servo, nmos pair for the upper window
 xma1 ntail ib_cp vss vss sg13_lv_nmos w=1.3u l=2u $ 2 uA tail
-xma2 na vrep ntail vss sg13_lv_nmos w=4u l=1u $ input pair in weak inversion
-xma3 nb vctrl ntail vss sg13_lv_nmos w=4u l=1u $ input pair in weak inversion
-xma4 na na vdd vdd sg13_lv_pmos w=32u l=1u ng=16 $ diode load, 16 units of xma6 for a 1/16 output
-xma5 nb nb vdd vdd sg13_lv_pmos w=32u l=1u ng=16 $ diode load, 16 units of xma7
-xma6 pgate na vdd vdd sg13_lv_pmos w=2u l=1u $ pushes pgate up when vrep is high, one unit
-xma7 nc nb vdd vdd sg13_lv_pmos w=2u l=1u $ copy of the vctrl side, one unit
-xma8 ncs nc vss vss sg13_lv_nmos w=1u l=2u $ turns the copy round, gate from above its cascode
+xma2 na vrep ntail vss sg13_lv_nmos w=8u l=2u $ input pair in weak inversion, 16 um2 for a low offset
+xma3 nb vctrl ntail vss sg13_lv_nmos w=8u l=2u $ input pair in weak inversion, 16 um2 for a low offset
+xma4 na na vdd vdd sg13_lv_pmos w=32u l=2u ng=16 $ diode load, 16 units of xma6 for a 1/16 output
+xma5 nb nb vdd vdd sg13_lv_pmos w=32u l=2u ng=16 $ diode load, 16 units of xma7
+xma6 pgate na vdd vdd sg13_lv_pmos w=2u l=2u $ pushes pgate up when vrep is high, one unit, long for matching
+xma7 nc nb vdd vdd sg13_lv_pmos w=2u l=2u $ copy of the vctrl side, one unit
+xma8 ncs nc vss vss sg13_lv_nmos w=1u l=4u $ turns the copy round, gate from above its cascode, long for matching
 xma8c nc vcas ncs vss sg13_lv_nmos w=1u l=0.5u $ cascode, sets the same drain voltage as xma9
-xma9 nds nc vss vss sg13_lv_nmos w=1u l=2u $ pulls pgate down when vctrl is high
+xma9 nds nc vss vss sg13_lv_nmos w=1u l=4u $ pulls pgate down when vctrl is high
 xma9c pgate vcas nds vss sg13_lv_nmos w=1u l=0.5u $ cascode, pgate sits 0.35 V above the diode
 
 * servo, pmos pair for the lower window
 xma10 ptail pbias vdd vdd sg13_lv_pmos w=2.4u l=1.5u $ 2 uA tail
-xma11 pa vrep ptail vdd sg13_lv_pmos w=8u l=1u $ input pair in weak inversion
-xma12 pb vctrl ptail vdd sg13_lv_pmos w=8u l=1u $ input pair in weak inversion
-xma13 pas pa vss vss sg13_lv_nmos w=16u l=2u ng=16 $ diode load, 16 units of xma15, gate from above its cascode
+xma11 pa vrep ptail vdd sg13_lv_pmos w=16u l=2u $ input pair in weak inversion, 32 um2 for a low offset
+xma12 pb vctrl ptail vdd sg13_lv_pmos w=16u l=2u $ input pair in weak inversion, 32 um2 for a low offset
+xma13 pas pa vss vss sg13_lv_nmos w=16u l=4u ng=16 $ diode load, 16 units of xma15, gate from above its cascode
 xma13c pa vcas pas vss sg13_lv_nmos w=16u l=0.5u ng=16 $ cascode, same drain voltage as xma15
-xma14 pbs pb vss vss sg13_lv_nmos w=16u l=2u ng=16 $ diode load, 16 units of xma16, gate from above its cascode
+xma14 pbs pb vss vss sg13_lv_nmos w=16u l=4u ng=16 $ diode load, 16 units of xma16, gate from above its cascode
 xma14c pb vcas pbs vss sg13_lv_nmos w=16u l=0.5u ng=16 $ cascode, same drain voltage as xma16
-xma15 pds pa vss vss sg13_lv_nmos w=1u l=2u $ pulls pgate down when vrep is low, one unit
+xma15 pds pa vss vss sg13_lv_nmos w=1u l=4u $ pulls pgate down when vrep is low, one unit, long for matching
 xma15c pgate vcas pds vss sg13_lv_nmos w=1u l=0.5u $ cascode, pgate sits 0.35 V above the diode
-xma16 pcs pb vss vss sg13_lv_nmos w=1u l=2u $ copy of the vctrl side, one unit
+xma16 pcs pb vss vss sg13_lv_nmos w=1u l=4u $ copy of the vctrl side, one unit
 xma16c pc vcas pcs vss sg13_lv_nmos w=1u l=0.5u $ cascode, pc sits 0.4 V above the diode
-xma17 pc pc vdd vdd sg13_lv_pmos w=2u l=1u $ turns the copy round
-xma18 pgate pc vdd vdd sg13_lv_pmos w=2u l=1u $ pushes pgate up when vctrl is low
+xma17 pc pc vdd vdd sg13_lv_pmos w=2u l=2u $ turns the copy round
+xma18 pgate pc vdd vdd sg13_lv_pmos w=2u l=2u $ pushes pgate up when vctrl is low
 
 * hold switch
 xmh1 vctrl hold vhold vss sg13_lv_nmos w=4u l=0.13u $ wide pair, both halves conduct at 0.65 V

@@ -52,9 +52,9 @@ xm4i n4h y4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, 400 MHz
 xm4j fb4 qb4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ predriver for fb
 xm4k fb4 qb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ predriver for fb
 xm4l fbn fb4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ predriver for fb
-xm4m fbn fb4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ predriver for fb
-xm4n fb fbn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 30 ps edges into the detector
-xm4o fb fbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 30 ps edges into the detector
+xm4m fbn fb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ fast fall of fbn for the wide fb pmos
+xm4n fb fbn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ short top to the fb rise, like the reference edge
+xm4o fb fbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 30 ps fall into the detector
 
 * stage 5, fb_half
 * stage 5 gets a clock buffer of its own, because its state-dependent clock load on fb4 moved

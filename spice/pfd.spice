@@ -19,20 +19,20 @@ xmf3n fbd fbc vss vss sg13_lv_nmos w=0.5u l=0.13u $ dummy of the ref_buf tap
 xmf3p fbd fbc vdd vdd sg13_lv_pmos w=1u l=0.13u $ dummy of the ref_buf tap
 
 * up flop
-xmu1 upre refc vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ precharge, weaker than reset
-xmu2 upre rst vss vss sg13_lv_nmos w=1u l=0.13u $ reset wins against the precharge
-xmu3 upn upre vdd vdd sg13_lv_pmos w=1u l=0.13u $ restores upn high on reset
-xmu4 upn refc ustk vss sg13_lv_nmos w=1u l=0.13u $ stacked evaluate
-xmu5 ustk upre vss vss sg13_lv_nmos w=1u l=0.13u $ stacked evaluate
+xmu1 upre refc vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, weaker than reset
+xmu2 upre rst vss vss sg13_lv_nmos w=2u l=0.13u $ reset wins against the precharge
+xmu3 upn upre vdd vdd sg13_lv_pmos w=2u l=0.13u $ restores upn high on reset
+xmu4 upn refc ustk vss sg13_lv_nmos w=2u l=0.13u $ stacked evaluate, 2u for threshold matching
+xmu5 ustk upre vss vss sg13_lv_nmos w=2u l=0.13u $ stacked evaluate, 2u for threshold matching
 xmu6n upq upn vss vss sg13_lv_nmos w=1u l=0.13u $ fast fall of upq ends the reset overlap
-xmu6p upq upn vdd vdd sg13_lv_pmos w=2u l=0.13u $ balanced inverter
+xmu6p upq upn vdd vdd sg13_lv_pmos w=2u l=0.13u $ balanced inverter, kept at 2u as a wider pair moved the zero by -2.5 ps
 
 * down flop
-xmd1 dnpre fbc vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ same as the up flop
-xmd2 dnpre rst vss vss sg13_lv_nmos w=1u l=0.13u $ same as the up flop
-xmd3 dnn dnpre vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as the up flop
-xmd4 dnn fbc dstk vss sg13_lv_nmos w=1u l=0.13u $ same as the up flop
-xmd5 dstk dnpre vss vss sg13_lv_nmos w=1u l=0.13u $ same as the up flop
+xmd1 dnpre fbc vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as the up flop
+xmd2 dnpre rst vss vss sg13_lv_nmos w=2u l=0.13u $ same as the up flop
+xmd3 dnn dnpre vdd vdd sg13_lv_pmos w=2u l=0.13u $ same as the up flop
+xmd4 dnn fbc dstk vss sg13_lv_nmos w=2u l=0.13u $ same as the up flop
+xmd5 dstk dnpre vss vss sg13_lv_nmos w=2u l=0.13u $ same as the up flop
 xmd6n dnq dnn vss vss sg13_lv_nmos w=1u l=0.13u $ same as the up flop
 xmd6p dnq dnn vdd vdd sg13_lv_pmos w=2u l=0.13u $ same as the up flop
 
@@ -43,8 +43,8 @@ xmr1p rsta upq rpull vdd sg13_lv_pmos w=1u l=0.13u $ nand pull-up
 xmr2p rsta dnq rpull vdd sg13_lv_pmos w=1u l=0.13u $ nand pull-up
 xmr6p rpull enb vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the pull-up, so the reset delay barely moves
 xmr6n rsta enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds both flops in reset while the pump is off
-xmr5n rst rsta vss vss sg13_lv_nmos w=1u l=0.13u $ one inverter of delay, for about 130 ps of overlap at tt
-xmr5p rst rsta vdd vdd sg13_lv_pmos w=2u l=0.13u $ sharp edge into both flops
+xmr5n rst rsta vss vss sg13_lv_nmos w=2u l=0.13u $ one inverter of delay, drives the doubled reset gates
+xmr5p rst rsta vdd vdd sg13_lv_pmos w=4u l=0.13u $ sharp edge into both flops
 
 * pump enable
 xmen enb cp_en vss vss sg13_lv_nmos w=0.5u l=0.13u $ static control
