@@ -326,3 +326,7 @@ Review of the plan revised after the drawn bank
      - high
      - The filter fault stays aimed at phase_margin, on a model bench that runs no noise, and its rerun is allocated 15 CPU minutes.
      - The [[fault]] entry ``signoff/faults/filter_c2.patch``: a patched copy of commit 55336e5 read phase_margin 26.7 to 30.0 deg at the three corners in 2180 s of CPU, one corner after another, beside other work (over its 15 minutes, cpu_budget).
+   * - The pfdcp bench fed fb the reference's ramp, and div_tspc's own fb edge moved the mismatch statistic to -27.60 ps.
+     - high
+     - fb through a copy of that stage, wider fb pmos, flops and servo pairs.
+     - pfdcp rows phase_error and phase_error_mismatch.

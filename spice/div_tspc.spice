@@ -53,8 +53,8 @@ xm4j fb4 qb4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ predriver for fb
 xm4k fb4 qb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ predriver for fb
 xm4l fbn fb4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ predriver for fb
 xm4m fbn fb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ fast fall of fbn for the wide fb pmos
-xm4n fb fbn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ short top to the fb rise, like the reference edge
-xm4o fb fbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 30 ps fall into the detector
+xm4n fb fbn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ 28 ps rise, whose top settles like the reference edge
+xm4o fb fbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 48 ps fall, which the detector does not time
 
 * stage 5, fb_half
 * stage 5 gets a clock buffer of its own, because its state-dependent clock load on fb4 moved

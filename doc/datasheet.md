@@ -4,7 +4,7 @@ The clock generator is an integer-N charge-pump PLL on IHP SG13G2 sg13_lv device
 
 ## Operation
 
-The reference enters the detector through its input buffer. A TSPC phase-frequency detector with a delay in its reset path drives a current-steering charge pump of 125 uA. Its amplifier compares the idle branch's replica node with vctrl and servoes the source gate, so the source equals the sink with the replica node at vctrl and the amplifier carries no static current. A 4 pF capacitor holds the replica node through a lone up or down pulse, when only the idle side reaches it. The servo crosses over at 0.4 to 0.8 MHz, well below the loop's 2 to 4.4 MHz, so the source current does not follow vctrl while the loop settles (a trial ac run of the pump alone with the servo broken at the source gate, typical corner, schematic; it is not one of the benches). The pump current comes from a fraction of vdd across an rppd resistor, so Icp R1 follows the filter resistor's own corner. A third-order passive filter of rppd and cap_cmim (R1 16 kohm, C1 33.5 pF, C2 0.84 pF, R3 5 kohm, C3 0.5 pF) turns the pump charge into vtune.
+The reference enters the detector through its input buffer. A TSPC phase-frequency detector with a delay in its reset path drives a current-steering charge pump of 125 uA. Its amplifier compares the idle branch's replica node with vctrl and servoes the source gate, so the source equals the sink with the replica node at vctrl and the amplifier carries no static current. A 4 pF capacitor holds the replica node through a lone up or down pulse, when only the idle side reaches it. The servo crosses over at 0.4 to 0.8 MHz, well below the loop's 2 to 4.4 MHz, so the source current does not follow vctrl while the loop settles (a trial ac run of the pump alone with the servo broken at the source gate, typical corner, schematic; it is not one of the benches). That run was made before commit dbb2deb enlarged the servo's input pairs and mirror units. The enlarged devices keep the pairs' weak-inversion transconductance and the 1/16 ratio, and the run has not been repeated. The pump current comes from a fraction of vdd across an rppd resistor, so Icp R1 follows the filter resistor's own corner. A third-order passive filter of rppd and cap_cmim (R1 16 kohm, C1 33.5 pF, C2 0.84 pF, R3 5 kohm, C3 0.5 pF) turns the pump charge into vtune.
 
 The oscillator is a differential Colpitts. Two gate-driven NMOS cores (400 um at l = 0.25 um) share one tank made of a 1.48 nH centre-tapped coil model with a Q of 11 at 6.4 GHz, a bank of 15 equal thermometer units (code 0 is the fastest band) and a three-segment MOS varactor whose segments are biased at staggered levels. A 5-bit tail DAC of 125 uA units sets the core current, about 3.9 mA a core at code 31, and the amplitude calibration trims it to the least code that keeps amp_ok high plus a margin of two codes. A CML divide-by-two and a TSPC divide-by-16 return the 200 MHz feedback clock, and a further divide-by-two gives fb_half for the band search. The reference divided by two is the logic clock.
 
@@ -18,7 +18,7 @@ The IP's ports are those of the behavioural view (`views/pll_behav.sv`), which p
 
 | Port | Direction | Description |
 |---|---|---|
-| ref_clk | input | 195 to 200 MHz CMOS reference |
+| ref_clk | input | 195 to 200 MHz CMOS reference, with the edge given for ref_in below |
 | rst_n | input | asynchronous reset, active low, held low for at least 80 us after vdd reaches 1.14 V |
 | reg_req, reg_write, reg_addr[3:0], reg_data[7:0] | input | register access, four-phase handshake from the host clock domain |
 | reg_ack, reg_rdata[7:0] | output | acknowledge, and the register's value on a read |
@@ -30,7 +30,7 @@ The analog macro pll_analog (`spice/pll_analog.spice`) has these pins, which pll
 
 | Pin | Direction | Description |
 |---|---|---|
-| ref_in | input | 195 to 200 MHz CMOS reference |
+| ref_in | input | 195 to 200 MHz CMOS reference. The phase_error rows are measured with a linear 50 ps edge from 0 V to vdd (40 ps from 10 to 90 %) through 138 ohm of source resistance (rppd, w = 2u, l = 0.8u, at tt) |
 | band0 to band14 | input | thermometer band code, band k high adds unit k |
 | tail0 to tail4 | input | oscillator tail current code, binary, tail4 the MSB |
 | hold | input | high connects vctrl to vhold |
@@ -70,13 +70,13 @@ recal and lol_clear clear themselves and leave every other register alone, so a 
 
 ## Start-up and lock
 
-After vdd reaches 1.14 V, rst_n must be held low for at least 80 us, a margin of 54 % over the 51.9 us that the pump's source servo takes to bring the replica node within 50 mV of vctrl after a 1 us supply ramp from 0 V (schematic, powerup bench at slow and -40 C on commit bcbc1e5).
+After vdd reaches 1.14 V, rst_n must be held low for at least 80 us, a margin of 54 % over the 51.9 us that the pump's source servo takes to bring the replica node within 50 mV of vctrl after a 1 us supply ramp from 0 V (schematic, powerup bench at slow and -40 C on commits bcbc1e5 and dbb2deb).
 
 After reset the filter is held at vhold, the tail is at full scale and the bank at mid code. The logic waits 32 cycles of clk_logic, calibrates the tail in 60 cycles, searches the band in 4 steps of 8 + W cycles, recounts code 0 when the search ends there, and then releases the hold and enables the pump. Lock is asserted once the count of feedback edges has stayed within one of the logic cycles for four windows of 32 cycles. lol is set by a slip of two counts after lock, or by a stopped reference, and holds until lol_clear. cal_fail is set when no tail code reaches the swing target or when the search ends on a band that can't reach the target.
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, one corner a run. Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
+Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, and the pfdcp rows, the model's bandwidth, phase margin and lock time and the loop rows at tt, which come from `signoff sim` of the pfdcp, model and loop benches on commit dbb2deb, one corner a run. Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -86,23 +86,23 @@ Every figure below was printed by the benches in the signoff run that `.ci/run` 
 | tuning_headroom (%) | at least 0.3 | -0.14 | -0.21 | -0.08 | extracted bank, vco (missed) |
 | startup, gm margin at -40 / 105 C | at least 2 | 1.85 / 1.86 | 1.63 / 1.65 | 2.10 / 2.06 | extracted bank, startup (missed at tt and slow) |
 | swing_hold at -40 / 105 C | at least 1.5 | 2.09 / 3.75 | 2.75 / 2.78 | 3.24 / 7.90 | extracted bank, startup |
-| bandwidth_min (MHz) | at least 2 | 2.49 | 2.04 | 2.58 | model, tuning curves at tail code 31 |
-| bandwidth_max (MHz) | at most 5 | 4.17 | 3.78 | 4.33 | model, tuning curves at tail code 31 |
-| phase_margin (deg) | at least 50 | 55.7 | 54.6 | 57.3 | model, tuning curves at tail code 31 |
+| bandwidth_min (MHz) | at least 2 | 2.43 | 2.04 | 2.55 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
+| bandwidth_max (MHz) | at most 5 | 4.13 | 3.85 | 4.25 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
+| phase_margin (deg) | at least 50 | 55.9 | 54.5 | 57.5 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
 | jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model, jitter bench (`signoff sim` on commit 55336e5) |
-| lock_time (us) | at most 10 | 8.03 | 8.54 | 7.62 | model |
+| lock_time (us) | at most 10 | 8.05 | 8.53 | 7.63 | model, `signoff sim` of commit dbb2deb |
 | amplitude_model (%) | at most 15 (stretch) | 19.8 | 15.7 | 22.6 | model against extracted bank (stretch missed) |
-| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.1 | -90.1 | -88.0 | schematic pump, pfdcp |
-| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -2.25 | +5.45 | -4.89 | schematic pump, pfdcp |
-| phase_error_mismatch, mean and 3 sigma of 20 samples at 0.3 V (ps) | -25 to 25 | -22.5 to +23.9 | | | schematic pump, pfdcp |
+| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.7 | -90.6 | -88.7 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
+| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
+| phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | mode_switch | at least 0.75 | 0.157 | 0.033 | 0.229 | extracted bank, outclk, `signoff sim` of commit 8cfb267 (missed) |
 | output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.830 | 0.727 | 0.838 | extracted bank, outclk, `signoff sim` of commit 8cfb267 (missed at slow) |
 | output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.865 | extracted bank, outclk, `signoff sim` of commit 8cfb267 |
 | output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.991 | 0.905 | extracted bank, outclk, `signoff sim` of commit 8cfb267 |
-| lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop |
-| lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop |
-| model_agreement (%) | at most 20 | 11.7 | 10.3 | 12.0 | extracted bank against model, loop |
-| power (mW) | at most 36 (stretch 24) | 20.5 | | | extracted bank, loop, whole deck at tail code 19, `signoff sim` of commit 8cfb267 |
+| lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop, `signoff sim` of commit dbb2deb |
+| lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
+| model_agreement (%) | at most 20 | 11.3 | 10.3 | 12.0 | extracted bank against model, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
+| power (mW) | at most 36 (stretch 24) | 20.5 | | | extracted bank, loop, whole deck at tail code 19, `signoff sim` of commits 8cfb267 and dbb2deb |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 34, 0 | | | Icarus, logic |
 | flow_setup, worst of the slow and fast libraries (ns) | at least 0 | 6.43 | | | extracted layout of the routed logic, flow |
 | flow_hold, worst of the slow and fast libraries (ns) | at least 0 | 0.110 | | | extracted layout of the routed logic, flow |
@@ -118,10 +118,10 @@ Further figures of the same run:
 | oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 328 | 309 | 318 | extracted bank, vco bench |
 | gain departure over the window (%) | 24.3 | 39.9 | 27.4 | extracted bank, vco bench |
 | fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.35 | 0.41 | 0.22 | extracted bank, vco bench |
-| up and down pump currents over the window (uA) | 113 to 127, 116 to 124 | 100 to 109, 99 to 107 | 126 to 147, 136 to 146 | schematic, model bench |
-| detector reset overlap (ps) | 204 | 284 | 151 | schematic, model bench |
+| up and down pump currents over the window (uA) | 112 to 126, 114 to 123 | 99 to 108, 99 to 106 | 126 to 146, 133 to 144 | schematic, model bench, `signoff sim` of commit dbb2deb |
+| detector reset overlap (ps) | 207 | 289 | 155 | schematic, model bench, `signoff sim` of commit dbb2deb |
 
-The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -22.5 to +23.9 ps at 0.3 V, -15.4 to +15.3 ps at 0.6 V and -19.8 to +16.7 ps at 0.9 V, against +-25 ps (schematic pump, pfdcp bench). The margin at 0.3 V is about 1 ps.
+The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -16.1 to +20.8 ps at 0.3 V, -14.5 to +19.5 ps at 0.6 V and -19.7 to +21.3 ps at 0.9 V, against +-25 ps (schematic pump, pfdcp bench, `signoff sim` of commit dbb2deb). The pfdcp bench drives fb through a copy of div_tspc's output stage into the 10 fF fb wire, as pll_analog does, and the reference as the ref_in row states.
 
 The jitter bench reads the jitter at the slow corner alone, with its own runs of the loop at 6.4 GHz and of every noise source. In `signoff sim signoff/pll.toml jitter` on commit 55336e5 it read 0.982 ps, the model bench's figure in the CI run of commit 9293afa (0.98 ps), and each figure that both benches print equals, to the last printed digit, what the model bench with its noise runs printed at slow in a run on commit e56ace7 made at the same time. The jitter comes from the oscillator (0.95 ps), the pump (0.19 ps), the detector (0.11 ps), the dividers (0.11 ps), R1 (0.09 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model). The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (27.0 MHz/mA at slow). The impulse sensitivity of the kicks in the same run gives 1.02 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -90.1 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
 

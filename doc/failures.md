@@ -55,13 +55,36 @@ The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps abo
 
 **Secant step from the nominal pump current.** The pfdcp bench's search for the zero of the net charge takes its first step from 125 uA, but the slope that a steady run sees is 88, 145 and 130 uA at 0.3, 0.6 and 0.9 V, because the net charge moves vctrl on the filter's fast nodes within the run and changes the pump's imbalance. The source and sink each carry 129 to 130 uA. A first step from the run's own pulsed current was no better, so about a third of the mismatch samples still take a third steady run. Still open.
 
-**Mismatch at the slow corner at 0.3 V.** The phase_error_mismatch row draws its 20 samples at the typical corner. The same samples at the slow corner, run by `signoff sim` of the shortened pfdcp bench (schematic), read mean plus three sigma of 30.8 ps at 0.3 V, over 25 ps. No row judges that statistic, so it is recorded here and not listed as a missed row.
+**Mismatch at the slow corner.** The phase_error_mismatch row draws its 20 samples at the typical corner. The same samples at the slow corner, run by `signoff sim` of the shortened pfdcp bench (schematic), read mean plus three sigma of 30.8 ps at 0.3 V, over 25 ps. With fb driven through div_tspc's output stage and the detector and servo of commit dbb2deb they read -25.18 to +21.26 ps at 0.3 V, -18.02 to +26.60 ps at 0.6 V and -26.59 to +26.24 ps at 0.9 V, sigma 7.4 to 8.8 ps against 5.7 to 6.8 ps at tt (`signoff sim --corner slow`, schematic). No row judges that statistic, so it is recorded here and not listed as a missed row.
 
 **Lone pulses upset the replica node.** vrep has no low impedance of its own, so during a lone up or down pulse the idle side pulls it toward a rail, and the servo then moves the source gate. In the model bench's pump deck at the typical corner and 0.6 V (feedback 300 ps late for five cycles, then 300 ps early for five, schematic), vrep fell by 250 mV during each lone up pulse and sat 47 mV above vctrl when the next one began, because the servo averages vrep over the whole cycle. A 4 pF capacitor straight on vrep (xcd) limits the drift to about 20 mV over five lone pulses. The same deck then gives 117 and 126 uA up and 107 and 119 uA down at 0.3 and 0.9 V at the typical corner, and 101 to 109 uA up and 95 to 104 uA down at the slow corner. With vrep held by an 800 um square capacitor in a trial deck the slow corner reads 114 and 111 uA up and 106 and 109 uA down at 0.3 and 0.9 V, so this bench's reading at the slow corner cannot reach 125 uA by holding vrep alone. A larger hold capacitor needs a larger zero capacitor for phase margin, and 12 pF with the zero at the gate (attempt 4 above) came within about 5 % of that ceiling but cost the mismatch row at the slow corner. The next step is a small buffer that supplies the idle side's charge during a lone pulse, with the servo sensing a replica branch that never switches.
 
 **Pump charge arrives after the pulse.** With the buffered replica node, each cycle the pump sank about 5 fC around the pulse and returned it over about 2 ns, which left a sawtooth of 37 to 72 uV on vtune (spur -81 to -83 dBc). With the servo and the run held at its zero-charge offset, the ripple is 0.9 to 21 uV and the spur -95 to -123 dBc over the three corners and control voltages. With the hold capacitor on vrep it reads 8.3 to 32.3 uV and -95.9 to -108.7 dBc, still far inside the spur row. With the slower servo (attempt 5 in the note on the transistor loop under Closed loop) it reads 21 to 77 uV and -89.0 to -98.2 dBc at the typical corner. It grows toward 0.9 V, where the charge still moves within the cycle, and is not fixed further.
 
 **Servo creep in the static phase error reading.** The pfdcp bench read the zero of the pump's net charge in the fifth cycle of runs started from the idle operating point. `make pump-creep` (schematic, typical corner, 0.3 V, mismatch sample 19 of 20, the furthest from zero) ran that sample's pump deck for 800 cycles, each run following the zero that the run before it read. The servo rings for about 300 cycles rather than decaying within 40 to 80: the zero rises to 16.12 ps at cycle 32, falls to 15.54 ps at cycle 258 and settles at 15.651 ps, 0.21 ps under the 15.857 ps of the counted cycle, so a run of 100 cycles would have stopped mid-swing. In the settled loop vrep and nzero sit at their idle level and the source gate sits 14.4 uV lower, so that the source supplies the charge that the pulses leave on the replica side. Every pump run after the bench's first now starts there, through initial conditions on pgate, vrep and nzero, with the gate shift read from the replica side's charge in the runs before. The same deck started that way reads 15.682 ps at the counted cycle and 15.636 ps settled, a creep of 0.046 ps. The bench then reads phase_error of -0.655 ps at tt and -1.424 ps at slow at 0.3 V (-0.464 and -1.434 ps before), and the mismatch samples at 0.3 V -22.47 to +23.87 ps (-22.36 to +24.08 ps before), with 51 steady runs for the 20 samples against 48 (`signoff sim`, commit d3eb4a8; the long runs on ccd0b15, which differs only in a comment). Trial decks outside the project on the same sample read the zero 0.43 ps lower at a 10 ps time step than at 2 ps, which is more than the creep and is not yet run as a recorded case.
+
+**Static phase error with the divider's own fb edge.** The pfdcp bench drove ref and fb with the same 50 ps ramp through rppd, so the detector's zero rested on two identical edges. With fb driven as div_tspc drives it, through a copy of its three-inverter output stage into the 10 fF fb wire, the zero of the net charge moved from -0.65 and -0.41 ps to -4.04, -3.83 and -5.68 ps at 0.3, 0.6 and 0.9 V, and phase_error_mismatch missed with -27.60 ps at 0.9 V (mean -4.59 ps, sigma 7.67 ps) (pfdcp bench, tt, schematic, `signoff sim` on commit 1fefe85). The driver's 4u fb pmos gives a rise as steep as the reference's at mid-rail but a slow last 20 %, and the detector's first inverter reaches mid-rail only when its input is near the rail, so fb reached fbc 2.7 ps later than ref reached refc for the same crossing at the pins.
+
+Trial runs at 0.9 V on mismatch samples 1 to 8 with the devices of one block varied at a time (tt, schematic, outside signoff) gave a sigma of 5.5 ps from the detector, 1.8 ps from the pump and 0.3 ps from the divider and bias. Within the detector no group of devices dominates. A 10 % wider device moves the zero by up to 7.5 ps for the flop output inverters' pmos, and for the pmos devices at l = 0.13u the kit's 2 nm length spread weighs about twice their threshold spread. The attempts below give the sigma over those 8 samples (10.8 ps before) and the zero at 0.3, 0.6 and 0.9 V. Attempts 1 to 3 also had div_tspc's xm4k at 1.2u.
+
+1. Flops and reset inverter twice as wide, servo input pairs at four times their area and the servo's mirror units twice as long: 9.3 ps, zero -5.1, -4.6 and -5.5 ps.
+2. As 1, with the flop output inverters twice as wide as well: 9.5 ps, zero -7.6, -6.9 and -8.1 ps, because the wider inverters slow upn and dnn.
+3. As 1, with the pmos devices of the flops' second stages, the flop output inverters and the output pre-drivers at l = 0.2u: zero -15.8 ps at 0.9 V.
+4. As 1, with div_tspc's fb pmos (xm4n) at 8u and the nmos that drives its gate (xm4m) at 2u (adopted). The fb rise settles as fast as the reference's, and the zero is +0.21, +0.80 and -0.19 ps. The trial of this step with xm4k at 1.2u read 9.2 ps over the 8 samples, and the netlist keeps xm4k at 0.5u.
+
+The adopted netlist reads the figures below (pfdcp bench, schematic, `signoff sim` on commit dbb2deb). The phase_error_mismatch row is judged at tt, and the slow corner's statistic is given under Mismatch at the slow corner. On the same commit the model bench's rows hold at the three corners (bandwidth_min 2.04 MHz at slow, the closest to its limit) and the loop bench's rows at tt (model_agreement 11.3 %, power 20.5 mW), and the loop bench was not run at slow or fast.
+
+| Corner | vctrl | Phase error | Three sigma over 20 samples | Spur |
+|---|---|---|---|---|
+| tt | 0.3 V | +0.21 ps | -16.10 to +20.79 ps | -98.1 dBc |
+| tt | 0.6 V | +0.80 ps | -14.49 to +19.46 ps | -89.7 dBc |
+| tt | 0.9 V | -0.19 ps | -19.72 to +21.27 ps | -90.0 dBc |
+| slow | 0.3 V | -4.20 ps | -25.18 to +21.26 ps | -95.9 dBc |
+| slow | 0.6 V | +2.98 ps | -18.02 to +26.60 ps | -90.6 dBc |
+| slow | 0.9 V | -0.95 ps | -26.59 to +26.24 ps | -90.8 dBc |
+| fast | 0.3 V | +2.93 ps | -10.09 to +18.93 ps | -101.3 dBc |
+| fast | 0.6 V | -0.92 ps | -12.11 to +13.95 ps | -89.0 dBc |
+| fast | 0.9 V | +0.08 ps | -15.46 to +16.93 ps | -88.7 dBc |
 
 ## Dividers and output
 
