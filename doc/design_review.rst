@@ -330,3 +330,7 @@ Review of the plan revised after the drawn bank
      - high
      - Off-bias resistors 26 um, coil 1.47 nH, pump 134 uA.
      - Row ``band_high_fast_slow_passives``: 6.483 GHz (vco bench at that crossing, commit f466dc3).
+   * - The pfdcp bench fed fb the reference's ramp, and div_tspc's own fb edge moved the mismatch statistic to -27.60 ps.
+     - high
+     - fb through a copy of that stage, wider fb pmos, flops and servo pairs.
+     - pfdcp rows phase_error and phase_error_mismatch.

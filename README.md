@@ -18,7 +18,7 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), except the outclk rows, which come from `signoff sim` of the outclk bench on commit 8cfb267, and the rows of the vco, startup and model benches at every corner and of the pfdcp and loop benches at tt, which come from `signoff sim` of commit f466dc3 with the 26 um off-bias resistors, the 1.47 nH coil and the 134 uA pump, one corner a run, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
+Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), except the outclk rows, which come from `signoff sim` of the outclk bench on commit 8cfb267, the rows of the vco, startup and model benches at every corner and of the loop bench at tt, which come from `signoff sim` of commit f466dc3 with the 26 um off-bias resistors, the 1.47 nH coil and the 134 uA pump, and the pfdcp rows, which come from `signoff sim` of commit dbb2deb with the detector, pump and fb driver mended for the divider's own fb edge but the pump still at 125 uA, one corner a run, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -34,9 +34,9 @@ Every figure comes from the signoff run that CI made on commit 9293afa (`signoff
 | jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model, jitter bench (`signoff sim` on commit 55336e5) |
 | lock_time (us) | at most 10 | 8.03 | 8.54 | 7.62 | model |
 | amplitude_model (%) | at most 15 (stretch) | 18.0 | 14.2 | 20.9 | model against extracted bank (stretch missed at tt and fast) |
-| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -88.7 | -90.1 | -88.0 | schematic pump, pfdcp |
-| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -1.19 | +5.45 | -4.89 | schematic pump, pfdcp |
-| phase_error_mismatch, mean and 3 sigma of 20 samples at 0.3 V (ps) | -25 to 25 | -21.9 to +23.5 | | | schematic pump, pfdcp |
+| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.7 | -90.6 | -88.7 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
+| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
+| phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | mode_switch | at least 0.75 | 0.157 | 0.033 | 0.229 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed) |
 | output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.830 | 0.727 | 0.838 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed at slow) |
 | output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.865 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
@@ -54,7 +54,7 @@ Every figure comes from the signoff run that CI made on commit 9293afa (`signoff
 
 The bandwidth and phase margin rows are read at tail code 31, the start-up code, because the model bench measures its tuning curves there. The loop runs at the code that the amplitude calibration picks (20 at every corner with the drawn bank), where the oscillator's gain is higher. A copy of the model bench with its tuning curves at that code, run outside CI on commit 70fda53, read bandwidth_min 2.81, 2.06 and 2.92 MHz, bandwidth_max 5.07, 4.79 and 5.56 MHz and phase_margin 51.8, 49.2 and 53.2 deg at tt, slow and fast, so bandwidth_max at tt and fast and phase_margin at slow would be missed there. The pump has since risen from 125 to 134 uA, which raises those bandwidths by about as much, and that copy has not been run again. That miss stands in `signoff/pending` as bandwidth_calibrated_code, until the varactor's gain holds its allocation and the pump current is centred on it.
 
-The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 5, code 20), with the filter charged, C1 started 2.52 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. Over the last 20 reference cycles the phase error is 10.5 ps (worst 12.5 ps) and the frequency error 35 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -1.5 ps there, and the run departs from it by 14.2 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). The loop bench at tt took 1306 s of CPU in that run.
+The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 5, code 20), with the filter charged, C1 started 2.52 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. In `signoff sim` of the loop bench at tt on commit f466dc3, over the last 20 reference cycles the phase error is 10.5 ps (worst 12.5 ps) and the frequency error 35 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -1.5 ps there, and the run departs from it by 14.2 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). The loop bench at tt took 1306 s of CPU in that run, and in the run of commit dbb2deb, with the mended detector and the pump at 125 uA, the phase error was 15.9 ps (worst 17.9 ps).
 
 Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports, the drawn bank and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 

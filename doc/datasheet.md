@@ -4,7 +4,7 @@ The clock generator is an integer-N charge-pump PLL on IHP SG13G2 sg13_lv device
 
 ## Operation
 
-The reference enters the detector through its input buffer. A TSPC phase-frequency detector with a delay in its reset path drives a current-steering charge pump of 134 uA. Its amplifier compares the idle branch's replica node with vctrl and servoes the source gate, so the source equals the sink with the replica node at vctrl and the amplifier carries no static current. A 4 pF capacitor holds the replica node through a lone up or down pulse, when only the idle side reaches it. The servo crosses over at 0.4 to 0.8 MHz, well below the loop's 2.1 to 4.7 MHz, so the source current does not follow vctrl while the loop settles (a trial ac run of the pump alone with the servo broken at the source gate, typical corner, schematic; it is not one of the benches). The pump current comes from a fraction of vdd across an rppd resistor, so Icp R1 follows the filter resistor's own corner. A third-order passive filter of rppd and cap_cmim (R1 16 kohm, C1 33.5 pF, C2 0.84 pF, R3 5 kohm, C3 0.5 pF) turns the pump charge into vtune.
+The reference enters the detector through its input buffer. A TSPC phase-frequency detector with a delay in its reset path drives a current-steering charge pump of 134 uA. Its amplifier compares the idle branch's replica node with vctrl and servoes the source gate, so the source equals the sink with the replica node at vctrl and the amplifier carries no static current. A 4 pF capacitor holds the replica node through a lone up or down pulse, when only the idle side reaches it. The servo crosses over at 0.4 to 0.8 MHz, well below the loop's 2.1 to 4.7 MHz, so the source current does not follow vctrl while the loop settles (a trial ac run of the pump alone with the servo broken at the source gate, typical corner, schematic; it is not one of the benches). That run was made before commit dbb2deb enlarged the servo's input pairs and mirror units. The enlarged devices keep the pairs' weak-inversion transconductance and the 1/16 ratio, and the run has not been repeated. The pump current comes from a fraction of vdd across an rppd resistor, so Icp R1 follows the filter resistor's own corner. A third-order passive filter of rppd and cap_cmim (R1 16 kohm, C1 33.5 pF, C2 0.84 pF, R3 5 kohm, C3 0.5 pF) turns the pump charge into vtune.
 
 The oscillator is a differential Colpitts. Two gate-driven NMOS cores (400 um at l = 0.25 um) share one tank made of a 1.47 nH centre-tapped coil model with a Q of 11 at 6.4 GHz, a bank of 15 equal thermometer units (code 0 is the fastest band) and a three-segment MOS varactor whose segments are biased at staggered levels. A 5-bit tail DAC of 125 uA units sets the core current, about 3.9 mA a core at code 31, and the amplitude calibration trims it to the least code that keeps amp_ok high plus a margin of two codes. A CML divide-by-two and a TSPC divide-by-16 return the 200 MHz feedback clock, and a further divide-by-two gives fb_half for the band search. The reference divided by two is the logic clock.
 
@@ -18,7 +18,7 @@ The IP's ports are those of the behavioural view (`views/pll_behav.sv`), which p
 
 | Port | Direction | Description |
 |---|---|---|
-| ref_clk | input | 195 to 200 MHz CMOS reference |
+| ref_clk | input | 195 to 200 MHz CMOS reference, with the edge given for ref_in below |
 | rst_n | input | asynchronous reset, active low, held low for at least 80 us after vdd reaches 1.14 V |
 | reg_req, reg_write, reg_addr[3:0], reg_data[7:0] | input | register access, four-phase handshake from the host clock domain |
 | reg_ack, reg_rdata[7:0] | output | acknowledge, and the register's value on a read |
@@ -30,7 +30,7 @@ The analog macro pll_analog (`spice/pll_analog.spice`) has these pins, which pll
 
 | Pin | Direction | Description |
 |---|---|---|
-| ref_in | input | 195 to 200 MHz CMOS reference |
+| ref_in | input | 195 to 200 MHz CMOS reference. The phase_error rows are measured with a linear 50 ps edge from 0 V to vdd (40 ps from 10 to 90 %) through 138 ohm of source resistance (rppd, w = 2u, l = 0.8u, at tt) |
 | band0 to band14 | input | thermometer band code, band k high adds unit k |
 | tail0 to tail4 | input | oscillator tail current code, binary, tail4 the MSB |
 | hold | input | high connects vctrl to vhold |
@@ -70,13 +70,13 @@ recal and lol_clear clear themselves and leave every other register alone, so a 
 
 ## Start-up and lock
 
-After vdd reaches 1.14 V, rst_n must be held low for at least 80 us, a margin of 54 % over the 51.9 us that the pump's source servo takes to bring the replica node within 50 mV of vctrl after a 1 us supply ramp from 0 V (schematic, powerup bench at slow and -40 C on commit bcbc1e5).
+After vdd reaches 1.14 V, rst_n must be held low for at least 80 us, a margin of 54 % over the 51.9 us that the pump's source servo takes to bring the replica node within 50 mV of vctrl after a 1 us supply ramp from 0 V (schematic, powerup bench at slow and -40 C on commits bcbc1e5 and dbb2deb).
 
 After reset the filter is held at vhold, the tail is at full scale and the bank at mid code. The logic waits 32 cycles of clk_logic, calibrates the tail in 60 cycles, searches the band in 4 steps of 8 + W cycles, recounts code 0 when the search ends there, and then releases the hold and enables the pump. Lock is asserted once the count of feedback edges has stayed within one of the logic cycles for four windows of 32 cycles. lol is set by a slip of two counts after lock, or by a stopped reference, and holds until lol_clear. cal_fail is set when no tail code reaches the swing target or when the search ends on a band that can't reach the target.
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the outclk rows, which come from `signoff sim` of the outclk bench on commit 8cfb267, one corner a run, and the rows of the vco, startup and model benches at every corner and of the pfdcp and loop benches at tt, which come from `signoff sim` of commit f466dc3, one corner a run, with the 26 um off-bias resistors, the 1.47 nH coil and the 134 uA pump. The pfdcp and loop rows at slow and fast, the outclk rows and the jitter have not been run again since that change. Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (20 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
+Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the outclk rows, which come from `signoff sim` of the outclk bench on commit 8cfb267, one corner a run, the rows of the vco, startup and model benches at every corner and of the loop bench at tt, which come from `signoff sim` of commit f466dc3, one corner a run, with the 26 um off-bias resistors, the 1.47 nH coil and the 134 uA pump, and the pfdcp rows, which come from `signoff sim` of commit dbb2deb, one corner a run, with the detector, pump and fb driver mended for the divider's own fb edge but the pump still at 125 uA. The loop rows at slow and fast, the outclk rows and the jitter have not been run again since those changes. Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (20 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -92,9 +92,9 @@ Every figure below was printed by the benches in the signoff run that `.ci/run` 
 | jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model, jitter bench (`signoff sim` on commit 55336e5) |
 | lock_time (us) | at most 10 | 8.03 | 8.54 | 7.62 | model |
 | amplitude_model (%) | at most 15 (stretch) | 18.0 | 14.2 | 20.9 | model against extracted bank (stretch missed at tt and fast) |
-| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -88.7 | -90.1 | -88.0 | schematic pump, pfdcp |
-| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -1.19 | +5.45 | -4.89 | schematic pump, pfdcp |
-| phase_error_mismatch, mean and 3 sigma of 20 samples at 0.3 V (ps) | -25 to 25 | -21.9 to +23.5 | | | schematic pump, pfdcp |
+| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.7 | -90.6 | -88.7 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
+| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
+| phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | mode_switch | at least 0.75 | 0.157 | 0.033 | 0.229 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed) |
 | output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.830 | 0.727 | 0.838 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed at slow) |
 | output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.865 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
@@ -110,7 +110,7 @@ Every figure below was printed by the benches in the signoff run that `.ci/run` 
 | logic_power (mW) | at most 2 (stretch) | 2.34 | | | extracted layout of the routed logic, flow (stretch missed) |
 | ip_power_mw, power plus logic_power (mW) | at most 36 | 23.2 | | | loop and flow |
 
-Further figures of the same run:
+Further figures, from `signoff sim` of commit f466dc3 unless a row names another run:
 
 | Parameter | tt | slow | fast | Source |
 |---|---|---|---|---|
@@ -118,10 +118,10 @@ Further figures of the same run:
 | oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 324 | 308 | 312 | extracted bank, vco bench |
 | gain departure over the window (%) | 24.7 | 41.7 | 27.1 | extracted bank, vco bench |
 | fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.34 | 0.41 | 0.22 | extracted bank, vco bench |
-| up and down pump currents over the window (uA) | 121 to 136, 124 to 134 | 107 to 117, 106 to 115 | 135 to 158, 146 to 157 | schematic, model bench |
-| detector reset overlap (ps) | 204 | 284 | 151 | schematic, model bench |
+| up and down pump currents over the window (uA) | 121 to 136, 124 to 134 | 107 to 117, 106 to 115 | 135 to 158, 146 to 157 | schematic, model bench, `signoff sim` of commit f466dc3 |
+| detector reset overlap (ps) | 207 | 289 | 155 | schematic, model bench, `signoff sim` of commit dbb2deb |
 
-The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -21.9 to +23.5 ps at 0.3 V, -14.2 to +15.9 ps at 0.6 V and -18.3 to +17.1 ps at 0.9 V, against +-25 ps (schematic pump, pfdcp bench). The margin at 0.3 V is about 1.5 ps.
+The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -16.1 to +20.8 ps at 0.3 V, -14.5 to +19.5 ps at 0.6 V and -19.7 to +21.3 ps at 0.9 V, against +-25 ps (schematic pump, pfdcp bench, `signoff sim` of commit dbb2deb). The pfdcp bench drives fb through a copy of div_tspc's output stage into the 10 fF fb wire, as pll_analog does, and the reference as the ref_in row states.
 
 The jitter bench reads the jitter at the slow corner alone, with its own runs of the loop at 6.4 GHz and of every noise source. In `signoff sim signoff/pll.toml jitter` on commit 55336e5 it read 0.982 ps, the model bench's figure in the CI run of commit 9293afa (0.98 ps), and each figure that both benches print equals, to the last printed digit, what the model bench with its noise runs printed at slow in a run on commit e56ace7 made at the same time. The jitter comes from the oscillator (0.95 ps), the pump (0.19 ps), the detector (0.11 ps), the dividers (0.11 ps), R1 (0.09 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model). The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (27.0 MHz/mA at slow). The impulse sensitivity of the kicks in the same run gives 1.02 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -90.1 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
 
