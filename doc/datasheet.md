@@ -258,12 +258,13 @@ The jitter meets its stretch limit with 0.12 ps to spare, and 0.95 ps of it come
 
 ## Remaining misses
 
-Every row below stands in `signoff/pending` with its best figure and cause, and `doc/failures.md` holds the attempts.
+Every row below stands in `signoff/pending` with its figures at each corner and its cause, and `doc/failures.md` holds the attempts.
 
-| Row | Best figure | Limit | Cause |
+| Row | Worst corner | Limit | Cause |
 |---|---|---|---|
 | startup | 1.62 at slow and -40 C | at least 2 | the coil takes most of the tank's loss, and wider cores put overlap capacitance on the tank and pull the top band under band_high |
 | tuning_headroom | -0.18 % at slow | at least 0.3 % | the fine range at the calibrated tail code is 2.2 to 2.4 % against the 3.2 % of the frequency plan |
-| mode_switch | 0.271 at slow | at least 0.75 | the post-divider's mux passes through an all-off state, and its select flops switch at a phase that moves with corner |
+| mode_switch | 0.033 at slow | at least 0.75 | the post-divider's mux passes through an all-off state, its select flops switch at a phase that moves with corner, and the driver passes dips that touch zero at a reset and after the change from /4 to /1 |
+| output_swing_div1 | 0.727 V at slow | at least 0.8 V | the /1 pair is driven straight from the tank, and at slow the tank's swing at 6.4 GHz does not fill the driver's 0.45 V a side |
 
 The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code, where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code). The drift budget of the frequency plan is over at slow (drift_budget), the whole signoff run is over its CPU budget (cpu_budget), and the output path fails at slow and cold (crossings_run).
