@@ -243,7 +243,7 @@ The IP's own area is not given, because its analog blocks other than the bank ar
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each analog block once, outside CI, at the crossings of the specification's ranges: slow and cold (ss, 1.14 V, -40 C, wcs passives), fast and hot at 1.14 and at 1.26 V (ff, 105 C, bcs passives), and the slow and fast transistors each against the other side's passives. `doc/crossings.md` gives every figure with its run. The bank, the detector and pump, and the swing hold meet their rows at every crossing. The oscillator bench with ff transistors at 1.26 V and -40 C against wcs passives, where every band sits lowest, reads band_high of 6.483 GHz at tail code 26 against at least 6.45 GHz (row band_high_fast_slow_passives of `signoff/crossings.toml`, extracted bank, `signoff sim` of commit f466dc3), and tuning_headroom of +0.25 % there. `make crossings` now runs the oscillator bench too, but it has been run at that crossing alone, so `doc/crossings.md` does not hold it yet. The start-up margin reads 1.63 at slow and cold, 1.98 with slow transistors and fast passives, and 1.79 with fast transistors and slow passives, against at least 2, which widens the start-up miss of the corners. The output path fails at two crossings. At slow and cold the post-divider's output stayed at /1 after every requested change to /2 or /4, and with fast transistors at 1.26 V and -40 C against slow passives the output ran at 1/2.88 of the oscillator. mode_switch reads 0.386 fast and hot at 1.14 V, 0.311 fast and hot at 1.26 V and 0.160 with slow transistors against fast passives. These cases are not mended yet and stand in `signoff/pending` (crossings_run).
+`make crossings` runs the shortest bench of each analog block once, outside CI, at the crossings of the specification's ranges: slow and cold (ss, 1.14 V, -40 C, wcs passives), fast and hot at 1.14 and at 1.26 V (ff, 105 C, bcs passives), and the slow and fast transistors each against the other side's passives. `doc/crossings.md` gives every figure with its run. The bank and the swing hold meet their rows at every crossing. The detector and pump meet theirs at 0.6 V, the only control voltage that the crossings have run, on commits e9b56bc and 59b8bdd, before the detector, pump and fb driver were changed, and the window's ends have not been run there. The oscillator bench with ff transistors at 1.26 V and -40 C against wcs passives, where every band sits lowest, reads band_high of 6.483 GHz at tail code 26 against at least 6.45 GHz (row band_high_fast_slow_passives of `signoff/crossings.toml`, extracted bank, `signoff sim` of commit f466dc3), and tuning_headroom of +0.25 % there. `make crossings` now runs the oscillator bench too, but it has been run at that crossing alone, so `doc/crossings.md` does not hold it yet. The start-up margin reads 1.63 at slow and cold, 1.98 with slow transistors and fast passives, and 1.79 with fast transistors and slow passives, against at least 2, which widens the start-up miss of the corners. The output path fails at two crossings. At slow and cold the post-divider's output stayed at /1 after every requested change to /2 or /4, and with fast transistors at 1.26 V and -40 C against slow passives the output ran at 1/2.88 of the oscillator. Since outbuf's tail was mended, the outclk bench on commit 8cfb267 at that second crossing divides in every mode, but swings 0.678, 0.758 and 0.816 V in /1, /2 and /4 against at least 0.8 V, with mode_switch 0.273. mode_switch reads 0.386 fast and hot at 1.14 V, 0.311 fast and hot at 1.26 V and 0.160 with slow transistors against fast passives. These cases are not mended yet and stand in `signoff/pending` (crossings_run).
 
 ## Stretch rows
 
