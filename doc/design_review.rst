@@ -328,8 +328,8 @@ Review of the plan revised after the drawn bank
      - The [[fault]] entry ``signoff/faults/filter_c2.patch``: a patched copy of commit 55336e5 read phase_margin 26.7 to 30.0 deg at the three corners in 2180 s of CPU, one corner after another, beside other work (over its 15 minutes, cpu_budget).
    * - With ff transistors and wcs passives the top band reaches 6.401 GHz.
      - high
-     - Off-bias resistors 26 um, coil 1.47 nH, pump 134 uA.
-     - Row ``band_high_fast_slow_passives``: 6.483 GHz (vco bench at that crossing, commit f466dc3).
+     - Not mended. Three attempts in Design failures, the last left out for mode_switch at tt.
+     - Row ``band_high_fast_slow_passives``: 6.401 GHz (vco bench at that crossing, commit a0db570), listed in pending.
    * - The pfdcp bench fed fb the reference's ramp, and div_tspc's own fb edge moved the mismatch statistic to -27.60 ps.
      - high
      - fb through a copy of that stage, wider fb pmos, flops and servo pairs.

@@ -49,8 +49,8 @@ def run_held(points, tag, tail):
     """[(frequency or None, swing, vhold)] for each point at one tail code, None where the swing rings down."""
     # Every point starts from its own operating point. A run continued across control voltages still read
     # 0.26 % low 3 ns after the step, since the varactor gates follow through their 31 kohm feeds, and one
-    # continued into the next band lags, because the new switch conducts only once its nodes have discharged
-    # through the off-bias resistors.
+    # continued into the next band stayed within 0.05 % of the old band's frequency for 1 ns, because the new
+    # switch conducts only once its nodes have discharged through 52 kohm.
     results = []
     for table in oscillator.run_tables(points, tail, tag=tag, stop=STOP_S, klu=True, divide_by_one=True):
         t = table["time"]

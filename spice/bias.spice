@@ -32,10 +32,10 @@ xmh vhold ngate vss vss sg13_lv_nmos w=2u l=2u $ copy of xmn1, its current rises
 * pump current from vref across rppd
 xmv1 vgate vgate vref vss sg13_lv_nmos w=1u l=2u $ one fifth of xmv2 so its source current barely loads vref
 xmv2 vpgate vgate vres vss sg13_lv_nmos w=5u l=2u ng=2 $ same density as xmv1, so vres follows vref
-xr2 vres vss vss rppd w=1u l=94u b=0 $ 13.4 uA at vref of 0.3 V, for a 134 uA pump that keeps bandwidth_min at slow
+xr2 vres vss vss rppd w=1u l=101u b=0 $ 12.5 uA at vref of 0.3 V
 xmv3 vgate vpgate vdd vdd sg13_lv_pmos w=3u l=2u $ one fifth of xmv4
-xmv4 vpgate vpgate vdd vdd sg13_lv_pmos w=15u l=2u ng=2 $ 13.4 uA
-xmv5 ib_cp vpgate vdd vdd sg13_lv_pmos w=30u l=2u ng=4 $ twice xmv4, 26.9 uA
+xmv4 vpgate vpgate vdd vdd sg13_lv_pmos w=15u l=2u ng=2 $ 12.5 uA
+xmv5 ib_cp vpgate vdd vdd sg13_lv_pmos w=30u l=2u ng=4 $ twice xmv4, 25 uA
 
 * pump branch start-up
 xms4 vsense vpgate vdd vdd sg13_lv_pmos w=3u l=2u $ small copy of the branch current

@@ -3,12 +3,12 @@
 * the kit has no inductor, so this is a plain R, L and C model and is never drawn
 
 * half toward tankp
-lp tankp np 0.735n $ 1.47 nH differential, under the 1.5 nH allowed so the top band clears 6.45 GHz with ff transistors and wcs passives
-rp np ctap 2.687 $ Q of 11 at 6.4 GHz
+lp tankp np 0.74n $ 1.48 nH differential, under the 1.5 nH allowed so the top band clears 6.45 GHz at slow
+rp np ctap 2.705 $ Q of 11 at 6.4 GHz
 
 * half toward tankn
-ln tankn nn 0.735n $ 1.47 nH differential, under the 1.5 nH allowed so the top band clears 6.45 GHz with ff transistors and wcs passives
-rn nn ctap 2.687 $ Q of 11 at 6.4 GHz
+ln tankn nn 0.74n $ 1.48 nH differential, under the 1.5 nH allowed so the top band clears 6.45 GHz at slow
+rn nn ctap 2.705 $ Q of 11 at 6.4 GHz
 
 * oxide and substrate
 cp tankp vss 15f $ estimated winding capacitance to substrate

@@ -181,7 +181,7 @@ Earlier versions were run on a scratch deck with the previous oscillator (a 6.4 
 
 **Narrow bank switches.** 5 um switches were 172 ohm at the slow corner and cost 0.8 mS per side at band 15, so the low bands would not start. The switches are 12u with ng=4 (72 ohm).
 
-**Long off-bias resistors.** 190 um of rppd added about 9 fF to each switch node and cut the band step. They were cut to 100 um (52 kohm), and later to 26 um (Top band under band_high with fast transistors and slow passives, below).
+**Long off-bias resistors.** 190 um of rppd added about 9 fF to each switch node and cut the band step. They were cut to 100 um (52 kohm).
 
 **No start-up margin at the reset codes.** The first cut read a gm margin of 0.83 to 1.05 at band 15, 0.3 V and tail code 31. Its tank lost 2.90 mS differential at slow and -40 C (coil 1.84, cores 0.45, varactor 0.45, bank 0.12, divider inputs 0.03), and one Colpitts core can give at most w C1 C2 / (2 (C1 + C2)), about 1.2 times that. The op point showed why the cores cost so much: at slow and 105 C the source node sees gmb of 4.2 mS, a core gds of 3.0 mS at l = 0.13u and a tail gds of 2.7 mS, because the tail sat at 0.34 V. Still open at 1.49 to 1.50 at slow, 1.71 to 1.72 at tt and 1.92 to 1.97 at fast, against 2. Attempts, each run on the startup bench at slow, -40 and 105 C:
 
@@ -239,9 +239,9 @@ The band grid moves against the two targets, so the headroom changes with it (at
 
 1. Off-bias resistors 26 um (13.5 kohm) alone, in the layout script and the schematic: tuning_headroom at tt fell from -0.14 to -0.295 % (vco bench, in a trial whose run was not kept), worse by more than a tenth, so it is not kept alone.
 2. The same with the coil at 1.47 nH and the same Q of 11: band_high reads 6.483 GHz at the crossing (tail code 26), but the bands move up and band 11 now reaches 6.24 GHz at the top of the window at slow, where its gain is least (138 MHz/V), so bandwidth_min at slow fell to 1.924 MHz against at least 2 (model bench, `signoff sim` of that change). A trial at 1.4825 nH (run not kept) read 1.963 MHz there.
-3. Attempt 2 with the pump current raised 7.4 % to 134 uA through xr2 (94 um instead of 101 um), adopted (commit f466dc3). bandwidth_min at slow reads 2.130 MHz.
+3. Attempt 2 with the pump current raised 7.4 % to 134 uA through xr2 (94 um instead of 101 um), commit f466dc3. bandwidth_min at slow reads 2.130 MHz. Left out: in the CI run of commit b25cf36, which holds this change and the mended detector, mode_switch read 0.103 at tt against 0.157 before (outclk bench, extracted bank), worse by over a tenth, although slow rose from 0.033 to 0.795 and fast read 0.238 against 0.229. The dips that set it come at a reset and after the change from /4 to /1, at a phase that moves with the tank's frequency.
 
-With attempt 3 every row that held still holds (`signoff sim` of commit f466dc3, one corner a run, extracted bank; the bandwidth and phase margin rows are model):
+With attempt 3 every row that held still held in one-corner runs (`signoff sim` of commit f466dc3, one corner a run, extracted bank; the bandwidth and phase margin rows are model):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
