@@ -20,7 +20,8 @@ LIMITS = [ROOT / "signoff/pll.limits.toml", ROOT / "signoff/vco_bank.limits.toml
 # the shortest set of benches that holds every analog block, shortest first
 BENCHES = [
     ("bank", "signoff/crossings_bank.toml", []),
-    ("pfdcp", "signoff/crossings.toml", ["--at", "vctrl=0.6", "--samples", "0"]),
+    # the rows' own control voltages, 0.3, 0.6 and 0.9 V, where the mirrors have the least headroom at the ends
+    ("pfdcp", "signoff/crossings.toml", ["--samples", "0"]),
     ("startup", "signoff/crossings.toml", ["--at", "temp={temp}"]),
     ("outclk", "signoff/crossings.toml", []),
     ("vco", "signoff/crossings.toml", []),

@@ -72,6 +72,13 @@ def test_the_crossing_rows_are_read_beside_the_locked_ones():
     assert ("vco", "signoff/crossings.toml", []) in BENCHES
 
 
+def test_the_pump_runs_at_every_control_voltage_of_its_rows():
+    extra = {bench: arguments for bench, _, arguments in BENCHES}["pfdcp"]
+    assert not any(argument.startswith("vctrl") for argument in extra)
+    assert {tuple(row.get("at", {}).get("vctrl", [])) for row in limits().values()
+            if row["figure"].startswith("pfdcp.") and "at" in row} == {(0.3, 0.6, 0.9)}
+
+
 def test_a_row_defined_twice_fails(tmp_path):
     path = tmp_path / "crossings.toml"
     path.write_text(LIMITS)
