@@ -5,7 +5,7 @@ set units 15
 set cap_side 2.86
 set switch_width 8
 set res_width 0.5
-set res_length 100
+set res_length 40
 
 # The tank strips stay more than 8 um apart, edge to edge, so that their differential coupling is
 # negligible (8 um is also the side halo of Magic's extraction).
