@@ -102,7 +102,7 @@ The first transistor loop was reviewed after it locked at three corners, by read
      - Covered by
    * - At slow, -40 C, band 15, 0.3 V and tail code 31 the gm margin is 0.83 and a kick decays in 2.6 ns. The tank loses 2.90 mS (coil 1.84), an effective Q of 6.4, and the Colpitts ceiling is only 1.22 times that loss.
      - high
-     - Non-coil loss at most 0.5 mS, about 3.8 mA per core at the start-up code with gm under 0.8 of its optimum, coil kept at 1.5 nH. The coil is now 1.47 nH, so that the top band clears band_high at the calibrated tail code.
+     - Non-coil loss at most 0.5 mS, about 3.8 mA per core at the start-up code with gm under 0.8 of its optimum, coil kept at 1.5 nH. The coil is now 1.48 nH, so that the top band clears band_high at the calibrated tail code.
      - startup bench row ``startup`` at band 15 at -40 and 105 C of every corner, with the figures ``conductance_ratio``, the loss by element at band 15 and at 6.4 GHz (``loss_*_ms``) and the start-up transient at slow and -40 C (``swing_*_v``). The row is still missed and is listed in ``signoff/pending``.
    * - A fixed code drifts 1.47 to 1.62 % over -40 to 105 C and 1.14 to 1.26 V, so a band searched cold and run hot leaves the window.
      - high
@@ -328,8 +328,8 @@ Review of the plan revised after the drawn bank
      - The [[fault]] entry ``signoff/faults/filter_c2.patch``: a patched copy of commit 55336e5 read phase_margin 26.7 to 30.0 deg at the three corners in 2180 s of CPU, one corner after another, beside other work (over its 15 minutes, cpu_budget).
    * - With ff transistors and wcs passives the top band reaches 6.401 GHz.
      - high
-     - Not mended. Three attempts in Design failures, the last left out for mode_switch at tt.
-     - Row ``band_high_fast_slow_passives``: 6.401 GHz (vco bench at that crossing, commit a0db570), listed in pending.
+     - Off-bias resistors 40 um, whose body capacitance sat on every open switch.
+     - Row ``band_high_fast_slow_passives``: 6.453 GHz (vco bench at that crossing, commit 9767b5a).
    * - The pfdcp bench fed fb the reference's ramp, and div_tspc's own fb edge moved the mismatch statistic to -27.60 ps.
      - high
      - fb through a copy of that stage, wider fb pmos, flops and servo pairs.

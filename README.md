@@ -18,29 +18,29 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, and the pfdcp rows, the model's bandwidth, phase margin and lock time and the loop rows at tt, which come from `signoff sim` of the pfdcp, model and loop benches on commit dbb2deb, one corner a run, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
+Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), except the rows that name another run: the vco, startup, model and outclk rows come from `signoff sim` of commit 9767b5a with the 40 um off-bias resistors, the power partly from `signoff sim` of the loop bench on commit 8cfb267, and the pfdcp rows and the loop rows at tt from `signoff sim` of the pfdcp and loop benches on commit dbb2deb, one corner a run, all at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 6.2 | 6.020 | 5.937 | 6.079 | extracted bank, vco |
-| band_high (GHz) | at least 6.45 | 6.536 | 6.486 | 6.554 | extracted bank, vco |
-| band_overlap (%) | at least 30 | 535 | 429 | 645 | extracted bank, vco |
-| tuning_headroom (%) | at least 0.3 | -0.14 | -0.21 | -0.08 | extracted bank, vco (missed) |
-| startup, gm margin at -40 / 105 C | at least 2 | 1.85 / 1.86 | 1.63 / 1.65 | 2.10 / 2.06 | extracted bank, startup (missed at tt and slow) |
-| swing_hold at -40 / 105 C | at least 1.5 | 2.09 / 3.75 | 2.75 / 2.78 | 3.24 / 7.90 | extracted bank, startup |
-| bandwidth_min (MHz) | at least 2 | 2.43 | 2.04 | 2.55 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
-| bandwidth_max (MHz) | at most 5 | 4.13 | 3.85 | 4.25 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
-| phase_margin (deg) | at least 50 | 55.9 | 54.5 | 57.5 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
+| band_low (GHz) | at most 6.2 | 6.025 | 5.937 | 6.078 | extracted bank, vco, `signoff sim` of commit 9767b5a |
+| band_high (GHz) | at least 6.45 | 6.586 | 6.534 | 6.596 | extracted bank, vco, `signoff sim` of commit 9767b5a |
+| band_overlap (%) | at least 30 | 469 | 379 | 575 | extracted bank, vco, `signoff sim` of commit 9767b5a |
+| tuning_headroom (%) | at least 0.3 | -0.003 | -0.12 | +0.02 | extracted bank, vco, `signoff sim` of commit 9767b5a (missed) |
+| startup, gm margin at -40 / 105 C | at least 2 | 1.84 / 1.85 | 1.62 / 1.65 | 2.09 / 2.06 | extracted bank, startup, `signoff sim` of commit 9767b5a (missed at tt and slow) |
+| swing_hold at -40 / 105 C | at least 1.5 | 2.28 / 3.73 | 1.75 / 2.77 | 3.21 / 7.87 | extracted bank, startup, `signoff sim` of commit 9767b5a |
+| bandwidth_min (MHz) | at least 2 | 2.46 | 2.01 | 2.51 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
+| bandwidth_max (MHz) | at most 5 | 4.23 | 3.95 | 4.30 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
+| phase_margin (deg) | at least 50 | 55.4 | 53.9 | 57.3 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
 | jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model, jitter bench (`signoff sim` on commit 55336e5) |
-| lock_time (us) | at most 10 | 8.05 | 8.53 | 7.63 | model, `signoff sim` of commit dbb2deb |
-| amplitude_model (%) | at most 15 (stretch) | 19.8 | 15.7 | 22.6 | model against extracted bank (stretch missed) |
+| lock_time (us) | at most 10 | 8.06 | 8.55 | 7.64 | model, `signoff sim` of commit 9767b5a |
+| amplitude_model (%) | at most 15 (stretch) | 18.8 | 14.9 | 21.7 | model against extracted bank, `signoff sim` of commit 9767b5a (stretch missed at tt and fast) |
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.7 | -90.6 | -88.7 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
-| mode_switch | at least 0.75 | 0.157 | 0.033 | 0.229 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed) |
-| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.830 | 0.727 | 0.838 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed at slow) |
-| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.865 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
-| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.991 | 0.905 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
+| mode_switch | at least 0.75 | 0.309 | 0.822 | 0.234 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a (missed at tt and fast) |
+| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.826 | 0.716 | 0.836 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a (missed at slow) |
+| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.864 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a |
+| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.991 | 0.904 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a |
 | lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop, `signoff sim` of commit dbb2deb |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
 | model_agreement (%) | at most 20 | 11.3 | 10.3 | 12.0 | extracted bank against model, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
@@ -52,7 +52,7 @@ Every figure comes from the signoff run that CI made on commit 9293afa (`signoff
 | logic_power (mW) | at most 2 (stretch) | 2.34 | | | extracted layout of the routed logic, flow (stretch missed) |
 | ip_power_mw, power plus logic_power (mW) | at most 36 | 22.8 | | | loop (`signoff sim` of commit 8cfb267) and flow |
 
-The bandwidth and phase margin rows are read at tail code 31, the start-up code, because the model bench measures its tuning curves there. The loop runs at the code that the amplitude calibration picks (19 at every corner with the drawn bank), where the oscillator's gain is higher. A copy of the model bench with its tuning curves at that code, run outside CI on commit 70fda53, read bandwidth_min 2.81, 2.06 and 2.92 MHz, bandwidth_max 5.07, 4.79 and 5.56 MHz and phase_margin 51.8, 49.2 and 53.2 deg at tt, slow and fast, so bandwidth_max at tt and fast and phase_margin at slow would be missed there. That miss stands in `signoff/pending` as bandwidth_calibrated_code, until the varactor's gain holds its allocation and the pump current is centred on it.
+The bandwidth and phase margin rows are read at tail code 31, the start-up code, because the model bench measures its tuning curves there. The loop runs at the code that the amplitude calibration picks (19 at every corner in the CI run of commit 9293afa, 20 at tt with the 40 um off-bias resistors), where the oscillator's gain is higher. A copy of the model bench with its tuning curves at that code, run outside CI on commit 70fda53, read bandwidth_min 2.81, 2.06 and 2.92 MHz, bandwidth_max 5.07, 4.79 and 5.56 MHz and phase_margin 51.8, 49.2 and 53.2 deg at tt, slow and fast, so bandwidth_max at tt and fast and phase_margin at slow would be missed there. That miss stands in `signoff/pending` as bandwidth_calibrated_code, until the varactor's gain holds its allocation and the pump current is centred on it.
 
 The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 2, code 19), with the filter charged, C1 started 2.42 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. In `signoff sim` of the loop bench at tt on commit dbb2deb, over the last 20 reference cycles the phase error is 15.9 ps (worst 17.9 ps) and the frequency error 34 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -3.3 ps there, and the run departs from it by 21.0 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). In the CI run of commit 9293afa, before the detector, pump and fb driver changed, the same figures were 9.96 ps (worst 11.3 ps), 24 ppm, -3.1 ps and 14.8 ps. The loop bench at tt took 1444 s of CPU in the run of commit dbb2deb.
 

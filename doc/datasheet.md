@@ -76,29 +76,29 @@ After reset the filter is held at vhold, the tail is at full scale and the bank 
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, and the pfdcp rows, the model's bandwidth, phase margin and lock time and the loop rows at tt, which come from `signoff sim` of the pfdcp, model and loop benches on commit dbb2deb, one corner a run. Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
+Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the rows that name another run: the vco, startup, model and outclk rows come from `signoff sim` of commit 9767b5a with the 40 um off-bias resistors, the power partly from `signoff sim` of the loop bench on commit 8cfb267, and the pfdcp rows and the loop rows at tt from `signoff sim` of the pfdcp and loop benches on commit dbb2deb, one corner a run. The pfdcp and loop benches have not been run on commit 9767b5a, apart from the pfdcp bench at tt without samples (spur -89.4 dBc, phase_error -0.19 to +0.80 ps). Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 in the CI run of commit 9293afa, 20 at tt with the 40 um off-bias resistors), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 6.2 | 6.020 | 5.937 | 6.079 | extracted bank, vco |
-| band_high (GHz) | at least 6.45 | 6.536 | 6.486 | 6.554 | extracted bank, vco |
-| band_overlap (%) | at least 30 | 535 | 429 | 645 | extracted bank, vco |
-| tuning_headroom (%) | at least 0.3 | -0.14 | -0.21 | -0.08 | extracted bank, vco (missed) |
-| startup, gm margin at -40 / 105 C | at least 2 | 1.85 / 1.86 | 1.63 / 1.65 | 2.10 / 2.06 | extracted bank, startup (missed at tt and slow) |
-| swing_hold at -40 / 105 C | at least 1.5 | 2.09 / 3.75 | 2.75 / 2.78 | 3.24 / 7.90 | extracted bank, startup |
-| bandwidth_min (MHz) | at least 2 | 2.43 | 2.04 | 2.55 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
-| bandwidth_max (MHz) | at most 5 | 4.13 | 3.85 | 4.25 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
-| phase_margin (deg) | at least 50 | 55.9 | 54.5 | 57.5 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
+| band_low (GHz) | at most 6.2 | 6.025 | 5.937 | 6.078 | extracted bank, vco, `signoff sim` of commit 9767b5a |
+| band_high (GHz) | at least 6.45 | 6.586 | 6.534 | 6.596 | extracted bank, vco, `signoff sim` of commit 9767b5a |
+| band_overlap (%) | at least 30 | 469 | 379 | 575 | extracted bank, vco, `signoff sim` of commit 9767b5a |
+| tuning_headroom (%) | at least 0.3 | -0.003 | -0.12 | +0.02 | extracted bank, vco, `signoff sim` of commit 9767b5a (missed) |
+| startup, gm margin at -40 / 105 C | at least 2 | 1.84 / 1.85 | 1.62 / 1.65 | 2.09 / 2.06 | extracted bank, startup, `signoff sim` of commit 9767b5a (missed at tt and slow) |
+| swing_hold at -40 / 105 C | at least 1.5 | 2.28 / 3.73 | 1.75 / 2.77 | 3.21 / 7.87 | extracted bank, startup, `signoff sim` of commit 9767b5a |
+| bandwidth_min (MHz) | at least 2 | 2.46 | 2.01 | 2.51 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
+| bandwidth_max (MHz) | at most 5 | 4.23 | 3.95 | 4.30 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
+| phase_margin (deg) | at least 50 | 55.4 | 53.9 | 57.3 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
 | jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model, jitter bench (`signoff sim` on commit 55336e5) |
-| lock_time (us) | at most 10 | 8.05 | 8.53 | 7.63 | model, `signoff sim` of commit dbb2deb |
-| amplitude_model (%) | at most 15 (stretch) | 19.8 | 15.7 | 22.6 | model against extracted bank (stretch missed) |
+| lock_time (us) | at most 10 | 8.06 | 8.55 | 7.64 | model, `signoff sim` of commit 9767b5a |
+| amplitude_model (%) | at most 15 (stretch) | 18.8 | 14.9 | 21.7 | model against extracted bank, `signoff sim` of commit 9767b5a (stretch missed at tt and fast) |
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.7 | -90.6 | -88.7 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
-| mode_switch | at least 0.75 | 0.157 | 0.033 | 0.229 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed) |
-| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.830 | 0.727 | 0.838 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed at slow) |
-| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.865 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
-| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.991 | 0.905 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
+| mode_switch | at least 0.75 | 0.309 | 0.822 | 0.234 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a (missed at tt and fast) |
+| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.826 | 0.716 | 0.836 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a (missed at slow) |
+| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.864 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a |
+| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.991 | 0.904 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a |
 | lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop, `signoff sim` of commit dbb2deb |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
 | model_agreement (%) | at most 20 | 11.3 | 10.3 | 12.0 | extracted bank against model, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
@@ -114,10 +114,10 @@ Further figures of the same run:
 
 | Parameter | tt | slow | fast | Source |
 |---|---|---|---|---|
-| least fine range of a band (%) | 2.34 | 2.16 | 2.41 | extracted bank, vco bench |
-| oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 328 | 309 | 318 | extracted bank, vco bench |
-| gain departure over the window (%) | 24.3 | 39.9 | 27.4 | extracted bank, vco bench |
-| fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.35 | 0.41 | 0.22 | extracted bank, vco bench |
+| least fine range of a band (%) | 2.31 | 2.16 | 2.41 | extracted bank, vco bench, `signoff sim` of commit 9767b5a |
+| oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 321 | 313 | 317 | extracted bank, vco bench, `signoff sim` of commit 9767b5a |
+| gain departure over the window (%) | 23.9 | 41.6 | 27.2 | extracted bank, vco bench, `signoff sim` of commit 9767b5a |
+| fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.33 | 0.41 | 0.24 | extracted bank, vco bench, `signoff sim` of commit 9767b5a |
 | up and down pump currents over the window (uA) | 112 to 126, 114 to 123 | 99 to 108, 99 to 106 | 126 to 146, 133 to 144 | schematic, model bench, `signoff sim` of commit dbb2deb |
 | detector reset overlap (ps) | 207 | 289 | 155 | schematic, model bench, `signoff sim` of commit dbb2deb |
 
@@ -165,13 +165,13 @@ At the slow corner the divider needs 0.114, 0.221 and 0.539 V at 5.8, 6.8 and 7.
 | `plots/phase_noise_slow.png` | output phase noise by source at the slow corner | model, jitter bench |
 | `plots/vco_bank.png` | the drawn capacitor bank | layout, `make plot-layout` |
 
-`scripts/plots.py` and `scripts/plot_noise.py` generate the first three, as their usage lines give, from the files that the vco and loop benches left in their run folders in the signoff run that CI made on commit 9293afa and that the jitter bench left in its run on commit 55336e5, which gives the committed phase-noise plot byte for byte.
+`scripts/plots.py` and `scripts/plot_noise.py` generate the first three, as their usage lines give, from the files that the vco bench left in its run folder in `signoff sim` of commit 9767b5a at tt, that the loop bench left in the signoff run that CI made on commit 9293afa and that the jitter bench left in its run on commit 55336e5, which gives the committed phase-noise plot byte for byte.
 
 ## Capacitor bank layout
 
 The bank is the drawn block. `layout/vco_bank.tcl` places the kit's own Magic generators (cap_cmim, sg13_lv_nmos, sg13_lv_pmos and rppd) and draws the wiring, and `make layout` writes `layout/vco_bank.mag` from it. The unit count, the capacitor side and the switch width are set at the top of the script.
 
-The 15 units are stacked in rows 4.31 um apart, the Metal5 bottom plates 0.25 um apart. In each row the tankp capacitor sits left of the switch and the tankn capacitor right of it, and the row is point-symmetric about the switch except for the code line, which enters from the left. The switch is two sg13_lv_nmos of two 2 um fingers each, one with its outer strips on a and one with them on b, so that both plates carry 2.12 um2 of junction, as the schematic now states. Each strip has one contact at its centre, and its metal reaches only towards its own side, so the a and b strips face each other across a gate over the contact alone. The bottom plates reach the switch through a via stack under their inner edge, on the head of the off-bias resistor. The tank strips are TopMetal1 over the capacitors' top-plate contacts, which cover the outer two thirds of each capacitor, 1.65 um wide and 8.1 um apart edge to edge. The resistors run 100 um outward from the plates on either side, and their far ends share each row's off line, which runs on Metal2 under the plates and crosses the switch on Metal4. The inverters sit at the left end beside the vdd and vss rails, and taps run beside every switch. `plots/vco_bank.png` shows the drawn bank, rendered by `scripts/plot_layout.py` (`make plot-layout`) from the GDS that Magic writes.
+The 15 units are stacked in rows 4.31 um apart, the Metal5 bottom plates 0.25 um apart. In each row the tankp capacitor sits left of the switch and the tankn capacitor right of it, and the row is point-symmetric about the switch except for the code line, which enters from the left. The switch is two sg13_lv_nmos of two 2 um fingers each, one with its outer strips on a and one with them on b, so that both plates carry 2.12 um2 of junction, as the schematic now states. Each strip has one contact at its centre, and its metal reaches only towards its own side, so the a and b strips face each other across a gate over the contact alone. The bottom plates reach the switch through a via stack under their inner edge, on the head of the off-bias resistor. The tank strips are TopMetal1 over the capacitors' top-plate contacts, which cover the outer two thirds of each capacitor, 1.65 um wide and 8.1 um apart edge to edge. The 40 um off-bias resistors run outward from the plates on either side, and their far ends share each row's off line, which runs on Metal2 under the plates and crosses the switch on Metal4. The inverters sit at the left end beside the vdd and vss rails, and taps run beside every switch. `plots/vco_bank.png` shows the drawn bank, rendered by `scripts/plot_layout.py` (`make plot-layout`) from the GDS that Magic writes.
 
 | Pin | Layer | Place |
 |---|---|---|
@@ -179,34 +179,35 @@ The 15 units are stacked in rows 4.31 um apart, the Metal5 bottom plates 0.25 um
 | band0 to band14 | Metal2 | left edge, one per row, band0 at the bottom |
 | vdd, vss | Metal1 | bottom of the n-well rail and of the tap rail at the left end |
 
-The table gives the figures of the sign-off run `signoff run signoff/vco_bank.toml` on commit df9c138, which ended SIGNOFF PASS in 8 s of wall time and 17 s of CPU (15 s user and 2 s system), its planted fault caught. Extracted means ngspice on the bank's Magic extraction (capacitance only) from the bank bench (`bench/bank.sp`), and schematic means the same bench with `--schematic`. Capacitances are differential, so each side carries twice the figure.
+The table gives the figures of the sign-off run `signoff run signoff/vco_bank.toml` on commit 9767b5a, which ended SIGNOFF PASS in 25 s of wall time, its planted fault caught, and of the bank bench in `signoff sim signoff/vco_bank.toml bank` on the same commit. Extracted means ngspice on the bank's Magic extraction (capacitance only) from the bank bench (`bench/bank.sp`), and schematic means the same bench with `--schematic`. Capacitances are differential, so each side carries twice the figure.
 
 | Item | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | DRC, the kit's KLayout deck | 0 errors | | | 0 | layout |
 | LVS, Magic and netgen | match | | | match | layout |
-| area (um2) | 14142 (214.4 by 66.0 um) | | | | layout |
-| wiring capacitance (fF) | 862 | | | | extracted |
+| area (um2) | 6228 (94.4 by 66.0 um) | | | | layout |
+| wiring capacitance (fF) | 437 | | | | extracted |
 | loss with every unit on, 6.4 GHz (mS) | 0.084 | 0.133 | 0.058 | at most 0.2 | extracted |
-| loss with every unit on, 6.4 GHz (mS) | 0.081 | 0.129 | 0.056 | | schematic |
+| loss with every unit on, 6.4 GHz (mS) | 0.081 | 0.129 | 0.055 | | schematic |
+| loss with every unit off, 6.4 GHz (mS) | 0.124 | 0.118 | 0.129 | | extracted |
 | capacitance with every unit on (fF) | 99.6 | 108.7 | 90.4 | | extracted |
 | capacitance with every unit on (fF) | 95.4 | 104.5 | 86.2 | | schematic |
-| capacitance with every unit off (fF) | 49.7 | 52.2 | 47.2 | | extracted |
-| capacitance with every unit off (fF) | 42.1 | 44.2 | 39.9 | | schematic |
-| band step (fF) | 3.32 | 3.77 | 2.89 | | extracted |
-| band step (fF) | 3.55 | 4.02 | 3.09 | | schematic |
+| capacitance with every unit off (fF) | 43.5 | 45.5 | 41.5 | | extracted |
+| capacitance with every unit off (fF) | 34.7 | 36.3 | 33.0 | | schematic |
+| band step (fF) | 3.74 | 4.21 | 3.27 | | extracted |
+| band step (fF) | 4.05 | 4.55 | 3.55 | | schematic |
 
-With every unit off the extraction adds 7.6, 8.0 and 7.3 fF of differential capacitance at tt, slow and fast, or 15.3, 15.9 and 14.5 fF a side. Leaving groups of the extracted capacitors out of trial copies of the tt run shows where the 7.6 fF comes from: 2.9 fF on the tank strips, most of it to the substrate, 1.6 fF between a and b in the switch, 1.5 fF from the plates and the switch wiring to vss, 0.8 fF to the code line and 0.5 fF to the off line. Magic counts the side coupling of two wires only within 8 um, so it counts none between the tank strips. The code line couples 0.43 fF to a and 0.30 fF to b in each unit (extraction of a single row), which puts an estimated 0.6 fF more on tankp than on tankn with every unit off.
+With every unit off the extraction adds 8.8, 9.2 and 8.4 fF of differential capacitance at tt, slow and fast, or 17.7, 18.4 and 16.9 fF a side. On the drawing with 100 um off-bias resistors (commit 9da108f), where it added 7.6 fF at tt, leaving groups of the extracted capacitors out of trial copies of the tt run showed where that came from: 2.9 fF on the tank strips, most of it to the substrate, 1.6 fF between a and b in the switch, 1.5 fF from the plates and the switch wiring to vss, 0.8 fF to the code line and 0.5 fF to the off line. Magic counts the side coupling of two wires only within 8 um, so it counts none between the tank strips. The code line couples 0.43 fF to a and 0.30 fF to b in each unit (extraction of a single row), which puts an estimated 0.6 fF more on tankp than on tankn with every unit off.
 
-The oscillator bench at the slow corner, `signoff sim signoff/pll.toml vco --corner slow` with the drawn bank and with `--schematic`, on the drawing of commit 9da108f (unchanged since):
+The oscillator bench at the slow corner, `signoff sim signoff/pll.toml vco --corner slow` with the drawn bank and with `--schematic`, on commit 9767b5a:
 
 | Figure | Extracted bank | Schematic bank | Limit |
 |---|---|---|---|
 | band_low (GHz) | 5.937 | 5.963 | at most 6.2 |
-| band_high (GHz) | 6.486 | 6.551 | at least 6.45 |
-| band_overlap (%) | 428.8 | 402.0 | at least 30 |
+| band_high (GHz) | 6.534 | 6.609 | at least 6.45 |
+| band_overlap (%) | 378.6 | 347.9 | at least 30 |
 | tail code of the run | 19 | 19 | |
-| CPU time of the bench (s) | 634.9 | 576.5 | |
+| CPU time of the bench (s) | 580.4 | 498.8 | |
 
 ## Control logic
 
@@ -232,14 +233,14 @@ These figures come from the flow bench in the signoff run that CI made on commit
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| capacitor bank, drawn | 14142 (214.4 by 66.0 um) | layout, signoff run of vco_bank.toml |
+| capacitor bank, drawn | 6228 (94.4 by 66.0 um) | layout, signoff run of vco_bank.toml on commit 9767b5a |
 | control logic, core of the routed block | 48829 (18975 of standard cells) | routed logic, flow bench |
 
 The IP's own area is not given, because its analog blocks other than the bank are not drawn and the IP is not placed.
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each analog block once, outside CI, at the crossings of the specification's ranges: slow and cold (ss, 1.14 V, -40 C, wcs passives), fast and hot at 1.14 and at 1.26 V (ff, 105 C, bcs passives), and the slow and fast transistors each against the other side's passives. `doc/crossings.md` gives every figure with its run. The bank and the swing hold meet their rows at every crossing. The detector and pump meet theirs at 0.6 V, the only control voltage that the crossings have run, on commits e9b56bc and 59b8bdd, before the detector, pump and fb driver were changed, and the window's ends have not been run there. The oscillator bench with ff transistors at 1.26 V and -40 C against wcs passives, where every band sits lowest, reads band_high of 6.401 GHz at tail code 25 against at least 6.45 GHz (row band_high_fast_slow_passives of `signoff/crossings.toml`, extracted bank, `signoff sim` on the circuit of commit a0db570), and `make crossings` runs the oscillator bench too, but it has been run at that crossing alone, so `doc/crossings.md` does not hold it yet. The start-up margin reads 1.63 at slow and cold, 1.98 with slow transistors and fast passives, and 1.79 with fast transistors and slow passives, against at least 2, which widens the start-up miss of the corners. The output path fails at two crossings. At slow and cold the post-divider's output stayed at /1 after every requested change to /2 or /4, and with fast transistors at 1.26 V and -40 C against slow passives the output ran at 1/2.88 of the oscillator. Since outbuf's tail was mended, the outclk bench on commit 8cfb267 at that second crossing divides in every mode, but swings 0.678, 0.758 and 0.816 V in /1, /2 and /4 against at least 0.8 V, with mode_switch 0.273. mode_switch reads 0.386 fast and hot at 1.14 V, 0.311 fast and hot at 1.26 V and 0.160 with slow transistors against fast passives. These cases are not mended yet and stand in `signoff/pending` (crossings_run).
+`make crossings` runs the shortest bench of each analog block once, outside CI, at the crossings of the specification's ranges: slow and cold (ss, 1.14 V, -40 C, wcs passives), fast and hot at 1.14 and at 1.26 V (ff, 105 C, bcs passives), and the slow and fast transistors each against the other side's passives. `doc/crossings.md` gives every figure with its run. The bank and the swing hold meet their rows at every crossing. The detector and pump meet theirs at 0.6 V, the only control voltage that the crossings have run, on commits e9b56bc and 59b8bdd, before the detector, pump and fb driver were changed, and the window's ends have not been run there. The oscillator bench with ff transistors at 1.26 V and -40 C against wcs passives, where every band sits lowest, reads band_high of 6.453 GHz at tail code 26 against at least 6.45 GHz (row band_high_fast_slow_passives of `signoff/crossings.toml`, extracted bank, `signoff sim` of commit 9767b5a), and `make crossings` runs the oscillator bench too, but it has been run at that crossing alone, so `doc/crossings.md` does not hold it yet. The start-up margin reads 1.63 at slow and cold, 1.98 with slow transistors and fast passives, and 1.79 with fast transistors and slow passives, against at least 2, which widens the start-up miss of the corners. The output path fails at two crossings. At slow and cold the post-divider's output stayed at /1 after every requested change to /2 or /4, and with fast transistors at 1.26 V and -40 C against slow passives the output ran at 1/2.88 of the oscillator. Since outbuf's tail was mended, the outclk bench on commit 8cfb267 at that second crossing divides in every mode, but swings 0.678, 0.758 and 0.816 V in /1, /2 and /4 against at least 0.8 V, with mode_switch 0.273. mode_switch reads 0.386 fast and hot at 1.14 V, 0.311 fast and hot at 1.26 V and 0.160 with slow transistors against fast passives. These cases are not mended yet and stand in `signoff/pending` (crossings_run).
 
 ## Stretch rows
 
@@ -258,9 +259,9 @@ Every row below stands in `signoff/pending` with its figures at each corner and 
 
 | Row | Worst corner | Limit | Cause |
 |---|---|---|---|
-| startup | 1.63 at slow and -40 C | at least 2 | the coil takes most of the tank's loss, and wider cores put overlap capacitance on the tank and pull the top band under band_high |
-| tuning_headroom | -0.21 % at slow | at least 0.3 % | the fine range at the calibrated tail code is 1.9 to 2.2 % against the 3.2 % of the frequency plan |
-| mode_switch | 0.033 at slow | at least 0.75 | the post-divider's mux passes through an all-off state, its select flops switch at a phase that moves with corner, and the driver passes dips that touch zero at a reset and after the change from /4 to /1 |
-| output_swing_div1 | 0.727 V at slow | at least 0.8 V | the /1 pair is driven straight from the tank, and at slow the tank's swing at 6.4 GHz does not fill the driver's 0.45 V a side |
+| startup | 1.62 at slow and -40 C | at least 2 | the coil takes most of the tank's loss, and wider cores put overlap capacitance on the tank and pull the top band under band_high |
+| tuning_headroom | -0.12 % at slow | at least 0.3 % | the fine range at the calibrated tail code is 1.9 to 2.2 % against the 3.2 % of the frequency plan |
+| mode_switch | 0.234 at fast | at least 0.75 | the post-divider's mux passes through an all-off state, its select flops switch at a phase that moves with corner, and the driver passes dips that touch zero at a reset and after the change from /4 to /1 |
+| output_swing_div1 | 0.716 V at slow | at least 0.8 V | the /1 pair is driven straight from the tank, and at slow the tank's swing at 6.4 GHz does not fill the driver's 0.45 V a side |
 
 The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code, where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code). The drift budget of the frequency plan is over at slow (drift_budget), the whole signoff run is over its CPU budget (cpu_budget), and the output path fails at slow and cold (crossings_run).

@@ -235,25 +235,14 @@ The supply-independent segment bias and the flat tail reference have not been tr
 
 The band grid moves against the two targets, so the headroom changes with it (at slow from +0.10 to -0.28 %) while the fine range, gain and drift stay within 0.02 % of attempt 3. The startup bench at slow reads a gm margin of 1.484 at -40 C and 1.496 at 105 C, as before the change.
 
-**Top band under band_high with fast transistors and slow passives.** The crossings run had no oscillator bench, so band coverage was judged only at tt, slow and fast. At ff, 1.26 V and -40 C with wcs resistors and capacitors (the crossing fast_slow_passives) the vco bench read band_high of 6.401 GHz at tail code 25 against at least 6.45 GHz, every band about 2.3 % under the fast corner (extracted bank, `signoff sim` on the circuit of commit a0db570). The wcs corner raises every MIM capacitor of the tank, and at every corner the body capacitance of the 100 um off-bias resistors sits on the nodes of each open switch. Attempts, each on the extracted bank:
+**Top band under band_high with fast transistors and slow passives.** The crossings run had no oscillator bench, so band coverage was judged only at tt, slow and fast. At ff, 1.26 V and -40 C with wcs resistors and capacitors (the crossing fast_slow_passives) the vco bench read band_high of 6.401 GHz at tail code 25 against at least 6.45 GHz, every band about 2.3 % under the fast corner (extracted bank, `signoff sim` on the circuit of commit a0db570). The wcs corner raises every MIM capacitor of the tank, and at every corner the body capacitance of the 100 um off-bias resistors sits on the nodes of each open switch. With every unit off (band 0) that capacitance is in series with each plate on the tank. Attempts, each on the extracted bank:
 
-1. Off-bias resistors 26 um (13.5 kohm) alone, in the layout script and the schematic: tuning_headroom at tt fell from -0.14 to -0.295 % (vco bench, in a trial whose run was not kept), worse by more than a tenth, so it is not kept alone.
+1. Off-bias resistors 26 um (13.5 kohm) alone, in the layout script and the schematic: tuning_headroom at tt fell from -0.14 to -0.295 % (vco bench; a second `signoff sim` of the change on commit 0ebcdb4 read -0.295 % again and 6.462 GHz at the crossing), worse by more than a tenth, so it is not kept alone.
 2. The same with the coil at 1.47 nH and the same Q of 11: band_high reads 6.483 GHz at the crossing (tail code 26), but the bands move up and band 11 now reaches 6.24 GHz at the top of the window at slow, where its gain is least (138 MHz/V), so bandwidth_min at slow fell to 1.924 MHz against at least 2 (model bench, `signoff sim` of that change). A trial at 1.4825 nH (run not kept) read 1.963 MHz there.
 3. Attempt 2 with the pump current raised 7.4 % to 134 uA through xr2 (94 um instead of 101 um), commit f466dc3. bandwidth_min at slow reads 2.130 MHz. Left out: in the CI run of commit b25cf36, which holds this change and the mended detector, mode_switch read 0.103 at tt against 0.157 before (outclk bench, extracted bank), worse by over a tenth, although slow rose from 0.033 to 0.795 and fast read 0.238 against 0.229. The dips that set it come at a reset and after the change from /4 to /1, at a phase that moves with the tank's frequency.
+4. A 1.46 nH coil alone, the resistors left at 100 um: 6.443 GHz at the crossing and tuning_headroom -0.181 % at tt (vco bench, `signoff sim`, run not kept).
 
-With attempt 3 every row that held still held in one-corner runs (`signoff sim` of commit f466dc3, one corner a run, extracted bank; the bandwidth and phase margin rows are model):
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| band_low (GHz) | 6.044 | 5.960 | 6.103 |
-| band_high (GHz) | 6.616 | 6.567 | 6.630 |
-| band_overlap (%) | 460 | 370 | 557 |
-| tuning_headroom (%) | +0.039 | -0.177 | +0.039 |
-| bandwidth_min (MHz) | 2.624 | 2.130 | 2.660 |
-| bandwidth_max (MHz) | 4.634 | 4.208 | 4.710 |
-| phase_margin (deg) | 53.8 | 52.4 | 56.1 |
-
-tuning_headroom improves at every corner (from -0.14, -0.21 and -0.08 %). The startup bench reads a gm margin of 1.845 and 1.848 at tt, 1.622 and 1.645 at slow and 2.095 and 2.059 at fast (-40 and 105 C), against 1.623 and 1.645 at slow before the change (`signoff sim` of commit a0db570). swing_hold at slow and -40 C falls from 2.73 to 1.90, still over its 1.5, because the divider's least swing in band 15 there reads 0.143 V at 5.98 GHz against 0.091 V at 5.96 GHz before. With every unit off the extracted bank carries 42.1 fF differential instead of 49.7 fF at tt, and its loss at 6.4 GHz rises from 0.044 to 0.199 mS through the shorter resistors (bank bench, commits a0db570 and f466dc3). Every band still holds its swing at every corner. The vco bench at the crossing on commit f466dc3 reads band_high of 6.483 GHz at tail code 26, band_low 5.884 GHz, band_overlap 431 % and tuning_headroom +0.25 %.
+Fix: the off-bias resistors are 40 um (about 21 kohm) in the schematic and the layout script, with the coil and the pump as they were (commit 9767b5a). The vco bench at the crossing reads band_high 6.453 GHz at tail code 26. With every unit off the extracted bank carries 43.5 fF differential at tt instead of 49.7 fF, and its loss at 6.4 GHz with every unit off rises from 0.044 to 0.124 mS (bank bench). In `signoff sim` of that commit, one corner a run, extracted bank, tuning_headroom reads -0.003, -0.12 and +0.02 % at tt, slow and fast (from -0.14, -0.21 and -0.08 %), mode_switch 0.309, 0.822 and 0.234 (from 0.157, 0.033 and 0.229), the start-up gm margin within 0.01 of its earlier figures, and bandwidth_min at slow 2.006 MHz (from 2.04 MHz), its least margin. output_swing_div1 at slow reads 0.716 V against 0.727 V before.
 
 **vco bench measured before the tank settled.** The bench measured each band 1.4 to 2.2 ns after the kick, but the tank frequency falls about 0.1 % between 1.8 and 2.6 ns while the loads settle (bands 0 and 15 at codes 20 and 31, tt), and then moves by less than 0.03 % to 6 ns. The bench now measures 2.2 to 3.0 ns after the kick. The other benches that use the shared oscillator runs (model, pfdcp, loop fit, outclk and the noise setting) still measure at 1.4 to 2.2 ns.
 
