@@ -58,7 +58,7 @@ def code_sources(band, tail, vdd):
     return lines
 
 
-def circuit(vdd):
+def circuit(vdd, probes=PROBES):
     """The oscillator and its neighbours, with every code at 0 until a run sets it."""
     bands = " ".join(f"band{bit}" for bit in range(BANDS - 1))
     tails = " ".join(f"tail{bit}" for bit in range(5))
@@ -93,18 +93,19 @@ def circuit(vdd):
         "",
         *code_sources(0, 0, vdd),
         f".ic {KICK.format(prefix='')}",
-        f".save {' '.join(PROBES)}",
+        f".save {' '.join(probes)}",
     ]
 
 
-def deck(points, tail, vdd, temp, stop=SETTLE_S + MEASURE_S, kick_v=None, klu=False, divide_by_one=False):
+def deck(points, tail, vdd, temp, stop=SETTLE_S + MEASURE_S, kick_v=None, klu=False, divide_by_one=False,
+         probes=PROBES):
     """One deck that runs every point in turn, writing osc_N.txt for the Nth.
 
     A point is (band, vtune), (band, vtune, temp, supply) or (band, vtune, temp, supply, tail), where None
     keeps the corner's or the deck's value. divide_by_one starts the post-divider's select flops in the
     state that their tied inputs reach after a few clocks.
     """
-    lines = circuit(vdd)
+    lines = circuit(vdd, probes)
     if kick_v is not None:
         lines = [line for line in lines if not line.startswith(".ic")]
         lines.append(f".ic v(tankp)={{0.8*vdd+{kick_v}}} v(tankn)={{0.8*vdd-{kick_v}}}")
@@ -125,7 +126,7 @@ def deck(points, tail, vdd, temp, stop=SETTLE_S + MEASURE_S, kick_v=None, klu=Fa
             lines += [f"alterparam vdd={wanted[1]}", "reset", f"option temp={wanted[0]}"]
             condition = wanted
         lines += point_commands(band, vtune, code, wanted[1], stop)
-        lines.append(f"wrdata osc_{index}.txt {' '.join(PROBES)}")
+        lines.append(f"wrdata osc_{index}.txt {' '.join(probes)}")
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -150,7 +151,8 @@ def swing_and_frequency(t, difference, start, stop):
     return swing, measure.mean_frequency(t, difference, 0.0, start, stop)
 
 
-def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=None, klu=False, divide_by_one=False):
+def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=None, klu=False, divide_by_one=False,
+               probes=PROBES):
     """The probe table of each point, from one ngspice run."""
     corner = spicerun.corner()
     points = list(points)
@@ -159,10 +161,10 @@ def run_tables(points, tail=31, tag="osc", stop=SETTLE_S + MEASURE_S, kick_v=Non
     where = spicerun.folder()
     for index in range(len(points)):
         (where / f"osc_{index}.txt").unlink(missing_ok=True)
-    log = spicerun.run(tag, deck(points, tail, corner["vdd"], corner["temp"], stop, kick_v, klu, divide_by_one),
+    log = spicerun.run(tag, deck(points, tail, corner["vdd"], corner["temp"], stop, kick_v, klu, divide_by_one, probes),
                        title=f"oscillator {tag}")
     spicerun.check_initial_conditions(log, tag)
-    return [spicerun.read_table(where / f"osc_{index}.txt", PROBES) for index in range(len(points))]
+    return [spicerun.read_table(where / f"osc_{index}.txt", probes) for index in range(len(points))]
 
 
 def run_points(points, tail=31, tag="osc", kick_v=None, klu=False):

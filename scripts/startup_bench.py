@@ -1,5 +1,6 @@
 """Start-up margin of the oscillator at the reset codes, from an operating point and an AC analysis."""
 
+import itertools
 import re
 import sys
 from pathlib import Path
@@ -60,6 +61,18 @@ DIVIDER_TOLERANCE = 0.01
 DIVIDER_FULL_SWING = 0.6
 DIVIDER_PROBES = ["v(clk_div2)", "v(tankp)", "v(tankn)"]
 
+# device stress at both ends of the control window, in band 0, where the swing is largest. The swing stops
+# growing about 2 ns after the kick. The varactor gates' bias then drifts over some 20 ns through their dc
+# blocks, and the figure drifts with it by a few percent, so it is read at the start of the settled swing.
+STRESS_BAND = 0
+STRESS_ENDS_V = oscillator.WINDOW_V
+STRESS_SETTLE_S = 2e-9
+STRESS_WINDOW_S = 0.5e-9
+STRESS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+TERMINALS = "dgsb"
+# kit devices without a transistor in them; any other model outside the netlist's subcircuits stops the scan
+PASSIVE_MODELS = ("cap_cmim", "rppd", "rsil", "rhigh")
+
 # the amplitude search goes on from the code where the first try's swing, taken as rising in proportion to the
 # tail code less an offset, reaches the detector's trip. Runs at both temperature ends of the typical and slow
 # corners put the trip between 0.477 and 0.488 V and the offset at 4 to 6 codes. They set only the order of the tries.
@@ -67,28 +80,46 @@ TRIP_SWING_V = 0.48
 SWING_OFFSET_CODE = 5
 
 
-def subcircuit(text, name):
-    """(ports, [instance tokens]) of one .subckt in a netlist, continuation lines joined."""
+def statements(text):
+    """Word lists of a netlist's lines, lower case, continuation lines joined and comments dropped."""
     joined = re.sub(r"\n[ \t]*\+", " ", text)
-    lines = [line.split("$")[0].strip() for line in joined.splitlines()]
-    start = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            start = index
-            break
-    if start is None:
+    for line in joined.splitlines():
+        words = line.split("$")[0].lower().split()
+        if words and not words[0].startswith("*"):
+            yield words
+
+
+def subcircuits(text):
+    """{name: (ports, [instance words])} of every .subckt in a netlist."""
+    found = {}
+    current = None
+    for words in statements(text):
+        if words[0] == ".subckt":
+            if current is not None:
+                raise ValueError(f"a .subckt line inside .subckt {current[0]}")
+            if len(words) < 2:
+                raise ValueError("a .subckt line without a name")
+            current = (words[1], [word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise ValueError(".ends without .subckt")
+            if current[0] in found:
+                raise ValueError(f".subckt {current[0]} is defined twice")
+            found[current[0]] = current[1:]
+            current = None
+        elif current is not None:
+            current[2].append(words)
+    if current is not None:
+        raise ValueError(f".subckt {current[0]} has no .ends")
+    return found
+
+
+def subcircuit(text, name):
+    """(ports, [instance words]) of one .subckt in a netlist."""
+    found = subcircuits(text)
+    if name not in found:
         raise ValueError(f"the netlist has no .subckt {name}")
-    ports = [word.lower() for word in lines[start].split()[2:] if "=" not in word]
-    instances = []
-    for line in lines[start + 1:]:
-        words = line.lower().split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".ends":
-            return ports, instances
-        instances.append(words)
-    raise ValueError(f".subckt {name} has no .ends")
+    return found[name]
 
 
 def cores(text):
@@ -647,6 +678,8 @@ def main():
             spicerun.figure(f"loss_{name}{suffix}_ms", value * 1e3)
     spicerun.figure("gm_margin", figures["gm_margin"])
 
+    device_stress(corner["vdd"], text)
+
     if (corner["corner"], corner["temp"]) == TRANSIENT_CORNER:
         transient()
 
@@ -699,6 +732,110 @@ def transient():
         spicerun.figure(name, swing_at(table["time"], difference, time, SWING_WINDOW_S))
     spicerun.figure("swing_final_v", swing_at(table["time"], difference, table["time"][-1], SWING_WINDOW_S))
 
+
+
+def transistors(instances, library, path="", nets=None):
+    """[(device, (d, g, s, b))] of every kit transistor under the instances, in ngspice's flattened names.
+
+    A node inside an instance is named after the instance path (xpost.n1), and a port takes its parent's node.
+    """
+    nets = nets or {}
+
+    def node(name):
+        return "0" if name == "0" else nets.get(name, path + name)
+
+    found = []
+    for words in instances:
+        name = path + words[0]
+        if words[0].startswith("m"):
+            raise ValueError(f"{name} is a bare MOS element, not a kit device")
+        if not words[0].startswith("x"):
+            continue
+        pins = [word for word in words[1:] if "=" not in word]
+        if len(pins) < 2:
+            raise ValueError(f"{name} has no model")
+        model, pins = pins[-1], [node(pin) for pin in pins[:-1]]
+        if model in STRESS_MODELS:
+            if len(pins) != len(TERMINALS):
+                raise ValueError(f"{name} has {len(pins)} terminals, not {len(TERMINALS)}")
+            found.append((name, tuple(pins)))
+        elif model in library:
+            ports, body = library[model]
+            if len(ports) != len(pins):
+                raise ValueError(f"{name} gives {len(pins)} nodes to .subckt {model} of {len(ports)} ports")
+            found += transistors(body, library, name + ".", dict(zip(ports, pins)))
+        elif model not in PASSIVE_MODELS:
+            raise ValueError(f"{name} is a {model}, neither a subcircuit of the netlist nor a known kit device")
+    return found
+
+
+def circuit_transistors(lines, netlist):
+    """Every kit transistor of a circuit, in the subcircuits of the netlist text and of the circuit's .include files."""
+    text = "\n".join(lines)
+    library = subcircuits(netlist)
+    for words in statements(text):
+        if words[0] == ".include":
+            for name, body in subcircuits(Path(words[1].strip("\"'")).read_text()).items():
+                if name in library:
+                    raise ValueError(f".subckt {name} is defined twice")
+                library[name] = body
+    devices = transistors(statements(text), library)
+    if not devices:
+        raise ValueError("the circuit has no transistor")
+    return devices
+
+
+def stress_probes(devices):
+    return [f"v({node})" for node in sorted({pin for _, pins in devices for pin in pins} - {"0"})]
+
+
+def stress(table, devices, start, stop):
+    """(largest voltage between two terminals of any device inside [start, stop], device, terminal pair).
+
+    table holds the time and v(node) of every node that the devices name, except ground (0).
+    """
+    t = np.asarray(table.get("time", []), dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples between {start} and {stop} s")
+    if not devices:
+        raise ValueError("no transistor to measure")
+    worst = (-1.0, None, None)
+    for name, pins in devices:
+        if len(pins) != len(TERMINALS):
+            raise ValueError(f"{name} has {len(pins)} terminals, not {len(TERMINALS)}")
+        waves = []
+        for pin in pins:
+            if pin == "0":
+                waves.append(np.zeros(np.count_nonzero(inside)))
+                continue
+            if f"v({pin})" not in table:
+                raise ValueError(f"the run has no voltage of {pin}, which {name} needs")
+            wave = np.asarray(table[f"v({pin})"], dtype=float)
+            if wave.shape != t.shape or not np.all(np.isfinite(wave)):
+                raise ValueError(f"the voltage of {pin} does not match the time or is not finite")
+            waves.append(wave[inside])
+        for (one, first), (other, second) in itertools.combinations(zip(TERMINALS, waves), 2):
+            value = float(np.max(np.abs(first - second)))
+            if value > worst[0]:
+                worst = (value, name, one + other)
+    return worst
+
+
+def device_stress(vdd, netlist):
+    """Stress figures over the settled window at each end of the control window, and the device that sets the worst."""
+    devices = circuit_transistors(oscillator.circuit(vdd), netlist)
+    points = [(STRESS_BAND, vtune, None, None, TAIL_CODE) for vtune in STRESS_ENDS_V]
+    tables = oscillator.run_tables(points, tag="stress", stop=STRESS_SETTLE_S + STRESS_WINDOW_S, klu=True,
+                                   probes=stress_probes(devices))
+    found = []
+    for vtune, table in zip(STRESS_ENDS_V, tables):
+        value, device, pair = stress(table, devices, STRESS_SETTLE_S, STRESS_SETTLE_S + STRESS_WINDOW_S)
+        spicerun.figure(f"stress_{vtune:g}".replace(".", "v") + "_v", value)
+        found.append((value, device, pair, vtune))
+    value, device, pair, vtune = max(found, key=lambda item: item[0])
+    spicerun.figure("stress_v", value)
+    print(f"stress_v is set by {device} between {pair[0]} and {pair[1]} at {vtune:g} V", flush=True)
 
 if __name__ == "__main__":
     spicerun.bench_main(main, "startup")

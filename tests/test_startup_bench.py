@@ -439,3 +439,154 @@ def test_an_oscillator_point_sets_its_temperature_and_codes_without_a_reset(monk
     assert "alter vband7 dc=1.14" in lines and "alter vband8 dc=0" in lines
     assert lines[-1] == "tran 3.125000e-12 6.000000e-09 0 3.125000e-12"
 
+
+
+# transistors of the oscillator deck
+
+LIBRARY_TEXT = """
+.subckt pair in out vdd vss
+xmn out in vss vss sg13_lv_nmos w=1u l=0.13u
++ ng=1 $ input
+* a comment line
+xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u
+xr out vss vss rppd w=1u l=2u b=0
+.ends pair
+.subckt chain in out vdd vss
+xfirst in mid vdd vss pair
+xsecond mid out vdd vss pair
+xc mid vss cap_cmim w=2u l=2u
+.ends chain
+"""
+
+
+def test_subcircuits_keep_their_ports_and_joined_lines():
+    library = startup_bench.subcircuits(LIBRARY_TEXT)
+    assert sorted(library) == ["chain", "pair"]
+    ports, body = library["pair"]
+    assert ports == ["in", "out", "vdd", "vss"]
+    assert body[0] == ["xmn", "out", "in", "vss", "vss", "sg13_lv_nmos", "w=1u", "l=0.13u", "ng=1"]
+    assert len(body) == 3
+
+
+@pytest.mark.parametrize("text", [LIBRARY_TEXT + ".subckt pair a b\n.ends pair\n", ".subckt open a b\nr1 a b 1\n",
+                                  ".ends stray\n", ".subckt outer a\n.subckt inner b\n.ends inner\n.ends outer\n"])
+def test_a_garbled_library_fails(text):
+    with pytest.raises(ValueError):
+        startup_bench.subcircuits(text)
+
+
+def test_transistors_take_flattened_names_and_their_parents_nodes():
+    library = startup_bench.subcircuits(LIBRARY_TEXT)
+    top = list(startup_bench.statements("xbuf tankp clk vdd 0 chain\nxmtop clk clk 0 0 sg13_lv_nmos w=1u\nv1 vdd 0 1.2"))
+    assert startup_bench.transistors(top, library) == [
+        ("xbuf.xfirst.xmn", ("xbuf.mid", "tankp", "0", "0")),
+        ("xbuf.xfirst.xmp", ("xbuf.mid", "tankp", "vdd", "vdd")),
+        ("xbuf.xsecond.xmn", ("clk", "xbuf.mid", "0", "0")),
+        ("xbuf.xsecond.xmp", ("clk", "xbuf.mid", "vdd", "vdd")),
+        ("xmtop", ("clk", "clk", "0", "0")),
+    ]
+
+
+@pytest.mark.parametrize("line", ["xunknown a b 0 sg13_hv_nmos w=1u", "mraw a b 0 0 nmos w=1u",
+                                  "xshort a b 0 sg13_lv_nmos w=1u", "xbuf a b vdd chain", "xempty w=1u"])
+def test_a_device_that_the_scan_can_not_place_fails(line):
+    with pytest.raises(ValueError):
+        startup_bench.transistors(list(startup_bench.statements(line)), startup_bench.subcircuits(LIBRARY_TEXT))
+
+
+def test_the_circuit_reads_subcircuits_from_its_includes(tmp_path):
+    included = tmp_path / "wires.spice"
+    included.write_text(".subckt wires a vss\nxmw a a vss vss sg13_lv_nmos w=1u\n.ends wires\n")
+    lines = [f'.include "{included}"', "xw tankp 0 wires", "xbuf tankp clk vdd 0 chain"]
+    devices = startup_bench.circuit_transistors(lines, LIBRARY_TEXT)
+    assert devices[0] == ("xw.xmw", ("tankp", "tankp", "0", "0"))
+    assert len(devices) == 5
+    assert startup_bench.stress_probes(devices) == ["v(clk)", "v(tankp)", "v(vdd)", "v(xbuf.mid)"]
+    with pytest.raises(ValueError, match="twice"):
+        startup_bench.circuit_transistors(lines, LIBRARY_TEXT + ".subckt wires a vss\n.ends wires\n")
+
+
+def test_the_oscillator_deck_has_transistors_in_every_block():
+    netlist = NETLIST.replace("ib_vco", "tail0 tail1 tail2 tail3 tail4 ib_vco")
+    cells = {"coil": "tankp tankn ctap vss", "vco_bank": "tankp tankn " + " ".join(f"band{bit}" for bit in range(15))
+             + " vdd vss", "peakdet": "tankp tankn amp_ok ib_peak vdd vss",
+             "bias": "ib_vco ib_div ib_post ib_out ib_peak ib_cp vhold vdd vss",
+             "div2_cml": "tankp tankn clk_div2 ib_div vdd vss",
+             "postdiv": "tankp tankn div_sel0 div_sel1 div_req rst_n postp postn ib_post vdd vss"}
+    for name, ports in cells.items():
+        first, second = ports.split()[:2]
+        netlist += f".subckt {name} {ports}\nxm{name} {first} {second} vss vss sg13_lv_nmos\n.ends {name}\n"
+    devices = dict(startup_bench.circuit_transistors(startup_bench.oscillator.circuit(1.2), netlist))
+    assert devices["xvco.xvn0"] == ("vtune", "xvco.vgn0", "vtune", "0")
+    assert devices["xpost.xmpostdiv"] == ("tankp", "tankn", "0", "0")
+    assert devices["xmout"] == ("ib_out", "ib_out", "0", "0")
+
+
+# stress
+
+STRESS_T = np.linspace(0, 2e-9, 401)
+
+
+def stress_table(**waves):
+    return {"time": STRESS_T, **{f"v({node})": wave for node, wave in waves.items()}}
+
+
+def test_stress_of_a_known_gate_swing():
+    tank = 0.9 + 0.6 * np.sin(2 * np.pi * 5e9 * STRESS_T)
+    table = stress_table(tank=tank, drain=np.full_like(STRESS_T, 1.2))
+    value, device, pair = startup_bench.stress(table, [("xm1", ("drain", "tank", "0", "0"))], 1e-9, 2e-9)
+    assert value == pytest.approx(1.5, abs=1e-3)
+    assert (device, pair) == ("xm1", "gs")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_device_and_pair_are_taken_in_either_order(order):
+    low = 0.3 + 0.2 * np.sin(2 * np.pi * 5e9 * STRESS_T)
+    high = 1.0 + 0.5 * np.sin(2 * np.pi * 5e9 * STRESS_T)
+    table = stress_table(low=low, high=high, minus=-0.4 + 0 * STRESS_T, vdd=np.full_like(STRESS_T, 1.2))
+    devices = [("xa", ("vdd", "low", "vdd", "vdd")), ("xb", ("high", "vdd", "vdd", "minus"))][::order]
+    value, device, pair = startup_bench.stress(table, devices, 0, 2e-9)
+    assert value == pytest.approx(1.9, abs=1e-3)
+    assert (device, pair) == ("xb", "db")
+
+
+def test_stress_reads_only_inside_its_window():
+    gate = np.where(STRESS_T < 1e-9, 3.0, 1.0)
+    table = stress_table(gate=gate)
+    assert startup_bench.stress(table, [("xm", ("0", "gate", "0", "0"))], 1.1e-9, 2e-9)[0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("table, devices, window", [
+    (stress_table(gate=np.ones(401)), [("xm", ("0", "other", "0", "0"))], (0, 2e-9)),
+    (stress_table(gate=np.r_[np.ones(400), np.nan]), [("xm", ("0", "gate", "0", "0"))], (0, 2e-9)),
+    (stress_table(gate=np.ones(300)), [("xm", ("0", "gate", "0", "0"))], (0, 2e-9)),
+    (stress_table(gate=np.ones(401)), [("xm", ("0", "gate", "0"))], (0, 2e-9)),
+    (stress_table(gate=np.ones(401)), [], (0, 2e-9)),
+    (stress_table(gate=np.ones(401)), [("xm", ("0", "gate", "0", "0"))], (3e-9, 4e-9)),
+])
+def test_a_garbled_stress_run_fails(table, devices, window):
+    with pytest.raises(ValueError):
+        startup_bench.stress(table, devices, *window)
+
+
+def test_device_stress_prints_each_end_and_the_worst(monkeypatch, capsys):
+    netlist = ".subckt load tankp vss\nxmv tankp tankp vss vss sg13_lv_nmos\n.ends load\n"
+    monkeypatch.setattr(startup_bench.oscillator, "circuit", lambda vdd: ["xload tankp 0 load", "xtail s g 0 0 sg13_lv_pmos"])
+    swings = {0.3: 1.3, 0.9: 1.6}
+    asked = []
+
+    def run_tables(points, tag, stop, klu, probes):
+        asked.append((points, stop, probes))
+        t = np.linspace(0, stop, 601)
+        return [{"time": t, "v(tankp)": np.full_like(t, swings[point[1]]), "v(s)": 0 * t, "v(g)": 0.2 + 0 * t}
+                for point in points]
+
+    monkeypatch.setattr(startup_bench.oscillator, "run_tables", run_tables)
+    startup_bench.device_stress(1.2, netlist)
+    points, stop, probes = asked[0]
+    assert points == [(0, 0.3, None, None, 31), (0, 0.9, None, None, 31)]
+    assert stop == startup_bench.STRESS_SETTLE_S + startup_bench.STRESS_WINDOW_S
+    assert probes == ["v(g)", "v(s)", "v(tankp)"]
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["stress_0v3_v = 1.3", "stress_0v9_v = 1.6", "stress_v = 1.6",
+                       "stress_v is set by xload.xmv between d and s at 0.9 V"]
