@@ -676,6 +676,7 @@ def main():
     for suffix, at_hz in (("", figures["resonance"]), ("_6g4", REPORT_HZ)):
         for name, value in loss_table(frequency, groups, passive, at_hz).items():
             spicerun.figure(f"loss_{name}{suffix}_ms", value * 1e3)
+    spicerun.figure("tank_loss_6g4_ms", float(np.interp(REPORT_HZ, frequency, passive)) * 1e3)
     spicerun.figure("gm_margin", figures["gm_margin"])
 
     device_stress(corner["vdd"], text)
