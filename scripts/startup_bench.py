@@ -824,19 +824,27 @@ def stress(table, devices, start, stop):
 
 
 def device_stress(vdd, netlist):
-    """Stress figures over the settled window at each end of the control window, and the device that sets the worst."""
+    """Stress figures over the settled window at each end of the control window, with the device that sets the
+    worst of each top-level instance, so that a fix can be aimed at every block over the limit."""
     devices = circuit_transistors(oscillator.circuit(vdd), netlist)
     points = [(STRESS_BAND, vtune, None, None, TAIL_CODE) for vtune in STRESS_ENDS_V]
     tables = oscillator.run_tables(points, tag="stress", stop=STRESS_SETTLE_S + STRESS_WINDOW_S, klu=True,
                                    probes=stress_probes(devices))
-    found = []
+    blocks = {}
+    for name, pins in devices:
+        blocks.setdefault(name.split(".")[0], []).append((name, pins))
+    found = {}
     for vtune, table in zip(STRESS_ENDS_V, tables):
-        value, device, pair = stress(table, devices, STRESS_SETTLE_S, STRESS_SETTLE_S + STRESS_WINDOW_S)
-        spicerun.figure(f"stress_{vtune:g}".replace(".", "v") + "_v", value)
-        found.append((value, device, pair, vtune))
-    value, device, pair, vtune = max(found, key=lambda item: item[0])
-    spicerun.figure("stress_v", value)
-    print(f"stress_v is set by {device} between {pair[0]} and {pair[1]} at {vtune:g} V", flush=True)
+        for block, members in blocks.items():
+            value, device, pair = stress(table, members, STRESS_SETTLE_S, STRESS_SETTLE_S + STRESS_WINDOW_S)
+            found[vtune, block] = (value, device, pair, vtune)
+    for vtune in STRESS_ENDS_V:
+        worst = max((found[vtune, block] for block in blocks), key=lambda item: item[0])
+        spicerun.figure(f"stress_{vtune:g}".replace(".", "v") + "_v", worst[0])
+    spicerun.figure("stress_v", max(found.values(), key=lambda item: item[0])[0])
+    for block in sorted(blocks, key=lambda block: -max(found[vtune, block][0] for vtune in STRESS_ENDS_V)):
+        value, device, pair, vtune = max((found[vtune, block] for vtune in STRESS_ENDS_V), key=lambda item: item[0])
+        print(f"stress in {block}: {value:.3f} V, {device} between {pair[0]} and {pair[1]} at {vtune:g} V", flush=True)
 
 if __name__ == "__main__":
     spicerun.bench_main(main, "startup")

@@ -569,24 +569,26 @@ def test_a_garbled_stress_run_fails(table, devices, window):
         startup_bench.stress(table, devices, *window)
 
 
-def test_device_stress_prints_each_end_and_the_worst(monkeypatch, capsys):
+def test_device_stress_prints_each_end_and_the_worst_of_each_block(monkeypatch, capsys):
     netlist = ".subckt load tankp vss\nxmv tankp tankp vss vss sg13_lv_nmos\n.ends load\n"
-    monkeypatch.setattr(startup_bench.oscillator, "circuit", lambda vdd: ["xload tankp 0 load", "xtail s g 0 0 sg13_lv_pmos"])
+    monkeypatch.setattr(startup_bench.oscillator, "circuit",
+                        lambda vdd: ["xload tankp 0 load", "xtail d g 0 0 sg13_lv_pmos"])
     swings = {0.3: 1.3, 0.9: 1.6}
     asked = []
 
     def run_tables(points, tag, stop, klu, probes):
         asked.append((points, stop, probes))
         t = np.linspace(0, stop, 601)
-        return [{"time": t, "v(tankp)": np.full_like(t, swings[point[1]]), "v(s)": 0 * t, "v(g)": 0.2 + 0 * t}
-                for point in points]
+        return [{"time": t, "v(tankp)": np.full_like(t, swings[point[1]]), "v(d)": 0.1 + 0 * t,
+                 "v(g)": np.full_like(t, 1.4 if point[1] == 0.3 else 0.2)} for point in points]
 
     monkeypatch.setattr(startup_bench.oscillator, "run_tables", run_tables)
     startup_bench.device_stress(1.2, netlist)
     points, stop, probes = asked[0]
     assert points == [(0, 0.3, None, None, 31), (0, 0.9, None, None, 31)]
     assert stop == startup_bench.STRESS_SETTLE_S + startup_bench.STRESS_WINDOW_S
-    assert probes == ["v(g)", "v(s)", "v(tankp)"]
-    printed = capsys.readouterr().out.splitlines()
-    assert printed == ["stress_0v3_v = 1.3", "stress_0v9_v = 1.6", "stress_v = 1.6",
-                       "stress_v is set by xload.xmv between d and s at 0.9 V"]
+    assert probes == ["v(d)", "v(g)", "v(tankp)"]
+    assert capsys.readouterr().out.splitlines() == [
+        "stress_0v3_v = 1.4", "stress_0v9_v = 1.6", "stress_v = 1.6",
+        "stress in xload: 1.600 V, xload.xmv between d and s at 0.9 V",
+        "stress in xtail: 1.400 V, xtail between g and s at 0.3 V"]
