@@ -334,3 +334,7 @@ Review of the plan revised after the drawn bank
      - high
      - fb through a copy of that stage, wider fb pmos, flops and servo pairs.
      - pfdcp rows phase_error and phase_error_mismatch.
+   * - No stress_v was printed, so device_stress went unjudged.
+     - high
+     - The startup bench measures every sg13_lv terminal pair in band 0 at code 31 at both window ends.
+     - Row ``device_stress``: 1.968 V at fast, 105 C (commit 51e700c), pending.

@@ -18,7 +18,7 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, and the pfdcp rows, the model's bandwidth, phase margin and lock time and the loop rows at tt, which come from `signoff sim` of the pfdcp, model and loop benches on commit dbb2deb, one corner a run, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
+Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, the startup rows, which come from `signoff sim` of the startup bench on commit 51e700c, and the pfdcp rows, the model's bandwidth, phase margin and lock time and the loop rows at tt, which come from `signoff sim` of the pfdcp, model and loop benches on commit dbb2deb, one corner a run, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -26,8 +26,9 @@ Every figure comes from the signoff run that CI made on commit 9293afa (`signoff
 | band_high (GHz) | at least 6.45 | 6.536 | 6.486 | 6.554 | extracted bank, vco |
 | band_overlap (%) | at least 30 | 535 | 429 | 645 | extracted bank, vco |
 | tuning_headroom (%) | at least 0.3 | -0.14 | -0.21 | -0.08 | extracted bank, vco (missed) |
-| startup, gm margin at -40 / 105 C | at least 2 | 1.85 / 1.86 | 1.63 / 1.65 | 2.10 / 2.06 | extracted bank, startup (missed at tt and slow) |
-| swing_hold at -40 / 105 C | at least 1.5 | 2.09 / 3.75 | 2.75 / 2.78 | 3.24 / 7.90 | extracted bank, startup |
+| startup, gm margin at -40 / 105 C | at least 2 | 1.84 / 1.85 | 1.62 / 1.64 | 2.09 / 2.06 | extracted bank, startup, `signoff sim` of commit 51e700c (missed at tt and slow) |
+| device_stress at -40 / 105 C (V) | at most 1.5 | 1.658 / 1.862 | 1.499 / 1.711 | 1.819 / 1.968 | extracted bank, startup, `signoff sim` of commit 51e700c (missed except at slow and -40 C) |
+| swing_hold at -40 / 105 C | at least 1.5 | 2.08 / 3.73 | 1.75 / 2.77 | 3.22 / 7.88 | extracted bank, startup, `signoff sim` of commit 51e700c |
 | bandwidth_min (MHz) | at least 2 | 2.43 | 2.04 | 2.55 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
 | bandwidth_max (MHz) | at most 5 | 4.13 | 3.85 | 4.25 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
 | phase_margin (deg) | at least 50 | 55.9 | 54.5 | 57.5 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |

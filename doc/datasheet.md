@@ -76,7 +76,7 @@ After reset the filter is held at vhold, the tail is at full scale and the bank 
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, and the pfdcp rows, the model's bandwidth, phase margin and lock time and the loop rows at tt, which come from `signoff sim` of the pfdcp, model and loop benches on commit dbb2deb, one corner a run. Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
+Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, the startup rows, which come from `signoff sim` of the startup bench on commit 51e700c, and the pfdcp rows, the model's bandwidth, phase margin and lock time and the loop rows at tt, which come from `signoff sim` of the pfdcp, model and loop benches on commit dbb2deb, one corner a run. Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -84,8 +84,9 @@ Every figure below was printed by the benches in the signoff run that `.ci/run` 
 | band_high (GHz) | at least 6.45 | 6.536 | 6.486 | 6.554 | extracted bank, vco |
 | band_overlap (%) | at least 30 | 535 | 429 | 645 | extracted bank, vco |
 | tuning_headroom (%) | at least 0.3 | -0.14 | -0.21 | -0.08 | extracted bank, vco (missed) |
-| startup, gm margin at -40 / 105 C | at least 2 | 1.85 / 1.86 | 1.63 / 1.65 | 2.10 / 2.06 | extracted bank, startup (missed at tt and slow) |
-| swing_hold at -40 / 105 C | at least 1.5 | 2.09 / 3.75 | 2.75 / 2.78 | 3.24 / 7.90 | extracted bank, startup |
+| startup, gm margin at -40 / 105 C | at least 2 | 1.84 / 1.85 | 1.62 / 1.64 | 2.09 / 2.06 | extracted bank, startup, `signoff sim` of commit 51e700c (missed at tt and slow) |
+| device_stress at -40 / 105 C (V) | at most 1.5 | 1.658 / 1.862 | 1.499 / 1.711 | 1.819 / 1.968 | extracted bank, startup, `signoff sim` of commit 51e700c (missed except at slow and -40 C) |
+| swing_hold at -40 / 105 C | at least 1.5 | 2.08 / 3.73 | 1.75 / 2.77 | 3.22 / 7.88 | extracted bank, startup, `signoff sim` of commit 51e700c |
 | bandwidth_min (MHz) | at least 2 | 2.43 | 2.04 | 2.55 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
 | bandwidth_max (MHz) | at most 5 | 4.13 | 3.85 | 4.25 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
 | phase_margin (deg) | at least 50 | 55.9 | 54.5 | 57.5 | model, tuning curves at tail code 31, `signoff sim` of commit dbb2deb |
@@ -127,34 +128,51 @@ The jitter bench reads the jitter at the slow corner alone, with its own runs of
 
 ### Tank loss
 
-The startup bench drives the tank with a small AC current at the start-up bias and reads the real power that each group of elements draws through its own zero-volt probe, as a parallel conductance across the tank. The table gives the differential parallel loss at the slow corner and -40 C, at band 15 (5.73 GHz) and at 6.4 GHz, with 0.3 V on the varactor and tail code 31.
+The startup bench drives the tank with a small AC current at the start-up bias and reads the real power that each group of elements draws through its own zero-volt probe, as a parallel conductance across the tank. The table gives the differential parallel loss at the slow corner and -40 C, at band 15 (5.964 GHz) and at 6.4 GHz, with 0.3 V on the varactor and tail code 31, from `signoff sim signoff/pll.toml startup --corner slow` on commit 51e700c (extracted bank).
 
 | Element | Band 15 (mS) | 6.4 GHz (mS) |
 |---|---|---|
-| coil | 1.887 | 1.515 |
-| cores | 0.439 | 0.448 |
-| varactor | 0.349 | 0.424 |
-| bank | 0.117 | 0.146 |
-| divider inputs | 0.039 | 0.045 |
+| coil | 1.742 | 1.515 |
+| cores | 0.442 | 0.448 |
+| varactor | 0.375 | 0.424 |
+| bank | 0.092 | 0.106 |
+| divider inputs | 0.045 | 0.049 |
 | peak detector | 0.0003 | 0.0004 |
-| total | 2.831 | |
+| total | 2.697 | 2.543 |
 
-The cores give a gm of 41.9 mS against a critical gm of 28.3 mS there, a margin of 1.48, and their negative conductance is 1.27 times the tank's loss. From a tenth of the usual kick the differential swing grows to 0.20 V at 2 ns and 0.44 V at 5 ns, and holds 0.43 V at 12 ns.
+The cores give a gm of 41.9 mS against a critical gm of 25.8 mS there, the startup row's margin at slow and -40 C, and their negative conductance is 1.37 times the tank's loss. From a tenth of the usual kick the differential swing grows to 0.31 V at 2 ns and 0.50 V at 5 ns, and holds 0.48 V at 12 ns.
 
 ### Divider sensitivity
 
-div2_cml must divide the tank swing that the tail code calibrated at the other temperature end leaves in band 15. The least swing is the differential peak at the divider's input (schematic, startup bench).
+div2_cml must divide the tank swing that the tail code calibrated at the other temperature end leaves in band 15. The least swing is the differential peak at the divider's input. The code is the one that the amplitude calibration picks at mid band and mid window at the other end, and it falls as the temperature rises, so it differs from the code at which the loop runs at the corner's own temperature (19). The table comes from `signoff sim signoff/pll.toml startup` on commit 51e700c, one corner a run (extracted bank).
 
 | Corner and temperature | Least swing (V) | Tank swing at the other end's code (V) | Code |
 |---|---|---|---|
-| slow, -40 C | 0.114 | 0.225 | 20 |
-| slow, 105 C | 0.278 | 0.733 | 30 |
-| tt, -40 C | 0.143 | 0.283 | 17 |
-| tt, 105 C | 0.223 | 0.782 | 24 |
-| fast, -40 C | 0.178 | 0.331 | 14 |
-| fast, 105 C | 0.178 | 0.869 | 20 |
+| slow, -40 C | 0.143 | 0.250 | 19 |
+| slow, 105 C | 0.278 | 0.772 | 28 |
+| tt, -40 C | 0.143 | 0.297 | 16 |
+| tt, 105 C | 0.223 | 0.831 | 23 |
+| fast, -40 C | 0.114 | 0.367 | 14 |
+| fast, 105 C | 0.114 | 0.900 | 19 |
 
-At the slow corner the divider needs 0.114, 0.221 and 0.539 V at 5.8, 6.8 and 7.5 GHz at -40 C, and 0.278, 0.223 and 0.346 V at 105 C. 7.5 GHz is more than 1.1 times the highest band frequency of any corner (6.555 GHz at fast).
+At the slow corner the divider needs 0.143, 0.221 and 0.674 V at 5.8, 6.8 and 7.5 GHz at -40 C, and 0.278, 0.223 and 0.346 V at 105 C. 7.5 GHz is more than 1.1 times band_high at every corner.
+
+### Device stress
+
+The startup bench runs the oscillator from the usual kick at tail code 31 in band 0, where the swing is largest, once with 0.3 V and once with 0.9 V on the varactor. It takes the largest voltage between any two terminals of every sg13_lv transistor in the deck (cores, tail, varactor, bank switches, divider inputs, post-divider, peak detector and bias) over 2.0 to 2.5 ns, once the swing has stopped growing. The kit allows 1.5 V. The table comes from the same runs as the divider table.
+
+| Corner and temperature | Worst at 0.3 V (V) | Worst at 0.9 V (V) | Peak detector and post-divider (V) | Bank (V) | div2_cml (V) |
+|---|---|---|---|---|---|
+| slow, -40 C | 1.420 | 1.499 | 1.289 | 1.342 | 1.266 |
+| slow, 105 C | 1.617 | 1.711 | 1.536 | 1.472 | 1.317 |
+| tt, -40 C | 1.563 | 1.658 | 1.466 | 1.459 | 1.297 |
+| tt, 105 C | 1.779 | 1.862 | 1.711 | 1.585 | 1.397 |
+| fast, -40 C | 1.724 | 1.819 | 1.657 | 1.577 | 1.356 |
+| fast, 105 C | 1.907 | 1.968 | 1.840 | 1.670 | 1.435 |
+
+At every corner the worst device is the first varactor segment (xvco.xvn0), between gate and bulk at 0.9 V, and the 0.3 V figures come from the oscillator block as well, because every other block stays under them. The segment's gate is biased at vdd through its rppd and carries the tank's swing through its dc block, while its bulk is at vss. The last three columns give the worst device of each other block over both ends. In the peak detector and the post-divider these are the NMOS with their gates on the tank (gate to bulk in the detector, gate to source in the post-divider), in the bank a switch between its off plate and its gate, and in div2_cml a clock device or the output inverter's NMOS. The bias block reaches vdd and no more.
+
+After the window the varactor gates' bias drifts through their dc blocks over some 20 ns, and the figures with it. At fast and -40 C with 0.9 V the worst device read 1.819 V over 2.0 to 2.5 ns and 1.783 V over 5.5 to 6.0 ns, and band 15 read 1.755 V against band 0's 1.819 V over 2.0 to 2.5 ns (trial decks outside signoff on the netlists of commit 0ebcdb4 with the extracted bank). The row is missed at every corner but slow and -40 C, and it is not mended yet.
 
 ## Plots
 
@@ -258,9 +276,10 @@ Every row below stands in `signoff/pending` with its figures at each corner and 
 
 | Row | Worst corner | Limit | Cause |
 |---|---|---|---|
-| startup | 1.63 at slow and -40 C | at least 2 | the coil takes most of the tank's loss, and wider cores put overlap capacitance on the tank and pull the top band under band_high |
+| startup | 1.62 at slow and -40 C | at least 2 | the coil takes most of the tank's loss, and wider cores put overlap capacitance on the tank and pull the top band under band_high |
 | tuning_headroom | -0.21 % at slow | at least 0.3 % | the fine range at the calibrated tail code is 1.9 to 2.2 % against the 3.2 % of the frequency plan |
 | mode_switch | 0.033 at slow | at least 0.75 | the post-divider's mux passes through an all-off state, its select flops switch at a phase that moves with corner, and the driver passes dips that touch zero at a reset and after the change from /4 to /1 |
 | output_swing_div1 | 0.727 V at slow | at least 0.8 V | the /1 pair is driven straight from the tank, and at slow the tank's swing at 6.4 GHz does not fill the driver's 0.45 V a side |
+| device_stress | 1.968 V at fast and 105 C | at most 1.5 V | the first varactor segment's gate sits at vdd with the tank's swing on it over a bulk at vss, and the tank-driven gates of the peak detector and post-divider and the off bank plates also pass 1.5 V |
 
 The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code, where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code). The drift budget of the frequency plan is over at slow (drift_budget), the whole signoff run is over its CPU budget (cpu_budget), and the output path fails at slow and cold (crossings_run).

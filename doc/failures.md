@@ -273,6 +273,8 @@ tuning_headroom improves at every corner (from -0.14, -0.21 and -0.08 %). The st
 
 The coil alone takes 1.88 mS at band 15, so the rest of the tank must lose under about 0.3 mS with cores near 60 mS each for a margin of 2 at this coil. With the honest band check, the first-cut oscillator in this netlist holds its swing only in bands 0 to 3 at tt, so its band rows are read from decaying swings. Version 3 is not adopted because its model bench and its slow and fast loop runs have not been repeated on the resized filter. Still open.
 
+**Terminal voltages over 1.5 V at the start-up code.** Once the startup bench measured every sg13_lv transistor in band 0 at tail code 31, the worst terminal pair read 1.968 V at fast and 105 C and passed 1.5 V at every corner but slow and -40 C (`signoff sim` of commit 51e700c, extracted bank). The first varactor segment sets it, gate to bulk at 0.9 V, because its gate is biased at vdd and carries the tank's swing through its dc block while its bulk is at vss. The NMOS with their gates on the tank in the peak detector and the post-divider reach 1.840 V, and the off bank plates 1.670 V against their switch gates. Not mended yet. The varactor gates, the tank-driven gates and the off plates each need a lower bias or an ac coupling that keeps their peak under 1.5 V.
+
 ## Capacitor bank layout
 
 Figures in this section are from the bank bench (`bench/bank.sp`) at the typical corner, run with `signoff sim signoff/vco_bank.toml bank` on each drawing's extraction, against 42.1 fF of differential capacitance with every unit off for the same devices with no wiring. A side carries twice the differential figure, and the budget is about 15 fF a side.
