@@ -734,7 +734,6 @@ def transient():
     spicerun.figure("swing_final_v", swing_at(table["time"], difference, table["time"][-1], SWING_WINDOW_S))
 
 
-
 def transistors(instances, library, path="", nets=None):
     """[(device, (d, g, s, b))] of every kit transistor under the instances, in ngspice's flattened names.
 
@@ -824,8 +823,7 @@ def stress(table, devices, start, stop):
 
 
 def device_stress(vdd, netlist):
-    """Stress figures over the settled window at each end of the control window, with the device that sets the
-    worst of each top-level instance, so that a fix can be aimed at every block over the limit."""
+    """Stress figures at each end of the control window, and the worst device of each top-level instance."""
     devices = circuit_transistors(oscillator.circuit(vdd), netlist)
     points = [(STRESS_BAND, vtune, None, None, TAIL_CODE) for vtune in STRESS_ENDS_V]
     tables = oscillator.run_tables(points, tag="stress", stop=STRESS_SETTLE_S + STRESS_WINDOW_S, klu=True,
@@ -845,6 +843,7 @@ def device_stress(vdd, netlist):
     for block in sorted(blocks, key=lambda block: -max(found[vtune, block][0] for vtune in STRESS_ENDS_V)):
         value, device, pair, vtune = max((found[vtune, block] for vtune in STRESS_ENDS_V), key=lambda item: item[0])
         print(f"stress in {block}: {value:.3f} V, {device} between {pair[0]} and {pair[1]} at {vtune:g} V", flush=True)
+
 
 if __name__ == "__main__":
     spicerun.bench_main(main, "startup")
