@@ -27,6 +27,7 @@ Every figure comes from the signoff run that CI made on commit 9293afa (`signoff
 | band_overlap (%) | at least 30 | 469 | 379 | 575 | extracted bank, vco, `signoff sim` of commit 9767b5a |
 | tuning_headroom (%) | at least 0.3 | -0.003 | -0.12 | +0.02 | extracted bank, vco, `signoff sim` of commit 9767b5a (missed) |
 | startup, gm margin at -40 / 105 C | at least 2 | 1.84 / 1.85 | 1.62 / 1.65 | 2.09 / 2.06 | extracted bank, startup, `signoff sim` of commit 9767b5a (missed at tt and slow) |
+| device_stress at -40 / 105 C (V) | at most 1.5 | 1.658 / 1.862 | 1.499 / 1.711 | 1.819 / 1.968 | extracted bank, startup, `signoff sim` of commit 51e700c, before the 40 um off-bias resistors (missed except at slow and -40 C) |
 | swing_hold at -40 / 105 C | at least 1.5 | 2.28 / 3.73 | 1.75 / 2.77 | 3.21 / 7.87 | extracted bank, startup, `signoff sim` of commit 9767b5a |
 | bandwidth_min (MHz) | at least 2 | 2.46 | 2.01 | 2.51 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
 | bandwidth_max (MHz) | at most 5 | 4.23 | 3.95 | 4.30 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
