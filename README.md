@@ -38,6 +38,7 @@ Every figure comes from the signoff run that CI made on commit 9293afa (`signoff
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.7 | -90.6 | -88.7 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
+| reset_hold, replica node within 50 mV of vctrl after vdd reaches 1.14 V, at -40 / 105 C (us) | at most 80, the least rst_n hold | 35.9 / 30.8 | 51.9 / 45.1 | 24.2 / 20.6 | schematic pump, powerup, `signoff sim` of commit d7b349d |
 | mode_switch | at least 0.75 | 0.309 | 0.822 | 0.234 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a (missed at tt and fast) |
 | output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.826 | 0.716 | 0.836 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a (missed at slow) |
 | output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.864 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a |

@@ -70,7 +70,7 @@ recal and lol_clear clear themselves and leave every other register alone, so a 
 
 ## Start-up and lock
 
-After vdd reaches 1.14 V, rst_n must be held low for at least 80 us, a margin of 54 % over the 51.9 us that the pump's source servo takes to bring the replica node within 50 mV of vctrl after a 1 us supply ramp from 0 V (schematic, powerup bench at slow and -40 C on commits bcbc1e5 and dbb2deb).
+After vdd reaches 1.14 V, rst_n must be held low for at least 80 us, a margin of 54 % over the 51.9 us that the pump's source servo takes to bring the replica node within 50 mV of vctrl after a 1 us supply ramp from 0 V (schematic, powerup bench at slow and -40 C, `signoff sim` of commits dbb2deb and d7b349d).
 
 After reset the filter is held at vhold, the tail is at full scale and the bank at mid code. The logic waits 32 cycles of clk_logic, calibrates the tail in 60 cycles, searches the band in 4 steps of 8 + W cycles, recounts code 0 when the search ends there, and then releases the hold and enables the pump. Lock is asserted once the count of feedback edges has stayed within one of the logic cycles for four windows of 32 cycles. lol is set by a slip of two counts after lock, or by a stopped reference, and holds until lol_clear. cal_fail is set when no tail code reaches the swing target or when the search ends on a band that can't reach the target.
 
@@ -96,6 +96,7 @@ Every figure below was printed by the benches in the signoff run that `.ci/run` 
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.7 | -90.6 | -88.7 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
+| reset_hold, replica node within 50 mV of vctrl after vdd reaches 1.14 V, at -40 / 105 C (us) | at most 80, the least rst_n hold | 35.9 / 30.8 | 51.9 / 45.1 | 24.2 / 20.6 | schematic pump, powerup, `signoff sim` of commit d7b349d |
 | mode_switch | at least 0.75 | 0.309 | 0.822 | 0.234 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a (missed at tt and fast) |
 | output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.826 | 0.716 | 0.836 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a (missed at slow) |
 | output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.864 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 9767b5a |
