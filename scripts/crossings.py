@@ -119,9 +119,9 @@ def judge(run, specs):
     for row, where, value, unit in run["values"]:
         if row not in specs:
             raise ValueError(f"run {run['crossing']}/{run['bench']} prints row {row}, which the limits lack")
+        # signoff sim --corner prints every row of the bench, also one that names another crossing
         if run["crossing"] not in specs[row].get("corners", [run["crossing"]]):
-            raise ValueError(f"run {run['crossing']}/{run['bench']} prints row {row}, which is judged only at "
-                             + ", ".join(specs[row]["corners"]))
+            continue
         by_row.setdefault(row, []).append((value, where, unit))
     for row, values in by_row.items():
         spec = specs[row]

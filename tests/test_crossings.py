@@ -95,11 +95,12 @@ def test_a_crossing_row_is_judged_at_its_crossing(specs, value, status):
                         "fast_slow_passives", status)
 
 
-def test_a_crossing_row_printed_at_another_crossing_fails(specs):
+def test_a_crossing_row_printed_at_another_crossing_is_left_out(specs):
     run = {"crossing": "slow_cold", "bench": "vco", "netlist": "extracted bank",
-           "values": [("band_high_fast_slow_passives", "slow_cold", 6.5, "GHz")]}
-    with pytest.raises(ValueError, match="only at fast_slow_passives"):
-        judge(run, specs)
+           "values": [("band_high_fast_slow_passives", "slow_cold", 6.3, "GHz"),
+                      ("startup", "slow_cold temp=-40", 1.6, "")]}
+    rows = judge(run, specs)
+    assert [row[2] for row in rows] == ["startup"]
 
 
 def test_lowest_is_worst_under_a_minimum_in_both_orders(specs):
