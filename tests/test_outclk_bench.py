@@ -14,9 +14,9 @@ def offset_sine(cycles=12, points=400, offset=0.5, frequency=F0):
     return t, offset + np.sin(2 * np.pi * frequency * t)
 
 
-def trapezoid(crossing_times, start_high=False, ramp=2e-12, stop=None):
-    """A +-0.3 V clock that crosses zero at exactly the given times."""
-    level = 0.3 if start_high else -0.3
+def trapezoid(crossing_times, start_high=False, ramp=2e-12, stop=None, peak=0.5):
+    """A clock of +-peak that crosses zero at exactly the given times."""
+    level = peak if start_high else -peak
     times, values = [0.0], [level]
     for when in crossing_times:
         times += [when - ramp / 2, when + ramp / 2]
@@ -65,6 +65,34 @@ def test_pulse_ratio_over_the_faster_half_period():
     t, v = trapezoid(crossings)
     ratio = bench.pulse_ratio(t, v, 90e-12, 700e-12, 1, 2, F0)
     assert ratio == pytest.approx(10e-12 / HALF, rel=1e-2)
+
+
+def test_a_runt_counts_as_no_width():
+    # the same clock at 0.3 V a side swings 0.6 V, so every pulse is a runt
+    crossings = np.array([100, 178, 256, 334, 344, 500, 656]) * 1e-12
+    t, v = trapezoid(crossings, peak=0.3)
+    assert bench.pulse_ratio(t, v, 90e-12, 700e-12, 1, 2, F0) == 0.0
+    assert bench.pulse_ratio(t, v, 90e-12, 700e-12, 1, 2, F0, least=0.0) == pytest.approx(10e-12 / HALF, rel=1e-2)
+
+
+def test_one_low_pulse_among_full_ones_sets_the_ratio():
+    # a whole-width high pulse that peaks at 0.2 V, between lows of 0.5 V
+    crossings = np.array([100, 178, 256, 334, 412, 490]) * 1e-12
+    t, v = trapezoid(crossings)
+    runt = (t > 256.2e-12) & (t < 333.8e-12)
+    v[runt] = 0.2
+    assert bench.pulse_ratio(t, v, 90e-12, 500e-12, 1, 2, F0) == 0.0
+    assert bench.least_pulse_swing(t, v, 90e-12, 500e-12) == pytest.approx(0.7)
+    widths, swings, levels = bench.pulse_shapes(t, v, 90e-12, 500e-12)
+    np.testing.assert_allclose(widths, 78e-12, atol=0.05e-12)
+    np.testing.assert_allclose(swings, [1.0, 1.0, 0.7, 0.7, 1.0])
+    np.testing.assert_array_equal(levels, [1, -1, 1, -1, 1])
+
+
+def test_a_pulse_at_the_least_swing_keeps_its_width():
+    crossings = np.array([100, 178, 256, 334]) * 1e-12
+    t, v = trapezoid(crossings, peak=bench.LEAST_SWING_V / 2)
+    assert bench.pulse_ratio(t, v, 90e-12, 340e-12, 1, 2, F0) == pytest.approx(1.0, rel=1e-2)
 
 
 @pytest.mark.parametrize("before, after, expected", [
@@ -124,7 +152,7 @@ def test_request_phase_inside_its_period():
 
 # stimulus
 
-def test_schedule_covers_every_change_at_three_phases():
+def test_schedule_covers_every_change_at_each_phase_step():
     events = bench.schedule(F0)
     period = 4 / F0
     names = [event[0] for event in events]
@@ -138,12 +166,18 @@ def test_schedule_covers_every_change_at_three_phases():
         assert before == mode
         mode = after
 
-    # requests of round k fall k thirds of a divide-by-4 period after a whole period
+    # requests of round k fall k (1 + 1/ROUNDS) tank periods after a whole divide-by-4 period
+    tank_phases, output_phases = set(), set()
     for name, round_index, before, after, select_at, action_at, end in events:
-        thirds = (action_at - bench.FIRST_CHANGE_S) / period * 3
-        assert thirds == pytest.approx(round(thirds), abs=1e-6)
-        assert round(thirds) % 3 == round_index
+        tank_periods = (action_at - bench.FIRST_CHANGE_S) * F0
+        steps = tank_periods * bench.ROUNDS
+        assert steps == pytest.approx(round(steps), abs=1e-6)
+        assert round(steps) % (4 * bench.ROUNDS) == round_index * (bench.ROUNDS + 1)
+        tank_phases.add(round(steps) % bench.ROUNDS)
+        output_phases.add(round(steps) % (4 * bench.ROUNDS))
         assert end - action_at > 4 * period
+    assert tank_phases == set(range(bench.ROUNDS))
+    assert len(output_phases) == bench.ROUNDS
 
 
 def test_register_block_sets_the_select_before_the_request():
@@ -176,6 +210,87 @@ def test_register_block_sets_the_select_before_the_request():
         assert level("vreq", action_at - 1e-12) == request
         request = not request
         assert level("vreq", action_at + 2 * bench.EDGE_S) == request
+
+
+# tank drive
+
+def test_common_mode_of_the_tank_nodes():
+    t, v = offset_sine(offset=0.0)
+    assert bench.common_mode(t, 0.96 + 0.2 * v, 0.96 - 0.2 * v, 0, t[-1]) == pytest.approx(0.96, abs=1e-6)
+
+
+def parallel_tank(resistance=300.0, inductance=0.5e-9, frequency_hz=6.6e9):
+    capacitance = 1 / ((2 * np.pi * frequency_hz) ** 2 * inductance)
+    frequency = np.linspace(4e9, 10e9, 601)
+    omega = 2 * np.pi * frequency
+    impedance = 1 / (1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance))
+    return frequency, impedance.real
+
+
+def test_tank_resistance_is_the_peak_of_a_parallel_tank():
+    frequency, resistance = parallel_tank()
+    found, at = bench.tank_resistance(frequency, resistance)
+    assert found == pytest.approx(300.0, rel=1e-3)
+    assert at == pytest.approx(6.6e9, rel=2e-3)
+
+
+@pytest.mark.parametrize("lengths, resistances", [((1.0, 5.0), (75.0, 335.0)), ((5.0, 1.0), (335.0, 75.0))])
+def test_resistor_length_in_either_order(lengths, resistances):
+    # 10 ohm of heads and 65 ohm per um
+    assert bench.resistor_length(140.0, lengths, resistances) == pytest.approx(2.0)
+    assert bench.resistor_length(75.0, lengths, resistances) == pytest.approx(1.0)
+
+
+def test_source_amplitude_makes_up_the_load():
+    assert bench.source_amplitude(0.5, 0.25, 0.4) == pytest.approx(0.3125)
+
+
+@pytest.mark.parametrize("swings, expected", [({20: 0.30, 24: 0.42}, (20, 0.30)), ({24: 0.42, 20: 0.30}, (20, 0.30)),
+                                              ({20: 0.42, 24: 0.30}, (24, 0.30))])
+def test_hold_drive_takes_the_lesser_swing_of_either_end(monkeypatch, swings, expected):
+    codes = iter(swings)
+    session = type("Session", (), {"__enter__": lambda self: self, "__exit__": lambda self, *_: None})()
+    monkeypatch.setattr(bench.startup_bench, "oscillator_session", lambda vdd, temp: session)
+    monkeypatch.setattr(bench.startup_bench, "calibrated_tail", lambda session, temp: next(codes))
+    monkeypatch.setattr(bench.startup_bench, "oscillator_table", lambda session, point, temp, stop: point[-1])
+    monkeypatch.setattr(bench, "tank_drive", lambda code: (swings[code], 0.96))
+    assert bench.hold_drive(1.2, 27.0) == (*expected, 0.96)
+
+
+def test_hold_drive_calibrates_at_the_other_end(monkeypatch):
+    ends = []
+    session = type("Session", (), {"__enter__": lambda self: self, "__exit__": lambda self, *_: None})()
+    monkeypatch.setattr(bench.startup_bench, "oscillator_session", lambda vdd, temp: session)
+    monkeypatch.setattr(bench.startup_bench, "calibrated_tail", lambda session, temp: ends.append(temp) or 20)
+    monkeypatch.setattr(bench.startup_bench, "oscillator_table", lambda session, point, temp, stop: point[-1])
+    monkeypatch.setattr(bench, "tank_drive", lambda code: (0.3, 0.96))
+    bench.hold_drive(1.14, 105.0)
+    bench.hold_drive(1.26, -40.0)
+    assert ends == [-40.0, 105.0]
+
+
+def test_drive_deck_has_no_tank_and_feeds_every_input_through_rppd():
+    events = bench.schedule(F0)
+    text = bench.drive_deck(1.2, (0.3, 0.96, 2.0), events, 4e-9, "drive.txt")
+    names = [line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    for gone in ("xcoil", "xvco", "xbank", "vtuneset", "vband0", "vtail0"):
+        assert gone not in names
+    for instance in ("xpost", "xout", "xdiv2", "xpeak", "xwtank", "xcoutp", "xcoutn"):
+        assert instance in names
+    assert "xrtankp sourcep tankp 0 rppd w=4.0u l=2.000u" in text
+    assert "vtankn sourcen 0 sin(0.9600 0.30000 6.400000e+09 0 0 180)" in text
+    # no switch, controlled source or digital model among the devices
+    assert not re.search(r"^[swefgha]\w* ", text.split(".control")[0], re.M)
+
+
+def test_impedance_deck_drops_the_loads_and_turns_the_cores_off():
+    text = bench.impedance_deck(7, 0.55, 1.2, "impedance.txt")
+    names = [line.split()[0] for line in text.splitlines() if line.strip()]
+    for gone in ("xpeak", "xdiv2", "xpost", "xwtank"):
+        assert gone not in names
+    assert all(f"vtail{bit} tail{bit} 0 0" in text for bit in range(5))
+    assert "vband6 band6 0 1.2" in text and "vband7 band7 0 0" in text
+    assert "vtuneset tune_source 0 0.5500" in text
 
 
 # missing or garbled input
@@ -245,3 +360,52 @@ def test_request_phase_outside_the_record_fails():
 def test_a_changed_oscillator_circuit_fails():
     with pytest.raises(bench.spicerun.SimulationError, match="xnothing"):
         bench.edited(["xpost a b postdiv"], {"xpost": [], "xnothing": []})
+
+
+@pytest.mark.parametrize("start, stop", [(5e-10, 4e-10), (1e-6, 2e-6)])
+def test_common_mode_refuses_an_empty_window(start, stop):
+    t, v = offset_sine(offset=0.0)
+    with pytest.raises(ValueError):
+        bench.common_mode(t, v, -v, start, stop)
+
+
+def test_common_mode_refuses_a_garbled_node():
+    t, v = offset_sine(offset=0.0)
+    v[10] = np.nan
+    with pytest.raises(ValueError):
+        bench.common_mode(t, v, -v, 0, t[-1])
+
+
+def test_tank_resistance_refuses_a_peak_at_the_sweep_end():
+    frequency, resistance = parallel_tank(frequency_hz=11e9)
+    with pytest.raises(ValueError, match="end"):
+        bench.tank_resistance(frequency, resistance)
+
+
+@pytest.mark.parametrize("frequency, resistance", [
+    ([4e9, 5e9], [1.0, 2.0]),
+    ([4e9, 5e9, 6e9], [1.0, np.nan, 2.0]),
+    ([4e9, 6e9, 5e9, 7e9], [1.0, 3.0, 2.0, 1.0]),
+    ([4e9, 5e9, 6e9], [-3.0, -1.0, -2.0]),
+])
+def test_tank_resistance_refuses_a_garbled_sweep(frequency, resistance):
+    with pytest.raises(ValueError):
+        bench.tank_resistance(frequency, resistance)
+
+
+@pytest.mark.parametrize("target, lengths, resistances", [
+    (5.0, (1.0, 5.0), (75.0, 335.0)),
+    (np.nan, (1.0, 5.0), (75.0, 335.0)),
+    (140.0, (1.0,), (75.0,)),
+    (140.0, (1.0, 5.0), (335.0, 75.0)),
+    (140.0, (1.0, 5.0), (75.0, np.inf)),
+])
+def test_resistor_length_refuses_what_no_resistor_gives(target, lengths, resistances):
+    with pytest.raises(ValueError):
+        bench.resistor_length(target, lengths, resistances)
+
+
+@pytest.mark.parametrize("wanted, applied, found", [(0.5, 0.25, 0.0), (np.nan, 0.25, 0.4), (0.5, -0.25, 0.4)])
+def test_source_amplitude_refuses_garbled_swings(wanted, applied, found):
+    with pytest.raises(ValueError):
+        bench.source_amplitude(wanted, applied, found)
