@@ -370,17 +370,16 @@ def tank_drive(table):
 
 
 def hold_drive(vdd, temp):
-    """(tail code, swing, common mode) of the swing hold case: band 15 at the window's foot, at the code that the
-    calibration picks at the other temperature end.
+    """(tail code, swing, common mode) of the least tank swing that holds lock at temp.
 
-    A temperature between the ends takes the lesser swing of the codes calibrated at either end.
+    This is the startup bench's swing hold case (band 15 at the window's foot) at the code that the calibration
+    picks at either temperature end, whichever leaves the lesser swing here. Its own case takes the other end,
+    which does not always leave the lesser.
     """
-    ends = startup_bench.TEMP_ENDS
-    calibrations = [startup_bench.other_end(temp)] if temp in ends else ends
     point = (startup_bench.BAND, startup_bench.VTUNE_V, None, None)
     found = {}
     with startup_bench.oscillator_session(vdd, temp) as session:
-        for calibration in calibrations:
+        for calibration in startup_bench.TEMP_ENDS:
             code = startup_bench.calibrated_tail(session, calibration)
             if code not in found:
                 table = startup_bench.oscillator_table(session, (*point, code), temp, startup_bench.HOLD_SETTLE_S)

@@ -257,7 +257,7 @@ def test_hold_drive_takes_the_lesser_swing_of_either_end(monkeypatch, swings, ex
     assert bench.hold_drive(1.2, 27.0) == (*expected, 0.96)
 
 
-def test_hold_drive_calibrates_at_the_other_end(monkeypatch):
+def test_hold_drive_calibrates_at_both_ends(monkeypatch):
     ends = []
     session = type("Session", (), {"__enter__": lambda self: self, "__exit__": lambda self, *_: None})()
     monkeypatch.setattr(bench.startup_bench, "oscillator_session", lambda vdd, temp: session)
@@ -265,7 +265,6 @@ def test_hold_drive_calibrates_at_the_other_end(monkeypatch):
     monkeypatch.setattr(bench.startup_bench, "oscillator_table", lambda session, point, temp, stop: point[-1])
     monkeypatch.setattr(bench, "tank_drive", lambda code: (0.3, 0.96))
     bench.hold_drive(1.14, 105.0)
-    bench.hold_drive(1.26, -40.0)
     assert ends == [-40.0, 105.0]
 
 
