@@ -334,3 +334,7 @@ Review of the plan revised after the drawn bank
      - high
      - fb through a copy of that stage, wider fb pmos, flops and servo pairs.
      - pfdcp rows phase_error and phase_error_mismatch.
+   * - The outclk bench drives one swing, while modes change at any swing between hold and start-up.
+     - medium
+     - A source with the tank's measured swing, common mode and resistance, run at both swings.
+     - outclk rows mode_switch and output_swing_div1 to div4.

@@ -18,7 +18,7 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, and the pfdcp rows, the model's bandwidth, phase margin and lock time and the loop rows at tt, which come from `signoff sim` of the pfdcp, model and loop benches on commit dbb2deb, one corner a run, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
+Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), except the outclk rows, which come from `signoff sim` of the outclk bench on commit 0953383, the power, which comes from `signoff sim` of the loop bench on commit 8cfb267, and the pfdcp rows, the model's bandwidth, phase margin and lock time and the loop rows at tt, which come from `signoff sim` of the pfdcp, model and loop benches on commit dbb2deb, one corner a run, at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -37,10 +37,10 @@ Every figure comes from the signoff run that CI made on commit 9293afa (`signoff
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.7 | -90.6 | -88.7 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
-| mode_switch | at least 0.75 | 0.157 | 0.033 | 0.229 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed) |
-| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.830 | 0.727 | 0.838 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed at slow) |
-| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.865 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
-| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.991 | 0.905 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
+| mode_switch | at least 0.75 | 0 | 0 | 0 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 (missed) |
+| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.605 | 0.478 | 0.675 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 (missed) |
+| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.882 | 0.810 | 0.833 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 |
+| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.983 | 0.897 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 |
 | lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop, `signoff sim` of commit dbb2deb |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
 | model_agreement (%) | at most 20 | 11.3 | 10.3 | 12.0 | extracted bank against model, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
@@ -91,6 +91,8 @@ After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_repo
 | all benches | | 232.0 | 182.3 | 150 for the spec check, about 202 of this run (over) |
 
 The spec check took about 202 CPU minutes, 52 over its 150, and the filter fault's rerun 28.6 against its 15. Since the run of commit 73b7374 the model bench gained the noise estimate at 200 steps a cycle (about 8 minutes at slow, repeated by the filter fault), the loop bench its longer step window, and the flow bench came in; the rest is the machine, on which one run of an unchanged bench took from 9 % less to 15 % more CPU than in the run of commit 34c1ff9 on the same day. The filter fault's serial rerun of the model bench sets about 29 minutes of the wall time, so each CPU second cut from the model bench saves about 1.5 s of wall time. The miss is listed in `signoff/pending` as cpu_budget, with the CPU times of the jitter bench, which has since taken the noise runs out of the model bench and its fault's rerun, and what is still over.
+
+The outclk bench has since been rebuilt to drive the output path from a source at two swings. In `signoff sim` runs of commit 0953383, one corner a run beside other work, it took 758.6, 646.4 and 713.9 s at tt, slow and fast, 35.3 CPU minutes against its 12 (cpu_budget).
 
 ## Layout of the repository
 

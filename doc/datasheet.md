@@ -76,7 +76,7 @@ After reset the filter is held at vhold, the tail is at full scale and the bank 
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the outclk rows and the power, which come from `signoff sim` of the outclk and loop benches on commit 8cfb267, and the pfdcp rows, the model's bandwidth, phase margin and lock time and the loop rows at tt, which come from `signoff sim` of the pfdcp, model and loop benches on commit dbb2deb, one corner a run. Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
+Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the outclk rows, which come from `signoff sim` of the outclk bench on commit 0953383, the power, which comes from `signoff sim` of the loop bench on commit 8cfb267, and the pfdcp rows, the model's bandwidth, phase margin and lock time and the loop rows at tt, which come from `signoff sim` of the pfdcp, model and loop benches on commit dbb2deb, one corner a run. Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 with the drawn bank), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -95,10 +95,10 @@ Every figure below was printed by the benches in the signoff run that `.ci/run` 
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.7 | -90.6 | -88.7 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
 | phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
-| mode_switch | at least 0.75 | 0.157 | 0.033 | 0.229 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed) |
-| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.830 | 0.727 | 0.838 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 (missed at slow) |
-| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.922 | 0.876 | 0.865 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
-| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.991 | 0.905 | extracted bank, outclk at tail code 31, the start-up code, `signoff sim` of commit 8cfb267 |
+| mode_switch | at least 0.75 | 0 | 0 | 0 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 (missed) |
+| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.605 | 0.478 | 0.675 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 (missed) |
+| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.882 | 0.810 | 0.833 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 |
+| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.983 | 0.897 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 |
 | lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop, `signoff sim` of commit dbb2deb |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
 | model_agreement (%) | at most 20 | 11.3 | 10.3 | 12.0 | extracted bank against model, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
@@ -124,6 +124,25 @@ Further figures of the same run:
 The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -16.1 to +20.8 ps at 0.3 V, -14.5 to +19.5 ps at 0.6 V and -19.7 to +21.3 ps at 0.9 V, against +-25 ps (schematic pump, pfdcp bench, `signoff sim` of commit dbb2deb). The pfdcp bench drives fb through a copy of div_tspc's output stage into the 10 fF fb wire, as pll_analog does, and the reference as the ref_in row states.
 
 The jitter bench reads the jitter at the slow corner alone, with its own runs of the loop at 6.4 GHz and of every noise source. In `signoff sim signoff/pll.toml jitter` on commit 55336e5 it read 0.982 ps, the model bench's figure in the CI run of commit 9293afa (0.98 ps), and each figure that both benches print equals, to the last printed digit, what the model bench with its noise runs printed at slow in a run on commit e56ace7 made at the same time. The jitter comes from the oscillator (0.95 ps), the pump (0.19 ps), the detector (0.11 ps), the dividers (0.11 ps), R1 (0.09 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model). The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (27.0 MHz/mA at slow). The impulse sensitivity of the kicks in the same run gives 1.02 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -90.1 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
+
+### Output path
+
+The outclk bench drives postdiv and outbuf from a differential 6.4 GHz sine through an rppd resistor on each side, with div2_cml, peakdet and the tank wires on the driven nodes and 150 fF on each output. Each resistor is half the peak of the real part of the tank's impedance, taken with the cores off and the tank's loads removed. The sine takes its swing and common mode from short oscillator runs at the corner, and a short run at each swing sets the source amplitude so that the loaded nodes swing as the tank did. The start-up swing is the tank's at tail code 31 in the 6.4 GHz band. The hold swing is the least that band 15 at 0.3 V keeps at the code that the amplitude calibration picks at either temperature end, and it is applied at 6.4 GHz.
+
+Each swing runs four rounds of the seven changes and a reset. The requests of each round fall 1.25 tank periods later than those of the round before, so they step over the tank period in quarters. A pulse counts at its width over the faster mode's half period, and at zero when its swing (its peak less the opposite peak before it) is under 0.8 V. The rows read the worse of the two swings. The figures below come from the extracted bank and the outclk bench, `signoff sim` of commit 0953383, one corner a run.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| tank swing at tail code 31, differential peak (V) | 1.095 | 1.134 | 1.126 |
+| hold swing, differential peak (V), and its tail code | 0.388 (16) | 0.463 (19) | 0.368 (14) |
+| tank common mode at tail code 31 (V) | 0.961 | 0.916 | 1.007 |
+| tank resistance, differential (ohm) | 540 | 575 | 527 |
+| output swing in /1, /2 and /4 at the start-up swing (V) | 0.843, 0.921, 0.982 | 0.753, 0.873, 0.992 | 0.846, 0.869, 0.905 |
+| output swing in /1, /2 and /4 at the hold swing (V) | 0.605, 0.882, 0.985 | 0.478, 0.810, 0.983 | 0.675, 0.833, 0.897 |
+| shortest pulse by width alone, start-up and hold swing | 0.292, 0.266 | 0.875, 0.905 | 0.154, 0.365 |
+| least pulse swing during the changes, start-up and hold swing (V) | 0.235, 0.244 | 0.594, 0.394 | 0.300, 0.310 |
+
+At slow the code calibrated at 105 C leaves 0.463 V, less than the 0.773 V of the code calibrated at -40 C (`signoff sim` of commit e5fab76), so both ends are calibrated at every corner. The source-driven bench has not been run at the crossings.
 
 ### Tank loss
 
@@ -260,7 +279,7 @@ Every row below stands in `signoff/pending` with its figures at each corner and 
 |---|---|---|---|
 | startup | 1.63 at slow and -40 C | at least 2 | the coil takes most of the tank's loss, and wider cores put overlap capacitance on the tank and pull the top band under band_high |
 | tuning_headroom | -0.21 % at slow | at least 0.3 % | the fine range at the calibrated tail code is 1.9 to 2.2 % against the 3.2 % of the frequency plan |
-| mode_switch | 0.033 at slow | at least 0.75 | the post-divider's mux passes through an all-off state, its select flops switch at a phase that moves with corner, and the driver passes dips that touch zero at a reset and after the change from /4 to /1 |
-| output_swing_div1 | 0.727 V at slow | at least 0.8 V | the /1 pair is driven straight from the tank, and at slow the tank's swing at 6.4 GHz does not fill the driver's 0.45 V a side |
+| mode_switch | 0 at every corner | at least 0.75 | a pulse that swings less than 0.8 V counts as no width, and the /1 output and the changes between /4 and /2 leave such pulses. By width alone the shortest pulse is 0.154 at fast, because the post-divider's mux passes through an all-off state and its select flops switch at a phase that moves with corner |
+| output_swing_div1 | 0.478 V at slow | at least 0.8 V | the /1 pair is driven straight from the tank, and at the least tank swing that holds lock (0.463 V at slow) the output does not fill the driver's 0.45 V a side |
 
 The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code, where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code). The drift budget of the frequency plan is over at slow (drift_budget), the whole signoff run is over its CPU budget (cpu_budget), and the output path fails at slow and cold (crossings_run).

@@ -173,6 +173,8 @@ Earlier versions were run on a scratch deck with the previous oscillator (a 6.4 
 
 **No ratio change slow and cold (postdiv).** At ss, 1.14 V and -40 C with wcs passives, a crossing that no corner of the sign-off run holds, the outclk bench found the output still at /1 after every requested change to /2 or /4 (`make crossings` on commit e9b56bc, extracted bank, 683 s of CPU). The post-divider's select path does not respond at that crossing. Its cause is not found yet, and the mended output path of commit 8cfb267 still stays at /1 there. With ff transistors, 1.26 V and -40 C against wcs passives the same bench stopped because the output ran at 1/2.88 of the oscillator, which is no divide ratio (`make crossings` on commit 59b8bdd, extracted bank, 739 s of CPU). That output had almost no swing (0.04 V in /1), because outbuf's tail was starved, and with the output loads returned to vdd it divides in every mode (No output swing in /4 at the fast corner, above). The slow and cold case stands open in `signoff/pending` (crossings_run) for the output path's redesign.
 
+**/1 output under its swing at the hold swing (postdiv, outbuf).** Driven at the least tank swing that holds lock, the differential peak that band 15 keeps at the code calibrated at either temperature end (0.388, 0.463 and 0.368 V at tt, slow and fast), the output swings 0.605, 0.478 and 0.675 V peak to peak in /1 against at least 0.8 V, while /2 and /4 keep 0.810 V or more (outclk bench, extracted bank, `signoff sim` of commit 0953383). At the start-up swing /1 reads 0.843, 0.753 and 0.846 V. The /1 pair is driven straight from the tank, so its output follows the tank's swing, while the /2 and /4 pairs are driven from the divider's latches. Every /1 pulse then swings under 0.8 V and counts as no width in mode_switch. Not mended, for the output path's redesign.
+
 ## Oscillator
 
 **Colpitts did not start with small C1 and C2.** With about 0.2 pF of C1 and C2 in series the divider's negative conductance is capped near w Cs / 2 once gm approaches w (C1 + C2). C1 is about 0.68 pF and C2 about 0.76 pF, and the cores were narrowed from 640u to 360u to take their gate-drain overlap off the tank.
@@ -359,7 +361,7 @@ The slower servo still settles within the pfdcp bench's 8 cycles. In the first s
 
 **Noise runs in the model bench and its fault's rerun.** The jitter rows read model.jitter_ps, so the noise runs stayed in the model bench at slow and the filter fault's rerun repeated them. The locked limits now read jitter.jitter_ps at slow, so the noise runs moved to the jitter bench, which signoff runs at slow alone because its rows name only that corner, and the model bench runs no noise at any corner. The jitter bench builds the model bench's nominal loop with the model bench's own functions from 11 ngspice runs where the model bench makes 18, and read jitter_ps 0.982269 ps, as the model bench with its noise runs did on commit e56ace7 at the same time (`signoff sim` on commit 55336e5, model). It took 1218 s of CPU against 1458 s for that model bench. The model bench then took 865, 764 and 924 s at tt, slow and fast, and the filter fault's rerun of it, on a patched copy one corner after another, 2180 s, with phase_margin 26.7 to 30.0 deg. These runs shared the machine with other work, on which the model bench at slow took 1.61 times its 905 s in the CI run of commit 9293afa, so the jitter bench, the model bench and the fault's rerun are all still over their allocations (cpu_budget).
 
-**Request phases of the outclk bench drift.** The bench spaces its three rounds a third of a divide-by-4 period apart at 6.4 GHz, while the oscillator runs at 6.388 GHz at tt, so the request falls at 0.98, 0.82 and 0.56 of the output period for the change from /1 to /2 instead of a third apart. A schedule that reads the divide-by-4 clock before each round and shifts the stimulus spreads the rounds evenly, but it came with the shorter event spacing above and was not kept. It goes with the post-divider's redesign.
+**Request phases of the outclk bench drift.** The bench spaces its three rounds a third of a divide-by-4 period apart at 6.4 GHz, while the oscillator runs at 6.388 GHz at tt, so the request falls at 0.98, 0.82 and 0.56 of the output period for the change from /1 to /2 instead of a third apart. A schedule that reads the divide-by-4 clock before each round and shifts the stimulus spreads the rounds evenly, but it came with the shorter event spacing above and was not kept. The bench of commit e5fab76 drives the post-divider from a source at exactly 6.4 GHz, so its requests step by a quarter of a tank period from round to round.
 
 **Model bench reads its bands while the post-divider leaves its start mode.** The model bench's oscillator runs do not start the post-divider in /1, and at tt its flip-flops leave the start mode at about 2.2 ns and pull the tank about 5 MHz lower. With the /1 start the frequency is flat from 1.2 ns, but kvco_max then moved by 1.3 %, bandwidth_max by 1.45 %, the 6.4 GHz setting by 22 mV and amplitude_error from 19.9 to 18.5 % at tt, so it goes with the model bench's move to the calibrated tail code.
 
