@@ -338,3 +338,7 @@ Review of the plan revised after the drawn bank
      - high
      - The startup bench measures every sg13_lv terminal pair in band 0 at code 31 at both window ends.
      - Row ``device_stress``: 1.968 V at fast, 105 C (commit 51e700c), pending.
+   * - The outclk bench drives one swing, while modes change at any swing between hold and start-up.
+     - medium
+     - A source with the tank's measured swing, common mode and resistance, run at both swings.
+     - outclk rows mode_switch and output_swing_div1 to div4.
