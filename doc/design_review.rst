@@ -302,10 +302,18 @@ Review after the drawn bank, the flow and the behavioural view
      - medium
      - The view decodes div_sel as the netlist does, and its testbench writes select 3 among the modes.
      - ``make behav`` and ``tests/test_behav_view.py``: select 3 gives 4.000 oscillator cycles a period, and a log that reads 1 for it fails.
+   * - The crossings run the pump at 0.6 V alone, where the mirrors' headroom is least at the window's ends.
+     - medium
+     - The crossings run the pfdcp bench at 0.3, 0.6 and 0.9 V, the control voltages of its rows.
+     - ``doc/crossings.md`` (commit d7b349d), and ``tests/test_crossings.py``.
+   * - The datasheet's tank loss and divider sensitivity are those of the first bank, under the heading of the drawn bank's run.
+     - low
+     - The startup bench prints the loss by element and the divider's least swing on the drawn bank, and the datasheet takes them from a named run.
+     - Startup bench figures ``loss_*_ms``, ``tank_loss_6g4_ms`` and ``div2_least_swing_*``, from ``signoff sim`` of commit 51e700c.
    * - ``make loop`` needs layout/vco_bank.mag, which is not committed, so the main job stops at once in a fresh clone.
      - high
      - ``make loop`` draws the bank first, as ``make test`` does.
-     - The README's main job, run in a fresh clone with an empty HOME (pending until that run is made).
+     - The README's main job, run in a fresh clone of commit d7b349d with an empty HOME: exit 0 in 1642 s, lock met at tt, model_agreement 11.7 %.
    * - The view's lock time is compared with a constant copied from the run it was fitted to, and its lock flag check passes 128 cycles only through rounding.
      - low
      - The comparison computes the model's lock time through the model's acquisition from the loop the model bench printed, and the testbench counts clk_logic edges to the lock flag, allowing half a cycle.

@@ -14,8 +14,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = {"vco_bank.spice": "extracted bank", "vco_bank.schematic.spice": "schematic bank"}
 CORNERS = ROOT / "signoff/crossing_corners.toml"
-# the locked rows, then the rows that only the crossings run judges
-LIMITS = [ROOT / "signoff/pll.limits.toml", ROOT / "signoff/vco_bank.limits.toml", ROOT / "signoff/crossings.toml"]
+# the locked rows, the project's own rows, then the rows that only the crossings run judges
+LIMITS = [ROOT / "signoff/pll.limits.toml", ROOT / "signoff/vco_bank.limits.toml", ROOT / "signoff/pll.toml",
+          ROOT / "signoff/crossings.toml"]
 
 # the shortest set of benches that holds every analog block, shortest first
 BENCHES = [
@@ -180,6 +181,16 @@ def run_all(out, jobs):
             future.result()
 
 
+def bench_failures(folder):
+    """The failure line of every point of a run whose bench command stopped, as 'point: message'."""
+    found = []
+    for log in sorted(Path(folder).glob("spec/*/*/command.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            if "bench failed:" in line:
+                found.append(f"{log.parent.name}: {line.split('bench failed:', 1)[1].strip()}")
+    return found
+
+
 def collect(out):
     """Every planned run with its record and figures, or the reason why it has none."""
     runs = []
@@ -198,7 +209,7 @@ def collect(out):
                         run["values"] = read_values(values)
                         run["netlist"] = bank_netlist(folder)
                     except ValueError as error:
-                        run["problem"] = str(error)
+                        run["problem"] = "; ".join([str(error), *bench_failures(folder)])
                 else:
                     run["problem"] = f"signoff sim exited {run['exit']} with no values table"
             runs.append(run)

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from scripts.crossings import BENCHES, bank_netlist, collect, crossings, judge, limits, read_values, report, worst
+from scripts.crossings import BENCHES, bank_netlist, bench_failures, collect, crossings, judge, limits, read_values, report, worst
 
 CORNERS = """
 [[corner]]
@@ -67,7 +67,7 @@ def test_limits_are_read_by_row(specs):
 
 def test_the_crossing_rows_are_read_beside_the_locked_ones():
     rows = limits()
-    assert {"band_high", "bank_loss"} <= set(rows)
+    assert {"band_high", "bank_loss", "output_swing_div1", "reset_hold"} <= set(rows)
     assert rows["band_high_fast_slow_passives"]["corners"] == ["fast_slow_passives"]
     assert ("vco", "signoff/crossings.toml", []) in BENCHES
 
@@ -222,3 +222,14 @@ def test_an_exit_that_the_rows_do_not_explain_is_listed(tmp_path, specs, exit_co
     corners = tmp_path / "corners.toml"
     corners.write_text(CORNERS)
     assert f"- slow_cold startup: {problem}" in report([run], specs, crossings(corners))
+
+
+def test_a_stopped_bench_gives_its_failure_line(tmp_path):
+    point = tmp_path / "spec/outclk/slow_cold"
+    point.mkdir(parents=True)
+    (point / "command.log").write_text("start_swing_div1_v = 0.5\n"
+                                       "outclk bench failed: output runs at 1/1.39 of the oscillator\n")
+    (tmp_path / "spec/outclk/tt").mkdir()
+    (tmp_path / "spec/outclk/tt/command.log").write_text("swing_div1_v = 0.8\n")
+    assert bench_failures(tmp_path) == ["slow_cold: output runs at 1/1.39 of the oscillator"]
+    assert bench_failures(tmp_path / "missing") == []

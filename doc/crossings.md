@@ -16,47 +16,91 @@ Each analog block's shortest bench was run once with `signoff sim` outside CI at
 
 | Crossing | Bench | Row | Limit | Worst | Unit | Where | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_cold | bank | bank_loss | at most 0.2 | 0.1062 | mS | slow_cold | met | extracted bank | e9b56bc, 2026-12-24 14:22 UTC, 3 s CPU |
-| fast_hot_low | bank | bank_loss | at most 0.2 | 0.08425 | mS | fast_hot_low | met | extracted bank | e9b56bc, 2026-12-24 14:22 UTC, 3.4 s CPU |
-| fast_hot | bank | bank_loss | at most 0.2 | 0.07578 | mS | fast_hot | met | extracted bank | e9b56bc, 2026-12-24 14:22 UTC, 3.1 s CPU |
-| slow_fast_passives | bank | bank_loss | at most 0.2 | 0.0912 | mS | slow_fast_passives | met | extracted bank | e9b56bc, 2026-12-24 14:22 UTC, 2.7 s CPU |
-| fast_slow_passives | bank | bank_loss | at most 0.2 | 0.08466 | mS | fast_slow_passives | met | extracted bank | e9b56bc, 2026-12-24 14:22 UTC, 2.9 s CPU |
-| slow_cold | pfdcp | spur | at most -42 | -91.11 | dBc | slow_cold vctrl=0.6 | met | extracted bank | e9b56bc, 2026-12-24 14:22 UTC, 81.1 s CPU |
-| slow_cold | pfdcp | phase_error | -25 to 25 | 9.684 | ps | slow_cold vctrl=0.6 | met | extracted bank | e9b56bc, 2026-12-24 14:22 UTC, 81.1 s CPU |
-| fast_hot_low | pfdcp | spur | at most -42 | -90.15 | dBc | fast_hot_low vctrl=0.6 | met | extracted bank | e9b56bc, 2026-12-24 14:22 UTC, 91.3 s CPU |
-| fast_hot_low | pfdcp | phase_error | -25 to 25 | -11.9 | ps | fast_hot_low vctrl=0.6 | met | extracted bank | e9b56bc, 2026-12-24 14:22 UTC, 91.3 s CPU |
-| fast_hot | pfdcp | spur | at most -42 | -91.62 | dBc | fast_hot vctrl=0.6 | met | extracted bank | e9b56bc, 2026-12-24 14:24 UTC, 100.1 s CPU |
-| fast_hot | pfdcp | phase_error | -25 to 25 | -15.11 | ps | fast_hot vctrl=0.6 | met | extracted bank | e9b56bc, 2026-12-24 14:24 UTC, 100.1 s CPU |
-| slow_fast_passives | pfdcp | spur | at most -42 | -89.16 | dBc | slow_fast_passives vctrl=0.6 | met | extracted bank | e9b56bc, 2026-12-24 14:24 UTC, 128.6 s CPU |
-| slow_fast_passives | pfdcp | phase_error | -25 to 25 | 7.806 | ps | slow_fast_passives vctrl=0.6 | met | extracted bank | e9b56bc, 2026-12-24 14:24 UTC, 128.6 s CPU |
-| fast_slow_passives | pfdcp | spur | at most -42 | -90.8 | dBc | fast_slow_passives vctrl=0.6 | met | extracted bank | e9b56bc, 2026-12-24 14:26 UTC, 84 s CPU |
-| fast_slow_passives | pfdcp | phase_error | -25 to 25 | -6.977 | ps | fast_slow_passives vctrl=0.6 | met | extracted bank | e9b56bc, 2026-12-24 14:26 UTC, 84 s CPU |
-| slow_cold | startup | startup | at least 2 | 1.626 |  | slow_cold temp=-40.0 | missed | extracted bank | e9b56bc, 2026-12-24 14:27 UTC, 83.8 s CPU |
-| slow_cold | startup | swing_hold | at least 1.5 | 2.748 |  | slow_cold temp=-40.0 | met | extracted bank | e9b56bc, 2026-12-24 14:27 UTC, 83.8 s CPU |
-| fast_hot_low | startup | startup | at least 2 | 2.003 |  | fast_hot_low temp=105.0 | met | extracted bank | e9b56bc, 2026-12-24 14:27 UTC, 99.9 s CPU |
-| fast_hot_low | startup | swing_hold | at least 1.5 | 3.787 |  | fast_hot_low temp=105.0 | met | extracted bank | e9b56bc, 2026-12-24 14:27 UTC, 99.9 s CPU |
-| fast_hot | startup | startup | at least 2 | 2.064 |  | fast_hot temp=105.0 | met | extracted bank | e9b56bc, 2026-12-24 14:28 UTC, 98.3 s CPU |
-| fast_hot | startup | swing_hold | at least 1.5 | 7.898 |  | fast_hot temp=105.0 | met | extracted bank | e9b56bc, 2026-12-24 14:28 UTC, 98.3 s CPU |
-| slow_fast_passives | startup | startup | at least 2 | 1.978 |  | slow_fast_passives temp=105.0 | missed | extracted bank | e9b56bc, 2026-12-24 14:29 UTC, 82.3 s CPU |
-| slow_fast_passives | startup | swing_hold | at least 1.5 | 2.968 |  | slow_fast_passives temp=105.0 | met | extracted bank | e9b56bc, 2026-12-24 14:29 UTC, 82.3 s CPU |
-| fast_slow_passives | startup | startup | at least 2 | 1.785 |  | fast_slow_passives temp=-40.0 | missed | extracted bank | e9b56bc, 2026-12-24 14:30 UTC, 103.6 s CPU |
-| fast_slow_passives | startup | swing_hold | at least 1.5 | 3.022 |  | fast_slow_passives temp=-40.0 | met | extracted bank | e9b56bc, 2026-12-24 14:30 UTC, 103.6 s CPU |
-| fast_hot_low | outclk | mode_switch | at least 0.75 | 0.3858 |  | fast_hot_low | missed | extracted bank | e9b56bc, 2026-12-24 14:32 UTC, 877.9 s CPU |
-| fast_hot | outclk | mode_switch | at least 0.75 | 0.3106 |  | fast_hot | missed | extracted bank | 59b8bdd, 2026-12-24 14:51 UTC, 971.3 s CPU |
-| slow_fast_passives | outclk | mode_switch | at least 0.75 | 0.1605 |  | slow_fast_passives | missed | extracted bank | 59b8bdd, 2026-12-24 14:51 UTC, 994 s CPU |
+| slow_cold | bank | bank_loss | at most 0.2 | 0.1061 | mS | slow_cold | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 2.5 s CPU |
+| fast_hot_low | bank | bank_loss | at most 0.2 | 0.08417 | mS | fast_hot_low | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 2.5 s CPU |
+| fast_hot | bank | bank_loss | at most 0.2 | 0.07571 | mS | fast_hot | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 2.4 s CPU |
+| slow_fast_passives | bank | bank_loss | at most 0.2 | 0.09111 | mS | slow_fast_passives | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 2.6 s CPU |
+| fast_slow_passives | bank | bank_loss | at most 0.2 | 0.08461 | mS | fast_slow_passives | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 2.3 s CPU |
+| slow_cold | pfdcp | spur | at most -42 | -91.44 | dBc | slow_cold vctrl=0.6 | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 282.4 s CPU |
+| slow_cold | pfdcp | phase_error | -25 to 25 | 8.357 | ps | slow_cold vctrl=0.6 | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 282.4 s CPU |
+| fast_hot_low | pfdcp | spur | at most -42 | -89.3 | dBc | fast_hot_low vctrl=0.9 | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 290.1 s CPU |
+| fast_hot_low | pfdcp | phase_error | -25 to 25 | -11.32 | ps | fast_hot_low vctrl=0.9 | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 290.1 s CPU |
+| slow_fast_passives | pfdcp | spur | at most -42 | -88.12 | dBc | slow_fast_passives vctrl=0.9 | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 389.5 s CPU |
+| slow_fast_passives | pfdcp | phase_error | -25 to 25 | 5.086 | ps | slow_fast_passives vctrl=0.6 | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 389.5 s CPU |
+| fast_slow_passives | pfdcp | spur | at most -42 | -90.77 | dBc | fast_slow_passives vctrl=0.6 | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 249.3 s CPU |
+| fast_slow_passives | pfdcp | phase_error | -25 to 25 | -3.287 | ps | fast_slow_passives vctrl=0.6 | met | extracted bank | d7b349d, 2026-12-26 03:25 UTC, 249.3 s CPU |
+| slow_cold | startup | startup | at least 2 | 1.623 |  | slow_cold temp=-40.0 | missed | extracted bank | d7b349d, 2026-12-26 03:29 UTC, 107.6 s CPU |
+| slow_cold | startup | device_stress | at most 1.5 | 1.483 | V | slow_cold temp=-40.0 | met | extracted bank | d7b349d, 2026-12-26 03:29 UTC, 107.6 s CPU |
+| slow_cold | startup | swing_hold | at least 1.5 | 1.75 |  | slow_cold temp=-40.0 | met | extracted bank | d7b349d, 2026-12-26 03:29 UTC, 107.6 s CPU |
+| fast_hot_low | startup | startup | at least 2 | 2.003 |  | fast_hot_low temp=105.0 | met | extracted bank | d7b349d, 2026-12-26 03:29 UTC, 114.4 s CPU |
+| fast_hot_low | startup | device_stress | at most 1.5 | 1.806 | V | fast_hot_low temp=105.0 | missed | extracted bank | d7b349d, 2026-12-26 03:29 UTC, 114.4 s CPU |
+| fast_hot_low | startup | swing_hold | at least 1.5 | 3.77 |  | fast_hot_low temp=105.0 | met | extracted bank | d7b349d, 2026-12-26 03:29 UTC, 114.4 s CPU |
+| fast_hot | startup | startup | at least 2 | 2.058 |  | fast_hot temp=105.0 | met | extracted bank | d7b349d, 2026-12-26 03:30 UTC, 127.5 s CPU |
+| fast_hot | startup | device_stress | at most 1.5 | 1.953 | V | fast_hot temp=105.0 | missed | extracted bank | d7b349d, 2026-12-26 03:30 UTC, 127.5 s CPU |
+| fast_hot | startup | swing_hold | at least 1.5 | 7.869 |  | fast_hot temp=105.0 | met | extracted bank | d7b349d, 2026-12-26 03:30 UTC, 127.5 s CPU |
+| slow_fast_passives | startup | startup | at least 2 | 1.974 |  | slow_fast_passives temp=105.0 | missed | extracted bank | d7b349d, 2026-12-26 03:30 UTC, 131.1 s CPU |
+| slow_fast_passives | startup | device_stress | at most 1.5 | 1.84 | V | slow_fast_passives temp=105.0 | missed | extracted bank | d7b349d, 2026-12-26 03:30 UTC, 131.1 s CPU |
+| slow_fast_passives | startup | swing_hold | at least 1.5 | 3.125 |  | slow_fast_passives temp=105.0 | met | extracted bank | d7b349d, 2026-12-26 03:30 UTC, 131.1 s CPU |
+| fast_slow_passives | startup | startup | at least 2 | 1.769 |  | fast_slow_passives temp=-40.0 | missed | extracted bank | d7b349d, 2026-12-26 03:30 UTC, 125 s CPU |
+| fast_slow_passives | startup | device_stress | at most 1.5 | 1.668 | V | fast_slow_passives temp=-40.0 | missed | extracted bank | d7b349d, 2026-12-26 03:30 UTC, 125 s CPU |
+| fast_slow_passives | startup | swing_hold | at least 1.5 | 2.984 |  | fast_slow_passives temp=-40.0 | met | extracted bank | d7b349d, 2026-12-26 03:30 UTC, 125 s CPU |
+| fast_hot_low | outclk | mode_switch | at least 0.75 | 0 |  | fast_hot_low | missed | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 763.7 s CPU |
+| fast_hot_low | outclk | output_swing_div1 | at least 0.8 | 0.807 | V | fast_hot_low | met | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 763.7 s CPU |
+| fast_hot_low | outclk | output_swing_div2 | at least 0.8 | 1.075 | V | fast_hot_low | met | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 763.7 s CPU |
+| fast_hot_low | outclk | output_swing_div4 | at least 0.8 | 1.163 | V | fast_hot_low | met | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 763.7 s CPU |
+| fast_hot | outclk | mode_switch | at least 0.75 | 0 |  | fast_hot | missed | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 764.9 s CPU |
+| fast_hot | outclk | output_swing_div1 | at least 0.8 | 1.013 | V | fast_hot | met | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 764.9 s CPU |
+| fast_hot | outclk | output_swing_div2 | at least 0.8 | 1.268 | V | fast_hot | met | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 764.9 s CPU |
+| fast_hot | outclk | output_swing_div4 | at least 0.8 | 1.339 | V | fast_hot | met | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 764.9 s CPU |
+| slow_fast_passives | outclk | mode_switch | at least 0.75 | 0 |  | slow_fast_passives | missed | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 860.1 s CPU |
+| slow_fast_passives | outclk | output_swing_div1 | at least 0.8 | 0.5301 | V | slow_fast_passives | missed | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 860.1 s CPU |
+| slow_fast_passives | outclk | output_swing_div2 | at least 0.8 | 0.8193 | V | slow_fast_passives | met | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 860.1 s CPU |
+| slow_fast_passives | outclk | output_swing_div4 | at least 0.8 | 0.8979 | V | slow_fast_passives | met | extracted bank | 87c5640, 2026-12-26 04:03 UTC, 860.1 s CPU |
+| slow_cold | vco | band_low | at most 6.2 | 5.957 | GHz | slow_cold | met | extracted bank | d7b349d, 2026-12-26 03:31 UTC, 802 s CPU |
+| slow_cold | vco | band_high | at least 6.45 | 6.557 | GHz | slow_cold | met | extracted bank | d7b349d, 2026-12-26 03:31 UTC, 802 s CPU |
+| slow_cold | vco | band_overlap | at least 30 | 376.3 | % | slow_cold | met | extracted bank | d7b349d, 2026-12-26 03:31 UTC, 802 s CPU |
+| slow_cold | vco | tuning_headroom | at least 0.3 | -0.01049 | % | slow_cold | missed | extracted bank | d7b349d, 2026-12-26 03:31 UTC, 802 s CPU |
+| fast_hot_low | vco | band_low | at most 6.2 | 6.06 | GHz | fast_hot_low | met | extracted bank | d7b349d, 2026-12-26 03:31 UTC, 684.7 s CPU |
+| fast_hot_low | vco | band_high | at least 6.45 | 6.57 | GHz | fast_hot_low | met | extracted bank | d7b349d, 2026-12-26 03:31 UTC, 684.7 s CPU |
+| fast_hot_low | vco | band_overlap | at least 30 | 551.9 | % | fast_hot_low | met | extracted bank | d7b349d, 2026-12-26 03:31 UTC, 684.7 s CPU |
+| fast_hot_low | vco | tuning_headroom | at least 0.3 | 0.02483 | % | fast_hot_low | missed | extracted bank | d7b349d, 2026-12-26 03:31 UTC, 684.7 s CPU |
+| fast_hot | vco | band_low | at most 6.2 | 6.068 | GHz | fast_hot | met | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 701.9 s CPU |
+| fast_hot | vco | band_high | at least 6.45 | 6.572 | GHz | fast_hot | met | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 701.9 s CPU |
+| fast_hot | vco | band_overlap | at least 30 | 515.1 | % | fast_hot | met | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 701.9 s CPU |
+| fast_hot | vco | tuning_headroom | at least 0.3 | 0.01154 | % | fast_hot | missed | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 701.9 s CPU |
+| slow_fast_passives | vco | band_low | at most 6.2 | 6.16 | GHz | slow_fast_passives | met | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 677.8 s CPU |
+| slow_fast_passives | vco | band_high | at least 6.45 | 6.685 | GHz | slow_fast_passives | met | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 677.8 s CPU |
+| slow_fast_passives | vco | band_overlap | at least 30 | 503.4 | % | slow_fast_passives | met | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 677.8 s CPU |
+| slow_fast_passives | vco | tuning_headroom | at least 0.3 | -0.2941 | % | slow_fast_passives | missed | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 677.8 s CPU |
+| fast_slow_passives | vco | band_low | at most 6.2 | 5.865 | GHz | fast_slow_passives | met | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 751.8 s CPU |
+| fast_slow_passives | vco | band_high | at least 6.45 | 6.453 | GHz | fast_slow_passives | met | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 751.8 s CPU |
+| fast_slow_passives | vco | band_overlap | at least 30 | 439.4 | % | fast_slow_passives | met | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 751.8 s CPU |
+| fast_slow_passives | vco | tuning_headroom | at least 0.3 | 0.2094 | % | fast_slow_passives | missed | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 751.8 s CPU |
+| fast_slow_passives | vco | band_high_fast_slow_passives | at least 6.45 | 6.453 | GHz | fast_slow_passives | met | extracted bank | d7b349d, 2026-12-26 03:32 UTC, 751.8 s CPU |
 
 ## Misses
 
-- startup at slow_cold (startup): 1.626 at slow_cold temp=-40.0, limit at least 2, missed
-- startup at slow_fast_passives (startup): 1.978 at slow_fast_passives temp=105.0, limit at least 2, missed
-- startup at fast_slow_passives (startup): 1.785 at fast_slow_passives temp=-40.0, limit at least 2, missed
-- mode_switch at fast_hot_low (outclk): 0.3858 at fast_hot_low, limit at least 0.75, missed
-- mode_switch at fast_hot (outclk): 0.3106 at fast_hot, limit at least 0.75, missed
-- mode_switch at slow_fast_passives (outclk): 0.1605 at slow_fast_passives, limit at least 0.75, missed
+- startup at slow_cold (startup): 1.623 at slow_cold temp=-40.0, limit at least 2, missed
+- device_stress at fast_hot_low (startup): 1.806 V at fast_hot_low temp=105.0, limit at most 1.5, missed
+- device_stress at fast_hot (startup): 1.953 V at fast_hot temp=105.0, limit at most 1.5, missed
+- startup at slow_fast_passives (startup): 1.974 at slow_fast_passives temp=105.0, limit at least 2, missed
+- device_stress at slow_fast_passives (startup): 1.84 V at slow_fast_passives temp=105.0, limit at most 1.5, missed
+- startup at fast_slow_passives (startup): 1.769 at fast_slow_passives temp=-40.0, limit at least 2, missed
+- device_stress at fast_slow_passives (startup): 1.668 V at fast_slow_passives temp=-40.0, limit at most 1.5, missed
+- mode_switch at fast_hot_low (outclk): 0 at fast_hot_low, limit at least 0.75, missed
+- mode_switch at fast_hot (outclk): 0 at fast_hot, limit at least 0.75, missed
+- mode_switch at slow_fast_passives (outclk): 0 at slow_fast_passives, limit at least 0.75, missed
+- output_swing_div1 at slow_fast_passives (outclk): 0.5301 V at slow_fast_passives, limit at least 0.8, missed
+- tuning_headroom at slow_cold (vco): -0.01049 % at slow_cold, limit at least 0.3, missed
+- tuning_headroom at fast_hot_low (vco): 0.02483 % at fast_hot_low, limit at least 0.3, missed
+- tuning_headroom at fast_hot (vco): 0.01154 % at fast_hot, limit at least 0.3, missed
+- tuning_headroom at slow_fast_passives (vco): -0.2941 % at slow_fast_passives, limit at least 0.3, missed
+- tuning_headroom at fast_slow_passives (vco): 0.2094 % at fast_slow_passives, limit at least 0.3, missed
 
 ## Runs that did not finish
 
-- slow_cold outclk: build/crossings/slow_cold/outclk/spec/values.csv holds no figures
-- fast_slow_passives outclk: build/crossings/fast_slow_passives/outclk/spec/values.csv holds no figures
+- fast_hot pfdcp: build/crossings/fast_hot/pfdcp/spec/values.csv holds no figures; fast_hot_vctrl_0.3: no zero of the net charge found in 4 runs at 0.3 V
+- slow_cold outclk: build/crossings/slow_cold/outclk/spec/values.csv holds no figures; slow_cold: output runs at 1/1.39 of the oscillator, which is no divide ratio
+- fast_slow_passives outclk: build/crossings/fast_slow_passives/outclk/spec/values.csv holds no figures; fast_slow_passives: output runs at 1/2.8 of the oscillator, which is no divide ratio
 
-The runs took 5240 s of CPU in all, signoff included.
+The runs took 9595 s of CPU in all, signoff included.

@@ -278,7 +278,7 @@ The IP's own area is not given, because its analog blocks other than the bank ar
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each analog block once, outside CI, at the crossings of the specification's ranges: slow and cold (ss, 1.14 V, -40 C, wcs passives), fast and hot at 1.14 and at 1.26 V (ff, 105 C, bcs passives), and the slow and fast transistors each against the other side's passives. `doc/crossings.md` gives every figure with its run. The bank and the swing hold meet their rows at every crossing. The detector and pump meet theirs at 0.6 V, the only control voltage that the crossings have run, on commits e9b56bc and 59b8bdd, before the detector, pump and fb driver were changed, and the window's ends have not been run there. The oscillator bench with ff transistors at 1.26 V and -40 C against wcs passives, where every band sits lowest, reads band_high of 6.453 GHz at tail code 26 against at least 6.45 GHz (row band_high_fast_slow_passives of `signoff/crossings.toml`, extracted bank, `signoff sim` of commit 9767b5a), and `make crossings` runs the oscillator bench too, but it has been run at that crossing alone, so `doc/crossings.md` does not hold it yet. The start-up margin reads 1.63 at slow and cold, 1.98 with slow transistors and fast passives, and 1.79 with fast transistors and slow passives, against at least 2, which widens the start-up miss of the corners. The output path fails at two crossings. At slow and cold the post-divider's output stayed at /1 after every requested change to /2 or /4, and with fast transistors at 1.26 V and -40 C against slow passives the output ran at 1/2.88 of the oscillator. Since outbuf's tail was mended, the outclk bench on commit 8cfb267 at that second crossing divides in every mode, but swings 0.678, 0.758 and 0.816 V in /1, /2 and /4 against at least 0.8 V, with mode_switch 0.273. mode_switch reads 0.386 fast and hot at 1.14 V, 0.311 fast and hot at 1.26 V and 0.160 with slow transistors against fast passives. These cases are not mended yet and stand in `signoff/pending` (crossings_run).
+`make crossings` runs the shortest bench of each analog block once, outside CI, at the crossings of the specification's ranges: slow and cold (ss, 1.14 V, -40 C, wcs passives), fast and hot at 1.14 and at 1.26 V (ff, 105 C, bcs passives), and the slow and fast transistors each against the other side's passives. `doc/crossings.md` gives every figure with its run: the bank, pfdcp, startup and vco benches on commit d7b349d and the outclk bench on commit 87c5640, extracted bank. The bank, the swing hold and band_low, band_high and band_overlap meet their rows at every crossing, and the top band reads 6.453 GHz with ff transistors at 1.26 V and -40 C against wcs passives, where every band sits lowest (row band_high_fast_slow_passives of `signoff/crossings.toml`, at least 6.45 GHz). The detector and pump run at 0.3, 0.6 and 0.9 V and meet their rows at four crossings, with phase errors from -11.3 ps (fast and hot at 1.14 V, 0.9 V) to +8.4 ps (slow and cold, 0.6 V). Fast and hot at 1.26 V they read -12.2 and -10.5 ps at 0.6 and 0.9 V, but at 0.3 V the bench's search found no zero of the net charge in its four runs, so that crossing gives no figure. The start-up margin reads 1.62 slow and cold, 1.97 with slow transistors against fast passives and 1.77 with fast transistors against slow passives, against at least 2, and device_stress reads 1.67 to 1.95 V against at most 1.5 V everywhere except slow and cold (1.48 V). tuning_headroom reads -0.29 to +0.21 % against at least 0.3 %. The output path fails at two crossings: slow and cold the output ran at 1/1.39 of the oscillator, and with fast transistors against slow passives at 1/2.8, where the bench stops. At the other three mode_switch reads 0 and output_swing_div1 0.807, 1.013 and 0.530 V (fast and hot at 1.14 and 1.26 V, slow transistors against fast passives). These cases are not mended yet and stand in `signoff/pending` (crossings_run).
 
 ## Stretch rows
 
