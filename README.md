@@ -18,45 +18,45 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 9293afa (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-24), except the rows that name another run: the vco, startup and model rows come from `signoff sim` of commit 9767b5a with the 40 um off-bias resistors, the outclk rows from `signoff sim` of its source-driven bench on commit 0953383, before that change, the power partly from `signoff sim` of the loop bench on commit 8cfb267, and the pfdcp rows and the loop rows at tt from `signoff sim` of the pfdcp and loop benches on commit dbb2deb, one corner a run, all at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup bench at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
+Every figure comes from the signoff run that CI made on commit 577b6ff (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-26), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup and powerup benches at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 6.2 | 6.025 | 5.937 | 6.078 | extracted bank, vco, `signoff sim` of commit 9767b5a |
-| band_high (GHz) | at least 6.45 | 6.586 | 6.534 | 6.596 | extracted bank, vco, `signoff sim` of commit 9767b5a |
-| band_overlap (%) | at least 30 | 469 | 379 | 575 | extracted bank, vco, `signoff sim` of commit 9767b5a |
-| tuning_headroom (%) | at least 0.3 | -0.003 | -0.12 | +0.02 | extracted bank, vco, `signoff sim` of commit 9767b5a (missed) |
-| startup, gm margin at -40 / 105 C | at least 2 | 1.84 / 1.85 | 1.62 / 1.65 | 2.09 / 2.06 | extracted bank, startup, `signoff sim` of commit 9767b5a (missed at tt and slow) |
-| device_stress at -40 / 105 C (V) | at most 1.5 | 1.658 / 1.862 | 1.499 / 1.711 | 1.819 / 1.968 | extracted bank, startup, `signoff sim` of commit 51e700c, before the 40 um off-bias resistors (missed except at slow and -40 C) |
-| swing_hold at -40 / 105 C | at least 1.5 | 2.28 / 3.73 | 1.75 / 2.77 | 3.21 / 7.87 | extracted bank, startup, `signoff sim` of commit 9767b5a |
-| bandwidth_min (MHz) | at least 2 | 2.46 | 2.01 | 2.51 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
-| bandwidth_max (MHz) | at most 5 | 4.23 | 3.95 | 4.30 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
-| phase_margin (deg) | at least 50 | 55.4 | 53.9 | 57.3 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
-| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model, jitter bench (`signoff sim` on commit 55336e5) |
-| lock_time (us) | at most 10 | 8.06 | 8.55 | 7.64 | model, `signoff sim` of commit 9767b5a |
-| amplitude_model (%) | at most 15 (stretch) | 18.8 | 14.9 | 21.7 | model against extracted bank, `signoff sim` of commit 9767b5a (stretch missed at tt and fast) |
-| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.7 | -90.6 | -88.7 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
-| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
-| phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
-| reset_hold, replica node within 50 mV of vctrl after vdd reaches 1.14 V, at -40 / 105 C (us) | at most 80, the least rst_n hold | 35.9 / 30.8 | 51.9 / 45.1 | 24.2 / 20.6 | schematic pump, powerup, `signoff sim` of commit d7b349d |
-| mode_switch | at least 0.75 | 0 | 0 | 0 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 (missed) |
-| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.605 | 0.478 | 0.675 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 (missed) |
-| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.882 | 0.810 | 0.833 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 |
-| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.983 | 0.897 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 |
-| lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop, `signoff sim` of commit dbb2deb |
-| lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
-| model_agreement (%) | at most 20 | 11.3 | 10.3 | 12.0 | extracted bank against model, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
-| power (mW) | at most 36 (stretch 24) | 20.5 | | | extracted bank, loop, whole deck at tail code 19, `signoff sim` of commits 8cfb267 and dbb2deb |
+| band_low (GHz) | at most 6.2 | 6.025 | 5.937 | 6.078 | extracted bank, vco |
+| band_high (GHz) | at least 6.45 | 6.586 | 6.534 | 6.596 | extracted bank, vco |
+| band_overlap (%) | at least 30 | 469 | 379 | 575 | extracted bank, vco |
+| tuning_headroom (%) | at least 0.3 | -0.003 | -0.12 | +0.02 | extracted bank, vco (missed) |
+| startup, gm margin at -40 / 105 C | at least 2 | 1.84 / 1.85 | 1.62 / 1.65 | 2.09 / 2.06 | extracted bank, startup (missed at tt and slow) |
+| device_stress at -40 / 105 C (V) | at most 1.5 | 1.639 / 1.844 | 1.483 / 1.691 | 1.795 / 1.953 | extracted bank, startup (missed except at slow and -40 C) |
+| swing_hold at -40 / 105 C | at least 1.5 | 2.28 / 3.73 | 1.75 / 2.77 | 3.21 / 7.87 | extracted bank, startup |
+| bandwidth_min (MHz) | at least 2 | 2.46 | 2.01 | 2.51 | model, tuning curves at tail code 31 |
+| bandwidth_max (MHz) | at most 5 | 4.23 | 3.95 | 4.30 | model, tuning curves at tail code 31 |
+| phase_margin (deg) | at least 50 | 55.4 | 53.9 | 57.3 | model, tuning curves at tail code 31 |
+| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.981 | | model, jitter bench |
+| lock_time (us) | at most 10 | 8.06 | 8.55 | 7.64 | model |
+| amplitude_model (%) | at most 15 (stretch) | 18.8 | 14.9 | 21.7 | model against extracted bank (stretch missed at tt and fast) |
+| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.4 | -90.2 | -88.9 | schematic pump, pfdcp |
+| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp |
+| phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp |
+| reset_hold, replica node within 50 mV of vctrl after vdd reaches 1.14 V, at -40 / 105 C (us) | at most 80, the least rst_n hold | 35.9 / 30.8 | 51.9 / 45.1 | 24.2 / 20.6 | schematic pump, powerup |
+| mode_switch | at least 0.75 | 0 | 0 | 0 | extracted bank, outclk driven at the hold and start-up swings, worse of the two (missed) |
+| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.638 | 0.478 | 0.675 | extracted bank, outclk driven at the hold and start-up swings, worse of the two (missed) |
+| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.886 | 0.810 | 0.833 | extracted bank, outclk driven at the hold and start-up swings, worse of the two |
+| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.983 | 0.897 | extracted bank, outclk driven at the hold and start-up swings, worse of the two |
+| lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop |
+| lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop |
+| model_agreement (%) | at most 20 | 11.7 | 10.4 | 12.9 | extracted bank against model, loop |
+| power (mW) | at most 36 (stretch 24) | 20.9 | | | extracted bank, loop, whole deck at tail code 20 |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 34, 0 | | | Icarus, logic |
 | flow_setup, worst of the slow and fast libraries (ns) | at least 0 | 6.43 | | | extracted layout of the routed logic, flow |
 | flow_hold, worst of the slow and fast libraries (ns) | at least 0 | 0.110 | | | extracted layout of the routed logic, flow |
 | flow_violations | 0 | 0 | | | routed logic, flow |
 | logic_power (mW) | at most 2 (stretch) | 2.34 | | | extracted layout of the routed logic, flow (stretch missed) |
-| ip_power_mw, power plus logic_power (mW) | at most 36 | 22.8 | | | loop (`signoff sim` of commit 8cfb267) and flow |
+| ip_power_mw, power plus logic_power (mW) | at most 36 | 23.2 | | | loop and flow |
 
-The bandwidth and phase margin rows are read at tail code 31, the start-up code, because the model bench measures its tuning curves there. The loop runs at the code that the amplitude calibration picks (19 at every corner in the CI run of commit 9293afa, 20 at tt with the 40 um off-bias resistors), where the oscillator's gain is higher. A copy of the model bench with its tuning curves at that code, run outside CI on commit 70fda53, read bandwidth_min 2.81, 2.06 and 2.92 MHz, bandwidth_max 5.07, 4.79 and 5.56 MHz and phase_margin 51.8, 49.2 and 53.2 deg at tt, slow and fast, so bandwidth_max at tt and fast and phase_margin at slow would be missed there. That miss stands in `signoff/pending` as bandwidth_calibrated_code, until the varactor's gain holds its allocation and the pump current is centred on it.
+The bandwidth and phase margin rows are read at tail code 31, the start-up code, because the model bench measures its tuning curves there. The loop runs at the code that the amplitude calibration picks (20 at tt and 19 at slow and fast), where the oscillator's gain is higher. A copy of the model bench with its tuning curves at that code, run outside CI on commit 70fda53, read bandwidth_min 2.81, 2.06 and 2.92 MHz, bandwidth_max 5.07, 4.79 and 5.56 MHz and phase_margin 51.8, 49.2 and 53.2 deg at tt, slow and fast, so bandwidth_max at tt and fast and phase_margin at slow would be missed there. That miss stands in `signoff/pending` as bandwidth_calibrated_code, until the varactor's gain holds its allocation and the pump current is centred on it.
 
-The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 2, code 19), with the filter charged, C1 started 2.42 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. In `signoff sim` of the loop bench at tt on commit dbb2deb, over the last 20 reference cycles the phase error is 15.9 ps (worst 17.9 ps) and the frequency error 34 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -3.3 ps there, and the run departs from it by 21.0 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). In the CI run of commit 9293afa, before the detector, pump and fb driver changed, the same figures were 9.96 ps (worst 11.3 ps), 24 ppm, -3.1 ps and 14.8 ps. The loop bench at tt took 1444 s of CPU in the run of commit dbb2deb.
+The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 4, code 20), with the filter charged, C1 started 2.54 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. In the CI run of commit 577b6ff, over the last 20 reference cycles the phase error is 18.9 ps (worst 22.0 ps) and the frequency error 54 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -0.5 ps there, and the run departs from it by 21.2 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). The loop bench at tt took 2056 s of CPU in that run, 1734 s of it in the whole deck.
 
 Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports, the drawn bank and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 

@@ -70,81 +70,81 @@ recal and lol_clear clear themselves and leave every other register alone, so a 
 
 ## Start-up and lock
 
-After vdd reaches 1.14 V, rst_n must be held low for at least 80 us, a margin of 54 % over the 51.9 us that the pump's source servo takes to bring the replica node within 50 mV of vctrl after a 1 us supply ramp from 0 V (schematic, powerup bench at slow and -40 C, `signoff sim` of commits dbb2deb and d7b349d).
+After vdd reaches 1.14 V, rst_n must be held low for at least 80 us, a margin of 54 % over the 51.9 us that the pump's source servo takes to bring the replica node within 50 mV of vctrl after a 1 us supply ramp from 0 V (schematic, powerup bench at slow and -40 C in the CI run of commit 577b6ff).
 
 After reset the filter is held at vhold, the tail is at full scale and the bank at mid code. The logic waits 32 cycles of clk_logic, calibrates the tail in 60 cycles, searches the band in 4 steps of 8 + W cycles, recounts code 0 when the search ends there, and then releases the hold and enables the pump. Lock is asserted once the count of feedback edges has stayed within one of the logic cycles for four windows of 32 cycles. lol is set by a slip of two counts after lock, or by a stopped reference, and holds until lol_clear. cal_fail is set when no tail code reaches the swing target or when the search ends on a band that can't reach the target.
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 9293afa, held to two cores (`signoff run signoff/pll.toml`, 2026-12-24), except the rows that name another run: the vco, startup and model rows come from `signoff sim` of commit 9767b5a with the 40 um off-bias resistors, the outclk rows from `signoff sim` of its source-driven bench on commit 0953383, before that change, the power partly from `signoff sim` of the loop bench on commit 8cfb267, and the pfdcp rows and the loop rows at tt from `signoff sim` of the pfdcp and loop benches on commit dbb2deb, one corner a run. The pfdcp and loop benches have not been run on commit 9767b5a, apart from the pfdcp bench at tt without samples (spur -89.4 dBc, phase_error -0.19 to +0.80 ps). Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (19 in the CI run of commit 9293afa, 20 at tt with the 40 um off-bias resistors), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
+Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 577b6ff, held to two cores (`signoff run signoff/pll.toml`, 2026-12-26). Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (20 at tt and 19 at slow and fast), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 6.2 | 6.025 | 5.937 | 6.078 | extracted bank, vco, `signoff sim` of commit 9767b5a |
-| band_high (GHz) | at least 6.45 | 6.586 | 6.534 | 6.596 | extracted bank, vco, `signoff sim` of commit 9767b5a |
-| band_overlap (%) | at least 30 | 469 | 379 | 575 | extracted bank, vco, `signoff sim` of commit 9767b5a |
-| tuning_headroom (%) | at least 0.3 | -0.003 | -0.12 | +0.02 | extracted bank, vco, `signoff sim` of commit 9767b5a (missed) |
-| startup, gm margin at -40 / 105 C | at least 2 | 1.84 / 1.85 | 1.62 / 1.65 | 2.09 / 2.06 | extracted bank, startup, `signoff sim` of commit 9767b5a (missed at tt and slow) |
-| device_stress at -40 / 105 C (V) | at most 1.5 | 1.658 / 1.862 | 1.499 / 1.711 | 1.819 / 1.968 | extracted bank, startup, `signoff sim` of commit 51e700c, before the 40 um off-bias resistors (missed except at slow and -40 C) |
-| swing_hold at -40 / 105 C | at least 1.5 | 2.28 / 3.73 | 1.75 / 2.77 | 3.21 / 7.87 | extracted bank, startup, `signoff sim` of commit 9767b5a |
-| bandwidth_min (MHz) | at least 2 | 2.46 | 2.01 | 2.51 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
-| bandwidth_max (MHz) | at most 5 | 4.23 | 3.95 | 4.30 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
-| phase_margin (deg) | at least 50 | 55.4 | 53.9 | 57.3 | model, tuning curves at tail code 31, `signoff sim` of commit 9767b5a |
-| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.98 | | model, jitter bench (`signoff sim` on commit 55336e5) |
-| lock_time (us) | at most 10 | 8.06 | 8.55 | 7.64 | model, `signoff sim` of commit 9767b5a |
-| amplitude_model (%) | at most 15 (stretch) | 18.8 | 14.9 | 21.7 | model against extracted bank, `signoff sim` of commit 9767b5a (stretch missed at tt and fast) |
-| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.7 | -90.6 | -88.7 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
-| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
-| phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp, `signoff sim` of commit dbb2deb |
-| reset_hold, replica node within 50 mV of vctrl after vdd reaches 1.14 V, at -40 / 105 C (us) | at most 80, the least rst_n hold | 35.9 / 30.8 | 51.9 / 45.1 | 24.2 / 20.6 | schematic pump, powerup, `signoff sim` of commit d7b349d |
-| mode_switch | at least 0.75 | 0 | 0 | 0 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 (missed) |
-| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.605 | 0.478 | 0.675 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 (missed) |
-| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.882 | 0.810 | 0.833 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 |
-| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.983 | 0.897 | extracted bank, outclk driven at the hold and start-up swings, worse of the two, `signoff sim` of commit 0953383 |
-| lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop, `signoff sim` of commit dbb2deb |
-| lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
-| model_agreement (%) | at most 20 | 11.3 | 10.3 | 12.0 | extracted bank against model, loop, tt from `signoff sim` of commit dbb2deb, slow and fast from the CI run of commit 9293afa |
-| power (mW) | at most 36 (stretch 24) | 20.5 | | | extracted bank, loop, whole deck at tail code 19, `signoff sim` of commits 8cfb267 and dbb2deb |
+| band_low (GHz) | at most 6.2 | 6.025 | 5.937 | 6.078 | extracted bank, vco |
+| band_high (GHz) | at least 6.45 | 6.586 | 6.534 | 6.596 | extracted bank, vco |
+| band_overlap (%) | at least 30 | 469 | 379 | 575 | extracted bank, vco |
+| tuning_headroom (%) | at least 0.3 | -0.003 | -0.12 | +0.02 | extracted bank, vco (missed) |
+| startup, gm margin at -40 / 105 C | at least 2 | 1.84 / 1.85 | 1.62 / 1.65 | 2.09 / 2.06 | extracted bank, startup (missed at tt and slow) |
+| device_stress at -40 / 105 C (V) | at most 1.5 | 1.639 / 1.844 | 1.483 / 1.691 | 1.795 / 1.953 | extracted bank, startup (missed except at slow and -40 C) |
+| swing_hold at -40 / 105 C | at least 1.5 | 2.28 / 3.73 | 1.75 / 2.77 | 3.21 / 7.87 | extracted bank, startup |
+| bandwidth_min (MHz) | at least 2 | 2.46 | 2.01 | 2.51 | model, tuning curves at tail code 31 |
+| bandwidth_max (MHz) | at most 5 | 4.23 | 3.95 | 4.30 | model, tuning curves at tail code 31 |
+| phase_margin (deg) | at least 50 | 55.4 | 53.9 | 57.3 | model, tuning curves at tail code 31 |
+| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.981 | | model, jitter bench |
+| lock_time (us) | at most 10 | 8.06 | 8.55 | 7.64 | model |
+| amplitude_model (%) | at most 15 (stretch) | 18.8 | 14.9 | 21.7 | model against extracted bank (stretch missed at tt and fast) |
+| spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.4 | -90.2 | -88.9 | schematic pump, pfdcp |
+| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp |
+| phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp |
+| reset_hold, replica node within 50 mV of vctrl after vdd reaches 1.14 V, at -40 / 105 C (us) | at most 80, the least rst_n hold | 35.9 / 30.8 | 51.9 / 45.1 | 24.2 / 20.6 | schematic pump, powerup |
+| mode_switch | at least 0.75 | 0 | 0 | 0 | extracted bank, outclk driven at the hold and start-up swings, worse of the two (missed) |
+| output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.638 | 0.478 | 0.675 | extracted bank, outclk driven at the hold and start-up swings, worse of the two (missed) |
+| output_swing_div2, the same in /2 (V) | at least 0.8 | 0.886 | 0.810 | 0.833 | extracted bank, outclk driven at the hold and start-up swings, worse of the two |
+| output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.983 | 0.897 | extracted bank, outclk driven at the hold and start-up swings, worse of the two |
+| lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop |
+| lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop |
+| model_agreement (%) | at most 20 | 11.7 | 10.4 | 12.9 | extracted bank against model, loop |
+| power (mW) | at most 36 (stretch 24) | 20.9 | | | extracted bank, loop, whole deck at tail code 20 |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 34, 0 | | | Icarus, logic |
 | flow_setup, worst of the slow and fast libraries (ns) | at least 0 | 6.43 | | | extracted layout of the routed logic, flow |
 | flow_hold, worst of the slow and fast libraries (ns) | at least 0 | 0.110 | | | extracted layout of the routed logic, flow |
 | flow_violations | 0 | 0 | | | routed logic, flow |
 | logic_power (mW) | at most 2 (stretch) | 2.34 | | | extracted layout of the routed logic, flow (stretch missed) |
-| ip_power_mw, power plus logic_power (mW) | at most 36 | 22.8 | | | loop (`signoff sim` of commit 8cfb267) and flow |
+| ip_power_mw, power plus logic_power (mW) | at most 36 | 23.2 | | | loop and flow |
 
 Further figures of the same run:
 
 | Parameter | tt | slow | fast | Source |
 |---|---|---|---|---|
-| least fine range of a band (%) | 2.31 | 2.16 | 2.41 | extracted bank, vco bench, `signoff sim` of commit 9767b5a |
-| oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 321 | 313 | 317 | extracted bank, vco bench, `signoff sim` of commit 9767b5a |
-| gain departure over the window (%) | 23.9 | 41.6 | 27.2 | extracted bank, vco bench, `signoff sim` of commit 9767b5a |
-| fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.33 | 0.41 | 0.24 | extracted bank, vco bench, `signoff sim` of commit 9767b5a |
-| up and down pump currents over the window (uA) | 112 to 126, 114 to 123 | 99 to 108, 99 to 106 | 126 to 146, 133 to 144 | schematic, model bench, `signoff sim` of commit dbb2deb |
-| detector reset overlap (ps) | 207 | 289 | 155 | schematic, model bench, `signoff sim` of commit dbb2deb |
+| least fine range of a band (%) | 2.31 | 2.16 | 2.41 | extracted bank, vco bench |
+| oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 321 | 313 | 317 | extracted bank, vco bench |
+| gain departure over the window (%) | 23.9 | 41.6 | 27.2 | extracted bank, vco bench |
+| fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.33 | 0.41 | 0.24 | extracted bank, vco bench |
+| up and down pump currents over the window (uA) | 112 to 126, 114 to 123 | 99 to 108, 99 to 106 | 126 to 146, 133 to 144 | schematic, model bench |
+| detector reset overlap (ps) | 207 | 289 | 155 | schematic, model bench |
 
-The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -16.1 to +20.8 ps at 0.3 V, -14.5 to +19.5 ps at 0.6 V and -19.7 to +21.3 ps at 0.9 V, against +-25 ps (schematic pump, pfdcp bench, `signoff sim` of commit dbb2deb). The pfdcp bench drives fb through a copy of div_tspc's output stage into the 10 fF fb wire, as pll_analog does, and the reference as the ref_in row states.
+The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -16.1 to +20.8 ps at 0.3 V, -14.5 to +19.5 ps at 0.6 V and -19.7 to +21.3 ps at 0.9 V, against +-25 ps (schematic pump, pfdcp bench, the CI run of commit 577b6ff, as in `signoff sim` of commit dbb2deb). The pfdcp bench drives fb through a copy of div_tspc's output stage into the 10 fF fb wire, as pll_analog does, and the reference as the ref_in row states.
 
-The jitter bench reads the jitter at the slow corner alone, with its own runs of the loop at 6.4 GHz and of every noise source. In `signoff sim signoff/pll.toml jitter` on commit 55336e5 it read 0.982 ps, the model bench's figure in the CI run of commit 9293afa (0.98 ps), and each figure that both benches print equals, to the last printed digit, what the model bench with its noise runs printed at slow in a run on commit e56ace7 made at the same time. The jitter comes from the oscillator (0.95 ps), the pump (0.19 ps), the detector (0.11 ps), the dividers (0.11 ps), R1 (0.09 ps), R3 (0.06 ps) and the reference buffer (0.02 ps), added as powers (model). The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (27.0 MHz/mA at slow). The impulse sensitivity of the kicks in the same run gives 1.02 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -90.1 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
+The jitter bench reads the jitter at the slow corner alone, with its own runs of the loop at 6.4 GHz and of every noise source. In the CI run of commit 577b6ff it read 0.981 ps in 811 s of CPU. The jitter comes from the oscillator (0.93 ps), the pump (0.23 ps), the detector (0.12 ps), the dividers (0.12 ps), R1 (0.11 ps), R3 (0.07 ps) and the reference buffer (0.02 ps), added as powers (model). The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (32.5 MHz/mA at slow, code 19). The impulse sensitivity of the kicks in the same run gives 1.64 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -88.5 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
 
 ### Output path
 
 The outclk bench drives postdiv and outbuf from a differential 6.4 GHz sine through an rppd resistor on each side, with div2_cml, peakdet and the tank wires on the driven nodes and 150 fF on each output. Each resistor is half the peak of the real part of the tank's impedance, taken with the cores off and the tank's loads removed. The sine takes its swing and common mode from short oscillator runs at the corner, and a short run at each swing sets the source amplitude so that the loaded nodes swing as the tank did. The start-up swing is the tank's at tail code 31 in the 6.4 GHz band. The hold swing is the least that band 15 at 0.3 V keeps at the code that the amplitude calibration picks at either temperature end, and it is applied at 6.4 GHz.
 
-Each swing runs four rounds of the seven changes and a reset. The requests of each round fall 1.25 tank periods later than those of the round before, so they step over the tank period in quarters. A pulse counts at its width over the faster mode's half period, and at zero when its swing (its peak less the opposite peak before it) is under 0.8 V. The rows read the worse of the two swings. The figures below come from the extracted bank and the outclk bench, `signoff sim` of commit 0953383, one corner a run.
+Each swing runs four rounds of the seven changes and a reset. The requests of each round fall 1.25 tank periods later than those of the round before, so they step over the tank period in quarters. A pulse counts at its width over the faster mode's half period, and at zero when its swing (its peak less the opposite peak before it) is under 0.8 V. The rows read the worse of the two swings. The figures below come from the extracted bank and the outclk bench in the CI run of commit 577b6ff.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| tank swing at tail code 31, differential peak (V) | 1.095 | 1.134 | 1.126 |
-| hold swing, differential peak (V), and its tail code | 0.388 (16) | 0.463 (19) | 0.368 (14) |
-| tank common mode at tail code 31 (V) | 0.961 | 0.916 | 1.007 |
-| tank resistance, differential (ohm) | 540 | 575 | 527 |
-| output swing in /1, /2 and /4 at the start-up swing (V) | 0.843, 0.921, 0.982 | 0.753, 0.873, 0.992 | 0.846, 0.869, 0.905 |
-| output swing in /1, /2 and /4 at the hold swing (V) | 0.605, 0.882, 0.985 | 0.478, 0.810, 0.983 | 0.675, 0.833, 0.897 |
-| shortest pulse by width alone, start-up and hold swing | 0.292, 0.266 | 0.875, 0.905 | 0.154, 0.365 |
-| least pulse swing during the changes, start-up and hold swing (V) | 0.235, 0.244 | 0.594, 0.394 | 0.300, 0.310 |
+| tank swing at tail code 31, differential peak (V) | 1.046 | 1.074 | 1.087 |
+| hold swing, differential peak (V), and its tail code | 0.424 (17) | 0.463 (19) | 0.367 (14) |
+| tank common mode at tail code 31 (V) | 0.961 | 0.914 | 1.007 |
+| tank resistance, differential (ohm) | 523 | 545 | 515 |
+| output swing in /1, /2 and /4 at the start-up swing (V) | 0.840, 0.920, 0.982 | 0.742, 0.874, 0.991 | 0.845, 0.868, 0.905 |
+| output swing in /1, /2 and /4 at the hold swing (V) | 0.638, 0.886, 0.985 | 0.478, 0.810, 0.983 | 0.675, 0.833, 0.897 |
+| shortest pulse by width alone, start-up and hold swing | 0.265, 0.227 | 0.872, 0.905 | 0.141, 0.365 |
+| least pulse swing during the changes, start-up and hold swing (V) | 0.231, 0.236 | 0.583, 0.394 | 0.296, 0.309 |
 
-At slow the code calibrated at 105 C leaves 0.463 V, less than the 0.773 V of the code calibrated at -40 C (`signoff sim` of commit e5fab76), so both ends are calibrated at every corner. The source-driven bench has not been run at the crossings.
+At slow the code calibrated at 105 C leaves 0.463 V, less than the 0.773 V of the code calibrated at -40 C (`signoff sim` of commit e5fab76), so both ends are calibrated at every corner. The crossings run of the source-driven bench is in the Crossings section.
 
 ### Tank loss
 
@@ -179,16 +179,16 @@ At the slow corner the divider needs 0.143, 0.221 and 0.674 V at 5.8, 6.8 and 7.
 
 ### Device stress
 
-The startup bench runs the oscillator from the usual kick at tail code 31 in band 0, where the swing is largest, once with 0.3 V and once with 0.9 V on the varactor. It takes the largest voltage between any two terminals of every sg13_lv transistor in the deck (cores, tail, varactor, bank switches, divider inputs, post-divider, peak detector and bias) over 2.0 to 2.5 ns, once the swing has stopped growing. The kit allows 1.5 V. The table comes from the same runs as the divider table.
+The startup bench runs the oscillator from the usual kick at tail code 31 in band 0, where the swing is largest, once with 0.3 V and once with 0.9 V on the varactor. It takes the largest voltage between any two terminals of every sg13_lv transistor in the deck (cores, tail, varactor, bank switches, divider inputs, post-divider, peak detector and bias) over 2.0 to 2.5 ns, once the swing has stopped growing. The kit allows 1.5 V. The table comes from the CI run of commit 577b6ff (extracted bank).
 
 | Corner and temperature | Worst at 0.3 V (V) | Worst at 0.9 V (V) | Peak detector and post-divider (V) | Bank (V) | div2_cml (V) |
 |---|---|---|---|---|---|
-| slow, -40 C | 1.420 | 1.499 | 1.289 | 1.342 | 1.266 |
-| slow, 105 C | 1.617 | 1.711 | 1.536 | 1.472 | 1.317 |
-| tt, -40 C | 1.563 | 1.658 | 1.466 | 1.459 | 1.297 |
-| tt, 105 C | 1.779 | 1.862 | 1.711 | 1.585 | 1.397 |
-| fast, -40 C | 1.724 | 1.819 | 1.657 | 1.577 | 1.356 |
-| fast, 105 C | 1.907 | 1.968 | 1.840 | 1.670 | 1.435 |
+| slow, -40 C | 1.409 | 1.483 | 1.271 | 1.350 | 1.265 |
+| slow, 105 C | 1.602 | 1.691 | 1.513 | 1.492 | 1.299 |
+| tt, -40 C | 1.548 | 1.639 | 1.442 | 1.474 | 1.296 |
+| tt, 105 C | 1.761 | 1.844 | 1.689 | 1.616 | 1.378 |
+| fast, -40 C | 1.704 | 1.795 | 1.628 | 1.601 | 1.354 |
+| fast, 105 C | 1.891 | 1.953 | 1.820 | 1.712 | 1.419 |
 
 At every corner the worst device is the first varactor segment (xvco.xvn0), between gate and bulk at 0.9 V, and the 0.3 V figures come from the oscillator block as well, because every other block stays under them. The segment's gate is biased at vdd through its rppd and carries the tank's swing through its dc block, while its bulk is at vss. The last three columns give the worst device of each other block over both ends. In the peak detector and the post-divider these are the NMOS with their gates on the tank (gate to bulk in the detector, gate to source in the post-divider), in the bank a switch between its off plate and its gate, and in div2_cml a clock device or the output inverter's NMOS. The bias block reaches vdd and no more.
 
@@ -203,7 +203,7 @@ After the window the varactor gates' bias drifts through their dc blocks over so
 | `plots/phase_noise_slow.png` | output phase noise by source at the slow corner | model, jitter bench |
 | `plots/vco_bank.png` | the drawn capacitor bank | layout, `make plot-layout` |
 
-`scripts/plots.py` and `scripts/plot_noise.py` generate the first three, as their usage lines give, from the files that the vco bench left in its run folder in `signoff sim` of commit 9767b5a at tt, that the loop bench left in the signoff run that CI made on commit 9293afa and that the jitter bench left in its run on commit 55336e5, which gives the committed phase-noise plot byte for byte.
+`scripts/plots.py` and `scripts/plot_noise.py` generate the first three, as their usage lines give, from the files that the vco, loop and jitter benches left in their run folders in the signoff run that CI made on commit 577b6ff.
 
 ## Capacitor bank layout
 
@@ -261,7 +261,7 @@ pll_ctrl is synthesised and placed and routed by the stock OpenROAD flow on sg13
 | standard-cell area (um2) | 18975 | | routed logic, flow bench |
 | core area (um2) | 48829 | | routed logic, flow bench |
 
-These figures come from the flow bench in the signoff run that CI made on commit 9293afa. The flow is not checked by `make lvs`, which fails as the flow installs it, and the flow's GDS is not run through the kit's KLayout deck. The logic bench (`scripts/logic_bench.py`, 34 cases, Icarus) closes the logic's loops around a behavioural model of the analog side.
+These figures come from the flow bench in the signoff run that CI made on commit 577b6ff. The flow is not checked by `make lvs`, which fails as the flow installs it, and the flow's GDS is not run through the kit's KLayout deck. The logic bench (`scripts/logic_bench.py`, 34 cases, Icarus) closes the logic's loops around a behavioural model of the analog side.
 
 ## Behavioural view
 
@@ -298,7 +298,7 @@ Every row below stands in `signoff/pending` with its figures at each corner and 
 | Row | Worst corner | Limit | Cause |
 |---|---|---|---|
 | startup | 1.62 at slow and -40 C | at least 2 | the coil takes most of the tank's loss, and wider cores put overlap capacitance on the tank and pull the top band under band_high |
-| device_stress | 1.968 V at fast and 105 C | at most 1.5 V | the first varactor segment's gate sits at vdd with the tank's swing on it over a bulk at vss, and the tank-driven gates of the peak detector and post-divider and the off bank plates also pass 1.5 V |
+| device_stress | 1.953 V at fast and 105 C | at most 1.5 V | the first varactor segment's gate sits at vdd with the tank's swing on it over a bulk at vss, and the tank-driven gates of the peak detector and post-divider and the off bank plates also pass 1.5 V |
 | tuning_headroom | -0.12 % at slow | at least 0.3 % | the fine range at the calibrated tail code is 2.2 to 2.4 % against the 3.2 % of the frequency plan |
 | mode_switch | 0 at every corner | at least 0.75 | a pulse that swings less than 0.8 V counts as no width, and the /1 output and the changes between /4 and /2 leave such pulses. By width alone the shortest pulse is 0.154 at fast, because the post-divider's mux passes through an all-off state and its select flops switch at a phase that moves with corner |
 | output_swing_div1 | 0.478 V at slow | at least 0.8 V | the /1 pair is driven straight from the tank, and at the least tank swing that holds lock (0.463 V at slow) the output does not fill the driver's 0.45 V a side |
