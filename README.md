@@ -74,27 +74,26 @@ The tests: the unit tests, then the drawn bank (`make layout`, then `signoff run
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run on commit 9293afa in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with no other work on the machine. It passed 974 unit tests, the drawn bank's run ended SIGNOFF PASS, and `signoff run signoff/pll.toml` ended SIGNOFF OPEN: its spec check was open only on rows of the pending list, its goal passed and its three faults were caught. `.ci/run` exited 0 and printed a wall time of 8020 s (133.7 minutes) and 13916 s of user and 87 s of system CPU. That is over the 110 minutes of wall time that CI allows on two cores, and over CI's own 120 minutes, so the run is not green on two cores. The spec check took 6244 s of wall time with both cores busy, and the faults 1729 s, because the filter fault reruns the model bench's three corners one after another on one core (823 s at slow, 433 s at tt and the rest at fast). The model bench's tuning and injection runs now use KLU, which cut the bench by 17 % a corner in runs made one corner at a time, but in this run it took 488, 905 and 548 s at tt, slow and fast against 516, 915 and 559 s in the run of commit 34c1ff9, while the runs of the unchanged benches took from 9 % less to 15 % more CPU than in that run.
+CI was run on commit 577b6ff in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with only light documentation work beside it on the machine's other cores. It passed 1100 unit tests, the drawn bank's run ended SIGNOFF PASS, and `signoff run signoff/pll.toml` ended SIGNOFF OPEN: its spec check was open only on rows of the pending list (25 of 30 items passed, 7223 s of wall time), its goal passed and its three faults were caught (1271 s). `.ci/run` exited 0 and printed a wall time of 8556 s (142.6 minutes) and 15666 s of user and 102 s of system CPU. That is over the 110 minutes of wall time that CI allows on two cores, and over CI's own 120 minutes, so the run is not green on two cores.
 
-After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation of the architecture (Benches) in two-core CPU minutes for the three corners: 150 for the spec check, 15 for the filter fault's rerun and 2 for each other fault. In the run of commit 9293afa, with the run of commit 73b7374, the first on the drawn bank, beside it:
+After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation of the architecture (Benches) in two-core CPU minutes for the three corners: 150 for the spec check, 15 for the filter fault's rerun and 2 for each other fault. In the run of commit 577b6ff, with the run of commit 9293afa beside it:
 
-| Bench | Runs | CPU (min) | Commit 73b7374 (min) | Allocation (min) |
+| Bench | Runs | CPU (min) | Commit 9293afa (min) | Allocation (min) |
 |---|---|---|---|---|
-| loop | 3 | 51.2 | 43.4 | 50 (over) |
-| outclk | 3 | 41.6 | 32.5 | 12 (over) |
-| vco | 3 | 36.5 | 29.1 | 26 (over) |
-| model | 3 | 32.3 | 23.4 | 15 (over) |
-| fault filter_c2 (model bench) | 3 | 28.6 | 22.2 | 15 (over) |
-| pfdcp | 9 | 13.5 | 10.9 | 12 (over) |
-| pfdcp mismatch samples | 60 | 11.4 | 10.4 | 12 |
-| startup | 6 | 10.5 | 8.8 | 10 (over) |
-| fault replica_off (pfdcp bench) | 9 | 1.6 | 1.5 | 2 |
-| logic bench, its fault and the flow | 3 | 4.9 | 0.1 | 5 for the bench and the flow, shared with the behavioural view and the unit tests, and 2 for the fault |
-| all benches | | 232.0 | 182.3 | 150 for the spec check, about 202 of this run (over) |
+| loop | 3 | 60.7 | 51.2 | 50 (over) |
+| outclk | 3 | 46.9 | 41.6 | 12 (over) |
+| vco | 3 | 38.9 | 36.5 | 26 (over) |
+| model | 3 | 23.0 | 32.3 | 15 (over) |
+| fault filter_c2 (model bench) | 3 | 21.0 | 28.6 | 15 (over) |
+| pfdcp | 9 | 17.2 | 13.5 | 12 (over) |
+| pfdcp mismatch samples | 60 | 16.9 | 11.4 | 12 (over) |
+| startup | 6 | 15.7 | 10.5 | 10 (over) |
+| jitter | 1 | 13.5 | | 8 (over) |
+| fault replica_off (pfdcp bench) | 9 | 1.6 | 1.6 | 2 |
+| logic bench, its fault, the flow and the powerup bench | 9 | 5.7 | 4.9 | 5 for the bench and the flow, shared with the behavioural view and the unit tests, and 2 for the fault |
+| all benches | | 261.1 | 232.0 | 150 for the spec check, 238.3 of this run (over) |
 
-The spec check took about 202 CPU minutes, 52 over its 150, and the filter fault's rerun 28.6 against its 15. Since the run of commit 73b7374 the model bench gained the noise estimate at 200 steps a cycle (about 8 minutes at slow, repeated by the filter fault), the loop bench its longer step window, and the flow bench came in; the rest is the machine, on which one run of an unchanged bench took from 9 % less to 15 % more CPU than in the run of commit 34c1ff9 on the same day. The filter fault's serial rerun of the model bench sets about 29 minutes of the wall time, so each CPU second cut from the model bench saves about 1.5 s of wall time. The miss is listed in `signoff/pending` as cpu_budget, with the CPU times of the jitter bench, which has since taken the noise runs out of the model bench and its fault's rerun, and what is still over.
-
-The outclk bench has since been rebuilt to drive the output path from a source at two swings. In `signoff sim` runs of commit 0953383, one corner a run beside other work, it took 758.6, 646.4 and 713.9 s at tt, slow and fast, 35.3 CPU minutes against its 12 (cpu_budget).
+The spec check took 238.3 CPU minutes against its 150, and the filter fault's rerun 21.0 against its 15. Since the run of commit 9293afa the model bench has lost its noise runs to the jitter bench, the startup bench has gained its stress runs, and the outclk bench is driven from a source at two swings through four request phases. The runs of unchanged benches took more CPU than one corner at a time on the same netlists (the loop bench at tt 2056 s against 1642 s in `make loop` on commit d7b349d, the outclk bench 956 s at tt against 759 s in `signoff sim` of commit 0953383), so part of the rise is the machine. The miss is listed in `signoff/pending` as cpu_budget.
 
 ## Layout of the repository
 
