@@ -11,6 +11,10 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from spicerun import FAILED  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = {"vco_bank.spice": "extracted bank", "vco_bank.schematic.spice": "schematic bank"}
 CORNERS = ROOT / "signoff/crossing_corners.toml"
@@ -186,8 +190,8 @@ def bench_failures(folder):
     found = []
     for log in sorted(Path(folder).glob("spec/*/*/command.log")):
         for line in log.read_text(errors="replace").splitlines():
-            if "bench failed:" in line:
-                found.append(f"{log.parent.name}: {line.split('bench failed:', 1)[1].strip()}")
+            if FAILED in line:
+                found.append(f"{log.parent.name}: {line.split(FAILED, 1)[1].strip()}")
     return found
 
 

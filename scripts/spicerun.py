@@ -18,6 +18,8 @@ MISSING_NODE = re.compile(r"IC on non-existent node\W*([\w.#]+)", re.I)
 
 
 CPU_FIGURE = "bench_cpu_s"
+# what a bench prints before the reason it stopped
+FAILED = "bench failed:"
 
 
 class SimulationError(RuntimeError):
@@ -244,7 +246,7 @@ def bench_main(function, name):
     try:
         function()
     except (SimulationError, ValueError) as error:
-        print(f"{name} bench failed: {error}", file=sys.stderr)
+        print(f"{name} {FAILED} {error}", file=sys.stderr)
         sys.exit(1)
     finally:
         print(f"{CPU_FIGURE} = {cpu_seconds():.1f}", flush=True)

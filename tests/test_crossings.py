@@ -2,6 +2,7 @@ import json
 
 import pytest
 
+from scripts.spicerun import FAILED
 from scripts.crossings import BENCHES, bank_netlist, bench_failures, collect, crossings, judge, limits, read_values, report, worst
 
 CORNERS = """
@@ -228,7 +229,7 @@ def test_a_stopped_bench_gives_its_failure_line(tmp_path):
     point = tmp_path / "spec/outclk/slow_cold"
     point.mkdir(parents=True)
     (point / "command.log").write_text("start_swing_div1_v = 0.5\n"
-                                       "outclk bench failed: output runs at 1/1.39 of the oscillator\n")
+                                       f"outclk {FAILED} output runs at 1/1.39 of the oscillator\n")
     (tmp_path / "spec/outclk/tt").mkdir()
     (tmp_path / "spec/outclk/tt/command.log").write_text("swing_div1_v = 0.8\n")
     assert bench_failures(tmp_path) == ["slow_cold: output runs at 1/1.39 of the oscillator"]

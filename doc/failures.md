@@ -86,6 +86,8 @@ The adopted netlist reads the figures below (pfdcp bench, schematic, `signoff si
 | fast | 0.6 V | -0.92 ps | -12.11 to +13.95 ps | -89.0 dBc |
 | fast | 0.9 V | +0.08 ps | -15.46 to +16.93 ps | -88.7 dBc |
 
+**No zero of the net charge fast and hot at 0.3 V (pfdcp bench).** At ff, 1.26 V and 105 C with bcs passives the pfdcp bench's search ended its four runs at 0.3 V with every net charge positive, the last 0.01 fC near -6.2 ps, so the crossing gives no figure there (`make crossings` on commit d7b349d). A trial copy with eight runs then stopped on its swapped-slope guard between two runs 0.1 ps apart, whose charges differ by less than the run-to-run spread while the servo's residual stays over its 0.03 fC tolerance. Cause: the search ends only on a run that started settled, and near zero its secant steps fall inside the noise of the servo's start state. Not mended yet, listed in `signoff/pending` (crossings_run).
+
 ## Dividers and output
 
 **NMOS tail under the clock pair (div2_cml).** At the slow corner the tank common mode left about 0.1 V for the tail, which sat in triode at half current, and the latch gain fell below 1. The tail is a PMOS mirror above the loads and the clock pair goes straight to vss. The same change went into postdiv.
