@@ -85,7 +85,7 @@ Second review
    * - The pfdcp bench names no control voltage, so a run at 0.6 V passes while vctrl near 0.9 V at 1.14 V supply gives about 30 ps.
      - high
      - The pfdcp bench, with its mismatch samples, runs once for each control voltage of 0.3, 0.6 and 0.9 V, which signoff gives it, and each is judged on its own.
-     - pfdcp bench rows spur, phase_error and phase_error_mismatch at each control voltage. phase_error is met, and phase_error_mismatch is still missed at 0.3 and 0.9 V.
+     - pfdcp bench rows spur, phase_error and phase_error_mismatch at each control voltage, all met.
 
 Review of the first closed loop
 -------------------------------
@@ -350,3 +350,7 @@ Review of the plan revised after the drawn bank
      - medium
      - A source with the tank's measured swing, common mode and resistance, run at both swings.
      - outclk rows mode_switch and output_swing_div1 to div4.
+   * - At slow, phase_error_mismatch read -26.59 to +26.24 ps at 0.9 V, unjudged.
+     - high
+     - The pins clock the flops directly; the two input buffers are gone.
+     - Row ``phase_error_mismatch`` at tt, slow and fast; worst +21.54 ps (slow, 0.6 V).

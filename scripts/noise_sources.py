@@ -451,23 +451,23 @@ def oscillator_noise(f, setting=None, tail_code=None):
     }
 
 
-# detector, pump, dividers and reference buffer
+# detector, pump and dividers
 
 EDGE_STEPS_PER_CYCLE = 50
 EDGE_STOP_S = 12e-9
+# the pump is enabled after the operating point, which can leave a detector flop set, as the logic enables it
+EDGE_ENABLE_S = 0.1e-9
 EDGE_FREQUENCIES = "dec 2 1e8 1e10"
 WHITE_HZ = 1e9
 HOLD_FARAD = 1.0
 OPEN_FARAD = 1e-18
 
 # each path in signal order, as (instance, cell, nodes); the last node's last rising edge anchors it
-REFERENCE_PATH = [("xpfd", "pfd", ["refa", "refc"])]
 UP_PATH = [("xpfd", "pfd", ["upn", "upq", "upi", "up"])]
 DOWN_PATH = [("xpfd", "pfd", ["dnn", "dnq", "dni", "dn"])]
 DIVIDER_PATH = [
     ("xdiv", "div2_cml", ["gn", "bn", "cn", "clk_div2"]),
     ("xtspc", "div_tspc", ["qb1", "q1", "qb2", "q2", "qb3", "q3", "qb4", "fb4", "fbn", "fb"]),
-    ("xpfdl", "pfd", ["fba", "fbc"]),
 ]
 
 EDGE_BLOCKS = {
@@ -531,7 +531,7 @@ def edge_circuit(vdd, amplitude):
         "xrref refs ref_in 0 rppd w=1u l=1u b=0",
         f"vfb fbs 0 {pulse}",
         "xrfb fbs fb_in 0 rppd w=1u l=1u b=0",
-        f"vcpen cp_en 0 {vdd}",
+        f"vcpen cp_en 0 pwl(0 0 {EDGE_ENABLE_S:.3e} 0 {EDGE_ENABLE_S + 30e-12:.3e} {vdd})",
         f"xpfd {EDGE_BLOCKS['xpfd'][1]} pfd",
         f"vholdon hold 0 {vdd}",
         "xcp up upb dn dnb hold vctrl vhold ib_cp vdd 0 cp",
@@ -662,7 +662,7 @@ def pump_deck(vdd, vctrl):
 
 
 def edge_noise(amplitude):
-    """Timing noise per edge of the reference buffer, detector and feedback path, and the pump's on time."""
+    """Timing noise per edge of the detector and the feedback path, and the pump's on time."""
     vdd = spicerun.corner()["vdd"]
     netlist = spicerun.environment_path("SIGNOFF_NETLIST").read_text()
     nets = block_nets(netlist)
@@ -674,8 +674,7 @@ def edge_noise(amplitude):
     waves = {net: table[f"v({net})"] for net in nets}
 
     # the detector's share is the leading edges of its two pulses, whose difference sets the pump charge
-    paths = {"reference_buffer": path_crossings(t, waves, REFERENCE_PATH),
-             "dividers": path_crossings(t, waves, DIVIDER_PATH),
+    paths = {"dividers": path_crossings(t, waves, DIVIDER_PATH),
              "detector": path_crossings(t, waves, UP_PATH) + path_crossings(t, waves, DOWN_PATH)}
     crossings = [crossing for found in paths.values() for crossing in found]
     deck, count = switching_noise_deck(vdd, nets, crossings, t, waves)
@@ -753,8 +752,6 @@ def budget(loop, setting=None, tail_code=None):
         "r3": noise.shaped(noise.resistor_density(loop.r3, corner["temp"]), from_r3 * tune),
         "dividers": noise.shaped(noise.edge_phase_density(sigma["dividers"], loop.f_ref, f), reference),
         "detector": noise.shaped(noise.edge_phase_density(sigma["detector"], loop.f_ref, f), reference),
-        "reference_buffer": noise.shaped(noise.edge_phase_density(sigma["reference_buffer"], loop.f_ref, f),
-                                         reference),
     }
     jitters = {name: noise.rms_jitter(density, f, loop.n * loop.f_ref) for name, density in densities.items()}
 
@@ -781,7 +778,6 @@ def budget(loop, setting=None, tail_code=None):
         "free_running_1mhz_dbc": float(noise.ssb_dbc(free_running[at_1mhz])),
         "filter_check_db": 10 * np.log10(tune_density[at_1mhz] / filter_model[at_1mhz]),
         "reset_overlap_ps": on_time * 1e12,
-        "reference_edge_fs": sigma["reference_buffer"] * 1e15,
         "divider_edge_fs": sigma["dividers"] * 1e15,
         "detector_edge_fs": sigma["detector"] * 1e15,
         "kick_fit_residual_fs": oscillator_part["residual_s"] * 1e15,

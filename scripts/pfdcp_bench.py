@@ -29,7 +29,7 @@ ENABLE_S = 0.1e-9
 FIRST_EDGE_S = 0.6e-9
 PUMP_A = 125e-6
 RANGE_S = 150e-12
-SEARCH_RUNS = 4
+SEARCH_RUNS = 6
 TOLERANCE_S = 0.5e-12
 # Started from the idle operating point, the servo rings for about 300 cycles, and the zero of the net
 # charge swings by 0.6 ps before it settles about 0.2 ps from its reading at the counted cycle, so every
@@ -121,16 +121,22 @@ def zero_charge_offset(offsets, charges):
     return float(min(roots, key=abs)), True
 
 
-def next_offset(offsets, charges, slope, limit):
-    """Next offset to run: the zero of the line through the last two rows, or of the first row with
-    the given slope, held within +-limit."""
+def next_offset(offsets, charges, slope, limit, resolution=0.0):
+    """Next offset to run: the zero of the line through the last two rows, or of the last row with
+    the given slope where there is one row or the last two lie closer than resolution, held within +-limit.
+
+    Two runs closer than the search's tolerance differ in charge by little more than the servo's
+    settling between them, so their own slope says nothing of the pump's.
+    """
     if not (slope > 0 and limit > 0):
         raise ValueError("slope and limit must be positive")
     x = np.asarray(offsets, dtype=float)
     q = np.asarray(charges, dtype=float)
     if x.ndim != 1 or x.shape != q.shape or x.size == 0 or not np.all(np.isfinite(np.concatenate([x, q]))):
         raise ValueError("offsets and charges must be equal non-empty tables of finite values")
-    if x.size >= 2 and x[-1] != x[-2]:
+    if not resolution >= 0:
+        raise ValueError(f"resolution must not be negative, not {resolution}")
+    if x.size >= 2 and x[-1] != x[-2] and abs(x[-1] - x[-2]) >= resolution:
         slope_used = (q[-1] - q[-2]) / (x[-1] - x[-2])
         if not slope_used > 0:
             raise ValueError("net charge falls as the feedback edge moves later, so up and down are swapped")
@@ -473,7 +479,7 @@ def phase_error(vctrl, vdd):
             idle = reading.start
         shift = gate_shift(reading.start.gate - idle.gate, reading.residual, reading.source_gm, period)
         start = Servo(idle.gate + shift, idle.replica, idle.zero)
-        following = next_offset(*(steps if steps[0] else ([measured], [charge])), PUMP_A, RANGE_S)
+        following = next_offset(*(steps if steps[0] else ([measured], [charge])), PUMP_A, RANGE_S, TOLERANCE_S)
         if settled and abs(following - measured) < TOLERANCE_S:
             return following, True, start, lag
         target = following

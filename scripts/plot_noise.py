@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import noise  # noqa: E402
 
-SOURCES = ["oscillator", "pump", "detector", "r1", "r3", "dividers", "reference_buffer"]
+SOURCES = ["oscillator", "pump", "detector", "r1", "r3", "dividers"]
 
 
 def read_budget(path):

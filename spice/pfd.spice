@@ -1,37 +1,32 @@
 .subckt pfd ref_in fb cp_en up upb dn dnb ref_buf vdd vss
 
-* reference input buffer
-xmi1n refa ref_in vss vss sg13_lv_nmos w=1u l=0.13u $ small load on the source impedance
-xmi1p refa ref_in vdd vdd sg13_lv_pmos w=2u l=0.13u $ balanced threshold near vdd/2
-xmi2n refc refa vss vss sg13_lv_nmos w=1u l=0.13u $ drives one flop input
-xmi2p refc refa vdd vdd sg13_lv_pmos w=2u l=0.13u $ balanced threshold
-xmi3n refd refc vss vss sg13_lv_nmos w=0.5u l=0.13u $ light tap keeps the ref_buf load off refc
-xmi3p refd refc vdd vdd sg13_lv_pmos w=1u l=0.13u $ light tap
+* The pins clock the flops directly, with no buffer between: each stage between a pin and a pump switch
+* adds its devices' threshold and length spread to the zero of the net charge, widest at ss, 1.14 V and 105 C.
+
+* reference tap for the reference divider, off the detector's path
+xmi3n refd ref_in vss vss sg13_lv_nmos w=0.5u l=0.13u $ light tap on the source impedance
+xmi3p refd ref_in vdd vdd sg13_lv_pmos w=1u l=0.13u $ light tap, threshold near vdd/2
 xmi4n ref_buf refd vss vss sg13_lv_nmos w=2u l=0.13u $ drives the reference divider
 xmi4p ref_buf refd vdd vdd sg13_lv_pmos w=4u l=0.13u $ drives the reference divider
 
-* feedback input buffer
-xmf1n fba fb vss vss sg13_lv_nmos w=1u l=0.13u $ same as the reference buffer
-xmf1p fba fb vdd vdd sg13_lv_pmos w=2u l=0.13u $ same as the reference buffer
-xmf2n fbc fba vss vss sg13_lv_nmos w=1u l=0.13u $ same as the reference buffer
-xmf2p fbc fba vdd vdd sg13_lv_pmos w=2u l=0.13u $ same as the reference buffer
-xmf3n fbd fbc vss vss sg13_lv_nmos w=0.5u l=0.13u $ dummy of the ref_buf tap
-xmf3p fbd fbc vdd vdd sg13_lv_pmos w=1u l=0.13u $ dummy of the ref_buf tap
+* feedback dummy of the reference tap
+xmf3n fbd fb vss vss sg13_lv_nmos w=0.5u l=0.13u $ same load on fb as the tap on ref_in
+xmf3p fbd fb vdd vdd sg13_lv_pmos w=1u l=0.13u $ same load on fb as the tap on ref_in
 
 * up flop
-xmu1 upre refc vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, weaker than reset
+xmu1 upre ref_in vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, weaker than reset
 xmu2 upre rst vss vss sg13_lv_nmos w=2u l=0.13u $ reset wins against the precharge
 xmu3 upn upre vdd vdd sg13_lv_pmos w=2u l=0.13u $ restores upn high on reset
-xmu4 upn refc ustk vss sg13_lv_nmos w=2u l=0.13u $ stacked evaluate, 2u for threshold matching
+xmu4 upn ref_in ustk vss sg13_lv_nmos w=2u l=0.13u $ stacked evaluate, 2u for threshold matching
 xmu5 ustk upre vss vss sg13_lv_nmos w=2u l=0.13u $ stacked evaluate, 2u for threshold matching
 xmu6n upq upn vss vss sg13_lv_nmos w=1u l=0.13u $ fast fall of upq ends the reset overlap
 xmu6p upq upn vdd vdd sg13_lv_pmos w=2u l=0.13u $ balanced inverter, kept at 2u as a wider pair moved the zero by -2.5 ps
 
 * down flop
-xmd1 dnpre fbc vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as the up flop
+xmd1 dnpre fb vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as the up flop
 xmd2 dnpre rst vss vss sg13_lv_nmos w=2u l=0.13u $ same as the up flop
 xmd3 dnn dnpre vdd vdd sg13_lv_pmos w=2u l=0.13u $ same as the up flop
-xmd4 dnn fbc dstk vss sg13_lv_nmos w=2u l=0.13u $ same as the up flop
+xmd4 dnn fb dstk vss sg13_lv_nmos w=2u l=0.13u $ same as the up flop
 xmd5 dstk dnpre vss vss sg13_lv_nmos w=2u l=0.13u $ same as the up flop
 xmd6n dnq dnn vss vss sg13_lv_nmos w=1u l=0.13u $ same as the up flop
 xmd6p dnq dnn vdd vdd sg13_lv_pmos w=2u l=0.13u $ same as the up flop

@@ -411,3 +411,12 @@ def test_lock_time_adds_the_recounted_sequence_and_a_longer_acquisition_for_a_la
     assert small_sequence == pytest.approx(612 / 97.5e6)
     assert large_sequence == small_sequence
     assert 0.2e-6 < small < large < 3e-6
+
+
+def test_detector_deck_enables_the_pump_after_the_operating_point_and_before_the_first_edge():
+    # a flop left set by the operating point would put a lone pulse in the first cycle
+    line = next(line for line in model_bench.detector_deck(1.2).splitlines() if line.startswith("vcpen "))
+    points = re.search(r"pwl\((.*)\)", line).group(1).split()
+    assert points[:4] == ["0", "0", f"{model_bench.DETECTOR_ENABLE_S:.3e}", "0"]
+    assert points[5] == "{vdd}"
+    assert 0 < float(points[4]) < 0.5 / model_bench.SLOW_REFERENCE_HZ

@@ -348,3 +348,12 @@ def test_the_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(spicerun.SimulationError):
         noise_sources.jitter_by_source(Loop(icp=125e-6, kvco=370e6, n=32, f_ref=200e6, r1=6.5e3, c1=51.5e-12))
+
+
+def test_edge_circuit_enables_the_pump_after_the_operating_point_and_before_the_first_edge():
+    lines = noise_sources.edge_circuit(1.2, 0.3)
+    enable = next(line for line in lines if line.startswith("vcpen "))
+    points = [float(word) for word in enable.split("pwl(")[1].rstrip(")").split()]
+    assert points[:2] == [0.0, 0.0] and points[3] == 0.0 and points[5] == 1.2
+    first_edge = float(next(line for line in lines if line.startswith("vref ")).split()[5].rstrip("n")) * 1e-9
+    assert 0 < points[2] < points[4] < first_edge

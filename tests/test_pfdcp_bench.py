@@ -100,6 +100,17 @@ def test_next_offset_from_two_rows_uses_their_own_slope():
     assert next_offset([-20e-12, 0.0], [-2.5e-15, 2.5e-15], PUMP_A, 150e-12) == pytest.approx(-10e-12)
 
 
+def test_next_offset_from_two_close_rows_uses_the_given_slope():
+    # 0.05 ps apart, a charge that falls by servo settling gives no slope; the last row steps at 125 uA
+    rows = ([-2.20e-12, -2.15e-12], [-4.6e-18, -8.9e-18])
+    assert next_offset(*rows, PUMP_A, 150e-12, 0.5e-12) == pytest.approx(-2.15e-12 + 8.9e-18 / PUMP_A)
+    assert next_offset(rows[0][::-1], rows[1][::-1], PUMP_A, 150e-12, 0.5e-12) == pytest.approx(
+        -2.20e-12 + 4.6e-18 / PUMP_A)
+    # far enough apart, the rows' own slope still counts, and a swapped one still fails
+    with pytest.raises(ValueError):
+        next_offset([0.0, 1e-12], [1e-15, -1e-15], PUMP_A, 150e-12, 0.5e-12)
+
+
 @pytest.mark.parametrize("charge, end", [(40e-15, -150e-12), (-40e-15, 150e-12)])
 def test_next_offset_stays_inside_the_range(charge, end):
     assert next_offset([0.0], [charge], PUMP_A, 150e-12) == end
@@ -116,6 +127,11 @@ def test_next_offset_stays_inside_the_range(charge, end):
 def test_next_offset_refuses_swapped_or_garbled_rows(offsets, charges, slope, limit):
     with pytest.raises(ValueError):
         next_offset(offsets, charges, slope, limit)
+
+
+def test_next_offset_refuses_a_negative_resolution():
+    with pytest.raises(ValueError):
+        next_offset([0.0], [1e-15], PUMP_A, 150e-12, -1e-12)
 
 
 # search over steady runs

@@ -55,7 +55,27 @@ The slow corner keeps about 1 ps of margin at 0.6 V. Its mean sits 5 to 8 ps abo
 
 **Secant step from the nominal pump current.** The pfdcp bench's search for the zero of the net charge takes its first step from 125 uA, but the slope that a steady run sees is 88, 145 and 130 uA at 0.3, 0.6 and 0.9 V, because the net charge moves vctrl on the filter's fast nodes within the run and changes the pump's imbalance. The source and sink each carry 129 to 130 uA. A first step from the run's own pulsed current was no better, so about a third of the mismatch samples still take a third steady run. Still open.
 
-**Mismatch at the slow corner.** The phase_error_mismatch row draws its 20 samples at the typical corner. The same samples at the slow corner, run by `signoff sim` of the shortened pfdcp bench (schematic), read mean plus three sigma of 30.8 ps at 0.3 V, over 25 ps. With fb driven through div_tspc's output stage and the detector and servo of commit dbb2deb they read -25.18 to +21.26 ps at 0.3 V, -18.02 to +26.60 ps at 0.6 V and -26.59 to +26.24 ps at 0.9 V, sigma 7.4 to 8.8 ps against 5.7 to 6.8 ps at tt (`signoff sim --corner slow`, schematic). No row judges that statistic, so it is recorded here and not listed as a missed row.
+**Mismatch at the slow corner.** The phase_error_mismatch row judges its 20 samples at tt, slow and fast. With the detector of commit dbb2deb the slow corner read -25.18 to +21.26 ps at 0.3 V, -18.02 to +26.60 ps at 0.6 V and -26.59 to +26.24 ps at 0.9 V, sigma 7.4 to 8.8 ps against 5.7 to 6.8 ps at tt (`signoff sim --corner slow`, schematic; 0.9 V again on commit ef09803 with the same figures). Cause: at ss, 1.14 V and 105 C every stage between a pin and a pump switch is slowest, so each device's threshold and length spread moves its delay furthest. Each pin passed two small inverters (refa, refc and fba, fbc) before the flops, and each of them adds its own spread. A trial run outside signoff at slow and 0.9 V moved each device of the detector and pump by three of the kit's sigmas, one parameter at a time, and read the zero after each (threshold as a gate offset, length by 6 nm, current factor by width): the sum predicts a sigma of 7.3 ps, 6.5 ps of it from the detector and 3.4 ps from the pump. The flops' output inverters gave the largest shares (3.1 and 2.8 ps), then the output stage's pass gates and pre-drivers, the pump's switches and the servo's NMOS mirror. It put 2.2 ps on the input buffers, but taking them out cut the sigma at slow and 0.9 V from 8.8 to 5.7 ps (attempt 5), so that trial, one device at a time, understates their share. For the PMOS at l = 0.13u the kit's 2 nm length spread moves the drain current by 1.8 % (0.2 % for the NMOS), against 0.8 % at l = 0.2u. Attempts, with the mean and three sigma at slow (`signoff sim`, schematic, 20 samples):
+
+1. Pins straight into the flops, flops three times wider, output pre-drivers and pass gates three times wider and the slow dn drivers at 2u/0.26u: sigma 3.96 ps at 0.3 V and 6.02 ps at 0.9 V, but the zero without mismatch moved to -11.9 ps at 0.3 V at tt and -15.6 ps at slow, and 0.3 V missed at slow (-26.13 ps).
+2. The first unit's input buffers, the second stage doubled, into the three-times-wider flops, with the first output stage: sigma 7.35 ps at 0.3 V and 8.81 ps at 0.9 V, no better than before (-34.42 ps at 0.9 V).
+3. Pins straight into the three-times-wider flops, with the first output stage: sigma 4.64 ps at 0.3 V and 6.15 ps at 0.9 V, and a zero without mismatch flat over the window at tt (-4.5, -3.6 and -4.4 ps) but -11.7 ps at 0.3 V at slow. One sample at 0.3 V stopped on a time step too small in ngspice.
+4. As 3, with the down flop's evaluate pair a tenth wider (6.6u) to trim the 4.5 ps: every point within the row, the worst -19.25 ps at slow and 0.9 V. But the model bench's pump deck read the down current 2 to 3 uA lower at slow (96.4 to 102.8 uA against 99 to 106), and bandwidth_min fell to 1.971 MHz at slow, under its 2 MHz. The wider flops' sharper edges into the output stage set that, because the first unit's flops behind the same pins read the first unit's currents to 0.03 uA.
+5. The first unit's detector with the pins straight into its flops, and no other change (adopted): sigma 4.97, 5.04 and 5.71 ps at slow, every point within the row, the worst +21.54 ps at slow and 0.6 V. The table gives its figures.
+
+| Corner | vctrl | Phase error | Three sigma over 20 samples | Spur |
+|---|---|---|---|---|
+| tt | 0.3 V | +1.36 ps | -8.32 to +13.57 ps | -98.3 dBc |
+| tt | 0.6 V | +1.92 ps | -6.78 to +13.10 ps | -89.4 dBc |
+| tt | 0.9 V | +1.07 ps | -10.11 to +14.12 ps | -90.0 dBc |
+| slow | 0.3 V | -2.97 ps | -15.59 to +14.23 ps | -95.9 dBc |
+| slow | 0.6 V | +4.41 ps | -8.71 to +21.54 ps | -90.2 dBc |
+| slow | 0.9 V | +0.64 ps | -14.93 to +19.32 ps | -91.0 dBc |
+| fast | 0.3 V | +3.46 ps | -4.23 to +12.47 ps | -101.4 dBc |
+| fast | 0.6 V | +0.02 ps | -6.41 to +7.73 ps | -89.0 dBc |
+| fast | 0.9 V | +0.77 ps | -7.86 to +10.52 ps | -88.9 dBc |
+
+The figures come from `signoff sim signoff/pll.toml pfdcp --samples 20` on the adopted netlist (schematic). On the same netlist the model bench reads bandwidth_min 2.005 MHz, phase_margin 53.97 deg and lock_time 8.55 us at slow (`signoff sim signoff/pll.toml model`), against 2.006 MHz, 53.9 deg and 8.55 us before, and the powerup bench's reset_hold is unchanged (51.9 us at slow and -40 C). With no input buffer in the detector's path the reference buffer's share of the jitter is gone; the tap that drives ref_buf for the reference divider stays.
 
 **Lone pulses upset the replica node.** vrep has no low impedance of its own, so during a lone up or down pulse the idle side pulls it toward a rail, and the servo then moves the source gate. In the model bench's pump deck at the typical corner and 0.6 V (feedback 300 ps late for five cycles, then 300 ps early for five, schematic), vrep fell by 250 mV during each lone up pulse and sat 47 mV above vctrl when the next one began, because the servo averages vrep over the whole cycle. A 4 pF capacitor straight on vrep (xcd) limits the drift to about 20 mV over five lone pulses. The same deck then gives 117 and 126 uA up and 107 and 119 uA down at 0.3 and 0.9 V at the typical corner, and 101 to 109 uA up and 95 to 104 uA down at the slow corner. With vrep held by an 800 um square capacitor in a trial deck the slow corner reads 114 and 111 uA up and 106 and 109 uA down at 0.3 and 0.9 V, so this bench's reading at the slow corner cannot reach 125 uA by holding vrep alone. A larger hold capacitor needs a larger zero capacitor for phase margin, and 12 pF with the zero at the gate (attempt 4 above) came within about 5 % of that ceiling but cost the mismatch row at the slow corner. The next step is a small buffer that supplies the idle side's charge during a lone pulse, with the servo sensing a replica branch that never switches.
 
@@ -72,7 +92,7 @@ Trial runs at 0.9 V on mismatch samples 1 to 8 with the devices of one block var
 3. As 1, with the pmos devices of the flops' second stages, the flop output inverters and the output pre-drivers at l = 0.2u: zero -15.8 ps at 0.9 V.
 4. As 1, with div_tspc's fb pmos (xm4n) at 8u and the nmos that drives its gate (xm4m) at 2u (adopted). The fb rise settles as fast as the reference's, and the zero is +0.21, +0.80 and -0.19 ps. The trial of this step with xm4k at 1.2u read 9.2 ps over the 8 samples, and the netlist keeps xm4k at 0.5u.
 
-The adopted netlist reads the figures below (pfdcp bench, schematic, `signoff sim` on commit dbb2deb). The phase_error_mismatch row is judged at tt, and the slow corner's statistic is given under Mismatch at the slow corner. On the same commit the model bench's rows hold at the three corners (bandwidth_min 2.04 MHz at slow, the closest to its limit) and the loop bench's rows at tt (model_agreement 11.3 %, power 20.5 mW), and the loop bench was not run at slow or fast.
+The netlist of commit dbb2deb read the figures below (pfdcp bench, schematic, `signoff sim` on commit dbb2deb). The phase_error_mismatch row was then judged at tt alone; Mismatch at the slow corner gives the slow corner's statistic and the detector that now meets the row at every corner. On the same commit the model bench's rows hold at the three corners (bandwidth_min 2.04 MHz at slow, the closest to its limit) and the loop bench's rows at tt (model_agreement 11.3 %, power 20.5 mW), and the loop bench was not run at slow or fast.
 
 | Corner | vctrl | Phase error | Three sigma over 20 samples | Spur |
 |---|---|---|---|---|
@@ -86,7 +106,7 @@ The adopted netlist reads the figures below (pfdcp bench, schematic, `signoff si
 | fast | 0.6 V | -0.92 ps | -12.11 to +13.95 ps | -89.0 dBc |
 | fast | 0.9 V | +0.08 ps | -15.46 to +16.93 ps | -88.7 dBc |
 
-**No zero of the net charge fast and hot at 0.3 V (pfdcp bench).** At ff, 1.26 V and 105 C with bcs passives the pfdcp bench's search ended its four runs at 0.3 V with every net charge positive, the last 0.01 fC near -6.2 ps, so the crossing gives no figure there (`make crossings` on commit d7b349d). A trial copy with eight runs then stopped on its swapped-slope guard between two runs 0.1 ps apart, whose charges differ by less than the run-to-run spread while the servo's residual stays over its 0.03 fC tolerance. Cause: the search ends only on a run that started settled, and near zero its secant steps fall inside the noise of the servo's start state. Not mended yet, listed in `signoff/pending` (crossings_run).
+**No zero of the net charge fast and hot at 0.3 V (pfdcp bench).** At ff, 1.26 V and 105 C with bcs passives the pfdcp bench's search ended its four runs at 0.3 V with every net charge positive, the last 0.01 fC near -6.2 ps, so the crossing gives no figure there (`make crossings` on commit d7b349d). A trial copy with eight runs then stopped on its swapped-slope guard between two runs 0.1 ps apart, whose charges differ by less than the run-to-run spread while the servo's residual stays over its 0.03 fC tolerance. Cause: the search ends only on a run that started settled, and near zero its secant steps fall inside the noise of the servo's start state. The search now steps from the last run at the nominal slope where the last two runs lie closer than its 0.5 ps tolerance, and takes up to six runs. With the four-run search the same guard stopped mismatch samples of attempt 1 under Mismatch at the slow corner, and that detector needed five runs at 0.9 V at slow. The crossing has not been run again, so it stays listed in `signoff/pending` (crossings_run).
 
 ## Dividers and output
 
