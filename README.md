@@ -18,7 +18,7 @@ bias ─► reference currents and vhold to every block
 
 ## Results
 
-Every figure comes from the signoff run that CI made on commit 577b6ff (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-26), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup and powerup benches at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
+Every figure comes from the signoff run that CI made on commit eeb940c (`signoff run signoff/pll.toml` inside `.ci/run`, held to two cores, 2026-12-26), at the specification's corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), with the startup and powerup benches at both temperature ends of each. The capacitor bank is drawn, and every bench that holds it simulates its extraction in place of its schematic. Extracted bank means ngspice on the transistor netlists with the bank's Magic extraction (capacitance only), and model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The logic rows come from Icarus, and the flow rows from the routed logic's extracted layout at the kit's slow and fast libraries with a 5 % derate.
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -29,15 +29,15 @@ Every figure comes from the signoff run that CI made on commit 577b6ff (`signoff
 | startup, gm margin at -40 / 105 C | at least 2 | 1.84 / 1.85 | 1.62 / 1.65 | 2.09 / 2.06 | extracted bank, startup (missed at tt and slow) |
 | device_stress at -40 / 105 C (V) | at most 1.5 | 1.639 / 1.844 | 1.483 / 1.691 | 1.795 / 1.953 | extracted bank, startup (missed except at slow and -40 C) |
 | swing_hold at -40 / 105 C | at least 1.5 | 2.28 / 3.73 | 1.75 / 2.77 | 3.21 / 7.87 | extracted bank, startup |
-| bandwidth_min (MHz) | at least 2 | 2.46 | 2.01 | 2.51 | model, tuning curves at tail code 31 |
-| bandwidth_max (MHz) | at most 5 | 4.23 | 3.95 | 4.30 | model, tuning curves at tail code 31 |
-| phase_margin (deg) | at least 50 | 55.4 | 53.9 | 57.3 | model, tuning curves at tail code 31 |
-| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.981 | | model, jitter bench |
+| bandwidth_min (MHz) | at least 2 | 2.46 | 2.00 | 2.50 | model, tuning curves at tail code 31 |
+| bandwidth_max (MHz) | at most 5 | 4.22 | 3.94 | 4.30 | model, tuning curves at tail code 31 |
+| phase_margin (deg) | at least 50 | 55.5 | 54.0 | 57.4 | model, tuning curves at tail code 31 |
+| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.980 | | model, jitter bench |
 | lock_time (us) | at most 10 | 8.06 | 8.55 | 7.64 | model |
 | amplitude_model (%) | at most 15 (stretch) | 18.8 | 14.9 | 21.7 | model against extracted bank (stretch missed at tt and fast) |
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.4 | -90.2 | -88.9 | schematic pump, pfdcp |
-| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp |
-| phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp |
+| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +1.92 | +4.41 | +3.46 | schematic pump, pfdcp |
+| phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -10.1 to +14.1 (0.9 V) | -8.7 to +21.5 (0.6 V) | -4.2 to +12.5 (0.3 V) | schematic pump, pfdcp |
 | reset_hold, replica node within 50 mV of vctrl after vdd reaches 1.14 V, at -40 / 105 C (us) | at most 80, the least rst_n hold | 35.9 / 30.8 | 51.9 / 45.1 | 24.2 / 20.6 | schematic pump, powerup |
 | mode_switch | at least 0.75 | 0 | 0 | 0 | extracted bank, outclk driven at the hold and start-up swings, worse of the two (missed) |
 | output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.638 | 0.478 | 0.675 | extracted bank, outclk driven at the hold and start-up swings, worse of the two (missed) |
@@ -45,7 +45,7 @@ Every figure comes from the signoff run that CI made on commit 577b6ff (`signoff
 | output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.983 | 0.897 | extracted bank, outclk driven at the hold and start-up swings, worse of the two |
 | lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop |
-| model_agreement (%) | at most 20 | 11.7 | 10.4 | 12.9 | extracted bank against model, loop |
+| model_agreement (%) | at most 20 | 12.0 | 10.6 | 12.8 | extracted bank against model, loop |
 | power (mW) | at most 36 (stretch 24) | 20.9 | | | extracted bank, loop, whole deck at tail code 20 |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 34, 0 | | | Icarus, logic |
 | flow_setup, worst of the slow and fast libraries (ns) | at least 0 | 6.43 | | | extracted layout of the routed logic, flow |
@@ -56,7 +56,7 @@ Every figure comes from the signoff run that CI made on commit 577b6ff (`signoff
 
 The bandwidth and phase margin rows are read at tail code 31, the start-up code, because the model bench measures its tuning curves there. The loop runs at the code that the amplitude calibration picks (20 at tt and 19 at slow and fast), where the oscillator's gain is higher. A copy of the model bench with its tuning curves at that code, run outside CI on commit 70fda53, read bandwidth_min 2.81, 2.06 and 2.92 MHz, bandwidth_max 5.07, 4.79 and 5.56 MHz and phase_margin 51.8, 49.2 and 53.2 deg at tt, slow and fast, so bandwidth_max at tt and fast and phase_margin at slow would be missed there. That miss stands in `signoff/pending` as bandwidth_calibrated_code, until the varactor's gain holds its allocation and the pump current is centred on it.
 
-The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 4, code 20), with the filter charged, C1 started 2.54 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. In the CI run of commit 577b6ff, over the last 20 reference cycles the phase error is 18.9 ps (worst 22.0 ps) and the frequency error 54 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -0.5 ps there, and the run departs from it by 21.2 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). The loop bench at tt took 2056 s of CPU in that run, 1734 s of it in the whole deck.
+The whole deck at tt starts from the band and control voltage that the oscillator bench finds for 6.4 GHz at the tail code of the amplitude calibration (band 4, code 20), with the filter charged, C1 started 2.54 mV below its lock voltage so that the start holds no part of the loop's slow mode, and the reference leading by 50 ps. In the CI run of commit eeb940c, over the last 20 reference cycles the phase error is 20.1 ps (worst 23.5 ps) and the frequency error 57 ppm, against the lock criterion of 50 ps and 200 ppm. The model, run from the same state, reads -0.4 ps there, and the run departs from it by 22.4 ps at most, because the free run's oscillator still drifts (`doc/failures.md`, Closed loop). The loop bench at tt took 1782 s of CPU in that run, 1526 s of it in the whole deck.
 
 Rows that are missed are listed in `signoff/pending` with their best figure and cause, together with every part of the specification not yet built. `doc/datasheet.md` gives the ports, the drawn bank and the rest of the figures, and `doc/failures.md` the design failures met on the way.
 
@@ -74,26 +74,26 @@ The tests: the unit tests, then the drawn bank (`make layout`, then `signoff run
 
 Both targets install the Python packages first. `.ci/run` runs `make test` with an empty HOME and prints its wall time and the CPU time of everything it started.
 
-CI was run on commit 577b6ff in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with only light documentation work beside it on the machine's other cores. It passed 1100 unit tests, the drawn bank's run ended SIGNOFF PASS, and `signoff run signoff/pll.toml` ended SIGNOFF OPEN: its spec check was open only on rows of the pending list (25 of 30 items passed, 7223 s of wall time), its goal passed and its three faults were caught (1271 s). `.ci/run` exited 0 and printed a wall time of 8556 s (142.6 minutes) and 15666 s of user and 102 s of system CPU. That is over the 110 minutes of wall time that CI allows on two cores, and over CI's own 120 minutes, so the run is not green on two cores.
+CI was run on commit eeb940c in a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`), with only light documentation work beside it on the machine's other cores. It passed 1104 unit tests, the drawn bank's run ended SIGNOFF PASS, and `signoff run signoff/pll.toml` ended SIGNOFF OPEN: its spec check was open only on rows of the pending list (25 of 30 items passed, 8185 s of wall time), its goal passed and its three faults were caught (1407 s). `.ci/run` exited 0 and printed a wall time of 9652 s (160.9 minutes) and 17557 s of user and 132 s of system CPU. That is over the 110 minutes of wall time that CI allows on two cores, and over CI's own 120 minutes, so the run is not green on two cores.
 
-After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation of the architecture (Benches) in two-core CPU minutes for the three corners: 150 for the spec check, 15 for the filter fault's rerun and 2 for each other fault. In the run of commit 577b6ff, with the run of commit 9293afa beside it:
+After `make test`, `.ci/run` prints the CPU time by bench with `scripts/cpu_report.py`, summed from the `bench_cpu_s` figure that every command bench prints last, against the allocation of the architecture (Benches) in two-core CPU minutes for the three corners: 150 for the spec check, 15 for the filter fault's rerun and 2 for each other fault. In the run of commit eeb940c, with the run of commit 577b6ff beside it:
 
-| Bench | Runs | CPU (min) | Commit 9293afa (min) | Allocation (min) |
+| Bench | Runs | CPU (min) | Commit 577b6ff (min) | Allocation (min) |
 |---|---|---|---|---|
-| loop | 3 | 60.7 | 51.2 | 50 (over) |
-| outclk | 3 | 46.9 | 41.6 | 12 (over) |
-| vco | 3 | 38.9 | 36.5 | 26 (over) |
-| model | 3 | 23.0 | 32.3 | 15 (over) |
-| fault filter_c2 (model bench) | 3 | 21.0 | 28.6 | 15 (over) |
-| pfdcp | 9 | 17.2 | 13.5 | 12 (over) |
-| pfdcp mismatch samples | 60 | 16.9 | 11.4 | 12 (over) |
-| startup | 6 | 15.7 | 10.5 | 10 (over) |
-| jitter | 1 | 13.5 | | 8 (over) |
-| fault replica_off (pfdcp bench) | 9 | 1.6 | 1.6 | 2 |
-| logic bench, its fault, the flow and the powerup bench | 9 | 5.7 | 4.9 | 5 for the bench and the flow, shared with the behavioural view and the unit tests, and 2 for the fault |
-| all benches | | 261.1 | 232.0 | 150 for the spec check, 238.3 of this run (over) |
+| loop | 3 | 55.3 | 60.7 | 50 (over) |
+| pfdcp mismatch samples | 180 | 52.5 | 16.9 (60 runs) | 12 (over) |
+| vco | 3 | 41.5 | 38.9 | 26 (over) |
+| outclk | 3 | 37.8 | 46.9 | 12 (over) |
+| model | 3 | 26.3 | 23.0 | 15 (over) |
+| fault filter_c2 (model bench) | 3 | 23.2 | 21.0 | 15 (over) |
+| pfdcp | 9 | 17.5 | 17.2 | 12 (over) |
+| startup | 6 | 17.2 | 15.7 | 10 (over) |
+| jitter | 1 | 14.7 | 13.5 | 8 (over) |
+| fault replica_off (pfdcp bench) | 9 | 1.7 | 1.6 | 2 |
+| logic bench, its fault, the flow and the powerup bench | 9 | 5.1 | 5.7 | 5 for the bench and the flow, shared with the behavioural view and the unit tests, and 2 for the fault |
+| all benches | | 293.0 | 261.1 | 150 for the spec check, 267.9 of this run (over) |
 
-The spec check took 238.3 CPU minutes against its 150, and the filter fault's rerun 21.0 against its 15. Since the run of commit 9293afa the model bench has lost its noise runs to the jitter bench, the startup bench has gained its stress runs, and the outclk bench is driven from a source at two swings through four request phases. The runs of unchanged benches took more CPU than one corner at a time on the same netlists (the loop bench at tt 2056 s against 1642 s in `make loop` on commit d7b349d, the outclk bench 956 s at tt against 759 s in `signoff sim` of commit 0953383), so part of the rise is the machine. The miss is listed in `signoff/pending` as cpu_budget.
+The spec check took 267.9 CPU minutes against its 150, and the filter fault's rerun 23.2 against its 15. Since the run of commit 577b6ff the phase_error_mismatch row draws its 20 samples at tt, slow and fast, 180 runs where there were 60, which added about 36 CPU minutes; the samples measure only their row, and none was cut. The miss is listed in `signoff/pending` as cpu_budget.
 
 ## Layout of the repository
 

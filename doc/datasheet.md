@@ -76,7 +76,7 @@ After reset the filter is held at vhold, the tail is at full scale and the bank 
 
 ## Performance
 
-Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit 577b6ff, held to two cores (`signoff run signoff/pll.toml`, 2026-12-26). Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (20 at tt and 19 at slow and fast), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
+Every figure below was printed by the benches in the signoff run that `.ci/run` made on commit eeb940c, held to two cores (`signoff run signoff/pll.toml`, 2026-12-26). Extracted bank means ngspice on the transistor netlists with the drawn bank's Magic extraction (capacitance only) in place of its schematic, and schematic pump means a bench with no bank in it. Model means the phase-domain model fed with what the model bench measured on those netlists at the corner. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), each run at its own temperature unless a temperature is given. The bandwidth and phase margin rows are read at tail code 31, while the loop runs at the calibrated code (20 at tt and 19 at slow and fast), where a copy of the model bench run outside CI misses bandwidth_max at tt and fast and phase_margin at slow (`signoff/pending`, bandwidth_calibrated_code).
 
 | Row | Limit | tt | slow | fast | Source and bench |
 |---|---|---|---|---|---|
@@ -87,15 +87,15 @@ Every figure below was printed by the benches in the signoff run that `.ci/run` 
 | startup, gm margin at -40 / 105 C | at least 2 | 1.84 / 1.85 | 1.62 / 1.65 | 2.09 / 2.06 | extracted bank, startup (missed at tt and slow) |
 | device_stress at -40 / 105 C (V) | at most 1.5 | 1.639 / 1.844 | 1.483 / 1.691 | 1.795 / 1.953 | extracted bank, startup (missed except at slow and -40 C) |
 | swing_hold at -40 / 105 C | at least 1.5 | 2.28 / 3.73 | 1.75 / 2.77 | 3.21 / 7.87 | extracted bank, startup |
-| bandwidth_min (MHz) | at least 2 | 2.46 | 2.01 | 2.51 | model, tuning curves at tail code 31 |
-| bandwidth_max (MHz) | at most 5 | 4.23 | 3.95 | 4.30 | model, tuning curves at tail code 31 |
-| phase_margin (deg) | at least 50 | 55.4 | 53.9 | 57.3 | model, tuning curves at tail code 31 |
-| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.981 | | model, jitter bench |
+| bandwidth_min (MHz) | at least 2 | 2.46 | 2.00 | 2.50 | model, tuning curves at tail code 31 |
+| bandwidth_max (MHz) | at most 5 | 4.22 | 3.94 | 4.30 | model, tuning curves at tail code 31 |
+| phase_margin (deg) | at least 50 | 55.5 | 54.0 | 57.4 | model, tuning curves at tail code 31 |
+| jitter (ps) | at most 1.5 (stretch 1.1) | | 0.980 | | model, jitter bench |
 | lock_time (us) | at most 10 | 8.06 | 8.55 | 7.64 | model |
 | amplitude_model (%) | at most 15 (stretch) | 18.8 | 14.9 | 21.7 | model against extracted bank (stretch missed at tt and fast) |
 | spur, worst of 0.3, 0.6, 0.9 V (dBc) | at most -42 | -89.4 | -90.2 | -88.9 | schematic pump, pfdcp |
-| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +0.80 | -4.20 | +2.93 | schematic pump, pfdcp |
-| phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -19.7 to +21.3 (0.9 V) | | | schematic pump, pfdcp |
+| phase_error, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | +1.92 | +4.41 | +3.46 | schematic pump, pfdcp |
+| phase_error_mismatch, mean and 3 sigma of 20 samples, worst of 0.3, 0.6, 0.9 V (ps) | -25 to 25 | -10.1 to +14.1 (0.9 V) | -8.7 to +21.5 (0.6 V) | -4.2 to +12.5 (0.3 V) | schematic pump, pfdcp |
 | reset_hold, replica node within 50 mV of vctrl after vdd reaches 1.14 V, at -40 / 105 C (us) | at most 80, the least rst_n hold | 35.9 / 30.8 | 51.9 / 45.1 | 24.2 / 20.6 | schematic pump, powerup |
 | mode_switch | at least 0.75 | 0 | 0 | 0 | extracted bank, outclk driven at the hold and start-up swings, worse of the two (missed) |
 | output_swing_div1, least differential peak to peak in /1 (V) | at least 0.8 | 0.638 | 0.478 | 0.675 | extracted bank, outclk driven at the hold and start-up swings, worse of the two (missed) |
@@ -103,7 +103,7 @@ Every figure below was printed by the benches in the signoff run that `.ci/run` 
 | output_swing_div4, the same in /4 (V) | at least 0.8 | 0.982 | 0.983 | 0.897 | extracted bank, outclk driven at the hold and start-up swings, worse of the two |
 | lock_typical: whole transistor deck for 0.24 us at tt | locked | 1 | | | extracted bank, loop |
 | lock: settling run with fitted oscillator and dividers, then ten transistor cycles | locked | 1 (whole deck) | 1 | 1 | extracted bank, loop |
-| model_agreement (%) | at most 20 | 11.7 | 10.4 | 12.9 | extracted bank against model, loop |
+| model_agreement (%) | at most 20 | 12.0 | 10.6 | 12.8 | extracted bank against model, loop |
 | power (mW) | at most 36 (stretch 24) | 20.9 | | | extracted bank, loop, whole deck at tail code 20 |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 34, 0 | | | Icarus, logic |
 | flow_setup, worst of the slow and fast libraries (ns) | at least 0 | 6.43 | | | extracted layout of the routed logic, flow |
@@ -120,12 +120,12 @@ Further figures of the same run:
 | oscillator gain at the 6.4 GHz band, mid window (MHz/V) | 321 | 313 | 317 | extracted bank, vco bench |
 | gain departure over the window (%) | 23.9 | 41.6 | 27.2 | extracted bank, vco bench |
 | fixed-code drift, -40 to 105 C and 1.14 to 1.26 V (%) | 0.33 | 0.41 | 0.24 | extracted bank, vco bench |
-| up and down pump currents over the window (uA) | 112 to 126, 114 to 123 | 99 to 108, 99 to 106 | 126 to 146, 133 to 144 | schematic, model bench |
-| detector reset overlap (ps) | 207 | 289 | 155 | schematic, model bench |
+| up and down pump currents over the window (uA) | 112 to 126, 114 to 123 | 99 to 108, 99 to 106 | 126 to 146, 132 to 144 | schematic, model bench |
+| detector reset overlap (ps) | 206 | 288 | 154 | schematic, model bench |
 
-The static phase error over 20 mismatch samples at tt, as the mean plus and minus three sigma, is -16.1 to +20.8 ps at 0.3 V, -14.5 to +19.5 ps at 0.6 V and -19.7 to +21.3 ps at 0.9 V, against +-25 ps (schematic pump, pfdcp bench, the CI run of commit 577b6ff, as in `signoff sim` of commit dbb2deb). The pfdcp bench drives fb through a copy of div_tspc's output stage into the 10 fF fb wire, as pll_analog does, and the reference as the ref_in row states.
+The static phase error over 20 mismatch samples, as the mean plus and minus three sigma at 0.3, 0.6 and 0.9 V, is -8.3 to +13.6, -6.8 to +13.1 and -10.1 to +14.1 ps at tt, -15.6 to +14.2, -8.7 to +21.5 and -14.9 to +19.3 ps at slow, and -4.2 to +12.5, -6.4 to +7.7 and -7.9 to +10.5 ps at fast, against +-25 ps (schematic pump, pfdcp bench, the CI run of commit eeb940c). The sigma is 2.4 to 5.7 ps, the largest at slow, where the detector's stages are slowest; the flops take the pins' edges with no buffer between, because each buffer stage added its own spread. The pfdcp bench drives fb through a copy of div_tspc's output stage into the 10 fF fb wire, as pll_analog does, and the reference as the ref_in row states.
 
-The jitter bench reads the jitter at the slow corner alone, with its own runs of the loop at 6.4 GHz and of every noise source. In the CI run of commit 577b6ff it read 0.981 ps in 811 s of CPU. The jitter comes from the oscillator (0.93 ps), the pump (0.23 ps), the detector (0.12 ps), the dividers (0.12 ps), R1 (0.11 ps), R3 (0.07 ps) and the reference buffer (0.02 ps), added as powers (model). The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (32.5 MHz/mA at slow, code 19). The impulse sensitivity of the kicks in the same run gives 1.64 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -88.5 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
+The jitter bench reads the jitter at the slow corner alone, with its own runs of the loop at 6.4 GHz and of every noise source. In the CI run of commit eeb940c it read 0.980 ps in 882 s of CPU. The jitter comes from the oscillator (0.93 ps), the pump (0.23 ps), the detector (0.12 ps), the dividers (0.11 ps), R1 (0.11 ps) and R3 (0.07 ps), added as powers (model). The detector has no input buffer in its path, so the budget holds no reference buffer term. The oscillator's white noise is taken through its transimpedance from an injection transient at 200 steps a cycle, and its flicker through the settled pushing at the calibrated tail code (32.5 MHz/mA at slow, code 19). The impulse sensitivity of the kicks in the same run gives 1.64 ps for the oscillator, and the free-running phase noise at 1 MHz offset is -88.5 dBc/Hz. ngspice's devices are silent in a transient, so these figures are estimates from simulated sensitivities and the device noise that .noise gives, not from a noisy run. `plots/phase_noise_slow.png` gives the output phase noise by source.
 
 ### Output path
 
@@ -203,7 +203,7 @@ After the window the varactor gates' bias drifts through their dc blocks over so
 | `plots/phase_noise_slow.png` | output phase noise by source at the slow corner | model, jitter bench |
 | `plots/vco_bank.png` | the drawn capacitor bank | layout, `make plot-layout` |
 
-`scripts/plots.py` and `scripts/plot_noise.py` generate the first three, as their usage lines give, from the files that the vco, loop and jitter benches left in their run folders in the signoff run that CI made on commit 577b6ff.
+`scripts/plots.py` and `scripts/plot_noise.py` generate the first three, as their usage lines give, from the files that the vco, loop and jitter benches left in their run folders in the signoff run that CI made on commit eeb940c.
 
 ## Capacitor bank layout
 
@@ -261,7 +261,7 @@ pll_ctrl is synthesised and placed and routed by the stock OpenROAD flow on sg13
 | standard-cell area (um2) | 18975 | | routed logic, flow bench |
 | core area (um2) | 48829 | | routed logic, flow bench |
 
-These figures come from the flow bench in the signoff run that CI made on commit 577b6ff. The flow is not checked by `make lvs`, which fails as the flow installs it, and the flow's GDS is not run through the kit's KLayout deck. The logic bench (`scripts/logic_bench.py`, 34 cases, Icarus) closes the logic's loops around a behavioural model of the analog side.
+These figures come from the flow bench in the signoff run that CI made on commit eeb940c. The flow is not checked by `make lvs`, which fails as the flow installs it, and the flow's GDS is not run through the kit's KLayout deck. The logic bench (`scripts/logic_bench.py`, 34 cases, Icarus) closes the logic's loops around a behavioural model of the analog side.
 
 ## Behavioural view
 
