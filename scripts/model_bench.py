@@ -42,8 +42,6 @@ EDGE_S = 50e-12
 DETECTOR_STEP_S = 5e-12
 # the second cycle already reads the overlap and the delay within 0.002 ps of the third
 DETECTOR_CYCLES = 2
-# the pump is enabled after the operating point, which can leave a detector flop set, as the logic enables it
-DETECTOR_ENABLE_S = 0.1e-9
 FILTER_SWEEP_HZ = (1e3, 1e9)
 FILTER_POINTS_PER_DECADE = 20
 FILTER_FIT_LIMIT = 0.05
@@ -391,7 +389,7 @@ def detector_deck(vdd):
         "xrfb fb_source fb 0 rppd w=2u l=0.8u b=0",
         "",
         "* detector loaded by the pump and filter",
-        f"vcpen cp_en 0 pwl(0 0 {DETECTOR_ENABLE_S:.3e} 0 {DETECTOR_ENABLE_S + EDGE_S:.3e} {{vdd}})",
+        pfdcp_bench.pump_enable("{vdd}", EDGE_S),
         "vhold hold 0 0",
         "xpfd ref_in fb cp_en up upb dn dnb ref_buf vdd 0 pfd",
         "xcp up upb dn dnb hold vctrl vhold ib_cp vdd 0 cp",

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
 import oscillator  # noqa: E402
+import pfdcp_bench  # noqa: E402
 import spicerun  # noqa: E402
 from model import noise  # noqa: E402
 from model.loop import Loop, as_loop  # noqa: E402
@@ -455,8 +456,6 @@ def oscillator_noise(f, setting=None, tail_code=None):
 
 EDGE_STEPS_PER_CYCLE = 50
 EDGE_STOP_S = 12e-9
-# the pump is enabled after the operating point, which can leave a detector flop set, as the logic enables it
-EDGE_ENABLE_S = 0.1e-9
 EDGE_FREQUENCIES = "dec 2 1e8 1e10"
 WHITE_HZ = 1e9
 HOLD_FARAD = 1.0
@@ -531,7 +530,7 @@ def edge_circuit(vdd, amplitude):
         "xrref refs ref_in 0 rppd w=1u l=1u b=0",
         f"vfb fbs 0 {pulse}",
         "xrfb fbs fb_in 0 rppd w=1u l=1u b=0",
-        f"vcpen cp_en 0 pwl(0 0 {EDGE_ENABLE_S:.3e} 0 {EDGE_ENABLE_S + 30e-12:.3e} {vdd})",
+        pfdcp_bench.pump_enable(vdd, ramp=30e-12),
         f"xpfd {EDGE_BLOCKS['xpfd'][1]} pfd",
         f"vholdon hold 0 {vdd}",
         "xcp up upb dn dnb hold vctrl vhold ib_cp vdd 0 cp",

@@ -290,6 +290,12 @@ def feedback_driver(netlist):
     return [f".subckt fb_driver {' '.join(DRIVER_NODES[:1] + DRIVER_NODES[3:])}", *lines, ".ends fb_driver"]
 
 
+def pump_enable(vdd, ramp=EDGE_S):
+    """Line of the cp_en source: low through the operating point, which can leave a detector flop set, then
+    high from ENABLE_S, as the control logic enables the pump after the band search."""
+    return f"vcpen cp_en 0 pwl(0 0 {ENABLE_S:.6e} 0 {ENABLE_S + ramp:.6e} {vdd})"
+
+
 def varactor_line(capacitance_f, density_f_per_m2):
     side = math.sqrt(capacitance_f / density_f_per_m2)
     return f"xcvar vtune 0 cap_cmim w={side * 1e6:.2f}u l={side * 1e6:.2f}u"
@@ -357,7 +363,7 @@ def deck(vctrl, offsets, vdd, name, driver, varactor=None, start=None, digits=6)
         "cwfb fb 0 10f",
         "",
         "* detector, pump and filter, with the pump enabled after the operating point",
-        f"vcpen cp_en 0 pwl(0 0 {ENABLE_S:.6e} 0 {ENABLE_S + EDGE_S:.6e} {vdd})",
+        pump_enable(vdd),
         "vhold hold 0 0",
         "xpfd ref_in fb cp_en up upb dn dnb ref_buf vdd 0 pfd",
         "xcp up upb dn dnb hold pump vhold ib_cp vdd 0 cp",

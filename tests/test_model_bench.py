@@ -417,6 +417,6 @@ def test_detector_deck_enables_the_pump_after_the_operating_point_and_before_the
     # a flop left set by the operating point would put a lone pulse in the first cycle
     line = next(line for line in model_bench.detector_deck(1.2).splitlines() if line.startswith("vcpen "))
     points = re.search(r"pwl\((.*)\)", line).group(1).split()
-    assert points[:4] == ["0", "0", f"{model_bench.DETECTOR_ENABLE_S:.3e}", "0"]
+    assert points[:4] == ["0", "0", f"{pfdcp_bench.ENABLE_S:.6e}", "0"]
     assert points[5] == "{vdd}"
     assert 0 < float(points[4]) < 0.5 / model_bench.SLOW_REFERENCE_HZ
